@@ -1,0 +1,33 @@
+* Limba: 3.1 to 10.6 GHz common-gate LNA, top level
+* The five inductors are ind_q10 models outside the drawn core.
+
+.subckt lna rfin rfout vdd vss
+
+* common-gate stage and its dual-resonance load
+xcg rfin d1 x ib_cg vdd vss cg_stage
+xls rfin vss ind_q10 l=7.3n
+xl1 d1 x ind_q10 l=4.56n
+xl2 x vdd ind_q10 l=10.3n
+
+* shunt-peaked cascode
+xcas x o2 ldp ib_cas vdd vss cas_stage
+xld ldp vdd ind_q10 l=0.62n
+
+* source follower into the mixer
+xbuf o2 fs rfout ib_buf vdd vss sf_buffer
+xlf fs vss ind_q10 l=5n
+
+* bias and supply
+xbias ib_cg ib_cas ib_buf vdd vss bias_ref
+xdecap vdd vss supply_decap
+
+* estimated wire loads between the leaves
+xcw_rfin rfin vss cparasitic C=15f
+xcw_d1 d1 vss cparasitic C=5f
+xcw_x x vss cparasitic C=10f
+xcw_o2 o2 vss cparasitic C=10f
+xcw_ldp ldp vss cparasitic C=5f
+xcw_fs fs vss cparasitic C=10f
+xcw_rfout rfout vss cparasitic C=15f
+
+.ends lna

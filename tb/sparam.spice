@@ -1,0 +1,72 @@
+Limba S-parameters, 0.1 to 30 GHz
+.param idd_min=10m
+.csparam idd_min={idd_min}
+
+.include design/ind_q10.spice
+.include design/lna.spice
+
+xdut rfin rfout vdd_chip 0 lna
+
+* supply through the bond wire
+vsup vdd_pad 0 dc {vdd}
+lbond vdd_pad bond 1n
+rbond bond vdd_chip 0.1
+
+* ports
+* A port source is 0 V behind its 50 ohm at DC, which would pull rfin off its
+* own bias (about 50 mV across Ls). The 1 uF block keeps rfin free and is
+* under 2 mohm at 0.1 GHz.
+vsrc1 port1 0 dc 0 ac 1 portnum 1 z0 50
+cblock port1 rfin 1u
+vsrc2 rfout 0 dc 0 ac 0 portnum 2 z0 50
+cload rfout 0 100f
+
+.control
+op
+let idd = -i(vsup)
+if idd >= idd_min
+
+  * stability, 0.1 to 30 GHz
+  sp dec 100 0.1e9 30e9
+  let delta = mag(S_1_1*S_2_2 - S_1_2*S_2_1)
+  let rollett = (1 - mag(S_1_1)^2 - mag(S_2_2)^2 + delta^2)/(2*mag(S_1_2*S_2_1))
+  let k_min = vecmin(rollett)
+  let delta_max = vecmax(delta)
+  let points = length(frequency)
+
+  * band, 3.1 to 10.6 GHz
+  sp lin 76 3.1e9 10.6e9
+  let s21_db = db(S_2_1)
+  let s11_db = db(S_1_1)
+  let s21_min_db = vecmin(s21_db)
+  let s11_max_db = vecmax(s11_db)
+  let s21_3g1_db = s21_db[0]
+  let s21_6g_db = s21_db[29]
+  let s21_10g6_db = s21_db[75]
+  let s11_3g1_db = s11_db[0]
+  let s11_6g_db = s11_db[29]
+  let s11_10g6_db = s11_db[75]
+  let k_min = sp1.k_min
+  let delta_max = sp1.delta_max
+
+  * A failed sweep leaves the previous plot current, so both grids are checked.
+  if sp1.points = 248 and length(frequency) = 76 and abs(frequency[29] - 6e9) < 1 and length(k_min) = 1 and length(delta_max) = 1
+    echo "s21_min_db = $&s21_min_db"
+    echo "s11_max_db = $&s11_max_db"
+    echo "k_min = $&k_min"
+    echo "delta_max = $&delta_max"
+    echo "s21_3g1_db = $&s21_3g1_db"
+    echo "s21_6g_db = $&s21_6g_db"
+    echo "s21_10g6_db = $&s21_10g6_db"
+    echo "s11_3g1_db = $&s11_3g1_db"
+    echo "s11_6g_db = $&s11_6g_db"
+    echo "s11_10g6_db = $&s11_10g6_db"
+  else
+    echo "note: a sweep did not run, no figure is printed"
+  end
+else
+  echo "note: supply current $&idd A under idd_min, bias is off and no figure is printed"
+end
+.endc
+
+.end

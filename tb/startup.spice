@@ -1,0 +1,53 @@
+Limba bias_ref start-up from a supply ramp
+
+.param ramp=100n
+
+* supply and bond wire
+vsup vsup 0 pwl(0 0 {ramp} {vdd})
+lbond vsup bond 1n
+rbond bond vdd_chip 0.1
+
+xbias ib_cg ib_cas ib_buf vdd_chip 0 bias_ref
+xdecap vdd_chip 0 supply_decap
+
+* The stages themselves load the outputs, so the replicas are the drawn ones. Their RF
+* nets are tied to the rails, which also puts the stages' 20 mA on the bond wire.
+vcg ib_cg cg_load 0
+xcg 0 vdd_chip vdd_chip cg_load vdd_chip 0 cg_stage
+
+vcas ib_cas cas_load 0
+xcas 0 vdd_chip vdd_chip cas_load vdd_chip 0 cas_stage
+
+vbuf ib_buf buf_load 0
+xbuf vdd_chip 0 0 buf_load vdd_chip 0 sf_buffer
+
+.tran 1n {ramp+3u} 0 10n
+
+.control
+save vsup i(vsup) i(vcg) i(vcas) i(vbuf)
+run
+
+* final values
+let last = length(time) - 1
+let icg_end = i(vcg)[last]
+let vdd_end = v(vsup)[last]
+
+* We take every figure from vectors of this run rather than from meas, because
+* a failed meas keeps its old value. A dead reference prints no figure at all.
+if icg_end gt 125e-6
+  let outside = abs(i(vcg) - icg_end) gt 0.02 * icg_end
+  let t_out = vecmax(time * outside)
+  let t_90 = vecmax(time * (v(vsup) lt 0.9 * vdd_end))
+  let late = t_out - t_90
+  let settle_us = 0.5e6 * (late + abs(late))
+  let ib_cg_ua = 1e6 * icg_end
+  let ib_cas_ua = 1e6 * i(vcas)[last]
+  let ib_buf_ua = 1e6 * i(vbuf)[last]
+  let supply_ma = -1e3 * i(vsup)[last]
+  print settle_us ib_cg_ua ib_cas_ua ib_buf_ua supply_ma
+else
+  echo "note: bias_ref is off, so no figure is printed"
+end
+.endc
+
+.end
