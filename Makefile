@@ -12,7 +12,7 @@ XSCHEM := HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile $(PDK_ROOT)/ihp-sg13g2
 
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists benches budget test unit signoff clean
+.PHONY: all netlists benches budget datasheet plots test unit signoff clean
 
 all: netlists benches budget
 
@@ -38,6 +38,15 @@ budget: netlists
 	@mkdir -p build/benches
 	signoff sim signoff/lna.toml budget --corner typical --schematic > build/benches/budget.typical.log 2>&1
 	tclsh scripts/budget.tcl build/signoff/lna.sim.budget/spec/budget/typical/run.log typical > doc/budget.rst
+
+# datasheet plots at typical; needs gnuplot with the pngcairo terminal
+plots: netlists
+	signoff sim signoff/lna.toml curves --corner typical --schematic > build/benches/curves.typical.log 2>&1 || true
+	tclsh scripts/plots.tcl build/signoff/lna.sim.curves/spec/curves/typical doc/plots
+
+# corner tables from the last signoff run
+datasheet:
+	tclsh scripts/datasheet.tcl build/signoff/lna/spec > doc/corners.md
 
 unit:
 	tclsh tests/all.tcl

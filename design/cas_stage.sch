@@ -13,14 +13,14 @@ C {iopin.sym} -400 -150 0 0 {name=p6 lab=vss}
 T {input coupling} 180 -320 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 200 -200 0 0 {name=Cc
 model=cap_cmim
-w=31.6e-6
-l=31.6e-6
+w=31.3e-6
+l=31.3e-6
 m=1
 spiceprefix=X
 }
 C {lab_pin.sym} 200 -230 0 0 {name=p7 lab=x}
 C {lab_pin.sym} 200 -170 0 0 {name=p8 lab=g2}
-T {1.5 pF, ten times Cgs of M2: the divider costs under 1 dB} 240 -210 0 0 0.2 0.2 {}
+T {1.47 pF, ten times Cgs of M2: the divider costs under 1 dB} 240 -210 0 0 0.2 0.2 {}
 T {cascode} 380 -120 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 400 0 0 0 {name=M2
 l=0.13u
@@ -35,7 +35,7 @@ C {lab_pin.sym} 420 -30 0 0 {name=p9 lab=mid}
 C {lab_pin.sym} 380 0 0 0 {name=p10 lab=g2}
 C {lab_pin.sym} 420 30 0 0 {name=p11 lab=vss}
 C {lab_pin.sym} 420 0 0 0 {name=p12 lab=vss}
-T {20 fingers of 4 um in five RF cells at 7 mA: gm near 60 mS keeps
+T {20 fingers of 4 um in five RF cells at 7.25 mA: gm near 60 mS keeps
 its noise under 0.3 of F at 10.6 GHz} 460 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 400 -150 0 0 {name=M3
 l=0.13u
@@ -74,7 +74,7 @@ C {lab_pin.sym} 20 -30 0 0 {name=p19 lab=ib}
 C {lab_pin.sym} -20 0 0 0 {name=p20 lab=ib}
 C {lab_pin.sym} 20 30 0 0 {name=p21 lab=vss}
 C {lab_pin.sym} 20 0 0 0 {name=p22 lab=vss}
-T {one finger of M2's row: 0.35 mA sets 7 mA} -220 -60 0 0 0.2 0.2 {}
+T {one finger of M2's row: 0.36 mA sets 7.25 mA} -220 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 200 0 0 0 {name=Rb2
 w=0.5e-6
 l=3.6e-6
@@ -90,7 +90,7 @@ T {2 kohm: bias RC of 3.2 ns with Cc} 240 20 0 0 0.2 0.2 {}
 T {shunt-peaked load} 580 -20 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} 600 60 0 0 {name=Rd3
 w=10e-6
-l=1.15e-6
+l=1.12e-6
 model=rppd
 body=vss
 spiceprefix=X
@@ -99,7 +99,7 @@ m=1
 }
 C {lab_pin.sym} 600 30 0 0 {name=p25 lab=o2}
 C {lab_pin.sym} 600 90 0 0 {name=p26 lab=ldp}
-T {37 ohm in rppd: its drop stays near 0.27 V over temperature} 640 50 0 0 0.2 0.2 {}
+T {36 ohm in rppd: its drop stays near 0.27 V over temperature} 640 50 0 0 0.2 0.2 {}
 T {wire loads} 380 230 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cpara.sym} 400 300 0 0 {name=Cwg2 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 400 270 0 0 {name=p27 lab=g2}

@@ -24,7 +24,7 @@ C {lab_pin.sym} 420 -30 0 0 {name=p7 lab=d1}
 C {lab_pin.sym} 380 0 0 0 {name=p8 lab=g1}
 C {lab_pin.sym} 420 30 0 0 {name=p9 lab=rfin}
 C {lab_pin.sym} 420 0 0 0 {name=p10 lab=vss}
-T {20 fingers of 5 um in ten 2-finger RF cells: gm near 45 mS at 5 mA, and the
+T {20 fingers of 5 um in ten 2-finger RF cells: gm near 44 mS at 4.75 mA, and the
 kit's fixed gate resistance of each cell is shared ten ways, which buys 1.5 dB of NF} 460 -60 0 0 0.2 0.2 {}
 T {replica bias} -20 -120 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=Mr1
@@ -39,10 +39,10 @@ C {lab_pin.sym} 20 -30 0 0 {name=p11 lab=ib}
 C {lab_pin.sym} -20 0 0 0 {name=p12 lab=ib}
 C {lab_pin.sym} 20 30 0 0 {name=p13 lab=sr1}
 C {lab_pin.sym} 20 0 0 0 {name=p14 lab=vss}
-T {one finger of M1's row: 0.25 mA sets 5 mA} -220 -60 0 0 0.2 0.2 {}
+T {one finger of M1's row: 0.24 mA sets 4.75 mA} -220 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/rsil.sym} 20 150 0 0 {name=Rr1
 w=2e-6
-l=74.2e-6
+l=73.1e-6
 model=rsil
 body=vss
 spiceprefix=X
@@ -51,7 +51,7 @@ m=1
 }
 C {lab_pin.sym} 20 120 0 0 {name=p15 lab=sr1}
 C {lab_pin.sym} 20 180 0 0 {name=p16 lab=vss}
-T {263 ohm, 20 times the 13.1 ohm of Ls (7.3 nH)} 60 140 0 0 0.2 0.2 {}
+T {259 ohm, 20 times the 13 ohm of Ls (7.2 nH)} 60 140 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 200 0 0 0 {name=Rg1
 w=0.5e-6
 l=0.7e-6
@@ -77,7 +77,7 @@ T {5 pF: 10 ohm of gate reactance at 3.1 GHz} 240 140 0 0 0.2 0.2 {}
 T {drain load damping} 580 -120 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} 600 0 0 0 {name=Rd1
 w=1e-6
-l=19.1e-6
+l=29.9e-6
 model=rppd
 body=vss
 spiceprefix=X
@@ -86,11 +86,11 @@ m=1
 }
 C {lab_pin.sym} 600 -30 0 0 {name=p21 lab=d1}
 C {lab_pin.sym} 600 30 0 0 {name=p22 lab=x}
-T {5 kohm across L1: only trims the upper resonance,
+T {7.8 kohm across L1: only trims the upper resonance,
 since heavier damping costs NF at 10.6 GHz} 640 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 600 150 0 0 {name=Rd2
 w=2e-6
-l=2.7e-6
+l=3.66e-6
 model=rppd
 body=vss
 spiceprefix=X
@@ -99,7 +99,7 @@ m=1
 }
 C {lab_pin.sym} 600 120 0 0 {name=p23 lab=x}
 C {lab_pin.sym} 600 180 0 0 {name=p24 lab=vdd}
-T {383 ohm across L2: holds the load near rds at the lower resonance} 640 140 0 0 0.2 0.2 {}
+T {510 ohm across L2: holds the load near rds at the lower resonance} 640 140 0 0 0.2 0.2 {}
 T {wire loads} 380 230 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cpara.sym} 400 300 0 0 {name=Cwd1 model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} 400 270 0 0 {name=p25 lab=d1}

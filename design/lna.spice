@@ -5,13 +5,13 @@
 
 * common-gate stage and its dual-resonance load
 xcg rfin d1 x ib_cg vdd vss cg_stage
-xls rfin vss ind_q10 l=7.3n
-xl1 d1 x ind_q10 l=4.56n
-xl2 x vdd ind_q10 l=10.3n
+xls rfin vss ind_q10 l=7.2n
+xl1 d1 x ind_q10 l=3.55n
+xl2 x vdd ind_q10 l=9.9n
 
 * shunt-peaked cascode
 xcas x o2 ldp ib_cas vdd vss cas_stage
-xld ldp vdd ind_q10 l=0.62n
+xld ldp vdd ind_q10 l=0.83n
 
 * source follower into the mixer
 xbuf o2 fs rfout ib_buf vdd vss sf_buffer

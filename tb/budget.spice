@@ -7,8 +7,10 @@ vsupply vbat 0 {vdd}
 lbond vbat vbw 1n
 rbond vbw vdd_chip 0.1
 
+* The 1 uF block keeps the source from pulling rfin off its bias, as in the other benches.
 vin src 0 dc 0 ac 1
-rsource src rfin 50 noisy=0
+cblock src src2 1u
+rsource src2 rfin 50 noisy=0
 xdut rfin rfout vdd_chip 0 lna
 rload rfout 0 50 noisy=0
 cload rfout 0 100f
@@ -29,7 +31,7 @@ foreach frequency 3.1e9 6e9 10.6e9
   let gain_g2 = db(v(xdut.xcas.g2)/0.5)
   let gain_o2 = db(v(xdut.o2)/0.5)
   let gain_rfout = db(v(rfout)/0.5)
-  let rin = real(50*v(rfin)/(1 - v(rfin)))
+  let rin = real(50*v(rfin)/(v(src2) - v(rfin)))
   echo "node gains at $frequency Hz"
   print gain_d1 gain_x gain_g2 gain_o2 gain_rfout rin
   noise v(rfout) vin lin 2 $frequency $frequency 1

@@ -21,27 +21,30 @@ Figures at the typical corner (tt, 1.2 V, 27 C), from the schematic, made by `ma
 
 | Row | Limit | Typical | Source |
 |---|---|---|---|
-| S21, lowest in band | 10 dB or more | 13.5 dB | schematic, sparam |
-| S11, highest in band | -8 dB or less | -11.5 dB | schematic, sparam |
-| NF, highest in band | 4.5 dB or less | 3.86 dB | schematic, noise |
-| NF spread in band | 1.0 dB or less | 1.05 dB (unmet) | schematic, noise |
-| compression at 6 GHz, -21 dBm | 1 dB or less | 0.30 dB | schematic, compression |
-| Rollett K, 0.1 to 30 GHz | above 1 | 11.8 | schematic, sparam |
+| S21, lowest in band | 10 dB or more | 14.8 dB | schematic, sparam |
+| S11, highest in band | -8 dB or less | -10.5 dB | schematic, sparam |
+| NF, highest in band | 4.5 dB or less | 3.20 dB | schematic, noise |
+| NF spread in band | 1.0 dB or less | 0.44 dB | schematic, noise |
+| compression at 6 GHz, -21 dBm | 1 dB or less | 0.32 dB | schematic, compression |
+| Rollett K, 0.1 to 30 GHz | above 1 | 8.8 | schematic, sparam |
 | abs(Delta), 0.1 to 30 GHz | below 1 | 0.70 | schematic, sparam |
 | supply current | 24 mA or less | 21.8 mA | schematic, function |
-| 6 GHz tone gain from a supply ramp | 10 dB or more | 13.5 dB | schematic, function |
+| 6 GHz tone gain from a supply ramp | 10 dB or more | 14.8 dB | schematic, function |
 | bias start-up (100 ns and 10 us ramps) | 2 us or less | 0.14 us | schematic, startup |
-| S11 under mismatch (10 samples) | -8 dB or less | -11.3 dB worst | schematic, sparam |
+| S11 under mismatch (10 samples) | -8 dB or less | -10.2 dB worst | schematic, sparam |
 | idle ringing after a kick at o2 | 1% or less | below 1e-9 | schematic, ringing |
 | model S21 error at 6 GHz | 1 dB or less | not built | model |
 
-The datasheet (doc/datasheet.md) gives the corners, the node gains and the noise shares.
+Every transistor row is also met at the other three corners on the schematic (doc/corners.md). The drawn core, the model and the planted faults are not built yet and stand in signoff/pending.
+
+The datasheet (doc/datasheet.md) explains the design and gives the curves, and doc/budget.rst the node gains and noise shares.
 
 ## Building and testing
 
 ```
 make         # netlists from xschem, then every bench at typical
 make test    # Tcl tests of the benches' measurements, then signoff run on each configuration
+make budget datasheet plots   # regenerate doc/budget.rst, doc/corners.md (after make test) and doc/plots (needs gnuplot)
 ```
 
 `make test` is what CI runs (.ci/run). It needs ngspice 45, xschem, tclsh with tcllib, and the IHP SG13G2 kit under $PDK_ROOT.

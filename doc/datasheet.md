@@ -1,0 +1,74 @@
+# Limba datasheet
+
+Limba is a 3.1 to 10.6 GHz low-noise amplifier for a UWB ranging receiver, built from sg13_lv devices of IHP SG13G2 at 1.2 V. Every figure here comes from the schematic (the drawn core is not built yet), and each names the bench that made it.
+
+## How it works
+
+The input stage is a common-gate device M1, whose source is the input rfin and whose gate is AC-grounded by a 5 pF MIM. Its drain load has two parallel resonances. At the lower one, near 3 GHz, L1 is nearly a short and L2 resonates with the capacitance at d1 and x, and Rd2 across L2 sets the load resistance. At the upper one, near 10 GHz, L2 is open and the capacitance at d1, L1 and the capacitance at x form a pi network, lightly damped by Rd1 across L1. Between the two the load stays close to M1's rds, so the input resistance (rds + Z_L)/(1 + gm rds) stays near 2/gm and the noise factor near 1 + gamma/2 (Shim et al., Design of Full Band UWB Common-Gate LNA, Section II, equations 1 and 2). The DC path of M1 is vdd, L2, L1, M1 and Ls, so only the inductors' DC resistance (about 26 ohm) sits in it.
+
+The second stage is a cascode (M2 with M3 three times its width, gate at vdd) with a shunt-peaked load, Rd3 in series with Ld. It takes x through Cc, which is ten times M2's input capacitance, so little of the signal is lost in the coupling divider. The source follower Msf, with the choke Lf as its sink, drives the 50 ohm and 100 fF of the mixer's input through Cout.
+
+A self-biased beta multiplier in weak inversion (bias_ref) feeds each stage's replica through a PMOS mirror. Each replica is one finger of its RF device's row, with a source resistor of 20 times the DC resistance under that device, so the mirror sees the same drop as the RF device.
+
+| Stage | Device | Current at typical | Set by |
+|---|---|---|---|
+| common gate | M1, ten cells of 2 x 5 um | 4.75 mA | ib_cg, 0.24 mA, 20 to 1 |
+| cascode | M2, five cells of 4 x 4 um | 7.25 mA | ib_cas, 0.36 mA, 20 to 1 |
+| follower | Msf, 20 x 4 um | 8 mA | ib_buf, 0.40 mA, 20 to 1 |
+
+The supply current is 21.8 mA at typical (function bench, schematic), against the specification's 24 mA. The replicas, the reference core and the follower running a few percent above its ratio make up the rest.
+
+## Ports
+
+| Port | Function |
+|---|---|
+| rfin | RF input, 50 ohm, DC-coupled; it sits on the drop across Ls (about 60 mV) and must not be tied to ground |
+| rfout | RF output, AC-coupled, into 50 ohm and 100 fF |
+| vdd | 1.08 to 1.32 V |
+| vss | ground |
+
+## Inductors
+
+| Inductor | Between | Value |
+|---|---|---|
+| Ls | rfin and vss | 7.2 nH |
+| L1 | d1 and x | 3.55 nH |
+| L2 | x and vdd | 9.9 nH |
+| Ld | ldp and vdd | 0.83 nH |
+| Lf | fs and vss | 5 nH |
+
+All five are the lumped ind_q10 model: L in parallel with Rp = 20 w0 L, in series with Rs = w0 L/20, with w0 = 2 pi 5.73 GHz. Q peaks at 10 at 5.73 GHz and is 8.4 at the band edges, and Rs (1.8 ohm/nH) is the DC resistance. Both resistors make noise. The model has no winding capacitance, so self-resonance is not modelled, and a real coil of 9.9 nH must resonate well above 10.6 GHz for these figures to hold.
+
+## Performance at typical
+
+tt, 1.2 V, 27 C, schematic, from `make` (each bench once through `signoff sim`).
+
+| Figure | Limit | Typical | Bench |
+|---|---|---|---|
+| S21, lowest in band | 10 dB or more | 14.8 dB | sparam |
+| S11, highest in band | -8 dB or less | -10.5 dB | sparam |
+| NF, highest in band | 4.5 dB or less | 3.20 dB | noise |
+| NF spread in band | 1.0 dB or less | 0.44 dB | noise |
+| compression, -21 dBm at 6 GHz | 1 dB or less | 0.32 dB | compression |
+| Rollett K, 0.1 to 30 GHz | above 1 | 8.8 | sparam |
+| abs(Delta), 0.1 to 30 GHz | below 1 | 0.70 | sparam |
+| supply current | 24 mA or less | 21.8 mA | function |
+| 6 GHz gain from a supply ramp | 10 dB or more | 14.8 dB | function |
+
+![S-parameters at typical](plots/sparam.png)
+
+![Noise figure at typical](plots/noise.png)
+
+The plots come from the curves bench at typical (`make plots`). doc/corners.md gives every row at each of the four corners, from the last `signoff run`, and doc/budget.rst gives the node gains and the shares of the noise factor at 3.1, 6 and 10.6 GHz.
+
+## Noise
+
+At 6 GHz the noise factor is about 1.9, and about a third of the excess comes from M1's channel. M1's gate resistance, its body and gate-current noise, the load resistors and the inductors' loss each add about 0.05 to 0.1, and the second stage adds about 0.15. At 3.1 GHz Rd2 matters more, since the load is set by it at the lower resonance. At 10.6 GHz the pi network and M2 grow. The kit's RF model gives each instance a fixed gate resistance, so M1 and M2 are split into RF cells to share it (doc/notes/gate_resistance.md).
+
+## Stability
+
+Rollett K stays above 8 and abs(Delta) below 0.72 from 0.1 to 30 GHz at every corner. Because K at the ports says nothing of a loop inside the amplifier, the ringing bench starts from the operating point, kicks o2 with 4 fC, and runs 100 ns with a 2 ps step ceiling. The ring at rfout has died to below 1e-8 of its first peak-to-peak at every corner (doc/corners.md).
+
+## Not yet done
+
+The drawn core, the Verilog-A model and its agreement row, the planted faults and the corner-crossing runs are not built yet. They stand in signoff/pending.
