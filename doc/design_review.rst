@@ -94,8 +94,9 @@ its item stands in ``signoff/pending``.
      - A fixed 2 ps step in the function transient takes about 25 minutes
        a corner.
      - breaks the CI time
-     - The function deck sets no TMAX, so the step grows before the tone.
-     - CI time
+     - The function deck lets the step grow to 1 ns while idle, and a
+       supply breakpoint at the tone's start brings it back down.
+     - CI time (about 2 s a corner for the function bench)
    * - 12
      - K > 1 at the ports says nothing of an oscillation inside the
        amplifier (the follower shows a negative resistance at its gate).
@@ -109,9 +110,12 @@ its item stands in ``signoff/pending``.
        integration damps a 15 GHz ring by a factor of about 2000.
      - would ship an oscillating amplifier
      - A separate ringing bench starts from the operating point, kicks o2
-       with 4 fC and runs 100 ns with a 2 ps step ceiling. Its row holds
-       the ripple over the last 10 ns to 1% of the first 10 ns.
-     - ringing at every corner (row idle_ringing)
+       with 4 fC and runs 100 ns with a 2 ps step ceiling and trapezoidal
+       integration, which does not damp a ring (a lossless test tank reads
+       1.00). Its row holds the ripple over the last 10 ns to 1% of the
+       first 10 ns.
+     - ringing at every corner (row idle_ringing), its cases in
+       tests/decks.test
    * - 14
      - Second-stage noise breaks NF at the top edge: with the pi network
        and a 6 dB divider, the source resistance appears at g2 as 63 ohm,

@@ -7,7 +7,8 @@ vsupply vbat 0 {vdd}
 lbond vbat vbw 1n
 rbond vbw vdd_chip 0.1
 
-rsource rfin 0 50
+rsource port1 0 50
+cblock port1 rfin 1u
 xdut rfin rfout vdd_chip 0 lna
 rload rfout 0 50
 cload rfout 0 100f
@@ -16,7 +17,9 @@ cload rfout 0 100f
 ikick 0 xdut.o2 dc 0 pulse(0 200u 1n 5p 5p 20p 1)
 
 .control
-* A 2 ps ceiling keeps a 15 GHz ring resolved; a free-growing step would damp it numerically.
+* Trapezoidal integration with a 2 ps ceiling keeps a 15 GHz ring as it is. Gear, which the
+* other benches use, and a free-growing step both damp a ring numerically.
+option method=trap
 tran 1p 101n 0 2p
 
 let idd = 0

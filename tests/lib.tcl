@@ -58,13 +58,16 @@ proc bench::deck {deck_file case_file idd_min} {
 }
 
 # Figures from an ngspice log. A line of the form "name = value" whose value
-# is not a number is an error, and so is a name printed twice.
+# is not a number is an error, and so is a name printed twice. A meas line
+# ("name = value from= ... to= ...") counts as its value.
 proc bench::parse {log} {
     set figures [dict create]
     foreach line [split $log \n] {
         if {![regexp {^\s*([A-Za-z_]\w*)\s+=\s*(.*?)\s*$} $line -> name value]} {
             continue
         }
+        # a meas result carries its window or crossing after the number
+        regexp {^(\S+)\s+(at|from|with)=} $value -> value
         if {![regexp {^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$} $value]} {
             error "garbled figure: $line"
         }

@@ -1,0 +1,139 @@
+# Known-answer tests of the report scripts (budget and datasheet tables)
+
+package require tcltest 2.5
+namespace import ::tcltest::*
+configure {*}$argv
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root tests lib.tcl]
+
+# A budget log in the budget bench's format. Each device line is
+# sqrt(share * gain^2 * 4 k T0 Rs), so its share of F - 1 is known, and
+# F - 1 is the sum of the shares.
+proc budget_log {sections} {
+    set source [expr {4 * 1.380649e-23 * 290 * 50}]
+    set names {
+        channel onoise_n.xdut.xcg.xm1.nsg13_lv_nmos_idid
+        gate    onoise_n.xdut.xcg.xm1.nsg13_lv_nmos_rgate
+        ls      onoise_r.xdut.xls.rser
+        m2      onoise_n.xdut.xcas.xm2.nsg13_lv_nmos
+    }
+    set text ""
+    foreach {frequency gain shares} $sections {
+        set total 0.0
+        foreach {key share} $shares {
+            set total [expr {$total + $share}]
+        }
+        set input [expr {sqrt($source * $total)}]
+        append text "node gains at $frequency Hz\n"
+        foreach name {gain_d1 gain_x gain_g2 gain_o2 gain_rfout} value {18 15 14 20 15} {
+            append text "$name = $value\n"
+        }
+        append text "rin = 50\nnoise summary at $frequency Hz\n"
+        append text "inoise_spectrum = $input\nonoise_spectrum = [expr {$input * $gain}]\n"
+        foreach {key share} $shares {
+            append text "[dict get $names $key] = [expr {sqrt($share * $gain ** 2 * $source)}]\n"
+        }
+    }
+    return $text
+}
+
+proc run_script {script args} {
+    global root
+    set status [catch {exec tclsh [file join $root scripts $script] {*}$args 2>@1} output]
+    return [list $status $output]
+}
+
+set folders {}
+
+proc write_file {text} {
+    set folder [bench::folder]
+    lappend ::folders $folder
+    set path [file join $folder input]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}
+
+# the row of a list table whose first cell is label, as a list of cells
+proc table_row {text label} {
+    set lines [split $text \n]
+    set index [lsearch -exact $lines "   * - $label"]
+    if {$index < 0} {
+        return {}
+    }
+    set cells {}
+    foreach line [lrange $lines [expr {$index + 1}] [expr {$index + 3}]] {
+        regexp {^     - (.*)$} $line -> cell
+        lappend cells $cell
+    }
+    return $cells
+}
+
+# Shares are chosen so that each frequency has its own largest source, and the
+# third frequency has another gain, which must cancel.
+set sections {
+    3.1e9  10 {channel 0.6 gate 0.1 ls 0.2 m2 0.1}
+    6e9    10 {channel 0.1 gate 0.5 ls 0.1 m2 0.3}
+    1.06e10 3 {channel 0.2 gate 0.1 ls 0.1 m2 0.6}
+}
+
+test budget-shares {shares of F - 1 at each frequency} -body {
+    lassign [run_script budget.tcl [write_file [budget_log $sections]] typical] status output
+    list $status [table_row $output {M1 channel}] [table_row $output {M1 gate resistance}] \
+        [table_row $output {Ls, L1 and L2}] [table_row $output M2] [table_row $output {F - 1, all}] \
+        [table_row $output {NF (dB)}] [table_row $output other]
+} -result {0 {0.600 0.100 0.200} {0.100 0.500 0.100} {0.200 0.100 0.100} {0.100 0.300 0.600} {1.000 1.000 1.000} {3.01 3.01 3.01} {0.000 0.000 0.000}}
+
+test budget-gains {node gains are copied per frequency} -body {
+    lassign [run_script budget.tcl [write_file [budget_log $sections]] typical] status output
+    list $status [table_row $output {x (dB)}] [table_row $output {Re Zin (ohm)}]
+} -result {0 {15.0 15.0 15.0} {50.0 50.0 50.0}}
+
+test budget-cut {a log with a frequency missing fails} -body {
+    lassign [run_script budget.tcl [write_file [budget_log [lrange $sections 0 5]]] typical] status output
+    list $status [string match "*expected three frequencies*" $output]
+} -result {1 1}
+
+test budget-missing {a missing log fails} -body {
+    lindex [run_script budget.tcl /nonexistent/run.log typical] 0
+} -result 1
+
+test budget-no-input-noise {a section without inoise_spectrum fails} -body {
+    set text [regsub -all -line {^inoise_spectrum = .*$} [budget_log $sections] {}]
+    lassign [run_script budget.tcl [write_file $text] typical] status output
+    list $status [string match "*no inoise_spectrum*" $output]
+} -result {1 1}
+
+# datasheet: least and greatest of a corner's runs, whichever comes first
+test datasheet-ranges {ranges in both orders, and a dash where a row is not held} -body {
+    set folder [bench::folder]
+    lappend folders $folder
+    file copy [file join $root tests cases values.csv] [file join $root tests cases table.md] $folder
+    lassign [run_script datasheet.tcl $folder] status output
+    list $status \
+        [regexp -line {^\| s21 \| dB \| 14.5 \| - \| 11.5 \| - \| schematic \|$} $output] \
+        [regexp -line {^\| startup \| us \| 0.1 to 0.3 \(2 runs\) \| 0.1 to 0.3 \(2 runs\) \| - \| - \| schematic \|$} $output]
+} -result {0 1 1}
+
+test datasheet-garbled {a value that is not a number fails} -body {
+    set folder [bench::folder]
+    lappend folders $folder
+    file copy [file join $root tests cases table.md] $folder
+    set channel [open [file join $folder values.csv] w]
+    puts $channel "row,where,value,unit,netlist\ns21,typical,high,dB,schematic"
+    close $channel
+    lindex [run_script datasheet.tcl $folder] 0
+} -result 1
+
+test datasheet-missing {a folder without values.csv fails} -body {
+    set folder [bench::folder]
+    lappend folders $folder
+    lindex [run_script datasheet.tcl $folder] 0
+} -result 1
+
+foreach folder $folders {
+    file delete -force $folder
+}
+cleanupTests

@@ -29,10 +29,10 @@ Figures at the typical corner (tt, 1.2 V, 27 C), from the schematic, made by `ma
 | Rollett K, 0.1 to 30 GHz | above 1 | 8.8 | schematic, sparam |
 | abs(Delta), 0.1 to 30 GHz | below 1 | 0.70 | schematic, sparam |
 | supply current | 24 mA or less | 21.8 mA | schematic, function |
-| 6 GHz tone gain from a supply ramp | 10 dB or more | 14.8 dB | schematic, function |
+| 6 GHz tone gain from a supply ramp | 10 dB or more | 14.9 dB | schematic, function |
 | bias start-up (100 ns and 10 us ramps) | 2 us or less | 0.14 us | schematic, startup |
 | S11 under mismatch (10 samples) | -8 dB or less | -10.2 dB worst | schematic, sparam |
-| idle ringing after a kick at o2 | 1% or less | below 1e-9 | schematic, ringing |
+| idle ringing after a kick at o2 | 1% or less | below 1e-6 | schematic, ringing |
 | model S21 error at 6 GHz | 1 dB or less | not built | model |
 
 Every transistor row is also met at the other three corners on the schematic (doc/corners.md). The drawn core, the model and the planted faults are not built yet and stand in signoff/pending.

@@ -13,12 +13,12 @@ Where a row was run more than once at a corner (supply ramps, mismatch samples),
 | rollett_k |  | 8.846 | 11.34 | 10.7 | 8.031 | schematic |
 | delta |  | 0.703 | 0.6955 | 0.6905 | 0.7143 | schematic |
 | supply_current | mA | 21.76 | - | - | - | schematic |
-| function_typical | dB | 14.77 | - | - | - | schematic |
-| function | dB | 14.77 | 13.68 | 11.75 | 17.15 | schematic |
+| function_typical | dB | 14.87 | - | - | - | schematic |
+| function | dB | 14.87 | 13.82 | 11.94 | 17.22 | schematic |
 | startup | us | 0 to 0.1434 (2 runs) | 0.2 to 0.257 (2 runs) | 0 to 0.1972 (2 runs) | 0 to 0.1057 (2 runs) | schematic |
 | startup_mismatch | us | - | 0.11 to 0.24 (20 runs) | - | - | schematic |
 | s11_mismatch | dB | -10.77 to -10.25 (10 runs) | - | - | - | schematic |
-| idle_ringing |  | 2.48e-10 | 1.963e-09 | 4.688e-10 | 2.75e-10 | schematic |
+| idle_ringing |  | 4.01e-07 | 1.838e-07 | 1.251e-07 | 1.482e-07 | schematic |
 
 ## Worst case of each row, as signoff reports it
 
@@ -31,12 +31,12 @@ Where a row was run more than once at a corner (supply ramps, mismatch samples),
 | gain compression at 6 GHz with a -21 dBm tone, one transient against the small-signal S21 of the same corner | at most 1 | 0.41071 | dB | fast_cold | 0.32423 | 0.41071 | met on the schematic |
 | Rollett stability factor K, lowest from 0.1 to 30 GHz | at least 1 | 8.0311 |  | fast_cold | 8.0311 | 11.344 | met on the schematic |
 | \|Delta\| of the S-matrix, highest from 0.1 to 30 GHz | at most 1 | 0.71434 |  | fast_cold | 0.69045 | 0.71434 | met on the schematic |
-| supply current, idle, from the start-up transient | at most 24 | 21.763 | mA | typical | 21.763 | 21.763 | met on the schematic |
-| whole circuit from a supply ramp: 6 GHz tone gain in one transient | at least 10 | 14.772 | dB | typical | 14.772 | 14.772 | met on the schematic |
-| whole circuit from a supply ramp: 6 GHz tone gain in one transient | at least 10 | 11.753 | dB | slow_hot | 11.753 | 17.149 | met on the schematic |
+| supply current, idle, from the start-up transient | at most 24 | 21.756 | mA | typical | 21.756 | 21.756 | met on the schematic |
+| whole circuit from a supply ramp: 6 GHz tone gain in one transient | at least 10 | 14.871 | dB | typical | 14.871 | 14.871 | met on the schematic |
+| whole circuit from a supply ramp: 6 GHz tone gain in one transient | at least 10 | 11.938 | dB | slow_hot | 11.938 | 17.216 | met on the schematic |
 | bias reference: from the supply at 90% to its current within 2% of final, fast and slow supply ramps | at most 2 | 0.25704 | us | slow_cold ramp=100n | 0 | 0.25704 | met on the schematic |
 | bias reference start-up under mismatch, slow supply ramp | at most 2 | 0.24 | us | slow_cold ramp=10u sample 3 | 0.11 | 0.24 | met on the schematic |
 | input match under mismatch of the bias mirrors that set the transconductance | at most -8 | -10.247 | dB | typical sample 4 | -10.774 | -10.247 | met on the schematic |
 | \|S21 of the Verilog-A model less S21 of the extracted circuit\| at 6 GHz | at most 1 |  | dB |  |  |  | not measured |
 | input third-order intercept at 6 GHz, from the model | at least -8 |  | dBm |  |  |  | not measured (stretch) |
-| rfout ripple over the last 10 ns of a 100 ns idle run, against its first 10 ns after a 4 fC kick at o2 | at most 0.01 | 1.9633e-09 |  | slow_cold | 2.4798e-10 | 1.9633e-09 | met on the schematic |
+| rfout ripple over the last 10 ns of a 100 ns idle run, against its first 10 ns after a 4 fC kick at o2 | at most 0.01 | 4.0097e-07 |  | typical | 1.2507e-07 | 4.0097e-07 | met on the schematic |

@@ -53,7 +53,7 @@ tt, 1.2 V, 27 C, schematic, from `make` (each bench once through `signoff sim`).
 | Rollett K, 0.1 to 30 GHz | above 1 | 8.8 | sparam |
 | abs(Delta), 0.1 to 30 GHz | below 1 | 0.70 | sparam |
 | supply current | 24 mA or less | 21.8 mA | function |
-| 6 GHz gain from a supply ramp | 10 dB or more | 14.8 dB | function |
+| 6 GHz gain from a supply ramp | 10 dB or more | 14.9 dB | function |
 
 ![S-parameters at typical](plots/sparam.png)
 
@@ -67,7 +67,7 @@ At 6 GHz the noise factor is about 1.9, and about a third of the excess comes fr
 
 ## Stability
 
-Rollett K stays above 8 and abs(Delta) below 0.72 from 0.1 to 30 GHz at every corner. Because K at the ports says nothing of a loop inside the amplifier, the ringing bench starts from the operating point, kicks o2 with 4 fC, and runs 100 ns with a 2 ps step ceiling. The ring at rfout has died to below 1e-8 of its first peak-to-peak at every corner (doc/corners.md).
+Rollett K stays above 8 and abs(Delta) below 0.72 from 0.1 to 30 GHz at every corner. Because K at the ports says nothing of a loop inside the amplifier, the ringing bench starts from the operating point, kicks o2 with 4 fC, and runs 100 ns with a 2 ps step ceiling. The bench integrates with the trapezoidal rule, which does not damp a ring numerically. The ring at rfout has died to below 1e-6 of its first peak-to-peak at every corner (doc/corners.md).
 
 ## Not yet done
 

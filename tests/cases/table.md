@@ -1,0 +1,3 @@
+| Row | Limit | Worst |
+|---|---|---|
+| S21 | at least 10 | 11.5 |
