@@ -27,7 +27,7 @@ let idd = -i(vsup)
 if idd >= idd_min
 
   * stability, 0.1 to 30 GHz
-  sp dec 100 0.1e9 30e9
+  sp dec 100 0.1e9 30.2e9
   let delta = mag(S_1_1*S_2_2 - S_1_2*S_2_1)
   let rollett = (1 - mag(S_1_1)^2 - mag(S_2_2)^2 + delta^2)/(2*mag(S_1_2*S_2_1))
   let k_min = vecmin(rollett)
@@ -50,7 +50,7 @@ if idd >= idd_min
   let delta_max = sp1.delta_max
 
   * A failed sweep leaves the previous plot current, so both grids are checked.
-  if sp1.points = 248 and length(frequency) = 76 and abs(frequency[29] - 6e9) < 1 and length(k_min) = 1 and length(delta_max) = 1
+  if sp1.points = 249 and length(frequency) = 76 and abs(frequency[29] - 6e9) < 1 and length(k_min) = 1 and length(delta_max) = 1
     echo "s21_min_db = $&s21_min_db"
     echo "s11_max_db = $&s11_max_db"
     echo "k_min = $&k_min"

@@ -14,7 +14,7 @@ source [file join [file dirname [file normalize [info script]]] lib.tcl]
 #   Delta = S11 S22 - S12 S21, K = (1 - |S11|^2 - |S22|^2 + |Delta|^2)/(2 |S12 S21|)
 # A lossless element across a port leaves K as it is, so a purely resistive
 # case keeps its resistive K at every frequency. The wide sweep ends at
-# 29.51 GHz (the last point of 100 a decade from 0.1 GHz under 30 GHz).
+# 30.2 GHz (the first point of 100 a decade from 0.1 GHz at or above 30 GHz).
 
 test sparam-attenuator {matched 6.02 dB pi, 12 mA from the supply} -body {
     # S11 = S22 = 0 and S21 = S12 = 1/2 without the 100 fF, so
@@ -68,12 +68,12 @@ test sparam-lowpass {low-pass, worst S21 and S11 at 10.6 GHz, K and Delta at 0.1
     }
 } -result {}
 
-test sparam-highpass {high-pass, worst S21 and S11 at 3.1 GHz, K and Delta at 29.5 GHz} -body {
+test sparam-highpass {high-pass, worst S21 and S11 at 3.1 GHz, K and Delta at 30.2 GHz} -body {
     # 200 ohm to ground, 0.5 pF in series, 300 ohm to ground. K falls towards
     # 1 and |Delta| rises as the capacitor shorts the two shunt resistors.
     bench::compare [bench::run sparam highpass -idd_min 0] {
-        k_min        1.0039   0.01
-        delta_max    0.6966   0.01
+        k_min        1.0037   0.01
+        delta_max    0.6987   0.01
         s21_min_db  -5.8845   0.05
         s11_max_db  -6.2709   0.05
         s21_3g1_db  -5.8845   0.05
