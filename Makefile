@@ -41,7 +41,8 @@ budget: netlists
 
 # datasheet plots at typical; needs gnuplot with the pngcairo terminal
 plots: netlists
-	signoff sim signoff/lna.toml curves --corner typical --schematic > build/benches/curves.typical.log 2>&1 || true
+	@mkdir -p build/benches
+	signoff sim signoff/lna.toml curves --corner typical --schematic > build/benches/curves.typical.log 2>&1
 	tclsh scripts/plots.tcl build/signoff/lna.sim.curves/spec/curves/typical doc/plots
 
 # corner tables from the last signoff run

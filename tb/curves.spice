@@ -36,6 +36,9 @@ noise v(rfout2) vin lin 76 3.1e9 10.6e9
 setplot noise1
 let nf = 10*log10(1 + inoise_spectrum^2/(4*1.380649e-23*290*50))
 wrdata curves_noise.txt nf
+* two copies of the amplifier share the supply
+let idd_ma = op1.idd*1e3/2
+print idd_ma
 .endc
 
 .end
