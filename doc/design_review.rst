@@ -23,7 +23,7 @@ its item stands in ``signoff/pending``.
        about 320 ohm in M1's DC path, a 1.8 V drop at 5 mA.
      - blocks every row
      - Rd1 is placed across L1 and Rd2 across L2, so only the inductors'
-       DC resistance (about 26 ohm with L1 and L2 as built) carries M1's
+       DC resistance (about 37 ohm for Ls, L1 and L2 as built) carries M1's
        current.
      - function (idle current, gain), sparam (s11), noise
    * - 2
@@ -47,7 +47,7 @@ its item stands in ``signoff/pending``.
        later stages add up to 1.1 to F, and the spread reaches 1.1 to
        1.8 dB.
      - blocks nf, nf_spread
-     - Noise is budgeted at 3.1, 6 and 10.6 GHz, with M2 at 7 mA. The
+     - Noise is budgeted at 3.1, 6 and 10.6 GHz, with M2 at 7.25 mA. The
        contributions at the three frequencies are recorded in the datasheet.
      - noise (nf at every corner, nf_spread at typical)
    * - 5
@@ -122,7 +122,7 @@ its item stands in ``signoff/pending``.
        and M2 at 4 mA adds about 1.0 to F.
      - blocks nf and nf_spread
      - Cc is ten times M2's Cgs, so the divider costs under 1 dB. M2 runs
-       at 7 mA in five RF cells, which shares out the kit's fixed gate
+       at 7.25 mA in five RF cells, which shares out the kit's fixed gate
        resistance. Its share of F at 3.1, 6 and 10.6 GHz is in the
        datasheet.
      - noise at every corner, contributions in the datasheet

@@ -4,7 +4,7 @@ Limba is a 3.1 to 10.6 GHz low-noise amplifier for a UWB ranging receiver, built
 
 ## How it works
 
-The input stage is a common-gate device M1, whose source is the input rfin and whose gate is AC-grounded by a 5 pF MIM. Its drain load has two parallel resonances. At the lower one, near 3 GHz, L1 is nearly a short and L2 resonates with the capacitance at d1 and x, and Rd2 across L2 sets the load resistance. At the upper one, near 10 GHz, L2 is open and the capacitance at d1, L1 and the capacitance at x form a pi network, lightly damped by Rd1 across L1. Between the two the load stays close to M1's rds, so the input resistance (rds + Z_L)/(1 + gm rds) stays near 2/gm and the noise factor near 1 + gamma/2 (Shim et al., Design of Full Band UWB Common-Gate LNA, Section II, equations 1 and 2). The DC path of M1 is vdd, L2, L1, M1 and Ls, so only the inductors' DC resistance (about 26 ohm) sits in it.
+The input stage is a common-gate device M1, whose source is the input rfin and whose gate is AC-grounded by a 5 pF MIM. Its drain load has two parallel resonances. At the lower one, near 3 GHz, L1 is nearly a short and L2 resonates with the capacitance at d1 and x, and Rd2 across L2 sets the load resistance. At the upper one, near 10 GHz, L2 is open and the capacitance at d1, L1 and the capacitance at x form a pi network, lightly damped by Rd1 across L1. Between the two the load stays close to M1's rds, so the input resistance (rds + Z_L)/(1 + gm rds) stays near 2/gm and the noise factor near 1 + gamma/2 (Shim et al., Design of Full Band UWB Common-Gate LNA, Section II, equations 1 and 2). The DC path of M1 is vdd, L2, L1, M1 and Ls, so only the inductors' DC resistance (about 37 ohm, 0.18 V at 4.75 mA) sits in it.
 
 The second stage is a cascode (M2 with M3 three times its width, gate at vdd) with a shunt-peaked load, Rd3 in series with Ld. It takes x through Cc, which is ten times M2's input capacitance, so little of the signal is lost in the coupling divider. The source follower Msf, with the choke Lf as its sink, drives the 50 ohm and 100 fF of the mixer's input through Cout.
 
