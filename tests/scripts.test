@@ -44,11 +44,17 @@ proc run_script {script args} {
     return [list $status $output]
 }
 
+# run folders, removed at the end
 set folders {}
 
-proc write_file {text} {
+proc scratch_folder {} {
     set folder [bench::folder]
     lappend ::folders $folder
+    return $folder
+}
+
+proc write_file {text} {
+    set folder [scratch_folder]
     set path [file join $folder input]
     set channel [open $path w]
     puts -nonewline $channel $text
@@ -108,8 +114,7 @@ test budget-no-input-noise {a section without inoise_spectrum fails} -body {
 
 # datasheet: least and greatest of a corner's runs, whichever comes first
 test datasheet-ranges {ranges in both orders, and a dash where a row is not held} -body {
-    set folder [bench::folder]
-    lappend folders $folder
+    set folder [scratch_folder]
     file copy [file join $root tests cases values.csv] [file join $root tests cases table.md] $folder
     lassign [run_script datasheet.tcl $folder] status output
     list $status \
@@ -118,8 +123,7 @@ test datasheet-ranges {ranges in both orders, and a dash where a row is not held
 } -result {0 1 1}
 
 test datasheet-garbled {a value that is not a number fails} -body {
-    set folder [bench::folder]
-    lappend folders $folder
+    set folder [scratch_folder]
     file copy [file join $root tests cases table.md] $folder
     set channel [open [file join $folder values.csv] w]
     puts $channel "row,where,value,unit,netlist\ns21,typical,high,dB,schematic"
@@ -128,8 +132,7 @@ test datasheet-garbled {a value that is not a number fails} -body {
 } -result 1
 
 test datasheet-missing {a folder without values.csv fails} -body {
-    set folder [bench::folder]
-    lappend folders $folder
+    set folder [scratch_folder]
     lindex [run_script datasheet.tcl $folder] 0
 } -result 1
 
