@@ -12,7 +12,7 @@ XSCHEM := HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile $(PDK_ROOT)/ihp-sg13g2
 
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists benches budget datasheet plots test unit signoff clean
+.PHONY: all netlists benches budget datasheet plots p1db test unit signoff clean
 
 all: netlists benches budget
 
@@ -48,6 +48,13 @@ plots: netlists
 # corner tables from the last signoff run
 datasheet:
 	tclsh scripts/datasheet.tcl build/signoff/lna/spec > doc/corners.md
+
+# input 1 dB compression point at the four corners, outside CI
+p1db: netlists
+	@mkdir -p build/benches
+	signoff sim signoff/lna.toml p1db --corner typical,slow_cold,slow_hot,fast_cold -j 4 > build/benches/p1db.log 2>&1
+	tclsh scripts/p1db.tcl build/benches/p1db.log build/signoff/lna.sim.p1db/spec/p1db > build/benches/p1db.md
+	mv build/benches/p1db.md doc/p1db.md
 
 unit:
 	tclsh tests/all.tcl

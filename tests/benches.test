@@ -183,6 +183,28 @@ test compression-cubic {y = 10 x - 1000 x^3} -body {
     }
 } -result {}
 
+# Input 1 dB compression point
+
+test p1db-cubic {y = 10 x - 1000 x^3 behind 50 ohm} -body {
+    # The fundamental falls as 1 - 75 A^2 with A = EMF/2 at rfin, which is
+    # 0.861 dB at -19 dBm and 1.099 dB at -18 dBm. The straight line between
+    # them crosses 1 dB at -18.417 dBm (the exact point is -18.386 dBm).
+    bench::compare [bench::run p1db cubic_gain] {
+        p1db_dbm   -18.417  0.03
+        gain_ac_db  13.941  0.02
+    }
+} -result {}
+
+test p1db-linear {no compression up to 0 dBm, so no figure} -body {
+    set figures [bench::run p1db linear_gain]
+    list [dict exists $figures p1db_dbm] [string match "*no level from*" $bench::log]
+} -result {0 1}
+
+test p1db-idle {no supply current, so no figure} -body {
+    set figures [bench::run p1db tee]
+    list [dict exists $figures p1db_dbm] [string match "*bias is off*" $bench::log]
+} -result {0 1}
+
 # Missing and garbled input
 
 test error-missing-dut {DUT file missing} -body {

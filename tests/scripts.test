@@ -136,6 +136,41 @@ test datasheet-missing {a folder without values.csv fails} -body {
     lindex [run_script datasheet.tcl $folder] 0
 } -result 1
 
+# p1db: a run folder with a log for each corner, in the p1db bench's format
+proc p1db_folder {values} {
+    set folder [scratch_folder]
+    foreach {corner p1db} $values {
+        file mkdir [file join $folder $corner]
+        set channel [open [file join $folder $corner run.log] w]
+        puts $channel "level -22 dBm: gain 14.5 dB, compression 0.2 dB"
+        puts $channel "level -21 dBm: gain 14.4 dB, compression 0.3 dB"
+        puts $channel "p1db_dbm = $p1db\ngain_ac_db = 14.7"
+        close $channel
+    }
+    return $folder
+}
+
+set p1db_sim_log [write_file "Not a sign-off. Schematic of cg_stage, cas_stage; runs in somewhere\n"]
+
+test p1db-table {each corner's P1dB lands in its own row} -body {
+    set folder [p1db_folder {typical -16.5 slow_cold -17.25 slow_hot -15.75 fast_cold -18.0}]
+    lassign [run_script p1db.tcl $p1db_sim_log $folder] status output
+    list $status \
+        [regexp -line {^\| slow_cold \| -17.25 \| 14.70 \| 0.30 \|$} $output] \
+        [regexp -line {^\| fast_cold \| -18.00 \| 14.70 \| 0.30 \|$} $output] \
+        [regexp -line {Schematic of cg_stage, cas_stage\.} $output]
+} -result {0 1 1 1}
+
+test p1db-missing-corner {a corner without a log fails} -body {
+    set folder [p1db_folder {typical -16.5 slow_cold -17.25 slow_hot -15.75}]
+    lindex [run_script p1db.tcl $p1db_sim_log $folder] 0
+} -result 1
+
+test p1db-garbled {a P1dB that is not a number fails} -body {
+    set folder [p1db_folder {typical -16.5 slow_cold high slow_hot -15.75 fast_cold -18.0}]
+    lindex [run_script p1db.tcl $p1db_sim_log $folder] 0
+} -result 1
+
 foreach folder $folders {
     file delete -force $folder
 }
