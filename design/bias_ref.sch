@@ -299,9 +299,23 @@ C {lab_pin.sym} 3730 -50 0 0 {name=l86 lab=pgb}
 C {lab_pin.sym} 3770 -20 0 1 {name=l87 lab=ib_buf}
 C {lab_pin.sym} 3770 -50 0 1 {name=l88 lab=vdd}
 T {16x MPB: 0.40 mA, wide since its replica leaves 0.18 V} 3820 -75 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3750 150 0 0 {name=MOG3
+l=0.5u
+w=40u
+ng=4
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 3770 120 0 1 {name=l90 lab=vdd}
+C {lab_pin.sym} 3730 150 0 0 {name=l91 lab=pga}
+C {lab_pin.sym} 3770 180 0 1 {name=l92 lab=ib_g3}
+C {lab_pin.sym} 3770 150 0 1 {name=l93 lab=vdd}
+T {2x MPA: 50 uA for the cascode gate stack. It leaves saturation when the stack reaches vdd} 3820 125 0 0 0.2 0.2 {}
 C {iopin.sym} -300 -400 0 0 {name=p1 lab=ib_cg}
 C {iopin.sym} -300 -380 0 0 {name=p2 lab=ib_cas}
 C {iopin.sym} -300 -360 0 0 {name=p3 lab=ib_buf}
-C {iopin.sym} -300 -340 0 0 {name=p4 lab=vdd}
-C {iopin.sym} -300 -320 0 0 {name=p5 lab=vss}
+C {iopin.sym} -300 -340 0 0 {name=p6 lab=ib_g3}
+C {iopin.sym} -300 -320 0 0 {name=p4 lab=vdd}
+C {iopin.sym} -300 -300 0 0 {name=p5 lab=vss}
 T {Weak-inversion beta multiplier with PMOS outputs for the stage replicas} -300 -650 0 0 0.3 0.3 {}

@@ -8,8 +8,9 @@ C {iopin.sym} -400 -300 0 0 {name=p1 lab=x}
 C {iopin.sym} -400 -270 0 0 {name=p2 lab=o2}
 C {iopin.sym} -400 -240 0 0 {name=p3 lab=ldp}
 C {iopin.sym} -400 -210 0 0 {name=p4 lab=ib}
-C {iopin.sym} -400 -180 0 0 {name=p5 lab=vdd}
-C {iopin.sym} -400 -150 0 0 {name=p6 lab=vss}
+C {iopin.sym} -400 -180 0 0 {name=p33 lab=ib_g3}
+C {iopin.sym} -400 -150 0 0 {name=p5 lab=vdd}
+C {iopin.sym} -400 -120 0 0 {name=p6 lab=vss}
 T {input coupling} 180 -320 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 200 -200 0 0 {name=Cc
 model=cap_cmim
@@ -24,7 +25,7 @@ T {1.47 pF, ten times Cgs of M2: the divider costs under 1 dB} 240 -210 0 0 0.2 
 T {cascode} 380 -120 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 400 0 0 0 {name=M2
 l=0.13u
-w=16u
+w=24u
 ng=4
 m=5
 rfmode=1
@@ -35,22 +36,22 @@ C {lab_pin.sym} 420 -30 0 0 {name=p9 lab=mid}
 C {lab_pin.sym} 380 0 0 0 {name=p10 lab=g2}
 C {lab_pin.sym} 420 30 0 0 {name=p11 lab=vss}
 C {lab_pin.sym} 420 0 0 0 {name=p12 lab=vss}
-T {20 fingers of 4 um in five RF cells at 7.25 mA: gm near 60 mS keeps
-its noise under 0.3 of F at 10.6 GHz} 460 -60 0 0 0.2 0.2 {}
+T {20 fingers of 6 um in five RF cells at 7.25 mA: the wide fingers keep
+Vdsat near 0.25 V, so the stack fits at slow_cold} 460 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 400 -150 0 0 {name=M3
 l=0.13u
 w=48u
 ng=12
-m=5
+m=8
 rfmode=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
 C {lab_pin.sym} 420 -180 0 0 {name=p13 lab=o2}
-C {lab_pin.sym} 380 -150 0 0 {name=p14 lab=vdd}
+C {lab_pin.sym} 380 -150 0 0 {name=p14 lab=ib_g3}
 C {lab_pin.sym} 420 -120 0 0 {name=p15 lab=mid}
 C {lab_pin.sym} 420 -150 0 0 {name=p16 lab=vss}
-T {three times M2's width with its gate at vdd: M2 keeps about 0.5 V} 460 -200 0 0 0.2 0.2 {}
+T {96 fingers of 4 um in eight RF cells: the low Vgs leaves mid high enough for M2 with the gate at vdd} 460 -200 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 600 -150 0 0 {name=Cvdd
 model=cap_cmim
 w=25e-6
@@ -60,11 +61,11 @@ spiceprefix=X
 }
 C {lab_pin.sym} 600 -180 0 0 {name=p17 lab=vdd}
 C {lab_pin.sym} 600 -120 0 0 {name=p18 lab=vss}
-T {1 pF next to M3's gate} 640 -160 0 0 0.2 0.2 {}
+T {1 pF supply decoupling at the stage} 640 -160 0 0 0.2 0.2 {}
 T {replica bias} -20 -120 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=Mr2
 l=0.13u
-w=4u
+w=6u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -77,7 +78,7 @@ C {lab_pin.sym} 20 0 0 0 {name=p22 lab=vss}
 T {one finger of M2's row: 0.36 mA sets 7.25 mA} -220 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 200 0 0 0 {name=Rb2
 w=0.5e-6
-l=3.6e-6
+l=36e-6
 model=rppd
 body=vss
 spiceprefix=X
@@ -86,11 +87,11 @@ m=1
 }
 C {lab_pin.sym} 200 -30 0 0 {name=p23 lab=ib}
 C {lab_pin.sym} 200 30 0 0 {name=p24 lab=g2}
-T {2 kohm: bias RC of 3.2 ns with Cc} 240 20 0 0 0.2 0.2 {}
+T {19 kohm, so x is not loaded. Bias RC about 30 ns, settling shown in the compression notes} 240 20 0 0 0.2 0.2 {}
 T {shunt-peaked load} 580 -20 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} 600 60 0 0 {name=Rd3
 w=10e-6
-l=1.12e-6
+l=0.6e-6
 model=rppd
 body=vss
 spiceprefix=X
@@ -99,7 +100,56 @@ m=1
 }
 C {lab_pin.sym} 600 30 0 0 {name=p25 lab=o2}
 C {lab_pin.sym} 600 90 0 0 {name=p26 lab=ldp}
-T {36 ohm in rppd: its drop stays near 0.27 V over temperature} 640 50 0 0 0.2 0.2 {}
+T {about 21 ohm in rppd: its drop is about 0.15 V, which leaves o2 room for the swing} 640 50 0 0 0.2 0.2 {}
+T {cascode gate stack} 900 -120 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 0 0 0 {name=Mr3
+l=0.13u
+w=3u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 920 -30 0 0 {name=p34 lab=ib_g3}
+C {lab_pin.sym} 880 0 0 0 {name=p35 lab=ib_g3}
+C {lab_pin.sym} 920 30 0 0 {name=p36 lab=s3}
+C {lab_pin.sym} 920 0 0 0 {name=p37 lab=vss}
+T {M3's current density at 50 uA, so s3 stands for mid} 960 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 920 150 0 0 {name=Rst
+w=0.5e-6
+l=10e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 920 120 0 0 {name=p38 lab=s3}
+C {lab_pin.sym} 920 180 0 0 {name=p39 lab=b3}
+T {5.3 kohm: puts mid about 0.1 V above its Vgs level} 960 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 300 0 0 {name=Mb3
+l=0.13u
+w=4u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 920 270 0 0 {name=p40 lab=b3}
+C {lab_pin.sym} 880 300 0 0 {name=p41 lab=b3}
+C {lab_pin.sym} 920 330 0 0 {name=p42 lab=vss}
+C {lab_pin.sym} 920 300 0 0 {name=p43 lab=vss}
+T {one Vgs at 50 uA: the stack wants more than vdd at the slow corners, so the gate clamps there} 960 290 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1200 0 0 0 {name=Cg3
+model=cap_cmim
+w=25e-6
+l=25e-6
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 1200 -30 0 0 {name=p44 lab=ib_g3}
+C {lab_pin.sym} 1200 30 0 0 {name=p45 lab=vss}
+T {1 pF at M3's gate} 1240 -10 0 0 0.2 0.2 {}
 T {wire loads} 380 230 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cpara.sym} 400 300 0 0 {name=Cwg2 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 400 270 0 0 {name=p27 lab=g2}

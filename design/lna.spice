@@ -10,15 +10,15 @@ xl1 d1 x ind_q10 l=3.55n
 xl2 x vdd ind_q10 l=9.9n
 
 * shunt-peaked cascode
-xcas x o2 ldp ib_cas vdd vss cas_stage
-xld ldp vdd ind_q10 l=0.83n
+xcas x o2 ldp ib_cas ib_g3 vdd vss cas_stage
+xld ldp vdd ind_q10 l=1n
 
 * source follower into the mixer
 xbuf o2 fs rfout ib_buf vdd vss sf_buffer
 xlf fs vss ind_q10 l=5n
 
 * bias and supply
-xbias ib_cg ib_cas ib_buf vdd vss bias_ref
+xbias ib_cg ib_cas ib_buf ib_g3 vdd vss bias_ref
 xdecap vdd vss supply_decap
 
 * estimated wire loads between the leaves

@@ -20,7 +20,7 @@ set groups {
     {M3}                    {^n\.xdut\.xcas\.xm3\.nsg13_lv_nmos$}
     {Rd3 and Ld}            {^(n\.xdut\.xcas\.xrd3\.nr1|r\.xdut\.xld\.r(par|ser))$}
     {follower and Lf}       {^(n\.xdut\.xbuf\.xmsf\.nsg13_lv_nmos|r\.xdut\.xlf\.r(par|ser))$}
-    {bias and replicas}     {^n\.xdut\.(xbias\.\w+|xcg\.x(mr1|rr1|rg1)|xcas\.x(mr2|rb2)|xbuf\.x(mrep|rrep|rbias))\.(nsg13_lv_[np]mos|nr1)$}
+    {bias and replicas}     {^n\.xdut\.(xbias\.\w+|xcg\.x(mr1|rr1|rg1)|xcas\.x(mr2|rb2|mr3|rst|mb3)|xbuf\.x(mrep|rrep|rbias))\.(nsg13_lv_[np]mos|nr1)$}
     {supply}                {^(n\.xdut\.xdecap\..*\.nr1|r\.xdut\.xdecap\.\w+\.r1|rbond)$}
     {MIM plate resistance}  {^r\.xdut\.\w+\.xc\w*\.r1$}
 }

@@ -29,8 +29,34 @@ cblock port1 rfin 1u
 rload rfout 0 50 noisy=0
 cload rfout 0 100f
 
+* Vdsat probes
+* Each is one instance of its device's size, driven through E sources with the
+* terminal voltages of the real device, so the circuit carries no extra load.
+* Only ports and labelled inner nets are read, which an extracted core keeps.
+* Every bulk and M2's source sit on vss, which is ground here.
+xprobe_m1 probe_m1_d probe_m1_g probe_m1_s 0 sg13_lv_nmos w=10u l=0.13u ng=2 rfmode=1
+eprobe_m1_d probe_m1_d 0 xdut.d1 0 1
+eprobe_m1_g probe_m1_g 0 xdut.xcg.g1 0 1
+eprobe_m1_s probe_m1_s 0 rfin 0 1
+
+xprobe_m2 probe_m2_d probe_m2_g 0 0 sg13_lv_nmos w=24u l=0.13u ng=4 rfmode=1
+eprobe_m2_d probe_m2_d 0 xdut.xcas.mid 0 1
+eprobe_m2_g probe_m2_g 0 xdut.xcas.g2 0 1
+
+xprobe_m3 probe_m3_d probe_m3_g probe_m3_s 0 sg13_lv_nmos w=48u l=0.13u ng=12 rfmode=1
+eprobe_m3_d probe_m3_d 0 xdut.o2 0 1
+eprobe_m3_g probe_m3_g 0 xdut.ib_g3 0 1
+eprobe_m3_s probe_m3_s 0 xdut.xcas.mid 0 1
+
+xprobe_sf probe_sf_d probe_sf_g probe_sf_s 0 sg13_lv_nmos w=80u l=0.13u ng=20 rfmode=1
+eprobe_sf_d probe_sf_d 0 vdd_chip 0 1
+eprobe_sf_g probe_sf_g 0 xdut.xbuf.g 0 1
+eprobe_sf_s probe_sf_s 0 xdut.fs 0 1
+
 .control
-save v(rfout) v(vdd_chip) v(xdut.xcas.mid) v(xdut.o2) v(xdut.fs) vsup#branch
+save v(rfout) v(vdd_chip) v(rfin) v(xdut.d1) v(xdut.xcas.mid) v(xdut.o2) v(xdut.fs) vsup#branch
+save @n.xprobe_m1.nsg13_lv_nmos[vdss] @n.xprobe_m2.nsg13_lv_nmos[vdss]
+save @n.xprobe_m3.nsg13_lv_nmos[vdss] @n.xprobe_sf.nsg13_lv_nmos[vdss]
 op
 let idd = -i(vsup)
 if idd >= idd_min
@@ -43,9 +69,20 @@ if idd >= idd_min
   * 48 cycles (8 ns) of tone before the 12 that are kept. Every bias RC is
   * under 5 ns, so at most a fifth of a rectified bias shift is still to come.
   tran 2p $&tone_stop $&tone_start 2p
-  let vds_m2_min = vecmin(v(xdut.xcas.mid))
-  let vds_m3_min = vecmin(v(xdut.o2) - v(xdut.xcas.mid))
-  let vds_sf_min = vecmin(v(vdd_chip) - v(xdut.fs))
+  let vds_m1 = v(xdut.d1) - v(rfin)
+  let vds_m2 = v(xdut.xcas.mid)
+  let vds_m3 = v(xdut.o2) - v(xdut.xcas.mid)
+  let vds_sf = v(vdd_chip) - v(xdut.fs)
+  let vds_m1_min = vecmin(vds_m1)
+  let vds_m2_min = vecmin(vds_m2)
+  let vds_m3_min = vecmin(vds_m3)
+  let vds_sf_min = vecmin(vds_sf)
+
+  * least Vds - Vdsat, with Vdsat from the probes
+  let margin_m1 = vecmin(vds_m1 - @n.xprobe_m1.nsg13_lv_nmos[vdss])
+  let margin_m2 = vecmin(vds_m2 - @n.xprobe_m2.nsg13_lv_nmos[vdss])
+  let margin_m3 = vecmin(vds_m3 - @n.xprobe_m3.nsg13_lv_nmos[vdss])
+  let margin_sf = vecmin(vds_sf - @n.xprobe_sf.nsg13_lv_nmos[vdss])
   let window = time[length(time) - 1] - tone_start
 
   * Fourier of the kept cycles on a uniform grid. The samples come again
@@ -62,17 +99,29 @@ if idd >= idd_min
   let gain_tran_db = db(2*sqrt(in_phase^2 + quadrature^2)/tone_emf)
   let gain_ac_db = ac1.gain_ac_db
   let compression_db = gain_ac_db - gain_tran_db
+  let vds_m1_min = tran1.vds_m1_min
   let vds_m2_min = tran1.vds_m2_min
   let vds_m3_min = tran1.vds_m3_min
   let vds_sf_min = tran1.vds_sf_min
+  let margin_m1 = tran1.margin_m1
+  let margin_m2 = tran1.margin_m2
+  let margin_m3 = tran1.margin_m3
+  let margin_sf = tran1.margin_sf
+  let singles = length(compression_db) + length(vds_m1_min) + length(vds_m2_min) + length(vds_m3_min) + length(vds_sf_min)
+  let singles = singles + length(margin_m1) + length(margin_m2) + length(margin_m3) + length(margin_sf)
 
-  if ac1.points = 1 and abs(tran1.window - (tone_stop - tone_start)) < 1p and length(compression_db) = 1 and length(vds_m2_min) = 1 and length(vds_m3_min) = 1 and length(vds_sf_min) = 1
+  if ac1.points = 1 and abs(tran1.window - (tone_stop - tone_start)) < 1p and singles = 9
     echo "compression_db = $&compression_db"
     echo "gain_ac_db = $&gain_ac_db"
     echo "gain_tran_db = $&gain_tran_db"
+    echo "vds_m1_min = $&vds_m1_min"
     echo "vds_m2_min = $&vds_m2_min"
     echo "vds_m3_min = $&vds_m3_min"
     echo "vds_sf_min = $&vds_sf_min"
+    echo "margin_m1 = $&margin_m1"
+    echo "margin_m2 = $&margin_m2"
+    echo "margin_m3 = $&margin_m3"
+    echo "margin_sf = $&margin_sf"
   else
     echo "note: an analysis did not run to its end, no figure is printed"
   end

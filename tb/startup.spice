@@ -7,7 +7,7 @@ vsup vsup 0 pwl(0 0 {ramp} {vdd})
 lbond vsup bond 1n
 rbond bond vdd_chip 0.1
 
-xbias ib_cg ib_cas ib_buf vdd_chip 0 bias_ref
+xbias ib_cg ib_cas ib_buf ib_g3 vdd_chip 0 bias_ref
 xdecap vdd_chip 0 supply_decap
 
 * The stages themselves load the outputs, so the replicas are the drawn ones. Their RF
@@ -16,7 +16,8 @@ vcg ib_cg cg_load 0
 xcg 0 vdd_chip vdd_chip cg_load vdd_chip 0 cg_stage
 
 vcas ib_cas cas_load 0
-xcas 0 vdd_chip vdd_chip cas_load vdd_chip 0 cas_stage
+vg3 ib_g3 g3_load 0
+xcas 0 vdd_chip vdd_chip cas_load g3_load vdd_chip 0 cas_stage
 
 vbuf ib_buf buf_load 0
 xbuf vdd_chip 0 0 buf_load vdd_chip 0 sf_buffer
@@ -24,7 +25,7 @@ xbuf vdd_chip 0 0 buf_load vdd_chip 0 sf_buffer
 .tran 1n {ramp+3u} 0 10n
 
 .control
-save vsup i(vsup) i(vcg) i(vcas) i(vbuf)
+save vsup i(vsup) i(vcg) i(vcas) i(vbuf) i(vg3)
 run
 
 * final values
@@ -43,8 +44,9 @@ if icg_end gt 125e-6
   let ib_cg_ua = 1e6 * icg_end
   let ib_cas_ua = 1e6 * i(vcas)[last]
   let ib_buf_ua = 1e6 * i(vbuf)[last]
+  let ib_g3_ua = 1e6 * i(vg3)[last]
   let supply_ma = -1e3 * i(vsup)[last]
-  print settle_us ib_cg_ua ib_cas_ua ib_buf_ua supply_ma
+  print settle_us ib_cg_ua ib_cas_ua ib_buf_ua ib_g3_ua supply_ma
 else
   echo "note: bias_ref is off, so no figure is printed"
 end

@@ -162,17 +162,54 @@ test noise-idle {no supply current, no figure} -body {
 # for a1 = 10. For y = a1 x - a3 x^3 the fundamental is a1 A - (3/4) a3 A^3.
 
 test compression-linear {linear gain of 10, inner nets at known levels} -body {
-    # mid = 0.4 + 5x, o2 = 0.9 - 4x, fs = 0.25 + 2x, and 12 mA through the
-    # bond wire's 0.1 ohm leaves vdd_chip at 1.19880 V
+    # mid = 0.4 + 5x, o2 = 0.9 - 4x, fs = 0.25 + 2x, d1 = 0.9 V, and 12 mA
+    # through the bond wire's 0.1 ohm leaves vdd_chip at 1.19880 V
     bench::compare [bench::run compression linear_gain] {
         compression_db 0        0.02
         gain_ac_db     13.9410  0.02
         gain_tran_db   13.9410  0.02
+        vds_m1_min     0.87182  0.001
         vds_m2_min     0.25908  0.001
         vds_m3_min     0.24635  0.001
         vds_sf_min     0.89243  0.001
     }
 } -result {}
+
+# Vdsat margins
+#
+# In known_bias every probed terminal sits at a fixed level, so each margin
+# is Vds less the kit's vdss from a plain op of the same instance (tt, 27 C):
+#   M1  Vgs 0.75, Vds 0.9, source at -28.18 mV (trough of rfin): vdss 0.27867
+#   M2  Vgs 0.7, Vds 0.45: vdss 0.25016
+#   M3  Vgs 0.65, Vds 0.55, source at 0.45 V: vdss 0.19384
+#   follower  Vgs 0.7, Vds 0.9988, source at 0.2 V: vdss 0.23525
+# The four margins differ by more than 0.1 V, so a probe wired to the wrong
+# device fails.
+
+test compression-margins {margins of devices at known terminal voltages} -body {
+    bench::compare [bench::run compression known_bias] {
+        vds_m1_min  0.9      0.001
+        vds_m2_min  0.45     0.001
+        vds_m3_min  0.55     0.001
+        vds_sf_min  0.99880  0.001
+        margin_m1   0.62133  0.002
+        margin_m2   0.19984  0.002
+        margin_m3   0.35616  0.002
+        margin_sf   0.76355  0.002
+    }
+} -result {}
+
+test compression-margins-swing {the least margin is taken at the trough} -body {
+    # mid swings 5x, so M2's margin falls by at least 5 A = 0.141 V below
+    # its value at rest (0.4 V less vdss near 0.25 V)
+    set figures [bench::run compression linear_gain]
+    expr {[dict get $figures margin_m2] < 0.4 - 0.245 - 0.1}
+} -result 1
+
+test compression-margins-missing {no follower gate net, so no figure} -body {
+    set failed [catch {bench::run compression no_follower_gate}]
+    list $failed [regexp {margin_\w+ =} $bench::log]
+} -result {1 0}
 
 test compression-cubic {y = 10 x - 1000 x^3} -body {
     # 1 - (3/4)(1000/10) A^2 = 0.94043, so the gain drops by 0.5335 dB
@@ -194,8 +231,10 @@ test error-wrong-ports {subcircuit with two ports} -body {
 } -returnCodes error -match glob -result {ngspice failed on noise*}
 
 test error-missing-nets {compression on a DUT without the inner nets} -body {
+    # The probes' E sources leave the missing nets floating, so the operating
+    # point fails and ngspice stops.
     bench::run compression attenuator
-} -returnCodes error -match glob -result {ngspice reported an error on compression*}
+} -returnCodes error -match glob -result {ngspice * on compression*}
 
 test error-garbled-figure {figure printed without a number} -body {
     bench::parse "s21_min_db = 12.1\nk_min = \n"

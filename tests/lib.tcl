@@ -50,11 +50,20 @@ proc bench::deck {deck_file case_file idd_min} {
 
     # header after the title line, as signoff/lna.toml sets it up
     set header [list \
+        ".lib [kit_models]/cornerMOSlv.lib mos_tt" \
         ".temp 27" \
         ".param vdd=1.2" \
         ".option reltol=1e-4 method=gear" \
         ".include [file join $root design ind_q10.spice]"]
     return [join [linsert $lines 1 {*}$header] \n]
+}
+
+# The kit's model folder. The compression deck's Vdsat probes are kit devices.
+proc bench::kit_models {} {
+    if {![info exists ::env(PDK_ROOT)]} {
+        error "PDK_ROOT is not set"
+    }
+    return [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
 }
 
 # Figures from an ngspice log. A line of the form "name = value" whose value
@@ -101,6 +110,10 @@ proc bench::run {deck case args} {
     try {
         set channel [open [file join $folder .spiceinit] w]
         puts $channel "set num_threads=1"
+        set osdi [file join [file dirname [kit_models]] osdi]
+        foreach model {psp103 psp103_nqs r3_cmc} {
+            puts $channel "osdi [file join $osdi $model.osdi]"
+        }
         close $channel
         set channel [open [file join $folder $deck.cir] w]
         puts $channel $text

@@ -8,14 +8,15 @@ The lv NMOS turned out to be very sensitive to its drain voltage in weak inversi
 
 ## Output mirrors
 
-The outputs hang off two PMOS branches. Each is fed by an NMOS copy of M1 (MNA, MNB) with its own cascode (MCNA, MCNB), so the copy sees M1's Vds. MPA is the unit of MOCG (9.5x) and MOCAS (14.5x), and MPB the unit of MOBUF (16x).
+The outputs hang off two PMOS branches. Each is fed by an NMOS copy of M1 (MNA, MNB) with its own cascode (MCNA, MCNB), so the copy sees M1's Vds. MPA is the unit of MOCG (9.5x), MOCAS (14.5x) and MOG3 (2x), and MPB the unit of MOBUF (16x). MOG3 feeds the gate stack of the cascode, and it is meant to leave saturation when that stack reaches vdd.
 
 The buffer replica sits near 0.9 V at both slow corners, which leaves MOBUF less than 0.2 V at 1.08 V. No PMOS of reasonable size is saturated there with margin, so we make the unit work at the output's low Vds instead. MCA and MCB are cascodes with their gates on ng that pin the units' drains (pda, pdb) near the replica voltages, so the unit copies the output's operating point even where the output is close to triode. At typical and fast_cold both sides are saturated and only channel-length modulation is left.
 
 | Port | Typical | Load (the stage's replica) |
 |---|---|---|
 | ib_cg | 0.24 mA | diode-connected sg13_lv_nmos 5/0.13 um, 259 ohm rsil under its source (cg_stage) |
-| ib_cas | 0.36 mA | diode-connected sg13_lv_nmos 4/0.13 um, source at vss (cas_stage) |
+| ib_cas | 0.36 mA | diode-connected sg13_lv_nmos 6/0.13 um, source at vss (cas_stage) |
+| ib_g3 | 50 uA, less where the stack clamps | M3's gate stack (cas_stage) |
 | ib_buf | 0.40 mA | diode-connected sg13_lv_nmos 4/0.13 um, 180 ohm rsil under its source (sf_buffer) |
 | vdd, vss | | supply |
 
@@ -49,6 +50,7 @@ MS is the one start-up device, and its gate is the net start. Note that M1 and M
 | MPB | pmos | 30 / 0.5 | 3 | unit for ib_buf |
 | MOCG | pmos | 190 / 0.5 | 19 | ib_cg |
 | MOCAS | pmos | 290 / 0.5 | 29 | ib_cas |
+| MOG3 | pmos | 40 / 0.5 | 4 | ib_g3 |
 | MOBUF | pmos | 480 / 0.5 | 48 | ib_buf |
 
 ## Results
