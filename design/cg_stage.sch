@@ -39,11 +39,11 @@ C {lab_pin.sym} 20 -30 0 0 {name=p11 lab=ib}
 C {lab_pin.sym} -20 0 0 0 {name=p12 lab=ib}
 C {lab_pin.sym} 20 30 0 0 {name=p13 lab=sr1}
 C {lab_pin.sym} 20 0 0 0 {name=p14 lab=vss}
-T {one finger of M1's row: 0.24 mA sets 4.75 mA} -220 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 20 150 0 0 {name=Rr1
-w=2e-6
-l=73.1e-6
-model=rsil
+T {one finger of M1's row: 0.24 mA sets 4.8 mA} -220 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 20 150 0 0 {name=Rr1
+w=0.96e-6
+l=0.5e-6
+model=rppd
 body=vss
 spiceprefix=X
 b=0
@@ -51,7 +51,9 @@ m=1
 }
 C {lab_pin.sym} 20 120 0 0 {name=p15 lab=sr1}
 C {lab_pin.sym} 20 180 0 0 {name=p16 lab=vss}
-T {259 ohm, 20 times the 13 ohm of Ls (7.2 nH)} 60 140 0 0 0.2 0.2 {}
+T {207 ohm of rppd at its shortest, where a third is contact resistance: nearly flat over
+temperature and 7% over process, as the coil's own 13 ohm is flat. 20 times Ls's 13 ohm
+less 20%, which offsets the replica's lower Vds and centres M1 at 20 times 0.24 mA} 60 140 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 200 0 0 0 {name=Rg1
 w=0.5e-6
 l=0.7e-6

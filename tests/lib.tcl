@@ -34,7 +34,7 @@ proc bench::replace_line {lines pattern replacement} {
 }
 
 # The deck as the sign-off tool would see it, with the DUT swapped for a case
-proc bench::deck {deck_file case_file idd_min} {
+proc bench::deck {deck_file case_file idd_min {replace {}}} {
     variable root
     set channel [open $deck_file]
     set lines [split [read $channel] \n]
@@ -46,6 +46,9 @@ proc bench::deck {deck_file case_file idd_min} {
     if {$idd_min ne ""} {
         set lines [replace_line $lines {^\.param\s+idd_min\s*=} \
             [list ".param idd_min=$idd_min"]]
+    }
+    foreach {pattern line} $replace {
+        set lines [replace_line $lines $pattern [list $line]]
     }
 
     # header after the title line, as signoff/lna.toml sets it up
@@ -81,11 +84,12 @@ proc bench::parse {log} {
 
 # Run tb/DECK.spice on tests/cases/CASE.spice and return its figures.
 # Options: -idd_min VALUE overrides the deck's threshold (for DUTs that draw
-# no supply current), -keep 1 leaves the run folder in place.
+# no supply current), -replace {PATTERN LINE ...} swaps single deck lines
+# (device probes that a case cannot hold), -keep 1 leaves the run folder in place.
 proc bench::run {deck case args} {
     variable root
     variable log
-    set options {-idd_min "" -keep 0}
+    set options {-idd_min "" -replace {} -keep 0}
     foreach {option value} $args {
         if {![dict exists $options $option]} {
             error "unknown option $option"
@@ -95,7 +99,8 @@ proc bench::run {deck case args} {
     set log ""
 
     set text [deck [file join $root tb $deck.spice] \
-        [file join $root tests cases $case.spice] [dict get $options -idd_min]]
+        [file join $root tests cases $case.spice] [dict get $options -idd_min] \
+        [dict get $options -replace]]
     set folder [folder]
     set here [pwd]
     try {

@@ -1,0 +1,17 @@
+* Stages at 4.8, 7.2 and 8.4 mA on the lna's coils, against replicas of 0.25, 0.4 and 0.35 mA
+.subckt lna rfin rfout vdd vss
+xls rfin vss ind_q10 l=7.2n
+xld ldp vdd ind_q10 l=0.83n
+xlf fs vss ind_q10 l=5n
+im1 vdd rfin dc 4.8m
+im2 ldp vss dc 7.2m
+isf vdd fs dc 8.4m
+xbias vdd vss replicas
+rout rfout vss 50
+.ends lna
+
+.subckt replicas vdd vss
+icg vdd vss dc 0.25m
+icas vdd vss dc 0.4m
+ibuf vdd vss dc 0.35m
+.ends replicas
