@@ -12,7 +12,7 @@ XSCHEM := HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile $(PDK_ROOT)/ihp-sg13g2
 
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists benches budget datasheet plots test unit signoff clean
+.PHONY: all netlists benches budget datasheet plots currents crossings sensitivity test unit signoff clean
 
 all: netlists benches budget
 
@@ -48,6 +48,54 @@ plots: netlists
 # corner tables from the last signoff run
 datasheet:
 	tclsh scripts/datasheet.tcl build/signoff/lna/spec > doc/corners.md
+
+# Runs outside CI. Each writes its logs under build/ and its record in doc/. A bench
+# that fails or a missed row is written down in the record and does not stop the run.
+LOCKED := typical slow_cold slow_hot fast_cold
+CROSSINGS := slow_cold_high fast_hot_low fast_hot_high typical_rc_slow typical_rc_fast \
+	slow_cold_rc_fast slow_hot_rc_fast fast_cold_rc_slow
+SIM_LOG = { echo "command: signoff sim $(1)"; signoff sim $(1) -j 1 --out $(2).run; echo "exit: $$?"; } > $(2).log 2>&1
+
+currents: netlists
+	@rm -rf build/currents; mkdir -p build/currents
+	@for corner in $(LOCKED); do \
+	  $(call SIM_LOG,signoff/lna.toml currents --corner $$corner --schematic,build/currents/$$corner); \
+	done
+	@for corner in $(CROSSINGS); do \
+	  $(call SIM_LOG,tb/crossings.toml currents --corner $$corner --schematic,build/currents/$$corner); \
+	done
+	tclsh scripts/record.tcl currents build/currents > doc/currents.md
+
+crossings: netlists
+	@rm -rf build/crossings; mkdir -p build/crossings
+	@for corner in $(CROSSINGS); do \
+	  for bench in sparam noise compression function currents startup; do \
+	    echo "crossings: $$bench at $$corner"; \
+	    $(call SIM_LOG,tb/crossings.toml $$bench --corner $$corner --samples 0,build/crossings/$$bench.$$corner); \
+	  done; \
+	done
+	@for corner in $(LOCKED); do \
+	  echo "crossings: startup at $$corner with a 1 ms ramp"; \
+	  $(call SIM_LOG,signoff/lna.toml startup --corner $$corner --samples 0 --at ramp=1m,build/crossings/startup.$$corner); \
+	done
+	tclsh scripts/record.tcl crossings build/crossings > doc/crossings.md
+
+sensitivity: netlists
+	@rm -rf build/sensitivity
+	@for variant in specified winding pad both; do \
+	  mkdir -p build/sensitivity/$$variant; \
+	  config=build/sensitivity/$$variant/lna.toml; \
+	  if [ $$variant = specified ]; then config=signoff/lna.toml; else tclsh scripts/variant.tcl $$variant build/sensitivity/$$variant || exit 1; fi; \
+	  benches="sparam noise"; [ $$variant = winding ] && benches="coil_q sparam noise"; \
+	  for bench in $$benches; do \
+	    corners="$(LOCKED)"; [ $$bench = coil_q ] && corners=typical; \
+	    for corner in $$corners; do \
+	      echo "sensitivity: $$bench at $$corner, $$variant"; \
+	      $(call SIM_LOG,$$config $$bench --corner $$corner --samples 0,build/sensitivity/$$variant/$$bench.$$corner); \
+	    done; \
+	  done; \
+	done
+	tclsh scripts/record.tcl sensitivity build/sensitivity > doc/sensitivity.md
 
 unit:
 	tclsh tests/all.tcl

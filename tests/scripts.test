@@ -136,6 +136,50 @@ test datasheet-missing {a folder without values.csv fails} -body {
     lindex [run_script datasheet.tcl $folder] 0
 } -result 1
 
+# record: runs outside CI, from the logs that the make targets leave
+proc currents_log {corner figures {row ""}} {
+    set text "command: signoff sim signoff/lna.toml currents --corner $corner --schematic\n"
+    append text "currents $corner: $figures\n"
+    if {$row ne ""} {
+        append text "$row\n"
+    }
+    append text "Not a sign-off. Schematic of cg_stage, cas_stage; runs in x\nexit: 0\n"
+    return $text
+}
+
+proc log_folder {logs} {
+    set folder [scratch_folder]
+    foreach {name text} $logs {
+        set channel [open [file join $folder $name.log] w]
+        puts -nonewline $channel $text
+        close $channel
+    }
+    return $folder
+}
+
+test record-currents {corners in their own order, gm against typical, a missed row listed} -body {
+    # slow_hot's log sorts first by name, but typical must lead the table
+    set folder [log_folder [list \
+        a_slow_hot [currents_log slow_hot {i_m1_ma=4, i_mr1_ma=0.2, ratio_m1=20, gm_m1_ms=30} \
+            {row ratio_m1, missed on the schematic: 22.5 (at least 19, at most 21) at slow_hot}] \
+        b_typical [currents_log typical {i_m1_ma=5, i_mr1_ma=0.25, ratio_m1=20, gm_m1_ms=40}]]]
+    lassign [run_script record.tcl currents $folder] status output
+    set lines [lsearch -all -inline -regexp [split $output \n] {^\| (typical|slow_hot) }]
+    list $status [llength $lines] \
+        [string match {| typical | 5 | 0.25 | 20 |*| 40 | 1.000 |*} [lindex $lines 0]] \
+        [string match {| slow_hot | 4 |*| 30 | 0.750 |*} [lindex $lines 1]] \
+        [string match "*Row ratio_m1 is missed on the schematic at slow_hot*" $output]
+} -result {0 2 1 1 1}
+
+test record-garbled {a figure that is not a number fails} -body {
+    set folder [log_folder [list typical [currents_log typical {ratio_m1=abc, gm_m1_ms=40}]]]
+    lindex [run_script record.tcl currents $folder] 0
+} -result 1
+
+test record-missing {a folder without logs fails} -body {
+    lindex [run_script record.tcl crossings [scratch_folder]] 0
+} -result 1
+
 foreach folder $folders {
     file delete -force $folder
 }

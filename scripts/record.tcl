@@ -1,0 +1,319 @@
+# Records of the runs outside CI, from the logs that make crossings, make
+# sensitivity and make currents leave
+# usage: tclsh scripts/record.tcl crossings|sensitivity|currents FOLDER > doc/NAME.md
+
+set corners {typical slow_cold slow_hot fast_cold slow_cold_high fast_hot_low
+    fast_hot_high typical_rc_slow typical_rc_fast slow_cold_rc_fast
+    slow_hot_rc_fast fast_cold_rc_slow}
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+
+proc fail {message} {
+    puts stderr "record: $message"
+    exit 1
+}
+
+proc read_file {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# One log: the command, then signoff sim's output, then the exit status
+proc parse_log {path} {
+    set run [dict create log [file tail $path] figures {} rows {} netlist "" \
+        command "" exit "" extra ""]
+    foreach line [split [read_file $path] \n] {
+        if {[regexp {^command: (.*)$} $line -> command]} {
+            dict set run command $command
+            if {![regexp {^signoff sim (\S+) (\S+) --corner (\S+)} $command -> \
+                    config bench corner]} {
+                fail "$path: unexpected command $command"
+            }
+            dict set run config $config
+            dict set run bench $bench
+            dict set run corner $corner
+        } elseif {[regexp {^exit: (\d+)$} $line -> status]} {
+            dict set run exit $status
+        } elseif {[regexp {^row (\S+), ([^:]*): (.*)$} $line -> row status text]} {
+            dict lappend run rows [list $row $status $text]
+        } elseif {[regexp {^Not a sign-off\. ([^;]*);} $line -> netlist]} {
+            dict set run netlist $netlist
+        } elseif {[dict get $run command] ne ""
+                && [regexp {^(\S+) (\S+)((?: [^:\s]+)*): (.*)$} $line -> bench corner extra list]
+                && $bench eq [dict get $run bench] && $corner eq [dict get $run corner]} {
+            dict set run extra [string trim $extra]
+            foreach item [split $list ,] {
+                if {![regexp {^\s*(\w+)=(\S+)\s*$} $item -> name value]
+                        || ![string is double -strict $value]} {
+                    fail "$path: garbled figure '$item'"
+                }
+                dict set run figures $name $value
+            }
+        }
+    }
+    if {[dict get $run command] eq "" || [dict get $run exit] eq ""} {
+        fail "$path: no command or exit line"
+    }
+    return $run
+}
+
+proc load_runs {folder} {
+    set paths [lsort [glob -nocomplain -directory $folder *.log]]
+    if {![llength $paths]} {
+        fail "no logs in $folder"
+    }
+    set runs {}
+    foreach path $paths {
+        lappend runs [parse_log $path]
+    }
+    return $runs
+}
+
+proc corner_rank {corner} {
+    set rank [lsearch -exact $::corners $corner]
+    return [expr {$rank < 0 ? 99 : $rank}]
+}
+
+proc by_corner {a b} {
+    expr {[corner_rank [dict get $a corner]] - [corner_rank [dict get $b corner]]}
+}
+
+proc select {runs key value} {
+    set found {}
+    foreach run $runs {
+        if {[dict get $run $key] eq $value} {
+            lappend found $run
+        }
+    }
+    return [lsort -command by_corner $found]
+}
+
+proc number {value} {
+    return [format %.4g $value]
+}
+
+# Rows that the specification or the project hold at named corners only
+proc held_corners {} {
+    set held [dict create]
+    foreach path {signoff/lna.limits.toml signoff/lna.toml} {
+        set text [read_file [file join $::root $path]]
+        foreach chunk [lrange [split [string map {"\[\[" "\x01"} $text] \x01] 1 end] {
+            if {[regexp {^spec\]\]} $chunk]
+                    && [regexp {\nname = "([^"]+)"} $chunk -> name]
+                    && [regexp {\ncorners = \[([^\]]*)\]} $chunk -> list]} {
+                dict set held $name [string map {\" "" , ""} $list]
+            }
+        }
+    }
+    return $held
+}
+
+# A table of every figure of one bench, a line for each run
+proc figure_table {runs} {
+    set names {}
+    foreach run $runs {
+        foreach name [dict keys [dict get $run figures]] {
+            if {$name ni $names} {
+                lappend names $name
+            }
+        }
+    }
+    if {![llength $names]} {
+        return "No run of this bench printed a figure.\n"
+    }
+    set text "| Corner | [join $names { | }] | Netlist |\n"
+    append text "|---|[string repeat ---| [llength $names]]---|\n"
+    foreach run $runs {
+        set corner [dict get $run corner]
+        if {[dict get $run extra] ne ""} {
+            append corner " ([dict get $run extra])"
+        }
+        set cells {}
+        foreach name $names {
+            if {[dict exists $run figures $name]} {
+                lappend cells [number [dict get $run figures $name]]
+            } else {
+                lappend cells "none"
+            }
+        }
+        append text "| $corner | [join $cells { | }] | [netlist_word $run] |\n"
+    }
+    return $text
+}
+
+proc netlist_word {run} {
+    set netlist [dict get $run netlist]
+    if {[string match "Schematic of *" $netlist]} {
+        return schematic
+    } elseif {$netlist eq ""} {
+        return "not stated"
+    }
+    return $netlist
+}
+
+# Rows judged, and a plain list of everything that failed or was missed
+proc row_table {runs held} {
+    set text "| Row | Corner | Status | Figure |\n|---|---|---|---|\n"
+    set problems {}
+    foreach run $runs {
+        set corner [dict get $run corner]
+        set where "[dict get $run bench] at $corner"
+        if {[dict get $run extra] ne ""} {
+            append where " ([dict get $run extra])"
+        }
+        if {![dict size [dict get $run figures]]} {
+            lappend problems "The run of $where printed no figure ([dict get $run log])."
+        }
+        foreach row [dict get $run rows] {
+            lassign $row name status figure
+            set note ""
+            if {[dict exists $held $name] && $corner ni [dict get $held $name]} {
+                set note " (held at [join [dict get $held $name] {, }] only)"
+            }
+            append text "| $name$note | $corner | $status | $figure |\n"
+            if {![string match met* $status]} {
+                if {$note eq ""} {
+                    lappend problems "Row $name is $status at $corner: $figure."
+                } else {
+                    lappend problems "Row $name$note is $status at $corner, where it is not held: $figure."
+                }
+            }
+        }
+
+        # signoff sim exits 1 on a missed row, so only an exit with every row met is news
+        set missed [llength [lsearch -all -not -glob [lmap row [dict get $run rows] {lindex $row 1}] met*]]
+        if {[dict get $run exit] != 0 && !$missed} {
+            lappend problems "The run of $where ended with exit status [dict get $run exit] ([dict get $run log])."
+        }
+    }
+    return [list $text $problems]
+}
+
+proc problem_list {problems} {
+    if {![llength $problems]} {
+        return "None. Every run printed its figures, and every row judged was met.\n"
+    }
+    set text ""
+    foreach problem $problems {
+        append text "- $problem\n"
+    }
+    return $text
+}
+
+proc run_list {runs} {
+    set commands {}
+    foreach run $runs {
+        lappend commands "    [dict get $run command]"
+    }
+    return [join $commands \n]
+}
+
+lassign $argv mode folder
+if {$mode ni {crossings sensitivity currents} || $folder eq ""} {
+    fail "usage: tclsh scripts/record.tcl crossings|sensitivity|currents FOLDER"
+}
+set held [held_corners]
+
+switch $mode {
+    crossings {
+        set runs [load_runs $folder]
+        puts "# Limba at the crossings of its ranges\n"
+        puts "The locked corners pair slow transistors with low supply and fast ones with high supply, and resistors and capacitors with the transistors. The crossings pull these apart (see the configuration tb/crossings.toml), and we run each block's shortest bench there once before the corners count as closed. The start-up is also run with a 1 ms supply ramp at the four locked corners.\n"
+        puts "Generated by scripts/record.tcl from the logs of \`make crossings\` in $folder. Do not edit by hand. Each run is one \`signoff sim\` of one bench at one corner, with no mismatch samples, and the last column says which netlist it simulated.\n"
+        set problems {}
+        foreach bench {sparam noise compression function currents startup} {
+            set bench_runs [select $runs bench $bench]
+            if {![llength $bench_runs]} {
+                lappend problems "The $bench bench was not run."
+                continue
+            }
+            set configs [lsort -unique [lmap run $bench_runs {dict get $run config}]]
+            puts "## $bench\n"
+            puts "Configuration [join $configs { and }].\n"
+            puts [figure_table $bench_runs]
+            lassign [row_table $bench_runs $held] table found
+            puts "Rows judged:\n"
+            puts $table
+            lappend problems {*}$found
+        }
+        puts "## Failures and missed rows\n"
+        puts -nonewline [problem_list $problems]
+        puts "\n## Runs\n"
+        puts [run_list [lsort -command by_corner $runs]]
+    }
+    sensitivity {
+        puts "# Limba with the chip around it\n"
+        puts "The sign-off keeps the specification's coil and ports. Here we repeat the S-parameter and noise benches at the four locked corners with what a chip adds around the amplifier: a winding capacitance on every coil (ind_q10 with f_sr = 25 GHz, Q still peaking at 10), 100 fF of pad and ESD capacitance on rfin, and both together. The variants are copies of design/lna.spice and of the two decks under $folder, made by scripts/variant.tcl, each with its own configuration there.\n"
+        puts "Generated by scripts/record.tcl from the logs of \`make sensitivity\` in $folder. Do not edit by hand. Each run is one \`signoff sim\` of one bench at one corner, with no mismatch samples.\n"
+        set problems {}
+        foreach variant {specified winding pad both} title {
+            "Specified coil and ports (signoff/lna.toml)"
+            "Winding capacitance, f_sr = 25 GHz on every coil"
+            "100 fF on rfin"
+            "Winding capacitance and 100 fF on rfin"} {
+            set runs [load_runs [file join $folder $variant]]
+            puts "## $title\n"
+            foreach bench {coil_q sparam noise} {
+                set bench_runs [select $runs bench $bench]
+                if {![llength $bench_runs]} {
+                    continue
+                }
+                set configs [lsort -unique [lmap run $bench_runs {dict get $run config}]]
+                puts "$bench, configuration [join $configs { and }]:\n"
+                puts [figure_table $bench_runs]
+                lassign [row_table $bench_runs $held] table found
+                if {[llength [dict get [lindex $bench_runs 0] rows]]} {
+                    puts "Rows judged:\n"
+                    puts $table
+                }
+                foreach problem $found {
+                    lappend problems "$title: $problem"
+                }
+            }
+        }
+        puts "## Failures and missed rows\n"
+        puts -nonewline [problem_list $problems]
+    }
+    currents {
+        set runs [select [load_runs $folder] bench currents]
+        set typical [select $runs corner typical]
+        if {[llength $typical] != 1 || ![dict exists [lindex $typical 0] figures gm_m1_ms]} {
+            fail "no currents run with M1's gm at typical in $folder"
+        }
+        set gm_typical [dict get [lindex $typical 0] figures gm_m1_ms]
+        puts "# Stage currents\n"
+        puts "Every stage copies a one-finger replica that bias_ref feeds, 20 to 1 by fingers. M1's replica and the follower's carry an rppd source resistor that stands for the DC resistance of Ls and of Lf, so the mirror sees the same drop as the stage. The table gives each stage's current, read from the DC drop across its coil, against its replica's current from bias_ref, and M1's transconductance from its device probe, at the four locked corners and the eight crossings. The ratio rows ratio_m1 and ratio_sf hold M1 and the follower within 5% of 20. M2 has no source resistor and is given for reference.\n"
+        puts "Generated by scripts/record.tcl from the logs of \`make currents\` in $folder (the currents bench, configurations signoff/lna.toml and tb/crossings.toml). Do not edit by hand.\n"
+        puts "| Corner | M1 (mA) | M1 replica (mA) | M1 ratio | M2 (mA) | M2 ratio | Follower (mA) | Follower ratio | M1 gm (mS) | gm / typical | Supply (mA) | Netlist |"
+        puts "|---|---|---|---|---|---|---|---|---|---|---|---|"
+        set problems {}
+        foreach run $runs {
+            set figures [dict get $run figures]
+            set cells {}
+            foreach name {i_m1_ma i_mr1_ma ratio_m1 i_m2_ma ratio_m2 i_sf_ma ratio_sf gm_m1_ms} {
+                if {[dict exists $figures $name]} {
+                lappend cells [number [dict get $figures $name]]
+            } else {
+                lappend cells none
+            }
+            }
+            if {[dict exists $figures gm_m1_ms]} {
+                lappend cells [format %.3f [expr {double([dict get $figures gm_m1_ms])/$gm_typical}]]
+            } else {
+                lappend cells none
+            }
+            if {[dict exists $figures idd_ma]} {
+                lappend cells [number [dict get $figures idd_ma]]
+            } else {
+                lappend cells none
+            }
+            puts "| [dict get $run corner] | [join $cells { | }] | [netlist_word $run] |"
+            lassign [row_table [list $run] $held] table found
+            lappend problems {*}$found
+        }
+        puts "\n## Failures and missed rows\n"
+        puts -nonewline [problem_list $problems]
+    }
+}

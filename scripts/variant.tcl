@@ -1,0 +1,88 @@
+# Sensitivity variant of the amplifier: copies of design/lna.spice and of the
+# sparam and noise decks under FOLDER, with a configuration that runs them
+# usage: tclsh scripts/variant.tcl winding|pad|both FOLDER
+
+lassign $argv variant folder
+if {$variant ni {winding pad both} || $folder eq ""} {
+    puts stderr "usage: tclsh scripts/variant.tcl winding|pad|both FOLDER"
+    exit 1
+}
+set winding [expr {$variant in {winding both}}]
+set pad [expr {$variant in {pad both}}]
+
+proc read_file {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc write_file {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+file mkdir $folder
+
+# top level: every coil at 25 GHz self-resonance, and a pad on rfin
+set coils 0
+set pads 0
+set lines {}
+foreach line [split [read_file design/lna.spice] \n] {
+    if {$winding && [regexp {^x\S+ \S+ \S+ ind_q10 l=\S+$} $line]} {
+        append line " f_sr=25e9"
+        incr coils
+    }
+    if {$pad && $line eq ".ends lna"} {
+        lappend lines "* pad and ESD capacitance" "xcpad rfin vss cparasitic C=100f"
+        incr pads
+    }
+    lappend lines $line
+}
+if {($winding && $coils != 5) || ($pad && $pads != 1)} {
+    puts stderr "variant: design/lna.spice has $coils coils and $pads ends, expected 5 and 1"
+    exit 1
+}
+write_file [file join $folder lna.spice] [join $lines \n]
+
+# decks that include the copy
+foreach bench {sparam noise} {
+    set text [read_file tb/$bench.spice]
+    set count [regsub -line {^\.include design/lna\.spice$} $text \
+        ".include [file join $folder lna.spice]" text]
+    if {$count != 1} {
+        puts stderr "variant: tb/$bench.spice does not include design/lna.spice once"
+        exit 1
+    }
+    write_file [file join $folder $bench.spice] $text
+}
+
+# The variant keeps the specification's corners and rows, and the project's cells
+# and simulator options. Its own decks stand in for the sign-off ones.
+set config [read_file signoff/lna.toml]
+if {![regexp {\[spice\]\n(?:#[^\n]*\n)*options = "[^"]*"\n} $config spice]} {
+    puts stderr "variant: signoff/lna.toml has no \[spice\] options"
+    exit 1
+}
+regsub -all {#[^\n]*\n} $spice {} spice
+write_file [file join $folder lna.toml] "include = \"signoff/lna.limits.toml\"
+name = \"lna-$variant\"
+
+\[library\]
+cells = \[\"cg_stage\", \"cas_stage\", \"sf_buffer\", \"bias_ref\", \"supply_decap\"\]
+schematic = \"build/netlist/{cell}.spice\"
+
+$spice
+\[\[bench\]\]
+name = \"sparam\"
+deck = \"[file join $folder sparam.spice]\"
+
+\[\[bench\]\]
+name = \"noise\"
+deck = \"[file join $folder noise.spice]\"
+
+\[\[bench\]\]
+name = \"coil_q\"
+deck = \"tb/coil_q.spice\"
+"
