@@ -22,8 +22,8 @@ proc read_file {path} {
 
 # One log: the command, then signoff sim's output, then the exit status
 proc parse_log {path} {
-    set run [dict create log [file tail $path] figures {} rows {} netlist "" \
-        command "" exit "" extra ""]
+    set run [dict create log [file tail $path] figures {} sets {} rows {} netlist "" \
+        command "" exit ""]
     foreach line [split [read_file $path] \n] {
         if {[regexp {^command: (.*)$} $line -> command]} {
             dict set run command $command
@@ -43,14 +43,17 @@ proc parse_log {path} {
         } elseif {[dict get $run command] ne ""
                 && [regexp {^(\S+) (\S+)((?: [^:\s]+)*): (.*)$} $line -> bench corner extra list]
                 && $bench eq [dict get $run bench] && $corner eq [dict get $run corner]} {
-            dict set run extra [string trim $extra]
+            # a bench swept with --at or a row's at prints a line for each setting
+            set figures {}
             foreach item [split $list ,] {
                 if {![regexp {^\s*(\w+)=(\S+)\s*$} $item -> name value]
                         || ![string is double -strict $value]} {
                     fail "$path: garbled figure '$item'"
                 }
+                dict set figures $name $value
                 dict set run figures $name $value
             }
+            dict set run sets [string trim $extra] $figures
         }
     }
     if {[dict get $run command] eq "" || [dict get $run exit] eq ""} {
@@ -126,19 +129,25 @@ proc figure_table {runs} {
     set text "| Corner | [join $names { | }] | Netlist |\n"
     append text "|---|[string repeat ---| [llength $names]]---|\n"
     foreach run $runs {
-        set corner [dict get $run corner]
-        if {[dict get $run extra] ne ""} {
-            append corner " ([dict get $run extra])"
+        set sets [dict get $run sets]
+        if {![dict size $sets]} {
+            set sets {{} {}}
         }
-        set cells {}
-        foreach name $names {
-            if {[dict exists $run figures $name]} {
-                lappend cells [number [dict get $run figures $name]]
-            } else {
-                lappend cells "none"
+        dict for {extra figures} $sets {
+            set corner [dict get $run corner]
+            if {$extra ne ""} {
+                append corner " ($extra)"
             }
+            set cells {}
+            foreach name $names {
+                if {[dict exists $figures $name]} {
+                    lappend cells [number [dict get $figures $name]]
+                } else {
+                    lappend cells "none"
+                }
+            }
+            append text "| $corner | [join $cells { | }] | [netlist_word $run] |\n"
         }
-        append text "| $corner | [join $cells { | }] | [netlist_word $run] |\n"
     }
     return $text
 }
@@ -160,8 +169,8 @@ proc row_table {runs held} {
     foreach run $runs {
         set corner [dict get $run corner]
         set where "[dict get $run bench] at $corner"
-        if {[dict get $run extra] ne ""} {
-            append where " ([dict get $run extra])"
+        if {[regexp { --at (\S+)} [dict get $run command] -> setting]} {
+            append where " ($setting)"
         }
         if {![dict size [dict get $run figures]]} {
             lappend problems "The run of $where printed no figure ([dict get $run log])."
