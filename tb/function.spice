@@ -12,7 +12,9 @@ rbond vbw vdd_chip 0.1
 * -30 dBm available: 20 mV peak EMF, starting at 1 us
 vin src 0 dc 0 sin(0 20m 6e9 1u)
 rsource src port1 50
-cblock port1 rfin 1u
+* A 100 pF block charges in 5 ns. A 1 uF block behind 50 ohm would still be
+* charging at 1 us and feed about 1 mA into M1's source.
+cblock port1 rfin 100p
 xdut rfin rfout vdd_chip 0 lna
 rload rfout 0 50
 cload rfout 0 100f
