@@ -12,7 +12,13 @@ XSCHEM := HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile $(PDK_ROOT)/ihp-sg13g2
 
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists benches budget datasheet plots test unit signoff clean
+# drawn core: Magic writes build/gds/raw, then KLayout adds EXTBlock over each rppd
+DRAWN := cg_stage cas_stage
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+GDS := $(DRAWN:%=build/gds/%.gds)
+LAYOUT_PLOTS := $(DRAWN:%=doc/plots/%.png)
+
+.PHONY: all netlists layout layout_plots extract benches budget datasheet plots test unit signoff clean
 
 all: netlists benches budget
 
@@ -23,8 +29,29 @@ build/netlist/%.spice: design/%.sch
 	$(XSCHEM) -o build/netlist --netlist_filename $*.spice $<
 	@grep -q '^\*\*\.subckt $* ' $@ || { echo "netlist of $* has no subcircuit header"; rm -f $@; exit 1; }
 
+layout: $(GDS)
+
+build/gds/raw/cg_stage.gds build/gds/raw/cas_stage.gds &: layout/core.tcl
+	@mkdir -p build/gds/raw
+	$(MAGIC) layout/core.tcl > build/gds/raw/magic.log 2>&1 || { tail -n 20 build/gds/raw/magic.log; exit 1; }
+	@for cell in $(DRAWN); do test -s build/gds/raw/$$cell.gds || { echo "Magic wrote no $$cell.gds: see build/gds/raw/magic.log"; exit 1; }; done
+
+build/gds/%.gds: build/gds/raw/%.gds layout/extblock.py
+	$(PYTHON_EXE) layout/extblock.py $< $@
+
+# cell pictures for doc/layout.md
+layout_plots: $(LAYOUT_PLOTS)
+
+doc/plots/%.png: build/gds/%.gds layout/snapshot.py
+	klayout -zz -rd gds=$< -rd png=$@ -rd lyp=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp -r layout/snapshot.py
+
+# extracted netlists of the drawn cells, read by tests/layout.test
+extract: netlists layout
+	signoff extract signoff/cg_stage.toml cg_stage > build/extract.cg_stage.log 2>&1 || { tail -n 20 build/extract.cg_stage.log; exit 1; }
+	signoff extract signoff/cas_stage.toml cas_stage > build/extract.cas_stage.log 2>&1 || { tail -n 20 build/extract.cas_stage.log; exit 1; }
+
 # one bench at one corner each; a missed row is printed, a bench that prints no figure stops the build
-benches: netlists
+benches: netlists layout
 	@mkdir -p build/benches
 	@for bench in $(BENCHES); do \
 	  log=build/benches/$$bench.$(CORNER).log; \
@@ -52,7 +79,7 @@ datasheet:
 unit:
 	tclsh tests/all.tcl
 
-signoff: netlists
+signoff: netlists layout
 	@status=0; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config 2>&1 | tee build/signoff.$$(basename $$config .toml).log; \

@@ -100,13 +100,3 @@ m=1
 C {lab_pin.sym} 600 30 0 0 {name=p25 lab=o2}
 C {lab_pin.sym} 600 90 0 0 {name=p26 lab=ldp}
 T {36 ohm in rppd: its drop stays near 0.27 V over temperature} 640 50 0 0 0.2 0.2 {}
-T {wire loads} 380 230 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cpara.sym} 400 300 0 0 {name=Cwg2 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 400 270 0 0 {name=p27 lab=g2}
-C {lab_pin.sym} 400 330 0 0 {name=p28 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 500 300 0 0 {name=Cwmid model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 500 270 0 0 {name=p29 lab=mid}
-C {lab_pin.sym} 500 330 0 0 {name=p30 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 600 300 0 0 {name=Cwo2 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 600 270 0 0 {name=p31 lab=o2}
-C {lab_pin.sym} 600 330 0 0 {name=p32 lab=vss}

@@ -100,16 +100,3 @@ m=1
 C {lab_pin.sym} 600 120 0 0 {name=p23 lab=x}
 C {lab_pin.sym} 600 180 0 0 {name=p24 lab=vdd}
 T {510 ohm across L2: holds the load near rds at the lower resonance} 640 140 0 0 0.2 0.2 {}
-T {wire loads} 380 230 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cpara.sym} 400 300 0 0 {name=Cwd1 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 400 270 0 0 {name=p25 lab=d1}
-C {lab_pin.sym} 400 330 0 0 {name=p26 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 500 300 0 0 {name=Cwx model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 500 270 0 0 {name=p27 lab=x}
-C {lab_pin.sym} 500 330 0 0 {name=p28 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 600 300 0 0 {name=Cwin model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 600 270 0 0 {name=p29 lab=rfin}
-C {lab_pin.sym} 600 330 0 0 {name=p30 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 700 300 0 0 {name=Cwg1 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 700 270 0 0 {name=p31 lab=g1}
-C {lab_pin.sym} 700 330 0 0 {name=p32 lab=vss}

@@ -1,0 +1,420 @@
+# Drawn core of Limba: cg_stage and cas_stage, each written to build/gds/raw/CELL.gds
+#
+# Run as: magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/core.tcl
+# Coordinates are in um, on the 5 nm grid. Devices come from the PDK's generators, and each
+# device's size is the one line that draws it.
+
+units microns
+set out [expr {[info exists env(LAYOUT_OUT)] ? $env(LAYOUT_OUT) : "build/gds/raw"}]
+file mkdir $out
+
+# painting helpers
+
+proc rect {layer x0 y0 x1 y1} {
+    box values $x0 $y0 $x1 $y1
+    paint $layer
+}
+
+# Via stack from metal `bottom` to metal `top` (1 to 7) over one box. Every metal covers the
+# box, and each via is inset by what its upper metal must enclose.
+proc stack {x0 y0 x1 y1 bottom top} {
+    for {set m $bottom} {$m <= $top} {incr m} {
+        rect metal$m $x0 $y0 $x1 $y1
+    }
+    set inset {0 0.06 0.06 0.06 0.06 0.35 0.0}
+    for {set m $bottom} {$m < $top} {incr m} {
+        set d [lindex $inset $m]
+        rect via$m [expr {$x0 + $d}] [expr {$y0 + $d}] [expr {$x1 - $d}] [expr {$y1 - $d}]
+    }
+}
+
+# RF strap: a bus on metal3 tied up to TopMetal2 along its whole length
+proc bus {x0 y0 x1 y1} {
+    stack $x0 $y0 $x1 $y1 3 7
+}
+
+proc pin {name layer x0 y0 x1 y1} {
+    rect $layer $x0 $y0 $x1 $y1
+    label $name c $layer
+    port make
+}
+
+proc net_label {name layer x0 y0 x1 y1} {
+    rect $layer $x0 $y0 $x1 $y1
+    label $name c $layer
+}
+
+proc substrate_ring {x0 y0 x1 y1 width} {
+    foreach b [list \
+            [list $x0 $y0 $x1 [expr {$y0 + $width}]] \
+            [list $x0 [expr {$y1 - $width}] $x1 $y1] \
+            [list $x0 $y0 [expr {$x0 + $width}] $y1] \
+            [list [expr {$x1 - $width}] $y0 $x1 $y1]] {
+        box values {*}$b
+        sg13g2::subconn_draw
+    }
+}
+
+proc place {name generator x y args} {
+    box values $x $y $x $y
+    magic::gencell sg13g2::$generator $name {*}$args
+}
+
+# Resistor from the PDK generator, drawn upright with its lower-left poly corner at (x, y).
+# The head contacts are only 0.16 um tall, so each head gets a larger Metal1 pad (M1.a, M1.d).
+# Returns the pads as {bottom top}, each {x0 y0 x1 y1}.
+proc resistor {name type x y w l} {
+    place $name $type $x $y w $w l $l bar 0 vias 0 guard 0
+    set head [expr {$type eq "rppd" ? 0.43 : 0.35}]
+    set top [expr {$y + $l + 2 * $head}]
+    set x1 [expr {$x + max($w, 0.6)}]
+    set bottom_pad [list $x [expr {$y - 0.2}] $x1 [expr {$y + 0.3}]]
+    set top_pad [list $x [expr {$top - 0.3}] $x1 [expr {$top + 0.2}]]
+    rect metal1 {*}$bottom_pad
+    rect metal1 {*}$top_pad
+    return [list $bottom_pad $top_pad]
+}
+
+# MIM capacitor: top plate (first terminal) on TopMetal1 inset 0.8, bottom plate on Metal5.
+# Sides above 30 um need wmax and lmax, or the generator cuts them down.
+proc mim {name x y w l} {
+    place $name cap_cmim $x $y w $w l $l wmax 80 lmax 80
+    return [list $x $y [expr {$x + $w + 1.2}] [expr {$y + $l + 1.2}]]
+}
+
+# MOS rows
+#
+# A row is a list of {name nf role}, left to right, with role rf, replica or dummy, all with
+# fingers of width w. The generator's cell is 0.3 + 0.51 nf wide and w + 0.74 tall, with the
+# diffusion from 0.37 to w + 0.37 and the source and drain strips at 0.51 um pitch (Metal2 at
+# 0.05 to 0.25 within each pitch). Sources (even strips) of the rf cells go down to the source
+# bus and drains (odd strips) up to the drain bus, both on metal3. A bus given as
+# {low high shared} is a Metal2 plate that two rows share, and gets its Via2 from the caller.
+#
+# Rf cells are contacted on both gate ends. The top gate bar runs over the whole row, which is
+# why replicas and dummies have their gate contact at the bottom only. The bottom bars are
+# joined to the top one by a Metal1 strap in each outer gap, between the last rf cell and the
+# dummy, so both gate ends see metal.
+
+set finger_l 0.13
+set outer_gap 1.2
+set inner_gap 0.8
+
+proc cell_width {nf} { expr {0.3 + 0.51 * $nf} }
+
+proc mos_row {x y w devices source_bus drain_bus} {
+    global finger_l outer_gap inner_gap
+    set row [dict create]
+    set roles {}
+    foreach device $devices { lappend roles [lindex $device 2] }
+
+    # placement
+    set previous ""
+    foreach device $devices {
+        lassign $device name nf role
+        if {$previous ne ""} {
+            set x [expr {$x + (($role eq "dummy" || $previous eq "dummy") ? $outer_gap : $inner_gap)}]
+        }
+        set topc [expr {$role eq "rf" ? 1 : 0}]
+        place $name sg13_lv_nmos $x $y w $w l $finger_l nf $nf conn_gates 1 viagate 0 topc $topc botc 1
+        dict set row $name [list $x [expr {$x + [cell_width $nf]}] $nf $role]
+        set x [expr {$x + [cell_width $nf]}]
+        set previous $role
+    }
+
+    # rf extent and gate straps
+    set rf {}
+    foreach device $devices {
+        if {[lindex $device 2] eq "rf"} { lappend rf [lindex $device 0] }
+    }
+    set first [lindex [dict get $row [lindex $rf 0]] 0]
+    set last [lindex [dict get $row [lindex $rf end]] 1]
+    set left_strap [expr {$first - $outer_gap / 2 - 0.15}]
+    set right_strap [expr {$last + $outer_gap / 2 - 0.15}]
+    dict set row left_strap $left_strap
+    dict set row right_strap $right_strap
+    dict set row first $first
+    dict set row last $last
+
+    set bar_bottom [list [expr {$y + 0.045}] [expr {$y + 0.255}]]
+    set bar_top [list [expr {$y + $w + 0.485}] [expr {$y + $w + 0.695}]]
+    rect metal1 $left_strap [lindex $bar_top 0] [expr {$right_strap + 0.3}] [lindex $bar_top 1]
+    foreach strap [list $left_strap $right_strap] {
+        rect metal1 $strap [lindex $bar_bottom 0] [expr {$strap + 0.3}] [lindex $bar_top 1]
+    }
+
+    # bottom bars: each run of neighbouring rf cells is joined, and the end runs reach the straps
+    set run_start ""
+    set index 0
+    foreach device $devices {
+        lassign $device name nf role
+        lassign [dict get $row $name] x0 x1
+        if {$role eq "rf"} {
+            if {$run_start eq ""} {
+                set run_start [expr {$name eq [lindex $rf 0] ? $left_strap : $x0 + 0.15}]
+            }
+            set next [lindex $devices [expr {$index + 1}] 2]
+            if {$next ne "rf"} {
+                set run_end [expr {$name eq [lindex $rf end] ? $right_strap + 0.3 : $x1 - 0.15}]
+                rect metal1 $run_start [lindex $bar_bottom 0] $run_end [lindex $bar_bottom 1]
+                set run_start ""
+            }
+        }
+        incr index
+    }
+
+    # source and drain strips to the buses
+    lassign $source_bus source_low source_high source_shared
+    lassign $drain_bus drain_low drain_high drain_shared
+    foreach device $devices {
+        lassign $device name nf role
+        if {$role ne "rf"} continue
+        set x0 [lindex [dict get $row $name] 0]
+        for {set k 0} {$k <= $nf} {incr k} {
+            set sx [expr {$x0 + 0.05 + 0.51 * $k}]
+            if {$k % 2 == 0} {
+                rect metal2 $sx [expr {$source_low + 0.05}] [expr {$sx + 0.2}] [expr {$y + 0.6}]
+                if {$source_shared eq ""} {
+                    rect via2 $sx [expr {$source_low + 0.15}] [expr {$sx + 0.2}] [expr {$source_high - 0.1}]
+                }
+            } else {
+                rect metal2 $sx [expr {$y + $w}] [expr {$sx + 0.2}] [expr {$drain_high - 0.05}]
+                if {$drain_shared eq ""} {
+                    rect via2 $sx [expr {$drain_low + 0.1}] [expr {$sx + 0.2}] [expr {$drain_high - 0.15}]
+                }
+            }
+        }
+    }
+
+    # dummies: source, drain and gate shorted on Metal1
+    foreach device $devices {
+        lassign $device name nf role
+        if {$role ne "dummy"} continue
+        lassign [dict get $row $name] x0 x1
+        rect metal1 $x0 $y $x1 [expr {$y + $w + 0.3}]
+    }
+
+    # replicas: diode-connected, drain strip to the bottom gate bar
+    foreach device $devices {
+        lassign $device name nf role
+        if {$role ne "replica"} continue
+        set x0 [lindex [dict get $row $name] 0]
+        rect metal1 [expr {$x0 + 0.53}] [expr {$y + 0.045}] [expr {$x0 + 0.79}] [expr {$y + 0.44}]
+    }
+    return $row
+}
+
+# Replica strips: Metal2 down from a strip of a one-finger cell to y_end
+proc strip_down {row name k y y_end} {
+    set sx [expr {[lindex [dict get $row $name] 0] + 0.05 + 0.51 * $k}]
+    rect metal2 $sx $y_end [expr {$sx + 0.2}] [expr {$y + 0.6}]
+    return $sx
+}
+
+# ---------------------------------------------------------------------------
+# cg_stage: rfin d1 x ib vdd vss
+
+load cg_stage
+box values 0 0 0 0
+
+set width 86.0
+set height 84.0
+substrate_ring 0 0 $width $height 1.0
+
+# M1 row with Mr1 in its middle
+set row_y 9.0
+set source_bus {4.5 8.0}
+set drain_bus {15.5 19.0}
+set row [mos_row 12.0 $row_y 5 {
+    {dummy_left 1 dummy} {M1a 10 rf} {Mr1 1 replica} {M1b 10 rf} {dummy_right 1 dummy}
+} $source_bus $drain_bus]
+set first [dict get $row first]
+set last [dict get $row last]
+bus $first [lindex $source_bus 0] $last [lindex $source_bus 1]
+bus $first [lindex $drain_bus 0] $last [lindex $drain_bus 1]
+
+# dummies to the ring
+foreach name {dummy_left dummy_right} {
+    lassign [dict get $row $name] x0 x1
+    rect metal1 $x0 0.5 $x1 $row_y
+}
+
+# rfin strap to the left edge, d1 strap to the right edge
+rect metal7 0 [lindex $source_bus 0] $first [lindex $source_bus 1]
+pin rfin metal7 0 [lindex $source_bus 0] 2.0 [lindex $source_bus 1]
+rect metal7 $last [lindex $drain_bus 0] $width [lindex $drain_bus 1]
+pin d1 metal7 [expr {$width - 2.0}] [lindex $drain_bus 0] $width [lindex $drain_bus 1]
+
+# Mr1 source resistor, 20 times Ls's DC resistance
+set Rr1 [resistor Rr1 rsil 3.0 3.5 2.0 73.1]
+set sr1_x [strip_down $row Mr1 0 $row_y 2.6]
+rect metal3 3.2 2.6 [expr {$sr1_x + 0.2}] 3.2
+rect via2 $sr1_x 2.65 [expr {$sr1_x + 0.2}] 3.15
+lassign [lindex $Rr1 0] px0 py0 px1 py1
+stack 3.2 2.6 4.6 [expr {$py1}] 1 3
+lassign [lindex $Rr1 1] px0 py0 px1 py1
+rect metal1 $px0 $py0 $px1 [expr {$height - 0.5}]
+
+# ib: Mr1 drain down, across to Rg1 and out to the left edge
+set ib_x [strip_down $row Mr1 1 $row_y 1.6]
+rect metal2 8.0 1.6 [expr {$ib_x + 0.2}] 1.9
+set Rg1 [resistor Rg1 rppd 8.0 22.0 0.5 0.7]
+lassign [lindex $Rg1 0] px0 py0 px1 py1
+rect metal2 8.0 1.6 8.3 $py1
+rect via1 8.05 [expr {$py0 + 0.05}] 8.3 [expr {$py1 - 0.05}]
+rect metal2 0 [expr {$py0}] 8.3 [expr {$py1}]
+pin ib metal2 0 $py0 1.0 $py1
+
+# g1: left strap up to Rg1 and to Cg1's top plate
+set strap [dict get $row left_strap]
+lassign [lindex $Rg1 1] px0 py0 px1 py1
+rect metal1 $strap [expr {$row_y + 5.5}] [expr {$strap + 0.3}] $py1
+rect metal1 $px0 $py0 [expr {$strap + 0.3}] $py1
+net_label g1 metal1 $strap [expr {$py1 - 0.3}] [expr {$strap + 0.3}] $py1
+set Cg1 [mim Cg1 16.0 21.0 58 58]
+stack [expr {$strap - 0.5}] [expr {$py1 + 0.5}] [expr {$strap + 2.0}] [expr {$py1 + 3.0}] 1 6
+rect metal1 $strap $py0 [expr {$strap + 0.3}] [expr {$py1 + 0.5}]
+rect metal6 [expr {$strap - 0.5}] [expr {$py1 + 0.5}] 20.0 [expr {$py1 + 3.0}]
+
+# Cg1 bottom plate to the top ring
+lassign $Cg1 cx0 cy0 cx1 cy1
+rect metal5 30.0 $cy1 34.0 [expr {$height - 0.1}]
+stack 30.0 [expr {$height - 0.95}] 34.0 [expr {$height - 0.1}] 1 5
+
+# drain damping: Rd1 from d1 to x, Rd2 from x to vdd
+set res_x 78.0
+set Rd1 [resistor Rd1 rppd $res_x 21.0 1.0 29.9]
+lassign [lindex $Rd1 0] px0 py0 px1 py1
+stack $res_x [lindex $drain_bus 0] [expr {$res_x + 2.2}] [lindex $drain_bus 1] 1 7
+rect metal1 $res_x [lindex $drain_bus 1] $px1 $py1
+set Rd2 [resistor Rd2 rppd $res_x 55.0 2.0 3.66]
+lassign [lindex $Rd1 1] ax0 ay0 ax1 ay1
+lassign [lindex $Rd2 0] bx0 by0 bx1 by1
+rect metal1 $ax0 $ay0 $bx1 $by1
+stack $res_x [expr {$ay1 - 0.5}] [expr {$res_x + 2.2}] [expr {$ay1 + 2.0}] 1 7
+rect metal7 $res_x [expr {$ay1 - 0.5}] $width [expr {$ay1 + 2.0}]
+pin x metal7 [expr {$width - 2.0}] [expr {$ay1 - 0.5}] $width [expr {$ay1 + 2.0}]
+lassign [lindex $Rd2 1] px0 py0 px1 py1
+stack $res_x $py0 [expr {$res_x + 2.2}] [expr {$py0 + 2.5}] 1 7
+rect metal7 $res_x $py0 $width [expr {$py0 + 2.5}]
+pin vdd metal7 [expr {$width - 2.0}] $py0 $width [expr {$py0 + 2.5}]
+
+pin vss metal1 0 40.0 1.0 44.0
+
+select top cell
+gds write $out/cg_stage.gds
+
+# ---------------------------------------------------------------------------
+# cas_stage: x o2 ldp ib vdd vss
+
+load cas_stage
+box values 0 0 0 0
+
+set width 72.0
+set height 70.0
+substrate_ring 0 0 $width $height 1.0
+
+# M2 row with Mr2 in its middle, under M3's row
+set m2_y 9.0
+set m3_y 19.0
+set vss_bus {4.5 8.0}
+set mid_bus {14.5 18.0 shared}
+set o2_bus {24.5 28.0}
+set m2 [mos_row 23.0 $m2_y 4 {
+    {m2_dummy_left 1 dummy} {M2a 10 rf} {Mr2 1 replica} {M2b 10 rf} {m2_dummy_right 1 dummy}
+} $vss_bus $mid_bus]
+set m3 [mos_row 12.0 $m3_y 4 {
+    {m3_dummy_left 1 dummy} {M3a 12 rf} {M3b 12 rf} {M3c 12 rf} {M3d 12 rf} {M3e 12 rf}
+    {m3_dummy_right 1 dummy}
+} $mid_bus $o2_bus]
+
+# buses; the vss bus also takes M2's dummies and Mr2's source
+set vss_left [lindex [dict get $m2 m2_dummy_left] 0]
+set vss_right [lindex [dict get $m2 m2_dummy_right] 1]
+bus $vss_left [lindex $vss_bus 0] $vss_right [lindex $vss_bus 1]
+bus [dict get $m3 first] [lindex $mid_bus 0] [dict get $m3 last] [lindex $mid_bus 1]
+# M2's drains and M3's sources meet on one Metal2 plate, so no two strips end closer than the
+# spacing rule
+rect metal2 [dict get $m3 first] [lindex $mid_bus 0] [dict get $m3 last] [lindex $mid_bus 1]
+rect via2 [expr {[dict get $m3 first] + 0.1}] [expr {[lindex $mid_bus 0] + 0.1}] [expr {[dict get $m3 last] - 0.1}] [expr {[lindex $mid_bus 1] - 0.1}]
+bus [dict get $m3 first] [lindex $o2_bus 0] [dict get $m3 last] [lindex $o2_bus 1]
+foreach name {m2_dummy_left m2_dummy_right} {
+    lassign [dict get $m2 $name] x0 x1
+    rect metal1 $x0 [lindex $vss_bus 0] $x1 $m2_y
+    stack $x0 [expr {[lindex $vss_bus 0] + 0.2}] $x1 [expr {[lindex $vss_bus 1] - 0.2}] 1 3
+}
+set mr2_source [strip_down $m2 Mr2 0 $m2_y [expr {[lindex $vss_bus 0] + 0.05}]]
+rect via2 $mr2_source [expr {[lindex $vss_bus 0] + 0.15}] [expr {$mr2_source + 0.2}] [expr {[lindex $vss_bus 1] - 0.1}]
+rect metal3 30.0 0.1 33.0 [lindex $vss_bus 0]
+stack 30.0 0.1 33.0 0.9 1 3
+
+# M3's dummies to the ring on metal3, with the via stack beside each dummy, clear of its own vias
+set tie_low [expr {$m3_y + 1.0}]
+set tie_high [expr {$m3_y + 3.0}]
+lassign [dict get $m3 m3_dummy_left] x0 x1
+rect metal1 [expr {$x0 - 1.3}] $tie_low $x0 $tie_high
+stack [expr {$x0 - 1.3}] $tie_low [expr {$x0 - 0.3}] $tie_high 1 3
+rect metal3 0.1 $tie_low [expr {$x0 - 0.3}] $tie_high
+stack 0.1 $tie_low 0.9 $tie_high 1 3
+lassign [dict get $m3 m3_dummy_right] x0 x1
+rect metal1 $x1 $tie_low [expr {$x1 + 1.3}] $tie_high
+stack [expr {$x1 + 0.3}] $tie_low [expr {$x1 + 1.3}] $tie_high 1 3
+rect metal3 [expr {$x1 + 0.3}] $tie_low [expr {$width - 0.1}] $tie_high
+stack [expr {$width - 0.9}] $tie_low [expr {$width - 0.1}] $tie_high 1 3
+
+# ib: Mr2 drain down and out to the left edge, up to Rb2
+set ib_x [strip_down $m2 Mr2 1 $m2_y 2.2]
+rect metal2 0 2.2 [expr {$ib_x + 0.2}] 2.5
+pin ib metal2 0 2.2 1.0 2.5
+set Rb2 [resistor Rb2 rppd 6.0 20.0 0.5 3.6]
+lassign [lindex $Rb2 0] px0 py0 px1 py1
+rect metal2 6.1 2.2 6.4 $py1
+rect via1 6.15 [expr {$py0 + 0.05}] 6.4 [expr {$py1 - 0.05}]
+
+# g2: M2's top gate bar out to the left, up to Rb2 and Cc's bottom plate
+set strap [dict get $m2 left_strap]
+set bar_low [expr {$m2_y + 4 + 0.485}]
+rect metal1 10.0 $bar_low $strap [expr {$bar_low + 0.21}]
+lassign [lindex $Rb2 1] px0 py0 px1 py1
+rect metal1 10.0 $bar_low 10.3 30.0
+rect metal1 $px0 $py0 10.3 $py1
+net_label g2 metal1 10.0 [expr {$bar_low + 1.0}] 10.3 [expr {$bar_low + 2.0}]
+set Cc [mim Cc 3.0 32.0 31.3 31.3]
+stack 9.0 28.5 11.0 30.5 1 5
+rect metal5 9.0 28.5 11.0 32.5
+
+# x: Cc's top plate to the left edge on TopMetal1
+rect metal6 0 45.0 4.5 49.0
+pin x metal6 0 45.0 2.0 49.0
+
+# M3's gate at vdd, Cvdd beside Cc
+set strap [dict get $m3 right_strap]
+set Cvdd [mim Cvdd 38.0 34.0 25 25]
+rect metal1 $strap [expr {$m3_y + 4.6}] [expr {$strap + 0.3}] 30.3
+stack [expr {$strap - 1.0}] 30.0 [expr {$strap + 1.3}] 32.3 1 6
+rect metal6 [expr {$strap - 1.0}] 30.0 [expr {$strap + 1.3}] 35.5
+lassign $Cvdd cx0 cy0 cx1 cy1
+rect metal6 [expr {$cx1 - 1.0}] 40.0 $width 44.0
+pin vdd metal6 [expr {$width - 2.0}] 40.0 $width 44.0
+rect metal5 45.0 $cy1 49.0 [expr {$height - 0.1}]
+stack 45.0 [expr {$height - 0.95}] 49.0 [expr {$height - 0.1}] 1 5
+
+# o2 strap to the right edge, Rd3 from o2 to ldp
+rect metal7 [dict get $m3 last] [lindex $o2_bus 0] $width [lindex $o2_bus 1]
+pin o2 metal7 [expr {$width - 2.0}] [lindex $o2_bus 0] $width [lindex $o2_bus 1]
+set Rd3 [resistor Rd3 rppd 56.0 12.0 10.0 1.12]
+lassign [lindex $Rd3 1] px0 py0 px1 py1
+rect metal1 58.0 $py0 62.0 [lindex $o2_bus 1]
+stack 58.0 [lindex $o2_bus 0] 62.0 [lindex $o2_bus 1] 1 7
+lassign [lindex $Rd3 0] px0 py0 px1 py1
+rect metal1 $px0 [expr {$py0 - 3.0}] $px1 $py1
+stack $px0 [expr {$py0 - 3.0}] $px1 [expr {$py0 - 0.2}] 1 7
+rect metal7 $px0 [expr {$py0 - 3.0}] $width [expr {$py0 - 0.2}]
+pin ldp metal7 [expr {$width - 2.0}] [expr {$py0 - 3.0}] $width [expr {$py0 - 0.2}]
+
+pin vss metal1 0 40.0 1.0 44.0
+
+select top cell
+gds write $out/cas_stage.gds
+
+quit -noprompt
