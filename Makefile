@@ -1,6 +1,7 @@
 # Limba build, benches and sign-off
 
 SHELL := /bin/bash
+PYTHON_EXE ?= python3
 CELLS := cg_stage cas_stage sf_buffer bias_ref supply_decap
 BENCHES := sparam noise compression function startup ringing
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -76,7 +77,7 @@ plots: netlists
 datasheet:
 	tclsh scripts/datasheet.tcl build/signoff/lna/spec > doc/corners.md
 
-unit:
+unit: extract
 	tclsh tests/all.tcl
 
 signoff: netlists layout

@@ -35,7 +35,7 @@ Figures at the typical corner (tt, 1.2 V, 27 C), from the schematic, made by `ma
 | idle ringing after a kick at o2 | 1% or less | below 1e-6 | schematic, ringing |
 | model S21 error at 6 GHz | 1 dB or less | not built | model |
 
-Every transistor row is also met at the other three corners on the schematic (doc/corners.md). The drawn core, the model and the planted faults are not built yet and stand in signoff/pending.
+Every transistor row is also met at the other three corners on the schematic (doc/corners.md). cg_stage and cas_stage are drawn (doc/layout.md), and `signoff run` judges every row on their extracted netlists. The model and the planted faults are not built yet and stand in signoff/pending.
 
 The datasheet (doc/datasheet.md) explains the design and gives the curves, and doc/budget.rst the node gains and noise shares.
 
@@ -45,6 +45,7 @@ The datasheet (doc/datasheet.md) explains the design and gives the curves, and d
 make         # netlists from xschem, then every bench at typical
 make test    # Tcl tests of the benches' measurements, then signoff run on each configuration
 make budget datasheet plots   # regenerate doc/budget.rst, doc/corners.md (after make test) and doc/plots (needs gnuplot)
+make layout layout_plots      # the drawn core into build/gds, and its pictures in doc/plots
 ```
 
 `make test` is what CI runs (.ci/run). It needs ngspice 45, xschem, tclsh with tcllib, and the IHP SG13G2 kit under $PDK_ROOT.
