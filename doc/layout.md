@@ -81,3 +81,21 @@ Each drawn cell has a gain row of its own at 6 GHz, run at the four corners of t
 | o2_gain | tb/cas_stage.spice | L2 on x, Ld, the follower of design/sf_buffer.sch built from kit devices | 2 dB or more | 4.49 dB (slow_hot) | 5.04 dB (slow_hot) |
 
 x_gain is the voltage gain from the available voltage of a 50 ohm source at rfin (half its EMF) to x, and o2_gain is v(o2)/v(x). The schematic figures are from `signoff sim ... --schematic` at each corner, the extracted ones from the signoff runs above. The limits leave 2 to 2.5 dB under the schematic's worst corner. That is room for the resistor and capacitor values that are still being set and for the extracted wiring, while a loss of 2 dB in either block alone would already take half of the margin that S21 has over its 10 dB row. Note that the follower in tb/cas_stage.spice is a copy of the schematic's devices, so it must follow design/sf_buffer.sch when that changes.
+
+## The amplifier on the extracted core
+
+`signoff run signoff/lna.toml` simulates every testbench with the extracted cg_stage and cas_stage (capacitance only) and the other cells from their schematics. It ended SIGNOFF OPEN, with only model_agreement open, as before. The table compares its figures with the all-schematic ones of the corner tables, which still had the estimated wire loads inside both cells.
+
+| Row | Typical, schematic | Typical, extracted core | Worst, extracted core |
+|---|---|---|---|
+| S21, lowest in band | 14.77 dB | 15.26 dB | 12.45 dB (slow_hot) |
+| S11, highest in band | -10.49 dB | -9.83 dB | -8.53 dB (fast_cold) |
+| NF, highest in band | 3.20 dB | 2.90 dB | 3.61 dB (slow_hot) |
+| NF spread | 0.44 dB | 0.41 dB | |
+| compression at 6 GHz | 0.32 dB | 0.31 dB | 0.41 dB (slow_cold) |
+| Rollett K, lowest | 8.8 | 7.7 | 7.09 (fast_cold) |
+| abs(Delta), highest | 0.70 | 0.70 | 0.71 (fast_cold) |
+| supply current | 21.8 mA | 21.8 mA | |
+| S11 under mismatch | -10.2 dB worst | -9.74 dB worst | |
+
+Gain and NF improve because the extracted fingers carry less gate resistance than the schematic's instances, while S11 loses about 0.7 dB, and at fast_cold it is now only 0.5 dB inside its row.
