@@ -25,7 +25,7 @@ T {1.47 pF, ten times Cgs of M2: the divider costs under 1 dB} 240 -210 0 0 0.2 
 T {cascode} 380 -120 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 400 0 0 0 {name=M2
 l=0.13u
-w=24u
+w=28u
 ng=4
 m=5
 rfmode=1
@@ -36,13 +36,12 @@ C {lab_pin.sym} 420 -30 0 0 {name=p9 lab=mid}
 C {lab_pin.sym} 380 0 0 0 {name=p10 lab=g2}
 C {lab_pin.sym} 420 30 0 0 {name=p11 lab=vss}
 C {lab_pin.sym} 420 0 0 0 {name=p12 lab=vss}
-T {20 fingers of 6 um in five RF cells at 7.25 mA: the wide fingers keep
-Vdsat near 0.25 V, so the stack fits at slow_cold} 460 -60 0 0 0.2 0.2 {}
+T {20 fingers of 7 um in five RF cells at 7.25 mA: wide fingers keep Vdsat low enough for mid at the slow corners} 460 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 400 -150 0 0 {name=M3
 l=0.13u
 w=48u
 ng=12
-m=8
+m=10
 rfmode=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -51,7 +50,7 @@ C {lab_pin.sym} 420 -180 0 0 {name=p13 lab=o2}
 C {lab_pin.sym} 380 -150 0 0 {name=p14 lab=ib_g3}
 C {lab_pin.sym} 420 -120 0 0 {name=p15 lab=mid}
 C {lab_pin.sym} 420 -150 0 0 {name=p16 lab=vss}
-T {96 fingers of 4 um in eight RF cells: the low Vgs leaves mid high enough for M2 with the gate at vdd} 460 -200 0 0 0.2 0.2 {}
+T {120 fingers of 4 um in ten RF cells: the low Vgs leaves mid high enough for M2 with the gate at vdd} 460 -200 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 600 -150 0 0 {name=Cvdd
 model=cap_cmim
 w=25e-6
@@ -65,7 +64,7 @@ T {1 pF supply decoupling at the stage} 640 -160 0 0 0.2 0.2 {}
 T {replica bias} -20 -120 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=Mr2
 l=0.13u
-w=6u
+w=7u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -150,13 +149,3 @@ spiceprefix=X
 C {lab_pin.sym} 1200 -30 0 0 {name=p44 lab=ib_g3}
 C {lab_pin.sym} 1200 30 0 0 {name=p45 lab=vss}
 T {1 pF at M3's gate} 1240 -10 0 0 0.2 0.2 {}
-T {wire loads} 380 230 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cpara.sym} 400 300 0 0 {name=Cwg2 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 400 270 0 0 {name=p27 lab=g2}
-C {lab_pin.sym} 400 330 0 0 {name=p28 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 500 300 0 0 {name=Cwmid model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 500 270 0 0 {name=p29 lab=mid}
-C {lab_pin.sym} 500 330 0 0 {name=p30 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 600 300 0 0 {name=Cwo2 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 600 270 0 0 {name=p31 lab=o2}
-C {lab_pin.sym} 600 330 0 0 {name=p32 lab=vss}
