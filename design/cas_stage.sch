@@ -25,7 +25,7 @@ T {1.47 pF, ten times Cgs of M2: the divider costs under 1 dB} 240 -210 0 0 0.2 
 T {cascode} 380 -120 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 400 0 0 0 {name=M2
 l=0.13u
-w=28u
+w=36u
 ng=4
 m=5
 rfmode=1
@@ -36,12 +36,12 @@ C {lab_pin.sym} 420 -30 0 0 {name=p9 lab=mid}
 C {lab_pin.sym} 380 0 0 0 {name=p10 lab=g2}
 C {lab_pin.sym} 420 30 0 0 {name=p11 lab=vss}
 C {lab_pin.sym} 420 0 0 0 {name=p12 lab=vss}
-T {20 fingers of 7 um in five RF cells at 7.25 mA: wide fingers keep Vdsat low enough for mid at the slow corners} 460 -60 0 0 0.2 0.2 {}
+T {20 fingers of 9 um in five RF cells at 7.25 mA: wide fingers keep Vdsat low, so M2 stays saturated at the trough at slow_cold} 460 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 400 -150 0 0 {name=M3
 l=0.13u
 w=48u
 ng=12
-m=10
+m=8
 rfmode=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -50,7 +50,7 @@ C {lab_pin.sym} 420 -180 0 0 {name=p13 lab=o2}
 C {lab_pin.sym} 380 -150 0 0 {name=p14 lab=ib_g3}
 C {lab_pin.sym} 420 -120 0 0 {name=p15 lab=mid}
 C {lab_pin.sym} 420 -150 0 0 {name=p16 lab=vss}
-T {120 fingers of 4 um in ten RF cells: the low Vgs leaves mid high enough for M2 with the gate at vdd} 460 -200 0 0 0.2 0.2 {}
+T {96 fingers of 4 um in eight RF cells: the low Vgs leaves mid high enough for M2 with the gate at vdd} 460 -200 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 600 -150 0 0 {name=Cvdd
 model=cap_cmim
 w=25e-6
@@ -64,7 +64,7 @@ T {1 pF supply decoupling at the stage} 640 -160 0 0 0.2 0.2 {}
 T {replica bias} -20 -120 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=Mr2
 l=0.13u
-w=7u
+w=9u
 ng=1
 m=1
 model=sg13_lv_nmos

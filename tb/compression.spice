@@ -39,7 +39,7 @@ eprobe_m1_d probe_m1_d 0 xdut.d1 0 1
 eprobe_m1_g probe_m1_g 0 xdut.xcg.g1 0 1
 eprobe_m1_s probe_m1_s 0 rfin 0 1
 
-xprobe_m2 probe_m2_d probe_m2_g 0 0 sg13_lv_nmos w=28u l=0.13u ng=4 rfmode=1
+xprobe_m2 probe_m2_d probe_m2_g 0 0 sg13_lv_nmos w=36u l=0.13u ng=4 rfmode=1
 eprobe_m2_d probe_m2_d 0 xdut.xcas.mid 0 1
 eprobe_m2_g probe_m2_g 0 xdut.xcas.g2 0 1
 
