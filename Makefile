@@ -91,13 +91,13 @@ CROSSINGS := slow_cold_high fast_hot_low fast_hot_high typical_rc_slow typical_r
 	slow_cold_rc_fast slow_hot_rc_fast fast_cold_rc_slow
 SIM_LOG = { echo "command: signoff sim $(1)"; signoff sim $(1) -j 1 --out $(2).run; echo "exit: $$?"; } > $(2).log 2>&1
 
+# The currents bench prints M1's gm only where device_probes is set, which needs the
+# schematic (the extracted M1 is renumbered), so this table is made on the schematic.
 currents: netlists
 	@rm -rf build/currents; mkdir -p build/currents
-	@for corner in $(LOCKED); do \
-	  $(call SIM_LOG,signoff/lna.toml currents --corner $$corner --schematic,build/currents/$$corner); \
-	done
-	@for corner in $(CROSSINGS); do \
-	  $(call SIM_LOG,tb/crossings.toml currents --corner $$corner --schematic,build/currents/$$corner); \
+	@printf 'include = "tb/crossings.toml"\n\n[spice]\ninit = ["set device_probes"]\n' > build/currents/probes.toml
+	@for corner in $(LOCKED) $(CROSSINGS); do \
+	  $(call SIM_LOG,build/currents/probes.toml currents --corner $$corner --schematic,build/currents/$$corner); \
 	done
 	tclsh scripts/record.tcl currents build/currents > doc/currents.md
 
