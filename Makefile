@@ -19,7 +19,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/
 GDS := $(DRAWN:%=build/gds/%.gds)
 LAYOUT_PLOTS := $(DRAWN:%=doc/plots/%.png)
 
-.PHONY: all netlists layout layout_plots extract benches budget datasheet plots p1db currents crossings sensitivity test unit signoff clean
+.PHONY: all netlists layout layout_plots extract benches budget datasheet plots p1db currents crossings crossings_schematic sensitivity test unit signoff clean
 
 all: netlists benches budget
 
@@ -101,19 +101,23 @@ currents: netlists
 	done
 	tclsh scripts/record.tcl currents build/currents > doc/currents.md
 
-crossings: netlists
-	@rm -rf build/crossings; mkdir -p build/crossings
+# crossings on the extracted core, and crossings_schematic on the schematics alone
+crossings: NETLIST_FLAG :=
+crossings_schematic: NETLIST_FLAG := --schematic
+crossings crossings_schematic: netlists layout
+	@rm -rf build/$@; mkdir -p build/$@
 	@for corner in $(CROSSINGS); do \
 	  for bench in sparam noise compression function currents startup; do \
-	    echo "crossings: $$bench at $$corner"; \
-	    $(call SIM_LOG,tb/crossings.toml $$bench --corner $$corner --samples 0,build/crossings/$$bench.$$corner); \
+	    echo "$@: $$bench at $$corner"; \
+	    $(call SIM_LOG,tb/crossings.toml $$bench --corner $$corner --samples 0 $(NETLIST_FLAG),build/$@/$$bench.$$corner); \
 	  done; \
 	done
 	@for corner in $(LOCKED); do \
-	  echo "crossings: startup at $$corner with a 1 ms ramp"; \
-	  $(call SIM_LOG,signoff/lna.toml startup --corner $$corner --samples 0 --at ramp=1m,build/crossings/startup.$$corner); \
+	  echo "$@: startup at $$corner with a 1 ms ramp"; \
+	  $(call SIM_LOG,signoff/lna.toml startup --corner $$corner --samples 0 --at ramp=1m $(NETLIST_FLAG),build/$@/startup.$$corner); \
 	done
-	tclsh scripts/record.tcl crossings build/crossings > doc/crossings.md
+	tclsh scripts/record.tcl crossings build/$@ > build/$@.md
+	mv build/$@.md doc/$@.md
 
 sensitivity: netlists
 	@rm -rf build/sensitivity

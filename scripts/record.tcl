@@ -152,14 +152,21 @@ proc figure_table {runs} {
     return $text
 }
 
+# signoff names only the cells that ran as schematics, so a run without
+# cg_stage and cas_stage among them simulated the extracted core
 proc netlist_word {run} {
     set netlist [dict get $run netlist]
-    if {[string match "Schematic of *" $netlist]} {
-        return schematic
-    } elseif {$netlist eq ""} {
+    if {$netlist eq ""} {
         return "not stated"
     }
-    return $netlist
+    if {![regexp {^Schematic of (.*)$} $netlist -> cells]} {
+        return $netlist
+    }
+    set cells [split [string map {", " ,} $cells] ,]
+    if {"cg_stage" in $cells || "cas_stage" in $cells} {
+        return schematic
+    }
+    return "extracted core"
 }
 
 # Rows judged, and a plain list of everything that failed or was missed

@@ -137,13 +137,13 @@ test datasheet-missing {a folder without values.csv fails} -body {
 } -result 1
 
 # record: runs outside CI, from the logs that the make targets leave
-proc currents_log {corner figures {row ""}} {
+proc currents_log {corner figures {row ""} {schematics "cg_stage, cas_stage"}} {
     set text "command: signoff sim signoff/lna.toml currents --corner $corner --schematic\n"
     append text "currents $corner: $figures\n"
     if {$row ne ""} {
         append text "$row\n"
     }
-    append text "Not a sign-off. Schematic of cg_stage, cas_stage; runs in x\nexit: 0\n"
+    append text "Not a sign-off. Schematic of $schematics; runs in x\nexit: 0\n"
     return $text
 }
 
@@ -170,6 +170,16 @@ test record-currents {corners in their own order, gm against typical, a missed r
         [string match {| slow_hot | 4 |*| 30 | 0.750 |*} [lindex $lines 1]] \
         [string match "*Row ratio_m1 is missed on the schematic at slow_hot*" $output]
 } -result {0 2 1 1 1}
+
+test record-netlist {runs on the extracted core and on the schematic are told apart} -body {
+    set folder [log_folder [list \
+        a_typical [currents_log typical {i_m1_ma=5, ratio_m1=20, gm_m1_ms=40} "" "sf_buffer, bias_ref, supply_decap"] \
+        b_slow_hot [currents_log slow_hot {i_m1_ma=4, ratio_m1=20, gm_m1_ms=30} "" "cg_stage, cas_stage, sf_buffer"]]]
+    lassign [run_script record.tcl currents $folder] status output
+    list $status \
+        [regexp -line {^\| typical \|.*\| extracted core \|$} $output] \
+        [regexp -line {^\| slow_hot \|.*\| schematic \|$} $output]
+} -result {0 1 1}
 
 test record-garbled {a figure that is not a number fails} -body {
     set folder [log_folder [list typical [currents_log typical {ratio_m1=abc, gm_m1_ms=40}]]]
