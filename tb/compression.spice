@@ -66,8 +66,8 @@ if idd >= idd_min
   let gain_ac_db = db(2*v(rfout))
   let points = length(frequency)
 
-  * 48 cycles (8 ns) of tone before the 12 that are kept. Every bias RC is
-  * under 5 ns, so at most a fifth of a rectified bias shift is still to come.
+  * 48 cycles (8 ns) of tone before the 12 that are kept. Rb2's 30 ns bias RC
+  * is the slowest, and twice the settling moved compression by under 0.01 dB.
   tran 2p $&tone_stop $&tone_start 2p
   let vds_m1 = v(xdut.d1) - v(rfin)
   let vds_m2 = v(xdut.xcas.mid)

@@ -220,6 +220,29 @@ test compression-cubic {y = 10 x - 1000 x^3} -body {
     }
 } -result {}
 
+# The Vdsat probes must stay the size of the devices that they stand for
+test compression-probe-sizes {each probe has its device's instance size} -body {
+    set netlists {}
+    foreach cell {cg_stage cas_stage sf_buffer} {
+        set channel [open [file join $bench::root build netlist $cell.spice]]
+        append netlists [read $channel]
+        close $channel
+    }
+    set channel [open [file join $bench::root tb compression.spice]]
+    set deck [read $channel]
+    close $channel
+    set mismatches {}
+    foreach {probe device} {m1 XM1 m2 XM2 m3 XM3 sf XMsf} {
+        if {![regexp -line "^xprobe_$probe \\S+ \\S+ \\S+ \\S+ sg13_lv_nmos (w=\\S+ l=\\S+ ng=\\S+)" $deck -> probe_size]
+                || ![regexp -line "^$device \\S+ \\S+ \\S+ \\S+ sg13_lv_nmos (w=\\S+ l=\\S+ ng=\\S+)" $netlists -> device_size]} {
+            lappend mismatches "$probe not found"
+        } elseif {$probe_size ne $device_size} {
+            lappend mismatches "$probe: $probe_size against $device_size"
+        }
+    }
+    set mismatches
+} -result {}
+
 # Input 1 dB compression point
 
 test p1db-cubic {y = 10 x - 1000 x^3 behind 50 ohm} -body {
