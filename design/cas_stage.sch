@@ -36,7 +36,7 @@ C {lab_pin.sym} 420 -30 0 0 {name=p9 lab=mid}
 C {lab_pin.sym} 380 0 0 0 {name=p10 lab=g2}
 C {lab_pin.sym} 420 30 0 0 {name=p11 lab=vss}
 C {lab_pin.sym} 420 0 0 0 {name=p12 lab=vss}
-T {20 fingers of 9 um in five RF cells at 7.25 mA: wide fingers keep Vdsat low, so M2 stays saturated at the trough at slow_cold} 460 -60 0 0 0.2 0.2 {}
+T {20 fingers of 9 um in five RF cells at 7.7 mA: wide fingers keep Vdsat low, so M2 stays saturated at the trough at slow_cold} 460 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 400 -150 0 0 {name=M3
 l=0.13u
 w=48u
@@ -74,7 +74,7 @@ C {lab_pin.sym} 20 -30 0 0 {name=p19 lab=ib}
 C {lab_pin.sym} -20 0 0 0 {name=p20 lab=ib}
 C {lab_pin.sym} 20 30 0 0 {name=p21 lab=vss}
 C {lab_pin.sym} 20 0 0 0 {name=p22 lab=vss}
-T {one finger of M2's row: 0.36 mA sets 7.25 mA} -220 -60 0 0 0.2 0.2 {}
+T {one finger of M2's row: 0.41 mA sets 7.7 mA} -220 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 200 0 0 0 {name=Rb2
 w=0.5e-6
 l=36e-6
