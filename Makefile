@@ -61,11 +61,13 @@ benches: netlists layout
 	  grep -E "^($$bench $(CORNER)|row )" $$log; \
 	done
 
-# node gains and noise shares for the datasheet
+# node gains and noise shares at typical and at slow_hot, where NF is highest
 budget: netlists
 	@mkdir -p build/benches
-	signoff sim signoff/lna.toml budget --corner typical --schematic > build/benches/budget.typical.log 2>&1
-	tclsh scripts/budget.tcl build/signoff/lna.sim.budget/spec/budget/typical/run.log typical > doc/budget.rst
+	signoff sim signoff/lna.toml budget --corner typical,slow_hot --schematic > build/benches/budget.log 2>&1
+	{ tclsh scripts/budget.tcl build/signoff/lna.sim.budget/spec/budget/typical/run.log typical && echo && \
+	  tclsh scripts/budget.tcl build/signoff/lna.sim.budget/spec/budget/slow_hot/run.log slow_hot; } > build/benches/budget.rst
+	mv build/benches/budget.rst doc/budget.rst
 
 # datasheet plots at typical; needs gnuplot with the pngcairo terminal
 plots: netlists
