@@ -28,9 +28,14 @@ proc stack {x0 y0 x1 y1 bottom top} {
     }
 }
 
-# RF strap: a bus on metal3 tied up to TopMetal2 along its whole length
-proc bus {x0 y0 x1 y1} {
-    stack $x0 $y0 $x1 $y1 3 7
+# RF strap: a bus on metal3 tied up to TopMetal2 (or to `top`) along its whole length
+proc bus {x0 y0 x1 y1 {top 7}} {
+    stack $x0 $y0 $x1 $y1 3 $top
+}
+
+# RF strap from a bus to a port: TopMetal1 and TopMetal2 with TopVia2 over the whole box
+proc strap {x0 y0 x1 y1} {
+    stack $x0 $y0 $x1 $y1 6 7
 }
 
 proc pin {name layer x0 y0 x1 y1} {
@@ -84,17 +89,20 @@ proc mim {name x y w l} {
 
 # MOS rows
 #
-# A row is a list of {name nf role}, left to right, with role rf, replica or dummy, all with
-# fingers of width w. The generator's cell is 0.3 + 0.51 nf wide and w + 0.74 tall, with the
-# diffusion from 0.37 to w + 0.37 and the source and drain strips at 0.51 um pitch (Metal2 at
-# 0.05 to 0.25 within each pitch). Sources (even strips) of the rf cells go down to the source
-# bus and drains (odd strips) up to the drain bus, both on metal3. A bus given as
-# {low high shared} is a Metal2 plate that two rows share, and gets its Via2 from the caller.
+# A row is a list of {name nf role ?w?}, left to right, with role rf, replica, gate_replica or
+# dummy. Fingers are w wide unless the entry gives its own (a replica narrower than the row).
+# The generator's cell is 0.3 + 0.51 nf wide and w + 0.74 tall, with the diffusion from 0.37
+# to w + 0.37 and the source and drain strips at 0.51 um pitch (Metal2 at 0.05 to 0.25 within
+# each pitch). Sources (even strips) of the rf cells go down to the source bus and drains (odd
+# strips) up to the drain bus, both on metal3. A bus may reach over the ends of the fingers, and
+# its Via2 then runs up the strips as far as the bus goes. A bus given as {low high shared} is a
+# Metal2 plate that two rows share, and gets its Via2 from the caller.
 #
 # Rf cells are contacted on both gate ends. The top gate bar runs over the whole row, which is
-# why replicas and dummies have their gate contact at the bottom only. The bottom bars are
-# joined to the top one by a Metal1 strap in each outer gap, between the last rf cell and the
-# dummy, so both gate ends see metal.
+# why the other cells have their gate contact at the bottom only. The bottom bars are joined to
+# the top one by a Metal1 strap in each outer gap, between the last rf cell and the dummy, so
+# both gate ends see metal. A replica has a gate of its own and a gate_replica shares the row's
+# gate, so the bottom bar runs through it. Both are diode-connected.
 
 set finger_l 0.13
 set outer_gap 1.2
@@ -105,18 +113,17 @@ proc cell_width {nf} { expr {0.3 + 0.51 * $nf} }
 proc mos_row {x y w devices source_bus drain_bus} {
     global finger_l outer_gap inner_gap
     set row [dict create]
-    set roles {}
-    foreach device $devices { lappend roles [lindex $device 2] }
 
     # placement
     set previous ""
     foreach device $devices {
-        lassign $device name nf role
+        lassign $device name nf role width
+        if {$width eq ""} { set width $w }
         if {$previous ne ""} {
             set x [expr {$x + (($role eq "dummy" || $previous eq "dummy") ? $outer_gap : $inner_gap)}]
         }
         set topc [expr {$role eq "rf" ? 1 : 0}]
-        place $name sg13_lv_nmos $x $y w $w l $finger_l nf $nf conn_gates 1 viagate 0 topc $topc botc 1
+        place $name sg13_lv_nmos $x $y w $width l $finger_l nf $nf conn_gates 1 viagate 0 topc $topc botc 1
         dict set row $name [list $x [expr {$x + [cell_width $nf]}] $nf $role]
         set x [expr {$x + [cell_width $nf]}]
         set previous $role
@@ -143,18 +150,18 @@ proc mos_row {x y w devices source_bus drain_bus} {
         rect metal1 $strap [lindex $bar_bottom 0] [expr {$strap + 0.3}] [lindex $bar_top 1]
     }
 
-    # bottom bars: each run of neighbouring rf cells is joined, and the end runs reach the straps
+    # bottom bars: each run of cells on the row's gate is joined, and the end runs reach the straps
     set run_start ""
     set index 0
     foreach device $devices {
         lassign $device name nf role
         lassign [dict get $row $name] x0 x1
-        if {$role eq "rf"} {
+        if {$role in {rf gate_replica}} {
             if {$run_start eq ""} {
                 set run_start [expr {$name eq [lindex $rf 0] ? $left_strap : $x0 + 0.15}]
             }
             set next [lindex $devices [expr {$index + 1}] 2]
-            if {$next ne "rf"} {
+            if {$next ni {rf gate_replica}} {
                 set run_end [expr {$name eq [lindex $rf end] ? $right_strap + 0.3 : $x1 - 0.15}]
                 rect metal1 $run_start [lindex $bar_bottom 0] $run_end [lindex $bar_bottom 1]
                 set run_start ""
@@ -173,12 +180,14 @@ proc mos_row {x y w devices source_bus drain_bus} {
         for {set k 0} {$k <= $nf} {incr k} {
             set sx [expr {$x0 + 0.05 + 0.51 * $k}]
             if {$k % 2 == 0} {
-                rect metal2 $sx [expr {$source_low + 0.05}] [expr {$sx + 0.2}] [expr {$y + 0.6}]
+                set top [expr {max($y + 0.6, $source_high - 0.05)}]
+                rect metal2 $sx [expr {$source_low + 0.05}] [expr {$sx + 0.2}] $top
                 if {$source_shared eq ""} {
                     rect via2 $sx [expr {$source_low + 0.15}] [expr {$sx + 0.2}] [expr {$source_high - 0.1}]
                 }
             } else {
-                rect metal2 $sx [expr {$y + $w}] [expr {$sx + 0.2}] [expr {$drain_high - 0.05}]
+                set bottom [expr {min($y + $w, $drain_low + 0.05)}]
+                rect metal2 $sx $bottom [expr {$sx + 0.2}] [expr {$drain_high - 0.05}]
                 if {$drain_shared eq ""} {
                     rect via2 $sx [expr {$drain_low + 0.1}] [expr {$sx + 0.2}] [expr {$drain_high - 0.15}]
                 }
@@ -197,17 +206,23 @@ proc mos_row {x y w devices source_bus drain_bus} {
     # replicas: diode-connected, drain strip to the bottom gate bar
     foreach device $devices {
         lassign $device name nf role
-        if {$role ne "replica"} continue
+        if {$role ni {replica gate_replica}} continue
         set x0 [lindex [dict get $row $name] 0]
         rect metal1 [expr {$x0 + 0.53}] [expr {$y + 0.045}] [expr {$x0 + 0.79}] [expr {$y + 0.44}]
     }
     return $row
 }
 
-# Replica strips: Metal2 down from a strip of a one-finger cell to y_end
+# Replica strips: Metal2 from strip k of a one-finger cell down to y_end, or up to it
 proc strip_down {row name k y y_end} {
     set sx [expr {[lindex [dict get $row $name] 0] + 0.05 + 0.51 * $k}]
     rect metal2 $sx $y_end [expr {$sx + 0.2}] [expr {$y + 0.6}]
+    return $sx
+}
+
+proc strip_up {row name k y y_end} {
+    set sx [expr {[lindex [dict get $row $name] 0] + 0.05 + 0.51 * $k}]
+    rect metal2 $sx [expr {$y + 0.6}] [expr {$sx + 0.2}] $y_end
     return $sx
 }
 
@@ -221,11 +236,12 @@ set width 86.0
 set height 84.0
 substrate_ring 0 0 $width $height 1.0
 
-# M1 row with Mr1 in its middle
+# M1 row with Mr1 in its middle, at the lower right so that both straps are short. Each bus
+# reaches 1 um over the ends of the fingers to take more Via2 on every strip.
 set row_y 9.0
-set source_bus {4.5 8.0}
-set drain_bus {15.5 19.0}
-set row [mos_row 12.0 $row_y 5 {
+set source_bus {3.6 10.4}
+set drain_bus {13.4 20.4}
+set row [mos_row 62.4 $row_y 5 {
     {dummy_left 1 dummy} {M1a 10 rf} {Mr1 1 replica} {M1b 10 rf} {dummy_right 1 dummy}
 } $source_bus $drain_bus]
 set first [dict get $row first]
@@ -239,56 +255,56 @@ foreach name {dummy_left dummy_right} {
     rect metal1 $x0 0.5 $x1 $row_y
 }
 
-# rfin strap to the left edge, d1 strap to the right edge
-rect metal7 0 [lindex $source_bus 0] $first [lindex $source_bus 1]
-pin rfin metal7 0 [lindex $source_bus 0] 2.0 [lindex $source_bus 1]
-rect metal7 $last [lindex $drain_bus 0] $width [lindex $drain_bus 1]
+# rfin strap down to the bottom edge, d1 strap to the right edge
+strap $first 0 $last [lindex $source_bus 0]
+pin rfin metal7 $first 0 $last 2.0
+strap $last [lindex $drain_bus 0] $width [lindex $drain_bus 1]
 pin d1 metal7 [expr {$width - 2.0}] [lindex $drain_bus 0] $width [lindex $drain_bus 1]
 
 # Mr1 source resistor, 20 times Ls's DC resistance
-set Rr1 [resistor Rr1 rsil 3.0 3.5 2.0 73.1]
+set Rr1 [resistor Rr1 rppd 57.0 4.0 0.96 0.5]
 set sr1_x [strip_down $row Mr1 0 $row_y 2.6]
-rect metal3 3.2 2.6 [expr {$sr1_x + 0.2}] 3.2
+rect metal3 57.0 2.6 [expr {$sr1_x + 0.2}] 3.2
 rect via2 $sr1_x 2.65 [expr {$sr1_x + 0.2}] 3.15
 lassign [lindex $Rr1 0] px0 py0 px1 py1
-stack 3.2 2.6 4.6 [expr {$py1}] 1 3
+stack $px0 2.6 $px1 $py1 1 3
 lassign [lindex $Rr1 1] px0 py0 px1 py1
-rect metal1 $px0 $py0 $px1 [expr {$height - 0.5}]
+rect metal1 $px0 $py0 58.5 $py1
+rect metal1 58.2 0.5 58.5 $py1
 
-# ib: Mr1 drain down, across to Rg1 and out to the left edge
+# ib: Mr1 drain down and out to the left edge, up to Rg1
 set ib_x [strip_down $row Mr1 1 $row_y 1.6]
-rect metal2 8.0 1.6 [expr {$ib_x + 0.2}] 1.9
-set Rg1 [resistor Rg1 rppd 8.0 22.0 0.5 0.7]
+rect metal2 0 1.6 [expr {$ib_x + 0.2}] 1.9
+pin ib metal2 0 1.6 1.0 1.9
+set Rg1 [resistor Rg1 rppd 60.0 16.0 0.5 0.7]
 lassign [lindex $Rg1 0] px0 py0 px1 py1
-rect metal2 8.0 1.6 8.3 $py1
-rect via1 8.05 [expr {$py0 + 0.05}] 8.3 [expr {$py1 - 0.05}]
-rect metal2 0 [expr {$py0}] 8.3 [expr {$py1}]
-pin ib metal2 0 $py0 1.0 $py1
+rect metal2 60.05 1.6 60.35 $py1
+rect via1 60.1 [expr {$py0 + 0.05}] 60.35 [expr {$py1 - 0.05}]
 
-# g1: left strap up to Rg1 and to Cg1's top plate
+# g1: left strap to Rg1 and up to Cg1's top plate, which is reached from the side because
+# the stack must stay off the plate's Metal5 (vss)
 set strap [dict get $row left_strap]
 lassign [lindex $Rg1 1] px0 py0 px1 py1
-rect metal1 $strap [expr {$row_y + 5.5}] [expr {$strap + 0.3}] $py1
 rect metal1 $px0 $py0 [expr {$strap + 0.3}] $py1
-net_label g1 metal1 $strap [expr {$py1 - 0.3}] [expr {$strap + 0.3}] $py1
-set Cg1 [mim Cg1 16.0 21.0 58 58]
-stack [expr {$strap - 0.5}] [expr {$py1 + 0.5}] [expr {$strap + 2.0}] [expr {$py1 + 3.0}] 1 6
-rect metal1 $strap $py0 [expr {$strap + 0.3}] [expr {$py1 + 0.5}]
-rect metal6 [expr {$strap - 0.5}] [expr {$py1 + 0.5}] 20.0 [expr {$py1 + 3.0}]
+rect metal1 $strap [expr {$row_y + 5.5}] [expr {$strap + 0.3}] 24.6
+net_label g1 metal1 $strap [expr {$py1 + 1.0}] [expr {$strap + 0.3}] [expr {$py1 + 1.5}]
+set Cg1 [mim Cg1 2.0 22.0 58 58]
+stack 61.7 22.2 [expr {$strap + 0.3}] 24.6 1 6
+rect metal6 58.0 22.2 [expr {$strap + 0.3}] 24.6
 
 # Cg1 bottom plate to the top ring
 lassign $Cg1 cx0 cy0 cx1 cy1
 rect metal5 30.0 $cy1 34.0 [expr {$height - 0.1}]
 stack 30.0 [expr {$height - 0.95}] 34.0 [expr {$height - 0.1}] 1 5
 
-# drain damping: Rd1 from d1 to x, Rd2 from x to vdd
-set res_x 78.0
-set Rd1 [resistor Rd1 rppd $res_x 21.0 1.0 29.9]
+# drain damping: Rd1 from d1 to x, Rd2 from x to vdd, stacked up the right side
+set res_x 81.5
+set Rd1 [resistor Rd1 rppd $res_x 22.5 1.0 29.9]
 lassign [lindex $Rd1 0] px0 py0 px1 py1
 stack $res_x [lindex $drain_bus 0] [expr {$res_x + 2.2}] [lindex $drain_bus 1] 1 7
 rect metal1 $res_x [lindex $drain_bus 1] $px1 $py1
-set Rd2 [resistor Rd2 rppd $res_x 55.0 2.0 3.66]
 lassign [lindex $Rd1 1] ax0 ay0 ax1 ay1
+set Rd2 [resistor Rd2 rppd $res_x [expr {$ay1 + 2.8}] 2.0 3.66]
 lassign [lindex $Rd2 0] bx0 by0 bx1 by1
 rect metal1 $ax0 $ay0 $bx1 $by1
 stack $res_x [expr {$ay1 - 0.5}] [expr {$res_x + 2.2}] [expr {$ay1 + 2.0}] 1 7
@@ -305,48 +321,57 @@ select top cell
 gds write $out/cg_stage.gds
 
 # ---------------------------------------------------------------------------
-# cas_stage: x o2 ldp ib vdd vss
+# cas_stage: x o2 ldp ib ib_g3 vdd vss
 
 load cas_stage
 box values 0 0 0 0
 
-set width 72.0
-set height 70.0
+set width 98.0
+set height 80.0
 substrate_ring 0 0 $width $height 1.0
 
-# M2 row with Mr2 in its middle, under M3's row
+# M3's row with Mr3 in its middle, and M2's row with Mr2 in its middle under it
 set m2_y 9.0
-set m3_y 19.0
-set vss_bus {4.5 8.0}
-set mid_bus {14.5 18.0 shared}
-set o2_bus {24.5 28.0}
-set m2 [mos_row 23.0 $m2_y 4 {
-    {m2_dummy_left 1 dummy} {M2a 10 rf} {Mr2 1 replica} {M2b 10 rf} {m2_dummy_right 1 dummy}
-} $vss_bus $mid_bus]
-set m3 [mos_row 12.0 $m3_y 4 {
-    {m3_dummy_left 1 dummy} {M3a 12 rf} {M3b 12 rf} {M3c 12 rf} {M3d 12 rf} {M3e 12 rf}
+set m3_y 24.0
+set vss_bus {3.5 10.4}
+set mid_bus {19.5 23.0 shared}
+set o2_bus {27.0 33.0}
+set m3 [mos_row 9.0 $m3_y 4 {
+    {m3_dummy_left 1 dummy} {M3a 12 rf} {M3b 12 rf} {M3c 12 rf} {M3d 12 rf}
+    {Mr3 1 gate_replica 3} {M3e 12 rf} {M3f 12 rf} {M3g 12 rf} {M3h 12 rf}
     {m3_dummy_right 1 dummy}
 } $mid_bus $o2_bus]
+set m2 [mos_row 31.68 $m2_y 9 {
+    {m2_dummy_left 1 dummy} {M2a 10 rf} {Mr2 1 replica} {M2b 10 rf} {m2_dummy_right 1 dummy}
+} $vss_bus $mid_bus]
+set m3_first [dict get $m3 first]
+set m3_last [dict get $m3 last]
 
 # buses; the vss bus also takes M2's dummies and Mr2's source
 set vss_left [lindex [dict get $m2 m2_dummy_left] 0]
 set vss_right [lindex [dict get $m2 m2_dummy_right] 1]
 bus $vss_left [lindex $vss_bus 0] $vss_right [lindex $vss_bus 1]
-bus [dict get $m3 first] [lindex $mid_bus 0] [dict get $m3 last] [lindex $mid_bus 1]
+# mid stops at TopMetal1: two TopMetal2 lines this long must be 5 um apart (TM2.bR)
+bus $m3_first [lindex $mid_bus 0] $m3_last [lindex $mid_bus 1] 6
 # M2's drains and M3's sources meet on one Metal2 plate, so no two strips end closer than the
-# spacing rule
-rect metal2 [dict get $m3 first] [lindex $mid_bus 0] [dict get $m3 last] [lindex $mid_bus 1]
-rect via2 [expr {[dict get $m3 first] + 0.1}] [expr {[lindex $mid_bus 0] + 0.1}] [expr {[dict get $m3 last] - 0.1}] [expr {[lindex $mid_bus 1] - 0.1}]
-bus [dict get $m3 first] [lindex $o2_bus 0] [dict get $m3 last] [lindex $o2_bus 1]
+# spacing rule. The plate runs on past the bus on the left to carry the label.
+rect metal2 [expr {$m3_first - 1.0}] [lindex $mid_bus 0] $m3_last [lindex $mid_bus 1]
+rect via2 [expr {$m3_first + 0.1}] [expr {[lindex $mid_bus 0] + 0.1}] [expr {$m3_last - 0.1}] [expr {[lindex $mid_bus 1] - 0.1}]
+net_label mid metal2 [expr {$m3_first - 0.9}] [expr {[lindex $mid_bus 0] + 0.1}] [expr {$m3_first - 0.4}] [expr {[lindex $mid_bus 0] + 0.6}]
+bus $m3_first [lindex $o2_bus 0] $m3_last [lindex $o2_bus 1]
 foreach name {m2_dummy_left m2_dummy_right} {
     lassign [dict get $m2 $name] x0 x1
     rect metal1 $x0 [lindex $vss_bus 0] $x1 $m2_y
-    stack $x0 [expr {[lindex $vss_bus 0] + 0.2}] $x1 [expr {[lindex $vss_bus 1] - 0.2}] 1 3
+    stack $x0 [expr {[lindex $vss_bus 0] + 0.2}] $x1 [expr {$m2_y - 0.2}] 1 3
 }
 set mr2_source [strip_down $m2 Mr2 0 $m2_y [expr {[lindex $vss_bus 0] + 0.05}]]
 rect via2 $mr2_source [expr {[lindex $vss_bus 0] + 0.15}] [expr {$mr2_source + 0.2}] [expr {[lindex $vss_bus 1] - 0.1}]
-rect metal3 30.0 0.1 33.0 [lindex $vss_bus 0]
-stack 30.0 0.1 33.0 0.9 1 3
+
+# vss: the bus to the bottom edge, and to the ring
+strap $vss_left 0 $vss_right [lindex $vss_bus 0]
+pin vss metal7 $vss_left 0 $vss_right 2.0
+rect metal3 [expr {$vss_left + 4.0}] 0.1 [expr {$vss_left + 7.0}] [lindex $vss_bus 0]
+stack [expr {$vss_left + 4.0}] 0.1 [expr {$vss_left + 7.0}] 0.9 1 3
 
 # M3's dummies to the ring on metal3, with the via stack beside each dummy, clear of its own vias
 set tie_low [expr {$m3_y + 1.0}]
@@ -362,57 +387,93 @@ stack [expr {$x1 + 0.3}] $tie_low [expr {$x1 + 1.3}] $tie_high 1 3
 rect metal3 [expr {$x1 + 0.3}] $tie_low [expr {$width - 0.1}] $tie_high
 stack [expr {$width - 0.9}] $tie_low [expr {$width - 0.1}] $tie_high 1 3
 
+# Substrate tie between the rows, under the mid plate, so that no part of M3's row is more
+# than 20 um from a tie (LU.b). Its ends join the tie of each dummy.
+box values [expr {$m3_first - 3.3}] 20.2 [expr {$m3_last + 3.3}] 21.2
+sg13g2::subconn_draw
+lassign [dict get $m3 m3_dummy_left] x0 x1
+rect metal1 [expr {$x0 - 1.3}] 20.2 [expr {$x0 - 0.3}] $tie_high
+lassign [dict get $m3 m3_dummy_right] x0 x1
+rect metal1 [expr {$x1 + 0.3}] 20.2 [expr {$x1 + 1.3}] $tie_high
+
 # ib: Mr2 drain down and out to the left edge, up to Rb2
 set ib_x [strip_down $m2 Mr2 1 $m2_y 2.2]
 rect metal2 0 2.2 [expr {$ib_x + 0.2}] 2.5
 pin ib metal2 0 2.2 1.0 2.5
-set Rb2 [resistor Rb2 rppd 6.0 20.0 0.5 3.6]
+set Rb2 [resistor Rb2 rppd 3.0 3.2 0.5 36.0]
 lassign [lindex $Rb2 0] px0 py0 px1 py1
-rect metal2 6.1 2.2 6.4 $py1
-rect via1 6.15 [expr {$py0 + 0.05}] 6.4 [expr {$py1 - 0.05}]
+rect metal2 3.1 2.2 3.4 $py1
+rect via1 3.15 [expr {$py0 + 0.05}] 3.4 [expr {$py1 - 0.05}]
 
 # g2: M2's top gate bar out to the left, up to Rb2 and Cc's bottom plate
 set strap [dict get $m2 left_strap]
-set bar_low [expr {$m2_y + 4 + 0.485}]
-rect metal1 10.0 $bar_low $strap [expr {$bar_low + 0.21}]
+set bar_low [expr {$m2_y + 9 + 0.485}]
+rect metal1 6.0 $bar_low $strap [expr {$bar_low + 0.21}]
 lassign [lindex $Rb2 1] px0 py0 px1 py1
-rect metal1 10.0 $bar_low 10.3 30.0
-rect metal1 $px0 $py0 10.3 $py1
-net_label g2 metal1 10.0 [expr {$bar_low + 1.0}] 10.3 [expr {$bar_low + 2.0}]
-set Cc [mim Cc 3.0 32.0 31.3 31.3]
-stack 9.0 28.5 11.0 30.5 1 5
-rect metal5 9.0 28.5 11.0 32.5
+rect metal1 6.0 $bar_low 6.3 $py1
+rect metal1 $px0 $py0 6.3 $py1
+net_label g2 metal1 6.0 [expr {$bar_low + 1.0}] 6.3 [expr {$bar_low + 2.0}]
+set Cc [mim Cc 3.0 41.0 31.3 31.3]
+stack 5.0 38.0 7.5 40.3 1 5
+rect metal5 5.0 38.0 7.5 42.0
 
 # x: Cc's top plate to the left edge on TopMetal1
-rect metal6 0 45.0 4.5 49.0
-pin x metal6 0 45.0 2.0 49.0
+rect metal6 0 55.0 4.5 59.0
+pin x metal6 0 55.0 2.0 59.0
 
-# M3's gate at vdd, Cvdd beside Cc
-set strap [dict get $m3 right_strap]
-set Cvdd [mim Cvdd 38.0 34.0 25 25]
-rect metal1 $strap [expr {$m3_y + 4.6}] [expr {$strap + 0.3}] 30.3
-stack [expr {$strap - 1.0}] 30.0 [expr {$strap + 1.3}] 32.3 1 6
-rect metal6 [expr {$strap - 1.0}] 30.0 [expr {$strap + 1.3}] 35.5
+# Cvdd: top plate out to the top edge, bottom plate to the top ring
+set Cvdd [mim Cvdd 42.0 41.0 25 25]
 lassign $Cvdd cx0 cy0 cx1 cy1
-rect metal6 [expr {$cx1 - 1.0}] 40.0 $width 44.0
-pin vdd metal6 [expr {$width - 2.0}] 40.0 $width 44.0
-rect metal5 45.0 $cy1 49.0 [expr {$height - 0.1}]
-stack 45.0 [expr {$height - 0.95}] 49.0 [expr {$height - 0.1}] 1 5
+rect metal6 50.0 [expr {$cy1 - 1.0}] 54.0 $height
+pin vdd metal6 50.0 [expr {$height - 2.0}] 54.0 $height
+rect metal5 58.0 $cy1 62.0 [expr {$height - 0.1}]
+stack 58.0 [expr {$height - 0.95}] 62.0 [expr {$height - 0.1}] 1 5
 
-# o2 strap to the right edge, Rd3 from o2 to ldp
-rect metal7 [dict get $m3 last] [lindex $o2_bus 0] $width [lindex $o2_bus 1]
+# ib_g3: M3's right gate strap up past the o2 bus to Cg3's top plate, and out to the right edge
+set strap [dict get $m3 right_strap]
+set Cg3 [mim Cg3 70.0 41.0 25 25]
+lassign $Cg3 cx0 cy0 cx1 cy1
+rect metal1 $strap [expr {$m3_y + 4.4}] [expr {$strap + 0.3}] 39.3
+stack [expr {$strap - 0.6}] 37.0 [expr {$strap + 2.0}] 39.3 1 6
+rect metal6 [expr {$strap - 0.6}] 37.0 [expr {$cx0 + 4.0}] 43.0
+rect metal6 [expr {$cx1 - 2.0}] 50.0 $width 54.0
+pin ib_g3 metal6 [expr {$width - 2.0}] 50.0 $width 54.0
+rect metal5 85.0 $cy1 89.0 [expr {$height - 0.1}]
+stack 85.0 [expr {$height - 0.95}] 89.0 [expr {$height - 0.1}] 1 5
+
+# M3's gate stack: Mr3's source (s3) up over the o2 bus and across to Rst, Rst down to Mb3
+set s3_x 75.0
+set Rst [resistor Rst rppd $s3_x 9.0 0.5 10.0]
+set mr3_source [strip_up $m3 Mr3 0 $m3_y 34.3]
+rect metal2 $mr3_source 34.0 [expr {$s3_x + 0.35}] 34.3
+lassign [lindex $Rst 1] px0 py0 px1 py1
+rect metal2 [expr {$s3_x + 0.05}] $py0 [expr {$s3_x + 0.35}] 34.3
+rect via1 [expr {$s3_x + 0.1}] [expr {$py0 + 0.05}] [expr {$s3_x + 0.35}] [expr {$py1 - 0.05}]
+net_label s3 metal2 [expr {$s3_x + 0.05}] 30.0 [expr {$s3_x + 0.35}] 30.5
+
+# Mb3: diode from b3 to vss, its drain strip under Rst's lower head, its source to the ring
+set mb3_x [expr {$s3_x - 0.5}]
+set mb3_y 2.0
+place Mb3 sg13_lv_nmos $mb3_x $mb3_y w 4 l $finger_l nf 1 conn_gates 1 viagate 0 topc 0 botc 1
+rect metal1 [expr {$mb3_x + 0.53}] [expr {$mb3_y + 0.045}] [expr {$mb3_x + 0.79}] [expr {$mb3_y + 0.44}]
+lassign [lindex $Rst 0] px0 py0 px1 py1
+rect metal2 [expr {$mb3_x + 0.56}] [expr {$mb3_y + 4.0}] [expr {$mb3_x + 0.76}] $py1
+rect via1 [expr {$mb3_x + 0.56}] [expr {$py0 + 0.05}] [expr {$mb3_x + 0.76}] [expr {$py1 - 0.05}]
+rect metal2 [expr {$mb3_x + 0.05}] 0.2 [expr {$mb3_x + 0.25}] [expr {$mb3_y + 0.6}]
+stack [expr {$mb3_x - 0.45}] 0.2 [expr {$mb3_x + 0.25}] 0.8 1 2
+
+# o2 strap to the right edge, Rd3 from o2 to ldp above the bus
+strap $m3_last [lindex $o2_bus 0] $width [lindex $o2_bus 1]
 pin o2 metal7 [expr {$width - 2.0}] [lindex $o2_bus 0] $width [lindex $o2_bus 1]
-set Rd3 [resistor Rd3 rppd 56.0 12.0 10.0 1.12]
-lassign [lindex $Rd3 1] px0 py0 px1 py1
-rect metal1 58.0 $py0 62.0 [lindex $o2_bus 1]
-stack 58.0 [lindex $o2_bus 0] 62.0 [lindex $o2_bus 1] 1 7
+set Rd3 [resistor Rd3 rppd 52.0 35.5 10.0 0.6]
 lassign [lindex $Rd3 0] px0 py0 px1 py1
-rect metal1 $px0 [expr {$py0 - 3.0}] $px1 $py1
-stack $px0 [expr {$py0 - 3.0}] $px1 [expr {$py0 - 0.2}] 1 7
-rect metal7 $px0 [expr {$py0 - 3.0}] $width [expr {$py0 - 0.2}]
-pin ldp metal7 [expr {$width - 2.0}] [expr {$py0 - 3.0}] $width [expr {$py0 - 0.2}]
-
-pin vss metal1 0 40.0 1.0 44.0
+stack 55.0 30.0 59.0 [lindex $o2_bus 1] 1 7
+rect metal1 55.0 [lindex $o2_bus 1] 59.0 $py1
+lassign [lindex $Rd3 1] px0 py0 px1 py1
+rect metal1 $px0 $py0 $px1 39.4
+stack $px0 36.9 $px1 39.4 1 7
+rect metal7 $px0 36.9 $width 39.4
+pin ldp metal7 [expr {$width - 2.0}] 36.9 $width 39.4
 
 select top cell
 gds write $out/cas_stage.gds
