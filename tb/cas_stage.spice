@@ -7,10 +7,11 @@ Limba cas_stage: gain from x to o2 at 6 GHz
 * amplifier, and the follower on o2 is built here from the kit devices of design/sf_buffer.sch.
 .include design/ind_q10.spice
 
-xdut x o2 ldp ib_cas vdd 0 cas_stage
+xdut x o2 ldp ib_cas ib_g3 vdd 0 cas_stage
 xl2 x vdd ind_q10 l=9.9n
 xld ldp vdd ind_q10 l=0.83n
 iib_cas vdd ib_cas dc 0.36m
+iib_g3 vdd ib_g3 dc 21.9u
 
 * follower load, sizes as in design/sf_buffer.sch
 xcin o2 g cap_cmim w=22e-6 l=22e-6 m=1

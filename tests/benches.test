@@ -180,7 +180,7 @@ test compression-linear {linear gain of 10, inner nets at known levels} -body {
 # In known_bias every probed terminal sits at a fixed level, so each margin
 # is Vds less the kit's vdss from a plain op of the same instance (tt, 27 C):
 #   M1  Vgs 0.75, Vds 0.9, source at -28.18 mV (trough of rfin): vdss 0.27867
-#   M2  Vgs 0.7, Vds 0.45: vdss 0.25016
+#   M2  Vgs 0.7, Vds 0.45 (36 um in four fingers): vdss 0.25545
 #   M3  Vgs 0.65, Vds 0.55, source at 0.45 V: vdss 0.19384
 #   follower  Vgs 0.7, Vds 0.9988, source at 0.2 V: vdss 0.23525
 # The four margins differ by more than 0.1 V, so a probe wired to the wrong
@@ -193,7 +193,7 @@ test compression-margins {margins of devices at known terminal voltages} -body {
         vds_m3_min  0.55     0.001
         vds_sf_min  0.99880  0.001
         margin_m1   0.62133  0.002
-        margin_m2   0.19984  0.002
+        margin_m2   0.19455  0.002
         margin_m3   0.35616  0.002
         margin_sf   0.76355  0.002
     }

@@ -88,8 +88,8 @@ test core-m2 {M2: 20 fingers, each with rfmode=1} -body {
     fingers [file join $extracted cas_stage.spice] g2 {mid vss}
 } -result {20 20}
 
-test core-m3 {M3: 60 fingers, each with rfmode=1} -body {
-    fingers [file join $extracted cas_stage.spice] vdd {o2 mid}
-} -result {60 60}
+test core-m3 {M3: 96 fingers, each with rfmode=1; Mr3 shares the gate but not the channel} -body {
+    fingers [file join $extracted cas_stage.spice] ib_g3 {o2 mid}
+} -result {96 96}
 
 cleanupTests
