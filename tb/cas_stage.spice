@@ -9,7 +9,7 @@ Limba cas_stage: gain from x to o2 at 6 GHz
 
 xdut x o2 ldp ib_cas ib_g3 vdd 0 cas_stage
 xl2 x vdd ind_q10 l=9.9n
-xld ldp vdd ind_q10 l=0.83n
+xld ldp vdd ind_q10 l=1n
 iib_cas vdd ib_cas dc 0.36m
 iib_g3 vdd ib_g3 dc 21.9u
 

@@ -12,7 +12,7 @@ xls rfin 0 ind_q10 l=7.2n
 xl1 d1 x ind_q10 l=3.55n
 xl2 x vdd ind_q10 l=9.9n
 xcas x o2 ldp ib_cas ib_g3 vdd 0 cas_stage
-xld ldp vdd ind_q10 l=0.83n
+xld ldp vdd ind_q10 l=1n
 iib_cg vdd ib_cg dc 0.24m
 iib_cas vdd ib_cas dc 0.36m
 iib_g3 vdd ib_g3 dc 21.9u

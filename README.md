@@ -35,7 +35,7 @@ Figures at the typical corner (tt, 1.2 V, 27 C), from the schematic, made by `ma
 | idle ringing after a kick at o2 | 1% or less | below 1e-6 | schematic, ringing |
 | model S21 error at 6 GHz | 1 dB or less | not built | model |
 
-Every transistor row is also met at the other three corners on the schematic (doc/corners.md). cg_stage and cas_stage are drawn (doc/layout.md), and `signoff run` judges every row on their extracted netlists. The model and the planted faults are not built yet and stand in signoff/pending.
+Every transistor row is also met at the other three corners on the schematic (doc/corners.md). cg_stage and cas_stage are drawn (doc/layout.md), and `signoff run` judges every row on their extracted netlists. The model and the two planted circuit faults are not built yet and stand in signoff/pending. The layout fault (a drain strap drawn as a plate) is a [[fault]] of signoff/lna.toml.
 
 The datasheet (doc/datasheet.md) explains the design and gives the curves, and doc/budget.rst the node gains and noise shares.
 

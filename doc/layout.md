@@ -1,42 +1,45 @@
 # Layout of the core
 
-cg_stage and cas_stage are drawn by layout/core.tcl, a Magic Tcl script that places the PDK's own device generators (sg13_lv_nmos, rsil, rppd, cap_cmim) and paints the wiring between them. `make layout` runs it and then layout/extblock.py, which adds EXTBlock over each rppd because Magic writes rppd without it. The GDS files land in build/gds and are never committed. `make layout_plots` redraws the pictures below from them.
+cg_stage and cas_stage are drawn by layout/core.tcl, a Magic Tcl script that places the PDK's own device generators (sg13_lv_nmos, rppd, cap_cmim) and paints the wiring between them. `make layout` runs it and then layout/extblock.py, which adds EXTBlock over each rppd because Magic writes rppd without it. The GDS files land in build/gds and are never committed. `make layout_plots` redraws the pictures below from them.
 
-Each device's size is the one line that draws it, so a changed resistor or capacitor value is a one-line edit. Resistors are placed upright by `resistor` (lower-left poly corner, width, length) and capacitors by `mim`. A new device is placed the same way and wired with `rect` and `stack`, and every row of transistors is drawn by `mos_row` from a list of cells, so a device added to a row needs one more entry in that list.
+Each device's size is the one line that draws it, so a changed resistor or capacitor value is a one-line edit. Resistors are placed upright by `resistor` (lower-left poly corner, width, length) and capacitors by `mim`. Every row of transistors is drawn by `mos_row` from a list of cells, so a device added to a row needs one more entry in that list. Rd1, Rd2, Cc and Rd3 are still being tuned, and each has room to grow by about 30% without moving anything else (Rd2 is placed from Rd1's upper head, so it follows a longer Rd1).
 
 ## cg_stage
 
 ![cg_stage](plots/cg_stage.png)
 
-The cell is 86 um by 84 um inside a 1 um substrate-tie ring. M1's row sits at the bottom, with its source bus (rfin) below it and its drain bus (d1) above it. Cg1 (58 um square) fills the space above the row. Rr1, the 73 um rsil under Mr1's source, runs up the left side, and Rd1 and Rd2 stand on the right side, where d1, x and vdd leave the cell.
+The cell is 86 um by 84 um inside a 1 um substrate-tie ring. M1's row sits at the lower right, so that both of its RF straps are short: the source bus (rfin) is below the row and leaves through the bottom edge, and the drain bus (d1) is above it and leaves through the right edge. Cg1 (58 um square) fills the upper left. Its top plate is reached from the side by a TopMetal1 tab, because a via stack under the plate would touch the bottom plate (vss). Rr1 and Rg1 sit just left of the row, and Rd1 and Rd2 stand on the right side, where x and vdd leave the cell.
 
 | Port | Edge | Layer |
 |---|---|---|
-| rfin | left, at the source bus | TopMetal2 |
+| rfin | bottom, under the source bus | TopMetal2 |
 | d1 | right, at the drain bus | TopMetal2 |
 | x | right, between Rd1 and Rd2 | TopMetal2 |
-| ib | left, level with Rg1 | Metal2 |
+| ib | left, at the bottom | Metal2 |
 | vdd | right, above Rd2 | TopMetal2 |
 | vss | left, on the ring | Metal1 |
 
-The inner net g1 is labelled on Metal1, on the strap that runs from the row to Rg1 and Cg1.
+The inner net g1 is labelled on Metal1, on the gate strap that runs from the row to Rg1 and Cg1.
 
 ## cas_stage
 
 ![cas_stage](plots/cas_stage.png)
 
-The cell is 72 um by 70 um inside the ring. M2's row is at the bottom, over the vss bus, and M3's row is above it. M2's drains and M3's sources meet on one bus between the rows (mid), which is a Metal2 plate under the metal3 to TopMetal2 stack, so the two sets of strips cannot end too close to each other. M3's drains go up to the o2 bus. Cc (31.3 um) and Cvdd (25 um) sit above the rows, Rb2 is to the left of M3's row and Rd3 is to the right.
+The cell is 98 um by 80 um inside the ring. M2's row is at the bottom, centred under M3's row. M2's drains and M3's sources meet on one bus between the rows (mid), a Metal2 plate under a metal3 to TopMetal1 stack, so the two sets of strips cannot end too close to each other. The mid stack stops at TopMetal1 because two TopMetal2 lines this long must be 5 um apart (TM2.bR). A substrate tie runs under the mid plate, since M3's row would otherwise be more than 20 um from any tie (LU.b). M3's drains go up to the o2 bus, and Rd3 sits just above it.
+
+M3's gate stack is split. Mr3 is the middle finger of M3's row. Its source (s3) climbs over the o2 bus on Metal2 and runs across to Rst and Mb3, which stand at the right below the o2 strap, with Mb3's source on the ring. Cc, Cvdd and Cg3 are in a line along the top, and Rb2 (36 um) runs up the left side from ib to g2.
 
 | Port | Edge | Layer |
 |---|---|---|
 | x | left, on Cc's top plate | TopMetal1 |
 | o2 | right, at the o2 bus | TopMetal2 |
-| ldp | right, at Rd3's lower head | TopMetal2 |
-| ib | left, near the bottom | Metal2 |
-| vdd | right, on Cvdd's top plate | TopMetal1 |
-| vss | left, on the ring | Metal1 |
+| ldp | right, at Rd3's upper head | TopMetal2 |
+| ib | left, at the bottom | Metal2 |
+| ib_g3 | right, on Cg3's top plate | TopMetal1 |
+| vdd | top, on Cvdd's top plate | TopMetal1 |
+| vss | bottom, under M2's source bus | TopMetal2 |
 
-The inner nets g2 (Metal1) and mid (the bus) carry their own names in the extracted netlist. M3's gate is vdd for now, so its gate net is the vdd port.
+The inner nets g2 (Metal1), mid (the plate) and s3 (Metal2) are labelled and keep their names in the extracted netlist.
 
 ## Matching
 
@@ -45,57 +48,74 @@ Every row is one line of generator cells at a common y, with the fingers on a 0.
 | Row | Cells, left to right |
 |---|---|
 | M1 | dummy (1 finger), M1 (10 fingers), Mr1 (1), M1 (10), dummy (1), all 5 um |
-| M2 | dummy (1), M2 (10), Mr2 (1), M2 (10), dummy (1), all 4 um |
-| M3 | dummy (1), five cells of 12 fingers, dummy (1), all 4 um |
+| M2 | dummy (1), M2 (10), Mr2 (1), M2 (10), dummy (1), all 9 um |
+| M3 | dummy (1), four cells of 12 fingers, Mr3 (1 finger of 3 um), four cells of 12, dummy (1), 4 um |
 
-Each replica finger is therefore in the middle of its device's row, with ten fingers on either side, and the dummy at each end has its gate, source and drain on vss. The schematic's ten 2-finger and five 4-finger instances are drawn as two 10-finger cells; the extracted netlist has one device per finger either way (see below), so the count of instances does not reach the simulation.
+Each replica finger is in the middle of its device's row, with as many fingers on either side, and the dummy at each end has its gate, source and drain on vss. Mr3 shares M3's gate, so the bottom gate bar runs straight through it, while Mr1 and Mr2 have gates of their own and the bar stops short of them. Mb3 is a single 4 um finger beside Rst. The schematic's instances (ten 2-finger M1s, five 4-finger M2s, eight 12-finger M3s) are drawn as larger cells, and the extracted netlist has one device per finger either way.
 
-M1's and M2's fingers are contacted at both gate ends. The top gate bar runs over the whole row, and a Metal1 strap in each outer gap (between the last RF finger and the dummy) joins it to the bottom bars. The replicas and dummies have their gate contact at the bottom only, so that the top bar can pass over them.
+M1's and M2's fingers are contacted at both gate ends, and so are M3's. The top gate bar runs over the whole row, and a Metal1 strap in each outer gap (between the last RF finger and the dummy) joins it to the bottom bars. The replicas and dummies have their gate contact at the bottom only, so that the top bar can pass over them.
 
 ## Straps
 
-The RF straps are a metal3 bus along each row, stacked through Metal4 and Metal5 to TopMetal1 and TopMetal2 over its whole length, and a TopMetal2 strap from the bus to the port. The resistances below are squares times the typical sheet resistance of the SG13G2 Process Specification (Rev. 1.2, metal sheet resistance table): 18 mohm/sq for TopMetal1 and 11 mohm/sq for TopMetal2 (21 and 14.5 at most), and 88 mohm/sq for Metal2 to Metal5. A bus takes its current along its length, so its share is a third of its end-to-end value, with all its layers in parallel (5.5 mohm/sq).
+Each RF bus is a metal3 plate stacked through Metal4 and Metal5 to TopMetal1 and TopMetal2 over its whole area. A bus reaches about 1 um over the ends of the fingers, so its Via2 runs up each strip as far as the bus goes. From a bus to its port the strap is TopMetal1 and TopMetal2 together, with TopVia2 over the whole strap.
 
-| Strap | TopMetal2 strap | Bus | Strap and bus | Limit |
-|---|---|---|---|---|
-| M1 source (rfin) | 14.0 um x 3.5 um, 4.0 sq, 44 mohm | 13.2 um x 3.5 um, 7 mohm | 51 mohm (67 at most) | 0.3 ohm |
-| M1 drain (d1) | 58.8 um x 3.5 um, 16.8 sq, 185 mohm | 13.2 um x 3.5 um, 7 mohm | 192 mohm (252 at most) | 0.3 ohm |
-| M3 drain (o2) | 22.7 um x 3.5 um, 6.5 sq, 71 mohm | 35.3 um x 3.5 um, 19 mohm | 90 mohm | |
-| M2 drain to M3 source (mid) | none | 35.3 um x 3.5 um, about 7 mohm across the spread | 7 mohm | |
+The resistance from the fingers to the port is counted by hand, because extraction is capacitance only. We use the typical values of the SG13G2 Process Specification (Rev. 1.2, sheet resistance and via resistance tables): 110 mohm/sq for Metal1, 88 for Metal2 to Metal5, 18 for TopMetal1 and 11 for TopMetal2, 9 ohm for each Via1 to Via4, 2.2 ohm for TopVia1 and 1.1 ohm for TopVia2. The cut counts are read from the GDS inside each bus and strap. The rules of the count are:
 
-The vias between the fingers and the strap add more than the strap itself, and they are counted here because the 0.3 ohm row reads naturally as the whole path. On M1's source, by the cut counts in the GDS and the typical via resistances of the same specification (9 ohm for Via1 to Via4, 2.2 ohm for TopVia1, 1.1 ohm for TopVia2), the path holds 144 Via1 (63 mohm), 96 Via2 (94 mohm), 189 each of Via3 and Via4 (48 mohm each), 45 TopVia1 (49 mohm) and only 6 TopVia2 (183 mohm), with about 85 mohm in the Metal1 and Metal2 strips and their extensions to the bus. From the fingers to the port that is about 0.62 ohm, twice the limit, and TopVia2 is the largest single part. The drain has 80 Via2 and the same stack, so it comes to about 0.75 ohm. Running TopMetal1 along each strap as well, with TopVia2 over its whole length, and a taller bus would roughly halve the stack's share. This is not done yet.
+- A finger's Metal1 and Metal2 strips are in parallel (0.2 ohm/um) and carry a current that is collected along the finger, so they count a third of their resistance over the length that the bus does not cover.
+- The end strips of a cell serve one finger and the inner ones two, so the strips of a level count as r times the sum of the squared current shares (0.09 r for M1's twelve source strips, which is 8% more than r/12).
+- Via3 to TopVia2 over a bus are all in parallel, and the bus counts a third of its end-to-end resistance with all its layers in parallel.
+
+For example, M1's source has twelve strips with 12 Via1 each, so Via1 gives 0.09 x 9 ohm / 12 = 68 mohm.
+
+| Path (typical, mohm) | Finger strips | Via1 | Via2 | Via3 | Via4 | TopVia1 | TopVia2 | Bus and strap | Total |
+|---|---|---|---|---|---|---|---|---|---|
+| M1 source to rfin | 24 | 68 (144) | 51 (192) | 24 (378) | 24 (378) | 21 (105) | 37 (30) | 4 | 251 |
+| M1 drain to d1 | 27 | 75 (120) | 56 (160) | 24 (378) | 24 (378) | 21 (105) | 33 (33) | 12 | 272 |
+| M2 source to vss | 48 | 37 (264) | 51 (192) | 18 (504) | 18 (504) | 17 (133) | 28 (40) | 3 | 218 |
+| M3 drain to o2 | 4 | 20 (450) | 13 (669) | 6 (1464) | 6 (1464) | 5 (414) | 8 (135) | 50 | 113 |
+
+The cut counts are in parentheses. Both of M1's paths are within the 0.3 ohm that the architecture asks for, at 0.25 and 0.27 ohm. The margin holds only at typical, since at the specification's highest via resistances (20 ohm for Via1 to Via4) the two paths would roughly double. Via1 and Via2 on the fingers are now the largest parts, and neither can grow without longer fingers.
+
+The path from M2's drains through the mid plate to M3's sources has no port, and we only estimated it at about 0.2 ohm. Most of that is M2's 9 um fingers and the 1.2 um of bare Metal2 between each drain strip and the plate, which crosses M2's top gate bar.
 
 ## DRC, LVS and extraction
 
-Both cells are clean in the PDK's KLayout deck and match their schematics in netgen, as found by `signoff run signoff/cg_stage.toml` and `signoff run signoff/cas_stage.toml`, each of which ended SIGNOFF PASS (cg_stage.toml checks both cells, since its testbench loads x with the drawn cascode). The extracted wiring is 126 fF in cg_stage and 229 fF in cas_stage (figures cg_stage.wiring_fF and cas_stage.wiring_fF of the same runs). Extraction is capacitance only.
+Both cells are clean in the PDK's KLayout deck and match their schematics in netgen. This was found by `signoff run signoff/cas_stage.toml`, which ended SIGNOFF PASS, and by `signoff run signoff/cg_stage.toml`, whose drc, lvs and pex passed for both cells (it checks both, since its testbench loads x with the drawn cascode) but whose x_gain row failed (below). The extracted wiring is 112 fF in cg_stage and 386 fF in cas_stage (figures cg_stage.wiring_fF and cas_stage.wiring_fF of the cg_stage.toml run). Extraction is capacitance only.
 
-The extracted netlist is flat, with one sg13_lv_nmos per finger, and signoff adds rfmode=1 to the fingers whose gate net has it in the schematic. tests/layout.test reads build/extracted/cg_stage.spice and cas_stage.spice (written by `make extract`) and checks that M1 and M2 have 20 fingers and M3 has 60, each with rfmode=1. Mr1, Mr2 and the dummies have no rfmode, as in the schematic.
+Note that most of the coupling from d1 to rfin (36 fF) and from mid to o2 (137 fF) sits between the interleaved source and drain strips of the fingers. The previous drawing of M1's row had 34 fF from d1 to rfin, and taking the buses off the finger ends removes only 2 fF of it (Magic extraction of the cell, tried on this drawing).
+
+The extracted netlist is flat, with one sg13_lv_nmos per finger, and signoff adds rfmode=1 to the fingers whose gate net has it in the schematic. tests/layout.test reads build/extracted/cg_stage.spice and cas_stage.spice (written by `make extract`) and checks that M1 and M2 have 20 fingers and M3 has 96, each with rfmode=1. M3's fingers are found by their gate net ib_g3, which Mr3 shares, and Mr3 is left out because its channel nets differ.
 
 ## Block rows
 
-Each drawn cell has a gain row of its own at 6 GHz, run at the four corners of the specification on its extracted netlist. bias_ref is not drawn, so its outputs are bench current sources at their typical values (0.24 mA for ib_cg, 0.36 mA for ib_cas, 0.40 mA for the follower), and vdd is an ideal supply, as supply_decap holds it in the amplifier.
+Each drawn cell has a gain row of its own at 6 GHz, run at the four corners of the specification on its extracted netlist. bias_ref is not drawn, so its outputs are bench current sources at their typical values: 0.24 mA for ib_cg, 0.36 mA for ib_cas, 0.40 mA for the follower and 21.9 uA for ib_g3. The last is what MOG3 delivers at typical, where the gate stack asks for more than the supply and MOG3 leaves saturation (`signoff sim signoff/lna.toml startup --corner typical --schematic`, figure ib_g3_ua). vdd is an ideal supply, as supply_decap holds it in the amplifier.
 
-| Row | Testbench | Loads | Limit | Schematic, worst | Extracted, worst |
+| Row | Testbench | Loads | Limit | Schematic | Extracted, worst |
 |---|---|---|---|---|---|
-| x_gain | tb/cg_stage.spice | Ls, L1, L2, the drawn cas_stage with Ld | 12 dB or more | 14.81 dB (fast_cold) | 13.94 dB (slow_hot) |
-| o2_gain | tb/cas_stage.spice | L2 on x, Ld, the follower of design/sf_buffer.sch built from kit devices | 2 dB or more | 4.49 dB (slow_hot) | 5.04 dB (slow_hot) |
+| x_gain | tb/cg_stage.spice | Ls, L1, L2, the drawn cas_stage with Ld | 12 dB or more | 10.18 dB (typical), 10.16 dB (slow_hot) | 10.48 dB (slow_hot) |
+| o2_gain | tb/cas_stage.spice | L2 on x, Ld, the follower of design/sf_buffer.sch built from kit devices | 2 dB or more | 8.77 dB (typical), 8.20 dB (slow_hot) | 9.52 dB (slow_hot) |
 
-x_gain is the voltage gain from the available voltage of a 50 ohm source at rfin (half its EMF) to x, and o2_gain is v(o2)/v(x). The schematic figures are from `signoff sim ... --schematic` at each corner, the extracted ones from the signoff runs above. The limits leave 2 to 2.5 dB under the schematic's worst corner. That is room for the resistor and capacitor values that are still being set and for the extracted wiring, while a loss of 2 dB in either block alone would already take half of the margin that S21 has over its 10 dB row. Note that the follower in tb/cas_stage.spice is a copy of the schematic's devices, so it must follow design/sf_buffer.sch when that changes.
+x_gain is the voltage gain from the available voltage of a 50 ohm source at rfin (half its EMF) to x, and o2_gain is v(o2)/v(x). The schematic figures are from `signoff sim signoff/cg_stage.toml cg_stage --corner typical,slow_hot --schematic` and the same for cas_stage, and the extracted ones from the two signoff runs above. Both testbenches take Ld as 1 nH, the value of design/lna.spice. x_gain misses its row on the schematic as well as on the layout. Its limit was set 2 to 2.5 dB under the circuit of the time, and M2 has since grown from 80 um to 180 um of gate, which loads x. Note that the follower in tb/cas_stage.spice is a copy of the schematic's devices, so it must follow design/sf_buffer.sch when that changes.
 
 ## The amplifier on the extracted core
 
-`signoff run signoff/lna.toml` simulates every testbench with the extracted cg_stage and cas_stage (capacitance only) and the other cells from their schematics. It ended SIGNOFF OPEN, with only model_agreement open, as before. The table compares its figures with the all-schematic ones of the corner tables, which still had the estimated wire loads inside both cells.
+`signoff run signoff/lna.toml` simulates every testbench with the extracted cg_stage and cas_stage (capacitance only) and the other cells from their schematics. It ended SIGNOFF FAIL. The planted fault was caught (faults passed), and 17 of the 24 rows passed. The rows that failed are listed here with their figures.
 
-| Row | Typical, schematic | Typical, extracted core | Worst, extracted core |
+| Row | Limit | Worst, extracted core | Where |
 |---|---|---|---|
-| S21, lowest in band | 14.77 dB | 15.26 dB | 12.45 dB (slow_hot) |
-| S11, highest in band | -10.49 dB | -9.83 dB | -8.53 dB (fast_cold) |
-| NF, highest in band | 3.20 dB | 2.90 dB | 3.61 dB (slow_hot) |
-| NF spread | 0.44 dB | 0.41 dB | |
-| compression at 6 GHz | 0.32 dB | 0.31 dB | 0.41 dB (slow_cold) |
-| Rollett K, lowest | 8.8 | 7.7 | 7.09 (fast_cold) |
-| abs(Delta), highest | 0.70 | 0.70 | 0.71 (fast_cold) |
-| supply current | 21.8 mA | 21.8 mA | |
-| S11 under mismatch | -10.2 dB worst | -9.74 dB worst | |
+| s11 | -8 dB or less | -5.99 dB | fast_cold (-7.43 typical, -7.53 slow_cold, -8.94 slow_hot) |
+| s11_mismatch | -8 dB or less | -7.31 dB | typical, sample 5 |
+| s11_mismatch_fast_cold | -8 dB or less | -5.88 dB | fast_cold, sample 5 |
+| margin_m3 | 0.05 V or more | 0.0466 V | fast_cold |
+| ratio_m1, ratio_sf | 19 to 21 | no value | every corner |
+| model_agreement | 1 dB or less | not built | (pending) |
 
-Gain and NF improve because the extracted fingers carry less gate resistance than the schematic's instances, while S11 loses about 0.7 dB, and at fast_cold it is now only 0.5 dB inside its row.
+The ratio rows gave no value because [spice] init still asked the currents bench for a probe of M1 by its schematic name, which the extracted netlist does not have. That setting has since been dropped, and `signoff sim signoff/lna.toml currents` at the four corners on the extracted core then gave ratio_m1 from 19.66 (fast_cold) to 20.25 (slow_hot) and ratio_sf from 19.88 to 20.23, both within their rows.
+
+The other rows, worst corner on the extracted core: S21 12.41 dB (slow_hot), NF 3.60 dB (slow_hot), NF spread 0.31 dB, compression 0.25 dB (slow_cold), K 3.47 and abs(Delta) 0.716 (fast_cold), supply current 21.1 mA, function 12.59 dB (slow_hot), start-up 0.26 us, margin_m2 0.061 V (slow_cold) and idle ringing below 1e-5.
+
+S11 is the row that the extracted core breaks. With the same circuit, `signoff sim signoff/lna.toml sparam --schematic` gave -8.15 dB at fast_cold and -10.09 dB at typical, and at 10.6 GHz -17.3 and -22.7 dB, where the extracted core gives -8.28 and -8.95 dB. A typical run with only cg_stage extracted (cas_stage from its schematic) gave -7.77 dB and one with only cas_stage extracted gave -9.88 dB, so the loss is in cg_stage. Its largest extracted coupling is the 36 fF from d1 to rfin across M1's fingers, which the previous drawing had as well (see above).
+
+## Planted fault
+
+fault_drain_strap (tests/faults/drain_strap.patch) draws M1's drain strap with a 40 um by 40 um Metal1 plate over the substrate under Cg1, joined to the drain bus on metal3. It raises the extracted capacitance from d1 to vss from 11 fF to 93 fF. In a patched copy, `signoff sim signoff/lna.toml sparam --corner slow_hot,typical --samples 0` gave a lowest S21 in band of 4.68 dB at slow_hot and 8.01 dB at typical (12.41 and 15.01 dB unpatched), both at 10.6 GHz, while S11 got better. The fault is therefore caught by the s21 row.
