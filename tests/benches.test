@@ -180,7 +180,7 @@ test compression-linear {linear gain of 10, inner nets at known levels} -body {
 # In known_bias every probed terminal sits at a fixed level, so each margin
 # is Vds less the kit's vdss from a plain op of the same instance (tt, 27 C):
 #   M1  Vgs 0.75, Vds 0.9, source at -28.18 mV (trough of rfin): vdss 0.27867
-#   M2  Vgs 0.7, Vds 0.45: vdss 0.25545
+#   M2  Vgs 0.7, Vds 0.45 (36 um in four fingers): vdss 0.25545
 #   M3  Vgs 0.65, Vds 0.55, source at 0.45 V: vdss 0.19384
 #   follower  Vgs 0.7, Vds 0.9988, source at 0.2 V: vdss 0.23525
 # The four margins differ by more than 0.1 V, so a probe wired to the wrong
