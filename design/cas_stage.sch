@@ -116,7 +116,7 @@ C {lab_pin.sym} 920 0 0 0 {name=p37 lab=vss}
 T {M3's current density at 50 uA, so s3 stands for mid} 960 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 920 150 0 0 {name=Rst
 w=0.5e-6
-l=10e-6
+l=1e-6
 model=rppd
 body=vss
 spiceprefix=X
@@ -125,7 +125,7 @@ m=1
 }
 C {lab_pin.sym} 920 120 0 0 {name=p38 lab=s3}
 C {lab_pin.sym} 920 180 0 0 {name=p39 lab=b3}
-T {5.3 kohm: puts mid about 0.1 V above its Vgs level} 960 140 0 0 0.2 0.2 {}
+T {about 0.7 kohm: the stack regulates at typical and the fast corners, where M3 needs the room, and clamps at the slow ones} 960 140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 300 0 0 {name=Mb3
 l=0.13u
 w=4u
@@ -138,7 +138,7 @@ C {lab_pin.sym} 920 270 0 0 {name=p40 lab=b3}
 C {lab_pin.sym} 880 300 0 0 {name=p41 lab=b3}
 C {lab_pin.sym} 920 330 0 0 {name=p42 lab=vss}
 C {lab_pin.sym} 920 300 0 0 {name=p43 lab=vss}
-T {one Vgs at 50 uA: the stack wants more than vdd at the slow corners, so the gate clamps there} 960 290 0 0 0.2 0.2 {}
+T {one Vgs at the stack current: the base level of mid} 960 290 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1200 0 0 0 {name=Cg3
 model=cap_cmim
 w=25e-6

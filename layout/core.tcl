@@ -443,7 +443,7 @@ stack 85.0 [expr {$height - 0.95}] 89.0 [expr {$height - 0.1}] 1 5
 
 # M3's gate stack: Mr3's source (s3) up over the o2 bus and across to Rst, Rst down to Mb3
 set s3_x 75.0
-set Rst [resistor Rst rppd $s3_x 9.0 0.5 10.0]
+set Rst [resistor Rst rppd $s3_x 9.0 0.5 1.0]
 set mr3_source [strip_up $m3 Mr3 0 $m3_y 34.3]
 rect metal2 $mr3_source 34.0 [expr {$s3_x + 0.35}] 34.3
 lassign [lindex $Rst 1] px0 py0 px1 py1
