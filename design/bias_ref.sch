@@ -262,8 +262,8 @@ C {lab_pin.sym} 3020 50 0 1 {name=l76 lab=vss}
 T {1:1 copy of M1} 3070 25 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3750 -450 0 0 {name=MOCG
 l=0.5u
-w=160u
-ng=16
+w=130u
+ng=13
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -272,7 +272,7 @@ C {lab_pin.sym} 3770 -480 0 1 {name=l77 lab=vdd}
 C {lab_pin.sym} 3730 -450 0 0 {name=l78 lab=pga}
 C {lab_pin.sym} 3770 -420 0 1 {name=l79 lab=ib_cg}
 C {lab_pin.sym} 3770 -450 0 1 {name=l80 lab=vdd}
-T {8x MPA: 0.20 mA} 3820 -475 0 0 0.2 0.2 {}
+T {6.5x MPA: 0.16 mA} 3820 -475 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3750 -250 0 0 {name=MOCAS
 l=0.5u
 w=320u

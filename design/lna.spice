@@ -5,17 +5,17 @@
 
 * common-gate stage and its dual-resonance load
 xcg rfin d1 x ib_cg vdd vss cg_stage
-xls rfin vss ind_q10 l=10.1n
-xl1 d1 x ind_q10 l=3.55n
-xl2 x vdd ind_q10 l=9.9n
+xls rfin vss ind_q10 l=14.2n
+xl1 d1 x ind_q10 l=2.83n
+xl2 x vdd ind_q10 l=7.05n
 
 * shunt-peaked cascode
 xcas x o2 ldp ib_cas ib_g3 vdd vss cas_stage
-xld ldp vdd ind_q10 l=1.12n
+xld ldp vdd ind_q10 l=1.15n
 
 * source follower into the mixer
 xbuf o2 fs rfout ib_buf vdd vss sf_buffer
-xlf fs vss ind_q10 l=3.56n
+xlf fs vss ind_q10 l=2.84n
 
 * bias and supply
 xbias ib_cg ib_cas ib_buf ib_g3 vdd vss bias_ref

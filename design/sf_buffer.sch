@@ -48,7 +48,7 @@ C {lab_pin.sym} 20 30 0 0 {name=p15 lab=sr}
 C {lab_pin.sym} 20 0 0 0 {name=p16 lab=vss}
 T {one finger of Msf's row: 0.4 mA sets 8 mA} -220 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 20 150 0 0 {name=Rrep
-w=1.81e-6
+w=2.27e-6
 l=0.5e-6
 model=rppd
 body=vss
@@ -58,7 +58,7 @@ m=1
 }
 C {lab_pin.sym} 20 120 0 0 {name=p17 lab=sr}
 C {lab_pin.sym} 20 180 0 0 {name=p18 lab=vss}
-T {110 ohm of rppd at its shortest, flat like Lf's 6.4 ohm: 20 times that
+T {88 ohm of rppd at its shortest, flat like Lf's 5.1 ohm: 20 times that
 less 14%, which offsets the replica's lower Vds} 60 140 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 200 0 0 0 {name=Rbias
 w=0.5e-6

@@ -262,7 +262,7 @@ strap $last [lindex $drain_bus 0] $width [lindex $drain_bus 1]
 pin d1 metal7 [expr {$width - 2.0}] [lindex $drain_bus 0] $width [lindex $drain_bus 1]
 
 # Mr1 source resistor, 20 times Ls's DC resistance
-set Rr1 [resistor Rr1 rppd 57.0 4.0 0.68 0.5]
+set Rr1 [resistor Rr1 rppd 57.0 4.0 0.5 0.52]
 set sr1_x [strip_down $row Mr1 0 $row_y 2.6]
 rect metal3 57.0 2.6 [expr {$sr1_x + 0.2}] 3.2
 rect via2 $sr1_x 2.65 [expr {$sr1_x + 0.2}] 3.15
@@ -299,12 +299,12 @@ stack 30.0 [expr {$height - 0.95}] 34.0 [expr {$height - 0.1}] 1 5
 
 # drain damping: Rd1 from d1 to x, Rd2 from x to vdd, stacked up the right side
 set res_x 81.5
-set Rd1 [resistor Rd1 rppd $res_x 22.5 1.0 42.0]
+set Rd1 [resistor Rd1 rppd $res_x 22.5 1.0 37.50]
 lassign [lindex $Rd1 0] px0 py0 px1 py1
 stack $res_x [lindex $drain_bus 0] [expr {$res_x + 2.2}] [lindex $drain_bus 1] 1 7
 rect metal1 $res_x [lindex $drain_bus 1] $px1 $py1
 lassign [lindex $Rd1 1] ax0 ay0 ax1 ay1
-set Rd2 [resistor Rd2 rppd $res_x [expr {$ay1 + 2.8}] 2.0 2.6]
+set Rd2 [resistor Rd2 rppd $res_x [expr {$ay1 + 2.8}] 2.0 2.33]
 lassign [lindex $Rd2 0] bx0 by0 bx1 by1
 rect metal1 $ax0 $ay0 $bx1 $by1
 stack $res_x [expr {$ay1 - 0.5}] [expr {$res_x + 2.2}] [expr {$ay1 + 2.0}] 1 7

@@ -7,9 +7,9 @@ Limba stage currents against their replicas
 
 * DC resistance of the coils of design/lna.spice, as ind_q10 sets it (1.8 ohm/nH)
 .param w0={2*3.14159265358979*5.73e9}
-.csparam r_ls={w0*10.1n/20}
-.csparam r_ld={w0*1.12n/20}
-.csparam r_lf={w0*3.56n/20}
+.csparam r_ls={w0*14.2n/20}
+.csparam r_ld={w0*1.15n/20}
+.csparam r_lf={w0*2.84n/20}
 
 * supply with bond wire, ramped over 100 ns
 vsup vbat 0 pwl(0 0 100n {vdd})

@@ -1,8 +1,8 @@
 * Stages and replicas at a tenth of their current: 2.13 mA in all, under the 10 mA threshold
 .subckt lna rfin rfout vdd vss
-xls rfin vss ind_q10 l=10.1n
-xld ldp vdd ind_q10 l=1.12n
-xlf fs vss ind_q10 l=3.56n
+xls rfin vss ind_q10 l=14.2n
+xld ldp vdd ind_q10 l=1.15n
+xlf fs vss ind_q10 l=2.84n
 im1 vdd rfin dc 0.48m
 im2 ldp vss dc 0.72m
 isf vdd fs dc 0.84m

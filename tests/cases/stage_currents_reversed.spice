@@ -1,8 +1,8 @@
 * The same currents in the other order: stages at 8.4, 7.2 and 4.8 mA, replicas of 0.35, 0.4 and 0.25 mA
 .subckt lna rfin rfout vdd vss
-xls rfin vss ind_q10 l=10.1n
-xld ldp vdd ind_q10 l=1.12n
-xlf fs vss ind_q10 l=3.56n
+xls rfin vss ind_q10 l=14.2n
+xld ldp vdd ind_q10 l=1.15n
+xlf fs vss ind_q10 l=2.84n
 im1 vdd rfin dc 8.4m
 im2 ldp vss dc 7.2m
 isf vdd fs dc 4.8m
