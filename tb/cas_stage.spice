@@ -8,20 +8,20 @@ Limba cas_stage: gain from x to o2 at 6 GHz
 .include design/ind_q10.spice
 
 xdut x o2 ldp ib_cas ib_g3 vdd 0 cas_stage
-xl2 x vdd ind_q10 l=9.9n
-xld ldp vdd ind_q10 l=1n
-iib_cas vdd ib_cas dc 0.36m
-iib_g3 vdd ib_g3 dc 21.9u
+xl2 x vdd ind_q10 l=7.05n
+xld ldp vdd ind_q10 l=1.15n
+iib_cas vdd ib_cas dc 0.407m
+iib_g3 vdd ib_g3 dc 34.6u
 
 * follower load, sizes as in design/sf_buffer.sch
 xcin o2 g cap_cmim w=22e-6 l=22e-6 m=1
 xmsf vdd g fs 0 sg13_lv_nmos w=80u l=0.13u ng=20 m=1 rfmode=1
 xmrep ib_buf ib_buf sr 0 sg13_lv_nmos w=4u l=0.13u ng=1 m=1
-xrrep sr 0 0 rsil w=2e-6 l=50.4e-6 m=1 b=0
+xrrep sr 0 0 rppd w=2.27e-6 l=0.5e-6 m=1 b=0
 xrbias ib_buf g 0 rppd w=0.5e-6 l=7.5e-6 m=1 b=0
 xcout fs rfout cap_cmim w=52e-6 l=52e-6 m=1
-xlf fs 0 ind_q10 l=5n
-iib_buf vdd ib_buf dc 0.40m
+xlf fs 0 ind_q10 l=2.84n
+iib_buf vdd ib_buf dc 0.406m
 rload rfout 0 50 noisy=0
 cload rfout 0 100f
 

@@ -8,14 +8,14 @@ Limba cg_stage: gain from a 50 ohm source at rfin to x at 6 GHz
 .include design/ind_q10.spice
 
 xdut rfin d1 x ib_cg vdd 0 cg_stage
-xls rfin 0 ind_q10 l=7.2n
-xl1 d1 x ind_q10 l=3.55n
-xl2 x vdd ind_q10 l=9.9n
+xls rfin 0 ind_q10 l=14.2n
+xl1 d1 x ind_q10 l=2.83n
+xl2 x vdd ind_q10 l=7.05n
 xcas x o2 ldp ib_cas ib_g3 vdd 0 cas_stage
-xld ldp vdd ind_q10 l=1n
-iib_cg vdd ib_cg dc 0.24m
-iib_cas vdd ib_cas dc 0.36m
-iib_g3 vdd ib_g3 dc 21.9u
+xld ldp vdd ind_q10 l=1.15n
+iib_cg vdd ib_cg dc 0.164m
+iib_cas vdd ib_cas dc 0.407m
+iib_g3 vdd ib_g3 dc 34.6u
 
 * supply at the chip's vdd, which supply_decap holds at AC ground in the amplifier
 vsup vdd 0 dc {vdd}
