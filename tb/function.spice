@@ -25,6 +25,7 @@ cload rfout 0 100f
 * tone's steps fine enough for 0.05 dB. Only the last 104 ns are kept, and they are resampled
 * at 1 ps (tstep) for the Fourier sum.
 option trtol=1
+save v(rfout) i(vsupply)
 tran 1p 1.004u 0.9u 1n
 
 let idd = 0

@@ -20,6 +20,7 @@ ikick 0 xdut.o2 dc 0 pulse(0 200u 1n 5p 5p 20p 1)
 * Trapezoidal integration with a 2 ps ceiling keeps a 15 GHz ring as it is. Gear, which the
 * other benches use, and a free-growing step both damp a ring numerically.
 option method=trap
+save v(rfout) i(vsupply)
 tran 1p 101n 0 2p
 
 let idd = 0

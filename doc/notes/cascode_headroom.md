@@ -8,4 +8,6 @@ The margin is taken at the trough of the tone, where o2 and mid are lowest and M
 
 ## Fix
 
-Rd3 went from 36 to about 21 ohm, which lifts o2 by about 0.1 V, and Ld from 0.83 to 1.0 nH to keep the mid-band gain. M2's fingers went from 4 to 6 um and M3 from five to eight cells, to lower both Vdsat and M3's Vgs. This closes M3 everywhere but leaves M2 at 23 mV at slow_cold and 47 mV at slow_hot. A trial with 7 um fingers and ten M3 cells reached 58 and 84 mV there but cost 1.2 dB of S21 at slow_hot, so it was not kept.
+Rd3 went from 36 to about 21 ohm, which lifts o2 by about 0.1 V. M2's fingers went from 4 to 6 um and M3 from five to eight cells, to lower both Vdsat and M3's Vgs. That closed M3 everywhere but left M2 at 23 mV at slow_cold and 47 mV at slow_hot. Wider M3 rows were tried on the schematic and cost S21 at slow_hot: ten cells with 7 um fingers on M2 gave M2 43 and 73 mV at S21 of 10.8 dB, and twelve cells 44 and 77 mV at 9.1 dB. The finger width of M2 did more than M3's width, so M2 went to 9 um fingers and M3 stayed at eight cells, which gave M2 69 and 92 mV on the schematic at S21 of 11.1 dB.
+
+On the extracted core the coils were retuned (doc/notes/drain_source_coupling.md), and M3 then lost its margin at fast_cold, where the gate stack still clamped and mid sat high. Rst went from 5.3 kohm to about 0.7 kohm, so the stack regulates at typical and at the fast corners and only clamps at the slow ones. The last extracted runs before sign-off gave M2 54 mV at slow_cold and M3 81 mV at fast_cold (`signoff sim signoff/lna.toml compression`).
