@@ -77,7 +77,8 @@ plots: netlists
 
 # corner tables from the last signoff run
 datasheet:
-	tclsh scripts/datasheet.tcl build/signoff/lna/spec > doc/corners.md
+	tclsh scripts/datasheet.tcl build/signoff/lna/spec build/signoff.lna.log > build/corners.md
+	mv build/corners.md doc/corners.md
 
 # input 1 dB compression point at the four corners, outside CI
 p1db: netlists

@@ -122,6 +122,19 @@ test datasheet-ranges {ranges in both orders, and a dash where a row is not held
         [regexp -line {^\| startup \| us \| 0.1 to 0.3 \(2 runs\) \| 0.1 to 0.3 \(2 runs\) \| - \| - \| schematic \|$} $output]
 } -result {0 1 1}
 
+test datasheet-extracted {a run log that names only undrawn cells marks the rows extracted} -body {
+    set folder [scratch_folder]
+    file copy [file join $root tests cases values.csv] [file join $root tests cases table.md] $folder
+    set extracted [write_file "        note: sf_buffer, bias_ref, supply_decap: simulated from the SPICE netlist, with no layout extracted\n"]
+    set mixed [write_file "        note: cg_stage, bias_ref: simulated from the SPICE netlist, with no layout extracted\n"]
+    set silent [write_file "PASS  lock\n"]
+    lassign [run_script datasheet.tcl $folder $extracted] status_extracted output_extracted
+    lassign [run_script datasheet.tcl $folder $mixed] status_mixed output_mixed
+    list $status_extracted [regexp -line {^\| s21 \|.*\| extracted core \|$} $output_extracted] \
+        $status_mixed [regexp -line {^\| s21 \|.*\| schematic \|$} $output_mixed] \
+        [lindex [run_script datasheet.tcl $folder $silent] 0]
+} -result {0 1 0 1 1}
+
 test datasheet-garbled {a value that is not a number fails} -body {
     set folder [scratch_folder]
     file copy [file join $root tests cases table.md] $folder
