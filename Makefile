@@ -70,9 +70,9 @@ budget: netlists
 	mv build/benches/budget.rst doc/budget.rst
 
 # datasheet plots at typical; needs gnuplot with the pngcairo terminal
-plots: netlists
+plots: netlists layout
 	@mkdir -p build/benches
-	signoff sim signoff/lna.toml curves --corner typical --schematic > build/benches/curves.typical.log 2>&1
+	signoff sim signoff/lna.toml curves --corner typical > build/benches/curves.typical.log 2>&1
 	tclsh scripts/plots.tcl build/signoff/lna.sim.curves/spec/curves/typical doc/plots
 
 # corner tables from the last signoff run

@@ -1,22 +1,22 @@
 # Limba datasheet
 
-Limba is a 3.1 to 10.6 GHz low-noise amplifier for a UWB ranging receiver, built from sg13_lv devices of IHP SG13G2 at 1.2 V. Every figure here comes from the schematic (the drawn core is not built yet), and each names the bench that made it.
+Limba is a 3.1 to 10.6 GHz low-noise amplifier for a UWB ranging receiver, built from sg13_lv devices of IHP SG13G2 at 1.2 V. The core (cg_stage and cas_stage) is drawn, and every figure here comes from a run with both cells extracted from their layouts and bias_ref, sf_buffer and supply_decap as schematics, unless it says otherwise. Each figure names the bench that made it.
 
 ## How it works
 
 The input stage is a common-gate device M1, whose source is the input rfin and whose gate is AC-grounded by a 5 pF MIM. Its drain load has two parallel resonances. At the lower one, near 3 GHz, L1 is nearly a short and L2 resonates with the capacitance at d1 and x, and Rd2 across L2 sets the load resistance. At the upper one, near 10 GHz, L2 is open and the capacitance at d1, L1 and the capacitance at x form a pi network, lightly damped by Rd1 across L1. Between the two the load stays close to M1's rds, so the input resistance (rds + Z_L)/(1 + gm rds) stays near 2/gm and the noise factor near 1 + gamma/2 (Shim et al., Design of Full Band UWB Common-Gate LNA, Section II, equations 1 and 2). The DC path of M1 is vdd, L2, L1, M1 and Ls, so only the inductors' DC resistance (about 37 ohm, 0.18 V at 4.75 mA) sits in it.
 
-The second stage is a cascode (M2 with M3 three times its width, gate at vdd) with a shunt-peaked load, Rd3 in series with Ld. It takes x through Cc, which is ten times M2's input capacitance, so little of the signal is lost in the coupling divider. The source follower Msf, with the choke Lf as its sink, drives the 50 ohm and 100 fF of the mixer's input through Cout.
+The second stage is a cascode (M2, and M3 with its gate from a small replica stack that is clamped at vdd) with a shunt-peaked load, Rd3 in series with Ld. It takes x through Cc, which is ten times M2's input capacitance, so little of the signal is lost in the coupling divider. The source follower Msf, with the choke Lf as its sink, drives the 50 ohm and 100 fF of the mixer's input through Cout.
 
 A self-biased beta multiplier in weak inversion (bias_ref) feeds each stage's replica through a PMOS mirror. Each replica is one finger of its RF device's row, with a source resistor of 20 times the DC resistance under that device, so the mirror sees the same drop as the RF device.
 
 | Stage | Device | Current at typical | Set by |
 |---|---|---|---|
-| common gate | M1, ten cells of 2 x 5 um | 4.75 mA | ib_cg, 0.24 mA, 20 to 1 |
-| cascode | M2, five cells of 4 x 4 um | 7.25 mA | ib_cas, 0.36 mA, 20 to 1 |
-| follower | Msf, 20 x 4 um | 8 mA | ib_buf, 0.40 mA, 20 to 1 |
+| common gate | M1, ten cells of 2 x 5 um | 3.3 mA | ib_cg, 0.16 mA, 20 to 1 |
+| cascode | M2, five cells of 4 x 9 um | 7.6 mA | ib_cas, 0.41 mA, 20 to 1 (18.7 as built) |
+| follower | Msf, 20 x 4 um | 8.4 mA | ib_buf, 0.41 mA, 20 to 1 |
 
-The supply current is 21.8 mA at typical (function bench, schematic), against the specification's 24 mA. The replicas, the reference core and the follower running a few percent above its ratio make up the rest.
+The supply current is 20.4 mA at typical (function bench, extracted core, in the full `signoff run`), against the specification's 24 mA. doc/currents.md gives the stage currents at every corner and crossing. The replicas, the reference core and the follower running a few percent above its ratio make up the rest.
 
 ## Ports
 
@@ -31,29 +31,31 @@ The supply current is 21.8 mA at typical (function bench, schematic), against th
 
 | Inductor | Between | Value |
 |---|---|---|
-| Ls | rfin and vss | 7.2 nH |
-| L1 | d1 and x | 3.55 nH |
-| L2 | x and vdd | 9.9 nH |
-| Ld | ldp and vdd | 0.83 nH |
-| Lf | fs and vss | 5 nH |
+| Ls | rfin and vss | 14.2 nH |
+| L1 | d1 and x | 2.83 nH |
+| L2 | x and vdd | 7.05 nH |
+| Ld | ldp and vdd | 1.15 nH |
+| Lf | fs and vss | 2.84 nH |
 
 All five are the lumped ind_q10 model: L in parallel with Rp = 20 w0 L, in series with Rs = w0 L/20, with w0 = 2 pi 5.73 GHz. Q peaks at 10 at 5.73 GHz and is 8.4 at the band edges, and Rs (1.8 ohm/nH) is the DC resistance. Both resistors make noise. The model has no winding capacitance, so self-resonance is not modelled, and a real coil of 9.9 nH must resonate well above 10.6 GHz for these figures to hold.
 
 ## Performance at typical
 
-tt, 1.2 V, 27 C, schematic, from `make` (each bench once through `signoff sim`).
+tt, 1.2 V, 27 C, extracted core, from the full `signoff run signoff/lna.toml` (doc/corners.md gives every row at the four corners from the same run).
 
 | Figure | Limit | Typical | Bench |
 |---|---|---|---|
-| S21, lowest in band | 10 dB or more | 14.8 dB | sparam |
+| S21, lowest in band | 10 dB or more | 15.6 dB | sparam |
 | S11, highest in band | -8 dB or less | -10.5 dB | sparam |
-| NF, highest in band | 4.5 dB or less | 3.20 dB | noise |
-| NF spread in band | 1.0 dB or less | 0.44 dB | noise |
-| compression, -21 dBm at 6 GHz | 1 dB or less | 0.32 dB | compression |
-| Rollett K, 0.1 to 30 GHz | above 1 | 8.8 | sparam |
-| abs(Delta), 0.1 to 30 GHz | below 1 | 0.70 | sparam |
-| supply current | 24 mA or less | 21.8 mA | function |
-| 6 GHz gain from a supply ramp | 10 dB or more | 14.9 dB | function |
+| NF, highest in band | 4.5 dB or less | 3.51 dB | noise |
+| NF spread in band | 1.0 dB or less | 0.45 dB | noise |
+| compression, -21 dBm at 6 GHz | 1 dB or less | 0.23 dB | compression |
+| Rollett K, 0.1 to 30 GHz | above 1 | 4.9 | sparam |
+| abs(Delta), 0.1 to 30 GHz | below 1 | 0.55 | sparam |
+| supply current | 24 mA or less | 20.4 mA | function |
+| 6 GHz gain from a supply ramp | 10 dB or more | 16.1 dB | function |
+
+These hold for the specification's coil (ind_q10, no winding capacitance) and its ports (50 ohm, 100 fF on rfout, no pad on rfin). doc/sensitivity.md gives the same rows with a coil self-resonance of 25 GHz and with 100 fF on rfin.
 
 ![S-parameters at typical](plots/sparam.png)
 
@@ -67,8 +69,8 @@ At 6 GHz the noise factor is about 1.9, and about a third of the excess comes fr
 
 ## Stability
 
-Rollett K stays above 8 and abs(Delta) below 0.72 from 0.1 to 30 GHz at every corner. Because K at the ports says nothing of a loop inside the amplifier, the ringing bench starts from the operating point, kicks o2 with 4 fC, and runs 100 ns with a 2 ps step ceiling. The bench integrates with the trapezoidal rule, which does not damp a ring numerically. The ring at rfout has died to below 1e-6 of its first peak-to-peak at every corner (doc/corners.md).
+Rollett K stays above 3.9 and abs(Delta) below 0.58 from 0.1 to 30 GHz at every corner on the extracted core. Because K at the ports says nothing of a loop inside the amplifier, the ringing bench starts from the operating point, kicks o2 with 4 fC, and runs 100 ns with a 2 ps step ceiling. The bench integrates with the trapezoidal rule, which does not damp a ring numerically. The ring at rfout has died to below 1e-5 of its first peak-to-peak at every corner on the extracted core (doc/corners.md).
 
 ## Not yet done
 
-The drawn core, the Verilog-A model and its agreement row, the planted faults and the corner-crossing runs are not built yet. They stand in signoff/pending.
+The Verilog-A model and its agreement row, and the two planted faults in circuits, are not built yet. They stand in signoff/pending with the crossing and sensitivity misses.

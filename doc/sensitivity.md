@@ -10,53 +10,53 @@ sparam, configuration signoff/lna.toml:
 
 | Corner | s21_min_db | s11_max_db | k_min | delta_max | s21_3g1_db | s21_6g_db | s21_10g6_db | s11_3g1_db | s11_6g_db | s11_10g6_db | Netlist |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| typical | 14.63 | -10.91 | 9.279 | 0.6998 | 15.82 | 14.7 | 16.85 | -12.24 | -11.47 | -15.08 | schematic |
-| slow_cold | 13.69 | -11.22 | 11.36 | 0.6949 | 16.02 | 13.81 | 15.85 | -12.99 | -11.71 | -15.09 | schematic |
-| slow_hot | 11.44 | -13.25 | 11.82 | 0.6846 | 13.44 | 11.62 | 13.12 | -13.84 | -13.89 | -17.5 | schematic |
-| fast_cold | 17.24 | -9.056 | 7.716 | 0.716 | 17.78 | 17.25 | 20.02 | -10.5 | -9.576 | -12.58 | schematic |
+| typical | 15.62 | -10.5 | 4.868 | 0.5489 | 15.63 | 16.21 | 15.62 | -12.92 | -14.37 | -10.5 | extracted core |
+| slow_cold | 14.88 | -10.55 | 6.192 | 0.543 | 16 | 15.55 | 14.88 | -13.48 | -14.9 | -10.55 | extracted core |
+| slow_hot | 12.25 | -12.68 | 6.246 | 0.5246 | 13.27 | 13.46 | 12.25 | -14.17 | -18.45 | -12.68 | extracted core |
+| fast_cold | 17.8 | -8.426 | 3.935 | 0.576 | 17.8 | 18.36 | 18.52 | -11.36 | -11.29 | -8.426 | extracted core |
 
 Rows judged:
 
 | Row | Corner | Status | Figure |
 |---|---|---|---|
-| s21 | typical | met on the schematic | 14.6298 dB (at least 10) at typical |
-| s11 | typical | met on the schematic | -10.909 dB (at most -8) at typical |
-| rollett_k | typical | met on the schematic | 9.27927 (at least 1) at typical |
-| delta | typical | met on the schematic | 0.699783 (at most 1) at typical |
-| s21 | slow_cold | met on the schematic | 13.6864 dB (at least 10) at slow_cold |
-| s11 | slow_cold | met on the schematic | -11.2232 dB (at most -8) at slow_cold |
-| rollett_k | slow_cold | met on the schematic | 11.3615 (at least 1) at slow_cold |
-| delta | slow_cold | met on the schematic | 0.694953 (at most 1) at slow_cold |
-| s21 | slow_hot | met on the schematic | 11.4429 dB (at least 10) at slow_hot |
-| s11 | slow_hot | met on the schematic | -13.2489 dB (at most -8) at slow_hot |
-| rollett_k | slow_hot | met on the schematic | 11.816 (at least 1) at slow_hot |
-| delta | slow_hot | met on the schematic | 0.684573 (at most 1) at slow_hot |
-| s21 | fast_cold | met on the schematic | 17.2428 dB (at least 10) at fast_cold |
-| s11 | fast_cold | met on the schematic | -9.05578 dB (at most -8) at fast_cold |
-| rollett_k | fast_cold | met on the schematic | 7.71598 (at least 1) at fast_cold |
-| delta | fast_cold | met on the schematic | 0.715964 (at most 1) at fast_cold |
+| s21 | typical | met on the schematic | 15.6213 dB (at least 10) at typical |
+| s11 | typical | met on the schematic | -10.4963 dB (at most -8) at typical |
+| rollett_k | typical | met on the schematic | 4.86771 (at least 1) at typical |
+| delta | typical | met on the schematic | 0.54891 (at most 1) at typical |
+| s21 | slow_cold | met on the schematic | 14.8827 dB (at least 10) at slow_cold |
+| s11 | slow_cold | met on the schematic | -10.5499 dB (at most -8) at slow_cold |
+| rollett_k | slow_cold | met on the schematic | 6.1924 (at least 1) at slow_cold |
+| delta | slow_cold | met on the schematic | 0.542951 (at most 1) at slow_cold |
+| s21 | slow_hot | met on the schematic | 12.2456 dB (at least 10) at slow_hot |
+| s11 | slow_hot | met on the schematic | -12.6831 dB (at most -8) at slow_hot |
+| rollett_k | slow_hot | met on the schematic | 6.24587 (at least 1) at slow_hot |
+| delta | slow_hot | met on the schematic | 0.524576 (at most 1) at slow_hot |
+| s21 | fast_cold | met on the schematic | 17.7947 dB (at least 10) at fast_cold |
+| s11 | fast_cold | met on the schematic | -8.42606 dB (at most -8) at fast_cold |
+| rollett_k | fast_cold | met on the schematic | 3.93526 (at least 1) at fast_cold |
+| delta | fast_cold | met on the schematic | 0.576025 (at most 1) at fast_cold |
 
 noise, configuration signoff/lna.toml:
 
 | Corner | nf_max_db | nf_spread_db | nf_3g1_db | nf_6g_db | nf_10g6_db | Netlist |
 |---|---|---|---|---|---|---|
-| typical | 3.256 | 0.4469 | 3.122 | 2.842 | 3.256 | schematic |
-| slow_cold | 2.837 | 0.5008 | 2.56 | 2.422 | 2.837 | schematic |
-| slow_hot | 4.39 | 0.76 | 3.936 | 3.828 | 4.39 | schematic |
-| fast_cold | 2.348 | 0.3347 | 2.348 | 2.021 | 2.291 | schematic |
+| typical | 3.505 | 0.4457 | 3.505 | 3.143 | 3.107 | extracted core |
+| slow_cold | 2.862 | 0.2783 | 2.862 | 2.627 | 2.63 | extracted core |
+| slow_hot | 4.342 | 0.3528 | 4.342 | 4.066 | 4.156 | extracted core |
+| fast_cold | 2.646 | 0.5087 | 2.646 | 2.285 | 2.164 | extracted core |
 
 Rows judged:
 
 | Row | Corner | Status | Figure |
 |---|---|---|---|
-| nf | typical | met on the schematic | 3.25605 dB (at most 4.5) at typical |
-| nf_spread | typical | met on the schematic | 0.446922 dB (at most 1) at typical |
-| nf | slow_cold | met on the schematic | 2.83704 dB (at most 4.5) at slow_cold |
-| nf_spread (held at typical only) | slow_cold | met on the schematic | 0.500782 dB (at most 1) at slow_cold |
-| nf | slow_hot | met on the schematic | 4.38996 dB (at most 4.5) at slow_hot |
-| nf_spread (held at typical only) | slow_hot | met on the schematic | 0.760027 dB (at most 1) at slow_hot |
-| nf | fast_cold | met on the schematic | 2.34753 dB (at most 4.5) at fast_cold |
-| nf_spread (held at typical only) | fast_cold | met on the schematic | 0.334666 dB (at most 1) at fast_cold |
+| nf | typical | met on the schematic | 3.50498 dB (at most 4.5) at typical |
+| nf_spread | typical | met on the schematic | 0.445657 dB (at most 1) at typical |
+| nf | slow_cold | met on the schematic | 2.8617 dB (at most 4.5) at slow_cold |
+| nf_spread (held at typical only) | slow_cold | met on the schematic | 0.278286 dB (at most 1) at slow_cold |
+| nf | slow_hot | met on the schematic | 4.34226 dB (at most 4.5) at slow_hot |
+| nf_spread (held at typical only) | slow_hot | met on the schematic | 0.352778 dB (at most 1) at slow_hot |
+| nf | fast_cold | met on the schematic | 2.64561 dB (at most 4.5) at fast_cold |
+| nf_spread (held at typical only) | fast_cold | met on the schematic | 0.508744 dB (at most 1) at fast_cold |
 
 ## Winding capacitance, f_sr = 25 GHz on every coil
 
@@ -70,53 +70,53 @@ sparam, configuration build/sensitivity/winding/lna.toml:
 
 | Corner | s21_min_db | s11_max_db | k_min | delta_max | s21_3g1_db | s21_6g_db | s21_10g6_db | s11_3g1_db | s11_6g_db | s11_10g6_db | Netlist |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| typical | 15.11 | -10.92 | 9.044 | 0.7085 | 16.04 | 15.11 | 16.93 | -12.38 | -11.3 | -15.7 | schematic |
-| slow_cold | 14.2 | -11.22 | 11.06 | 0.7038 | 16.23 | 14.2 | 15.78 | -13.16 | -11.54 | -15.21 | schematic |
-| slow_hot | 11.98 | -13.28 | 11.54 | 0.6939 | 13.66 | 12 | 13.19 | -14.04 | -13.7 | -15.6 | schematic |
-| fast_cold | 17.67 | -9.062 | 7.474 | 0.724 | 17.99 | 17.7 | 20.07 | -10.59 | -9.43 | -14.89 | schematic |
+| typical | 13.65 | -13.49 | 6.497 | 0.5593 | 15.24 | 14.92 | 13.65 | -16.46 | -13.56 | -25.76 | schematic |
+| slow_cold | 13.17 | -13.99 | 8.588 | 0.5534 | 15.51 | 14.34 | 13.17 | -17.5 | -14.07 | -23.5 | schematic |
+| slow_hot | 10.76 | -16.9 | 8.742 | 0.5357 | 12.78 | 12.28 | 10.76 | -18.69 | -16.97 | -21.09 | schematic |
+| fast_cold | 16.13 | -10.78 | 5.019 | 0.5854 | 17.46 | 16.97 | 16.13 | -13.89 | -10.85 | -21.81 | schematic |
 
 Rows judged:
 
 | Row | Corner | Status | Figure |
 |---|---|---|---|
-| s21 | typical | met on the schematic | 15.1094 dB (at least 10) at typical |
-| s11 | typical | met on the schematic | -10.9187 dB (at most -8) at typical |
-| rollett_k | typical | met on the schematic | 9.04408 (at least 1) at typical |
-| delta | typical | met on the schematic | 0.708475 (at most 1) at typical |
-| s21 | slow_cold | met on the schematic | 14.199 dB (at least 10) at slow_cold |
-| s11 | slow_cold | met on the schematic | -11.2216 dB (at most -8) at slow_cold |
-| rollett_k | slow_cold | met on the schematic | 11.0565 (at least 1) at slow_cold |
-| delta | slow_cold | met on the schematic | 0.703794 (at most 1) at slow_cold |
-| s21 | slow_hot | met on the schematic | 11.9796 dB (at least 10) at slow_hot |
-| s11 | slow_hot | met on the schematic | -13.2792 dB (at most -8) at slow_hot |
-| rollett_k | slow_hot | met on the schematic | 11.5392 (at least 1) at slow_hot |
-| delta | slow_hot | met on the schematic | 0.693899 (at most 1) at slow_hot |
-| s21 | fast_cold | met on the schematic | 17.6712 dB (at least 10) at fast_cold |
-| s11 | fast_cold | met on the schematic | -9.0619 dB (at most -8) at fast_cold |
-| rollett_k | fast_cold | met on the schematic | 7.47425 (at least 1) at fast_cold |
-| delta | fast_cold | met on the schematic | 0.724004 (at most 1) at fast_cold |
+| s21 | typical | met on the schematic | 13.6545 dB (at least 10) at typical |
+| s11 | typical | met on the schematic | -13.4888 dB (at most -8) at typical |
+| rollett_k | typical | met on the schematic | 6.49661 (at least 1) at typical |
+| delta | typical | met on the schematic | 0.559252 (at most 1) at typical |
+| s21 | slow_cold | met on the schematic | 13.172 dB (at least 10) at slow_cold |
+| s11 | slow_cold | met on the schematic | -13.9886 dB (at most -8) at slow_cold |
+| rollett_k | slow_cold | met on the schematic | 8.58781 (at least 1) at slow_cold |
+| delta | slow_cold | met on the schematic | 0.553385 (at most 1) at slow_cold |
+| s21 | slow_hot | met on the schematic | 10.763 dB (at least 10) at slow_hot |
+| s11 | slow_hot | met on the schematic | -16.9009 dB (at most -8) at slow_hot |
+| rollett_k | slow_hot | met on the schematic | 8.74209 (at least 1) at slow_hot |
+| delta | slow_hot | met on the schematic | 0.535716 (at most 1) at slow_hot |
+| s21 | fast_cold | met on the schematic | 16.1264 dB (at least 10) at fast_cold |
+| s11 | fast_cold | met on the schematic | -10.7778 dB (at most -8) at fast_cold |
+| rollett_k | fast_cold | met on the schematic | 5.01889 (at least 1) at fast_cold |
+| delta | fast_cold | met on the schematic | 0.58543 (at most 1) at fast_cold |
 
 noise, configuration build/sensitivity/winding/lna.toml:
 
 | Corner | nf_max_db | nf_spread_db | nf_3g1_db | nf_6g_db | nf_10g6_db | Netlist |
 |---|---|---|---|---|---|---|
-| typical | 3.549 | 0.7749 | 3.074 | 2.79 | 3.549 | schematic |
-| slow_cold | 3.121 | 0.8124 | 2.519 | 2.376 | 3.121 | schematic |
-| slow_hot | 4.707 | 1.113 | 3.88 | 3.765 | 4.707 | schematic |
-| fast_cold | 2.54 | 0.5875 | 2.309 | 1.98 | 2.54 | schematic |
+| typical | 3.688 | 0.3221 | 3.688 | 3.387 | 3.679 | schematic |
+| slow_cold | 3.151 | 0.3665 | 3.027 | 2.837 | 3.151 | schematic |
+| slow_hot | 4.83 | 0.6315 | 4.551 | 4.341 | 4.83 | schematic |
+| fast_cold | 2.804 | 0.3648 | 2.804 | 2.49 | 2.622 | schematic |
 
 Rows judged:
 
 | Row | Corner | Status | Figure |
 |---|---|---|---|
-| nf | typical | met on the schematic | 3.54875 dB (at most 4.5) at typical |
-| nf_spread | typical | met on the schematic | 0.774909 dB (at most 1) at typical |
-| nf | slow_cold | met on the schematic | 3.12073 dB (at most 4.5) at slow_cold |
-| nf_spread (held at typical only) | slow_cold | met on the schematic | 0.812404 dB (at most 1) at slow_cold |
-| nf | slow_hot | missed on the schematic | 4.70662 dB (at most 4.5) at slow_hot |
-| nf_spread (held at typical only) | slow_hot | missed on the schematic | 1.11344 dB (at most 1) at slow_hot |
-| nf | fast_cold | met on the schematic | 2.54042 dB (at most 4.5) at fast_cold |
-| nf_spread (held at typical only) | fast_cold | met on the schematic | 0.587485 dB (at most 1) at fast_cold |
+| nf | typical | met on the schematic | 3.68745 dB (at most 4.5) at typical |
+| nf_spread | typical | met on the schematic | 0.322146 dB (at most 1) at typical |
+| nf | slow_cold | met on the schematic | 3.15151 dB (at most 4.5) at slow_cold |
+| nf_spread (held at typical only) | slow_cold | met on the schematic | 0.366461 dB (at most 1) at slow_cold |
+| nf | slow_hot | missed on the schematic | 4.83022 dB (at most 4.5) at slow_hot |
+| nf_spread (held at typical only) | slow_hot | met on the schematic | 0.631496 dB (at most 1) at slow_hot |
+| nf | fast_cold | met on the schematic | 2.80421 dB (at most 4.5) at fast_cold |
+| nf_spread (held at typical only) | fast_cold | met on the schematic | 0.3648 dB (at most 1) at fast_cold |
 
 ## 100 fF on rfin
 
@@ -124,53 +124,53 @@ sparam, configuration build/sensitivity/pad/lna.toml:
 
 | Corner | s21_min_db | s11_max_db | k_min | delta_max | s21_3g1_db | s21_6g_db | s21_10g6_db | s11_3g1_db | s11_6g_db | s11_10g6_db | Netlist |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| typical | 14.56 | -10.23 | 9.279 | 0.6997 | 15.89 | 14.63 | 16.76 | -13.55 | -10.7 | -12.78 | schematic |
-| slow_cold | 13.61 | -10.36 | 11.36 | 0.6949 | 16.09 | 13.73 | 15.71 | -14.59 | -10.82 | -12.21 | schematic |
-| slow_hot | 11.35 | -11.56 | 11.82 | 0.6845 | 13.52 | 11.54 | 12.93 | -16.14 | -12.2 | -12.13 | schematic |
-| fast_cold | 17.2 | -8.812 | 7.716 | 0.7159 | 17.84 | 17.21 | 20 | -11.22 | -9.224 | -12.26 | schematic |
+| typical | 13.22 | -12.53 | 6.753 | 0.5481 | 14.96 | 14.32 | 13.22 | -18.65 | -12.64 | -14.8 | schematic |
+| slow_cold | 12.66 | -12.54 | 8.931 | 0.5421 | 15.24 | 13.71 | 12.66 | -20.11 | -12.81 | -13.59 | schematic |
+| slow_hot | 10.19 | -13.05 | 9.044 | 0.5239 | 12.5 | 11.67 | 10.19 | -23.57 | -14.12 | -13.05 | schematic |
+| fast_cold | 15.77 | -10.62 | 5.261 | 0.5751 | 17.18 | 16.39 | 15.77 | -14.85 | -10.68 | -14.61 | schematic |
 
 Rows judged:
 
 | Row | Corner | Status | Figure |
 |---|---|---|---|
-| s21 | typical | met on the schematic | 14.5625 dB (at least 10) at typical |
-| s11 | typical | met on the schematic | -10.2287 dB (at most -8) at typical |
-| rollett_k | typical | met on the schematic | 9.27927 (at least 1) at typical |
-| delta | typical | met on the schematic | 0.699718 (at most 1) at typical |
-| s21 | slow_cold | met on the schematic | 13.6104 dB (at least 10) at slow_cold |
-| s11 | slow_cold | met on the schematic | -10.3616 dB (at most -8) at slow_cold |
-| rollett_k | slow_cold | met on the schematic | 11.3615 (at least 1) at slow_cold |
-| delta | slow_cold | met on the schematic | 0.694878 (at most 1) at slow_cold |
-| s21 | slow_hot | met on the schematic | 11.3451 dB (at least 10) at slow_hot |
-| s11 | slow_hot | met on the schematic | -11.5602 dB (at most -8) at slow_hot |
-| rollett_k | slow_hot | met on the schematic | 11.816 (at least 1) at slow_hot |
-| delta | slow_hot | met on the schematic | 0.68449 (at most 1) at slow_hot |
-| s21 | fast_cold | met on the schematic | 17.1973 dB (at least 10) at fast_cold |
-| s11 | fast_cold | met on the schematic | -8.81234 dB (at most -8) at fast_cold |
-| rollett_k | fast_cold | met on the schematic | 7.71598 (at least 1) at fast_cold |
-| delta | fast_cold | met on the schematic | 0.715914 (at most 1) at fast_cold |
+| s21 | typical | met on the schematic | 13.216 dB (at least 10) at typical |
+| s11 | typical | met on the schematic | -12.527 dB (at most -8) at typical |
+| rollett_k | typical | met on the schematic | 6.75271 (at least 1) at typical |
+| delta | typical | met on the schematic | 0.548087 (at most 1) at typical |
+| s21 | slow_cold | met on the schematic | 12.6639 dB (at least 10) at slow_cold |
+| s11 | slow_cold | met on the schematic | -12.5416 dB (at most -8) at slow_cold |
+| rollett_k | slow_cold | met on the schematic | 8.93084 (at least 1) at slow_cold |
+| delta | slow_cold | met on the schematic | 0.542145 (at most 1) at slow_cold |
+| s21 | slow_hot | met on the schematic | 10.1926 dB (at least 10) at slow_hot |
+| s11 | slow_hot | met on the schematic | -13.0483 dB (at most -8) at slow_hot |
+| rollett_k | slow_hot | met on the schematic | 9.0445 (at least 1) at slow_hot |
+| delta | slow_hot | met on the schematic | 0.523852 (at most 1) at slow_hot |
+| s21 | fast_cold | met on the schematic | 15.772 dB (at least 10) at fast_cold |
+| s11 | fast_cold | met on the schematic | -10.6152 dB (at most -8) at fast_cold |
+| rollett_k | fast_cold | met on the schematic | 5.26114 (at least 1) at fast_cold |
+| delta | fast_cold | met on the schematic | 0.575058 (at most 1) at fast_cold |
 
 noise, configuration build/sensitivity/pad/lna.toml:
 
 | Corner | nf_max_db | nf_spread_db | nf_3g1_db | nf_6g_db | nf_10g6_db | Netlist |
 |---|---|---|---|---|---|---|
-| typical | 3.603 | 0.7932 | 3.075 | 2.903 | 3.603 | schematic |
-| slow_cold | 3.191 | 0.8604 | 2.517 | 2.49 | 3.191 | schematic |
-| slow_hot | 4.861 | 1.242 | 3.878 | 3.926 | 4.861 | schematic |
-| fast_cold | 2.52 | 0.4734 | 2.313 | 2.054 | 2.52 | schematic |
+| typical | 4.1 | 0.6458 | 3.741 | 3.562 | 4.1 | schematic |
+| slow_cold | 3.578 | 0.7182 | 3.074 | 3.011 | 3.578 | schematic |
+| slow_hot | 5.41 | 1.117 | 4.615 | 4.573 | 5.41 | schematic |
+| fast_cold | 2.901 | 0.309 | 2.846 | 2.614 | 2.901 | schematic |
 
 Rows judged:
 
 | Row | Corner | Status | Figure |
 |---|---|---|---|
-| nf | typical | met on the schematic | 3.6035 dB (at most 4.5) at typical |
-| nf_spread | typical | met on the schematic | 0.793168 dB (at most 1) at typical |
-| nf | slow_cold | met on the schematic | 3.19093 dB (at most 4.5) at slow_cold |
-| nf_spread (held at typical only) | slow_cold | met on the schematic | 0.860373 dB (at most 1) at slow_cold |
-| nf | slow_hot | missed on the schematic | 4.86123 dB (at most 4.5) at slow_hot |
-| nf_spread (held at typical only) | slow_hot | missed on the schematic | 1.24205 dB (at most 1) at slow_hot |
-| nf | fast_cold | met on the schematic | 2.51982 dB (at most 4.5) at fast_cold |
-| nf_spread (held at typical only) | fast_cold | met on the schematic | 0.473424 dB (at most 1) at fast_cold |
+| nf | typical | met on the schematic | 4.09999 dB (at most 4.5) at typical |
+| nf_spread | typical | met on the schematic | 0.645749 dB (at most 1) at typical |
+| nf | slow_cold | met on the schematic | 3.57841 dB (at most 4.5) at slow_cold |
+| nf_spread (held at typical only) | slow_cold | met on the schematic | 0.718176 dB (at most 1) at slow_cold |
+| nf | slow_hot | missed on the schematic | 5.41047 dB (at most 4.5) at slow_hot |
+| nf_spread (held at typical only) | slow_hot | missed on the schematic | 1.11689 dB (at most 1) at slow_hot |
+| nf | fast_cold | met on the schematic | 2.90134 dB (at most 4.5) at fast_cold |
+| nf_spread (held at typical only) | fast_cold | met on the schematic | 0.308988 dB (at most 1) at fast_cold |
 
 ## Winding capacitance and 100 fF on rfin
 
@@ -178,61 +178,58 @@ sparam, configuration build/sensitivity/both/lna.toml:
 
 | Corner | s21_min_db | s11_max_db | k_min | delta_max | s21_3g1_db | s21_6g_db | s21_10g6_db | s11_3g1_db | s11_6g_db | s11_10g6_db | Netlist |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| typical | 15.04 | -10.28 | 9.044 | 0.7084 | 16.11 | 15.04 | 16.69 | -13.71 | -10.57 | -10.95 | schematic |
-| slow_cold | 14.13 | -10.38 | 11.06 | 0.7037 | 16.29 | 14.13 | 15.49 | -14.8 | -10.7 | -10.38 | schematic |
-| slow_hot | 11.89 | -9.953 | 11.54 | 0.6938 | 13.73 | 11.91 | 12.85 | -16.41 | -12.09 | -9.953 | schematic |
-| fast_cold | 17.63 | -8.83 | 7.474 | 0.724 | 18.05 | 17.65 | 19.91 | -11.31 | -9.103 | -11.7 | schematic |
+| typical | 13.48 | -12.47 | 6.497 | 0.5591 | 15.28 | 14.87 | 13.48 | -18.66 | -12.5 | -13.82 | schematic |
+| slow_cold | 12.96 | -12.59 | 8.588 | 0.5532 | 15.55 | 14.27 | 12.96 | -20.13 | -12.69 | -12.86 | schematic |
+| slow_hot | 10.48 | -11.56 | 8.742 | 0.5355 | 12.82 | 12.2 | 10.48 | -23.73 | -14.07 | -11.56 | schematic |
+| fast_cold | 16.05 | -10.49 | 5.019 | 0.5853 | 17.49 | 16.94 | 16.05 | -14.83 | -10.51 | -16.24 | schematic |
 
 Rows judged:
 
 | Row | Corner | Status | Figure |
 |---|---|---|---|
-| s21 | typical | met on the schematic | 15.0452 dB (at least 10) at typical |
-| s11 | typical | met on the schematic | -10.2763 dB (at most -8) at typical |
-| rollett_k | typical | met on the schematic | 9.04408 (at least 1) at typical |
-| delta | typical | met on the schematic | 0.708411 (at most 1) at typical |
-| s21 | slow_cold | met on the schematic | 14.1277 dB (at least 10) at slow_cold |
-| s11 | slow_cold | met on the schematic | -10.3772 dB (at most -8) at slow_cold |
-| rollett_k | slow_cold | met on the schematic | 11.0565 (at least 1) at slow_cold |
-| delta | slow_cold | met on the schematic | 0.70372 (at most 1) at slow_cold |
-| s21 | slow_hot | met on the schematic | 11.8897 dB (at least 10) at slow_hot |
-| s11 | slow_hot | met on the schematic | -9.95257 dB (at most -8) at slow_hot |
-| rollett_k | slow_hot | met on the schematic | 11.5392 (at least 1) at slow_hot |
-| delta | slow_hot | met on the schematic | 0.693816 (at most 1) at slow_hot |
-| s21 | fast_cold | met on the schematic | 17.6268 dB (at least 10) at fast_cold |
-| s11 | fast_cold | met on the schematic | -8.83024 dB (at most -8) at fast_cold |
-| rollett_k | fast_cold | met on the schematic | 7.47425 (at least 1) at fast_cold |
-| delta | fast_cold | met on the schematic | 0.723955 (at most 1) at fast_cold |
+| s21 | typical | met on the schematic | 13.4822 dB (at least 10) at typical |
+| s11 | typical | met on the schematic | -12.4739 dB (at most -8) at typical |
+| rollett_k | typical | met on the schematic | 6.49661 (at least 1) at typical |
+| delta | typical | met on the schematic | 0.559121 (at most 1) at typical |
+| s21 | slow_cold | met on the schematic | 12.9606 dB (at least 10) at slow_cold |
+| s11 | slow_cold | met on the schematic | -12.5914 dB (at most -8) at slow_cold |
+| rollett_k | slow_cold | met on the schematic | 8.58781 (at least 1) at slow_cold |
+| delta | slow_cold | met on the schematic | 0.553235 (at most 1) at slow_cold |
+| s21 | slow_hot | met on the schematic | 10.4828 dB (at least 10) at slow_hot |
+| s11 | slow_hot | met on the schematic | -11.5622 dB (at most -8) at slow_hot |
+| rollett_k | slow_hot | met on the schematic | 8.74209 (at least 1) at slow_hot |
+| delta | slow_hot | met on the schematic | 0.535543 (at most 1) at slow_hot |
+| s21 | fast_cold | met on the schematic | 16.0507 dB (at least 10) at fast_cold |
+| s11 | fast_cold | met on the schematic | -10.4933 dB (at most -8) at fast_cold |
+| rollett_k | fast_cold | met on the schematic | 5.01889 (at least 1) at fast_cold |
+| delta | fast_cold | met on the schematic | 0.585334 (at most 1) at fast_cold |
 
 noise, configuration build/sensitivity/both/lna.toml:
 
 | Corner | nf_max_db | nf_spread_db | nf_3g1_db | nf_6g_db | nf_10g6_db | Netlist |
 |---|---|---|---|---|---|---|
-| typical | 3.919 | 1.141 | 3.028 | 2.855 | 3.919 | schematic |
-| slow_cold | 3.497 | 1.193 | 2.478 | 2.447 | 3.497 | schematic |
-| slow_hot | 5.205 | 1.622 | 3.824 | 3.869 | 5.205 | schematic |
-| fast_cold | 2.788 | 0.7745 | 2.275 | 2.014 | 2.788 | schematic |
+| typical | 4.096 | 0.6907 | 3.678 | 3.492 | 4.096 | schematic |
+| slow_cold | 3.577 | 0.7571 | 3.02 | 2.949 | 3.577 | schematic |
+| slow_hot | 5.378 | 1.137 | 4.542 | 4.491 | 5.378 | schematic |
+| fast_cold | 2.907 | 0.3585 | 2.795 | 2.557 | 2.907 | schematic |
 
 Rows judged:
 
 | Row | Corner | Status | Figure |
 |---|---|---|---|
-| nf | typical | met on the schematic | 3.91878 dB (at most 4.5) at typical |
-| nf_spread | typical | missed on the schematic | 1.14058 dB (at most 1) at typical |
-| nf | slow_cold | met on the schematic | 3.49696 dB (at most 4.5) at slow_cold |
-| nf_spread (held at typical only) | slow_cold | missed on the schematic | 1.19316 dB (at most 1) at slow_cold |
-| nf | slow_hot | missed on the schematic | 5.20504 dB (at most 4.5) at slow_hot |
-| nf_spread (held at typical only) | slow_hot | missed on the schematic | 1.62159 dB (at most 1) at slow_hot |
-| nf | fast_cold | met on the schematic | 2.78818 dB (at most 4.5) at fast_cold |
-| nf_spread (held at typical only) | fast_cold | met on the schematic | 0.77451 dB (at most 1) at fast_cold |
+| nf | typical | met on the schematic | 4.09642 dB (at most 4.5) at typical |
+| nf_spread | typical | met on the schematic | 0.690709 dB (at most 1) at typical |
+| nf | slow_cold | met on the schematic | 3.5767 dB (at most 4.5) at slow_cold |
+| nf_spread (held at typical only) | slow_cold | met on the schematic | 0.757082 dB (at most 1) at slow_cold |
+| nf | slow_hot | missed on the schematic | 5.37761 dB (at most 4.5) at slow_hot |
+| nf_spread (held at typical only) | slow_hot | missed on the schematic | 1.13664 dB (at most 1) at slow_hot |
+| nf | fast_cold | met on the schematic | 2.90694 dB (at most 4.5) at fast_cold |
+| nf_spread (held at typical only) | fast_cold | met on the schematic | 0.35849 dB (at most 1) at fast_cold |
 
 ## Failures and missed rows
 
-- Winding capacitance, f_sr = 25 GHz on every coil: Row nf is missed on the schematic at slow_hot: 4.70662 dB (at most 4.5) at slow_hot.
-- Winding capacitance, f_sr = 25 GHz on every coil: Row nf_spread (held at typical only) is missed on the schematic at slow_hot, where it is not held: 1.11344 dB (at most 1) at slow_hot.
-- 100 fF on rfin: Row nf is missed on the schematic at slow_hot: 4.86123 dB (at most 4.5) at slow_hot.
-- 100 fF on rfin: Row nf_spread (held at typical only) is missed on the schematic at slow_hot, where it is not held: 1.24205 dB (at most 1) at slow_hot.
-- Winding capacitance and 100 fF on rfin: Row nf_spread is missed on the schematic at typical: 1.14058 dB (at most 1) at typical.
-- Winding capacitance and 100 fF on rfin: Row nf_spread (held at typical only) is missed on the schematic at slow_cold, where it is not held: 1.19316 dB (at most 1) at slow_cold.
-- Winding capacitance and 100 fF on rfin: Row nf is missed on the schematic at slow_hot: 5.20504 dB (at most 4.5) at slow_hot.
-- Winding capacitance and 100 fF on rfin: Row nf_spread (held at typical only) is missed on the schematic at slow_hot, where it is not held: 1.62159 dB (at most 1) at slow_hot.
+- Winding capacitance, f_sr = 25 GHz on every coil: Row nf is missed on the schematic at slow_hot: 4.83022 dB (at most 4.5) at slow_hot.
+- 100 fF on rfin: Row nf is missed on the schematic at slow_hot: 5.41047 dB (at most 4.5) at slow_hot.
+- 100 fF on rfin: Row nf_spread (held at typical only) is missed on the schematic at slow_hot, where it is not held: 1.11689 dB (at most 1) at slow_hot.
+- Winding capacitance and 100 fF on rfin: Row nf is missed on the schematic at slow_hot: 5.37761 dB (at most 4.5) at slow_hot.
+- Winding capacitance and 100 fF on rfin: Row nf_spread (held at typical only) is missed on the schematic at slow_hot, where it is not held: 1.13664 dB (at most 1) at slow_hot.
