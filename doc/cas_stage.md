@@ -49,6 +49,6 @@ Figures from the full `signoff run signoff/lna.toml` on the extracted core (doc/
 | slow_hot | 0.224 | 0.727 | 0.069 | 0.136 | 0.576 |
 | fast_cold | 0.208 | 0.923 | 0.138 | 0.081 | 0.646 |
 
-With Rb2 at 19 kohm and Cc the gate bias of M2 has a time constant of about 30 ns, longer than the other bias paths. A copy of the compression deck with 96 cycles of settling instead of 48 moved compression from 0.2581 to 0.2533 dB at typical and from 0.3357 to 0.3287 dB at slow_cold on the schematic of an earlier version (Rst of 5.3 kohm, M2 of 6 um fingers), within the 0.01 dB that the bench allows. It was not repeated on the final circuit.
+With Rb2 at 19 kohm and Cc the gate bias of M2 has a time constant of about 30 ns, longer than the other bias paths. A scratch copy of the compression deck with 96 cycles of settling instead of 48, run on the extracted core, gave 0.2256 dB at typical and 0.2709 dB at slow_cold against 0.2291 and 0.2770 dB from the deck itself, within the 0.01 dB that the bench allows.
 
 The crossings of tb/crossings.toml are in doc/crossings.md (extracted core) and doc/crossings_schematic.md.
