@@ -1,7 +1,11 @@
 # Datasheet plots from the curves bench at typical (gnuplot)
-# usage: tclsh scripts/plots.tcl RUN_FOLDER OUT_FOLDER
+# usage: tclsh scripts/plots.tcl RUN_FOLDER OUT_FOLDER NETLIST
 
-lassign $argv run out
+lassign $argv run out netlist
+if {$netlist eq ""} {
+    puts stderr "plots: name the netlist that the run simulated (schematic or extracted core)"
+    exit 1
+}
 foreach name {curves_sparam.txt curves_noise.txt} {
     if {![file exists [file join $run $name]]} {
         puts stderr "plots: [file join $run $name] is missing"
@@ -21,7 +25,7 @@ set object 1 rect from 3.1,graph 0 to 10.6,graph 1 fc rgb '#eeeeee' behind
 set output '[file join $out sparam.png]'
 set ylabel 'dB'
 set yrange \[-30:20\]
-set title 'Limba S-parameters, typical, schematic (curves bench)'
+set title 'Limba S-parameters, typical, $netlist (curves bench)'
 plot '$sparam' using (\$1/1e9):2 with lines lw 2 title 'S21', \\
      '' using (\$3/1e9):4 with lines lw 2 title 'S11', \\
      '' using (\$5/1e9):6 with lines lw 2 title 'S22', \\
@@ -31,7 +35,7 @@ set output '[file join $out noise.png]'
 set yrange \[0:6\]
 set xrange \[3:10.7\]
 set key top right
-set title 'Limba noise figure, typical, schematic (curves bench)'
+set title 'Limba noise figure, typical, $netlist (curves bench)'
 plot '$noise' using (\$1/1e9):2 with lines lw 2 title 'NF', \\
      4.5 with lines dt 2 lc rgb 'black' title 'limit'
 "

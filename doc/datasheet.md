@@ -61,11 +61,11 @@ These hold for the specification's coil (ind_q10, no winding capacitance) and it
 
 ![Noise figure at typical](plots/noise.png)
 
-The plots come from the curves bench at typical (`make plots`). doc/corners.md gives every row at each of the four corners, from the last `signoff run`, and doc/budget.rst gives the node gains and the shares of the noise factor at 3.1, 6 and 10.6 GHz.
+The plots come from the curves bench at typical on the extracted core (`make plots`). doc/corners.md gives every row at each of the four corners, from the last `signoff run`, and doc/budget.rst gives the node gains and the shares of the noise factor at 3.1, 6 and 10.6 GHz.
 
 ## Noise
 
-At 6 GHz the noise factor is about 1.9, and about a third of the excess comes from M1's channel. M1's gate resistance, its body and gate-current noise, the load resistors and the inductors' loss each add about 0.05 to 0.1, and the second stage adds about 0.15. At 3.1 GHz Rd2 matters more, since the load is set by it at the lower resonance. At 10.6 GHz the pi network and M2 grow. The kit's RF model gives each instance a fixed gate resistance, so M1 and M2 are split into RF cells to share it (doc/notes/gate_resistance.md).
+The shares of the noise factor come from the budget bench on the schematic (doc/budget.rst), because the extracted devices are renumbered and cannot be named. At typical and 6 GHz the noise factor is about 2.2, and M1's channel takes 0.43 of the excess. Rd1 and Rd2 take 0.22, M2 0.13, M1's body and gate current 0.13 and its gate resistance 0.09. At 3.1 GHz Rd2 matters more (0.36), since it sets the load at the lower resonance. At 10.6 GHz M1's channel and M2 grow to 0.54 and 0.20 while the damping resistors fall to 0.05, so NF stays flat across the band. The extracted core reads about 0.2 dB lower than the schematic at typical, mostly because its fingers are simulated one by one with less gate resistance. The kit's RF model gives each instance a fixed gate resistance, so M1 and M2 are split into RF cells to share it (doc/notes/gate_resistance.md).
 
 ## Stability
 
