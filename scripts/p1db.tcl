@@ -18,8 +18,16 @@ if {![file exists $sim_log]} {
 set channel [open $sim_log]
 set summary [read $channel]
 close $channel
-if {![regexp -line {^Not a sign-off\. (.*?);} $summary -> netlists]} {
+if {![regexp -line {^Not a sign-off\. Schematic of (.*?);} $summary -> schematic_cells]} {
     fail "$sim_log does not say which netlists were simulated"
+}
+
+# signoff names only the cells that ran from their schematics
+set cells [split [string map {" " ""} $schematic_cells] ,]
+if {"cg_stage" in $cells || "cas_stage" in $cells} {
+    set netlists "Schematic of $schematic_cells"
+} else {
+    set netlists "Extracted core (cg_stage and cas_stage from their layouts), with $schematic_cells from their schematics"
 }
 
 # one row a corner, and the gain at every level

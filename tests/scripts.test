@@ -228,6 +228,13 @@ test p1db-table {each corner's P1dB lands in its own row} -body {
         [regexp -line {Schematic of cg_stage, cas_stage\.} $output]
 } -result {0 1 1 1}
 
+test p1db-extracted {a run with both drawn cells extracted says so} -body {
+    set folder [p1db_folder {typical -16.5 slow_cold -17.25 slow_hot -15.75 fast_cold -18.0}]
+    set log [write_file "Not a sign-off. Schematic of sf_buffer, bias_ref, supply_decap; runs in somewhere\n"]
+    lassign [run_script p1db.tcl $log $folder] status output
+    list $status [regexp -line {Extracted core \(cg_stage and cas_stage from their layouts\), with sf_buffer, bias_ref, supply_decap from their schematics\.} $output]
+} -result {0 1}
+
 test p1db-missing-corner {a corner without a log fails} -body {
     set folder [p1db_folder {typical -16.5 slow_cold -17.25 slow_hot -15.75}]
     lindex [run_script p1db.tcl $p1db_sim_log $folder] 0
