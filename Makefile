@@ -122,7 +122,7 @@ crossings crossings_schematic: netlists layout
 	tclsh scripts/record.tcl crossings build/$@ > build/$@.md
 	mv build/$@.md doc/$@.md
 
-sensitivity: netlists
+sensitivity: netlists layout
 	@rm -rf build/sensitivity
 	@for variant in specified winding pad both; do \
 	  mkdir -p build/sensitivity/$$variant; \

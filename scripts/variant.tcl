@@ -66,6 +66,13 @@ if {![regexp {\[spice\]\n(?:#[^\n]*\n)*options = "[^"]*"\n} $config spice]} {
     exit 1
 }
 regsub -all {#[^\n]*\n} $spice {} spice
+
+# the drawn cells keep their layouts, so the variant runs on the extracted core too
+set cells [regexp -all -inline {\[\[cell\]\]\n(?:[a-z_]+ = [^\n]*\n)+} $config]
+if {![llength $cells]} {
+    puts stderr "variant: signoff/lna.toml lists no drawn cell"
+    exit 1
+}
 write_file [file join $folder lna.toml] "include = \"signoff/lna.limits.toml\"
 name = \"lna-$variant\"
 
@@ -73,6 +80,7 @@ name = \"lna-$variant\"
 cells = \[\"cg_stage\", \"cas_stage\", \"sf_buffer\", \"bias_ref\", \"supply_decap\"\]
 schematic = \"build/netlist/{cell}.spice\"
 
+[join $cells \n]
 $spice
 \[\[bench\]\]
 name = \"sparam\"

@@ -70,53 +70,53 @@ sparam, configuration build/sensitivity/winding/lna.toml:
 
 | Corner | s21_min_db | s11_max_db | k_min | delta_max | s21_3g1_db | s21_6g_db | s21_10g6_db | s11_3g1_db | s11_6g_db | s11_10g6_db | Netlist |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| typical | 13.65 | -13.49 | 6.497 | 0.5593 | 15.24 | 14.92 | 13.65 | -16.46 | -13.56 | -25.76 | schematic |
-| slow_cold | 13.17 | -13.99 | 8.588 | 0.5534 | 15.51 | 14.34 | 13.17 | -17.5 | -14.07 | -23.5 | schematic |
-| slow_hot | 10.76 | -16.9 | 8.742 | 0.5357 | 12.78 | 12.28 | 10.76 | -18.69 | -16.97 | -21.09 | schematic |
-| fast_cold | 16.13 | -10.78 | 5.019 | 0.5854 | 17.46 | 16.97 | 16.13 | -13.89 | -10.85 | -21.81 | schematic |
+| typical | 15.32 | -10.02 | 4.704 | 0.5599 | 15.95 | 16.87 | 15.32 | -12.93 | -13.83 | -10.02 | extracted core |
+| slow_cold | 14.49 | -9.843 | 5.993 | 0.554 | 16.31 | 16.23 | 14.49 | -13.52 | -14.36 | -9.843 | extracted core |
+| slow_hot | 11.82 | -9.951 | 6.074 | 0.5362 | 13.6 | 14.11 | 11.82 | -14.17 | -17.78 | -9.951 | extracted core |
+| fast_cold | 18.11 | -8.532 | 3.775 | 0.5863 | 18.11 | 19.04 | 18.36 | -11.37 | -10.88 | -9.472 | extracted core |
 
 Rows judged:
 
 | Row | Corner | Status | Figure |
 |---|---|---|---|
-| s21 | typical | met on the schematic | 13.6545 dB (at least 10) at typical |
-| s11 | typical | met on the schematic | -13.4888 dB (at most -8) at typical |
-| rollett_k | typical | met on the schematic | 6.49661 (at least 1) at typical |
-| delta | typical | met on the schematic | 0.559252 (at most 1) at typical |
-| s21 | slow_cold | met on the schematic | 13.172 dB (at least 10) at slow_cold |
-| s11 | slow_cold | met on the schematic | -13.9886 dB (at most -8) at slow_cold |
-| rollett_k | slow_cold | met on the schematic | 8.58781 (at least 1) at slow_cold |
-| delta | slow_cold | met on the schematic | 0.553385 (at most 1) at slow_cold |
-| s21 | slow_hot | met on the schematic | 10.763 dB (at least 10) at slow_hot |
-| s11 | slow_hot | met on the schematic | -16.9009 dB (at most -8) at slow_hot |
-| rollett_k | slow_hot | met on the schematic | 8.74209 (at least 1) at slow_hot |
-| delta | slow_hot | met on the schematic | 0.535716 (at most 1) at slow_hot |
-| s21 | fast_cold | met on the schematic | 16.1264 dB (at least 10) at fast_cold |
-| s11 | fast_cold | met on the schematic | -10.7778 dB (at most -8) at fast_cold |
-| rollett_k | fast_cold | met on the schematic | 5.01889 (at least 1) at fast_cold |
-| delta | fast_cold | met on the schematic | 0.58543 (at most 1) at fast_cold |
+| s21 | typical | met on the schematic | 15.316 dB (at least 10) at typical |
+| s11 | typical | met on the schematic | -10.0219 dB (at most -8) at typical |
+| rollett_k | typical | met on the schematic | 4.70378 (at least 1) at typical |
+| delta | typical | met on the schematic | 0.559908 (at most 1) at typical |
+| s21 | slow_cold | met on the schematic | 14.4918 dB (at least 10) at slow_cold |
+| s11 | slow_cold | met on the schematic | -9.84274 dB (at most -8) at slow_cold |
+| rollett_k | slow_cold | met on the schematic | 5.99259 (at least 1) at slow_cold |
+| delta | slow_cold | met on the schematic | 0.554007 (at most 1) at slow_cold |
+| s21 | slow_hot | met on the schematic | 11.8193 dB (at least 10) at slow_hot |
+| s11 | slow_hot | met on the schematic | -9.95064 dB (at most -8) at slow_hot |
+| rollett_k | slow_hot | met on the schematic | 6.07434 (at least 1) at slow_hot |
+| delta | slow_hot | met on the schematic | 0.536238 (at most 1) at slow_hot |
+| s21 | fast_cold | met on the schematic | 18.1083 dB (at least 10) at fast_cold |
+| s11 | fast_cold | met on the schematic | -8.53162 dB (at most -8) at fast_cold |
+| rollett_k | fast_cold | met on the schematic | 3.77499 (at least 1) at fast_cold |
+| delta | fast_cold | met on the schematic | 0.586257 (at most 1) at fast_cold |
 
 noise, configuration build/sensitivity/winding/lna.toml:
 
 | Corner | nf_max_db | nf_spread_db | nf_3g1_db | nf_6g_db | nf_10g6_db | Netlist |
 |---|---|---|---|---|---|---|
-| typical | 3.688 | 0.3221 | 3.688 | 3.387 | 3.679 | schematic |
-| slow_cold | 3.151 | 0.3665 | 3.027 | 2.837 | 3.151 | schematic |
-| slow_hot | 4.83 | 0.6315 | 4.551 | 4.341 | 4.83 | schematic |
-| fast_cold | 2.804 | 0.3648 | 2.804 | 2.49 | 2.622 | schematic |
+| typical | 3.444 | 0.518 | 3.444 | 3.071 | 3.208 | extracted core |
+| slow_cold | 2.81 | 0.355 | 2.81 | 2.562 | 2.739 | extracted core |
+| slow_hot | 4.287 | 0.3914 | 4.272 | 3.978 | 4.287 | extracted core |
+| fast_cold | 2.597 | 0.5505 | 2.597 | 2.227 | 2.235 | extracted core |
 
 Rows judged:
 
 | Row | Corner | Status | Figure |
 |---|---|---|---|
-| nf | typical | met on the schematic | 3.68745 dB (at most 4.5) at typical |
-| nf_spread | typical | met on the schematic | 0.322146 dB (at most 1) at typical |
-| nf | slow_cold | met on the schematic | 3.15151 dB (at most 4.5) at slow_cold |
-| nf_spread (held at typical only) | slow_cold | met on the schematic | 0.366461 dB (at most 1) at slow_cold |
-| nf | slow_hot | missed on the schematic | 4.83022 dB (at most 4.5) at slow_hot |
-| nf_spread (held at typical only) | slow_hot | met on the schematic | 0.631496 dB (at most 1) at slow_hot |
-| nf | fast_cold | met on the schematic | 2.80421 dB (at most 4.5) at fast_cold |
-| nf_spread (held at typical only) | fast_cold | met on the schematic | 0.3648 dB (at most 1) at fast_cold |
+| nf | typical | met on the schematic | 3.44406 dB (at most 4.5) at typical |
+| nf_spread | typical | met on the schematic | 0.517948 dB (at most 1) at typical |
+| nf | slow_cold | met on the schematic | 2.81027 dB (at most 4.5) at slow_cold |
+| nf_spread (held at typical only) | slow_cold | met on the schematic | 0.354988 dB (at most 1) at slow_cold |
+| nf | slow_hot | met on the schematic | 4.28703 dB (at most 4.5) at slow_hot |
+| nf_spread (held at typical only) | slow_hot | met on the schematic | 0.391418 dB (at most 1) at slow_hot |
+| nf | fast_cold | met on the schematic | 2.59681 dB (at most 4.5) at fast_cold |
+| nf_spread (held at typical only) | fast_cold | met on the schematic | 0.550478 dB (at most 1) at fast_cold |
 
 ## 100 fF on rfin
 
@@ -124,53 +124,53 @@ sparam, configuration build/sensitivity/pad/lna.toml:
 
 | Corner | s21_min_db | s11_max_db | k_min | delta_max | s21_3g1_db | s21_6g_db | s21_10g6_db | s11_3g1_db | s11_6g_db | s11_10g6_db | Netlist |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| typical | 13.22 | -12.53 | 6.753 | 0.5481 | 14.96 | 14.32 | 13.22 | -18.65 | -12.64 | -14.8 | schematic |
-| slow_cold | 12.66 | -12.54 | 8.931 | 0.5421 | 15.24 | 13.71 | 12.66 | -20.11 | -12.81 | -13.59 | schematic |
-| slow_hot | 10.19 | -13.05 | 9.044 | 0.5239 | 12.5 | 11.67 | 10.19 | -23.57 | -14.12 | -13.05 | schematic |
-| fast_cold | 15.77 | -10.62 | 5.261 | 0.5751 | 17.18 | 16.39 | 15.77 | -14.85 | -10.68 | -14.61 | schematic |
+| typical | 15.7 | -12.08 | 4.868 | 0.5488 | 15.7 | 16.15 | 15.94 | -14.48 | -13.13 | -16.78 | extracted core |
+| slow_cold | 15.21 | -12.29 | 6.192 | 0.5428 | 16.07 | 15.49 | 15.21 | -15.41 | -13.32 | -18.01 | extracted core |
+| slow_hot | 12.47 | -14.05 | 6.246 | 0.5244 | 13.35 | 13.38 | 12.47 | -16.7 | -14.84 | -24.18 | extracted core |
+| fast_cold | 17.86 | -9.718 | 3.935 | 0.5759 | 17.86 | 18.33 | 18.89 | -12.24 | -10.91 | -11.73 | extracted core |
 
 Rows judged:
 
 | Row | Corner | Status | Figure |
 |---|---|---|---|
-| s21 | typical | met on the schematic | 13.216 dB (at least 10) at typical |
-| s11 | typical | met on the schematic | -12.527 dB (at most -8) at typical |
-| rollett_k | typical | met on the schematic | 6.75271 (at least 1) at typical |
-| delta | typical | met on the schematic | 0.548087 (at most 1) at typical |
-| s21 | slow_cold | met on the schematic | 12.6639 dB (at least 10) at slow_cold |
-| s11 | slow_cold | met on the schematic | -12.5416 dB (at most -8) at slow_cold |
-| rollett_k | slow_cold | met on the schematic | 8.93084 (at least 1) at slow_cold |
-| delta | slow_cold | met on the schematic | 0.542145 (at most 1) at slow_cold |
-| s21 | slow_hot | met on the schematic | 10.1926 dB (at least 10) at slow_hot |
-| s11 | slow_hot | met on the schematic | -13.0483 dB (at most -8) at slow_hot |
-| rollett_k | slow_hot | met on the schematic | 9.0445 (at least 1) at slow_hot |
-| delta | slow_hot | met on the schematic | 0.523852 (at most 1) at slow_hot |
-| s21 | fast_cold | met on the schematic | 15.772 dB (at least 10) at fast_cold |
-| s11 | fast_cold | met on the schematic | -10.6152 dB (at most -8) at fast_cold |
-| rollett_k | fast_cold | met on the schematic | 5.26114 (at least 1) at fast_cold |
-| delta | fast_cold | met on the schematic | 0.575058 (at most 1) at fast_cold |
+| s21 | typical | met on the schematic | 15.6988 dB (at least 10) at typical |
+| s11 | typical | met on the schematic | -12.0814 dB (at most -8) at typical |
+| rollett_k | typical | met on the schematic | 4.86771 (at least 1) at typical |
+| delta | typical | met on the schematic | 0.548781 (at most 1) at typical |
+| s21 | slow_cold | met on the schematic | 15.214 dB (at least 10) at slow_cold |
+| s11 | slow_cold | met on the schematic | -12.2903 dB (at most -8) at slow_cold |
+| rollett_k | slow_cold | met on the schematic | 6.1924 (at least 1) at slow_cold |
+| delta | slow_cold | met on the schematic | 0.542803 (at most 1) at slow_cold |
+| s21 | slow_hot | met on the schematic | 12.4696 dB (at least 10) at slow_hot |
+| s11 | slow_hot | met on the schematic | -14.0541 dB (at most -8) at slow_hot |
+| rollett_k | slow_hot | met on the schematic | 6.24587 (at least 1) at slow_hot |
+| delta | slow_hot | met on the schematic | 0.524405 (at most 1) at slow_hot |
+| s21 | fast_cold | met on the schematic | 17.857 dB (at least 10) at fast_cold |
+| s11 | fast_cold | met on the schematic | -9.71836 dB (at most -8) at fast_cold |
+| rollett_k | fast_cold | met on the schematic | 3.93526 (at least 1) at fast_cold |
+| delta | fast_cold | met on the schematic | 0.57593 (at most 1) at fast_cold |
 
 noise, configuration build/sensitivity/pad/lna.toml:
 
 | Corner | nf_max_db | nf_spread_db | nf_3g1_db | nf_6g_db | nf_10g6_db | Netlist |
 |---|---|---|---|---|---|---|
-| typical | 4.1 | 0.6458 | 3.741 | 3.562 | 4.1 | schematic |
-| slow_cold | 3.578 | 0.7182 | 3.074 | 3.011 | 3.578 | schematic |
-| slow_hot | 5.41 | 1.117 | 4.615 | 4.573 | 5.41 | schematic |
-| fast_cold | 2.901 | 0.309 | 2.846 | 2.614 | 2.901 | schematic |
+| typical | 3.493 | 0.2866 | 3.493 | 3.236 | 3.469 | extracted core |
+| slow_cold | 2.996 | 0.3443 | 2.852 | 2.724 | 2.996 | extracted core |
+| slow_hot | 4.628 | 0.6025 | 4.328 | 4.197 | 4.628 | extracted core |
+| fast_cold | 2.636 | 0.3259 | 2.636 | 2.343 | 2.408 | extracted core |
 
 Rows judged:
 
 | Row | Corner | Status | Figure |
 |---|---|---|---|
-| nf | typical | met on the schematic | 4.09999 dB (at most 4.5) at typical |
-| nf_spread | typical | met on the schematic | 0.645749 dB (at most 1) at typical |
-| nf | slow_cold | met on the schematic | 3.57841 dB (at most 4.5) at slow_cold |
-| nf_spread (held at typical only) | slow_cold | met on the schematic | 0.718176 dB (at most 1) at slow_cold |
-| nf | slow_hot | missed on the schematic | 5.41047 dB (at most 4.5) at slow_hot |
-| nf_spread (held at typical only) | slow_hot | missed on the schematic | 1.11689 dB (at most 1) at slow_hot |
-| nf | fast_cold | met on the schematic | 2.90134 dB (at most 4.5) at fast_cold |
-| nf_spread (held at typical only) | fast_cold | met on the schematic | 0.308988 dB (at most 1) at fast_cold |
+| nf | typical | met on the schematic | 3.49246 dB (at most 4.5) at typical |
+| nf_spread | typical | met on the schematic | 0.286579 dB (at most 1) at typical |
+| nf | slow_cold | met on the schematic | 2.99571 dB (at most 4.5) at slow_cold |
+| nf_spread (held at typical only) | slow_cold | met on the schematic | 0.344305 dB (at most 1) at slow_cold |
+| nf | slow_hot | missed on the schematic | 4.62818 dB (at most 4.5) at slow_hot |
+| nf_spread (held at typical only) | slow_hot | met on the schematic | 0.602477 dB (at most 1) at slow_hot |
+| nf | fast_cold | met on the schematic | 2.63561 dB (at most 4.5) at fast_cold |
+| nf_spread (held at typical only) | fast_cold | met on the schematic | 0.325897 dB (at most 1) at fast_cold |
 
 ## Winding capacitance and 100 fF on rfin
 
@@ -178,58 +178,55 @@ sparam, configuration build/sensitivity/both/lna.toml:
 
 | Corner | s21_min_db | s11_max_db | k_min | delta_max | s21_3g1_db | s21_6g_db | s21_10g6_db | s11_3g1_db | s11_6g_db | s11_10g6_db | Netlist |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| typical | 13.48 | -12.47 | 6.497 | 0.5591 | 15.28 | 14.87 | 13.48 | -18.66 | -12.5 | -13.82 | schematic |
-| slow_cold | 12.96 | -12.59 | 8.588 | 0.5532 | 15.55 | 14.27 | 12.96 | -20.13 | -12.69 | -12.86 | schematic |
-| slow_hot | 10.48 | -11.56 | 8.742 | 0.5355 | 12.82 | 12.2 | 10.48 | -23.73 | -14.07 | -11.56 | schematic |
-| fast_cold | 16.05 | -10.49 | 5.019 | 0.5853 | 17.49 | 16.94 | 16.05 | -14.83 | -10.51 | -16.24 | schematic |
+| typical | 15.49 | -11.99 | 4.704 | 0.5598 | 16.02 | 16.82 | 15.49 | -14.49 | -12.81 | -11.99 | extracted core |
+| slow_cold | 14.63 | -11.28 | 5.993 | 0.5539 | 16.38 | 16.17 | 14.63 | -15.47 | -13.04 | -11.28 | extracted core |
+| slow_hot | 11.86 | -10.28 | 6.074 | 0.5361 | 13.67 | 14.03 | 11.86 | -16.71 | -14.67 | -10.28 | extracted core |
+| fast_cold | 18.17 | -9.6 | 3.775 | 0.5862 | 18.17 | 19.01 | 18.64 | -12.26 | -10.58 | -12.73 | extracted core |
 
 Rows judged:
 
 | Row | Corner | Status | Figure |
 |---|---|---|---|
-| s21 | typical | met on the schematic | 13.4822 dB (at least 10) at typical |
-| s11 | typical | met on the schematic | -12.4739 dB (at most -8) at typical |
-| rollett_k | typical | met on the schematic | 6.49661 (at least 1) at typical |
-| delta | typical | met on the schematic | 0.559121 (at most 1) at typical |
-| s21 | slow_cold | met on the schematic | 12.9606 dB (at least 10) at slow_cold |
-| s11 | slow_cold | met on the schematic | -12.5914 dB (at most -8) at slow_cold |
-| rollett_k | slow_cold | met on the schematic | 8.58781 (at least 1) at slow_cold |
-| delta | slow_cold | met on the schematic | 0.553235 (at most 1) at slow_cold |
-| s21 | slow_hot | met on the schematic | 10.4828 dB (at least 10) at slow_hot |
-| s11 | slow_hot | met on the schematic | -11.5622 dB (at most -8) at slow_hot |
-| rollett_k | slow_hot | met on the schematic | 8.74209 (at least 1) at slow_hot |
-| delta | slow_hot | met on the schematic | 0.535543 (at most 1) at slow_hot |
-| s21 | fast_cold | met on the schematic | 16.0507 dB (at least 10) at fast_cold |
-| s11 | fast_cold | met on the schematic | -10.4933 dB (at most -8) at fast_cold |
-| rollett_k | fast_cold | met on the schematic | 5.01889 (at least 1) at fast_cold |
-| delta | fast_cold | met on the schematic | 0.585334 (at most 1) at fast_cold |
+| s21 | typical | met on the schematic | 15.4874 dB (at least 10) at typical |
+| s11 | typical | met on the schematic | -11.9905 dB (at most -8) at typical |
+| rollett_k | typical | met on the schematic | 4.70378 (at least 1) at typical |
+| delta | typical | met on the schematic | 0.559779 (at most 1) at typical |
+| s21 | slow_cold | met on the schematic | 14.6307 dB (at least 10) at slow_cold |
+| s11 | slow_cold | met on the schematic | -11.2746 dB (at most -8) at slow_cold |
+| rollett_k | slow_cold | met on the schematic | 5.99259 (at least 1) at slow_cold |
+| delta | slow_cold | met on the schematic | 0.553858 (at most 1) at slow_cold |
+| s21 | slow_hot | met on the schematic | 11.8548 dB (at least 10) at slow_hot |
+| s11 | slow_hot | met on the schematic | -10.2802 dB (at most -8) at slow_hot |
+| rollett_k | slow_hot | met on the schematic | 6.07434 (at least 1) at slow_hot |
+| delta | slow_hot | met on the schematic | 0.536067 (at most 1) at slow_hot |
+| s21 | fast_cold | met on the schematic | 18.1705 dB (at least 10) at fast_cold |
+| s11 | fast_cold | met on the schematic | -9.60005 dB (at most -8) at fast_cold |
+| rollett_k | fast_cold | met on the schematic | 3.77499 (at least 1) at fast_cold |
+| delta | fast_cold | met on the schematic | 0.586163 (at most 1) at fast_cold |
 
 noise, configuration build/sensitivity/both/lna.toml:
 
 | Corner | nf_max_db | nf_spread_db | nf_3g1_db | nf_6g_db | nf_10g6_db | Netlist |
 |---|---|---|---|---|---|---|
-| typical | 4.096 | 0.6907 | 3.678 | 3.492 | 4.096 | schematic |
-| slow_cold | 3.577 | 0.7571 | 3.02 | 2.949 | 3.577 | schematic |
-| slow_hot | 5.378 | 1.137 | 4.542 | 4.491 | 5.378 | schematic |
-| fast_cold | 2.907 | 0.3585 | 2.795 | 2.557 | 2.907 | schematic |
+| typical | 3.598 | 0.443 | 3.432 | 3.164 | 3.598 | extracted core |
+| slow_cold | 3.135 | 0.5218 | 2.802 | 2.66 | 3.135 | extracted core |
+| slow_hot | 4.8 | 0.8245 | 4.259 | 4.112 | 4.8 | extracted core |
+| fast_cold | 2.587 | 0.3783 | 2.587 | 2.285 | 2.497 | extracted core |
 
 Rows judged:
 
 | Row | Corner | Status | Figure |
 |---|---|---|---|
-| nf | typical | met on the schematic | 4.09642 dB (at most 4.5) at typical |
-| nf_spread | typical | met on the schematic | 0.690709 dB (at most 1) at typical |
-| nf | slow_cold | met on the schematic | 3.5767 dB (at most 4.5) at slow_cold |
-| nf_spread (held at typical only) | slow_cold | met on the schematic | 0.757082 dB (at most 1) at slow_cold |
-| nf | slow_hot | missed on the schematic | 5.37761 dB (at most 4.5) at slow_hot |
-| nf_spread (held at typical only) | slow_hot | missed on the schematic | 1.13664 dB (at most 1) at slow_hot |
-| nf | fast_cold | met on the schematic | 2.90694 dB (at most 4.5) at fast_cold |
-| nf_spread (held at typical only) | fast_cold | met on the schematic | 0.35849 dB (at most 1) at fast_cold |
+| nf | typical | met on the schematic | 3.59782 dB (at most 4.5) at typical |
+| nf_spread | typical | met on the schematic | 0.443036 dB (at most 1) at typical |
+| nf | slow_cold | met on the schematic | 3.13461 dB (at most 4.5) at slow_cold |
+| nf_spread (held at typical only) | slow_cold | met on the schematic | 0.521823 dB (at most 1) at slow_cold |
+| nf | slow_hot | missed on the schematic | 4.80029 dB (at most 4.5) at slow_hot |
+| nf_spread (held at typical only) | slow_hot | met on the schematic | 0.824448 dB (at most 1) at slow_hot |
+| nf | fast_cold | met on the schematic | 2.58731 dB (at most 4.5) at fast_cold |
+| nf_spread (held at typical only) | fast_cold | met on the schematic | 0.378264 dB (at most 1) at fast_cold |
 
 ## Failures and missed rows
 
-- Winding capacitance, f_sr = 25 GHz on every coil: Row nf is missed on the schematic at slow_hot: 4.83022 dB (at most 4.5) at slow_hot.
-- 100 fF on rfin: Row nf is missed on the schematic at slow_hot: 5.41047 dB (at most 4.5) at slow_hot.
-- 100 fF on rfin: Row nf_spread (held at typical only) is missed on the schematic at slow_hot, where it is not held: 1.11689 dB (at most 1) at slow_hot.
-- Winding capacitance and 100 fF on rfin: Row nf is missed on the schematic at slow_hot: 5.37761 dB (at most 4.5) at slow_hot.
-- Winding capacitance and 100 fF on rfin: Row nf_spread (held at typical only) is missed on the schematic at slow_hot, where it is not held: 1.13664 dB (at most 1) at slow_hot.
+- 100 fF on rfin: Row nf is missed on the schematic at slow_hot: 4.62818 dB (at most 4.5) at slow_hot.
+- Winding capacitance and 100 fF on rfin: Row nf is missed on the schematic at slow_hot: 4.80029 dB (at most 4.5) at slow_hot.
