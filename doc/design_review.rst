@@ -161,9 +161,10 @@ stands in ``signoff/pending``.
        third is contact resistance, so they are nearly flat over
        temperature and move about 7% over process. The rows ratio_m1 and
        ratio_sf hold both ratios between 19 and 21 at the four corners.
-       Three crossings of the passives against the transistors still
-       miss by up to 7.5%, because the replica runs at about 0.3 V less
-       Vds than its device; they are listed in signoff/pending.
+       Six crossings still miss by up to 8.5% (ratio_m1 18.3 at
+       slow_cold_rc_fast, ratio_sf 21.7 at fast_cold_rc_slow), because
+       rppd's process spread and the replica's lower Vds are not tracked by
+       the coil's flat resistance. They are listed in signoff/pending.
      - currents at every corner (ratio rows), make currents
        (doc/currents.md), make crossings
    * - 18
