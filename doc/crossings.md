@@ -10,51 +10,51 @@ Configuration tb/crossings.toml.
 
 | Corner | s21_min_db | s11_max_db | k_min | delta_max | s21_3g1_db | s21_6g_db | s21_10g6_db | s11_3g1_db | s11_6g_db | s11_10g6_db | Netlist |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| slow_cold_high | 14.92 | -10.68 | 10.42 | 0.6977 | 17.16 | 15.06 | 17.22 | -12.2 | -11.18 | -13.82 | schematic |
-| fast_hot_low | 13.99 | -11.04 | 9.252 | 0.703 | 14.24 | 14.01 | 16.06 | -12.17 | -11.67 | -16.32 | schematic |
-| fast_hot_high | 15.51 | -10.33 | 7.989 | 0.7069 | 15.66 | 15.54 | 17.68 | -11.37 | -10.96 | -14.63 | schematic |
-| typical_rc_slow | 14.05 | -11.47 | 8.981 | 0.6941 | 16.11 | 14.2 | 15.96 | -12.96 | -11.97 | -15.87 | schematic |
-| typical_rc_fast | 15.15 | -10.36 | 9.46 | 0.7062 | 15.43 | 15.17 | 17.75 | -11.49 | -10.99 | -14.29 | schematic |
-| slow_cold_rc_fast | 14.62 | -10.14 | 11.45 | 0.7072 | 15.16 | 14.63 | 17.46 | -11.51 | -10.72 | -13.63 | schematic |
-| slow_hot_rc_fast | 12.22 | -12.03 | 13.5 | 0.6955 | 12.44 | 12.24 | 14.57 | -12.61 | -12.8 | -16.07 | schematic |
-| fast_cold_rc_slow | 16.03 | -10.03 | 7.893 | 0.7032 | 18.35 | 16.15 | 18.17 | -11.97 | -10.44 | -13.96 | schematic |
+| slow_cold_high | 16.02 | -9.795 | 5.319 | 0.5474 | 16.92 | 16.47 | 16.02 | -12.75 | -14.22 | -9.795 | extracted core |
+| fast_hot_low | 14.45 | -10.83 | 4.904 | 0.5546 | 14.45 | 15.92 | 15.27 | -12.87 | -13.98 | -10.83 | extracted core |
+| fast_hot_high | 15.28 | -9.809 | 4.195 | 0.5608 | 15.28 | 16.79 | 16.53 | -12.16 | -13.17 | -9.809 | extracted core |
+| typical_rc_slow | 14.67 | -10.89 | 4.721 | 0.5395 | 15.59 | 15.37 | 14.67 | -13.46 | -15.49 | -10.89 | extracted core |
+| typical_rc_fast | 15.65 | -10.11 | 4.891 | 0.5599 | 15.65 | 17.06 | 16.58 | -12.25 | -13.23 | -10.11 | extracted core |
+| slow_cold_rc_fast | 16.07 | -9.835 | 5.941 | 0.5638 | 16.07 | 17.14 | 16.8 | -12.21 | -12.69 | -9.835 | extracted core |
+| slow_hot_rc_fast | 13.14 | -11.84 | 7.022 | 0.5437 | 13.14 | 15.04 | 14.06 | -13.31 | -15.7 | -11.84 | extracted core |
+| fast_cold_rc_slow | 16.62 | -9.044 | 4.251 | 0.555 | 17.61 | 16.71 | 16.62 | -12.73 | -13.12 | -9.044 | extracted core |
 
 Rows judged:
 
 | Row | Corner | Status | Figure |
 |---|---|---|---|
-| s21 | slow_cold_high | met on the schematic | 14.917 dB (at least 10) at slow_cold_high |
-| s11 | slow_cold_high | met on the schematic | -10.6778 dB (at most -8) at slow_cold_high |
-| rollett_k | slow_cold_high | met on the schematic | 10.422 (at least 1) at slow_cold_high |
-| delta | slow_cold_high | met on the schematic | 0.697728 (at most 1) at slow_cold_high |
-| s21 | fast_hot_low | met on the schematic | 13.9925 dB (at least 10) at fast_hot_low |
-| s11 | fast_hot_low | met on the schematic | -11.0437 dB (at most -8) at fast_hot_low |
-| rollett_k | fast_hot_low | met on the schematic | 9.25153 (at least 1) at fast_hot_low |
-| delta | fast_hot_low | met on the schematic | 0.703014 (at most 1) at fast_hot_low |
-| s21 | fast_hot_high | met on the schematic | 15.5101 dB (at least 10) at fast_hot_high |
-| s11 | fast_hot_high | met on the schematic | -10.3314 dB (at most -8) at fast_hot_high |
-| rollett_k | fast_hot_high | met on the schematic | 7.98952 (at least 1) at fast_hot_high |
-| delta | fast_hot_high | met on the schematic | 0.706892 (at most 1) at fast_hot_high |
-| s21 | typical_rc_slow | met on the schematic | 14.0532 dB (at least 10) at typical_rc_slow |
-| s11 | typical_rc_slow | met on the schematic | -11.4675 dB (at most -8) at typical_rc_slow |
-| rollett_k | typical_rc_slow | met on the schematic | 8.98138 (at least 1) at typical_rc_slow |
-| delta | typical_rc_slow | met on the schematic | 0.694143 (at most 1) at typical_rc_slow |
-| s21 | typical_rc_fast | met on the schematic | 15.1554 dB (at least 10) at typical_rc_fast |
-| s11 | typical_rc_fast | met on the schematic | -10.3607 dB (at most -8) at typical_rc_fast |
-| rollett_k | typical_rc_fast | met on the schematic | 9.45956 (at least 1) at typical_rc_fast |
-| delta | typical_rc_fast | met on the schematic | 0.706235 (at most 1) at typical_rc_fast |
-| s21 | slow_cold_rc_fast | met on the schematic | 14.6201 dB (at least 10) at slow_cold_rc_fast |
-| s11 | slow_cold_rc_fast | met on the schematic | -10.1432 dB (at most -8) at slow_cold_rc_fast |
-| rollett_k | slow_cold_rc_fast | met on the schematic | 11.4544 (at least 1) at slow_cold_rc_fast |
-| delta | slow_cold_rc_fast | met on the schematic | 0.707166 (at most 1) at slow_cold_rc_fast |
-| s21 | slow_hot_rc_fast | met on the schematic | 12.2203 dB (at least 10) at slow_hot_rc_fast |
-| s11 | slow_hot_rc_fast | met on the schematic | -12.0294 dB (at most -8) at slow_hot_rc_fast |
-| rollett_k | slow_hot_rc_fast | met on the schematic | 13.5018 (at least 1) at slow_hot_rc_fast |
-| delta | slow_hot_rc_fast | met on the schematic | 0.69549 (at most 1) at slow_hot_rc_fast |
-| s21 | fast_cold_rc_slow | met on the schematic | 16.032 dB (at least 10) at fast_cold_rc_slow |
-| s11 | fast_cold_rc_slow | met on the schematic | -10.0257 dB (at most -8) at fast_cold_rc_slow |
-| rollett_k | fast_cold_rc_slow | met on the schematic | 7.89341 (at least 1) at fast_cold_rc_slow |
-| delta | fast_cold_rc_slow | met on the schematic | 0.703192 (at most 1) at fast_cold_rc_slow |
+| s21 | slow_cold_high | met on the schematic | 16.0175 dB (at least 10) at slow_cold_high |
+| s11 | slow_cold_high | met on the schematic | -9.79492 dB (at most -8) at slow_cold_high |
+| rollett_k | slow_cold_high | met on the schematic | 5.31903 (at least 1) at slow_cold_high |
+| delta | slow_cold_high | met on the schematic | 0.547375 (at most 1) at slow_cold_high |
+| s21 | fast_hot_low | met on the schematic | 14.4469 dB (at least 10) at fast_hot_low |
+| s11 | fast_hot_low | met on the schematic | -10.8291 dB (at most -8) at fast_hot_low |
+| rollett_k | fast_hot_low | met on the schematic | 4.90357 (at least 1) at fast_hot_low |
+| delta | fast_hot_low | met on the schematic | 0.554558 (at most 1) at fast_hot_low |
+| s21 | fast_hot_high | met on the schematic | 15.283 dB (at least 10) at fast_hot_high |
+| s11 | fast_hot_high | met on the schematic | -9.80893 dB (at most -8) at fast_hot_high |
+| rollett_k | fast_hot_high | met on the schematic | 4.19471 (at least 1) at fast_hot_high |
+| delta | fast_hot_high | met on the schematic | 0.560779 (at most 1) at fast_hot_high |
+| s21 | typical_rc_slow | met on the schematic | 14.6715 dB (at least 10) at typical_rc_slow |
+| s11 | typical_rc_slow | met on the schematic | -10.8893 dB (at most -8) at typical_rc_slow |
+| rollett_k | typical_rc_slow | met on the schematic | 4.72064 (at least 1) at typical_rc_slow |
+| delta | typical_rc_slow | met on the schematic | 0.539546 (at most 1) at typical_rc_slow |
+| s21 | typical_rc_fast | met on the schematic | 15.6463 dB (at least 10) at typical_rc_fast |
+| s11 | typical_rc_fast | met on the schematic | -10.1103 dB (at most -8) at typical_rc_fast |
+| rollett_k | typical_rc_fast | met on the schematic | 4.89116 (at least 1) at typical_rc_fast |
+| delta | typical_rc_fast | met on the schematic | 0.559909 (at most 1) at typical_rc_fast |
+| s21 | slow_cold_rc_fast | met on the schematic | 16.0689 dB (at least 10) at slow_cold_rc_fast |
+| s11 | slow_cold_rc_fast | met on the schematic | -9.83484 dB (at most -8) at slow_cold_rc_fast |
+| rollett_k | slow_cold_rc_fast | met on the schematic | 5.94128 (at least 1) at slow_cold_rc_fast |
+| delta | slow_cold_rc_fast | met on the schematic | 0.563807 (at most 1) at slow_cold_rc_fast |
+| s21 | slow_hot_rc_fast | met on the schematic | 13.1433 dB (at least 10) at slow_hot_rc_fast |
+| s11 | slow_hot_rc_fast | met on the schematic | -11.836 dB (at most -8) at slow_hot_rc_fast |
+| rollett_k | slow_hot_rc_fast | met on the schematic | 7.02163 (at least 1) at slow_hot_rc_fast |
+| delta | slow_hot_rc_fast | met on the schematic | 0.543729 (at most 1) at slow_hot_rc_fast |
+| s21 | fast_cold_rc_slow | met on the schematic | 16.6217 dB (at least 10) at fast_cold_rc_slow |
+| s11 | fast_cold_rc_slow | met on the schematic | -9.04436 dB (at most -8) at fast_cold_rc_slow |
+| rollett_k | fast_cold_rc_slow | met on the schematic | 4.25072 (at least 1) at fast_cold_rc_slow |
+| delta | fast_cold_rc_slow | met on the schematic | 0.554991 (at most 1) at fast_cold_rc_slow |
 
 ## noise
 
@@ -62,63 +62,95 @@ Configuration tb/crossings.toml.
 
 | Corner | nf_max_db | nf_spread_db | nf_3g1_db | nf_6g_db | nf_10g6_db | Netlist |
 |---|---|---|---|---|---|---|
-| slow_cold_high | 2.682 | 0.4244 | 2.501 | 2.304 | 2.682 | schematic |
-| fast_hot_low | 3.731 | 0.4572 | 3.648 | 3.296 | 3.731 | schematic |
-| fast_hot_high | 3.53 | 0.4045 | 3.53 | 3.127 | 3.508 | schematic |
-| typical_rc_slow | 3.385 | 0.5215 | 3.147 | 2.935 | 3.385 | schematic |
-| typical_rc_fast | 3.133 | 0.3814 | 3.105 | 2.756 | 3.133 | schematic |
-| slow_cold_rc_fast | 2.638 | 0.3698 | 2.545 | 2.285 | 2.638 | schematic |
-| slow_hot_rc_fast | 4.135 | 0.5599 | 3.945 | 3.655 | 4.135 | schematic |
-| fast_cold_rc_slow | 2.492 | 0.3529 | 2.387 | 2.16 | 2.492 | schematic |
+| slow_cold_high | 2.821 | 0.3151 | 2.821 | 2.557 | 2.543 | extracted core |
+| fast_hot_low | 4.011 | 0.5767 | 4.011 | 3.561 | 3.489 | extracted core |
+| fast_hot_high | 3.944 | 0.6005 | 3.944 | 3.486 | 3.378 | extracted core |
+| typical_rc_slow | 3.562 | 0.3318 | 3.562 | 3.27 | 3.274 | extracted core |
+| typical_rc_fast | 3.449 | 0.5608 | 3.449 | 3.019 | 2.938 | extracted core |
+| slow_cold_rc_fast | 2.775 | 0.4731 | 2.775 | 2.422 | 2.352 | extracted core |
+| slow_hot_rc_fast | 4.23 | 0.5377 | 4.23 | 3.778 | 3.768 | extracted core |
+| fast_cold_rc_slow | 2.733 | 0.3278 | 2.733 | 2.482 | 2.427 | extracted core |
 
 Rows judged:
 
 | Row | Corner | Status | Figure |
 |---|---|---|---|
-| nf | slow_cold_high | met on the schematic | 2.68236 dB (at most 4.5) at slow_cold_high |
-| nf_spread (held at typical only) | slow_cold_high | met on the schematic | 0.424393 dB (at most 1) at slow_cold_high |
-| nf | fast_hot_low | met on the schematic | 3.73102 dB (at most 4.5) at fast_hot_low |
-| nf_spread (held at typical only) | fast_hot_low | met on the schematic | 0.457177 dB (at most 1) at fast_hot_low |
-| nf | fast_hot_high | met on the schematic | 3.52987 dB (at most 4.5) at fast_hot_high |
-| nf_spread (held at typical only) | fast_hot_high | met on the schematic | 0.404522 dB (at most 1) at fast_hot_high |
-| nf | typical_rc_slow | met on the schematic | 3.38462 dB (at most 4.5) at typical_rc_slow |
-| nf_spread (held at typical only) | typical_rc_slow | met on the schematic | 0.521508 dB (at most 1) at typical_rc_slow |
-| nf | typical_rc_fast | met on the schematic | 3.13303 dB (at most 4.5) at typical_rc_fast |
-| nf_spread (held at typical only) | typical_rc_fast | met on the schematic | 0.38143 dB (at most 1) at typical_rc_fast |
-| nf | slow_cold_rc_fast | met on the schematic | 2.63807 dB (at most 4.5) at slow_cold_rc_fast |
-| nf_spread (held at typical only) | slow_cold_rc_fast | met on the schematic | 0.369845 dB (at most 1) at slow_cold_rc_fast |
-| nf | slow_hot_rc_fast | met on the schematic | 4.13477 dB (at most 4.5) at slow_hot_rc_fast |
-| nf_spread (held at typical only) | slow_hot_rc_fast | met on the schematic | 0.559918 dB (at most 1) at slow_hot_rc_fast |
-| nf | fast_cold_rc_slow | met on the schematic | 2.49207 dB (at most 4.5) at fast_cold_rc_slow |
-| nf_spread (held at typical only) | fast_cold_rc_slow | met on the schematic | 0.35295 dB (at most 1) at fast_cold_rc_slow |
+| nf | slow_cold_high | met on the schematic | 2.82072 dB (at most 4.5) at slow_cold_high |
+| nf_spread (held at typical only) | slow_cold_high | met on the schematic | 0.315136 dB (at most 1) at slow_cold_high |
+| nf | fast_hot_low | met on the schematic | 4.01127 dB (at most 4.5) at fast_hot_low |
+| nf_spread (held at typical only) | fast_hot_low | met on the schematic | 0.576695 dB (at most 1) at fast_hot_low |
+| nf | fast_hot_high | met on the schematic | 3.94361 dB (at most 4.5) at fast_hot_high |
+| nf_spread (held at typical only) | fast_hot_high | met on the schematic | 0.600479 dB (at most 1) at fast_hot_high |
+| nf | typical_rc_slow | met on the schematic | 3.5621 dB (at most 4.5) at typical_rc_slow |
+| nf_spread (held at typical only) | typical_rc_slow | met on the schematic | 0.331853 dB (at most 1) at typical_rc_slow |
+| nf | typical_rc_fast | met on the schematic | 3.44857 dB (at most 4.5) at typical_rc_fast |
+| nf_spread (held at typical only) | typical_rc_fast | met on the schematic | 0.56079 dB (at most 1) at typical_rc_fast |
+| nf | slow_cold_rc_fast | met on the schematic | 2.77485 dB (at most 4.5) at slow_cold_rc_fast |
+| nf_spread (held at typical only) | slow_cold_rc_fast | met on the schematic | 0.473074 dB (at most 1) at slow_cold_rc_fast |
+| nf | slow_hot_rc_fast | met on the schematic | 4.23006 dB (at most 4.5) at slow_hot_rc_fast |
+| nf_spread (held at typical only) | slow_hot_rc_fast | met on the schematic | 0.537728 dB (at most 1) at slow_hot_rc_fast |
+| nf | fast_cold_rc_slow | met on the schematic | 2.73271 dB (at most 4.5) at fast_cold_rc_slow |
+| nf_spread (held at typical only) | fast_cold_rc_slow | met on the schematic | 0.327835 dB (at most 1) at fast_cold_rc_slow |
 
 ## compression
 
 Configuration tb/crossings.toml.
 
-| Corner | compression_db | gain_ac_db | gain_tran_db | vds_m2_min | vds_m3_min | vds_sf_min | Netlist |
-|---|---|---|---|---|---|---|---|
-| slow_cold_high | 0.2821 | 15.06 | 14.77 | 0.4874 | 0.28 | 1.098 | schematic |
-| fast_hot_low | 0.4502 | 14.01 | 13.56 | 0.373 | 0.19 | 0.8493 | schematic |
-| fast_hot_high | 0.4066 | 15.54 | 15.13 | 0.5543 | 0.1704 | 1.05 | schematic |
-| typical_rc_slow | 0.3053 | 14.2 | 13.89 | 0.4441 | 0.2341 | 0.9918 | schematic |
-| typical_rc_fast | 0.3411 | 15.17 | 14.83 | 0.4157 | 0.223 | 0.95 | schematic |
-| slow_cold_rc_fast | 0.4458 | 14.63 | 14.18 | 0.2676 | 0.302 | 0.8438 | schematic |
-| slow_hot_rc_fast | 0.3376 | 12.24 | 11.91 | 0.3126 | 0.3102 | 0.8853 | schematic |
-| fast_cold_rc_slow | 0.3491 | 16.15 | 15.8 | 0.5499 | 0.1715 | 1.069 | schematic |
+| Corner | compression_db | gain_ac_db | gain_tran_db | vds_m1_min | vds_m2_min | vds_m3_min | vds_sf_min | margin_m1 | margin_m2 | margin_m3 | margin_sf | Netlist |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| slow_cold_high | 0.2056 | 16.47 | 16.27 | 1.173 | 0.4494 | 0.3611 | 1.075 | 0.9879 | 0.214 | 0.1706 | 0.7683 | extracted core |
+| fast_hot_low | 0.3564 | 15.92 | 15.56 | 0.8933 | 0.3163 | 0.2521 | 0.8351 | 0.6579 | 0.02161 | 0.01342 | 0.4546 | extracted core |
+| fast_hot_high | 0.219 | 16.79 | 16.57 | 1.119 | 0.3796 | 0.3785 | 1.047 | 0.8832 | 0.08001 | 0.1403 | 0.6589 | extracted core |
+| typical_rc_slow | 0.2007 | 15.37 | 15.17 | 1.051 | 0.3941 | 0.3313 | 0.9784 | 0.847 | 0.1407 | 0.1242 | 0.6537 | extracted core |
+| typical_rc_fast | 0.2703 | 17.06 | 16.79 | 1.016 | 0.3658 | 0.2837 | 0.927 | 0.8009 | 0.09213 | 0.06177 | 0.5713 | extracted core |
+| slow_cold_rc_fast | 0.3905 | 17.14 | 16.75 | 0.9066 | 0.2529 | 0.2977 | 0.8092 | 0.7082 | -4.187e-05 | 0.1005 | 0.473 | extracted core |
+| slow_hot_rc_fast | 0.3058 | 15.04 | 14.73 | 0.9024 | 0.2931 | 0.3127 | 0.8575 | 0.6804 | 0.01756 | 0.09213 | 0.5068 | extracted core |
+| fast_cold_rc_slow | 0.1686 | 16.71 | 16.54 | 1.165 | 0.4151 | 0.3786 | 1.065 | 0.969 | 0.1655 | 0.1788 | 0.7379 | extracted core |
 
 Rows judged:
 
 | Row | Corner | Status | Figure |
 |---|---|---|---|
-| compression | slow_cold_high | met on the schematic | 0.282071 dB (at most 1) at slow_cold_high |
-| compression | fast_hot_low | met on the schematic | 0.450188 dB (at most 1) at fast_hot_low |
-| compression | fast_hot_high | met on the schematic | 0.406559 dB (at most 1) at fast_hot_high |
-| compression | typical_rc_slow | met on the schematic | 0.305343 dB (at most 1) at typical_rc_slow |
-| compression | typical_rc_fast | met on the schematic | 0.341064 dB (at most 1) at typical_rc_fast |
-| compression | slow_cold_rc_fast | met on the schematic | 0.445837 dB (at most 1) at slow_cold_rc_fast |
-| compression | slow_hot_rc_fast | met on the schematic | 0.337617 dB (at most 1) at slow_hot_rc_fast |
-| compression | fast_cold_rc_slow | met on the schematic | 0.349095 dB (at most 1) at fast_cold_rc_slow |
+| compression | slow_cold_high | met on the schematic | 0.205623 dB (at most 1) at slow_cold_high |
+| margin_m1 | slow_cold_high | met on the schematic | 0.987898 V (at least 0.05) at slow_cold_high |
+| margin_m2 | slow_cold_high | met on the schematic | 0.213975 V (at least 0.05) at slow_cold_high |
+| margin_m3 | slow_cold_high | met on the schematic | 0.170614 V (at least 0.05) at slow_cold_high |
+| margin_sf | slow_cold_high | met on the schematic | 0.768323 V (at least 0.05) at slow_cold_high |
+| compression | fast_hot_low | met on the schematic | 0.356397 dB (at most 1) at fast_hot_low |
+| margin_m1 | fast_hot_low | met on the schematic | 0.657911 V (at least 0.05) at fast_hot_low |
+| margin_m2 | fast_hot_low | missed on the schematic | 0.0216091 V (at least 0.05) at fast_hot_low |
+| margin_m3 | fast_hot_low | missed on the schematic | 0.0134199 V (at least 0.05) at fast_hot_low |
+| margin_sf | fast_hot_low | met on the schematic | 0.454629 V (at least 0.05) at fast_hot_low |
+| compression | fast_hot_high | met on the schematic | 0.218954 dB (at most 1) at fast_hot_high |
+| margin_m1 | fast_hot_high | met on the schematic | 0.883248 V (at least 0.05) at fast_hot_high |
+| margin_m2 | fast_hot_high | met on the schematic | 0.0800053 V (at least 0.05) at fast_hot_high |
+| margin_m3 | fast_hot_high | met on the schematic | 0.140254 V (at least 0.05) at fast_hot_high |
+| margin_sf | fast_hot_high | met on the schematic | 0.658875 V (at least 0.05) at fast_hot_high |
+| compression | typical_rc_slow | met on the schematic | 0.200714 dB (at most 1) at typical_rc_slow |
+| margin_m1 | typical_rc_slow | met on the schematic | 0.846978 V (at least 0.05) at typical_rc_slow |
+| margin_m2 | typical_rc_slow | met on the schematic | 0.140678 V (at least 0.05) at typical_rc_slow |
+| margin_m3 | typical_rc_slow | met on the schematic | 0.124156 V (at least 0.05) at typical_rc_slow |
+| margin_sf | typical_rc_slow | met on the schematic | 0.65368 V (at least 0.05) at typical_rc_slow |
+| compression | typical_rc_fast | met on the schematic | 0.270285 dB (at most 1) at typical_rc_fast |
+| margin_m1 | typical_rc_fast | met on the schematic | 0.8009 V (at least 0.05) at typical_rc_fast |
+| margin_m2 | typical_rc_fast | met on the schematic | 0.0921341 V (at least 0.05) at typical_rc_fast |
+| margin_m3 | typical_rc_fast | met on the schematic | 0.0617676 V (at least 0.05) at typical_rc_fast |
+| margin_sf | typical_rc_fast | met on the schematic | 0.571312 V (at least 0.05) at typical_rc_fast |
+| compression | slow_cold_rc_fast | met on the schematic | 0.39053 dB (at most 1) at slow_cold_rc_fast |
+| margin_m1 | slow_cold_rc_fast | met on the schematic | 0.708164 V (at least 0.05) at slow_cold_rc_fast |
+| margin_m2 | slow_cold_rc_fast | missed on the schematic | -4.18722e-05 V (at least 0.05) at slow_cold_rc_fast |
+| margin_m3 | slow_cold_rc_fast | met on the schematic | 0.100545 V (at least 0.05) at slow_cold_rc_fast |
+| margin_sf | slow_cold_rc_fast | met on the schematic | 0.473023 V (at least 0.05) at slow_cold_rc_fast |
+| compression | slow_hot_rc_fast | met on the schematic | 0.305785 dB (at most 1) at slow_hot_rc_fast |
+| margin_m1 | slow_hot_rc_fast | met on the schematic | 0.680353 V (at least 0.05) at slow_hot_rc_fast |
+| margin_m2 | slow_hot_rc_fast | missed on the schematic | 0.017561 V (at least 0.05) at slow_hot_rc_fast |
+| margin_m3 | slow_hot_rc_fast | met on the schematic | 0.0921339 V (at least 0.05) at slow_hot_rc_fast |
+| margin_sf | slow_hot_rc_fast | met on the schematic | 0.506752 V (at least 0.05) at slow_hot_rc_fast |
+| compression | fast_cold_rc_slow | met on the schematic | 0.168592 dB (at most 1) at fast_cold_rc_slow |
+| margin_m1 | fast_cold_rc_slow | met on the schematic | 0.968996 V (at least 0.05) at fast_cold_rc_slow |
+| margin_m2 | fast_cold_rc_slow | met on the schematic | 0.165492 V (at least 0.05) at fast_cold_rc_slow |
+| margin_m3 | fast_cold_rc_slow | met on the schematic | 0.178818 V (at least 0.05) at fast_cold_rc_slow |
+| margin_sf | fast_cold_rc_slow | met on the schematic | 0.737907 V (at least 0.05) at fast_cold_rc_slow |
 
 ## function
 
@@ -126,187 +158,191 @@ Configuration tb/crossings.toml.
 
 | Corner | idd_avg | rip_max | rip_min | idd_ma | ripple_mv | gain_db | Netlist |
 |---|---|---|---|---|---|---|---|
-| slow_cold_high | -0.01855 | 3.311e-12 | -1.914e-13 | 18.55 | 3.502e-09 | 15.07 | schematic |
-| fast_hot_low | -0.02456 | 6.168e-12 | 3.494e-12 | 24.56 | 2.674e-09 | 14.04 | schematic |
-| fast_hot_high | -0.02699 | 5.824e-12 | 1.305e-12 | 26.99 | 4.519e-09 | 15.58 | schematic |
-| typical_rc_slow | -0.01884 | 4.123e-12 | 8.883e-13 | 18.84 | 3.234e-09 | 14.23 | schematic |
-| typical_rc_fast | -0.02404 | 4.988e-12 | 1.894e-12 | 24.04 | 3.094e-09 | 15.22 | schematic |
-| slow_cold_rc_fast | -0.02278 | -1.128e-11 | -1.354e-11 | 22.78 | 2.257e-09 | 14.65 | schematic |
-| slow_hot_rc_fast | -0.02231 | 6.034e-12 | 4.076e-12 | 22.31 | 1.957e-09 | 12.26 | schematic |
-| fast_cold_rc_slow | -0.02014 | 5.472e-12 | 5.544e-13 | 20.14 | 4.918e-09 | 16.2 | schematic |
+| slow_cold_high | -0.01788 | 7.388e-13 | -8.688e-13 | 17.88 | 1.608e-09 | 16.41 | extracted core |
+| fast_hot_low | -0.02398 | 3.535e-13 | -2.922e-13 | 23.98 | 6.457e-10 | 15.84 | extracted core |
+| fast_hot_high | -0.02584 | 1.713e-12 | -7.05e-13 | 25.84 | 2.418e-09 | 16.73 | extracted core |
+| typical_rc_slow | -0.01817 | 8.262e-13 | -1.097e-12 | 18.17 | 1.923e-09 | 15.3 | extracted core |
+| typical_rc_fast | -0.02338 | 8.4e-13 | -3.653e-13 | 23.38 | 1.205e-09 | 17 | extracted core |
+| slow_cold_rc_fast | -0.02257 | 5.88e-13 | -6.318e-13 | 22.57 | 1.22e-09 | 17.08 | extracted core |
+| slow_hot_rc_fast | -0.02191 | 3.726e-13 | -4.06e-13 | 21.91 | 7.785e-10 | 14.98 | extracted core |
+| fast_cold_rc_slow | -0.01921 | 6.139e-13 | -8.835e-13 | 19.21 | 1.497e-09 | 16.65 | extracted core |
 
 Rows judged:
 
 | Row | Corner | Status | Figure |
 |---|---|---|---|
-| supply_current (held at typical only) | slow_cold_high | met on the schematic | 18.55311 mA (at most 24) at slow_cold_high |
-| function_typical (held at typical only) | slow_cold_high | met on the schematic | 15.07482 dB (at least 10) at slow_cold_high |
-| function | slow_cold_high | met on the schematic | 15.07482 dB (at least 10) at slow_cold_high |
-| supply_current (held at typical only) | fast_hot_low | missed on the schematic | 24.56072 mA (at most 24) at fast_hot_low |
-| function_typical (held at typical only) | fast_hot_low | met on the schematic | 14.03749 dB (at least 10) at fast_hot_low |
-| function | fast_hot_low | met on the schematic | 14.03749 dB (at least 10) at fast_hot_low |
-| supply_current (held at typical only) | fast_hot_high | missed on the schematic | 26.98793 mA (at most 24) at fast_hot_high |
-| function_typical (held at typical only) | fast_hot_high | met on the schematic | 15.57771 dB (at least 10) at fast_hot_high |
-| function | fast_hot_high | met on the schematic | 15.57771 dB (at least 10) at fast_hot_high |
-| supply_current (held at typical only) | typical_rc_slow | met on the schematic | 18.8426 mA (at most 24) at typical_rc_slow |
-| function_typical (held at typical only) | typical_rc_slow | met on the schematic | 14.23253 dB (at least 10) at typical_rc_slow |
-| function | typical_rc_slow | met on the schematic | 14.23253 dB (at least 10) at typical_rc_slow |
-| supply_current (held at typical only) | typical_rc_fast | missed on the schematic | 24.03662 mA (at most 24) at typical_rc_fast |
-| function_typical (held at typical only) | typical_rc_fast | met on the schematic | 15.21578 dB (at least 10) at typical_rc_fast |
-| function | typical_rc_fast | met on the schematic | 15.21578 dB (at least 10) at typical_rc_fast |
-| supply_current (held at typical only) | slow_cold_rc_fast | met on the schematic | 22.78291 mA (at most 24) at slow_cold_rc_fast |
-| function_typical (held at typical only) | slow_cold_rc_fast | met on the schematic | 14.64776 dB (at least 10) at slow_cold_rc_fast |
-| function | slow_cold_rc_fast | met on the schematic | 14.64776 dB (at least 10) at slow_cold_rc_fast |
-| supply_current (held at typical only) | slow_hot_rc_fast | met on the schematic | 22.3085 mA (at most 24) at slow_hot_rc_fast |
-| function_typical (held at typical only) | slow_hot_rc_fast | met on the schematic | 12.26152 dB (at least 10) at slow_hot_rc_fast |
-| function | slow_hot_rc_fast | met on the schematic | 12.26152 dB (at least 10) at slow_hot_rc_fast |
-| supply_current (held at typical only) | fast_cold_rc_slow | met on the schematic | 20.13597 mA (at most 24) at fast_cold_rc_slow |
-| function_typical (held at typical only) | fast_cold_rc_slow | met on the schematic | 16.1962 dB (at least 10) at fast_cold_rc_slow |
-| function | fast_cold_rc_slow | met on the schematic | 16.1962 dB (at least 10) at fast_cold_rc_slow |
+| supply_current (held at typical only) | slow_cold_high | met on the schematic | 17.88168 mA (at most 24) at slow_cold_high |
+| function_typical (held at typical only) | slow_cold_high | met on the schematic | 16.41326 dB (at least 10) at slow_cold_high |
+| function | slow_cold_high | met on the schematic | 16.41326 dB (at least 10) at slow_cold_high |
+| supply_current (held at typical only) | fast_hot_low | met on the schematic | 23.97655 mA (at most 24) at fast_hot_low |
+| function_typical (held at typical only) | fast_hot_low | met on the schematic | 15.84142 dB (at least 10) at fast_hot_low |
+| function | fast_hot_low | met on the schematic | 15.84142 dB (at least 10) at fast_hot_low |
+| supply_current (held at typical only) | fast_hot_high | missed on the schematic | 25.84446 mA (at most 24) at fast_hot_high |
+| function_typical (held at typical only) | fast_hot_high | met on the schematic | 16.73243 dB (at least 10) at fast_hot_high |
+| function | fast_hot_high | met on the schematic | 16.73243 dB (at least 10) at fast_hot_high |
+| supply_current (held at typical only) | typical_rc_slow | met on the schematic | 18.17192 mA (at most 24) at typical_rc_slow |
+| function_typical (held at typical only) | typical_rc_slow | met on the schematic | 15.29714 dB (at least 10) at typical_rc_slow |
+| function | typical_rc_slow | met on the schematic | 15.29714 dB (at least 10) at typical_rc_slow |
+| supply_current (held at typical only) | typical_rc_fast | met on the schematic | 23.38149 mA (at most 24) at typical_rc_fast |
+| function_typical (held at typical only) | typical_rc_fast | met on the schematic | 17.00002 dB (at least 10) at typical_rc_fast |
+| function | typical_rc_fast | met on the schematic | 17.00002 dB (at least 10) at typical_rc_fast |
+| supply_current (held at typical only) | slow_cold_rc_fast | met on the schematic | 22.5668 mA (at most 24) at slow_cold_rc_fast |
+| function_typical (held at typical only) | slow_cold_rc_fast | met on the schematic | 17.07807 dB (at least 10) at slow_cold_rc_fast |
+| function | slow_cold_rc_fast | met on the schematic | 17.07807 dB (at least 10) at slow_cold_rc_fast |
+| supply_current (held at typical only) | slow_hot_rc_fast | met on the schematic | 21.90733 mA (at most 24) at slow_hot_rc_fast |
+| function_typical (held at typical only) | slow_hot_rc_fast | met on the schematic | 14.97551 dB (at least 10) at slow_hot_rc_fast |
+| function | slow_hot_rc_fast | met on the schematic | 14.97551 dB (at least 10) at slow_hot_rc_fast |
+| supply_current (held at typical only) | fast_cold_rc_slow | met on the schematic | 19.2079 mA (at most 24) at fast_cold_rc_slow |
+| function_typical (held at typical only) | fast_cold_rc_slow | met on the schematic | 16.6499 dB (at least 10) at fast_cold_rc_slow |
+| function | fast_cold_rc_slow | met on the schematic | 16.6499 dB (at least 10) at fast_cold_rc_slow |
 
 ## currents
 
 Configuration tb/crossings.toml.
 
-| Corner | idd_ma | i_m1_ma | i_mr1_ma | ratio_m1 | i_m2_ma | i_mr2_ma | ratio_m2 | i_sf_ma | i_rsf_ma | ratio_sf | gm_m1_ms | id_m1_ma | Netlist |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| slow_cold_high | 18.23 | 4.255 | 0.2052 | 20.74 | 5.806 | 0.3111 | 18.66 | 7.22 | 0.3479 | 20.75 | 36.35 | 4.255 | schematic |
-| fast_hot_low | 24.13 | 5.529 | 0.287 | 19.26 | 7.869 | 0.4342 | 18.12 | 9.406 | 0.4829 | 19.48 | 37.75 | 5.529 | schematic |
-| fast_hot_high | 26.5 | 6.008 | 0.3007 | 19.98 | 8.938 | 0.4566 | 19.58 | 10.17 | 0.5077 | 20.03 | 39.67 | 6.008 | schematic |
-| typical_rc_slow | 18.52 | 4.351 | 0.2089 | 20.83 | 5.893 | 0.3167 | 18.61 | 7.314 | 0.3525 | 20.75 | 34.51 | 4.351 | schematic |
-| typical_rc_fast | 23.6 | 5.392 | 0.2786 | 19.36 | 7.712 | 0.4219 | 18.28 | 9.211 | 0.4708 | 19.56 | 39.43 | 5.392 | schematic |
-| slow_cold_rc_fast | 22.37 | 5.034 | 0.2696 | 18.67 | 6.85 | 0.4048 | 16.92 | 9.218 | 0.4847 | 19.02 | 40.05 | 5.034 | schematic |
-| slow_hot_rc_fast | 21.93 | 5.09 | 0.2691 | 18.92 | 6.938 | 0.4039 | 17.18 | 8.667 | 0.4513 | 19.2 | 34.58 | 5.09 | schematic |
-| fast_cold_rc_slow | 19.77 | 4.596 | 0.2169 | 21.2 | 6.458 | 0.3294 | 19.61 | 7.719 | 0.3649 | 21.15 | 38.6 | 4.596 | schematic |
+| Corner | idd_ma | i_m1_ma | i_mr1_ma | ratio_m1 | i_m2_ma | i_mr2_ma | ratio_m2 | i_sf_ma | i_rsf_ma | ratio_sf | Netlist |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| slow_cold_high | 17.88 | 2.904 | 0.1409 | 20.61 | 6.612 | 0.3496 | 18.91 | 7.414 | 0.35 | 21.18 | extracted core |
+| fast_hot_low | 23.98 | 3.75 | 0.1973 | 19.01 | 9.056 | 0.4897 | 18.49 | 9.834 | 0.4871 | 20.19 | extracted core |
+| fast_hot_high | 25.84 | 4.062 | 0.2064 | 19.68 | 9.743 | 0.5108 | 19.07 | 10.63 | 0.51 | 20.85 | extracted core |
+| typical_rc_slow | 18.17 | 2.984 | 0.1434 | 20.81 | 6.691 | 0.3555 | 18.82 | 7.524 | 0.3543 | 21.23 | extracted core |
+| typical_rc_fast | 23.38 | 3.646 | 0.1914 | 19.05 | 8.833 | 0.4752 | 18.59 | 9.608 | 0.4744 | 20.25 | extracted core |
+| slow_cold_rc_fast | 22.57 | 3.407 | 0.186 | 18.32 | 8.053 | 0.4661 | 17.28 | 9.834 | 0.5032 | 19.54 | extracted core |
+| slow_hot_rc_fast | 21.91 | 3.455 | 0.1854 | 18.64 | 8.098 | 0.461 | 17.57 | 9.116 | 0.4611 | 19.77 | extracted core |
+| fast_cold_rc_slow | 19.21 | 3.138 | 0.1488 | 21.09 | 7.101 | 0.369 | 19.24 | 7.956 | 0.3667 | 21.7 | extracted core |
 
 Rows judged:
 
 | Row | Corner | Status | Figure |
 |---|---|---|---|
-| ratio_m1 | slow_cold_high | met on the schematic | 20.74086 (at least 19, at most 21) at slow_cold_high |
-| ratio_sf | slow_cold_high | met on the schematic | 20.75082 (at least 19, at most 21) at slow_cold_high |
-| ratio_m1 | fast_hot_low | met on the schematic | 19.26338 (at least 19, at most 21) at fast_hot_low |
-| ratio_sf | fast_hot_low | met on the schematic | 19.47615 (at least 19, at most 21) at fast_hot_low |
-| ratio_m1 | fast_hot_high | met on the schematic | 19.9785 (at least 19, at most 21) at fast_hot_high |
-| ratio_sf | fast_hot_high | met on the schematic | 20.03053 (at least 19, at most 21) at fast_hot_high |
-| ratio_m1 | typical_rc_slow | met on the schematic | 20.83059 (at least 19, at most 21) at typical_rc_slow |
-| ratio_sf | typical_rc_slow | met on the schematic | 20.75105 (at least 19, at most 21) at typical_rc_slow |
-| ratio_m1 | typical_rc_fast | met on the schematic | 19.35681 (at least 19, at most 21) at typical_rc_fast |
-| ratio_sf | typical_rc_fast | met on the schematic | 19.56398 (at least 19, at most 21) at typical_rc_fast |
-| ratio_m1 | slow_cold_rc_fast | missed on the schematic | 18.67166 (at least 19, at most 21) at slow_cold_rc_fast |
-| ratio_sf | slow_cold_rc_fast | met on the schematic | 19.01911 (at least 19, at most 21) at slow_cold_rc_fast |
-| ratio_m1 | slow_hot_rc_fast | missed on the schematic | 18.91989 (at least 19, at most 21) at slow_hot_rc_fast |
-| ratio_sf | slow_hot_rc_fast | met on the schematic | 19.20308 (at least 19, at most 21) at slow_hot_rc_fast |
-| ratio_m1 | fast_cold_rc_slow | missed on the schematic | 21.19565 (at least 19, at most 21) at fast_cold_rc_slow |
-| ratio_sf | fast_cold_rc_slow | missed on the schematic | 21.15292 (at least 19, at most 21) at fast_cold_rc_slow |
+| ratio_m1 | slow_cold_high | met on the schematic | 20.61152 (at least 19, at most 21) at slow_cold_high |
+| ratio_sf | slow_cold_high | missed on the schematic | 21.1831 (at least 19, at most 21) at slow_cold_high |
+| ratio_m1 | fast_hot_low | met on the schematic | 19.00653 (at least 19, at most 21) at fast_hot_low |
+| ratio_sf | fast_hot_low | met on the schematic | 20.18915 (at least 19, at most 21) at fast_hot_low |
+| ratio_m1 | fast_hot_high | met on the schematic | 19.68362 (at least 19, at most 21) at fast_hot_high |
+| ratio_sf | fast_hot_high | met on the schematic | 20.84881 (at least 19, at most 21) at fast_hot_high |
+| ratio_m1 | typical_rc_slow | met on the schematic | 20.80608 (at least 19, at most 21) at typical_rc_slow |
+| ratio_sf | typical_rc_slow | missed on the schematic | 21.23313 (at least 19, at most 21) at typical_rc_slow |
+| ratio_m1 | typical_rc_fast | met on the schematic | 19.04852 (at least 19, at most 21) at typical_rc_fast |
+| ratio_sf | typical_rc_fast | met on the schematic | 20.25414 (at least 19, at most 21) at typical_rc_fast |
+| ratio_m1 | slow_cold_rc_fast | missed on the schematic | 18.3172 (at least 19, at most 21) at slow_cold_rc_fast |
+| ratio_sf | slow_cold_rc_fast | met on the schematic | 19.54298 (at least 19, at most 21) at slow_cold_rc_fast |
+| ratio_m1 | slow_hot_rc_fast | missed on the schematic | 18.63507 (at least 19, at most 21) at slow_hot_rc_fast |
+| ratio_sf | slow_hot_rc_fast | met on the schematic | 19.77182 (at least 19, at most 21) at slow_hot_rc_fast |
+| ratio_m1 | fast_cold_rc_slow | missed on the schematic | 21.08492 (at least 19, at most 21) at fast_cold_rc_slow |
+| ratio_sf | fast_cold_rc_slow | missed on the schematic | 21.695 (at least 19, at most 21) at fast_cold_rc_slow |
 
 ## startup
 
 Configuration signoff/lna.toml and tb/crossings.toml.
 
-| Corner | settle_us | ib_cg_ua | ib_cas_ua | ib_buf_ua | supply_ma | Netlist |
-|---|---|---|---|---|---|---|
-| typical (ramp=1m) | 11.15 | 238.7 | 361.7 | 403.1 | 28.3 | schematic |
-| slow_cold (ramp=1m) | 0 | 201.1 | 303.1 | 347.8 | 23.16 | schematic |
-| slow_hot (ramp=1m) | 0 | 201.7 | 304.4 | 341.4 | 22.36 | schematic |
-| fast_cold (ramp=1m) | 23.08 | 289.2 | 439.1 | 487.1 | 36.37 | schematic |
-| slow_cold_high (ramp=100n) | 0.1503 | 205.2 | 311 | 347.9 | 24.66 | schematic |
-| slow_cold_high (ramp=10u) | 0 | 205.2 | 311 | 347.9 | 24.66 | schematic |
-| fast_hot_low (ramp=100n) | 0.1346 | 287 | 434.1 | 482.8 | 33.28 | schematic |
-| fast_hot_low (ramp=10u) | 0.02 | 287 | 434.1 | 482.8 | 33.28 | schematic |
-| fast_hot_high (ramp=100n) | 0.1215 | 300.7 | 456.5 | 507.6 | 36.82 | schematic |
-| fast_hot_high (ramp=10u) | 0 | 300.7 | 456.5 | 507.6 | 36.82 | schematic |
-| typical_rc_slow (ramp=100n) | 0.1644 | 208.8 | 316.7 | 352.4 | 24.95 | schematic |
-| typical_rc_slow (ramp=10u) | 0 | 208.8 | 316.7 | 352.4 | 24.95 | schematic |
-| typical_rc_fast (ramp=100n) | 0.1329 | 278.5 | 421.8 | 470.8 | 32.77 | schematic |
-| typical_rc_fast (ramp=10u) | 0 | 278.5 | 421.8 | 470.8 | 32.77 | schematic |
-| slow_cold_rc_fast (ramp=100n) | 0.2773 | 269.6 | 404.7 | 485.3 | 31.35 | schematic |
-| slow_cold_rc_fast (ramp=10u) | 0.57 | 269.6 | 404.7 | 485.3 | 31.35 | schematic |
-| slow_hot_rc_fast (ramp=100n) | 0.175 | 269 | 403.8 | 451.2 | 29.09 | schematic |
-| slow_hot_rc_fast (ramp=10u) | 0 | 269 | 403.8 | 451.2 | 29.09 | schematic |
-| fast_cold_rc_slow (ramp=100n) | 0.1262 | 216.8 | 329.3 | 364.8 | 27.55 | schematic |
-| fast_cold_rc_slow (ramp=10u) | 0 | 216.8 | 329.3 | 364.8 | 27.55 | schematic |
+| Corner | settle_us | ib_cg_ua | ib_cas_ua | ib_buf_ua | ib_g3_ua | supply_ma | Netlist |
+|---|---|---|---|---|---|---|---|
+| typical (ramp=1m) | 5.57 | 163.9 | 406.6 | 405.6 | 34.55 | 26.53 | extracted core |
+| slow_cold (ramp=1m) | 0 | 138.5 | 345.6 | 352.5 | 4.479 | 21.76 | extracted core |
+| slow_hot (ramp=1m) | 0 | 138.7 | 344 | 344.3 | 15.56 | 21.14 | extracted core |
+| fast_cold (ramp=1m) | 20.57 | 198.5 | 493 | 490.3 | 52.84 | 33.77 | extracted core |
+| slow_cold_high (ramp=100n) | 0.1511 | 140.9 | 349.6 | 350 | 26.55 | 23.09 | extracted core |
+| slow_cold_high (ramp=10u) | 0 | 140.9 | 349.6 | 350 | 26.55 | 23.09 | extracted core |
+| fast_hot_low (ramp=100n) | 0.1289 | 197.3 | 489.6 | 487 | 43.65 | 31.38 | extracted core |
+| fast_hot_low (ramp=10u) | 0 | 197.3 | 489.6 | 487 | 43.65 | 31.38 | extracted core |
+| fast_hot_high (ramp=100n) | 0.1245 | 206.3 | 510.7 | 509.9 | 59.37 | 34.21 | extracted core |
+| fast_hot_high (ramp=10u) | 0 | 206.3 | 510.7 | 509.9 | 59.37 | 34.21 | extracted core |
+| typical_rc_slow (ramp=100n) | 0.1622 | 143.4 | 355.5 | 354.3 | 32.65 | 23.34 | extracted core |
+| typical_rc_slow (ramp=10u) | 0 | 143.4 | 355.5 | 354.3 | 32.65 | 23.34 | extracted core |
+| typical_rc_fast (ramp=100n) | 0.1346 | 191.4 | 475.1 | 474.4 | 36.47 | 30.81 | extracted core |
+| typical_rc_fast (ramp=10u) | 0 | 191.4 | 475.1 | 474.4 | 36.47 | 30.81 | extracted core |
+| slow_cold_rc_fast (ramp=100n) | 0.277 | 186 | 466.1 | 504.1 | 4.524 | 29.91 | extracted core |
+| slow_cold_rc_fast (ramp=10u) | 0.58 | 186 | 466.1 | 504.1 | 4.524 | 29.91 | extracted core |
+| slow_hot_rc_fast (ramp=100n) | 0.1707 | 185.4 | 460.9 | 461 | 16.29 | 27.85 | extracted core |
+| slow_hot_rc_fast (ramp=10u) | 0 | 185.4 | 460.9 | 461 | 16.29 | 27.85 | extracted core |
+| fast_cold_rc_slow (ramp=100n) | 0.1268 | 148.8 | 369 | 366.7 | 40.71 | 25.43 | extracted core |
+| fast_cold_rc_slow (ramp=10u) | 0 | 148.8 | 369 | 366.7 | 40.71 | 25.43 | extracted core |
 
 Rows judged:
 
 | Row | Corner | Status | Figure |
 |---|---|---|---|
-| startup | typical | missed on the schematic | 11.15 us (at most 2) at typical ramp=1m |
+| startup | typical | missed on the schematic | 5.57 us (at most 2) at typical ramp=1m |
 | startup | slow_cold | met on the schematic | 0 us (at most 2) at slow_cold ramp=1m |
 | startup | slow_hot | met on the schematic | 0 us (at most 2) at slow_hot ramp=1m |
-| startup | fast_cold | missed on the schematic | 23.08 us (at most 2) at fast_cold ramp=1m |
-| startup | slow_cold_high | met on the schematic | 0.1503256 us (at most 2) at slow_cold_high ramp=100n; 2 values from 0 to 0.15033 |
-| startup | fast_hot_low | met on the schematic | 0.1346546 us (at most 2) at fast_hot_low ramp=100n; 2 values from 0.02 to 0.13465 |
-| startup | fast_hot_high | met on the schematic | 0.1215448 us (at most 2) at fast_hot_high ramp=100n; 2 values from 0 to 0.12154 |
-| startup | typical_rc_slow | met on the schematic | 0.1644298 us (at most 2) at typical_rc_slow ramp=100n; 2 values from 0 to 0.16443 |
-| startup | typical_rc_fast | met on the schematic | 0.1328906 us (at most 2) at typical_rc_fast ramp=100n; 2 values from 0 to 0.13289 |
-| startup | slow_cold_rc_fast | met on the schematic | 0.57 us (at most 2) at slow_cold_rc_fast ramp=10u; 2 values from 0.27734 to 0.57 |
-| startup | slow_hot_rc_fast | met on the schematic | 0.1749922 us (at most 2) at slow_hot_rc_fast ramp=100n; 2 values from 0 to 0.17499 |
-| startup | fast_cold_rc_slow | met on the schematic | 0.1261655 us (at most 2) at fast_cold_rc_slow ramp=100n; 2 values from 0 to 0.12617 |
+| startup | fast_cold | missed on the schematic | 20.57 us (at most 2) at fast_cold ramp=1m |
+| startup | slow_cold_high | met on the schematic | 0.1511178 us (at most 2) at slow_cold_high ramp=100n; 2 values from 0 to 0.15112 |
+| startup | fast_hot_low | met on the schematic | 0.1288647 us (at most 2) at fast_hot_low ramp=100n; 2 values from 0 to 0.12886 |
+| startup | fast_hot_high | met on the schematic | 0.1244871 us (at most 2) at fast_hot_high ramp=100n; 2 values from 0 to 0.12449 |
+| startup | typical_rc_slow | met on the schematic | 0.1621894 us (at most 2) at typical_rc_slow ramp=100n; 2 values from 0 to 0.16219 |
+| startup | typical_rc_fast | met on the schematic | 0.1345662 us (at most 2) at typical_rc_fast ramp=100n; 2 values from 0 to 0.13457 |
+| startup | slow_cold_rc_fast | met on the schematic | 0.58 us (at most 2) at slow_cold_rc_fast ramp=10u; 2 values from 0.277 to 0.58 |
+| startup | slow_hot_rc_fast | met on the schematic | 0.170661 us (at most 2) at slow_hot_rc_fast ramp=100n; 2 values from 0 to 0.17066 |
+| startup | fast_cold_rc_slow | met on the schematic | 0.1268307 us (at most 2) at fast_cold_rc_slow ramp=100n; 2 values from 0 to 0.12683 |
 
 ## Failures and missed rows
 
-- Row supply_current (held at typical only) is missed on the schematic at fast_hot_low, where it is not held: 24.56072 mA (at most 24) at fast_hot_low.
-- Row supply_current (held at typical only) is missed on the schematic at fast_hot_high, where it is not held: 26.98793 mA (at most 24) at fast_hot_high.
-- Row supply_current (held at typical only) is missed on the schematic at typical_rc_fast, where it is not held: 24.03662 mA (at most 24) at typical_rc_fast.
-- Row ratio_m1 is missed on the schematic at slow_cold_rc_fast: 18.67166 (at least 19, at most 21) at slow_cold_rc_fast.
-- Row ratio_m1 is missed on the schematic at slow_hot_rc_fast: 18.91989 (at least 19, at most 21) at slow_hot_rc_fast.
-- Row ratio_m1 is missed on the schematic at fast_cold_rc_slow: 21.19565 (at least 19, at most 21) at fast_cold_rc_slow.
-- Row ratio_sf is missed on the schematic at fast_cold_rc_slow: 21.15292 (at least 19, at most 21) at fast_cold_rc_slow.
-- Row startup is missed on the schematic at typical: 11.15 us (at most 2) at typical ramp=1m.
-- Row startup is missed on the schematic at fast_cold: 23.08 us (at most 2) at fast_cold ramp=1m.
+- Row margin_m2 is missed on the schematic at fast_hot_low: 0.0216091 V (at least 0.05) at fast_hot_low.
+- Row margin_m3 is missed on the schematic at fast_hot_low: 0.0134199 V (at least 0.05) at fast_hot_low.
+- Row margin_m2 is missed on the schematic at slow_cold_rc_fast: -4.18722e-05 V (at least 0.05) at slow_cold_rc_fast.
+- Row margin_m2 is missed on the schematic at slow_hot_rc_fast: 0.017561 V (at least 0.05) at slow_hot_rc_fast.
+- Row supply_current (held at typical only) is missed on the schematic at fast_hot_high, where it is not held: 25.84446 mA (at most 24) at fast_hot_high.
+- Row ratio_sf is missed on the schematic at slow_cold_high: 21.1831 (at least 19, at most 21) at slow_cold_high.
+- Row ratio_sf is missed on the schematic at typical_rc_slow: 21.23313 (at least 19, at most 21) at typical_rc_slow.
+- Row ratio_m1 is missed on the schematic at slow_cold_rc_fast: 18.3172 (at least 19, at most 21) at slow_cold_rc_fast.
+- Row ratio_m1 is missed on the schematic at slow_hot_rc_fast: 18.63507 (at least 19, at most 21) at slow_hot_rc_fast.
+- Row ratio_m1 is missed on the schematic at fast_cold_rc_slow: 21.08492 (at least 19, at most 21) at fast_cold_rc_slow.
+- Row ratio_sf is missed on the schematic at fast_cold_rc_slow: 21.695 (at least 19, at most 21) at fast_cold_rc_slow.
+- Row startup is missed on the schematic at typical: 5.57 us (at most 2) at typical ramp=1m.
+- Row startup is missed on the schematic at fast_cold: 20.57 us (at most 2) at fast_cold ramp=1m.
 
 ## Runs
 
-    signoff sim signoff/lna.toml startup --corner typical --samples 0 --at ramp=1m
-    signoff sim signoff/lna.toml startup --corner slow_cold --samples 0 --at ramp=1m
-    signoff sim signoff/lna.toml startup --corner slow_hot --samples 0 --at ramp=1m
-    signoff sim signoff/lna.toml startup --corner fast_cold --samples 0 --at ramp=1m
-    signoff sim tb/crossings.toml compression --corner slow_cold_high --samples 0
-    signoff sim tb/crossings.toml currents --corner slow_cold_high --samples 0
-    signoff sim tb/crossings.toml function --corner slow_cold_high --samples 0
-    signoff sim tb/crossings.toml noise --corner slow_cold_high --samples 0
-    signoff sim tb/crossings.toml sparam --corner slow_cold_high --samples 0
-    signoff sim tb/crossings.toml startup --corner slow_cold_high --samples 0
-    signoff sim tb/crossings.toml compression --corner fast_hot_low --samples 0
-    signoff sim tb/crossings.toml currents --corner fast_hot_low --samples 0
-    signoff sim tb/crossings.toml function --corner fast_hot_low --samples 0
-    signoff sim tb/crossings.toml noise --corner fast_hot_low --samples 0
-    signoff sim tb/crossings.toml sparam --corner fast_hot_low --samples 0
-    signoff sim tb/crossings.toml startup --corner fast_hot_low --samples 0
-    signoff sim tb/crossings.toml compression --corner fast_hot_high --samples 0
-    signoff sim tb/crossings.toml currents --corner fast_hot_high --samples 0
-    signoff sim tb/crossings.toml function --corner fast_hot_high --samples 0
-    signoff sim tb/crossings.toml noise --corner fast_hot_high --samples 0
-    signoff sim tb/crossings.toml sparam --corner fast_hot_high --samples 0
-    signoff sim tb/crossings.toml startup --corner fast_hot_high --samples 0
-    signoff sim tb/crossings.toml compression --corner typical_rc_slow --samples 0
-    signoff sim tb/crossings.toml currents --corner typical_rc_slow --samples 0
-    signoff sim tb/crossings.toml function --corner typical_rc_slow --samples 0
-    signoff sim tb/crossings.toml noise --corner typical_rc_slow --samples 0
-    signoff sim tb/crossings.toml sparam --corner typical_rc_slow --samples 0
-    signoff sim tb/crossings.toml startup --corner typical_rc_slow --samples 0
-    signoff sim tb/crossings.toml compression --corner typical_rc_fast --samples 0
-    signoff sim tb/crossings.toml currents --corner typical_rc_fast --samples 0
-    signoff sim tb/crossings.toml function --corner typical_rc_fast --samples 0
-    signoff sim tb/crossings.toml noise --corner typical_rc_fast --samples 0
-    signoff sim tb/crossings.toml sparam --corner typical_rc_fast --samples 0
-    signoff sim tb/crossings.toml startup --corner typical_rc_fast --samples 0
-    signoff sim tb/crossings.toml compression --corner slow_cold_rc_fast --samples 0
-    signoff sim tb/crossings.toml currents --corner slow_cold_rc_fast --samples 0
-    signoff sim tb/crossings.toml function --corner slow_cold_rc_fast --samples 0
-    signoff sim tb/crossings.toml noise --corner slow_cold_rc_fast --samples 0
-    signoff sim tb/crossings.toml sparam --corner slow_cold_rc_fast --samples 0
-    signoff sim tb/crossings.toml startup --corner slow_cold_rc_fast --samples 0
-    signoff sim tb/crossings.toml compression --corner slow_hot_rc_fast --samples 0
-    signoff sim tb/crossings.toml currents --corner slow_hot_rc_fast --samples 0
-    signoff sim tb/crossings.toml function --corner slow_hot_rc_fast --samples 0
-    signoff sim tb/crossings.toml noise --corner slow_hot_rc_fast --samples 0
-    signoff sim tb/crossings.toml sparam --corner slow_hot_rc_fast --samples 0
-    signoff sim tb/crossings.toml startup --corner slow_hot_rc_fast --samples 0
-    signoff sim tb/crossings.toml compression --corner fast_cold_rc_slow --samples 0
-    signoff sim tb/crossings.toml currents --corner fast_cold_rc_slow --samples 0
-    signoff sim tb/crossings.toml function --corner fast_cold_rc_slow --samples 0
-    signoff sim tb/crossings.toml noise --corner fast_cold_rc_slow --samples 0
-    signoff sim tb/crossings.toml sparam --corner fast_cold_rc_slow --samples 0
-    signoff sim tb/crossings.toml startup --corner fast_cold_rc_slow --samples 0
+    signoff sim signoff/lna.toml startup --corner typical --samples 0 --at ramp=1m 
+    signoff sim signoff/lna.toml startup --corner slow_cold --samples 0 --at ramp=1m 
+    signoff sim signoff/lna.toml startup --corner slow_hot --samples 0 --at ramp=1m 
+    signoff sim signoff/lna.toml startup --corner fast_cold --samples 0 --at ramp=1m 
+    signoff sim tb/crossings.toml compression --corner slow_cold_high --samples 0 
+    signoff sim tb/crossings.toml currents --corner slow_cold_high --samples 0 
+    signoff sim tb/crossings.toml function --corner slow_cold_high --samples 0 
+    signoff sim tb/crossings.toml noise --corner slow_cold_high --samples 0 
+    signoff sim tb/crossings.toml sparam --corner slow_cold_high --samples 0 
+    signoff sim tb/crossings.toml startup --corner slow_cold_high --samples 0 
+    signoff sim tb/crossings.toml compression --corner fast_hot_low --samples 0 
+    signoff sim tb/crossings.toml currents --corner fast_hot_low --samples 0 
+    signoff sim tb/crossings.toml function --corner fast_hot_low --samples 0 
+    signoff sim tb/crossings.toml noise --corner fast_hot_low --samples 0 
+    signoff sim tb/crossings.toml sparam --corner fast_hot_low --samples 0 
+    signoff sim tb/crossings.toml startup --corner fast_hot_low --samples 0 
+    signoff sim tb/crossings.toml compression --corner fast_hot_high --samples 0 
+    signoff sim tb/crossings.toml currents --corner fast_hot_high --samples 0 
+    signoff sim tb/crossings.toml function --corner fast_hot_high --samples 0 
+    signoff sim tb/crossings.toml noise --corner fast_hot_high --samples 0 
+    signoff sim tb/crossings.toml sparam --corner fast_hot_high --samples 0 
+    signoff sim tb/crossings.toml startup --corner fast_hot_high --samples 0 
+    signoff sim tb/crossings.toml compression --corner typical_rc_slow --samples 0 
+    signoff sim tb/crossings.toml currents --corner typical_rc_slow --samples 0 
+    signoff sim tb/crossings.toml function --corner typical_rc_slow --samples 0 
+    signoff sim tb/crossings.toml noise --corner typical_rc_slow --samples 0 
+    signoff sim tb/crossings.toml sparam --corner typical_rc_slow --samples 0 
+    signoff sim tb/crossings.toml startup --corner typical_rc_slow --samples 0 
+    signoff sim tb/crossings.toml compression --corner typical_rc_fast --samples 0 
+    signoff sim tb/crossings.toml currents --corner typical_rc_fast --samples 0 
+    signoff sim tb/crossings.toml function --corner typical_rc_fast --samples 0 
+    signoff sim tb/crossings.toml noise --corner typical_rc_fast --samples 0 
+    signoff sim tb/crossings.toml sparam --corner typical_rc_fast --samples 0 
+    signoff sim tb/crossings.toml startup --corner typical_rc_fast --samples 0 
+    signoff sim tb/crossings.toml compression --corner slow_cold_rc_fast --samples 0 
+    signoff sim tb/crossings.toml currents --corner slow_cold_rc_fast --samples 0 
+    signoff sim tb/crossings.toml function --corner slow_cold_rc_fast --samples 0 
+    signoff sim tb/crossings.toml noise --corner slow_cold_rc_fast --samples 0 
+    signoff sim tb/crossings.toml sparam --corner slow_cold_rc_fast --samples 0 
+    signoff sim tb/crossings.toml startup --corner slow_cold_rc_fast --samples 0 
+    signoff sim tb/crossings.toml compression --corner slow_hot_rc_fast --samples 0 
+    signoff sim tb/crossings.toml currents --corner slow_hot_rc_fast --samples 0 
+    signoff sim tb/crossings.toml function --corner slow_hot_rc_fast --samples 0 
+    signoff sim tb/crossings.toml noise --corner slow_hot_rc_fast --samples 0 
+    signoff sim tb/crossings.toml sparam --corner slow_hot_rc_fast --samples 0 
+    signoff sim tb/crossings.toml startup --corner slow_hot_rc_fast --samples 0 
+    signoff sim tb/crossings.toml compression --corner fast_cold_rc_slow --samples 0 
+    signoff sim tb/crossings.toml currents --corner fast_cold_rc_slow --samples 0 
+    signoff sim tb/crossings.toml function --corner fast_cold_rc_slow --samples 0 
+    signoff sim tb/crossings.toml noise --corner fast_cold_rc_slow --samples 0 
+    signoff sim tb/crossings.toml sparam --corner fast_cold_rc_slow --samples 0 
+    signoff sim tb/crossings.toml startup --corner fast_cold_rc_slow --samples 0 
