@@ -73,7 +73,7 @@ budget: netlists
 plots: netlists layout
 	@mkdir -p build/benches
 	signoff sim signoff/lna.toml curves --corner typical > build/benches/curves.typical.log 2>&1
-	tclsh scripts/plots.tcl build/signoff/lna.sim.curves/spec/curves/typical doc/plots 'extracted core'
+	tclsh scripts/plots.tcl build/signoff/lna.sim.curves/spec/curves/typical doc/plots build/benches/curves.typical.log
 
 # corner tables from the last signoff run
 datasheet:

@@ -2,13 +2,12 @@
 # usage: tclsh scripts/datasheet.tcl build/signoff/lna/spec ?build/signoff.lna.log? > doc/corners.md
 
 package require csv
+source [file join [file dirname [file normalize [info script]]] netlists.tcl]
 
 lassign $argv folder run_log
 set corners {typical slow_cold slow_hot fast_cold}
 
-# signoff labels a row "schematic" while any cell of the run has no layout. Its log names
-# the cells that ran from their schematics, so a run that names neither drawn cell was
-# judged on the extracted core.
+# rows that signoff calls "schematic" are relabelled from the run's own log
 set drawn_label ""
 if {$run_log ne ""} {
     if {![file readable $run_log]} {
@@ -25,9 +24,9 @@ if {$run_log ne ""} {
     }
     set schematic_cells {}
     foreach {line cells} $notes {
-        lappend schematic_cells {*}[split [string map {" " ""} $cells] ,]
+        lappend schematic_cells $cells
     }
-    if {"cg_stage" ni $schematic_cells && "cas_stage" ni $schematic_cells} {
+    if {[drawn_netlist [join $schematic_cells ,]] eq "extracted core"} {
         set drawn_label "extracted core"
     }
 }

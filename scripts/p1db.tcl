@@ -1,6 +1,8 @@
 # Input 1 dB compression record from the p1db bench's runs
 # usage: tclsh scripts/p1db.tcl SIM_LOG RUN_FOLDER > doc/p1db.md
 
+source [file join [file dirname [file normalize [info script]]] netlists.tcl]
+
 set corners {typical slow_cold slow_hot fast_cold}
 lassign $argv sim_log folder
 
@@ -22,9 +24,7 @@ if {![regexp -line {^Not a sign-off\. Schematic of (.*?);} $summary -> schematic
     fail "$sim_log does not say which netlists were simulated"
 }
 
-# signoff names only the cells that ran from their schematics
-set cells [split [string map {" " ""} $schematic_cells] ,]
-if {"cg_stage" in $cells || "cas_stage" in $cells} {
+if {[drawn_netlist $schematic_cells] eq "schematic"} {
     set netlists "Schematic of $schematic_cells"
 } else {
     set netlists "Extracted core (cg_stage and cas_stage from their layouts), with $schematic_cells from their schematics"

@@ -1,11 +1,21 @@
 # Datasheet plots from the curves bench at typical (gnuplot)
-# usage: tclsh scripts/plots.tcl RUN_FOLDER OUT_FOLDER NETLIST
+# usage: tclsh scripts/plots.tcl RUN_FOLDER OUT_FOLDER SIM_LOG
 
-lassign $argv run out netlist
-if {$netlist eq ""} {
-    puts stderr "plots: name the netlist that the run simulated (schematic or extracted core)"
+source [file join [file dirname [file normalize [info script]]] netlists.tcl]
+
+lassign $argv run out sim_log
+if {![file readable $sim_log]} {
+    puts stderr "plots: the log of the curves run ($sim_log) is missing"
     exit 1
 }
+set channel [open $sim_log]
+set summary [read $channel]
+close $channel
+if {![regexp -line {^Not a sign-off\. Schematic of (.*?);} $summary -> schematic_cells]} {
+    puts stderr "plots: $sim_log does not say which netlists were simulated"
+    exit 1
+}
+set netlist [drawn_netlist $schematic_cells]
 foreach name {curves_sparam.txt curves_noise.txt} {
     if {![file exists [file join $run $name]]} {
         puts stderr "plots: [file join $run $name] is missing"

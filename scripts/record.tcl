@@ -7,6 +7,7 @@ set corners {typical slow_cold slow_hot fast_cold slow_cold_high fast_hot_low
     slow_hot_rc_fast fast_cold_rc_slow}
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root scripts netlists.tcl]
 
 proc fail {message} {
     puts stderr "record: $message"
@@ -152,8 +153,6 @@ proc figure_table {runs} {
     return $text
 }
 
-# signoff names only the cells that ran as schematics, so a run without
-# cg_stage and cas_stage among them simulated the extracted core
 proc netlist_word {run} {
     set netlist [dict get $run netlist]
     if {$netlist eq ""} {
@@ -162,11 +161,7 @@ proc netlist_word {run} {
     if {![regexp {^Schematic of (.*)$} $netlist -> cells]} {
         return $netlist
     }
-    set cells [split [string map {", " ,} $cells] ,]
-    if {"cg_stage" in $cells || "cas_stage" in $cells} {
-        return schematic
-    }
-    return "extracted core"
+    return [drawn_netlist $cells]
 }
 
 # Rows judged, and a plain list of everything that failed or was missed

@@ -1,0 +1,16 @@
+# Which netlist a signoff run simulated, from the cells that its log names as schematics
+
+set drawn_cells {cg_stage cas_stage}
+
+# signoff names only the cells that ran from their schematics, and says "schematic" in its
+# row status while any cell has no layout. A run that names no drawn cell was judged on
+# the extracted core. schematic_cells is the log's list, "a, b, c".
+proc drawn_netlist {schematic_cells} {
+    set cells [split [string map {" " ""} $schematic_cells] ,]
+    foreach cell $::drawn_cells {
+        if {$cell in $cells} {
+            return schematic
+        }
+    }
+    return "extracted core"
+}
