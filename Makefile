@@ -75,10 +75,11 @@ plots: netlists layout
 	signoff sim signoff/lna.toml curves --corner typical > build/benches/curves.typical.log 2>&1
 	tclsh scripts/plots.tcl build/signoff/lna.sim.curves/spec/curves/typical doc/plots build/benches/curves.typical.log
 
-# corner tables from the last signoff run
+# corner tables and the results tables of README.md and doc/datasheet.md, from the last signoff run
 datasheet:
 	tclsh scripts/datasheet.tcl build/signoff/lna/spec build/signoff.lna.log > build/corners.md
 	mv build/corners.md doc/corners.md
+	tclsh scripts/results.tcl build/signoff/lna build/signoff.lna.log signoff/lna.limits.toml signoff/lna.toml README.md doc/datasheet.md
 
 # input 1 dB compression point at the four corners, outside CI
 p1db: netlists
@@ -124,7 +125,7 @@ crossings crossings_schematic: netlists layout
 
 sensitivity: netlists layout
 	@rm -rf build/sensitivity
-	@for variant in specified winding pad both; do \
+	@for variant in specified winding pad both network network_winding; do \
 	  mkdir -p build/sensitivity/$$variant; \
 	  config=build/sensitivity/$$variant/lna.toml; \
 	  if [ $$variant = specified ]; then config=signoff/lna.toml; else tclsh scripts/variant.tcl $$variant build/sensitivity/$$variant || exit 1; fi; \

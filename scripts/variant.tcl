@@ -1,14 +1,16 @@
 # Sensitivity variant of the amplifier: copies of design/lna.spice and of the
 # sparam and noise decks under FOLDER, with a configuration that runs them
-# usage: tclsh scripts/variant.tcl winding|pad|both FOLDER
+# usage: tclsh scripts/variant.tcl winding|pad|both|network|network_winding FOLDER
 
+set variants {winding pad both network network_winding}
 lassign $argv variant folder
-if {$variant ni {winding pad both} || $folder eq ""} {
-    puts stderr "usage: tclsh scripts/variant.tcl winding|pad|both FOLDER"
+if {$variant ni $variants || $folder eq ""} {
+    puts stderr "usage: tclsh scripts/variant.tcl [join $variants |] FOLDER"
     exit 1
 }
-set winding [expr {$variant in {winding both}}]
-set pad [expr {$variant in {pad both}}]
+set winding [expr {$variant in {winding both network_winding}}]
+set pad [expr {$variant in {pad both network network_winding}}]
+set network [expr {$variant in {network network_winding}}]
 
 proc read_file {path} {
     set channel [open $path]
@@ -26,22 +28,34 @@ proc write_file {path text} {
 file mkdir $folder
 
 # top level: every coil at 25 GHz self-resonance, and a pad on rfin
+# The input network puts the pad at the subcircuit's port and 0.25 nH between
+# pad and rfin, so the pad, the coil and rfin form a 50 ohm low-pass section.
 set coils 0
 set pads 0
+set ports 0
 set lines {}
 foreach line [split [read_file design/lna.spice] \n] {
     if {$winding && [regexp {^x\S+ \S+ \S+ ind_q10 l=\S+$} $line]} {
         append line " f_sr=25e9"
         incr coils
     }
+    if {$network && $line eq ".subckt lna rfin rfout vdd vss"} {
+        set line ".subckt lna pad rfout vdd vss"
+        incr ports
+    }
     if {$pad && $line eq ".ends lna"} {
-        lappend lines "* pad and ESD capacitance" "xcpad rfin vss cparasitic C=100f"
+        if {$network} {
+            lappend lines "* pad and ESD capacitance, and the input network" \
+                "xcpad pad vss cparasitic C=100f" "xlin pad rfin ind_q10 l=0.25n"
+        } else {
+            lappend lines "* pad and ESD capacitance" "xcpad rfin vss cparasitic C=100f"
+        }
         incr pads
     }
     lappend lines $line
 }
-if {($winding && $coils != 5) || ($pad && $pads != 1)} {
-    puts stderr "variant: design/lna.spice has $coils coils and $pads ends, expected 5 and 1"
+if {($winding && $coils != 5) || ($pad && $pads != 1) || ($network && $ports != 1)} {
+    puts stderr "variant: design/lna.spice has $coils coils, $pads ends and $ports port lines, expected 5, 1 and 1"
     exit 1
 }
 write_file [file join $folder lna.spice] [join $lines \n]
