@@ -19,9 +19,10 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/
 GDS := $(DRAWN:%=build/gds/%.gds)
 LAYOUT_PLOTS := $(DRAWN:%=doc/plots/%.png)
 
-.PHONY: all netlists layout layout_plots extract benches budget datasheet plots p1db currents crossings crossings_schematic sensitivity test unit signoff clean
+.PHONY: all netlists schematics layout layout_plots extract benches budget datasheet plots p1db currents crossings crossings_schematic sensitivity test unit signoff clean
 
-all: netlists benches budget
+# Neither all nor test writes doc/. Only the targets whose comment says so do.
+all: netlists benches
 
 netlists: $(NETLISTS)
 
@@ -29,6 +30,23 @@ build/netlist/%.spice: design/%.sch
 	@mkdir -p $(XSCHEM_HOME)/.xschem build/netlist
 	$(XSCHEM) -o build/netlist --netlist_filename $*.spice $<
 	@grep -q '^\*\*\.subckt $* ' $@ || { echo "netlist of $* has no subcircuit header"; rm -f $@; exit 1; }
+
+# Pictures of the leaf schematics for their documents, written into doc/schematics.
+# The canvas follows each drawing's aspect. The title block's absolute path and file
+# date are taken out, so a picture changes only with its drawing.
+SCHEMATIC_SVGS := $(CELLS:%=doc/schematics/%.svg)
+SVG_SIZE_bias_ref := 4400 1500
+SVG_SIZE_supply_decap := 2000 1300
+XSCHEM_SVG := HOME=$(XSCHEM_HOME) xschem -q -x --rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc --tcl 'set undo_type memory; set dark_colorscheme 0'
+
+schematics: $(SCHEMATIC_SVGS)
+
+doc/schematics/%.svg: design/%.sch
+	@mkdir -p $(XSCHEM_HOME)/.xschem build/schematics doc/schematics
+	$(XSCHEM_SVG) -o build/schematics --command 'xschem print svg build/schematics/$*.svg $(or $(SVG_SIZE_$*),2000 1500)' $<
+	@test -s build/schematics/$*.svg || { echo "xschem wrote no picture of $*"; exit 1; }
+	sed -E -e 's|$(CURDIR)/||' -e '/>[0-9]{4}-[0-9]{2}-[0-9]{2} +[0-9]{2}:[0-9]{2}:[0-9]{2}</d' \
+	  -e '1a <!-- written by make schematics from design/$*.sch -->' build/schematics/$*.svg > $@
 
 layout: $(GDS)
 

@@ -4,7 +4,90 @@ K {}
 V {}
 S {}
 E {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -450 0 0 {name=M3
+N -400 -520 -20 -520 {}
+N -20 -520 320 -520 {}
+N 320 -520 750 -520 {}
+N 750 -520 1170 -520 {}
+N 1170 -520 1670 -520 {}
+N 1670 -520 2170 -520 {}
+N 2170 -520 2420 -520 {}
+N 2420 -520 2670 -520 {}
+N 2670 -520 2920 -520 {}
+N 2920 -520 3000 -520 {}
+N -400 160 -20 160 {}
+N -20 160 320 160 {}
+N 320 160 750 160 {}
+N 750 160 920 160 {}
+N 920 160 1170 160 {}
+N 1170 160 1670 160 {}
+N 1670 160 1750 160 {}
+N -20 -520 -20 -470 {}
+N -20 -410 -20 -370 {}
+N -20 -310 -20 -270 {}
+N -20 -270 -20 -230 {}
+N -20 -170 -20 -90 {}
+N -20 -30 -20 10 {}
+N -20 70 -20 160 {}
+N 320 -520 320 -470 {}
+N 320 -410 320 -370 {}
+N 320 -310 320 -260 {}
+N 320 -260 320 -230 {}
+N 320 -170 320 -120 {}
+N 320 -120 320 -90 {}
+N 320 -30 320 160 {}
+N 20 -440 150 -440 {}
+N 150 -440 280 -440 {}
+N 20 -340 150 -340 {}
+N 150 -340 280 -340 {}
+N 150 -440 150 -340 {}
+N 150 -340 150 -270 {}
+N -20 -270 150 -270 {}
+N 20 -200 250 -200 {}
+N 250 -200 280 -200 {}
+N 250 -260 250 -200 {}
+N 250 -260 320 -260 {}
+N 20 -60 250 -60 {}
+N 250 -60 280 -60 {}
+N 250 -120 250 -60 {}
+N 250 -120 320 -120 {}
+N 750 -520 750 -430 {}
+N 750 -370 750 -200 {}
+N 750 -200 750 -90 {}
+N 750 -200 880 -200 {}
+N 750 -30 750 160 {}
+N 920 -170 920 160 {}
+N 920 -230 920 -280 {}
+N 1170 -520 1170 -470 {}
+N 1170 -410 1170 -370 {}
+N 1170 -310 1170 -230 {}
+N 1170 -170 1170 -90 {}
+N 1170 -30 1170 160 {}
+N 1670 -520 1670 -470 {}
+N 1670 -410 1670 -370 {}
+N 1670 -310 1670 -230 {}
+N 1670 -170 1670 -90 {}
+N 1670 -30 1670 160 {}
+N 2170 -520 2170 -470 {}
+N 2170 -410 2170 -100 {}
+N 2170 -100 3150 -100 {}
+N 2420 -520 2420 -470 {}
+N 2420 -410 2420 -160 {}
+N 2420 -160 3150 -160 {}
+N 2670 -520 2670 -470 {}
+N 2670 -410 2670 -220 {}
+N 2670 -220 3150 -220 {}
+N 2920 -520 2920 -470 {}
+N 2920 -410 2920 -280 {}
+N 2920 -280 3150 -280 {}
+C {iopin.sym} 3150 -100 0 0 {name=p1 lab=ib_cg}
+C {iopin.sym} 3150 -160 0 0 {name=p2 lab=ib_cas}
+C {iopin.sym} 3150 -220 0 0 {name=p3 lab=ib_buf}
+C {iopin.sym} 3150 -280 0 0 {name=p4 lab=ib_g3}
+C {iopin.sym} -400 -520 0 1 {name=p5 lab=vdd}
+C {iopin.sym} -400 160 0 1 {name=p6 lab=vss}
+T {Weak-inversion beta multiplier with PMOS outputs for the stage replicas} -380 -680 0 0 0.3 0.3 {}
+T {beta multiplier} -380 -600 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -440 0 1 {name=M3
 l=2u
 w=20u
 ng=2
@@ -12,12 +95,9 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 20 -480 0 1 {name=l1 lab=vdd}
-C {lab_pin.sym} -20 -450 0 0 {name=l2 lab=pg}
-C {lab_pin.sym} 20 -420 0 1 {name=l3 lab=pmid3}
-C {lab_pin.sym} 20 -450 0 1 {name=l4 lab=vdd}
-T {self-cascode top, 2 um long for the 1:1 ratio} 70 -475 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -300 0 0 {name=M3B
+C {lab_pin.sym} -20 -440 0 0 {name=l1 lab=vdd}
+T {self-cascode top, 2 um long for the 1:1 ratio} -380 -480 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -340 0 1 {name=M3B
 l=0.5u
 w=80u
 ng=8
@@ -25,12 +105,9 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 20 -330 0 1 {name=l5 lab=pmid3}
-C {lab_pin.sym} -20 -300 0 0 {name=l6 lab=pg}
-C {lab_pin.sym} 20 -270 0 1 {name=l7 lab=pg}
-C {lab_pin.sym} 20 -300 0 1 {name=l8 lab=vdd}
-T {16x the top W/L, so both tops see equal Vds} 70 -325 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -100 0 0 {name=MC2
+C {lab_pin.sym} -20 -340 0 0 {name=l2 lab=vdd}
+T {16x the top W/L, so both tops see equal Vds} -380 -380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -200 0 1 {name=MC2
 l=1u
 w=700u
 ng=70
@@ -38,12 +115,10 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 20 -130 0 1 {name=l9 lab=pg}
-C {lab_pin.sym} -20 -100 0 0 {name=l10 lab=ncas}
-C {lab_pin.sym} 20 -70 0 1 {name=l11 lab=nd2}
-C {lab_pin.sym} 20 -100 0 1 {name=l12 lab=vss}
-T {3.5x MD: holds nd2 at ng + I R, so M2 sees M1's Vds} 70 -125 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 50 0 0 {name=M2
+C {lab_pin.sym} -20 -200 0 0 {name=l3 lab=vss}
+T {3.5x MD: holds nd2 at ng + I R,
+so M2 sees M1's Vds} -380 -240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -60 0 1 {name=M2
 l=1u
 w=800u
 ng=80
@@ -51,12 +126,9 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 20 20 0 1 {name=l13 lab=nd2}
-C {lab_pin.sym} -20 50 0 0 {name=l14 lab=ng}
-C {lab_pin.sym} 20 80 0 1 {name=l15 lab=src}
-C {lab_pin.sym} 20 50 0 1 {name=l16 lab=vss}
-T {4x M1: n Vt ln 4 across R1} 70 25 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 0 250 0 0 {name=R1
+C {lab_pin.sym} -20 -60 0 0 {name=l4 lab=vss}
+T {4x M1: n Vt ln 4 across R1} -380 -100 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} -20 40 0 0 {name=R1
 w=0.5e-6
 l=125e-6
 model=rsil
@@ -64,11 +136,13 @@ body=vss
 spiceprefix=X
 b=0
 m=1
+value=1.73k
 }
-C {lab_pin.sym} 0 220 0 0 {name=l17 lab=src}
-C {lab_pin.sym} 0 280 0 0 {name=l18 lab=vss}
-T {1.73 kohm, its +3100 ppm/K follows Vt} 70 225 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 750 -450 0 0 {name=M4
+T {1.73 kohm, its +3100 ppm/K follows Vt} -380 20 0 0 0.2 0.2 {}
+C {lab_wire.sym} -20 -390 0 0 {name=l5 lab=pmid3}
+C {lab_wire.sym} -20 -130 0 0 {name=l6 lab=nd2}
+C {lab_wire.sym} -20 -10 0 0 {name=l7 lab=src}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 -440 0 0 {name=M4
 l=2u
 w=20u
 ng=2
@@ -76,12 +150,9 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 770 -480 0 1 {name=l19 lab=vdd}
-C {lab_pin.sym} 730 -450 0 0 {name=l20 lab=pg}
-C {lab_pin.sym} 770 -420 0 1 {name=l21 lab=pmid4}
-C {lab_pin.sym} 770 -450 0 1 {name=l22 lab=vdd}
-T {matches M3} 820 -475 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 750 -300 0 0 {name=M4B
+C {lab_pin.sym} 320 -440 0 1 {name=l8 lab=vdd}
+T {matches M3} 420 -480 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 -340 0 0 {name=M4B
 l=0.5u
 w=80u
 ng=8
@@ -89,12 +160,9 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 770 -330 0 1 {name=l23 lab=pmid4}
-C {lab_pin.sym} 730 -300 0 0 {name=l24 lab=pg}
-C {lab_pin.sym} 770 -270 0 1 {name=l25 lab=ncas}
-C {lab_pin.sym} 770 -300 0 1 {name=l26 lab=vdd}
-T {matches M3B} 820 -325 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 750 -100 0 0 {name=MD
+C {lab_pin.sym} 320 -340 0 1 {name=l9 lab=vdd}
+T {matches M3B} 420 -380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 -200 0 0 {name=MD
 l=1u
 w=200u
 ng=20
@@ -102,12 +170,10 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 770 -130 0 1 {name=l27 lab=ncas}
-C {lab_pin.sym} 730 -100 0 0 {name=l28 lab=ncas}
-C {lab_pin.sym} 770 -70 0 1 {name=l29 lab=ng}
-C {lab_pin.sym} 770 -100 0 1 {name=l30 lab=vss}
-T {as M1, so ncas sits one weak-inversion Vgs above ng} 820 -125 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 750 50 0 0 {name=M1
+C {lab_pin.sym} 320 -200 0 1 {name=l10 lab=vss}
+T {as M1, so ncas sits one
+weak-inversion Vgs above ng} 420 -250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 -60 0 0 {name=M1
 l=1u
 w=200u
 ng=20
@@ -115,22 +181,23 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 770 20 0 1 {name=l31 lab=ng}
-C {lab_pin.sym} 730 50 0 0 {name=l32 lab=ng}
-C {lab_pin.sym} 770 80 0 1 {name=l33 lab=vss}
-C {lab_pin.sym} 770 50 0 1 {name=l34 lab=vss}
-T {weak inversion at 25 uA, 1 um long against DIBL} 820 25 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1500 -450 0 0 {name=CS
+C {lab_pin.sym} 320 -60 0 1 {name=l11 lab=vss}
+T {weak inversion at 25 uA,
+1 um long against DIBL} 420 -110 0 0 0.2 0.2 {}
+C {lab_wire.sym} 320 -390 0 0 {name=l12 lab=pmid4}
+C {lab_wire.sym} 80 -270 0 0 {name=l13 lab=pg}
+C {lab_wire.sym} 100 -200 0 0 {name=l14 lab=ncas}
+C {lab_wire.sym} 100 -60 0 0 {name=l15 lab=ng}
+T {start-up} 700 -600 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cmim.sym} 750 -400 0 0 {name=CS
 model=cap_cmim
 w=10e-6
 l=10e-6
 m=1
 spiceprefix=X
 }
-C {lab_pin.sym} 1500 -480 0 0 {name=l35 lab=vdd}
-C {lab_pin.sym} 1500 -420 0 0 {name=l36 lab=start}
-T {150 fF: the supply ramp lifts start} 1570 -475 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 -250 0 0 {name=MS
+T {150 fF: the supply ramp lifts start} 840 -420 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 -200 0 0 {name=MS
 l=0.5u
 w=2u
 ng=1
@@ -138,12 +205,11 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1520 -280 0 1 {name=l37 lab=pg}
-C {lab_pin.sym} 1480 -250 0 0 {name=l38 lab=start}
-C {lab_pin.sym} 1520 -220 0 1 {name=l39 lab=vss}
-C {lab_pin.sym} 1520 -250 0 1 {name=l40 lab=vss}
-T {start-up, small since it only has to pull pg down} 1570 -275 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 -50 0 0 {name=MK
+C {lab_pin.sym} 920 -200 0 1 {name=l16 lab=vss}
+C {lab_pin.sym} 920 -280 0 1 {name=l17 lab=pg}
+T {start-up, small since it
+only has to pull pg down} 1000 -160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 730 -60 0 0 {name=MK
 l=1u
 w=10u
 ng=1
@@ -151,12 +217,13 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1520 -80 0 1 {name=l41 lab=start}
-C {lab_pin.sym} 1480 -50 0 0 {name=l42 lab=ng}
-C {lab_pin.sym} 1520 -20 0 1 {name=l43 lab=vss}
-C {lab_pin.sym} 1520 -50 0 1 {name=l44 lab=vss}
-T {about 1 uA once ng rises, empties CS in 0.2 us} 1570 -75 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2250 -450 0 0 {name=MPA
+C {lab_pin.sym} 750 -60 0 1 {name=l18 lab=vss}
+C {lab_pin.sym} 710 -60 0 0 {name=l19 lab=ng}
+T {about 1 uA once ng rises,
+empties CS in 0.2 us} 780 20 0 0 0.2 0.2 {}
+C {lab_wire.sym} 820 -200 0 0 {name=l20 lab=start}
+T {mirror references} 1130 -600 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1150 -440 0 0 {name=MPA
 l=0.5u
 w=20u
 ng=2
@@ -164,12 +231,9 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 2270 -480 0 1 {name=l45 lab=vdd}
-C {lab_pin.sym} 2230 -450 0 0 {name=l46 lab=pga}
-C {lab_pin.sym} 2270 -420 0 1 {name=l47 lab=pda}
-C {lab_pin.sym} 2270 -450 0 1 {name=l48 lab=vdd}
-T {unit of MOCG and MOCAS, wide for a low Vdsat} 2320 -475 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2250 -300 0 0 {name=MCA
+C {lab_pin.sym} 1170 -440 0 1 {name=l21 lab=vdd}
+C {lab_pin.sym} 1130 -440 0 0 {name=l22 lab=pga}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1150 -340 0 0 {name=MCA
 l=0.5u
 w=20u
 ng=2
@@ -177,12 +241,9 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 2270 -330 0 1 {name=l49 lab=pda}
-C {lab_pin.sym} 2230 -300 0 0 {name=l50 lab=ng}
-C {lab_pin.sym} 2270 -270 0 1 {name=l51 lab=pga}
-C {lab_pin.sym} 2270 -300 0 1 {name=l52 lab=pda}
-T {sized so pda sits near the cg and cas replicas} 2320 -325 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2250 -100 0 0 {name=MCNA
+C {lab_pin.sym} 1170 -340 0 1 {name=l23 lab=pda}
+C {lab_pin.sym} 1130 -340 0 0 {name=l24 lab=ng}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1150 -200 0 0 {name=MCNA
 l=1u
 w=200u
 ng=20
@@ -190,12 +251,9 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 2270 -130 0 1 {name=l53 lab=pga}
-C {lab_pin.sym} 2230 -100 0 0 {name=l54 lab=ncas}
-C {lab_pin.sym} 2270 -70 0 1 {name=l55 lab=nda}
-C {lab_pin.sym} 2270 -100 0 1 {name=l56 lab=vss}
-T {as MD, so nda sits at ng and MNA sees M1's Vds} 2320 -125 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2250 50 0 0 {name=MNA
+C {lab_pin.sym} 1170 -200 0 1 {name=l25 lab=vss}
+C {lab_pin.sym} 1130 -200 0 0 {name=l26 lab=ncas}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1150 -60 0 0 {name=MNA
 l=1u
 w=200u
 ng=20
@@ -203,12 +261,19 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 2270 20 0 1 {name=l57 lab=nda}
-C {lab_pin.sym} 2230 50 0 0 {name=l58 lab=ng}
-C {lab_pin.sym} 2270 80 0 1 {name=l59 lab=vss}
-C {lab_pin.sym} 2270 50 0 1 {name=l60 lab=vss}
-T {1:1 copy of M1} 2320 25 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3000 -450 0 0 {name=MPB
+C {lab_pin.sym} 1170 -60 0 1 {name=l27 lab=vss}
+C {lab_pin.sym} 1130 -60 0 0 {name=l28 lab=ng}
+C {lab_wire.sym} 1170 -390 0 0 {name=l29 lab=pda}
+C {lab_wire.sym} 1170 -270 0 0 {name=l30 lab=pga}
+C {lab_wire.sym} 1170 -130 0 0 {name=l31 lab=nda}
+T {unit of MOCG and MOCAS,
+wide for a low Vdsat} 1260 -480 0 0 0.2 0.2 {}
+T {sized so pda sits near
+the cg and cas replicas} 1260 -380 0 0 0.2 0.2 {}
+T {as MD, so nda sits at ng
+and MNA sees M1's Vds} 1260 -250 0 0 0.2 0.2 {}
+T {1:1 copy of M1} 1260 -110 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1650 -440 0 0 {name=MPB
 l=0.5u
 w=30u
 ng=3
@@ -216,12 +281,9 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 3020 -480 0 1 {name=l61 lab=vdd}
-C {lab_pin.sym} 2980 -450 0 0 {name=l62 lab=pgb}
-C {lab_pin.sym} 3020 -420 0 1 {name=l63 lab=pdb}
-C {lab_pin.sym} 3020 -450 0 1 {name=l64 lab=vdd}
-T {unit of MOBUF, wide for a low Vdsat} 3070 -475 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3000 -300 0 0 {name=MCB
+C {lab_pin.sym} 1670 -440 0 1 {name=l32 lab=vdd}
+C {lab_pin.sym} 1630 -440 0 0 {name=l33 lab=pgb}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1650 -340 0 0 {name=MCB
 l=0.5u
 w=4u
 ng=1
@@ -229,12 +291,9 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 3020 -330 0 1 {name=l65 lab=pdb}
-C {lab_pin.sym} 2980 -300 0 0 {name=l66 lab=ng}
-C {lab_pin.sym} 3020 -270 0 1 {name=l67 lab=pgb}
-C {lab_pin.sym} 3020 -300 0 1 {name=l68 lab=pdb}
-T {narrow, so pdb sits near the buffer replica (0.9 V)} 3070 -325 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3000 -100 0 0 {name=MCNB
+C {lab_pin.sym} 1670 -340 0 1 {name=l34 lab=pdb}
+C {lab_pin.sym} 1630 -340 0 0 {name=l35 lab=ng}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1650 -200 0 0 {name=MCNB
 l=1u
 w=200u
 ng=20
@@ -242,12 +301,9 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 3020 -130 0 1 {name=l69 lab=pgb}
-C {lab_pin.sym} 2980 -100 0 0 {name=l70 lab=ncas}
-C {lab_pin.sym} 3020 -70 0 1 {name=l71 lab=ndb}
-C {lab_pin.sym} 3020 -100 0 1 {name=l72 lab=vss}
-T {as MD, so ndb sits at ng and MNB sees M1's Vds} 3070 -125 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3000 50 0 0 {name=MNB
+C {lab_pin.sym} 1670 -200 0 1 {name=l36 lab=vss}
+C {lab_pin.sym} 1630 -200 0 0 {name=l37 lab=ncas}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1650 -60 0 0 {name=MNB
 l=1u
 w=200u
 ng=20
@@ -255,12 +311,20 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 3020 20 0 1 {name=l73 lab=ndb}
-C {lab_pin.sym} 2980 50 0 0 {name=l74 lab=ng}
-C {lab_pin.sym} 3020 80 0 1 {name=l75 lab=vss}
-C {lab_pin.sym} 3020 50 0 1 {name=l76 lab=vss}
-T {1:1 copy of M1} 3070 25 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3750 -450 0 0 {name=MOCG
+C {lab_pin.sym} 1670 -60 0 1 {name=l38 lab=vss}
+C {lab_pin.sym} 1630 -60 0 0 {name=l39 lab=ng}
+C {lab_wire.sym} 1670 -390 0 0 {name=l40 lab=pdb}
+C {lab_wire.sym} 1670 -270 0 0 {name=l41 lab=pgb}
+C {lab_wire.sym} 1670 -130 0 0 {name=l42 lab=ndb}
+T {unit of MOBUF,
+wide for a low Vdsat} 1760 -480 0 0 0.2 0.2 {}
+T {narrow, so pdb sits near
+the buffer replica (0.9 V)} 1760 -380 0 0 0.2 0.2 {}
+T {as MD, so ndb sits at ng
+and MNB sees M1's Vds} 1760 -250 0 0 0.2 0.2 {}
+T {1:1 copy of M1} 1760 -110 0 0 0.2 0.2 {}
+T {output mirrors} 2130 -600 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2150 -440 0 0 {name=MOCG
 l=0.5u
 w=130u
 ng=13
@@ -268,12 +332,10 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 3770 -480 0 1 {name=l77 lab=vdd}
-C {lab_pin.sym} 3730 -450 0 0 {name=l78 lab=pga}
-C {lab_pin.sym} 3770 -420 0 1 {name=l79 lab=ib_cg}
-C {lab_pin.sym} 3770 -450 0 1 {name=l80 lab=vdd}
-T {6.5x MPA: 0.16 mA} 3820 -475 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3750 -250 0 0 {name=MOCAS
+C {lab_pin.sym} 2170 -440 0 1 {name=l43 lab=vdd}
+C {lab_pin.sym} 2130 -440 0 0 {name=l44 lab=pga}
+T {6.5x MPA: 0.16 mA} 2190 -390 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -440 0 0 {name=MOCAS
 l=0.5u
 w=320u
 ng=32
@@ -281,12 +343,10 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 3770 -280 0 1 {name=l81 lab=vdd}
-C {lab_pin.sym} 3730 -250 0 0 {name=l82 lab=pga}
-C {lab_pin.sym} 3770 -220 0 1 {name=l83 lab=ib_cas}
-C {lab_pin.sym} 3770 -250 0 1 {name=l84 lab=vdd}
-T {16x MPA: 0.41 mA} 3820 -275 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3750 -50 0 0 {name=MOBUF
+C {lab_pin.sym} 2420 -440 0 1 {name=l45 lab=vdd}
+C {lab_pin.sym} 2380 -440 0 0 {name=l46 lab=pga}
+T {16x MPA: 0.41 mA} 2440 -390 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2650 -440 0 0 {name=MOBUF
 l=0.5u
 w=480u
 ng=48
@@ -294,12 +354,11 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 3770 -80 0 1 {name=l85 lab=vdd}
-C {lab_pin.sym} 3730 -50 0 0 {name=l86 lab=pgb}
-C {lab_pin.sym} 3770 -20 0 1 {name=l87 lab=ib_buf}
-C {lab_pin.sym} 3770 -50 0 1 {name=l88 lab=vdd}
-T {16x MPB: 0.40 mA, wide since its replica leaves 0.18 V} 3820 -75 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3750 150 0 0 {name=MOG3
+C {lab_pin.sym} 2670 -440 0 1 {name=l47 lab=vdd}
+C {lab_pin.sym} 2630 -440 0 0 {name=l48 lab=pgb}
+T {16x MPB: 0.40 mA, wide
+since its replica leaves 0.18 V} 2690 -390 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2900 -440 0 0 {name=MOG3
 l=0.5u
 w=40u
 ng=4
@@ -307,15 +366,9 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 3770 120 0 1 {name=l90 lab=vdd}
-C {lab_pin.sym} 3730 150 0 0 {name=l91 lab=pga}
-C {lab_pin.sym} 3770 180 0 1 {name=l92 lab=ib_g3}
-C {lab_pin.sym} 3770 150 0 1 {name=l93 lab=vdd}
-T {2x MPA: 50 uA for the cascode gate stack. It leaves saturation when the stack reaches vdd} 3820 125 0 0 0.2 0.2 {}
-C {iopin.sym} -300 -400 0 0 {name=p1 lab=ib_cg}
-C {iopin.sym} -300 -380 0 0 {name=p2 lab=ib_cas}
-C {iopin.sym} -300 -360 0 0 {name=p3 lab=ib_buf}
-C {iopin.sym} -300 -340 0 0 {name=p6 lab=ib_g3}
-C {iopin.sym} -300 -320 0 0 {name=p4 lab=vdd}
-C {iopin.sym} -300 -300 0 0 {name=p5 lab=vss}
-T {Weak-inversion beta multiplier with PMOS outputs for the stage replicas} -300 -650 0 0 0.3 0.3 {}
+C {lab_pin.sym} 2920 -440 0 1 {name=l49 lab=vdd}
+C {lab_pin.sym} 2880 -440 0 0 {name=l50 lab=pga}
+T {2x MPA: 50 uA for the cascode
+gate stack. It leaves saturation
+when the stack reaches vdd} 2940 -390 0 0 0.2 0.2 {}
+C {title.sym} -360 360 0 0 {name=l0 author="Limba, bias reference"}

@@ -1,0 +1,33 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -120 -100 120 -100 {}
+L 4 120 -100 120 100 {}
+L 4 120 100 -120 100 {}
+L 4 -120 100 -120 -100 {}
+B 5 -142.5 -42.5 -137.5 -37.5 {name=o2 dir=inout}
+L 7 -140 -40 -120 -40 {}
+T {o2} -115 -46 0 0 0.2 0.2 {}
+B 5 137.5 37.5 142.5 42.5 {name=fs dir=inout}
+L 7 140 40 120 40 {}
+T {fs} 115 34 0 1 0.2 0.2 {}
+B 5 137.5 -42.5 142.5 -37.5 {name=rfout dir=inout}
+L 7 140 -40 120 -40 {}
+T {rfout} 115 -46 0 1 0.2 0.2 {}
+B 5 -142.5 37.5 -137.5 42.5 {name=ib dir=inout}
+L 7 -140 40 -120 40 {}
+T {ib} -115 34 0 0 0.2 0.2 {}
+B 5 -2.5 -122.5 2.5 -117.5 {name=vdd dir=inout}
+L 7 0 -120 0 -100 {}
+T {vdd} 5 -98 0 0 0.2 0.2 {}
+B 5 -2.5 117.5 2.5 122.5 {name=vss dir=inout}
+L 7 0 120 0 100 {}
+T {vss} 5 86 0 0 0.2 0.2 {}
+T {@symname} 0 -10 0 0 0.3 0.3 {hcenter=true}
+T {@name} 80 -120 0 0 0.2 0.2 {}
