@@ -1,4 +1,4 @@
-# bias_ref and supply_decap
+# bias_ref
 
 ## Reference core
 
@@ -8,19 +8,27 @@ The lv NMOS turned out to be very sensitive to its drain voltage in weak inversi
 
 ## Output mirrors
 
-The outputs hang off two PMOS branches. Each is fed by an NMOS copy of M1 (MNA, MNB) with its own cascode (MCNA, MCNB), so the copy sees M1's Vds. MPA is the unit of MOCG (9.5x), MOCAS (14.5x) and MOG3 (2x), and MPB the unit of MOBUF (16x). MOG3 feeds the gate stack of the cascode, and it is meant to leave saturation when that stack reaches vdd.
+The outputs hang off two PMOS branches. Each is fed by an NMOS copy of M1 (MNA, MNB) with its own cascode (MCNA, MCNB), so the copy sees M1's Vds. MPA is the unit of MOCG (6.5x), MOCAS (16x) and MOG3 (2x), and MPB the unit of MOBUF (16x). MOG3 feeds the gate stack of the cascode, and it is meant to leave saturation when that stack reaches vdd.
 
 The buffer replica sits near 0.9 V at both slow corners, which leaves MOBUF less than 0.2 V at 1.08 V. No PMOS of reasonable size is saturated there with margin, so we make the unit work at the output's low Vds instead. MCA and MCB are cascodes with their gates on ng that pin the units' drains (pda, pdb) near the replica voltages, so the unit copies the output's operating point even where the output is close to triode. At typical and fast_cold both sides are saturated and only channel-length modulation is left.
 
 | Port | Typical | Load (the stage's replica) |
 |---|---|---|
-| ib_cg | 0.24 mA | diode-connected sg13_lv_nmos 5/0.13 um, 259 ohm rsil under its source (cg_stage) |
-| ib_cas | 0.36 mA | diode-connected sg13_lv_nmos 6/0.13 um, source at vss (cas_stage) |
-| ib_g3 | 50 uA, less where the stack clamps | M3's gate stack (cas_stage) |
-| ib_buf | 0.40 mA | diode-connected sg13_lv_nmos 4/0.13 um, 180 ohm rsil under its source (sf_buffer) |
+| ib_cg | 0.164 mA | diode-connected sg13_lv_nmos 5/0.13 um, 407 ohm rppd under its source (cg_stage) |
+| ib_cas | 0.407 mA | diode-connected sg13_lv_nmos 9/0.13 um, source at vss (cas_stage) |
+| ib_buf | 0.406 mA | diode-connected sg13_lv_nmos 4/0.13 um, 88 ohm rppd under its source (sf_buffer) |
+| ib_g3 | 35 uA, less where the stack clamps | M3's gate stack (cas_stage) |
 | vdd, vss | | supply |
 
+The currents are from the startup bench at typical with the 100 ns ramp, bias_ref on the schematic, in the full `signoff run signoff/lna.toml`. MOG3 is drawn for 50 uA (2x MPA) and gives 35 uA at typical, because the stack asks for more than vdd allows and MOG3 leaves saturation. At the same ramp it gives 4.5 uA at slow_cold, 15.6 uA at slow_hot and 52.8 uA at fast_cold.
+
 The startup testbench loads the outputs with the three stages themselves, so the replicas it sees are the drawn ones.
+
+## Schematic
+
+![bias_ref schematic](schematics/bias_ref.svg)
+
+The picture is written by `make schematics` from design/bias_ref.sch. The core sits on the left with its two columns facing each other, then the start-up, the two mirror references and the output mirrors. Gates that cross the sheet (ng, ncas, pg, pga, pgb) are joined by labels.
 
 ## Start-up
 
@@ -34,7 +42,7 @@ MS is the one start-up device, and its gate is the net start. Note that M1 and M
 |---|---|---|---|---|
 | M1 | nmos | 200 / 1 | 20 | reference diode |
 | M2 | nmos | 800 / 1 | 80 | 4x M1, source on R1 |
-| R1 | rsil | 0.5 / 125 | | 1.73 kohm at typical |
+| R1 | rsil | 0.5 / 125 | | 1.73 kohm at typical, its +3100 ppm/K follows Vt |
 | MD | nmos | 200 / 1 | 20 | level shift for ncas |
 | MC2 | nmos | 700 / 1 | 70 | cascode of M2 |
 | M3, M4 | pmos | 20 / 2 | 2 | self-cascode tops |
@@ -48,10 +56,10 @@ MS is the one start-up device, and its gate is the net start. Note that M1 and M
 | MCB | pmos | 4 / 0.5 | 1 | sets pdb |
 | MPA | pmos | 20 / 0.5 | 2 | unit for ib_cg and ib_cas |
 | MPB | pmos | 30 / 0.5 | 3 | unit for ib_buf |
-| MOCG | pmos | 190 / 0.5 | 19 | ib_cg |
-| MOCAS | pmos | 290 / 0.5 | 29 | ib_cas |
-| MOG3 | pmos | 40 / 0.5 | 4 | ib_g3 |
-| MOBUF | pmos | 480 / 0.5 | 48 | ib_buf |
+| MOCG | pmos | 130 / 0.5 | 13 | ib_cg, 6.5x MPA |
+| MOCAS | pmos | 320 / 0.5 | 32 | ib_cas, 16x MPA |
+| MOG3 | pmos | 40 / 0.5 | 4 | ib_g3, 2x MPA |
+| MOBUF | pmos | 480 / 0.5 | 48 | ib_buf, 16x MPB |
 
 ## Results
 
@@ -61,9 +69,7 @@ The buffer output is the tight one for headroom. Its replica sits near 0.9 V, wh
 
 R1 with the capacitance on src gives about 1 ns, and there is no other RC in the bias paths.
 
-## supply_decap
-
-Four 58 x 58 um cap_cmim units (20.2 pF) sit in series with R1 (rsil 10 x 5.9 um, 5.0 ohm) between vdd and vss. Behind the 1 nH, 0.1 ohm bond wire this damps the supply resonance near 1.1 GHz to a Q of about 1.4.
+The supply decoupling is described in doc/supply_decap.md.
 
 ## Testbench
 

@@ -4,6 +4,12 @@ The cascode is the second gain stage. Cc couples the stage-1 output x to the gat
 
 M2's bias comes from Mr2, one finger of M2's row, which is diode-connected and fed with 0.41 mA at ib. Rb2 carries that gate voltage to g2, and the 20 to 1 finger ratio sets about 7.6 mA in M2 (18.7 to 1 as built, because Mr2 runs at a higher Vds than M2).
 
+## Schematic
+
+![cas_stage schematic](schematics/cas_stage.svg)
+
+The picture is written by `make schematics` from design/cas_stage.sch. The R= beside each resistor is the kit symbol's nominal for the drawn w and l at typical, for reading only.
+
 ## Cascode gate
 
 M3's gate (ib_g3) comes from a small replica stack fed by MOG3 in bias_ref (about 35 uA at typical). Mr3 is a finger of M3's row at about M3's current density, so its source s3 stands for mid, and Rst and the diode Mb3 under it set the level that the stack asks for. With Rst at about 0.7 kohm the stack regulates at typical and at the fast corners, where the supply has room and M3 needs it. At the slow corners it asks for more than the supply, MOG3 leaves saturation and the gate stays close to vdd, which is the clamp. Cg3 decouples the gate locally. Its bias time constant is about 2 ns by hand (1/gm of Mr3 against Cg3), which was not simulated.
@@ -28,19 +34,28 @@ Note that a stack of two Vgs drops asks for the most at the cold corners, while 
 | M2 | sg13_lv_rf_nmos, rfmode=1 | 5 cells of 36/0.13 um, 4 fingers (20 fingers of 9 um) | gm at 7.6 mA, with fingers wide enough that M2 stays saturated at the trough at slow_cold |
 | M3 | sg13_lv_rf_nmos, rfmode=1 | 8 cells of 48/0.13 um, 12 fingers | low Vgs, so mid stays high with the gate at vdd at the slow corners |
 | Mr2 | sg13_lv_nmos | 9/0.13 um, 1 finger | one finger of M2's row |
-| Rb2 | rppd | 0.5 x 36 um, about 19 kohm | loads x lightly and adds little noise |
+| Rb2 | rppd | 0.5 x 36 um, 18.6 kohm | loads x lightly and adds little noise |
 | Cc | cap_cmim | 31.3 x 31.3 um, 1.47 pF | coupling from x, about ten times M2's Cgs |
-| Rd3 | rppd | 10 x 0.6 um, about 21 ohm | shunt-peaking resistance, with a DC drop of about 0.15 V |
+| Rd3 | rppd | 10 x 0.6 um, 22.6 ohm | shunt-peaking resistance, with a DC drop of about 0.15 V (the schematic's note says about 21 ohm) |
 | Ld (outside) | ind_q10 | 1.15 nH | peaking coil |
 | Mr3 | sg13_lv_nmos | 3/0.13 um, 1 finger | M3's current density at the stack current |
-| Rst | rppd | 0.5 x 1 um, about 0.7 kohm | sets how far mid sits above Mb3's Vgs where the stack regulates |
+| Rst | rppd | 0.5 x 1 um, 654 ohm | sets how far mid sits above Mb3's Vgs where the stack regulates |
 | Mb3 | sg13_lv_nmos | 4/0.13 um, 1 finger | base level of the stack |
 | Cg3 | cap_cmim | 25 x 25 um, 0.94 pF | M3's gate decoupling |
 | Cvdd | cap_cmim | 25 x 25 um, 0.94 pF | local supply decoupling |
 
 ## Results
 
-Figures from the full `signoff run signoff/lna.toml` on the extracted core (doc/corners.md). The margins are the least Vds - Vdsat over the kept cycles of the -21 dBm tone, with Vdsat from the compression bench's probe devices.
+The cell's own row holds the voltage gain from x to o2 at 6 GHz, with L2 on x, Ld and the follower as loads (tb/cas_stage.spice). From `signoff run signoff/cas_stage.toml -j 2` on the extracted cell, which ended SIGNOFF PASS with DRC clean and LVS matched:
+
+| Corner | o2 gain at 6 GHz (dB) |
+|---|---|
+| typical | 12.04 |
+| slow_cold | 12.97 |
+| slow_hot | 11.45 |
+| fast_cold | 12.43 |
+
+The limit is 2 dB. The compression figures below come from the full `signoff run signoff/lna.toml` on the extracted core (doc/corners.md). The margins are the least Vds - Vdsat over the kept cycles of the -21 dBm tone, with Vdsat from the compression bench's probe devices.
 
 | Corner | compression (dB) | margin M1 (V) | margin M2 (V) | margin M3 (V) | margin follower (V) |
 |---|---|---|---|---|---|

@@ -8,4 +8,4 @@ The follower's bulk is at vss, so gmb (about 6 mS) works against gm (about 45 mS
 
 ## Fix
 
-The gain was made up before the follower. M2 runs at 7 mA instead of 4 mA, and Cc is ten times M2's Cgs, so the coupling divider costs under 1 dB instead of the planned 6 dB. S21 at 6 GHz is 13.6 dB at typical (sparam bench, schematic).
+The gain was made up before the follower. M2's current went from 4 mA to 7 mA, and Cc became ten times M2's Cgs, so the coupling divider costs under 1 dB instead of the planned 6 dB. That circuit gave S21 of 13.6 dB at 6 GHz at typical (sparam bench, schematic). In the frozen design M2 carries 7.6 mA at typical (currents bench, full run on the extracted core), and S21 at 6 GHz is 14.4 dB at typical on the schematic (budget bench, `make budget`) and 16.3 dB on the extracted core (curves bench, `make plots`).

@@ -8,4 +8,4 @@ With rfmode=1 the kit's model adds a gate resistance of about 40 ohm to each ins
 
 ## Fix
 
-M1 is ten RF cells of two 5 um fingers in parallel (m=10), so the fixed resistance is shared ten ways. The same cut was made on M2 (five cells of four fingers). In the same scratch deck NF at 5.6 GHz fell by about 1.5 dB. In the project's budget bench the gate resistance now contributes about 0.1 to F (see doc/budget.rst). The drawn core must keep these cells and rfmode=1, so that the extracted netlist does not lose the gate resistance.
+M1 is ten RF cells of two 5 um fingers in parallel (m=10), so the fixed resistance is shared ten ways. The same cut was made on M2 (five cells of four fingers). In the same scratch deck NF at 5.6 GHz fell by about 1.5 dB. In the project's budget bench the gate resistance now contributes 0.09 to 0.11 to F at typical and 0.11 to 0.13 at slow_hot (budget bench on the schematic, doc/budget.rst). The drawn core must keep these cells and rfmode=1, so that the extracted netlist does not lose the gate resistance.

@@ -4,7 +4,7 @@ The first S-parameter bench read S11 0.5 dB worse and S21 0.1 dB lower than the 
 
 ## Cause
 
-An ngspice port source is its DC value (0 V) behind z0 at the operating point. rfin is DC-coupled and sits on the drop across Ls (about 60 mV), so the port pulled 1.2 mA out of the input and moved M1's bias.
+An ngspice port source is its DC value (0 V) behind z0 at the operating point. rfin is DC-coupled and sits on the drop across Ls, so the port pulled current out of the input and moved M1's bias. In the circuit of that time the drop was about 60 mV and the port took 1.2 mA. With the frozen design the drop is about 84 mV at typical (3.27 mA in Ls's 26 ohm, currents bench in the full `signoff run signoff/lna.toml` on the extracted core).
 
 ## Fix
 

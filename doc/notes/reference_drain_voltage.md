@@ -8,4 +8,4 @@ In weak inversion the sg13_lv_nmos current depends strongly on its drain voltage
 
 ## Fix
 
-MD lifts the cascode bias one weak-inversion Vgs above ng, MC2 cascodes M2 so that it sees M1's Vds, and the PMOS mirror is a self-cascode (M3 over M3B, M4 over M4B). The devices are 1 um long against DIBL. The output currents now stay at 0.84 to 1.22 times typical over the corners (startup bench, schematic).
+MD lifts the cascode bias one weak-inversion Vgs above ng, MC2 cascodes M2 so that it sees M1's Vds, and the PMOS mirror is a self-cascode (M3 over M3B, M4 over M4B). The devices are 1 um long against DIBL. The output currents ib_cg, ib_cas and ib_buf now stay at 0.85 to 1.21 times typical over the four corners (startup bench with the 100 ns ramp, bias_ref on the schematic, full `signoff run signoff/lna.toml`). ib_g3 is left out, since it is meant to collapse where the cascode gate stack clamps.

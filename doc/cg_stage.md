@@ -1,0 +1,51 @@
+# cg_stage
+
+The input stage is a common-gate amplifier. rfin drives the source of M1 directly, and its DC current returns to vss through the choke Ls outside the cell, so rfin sits at the choke's drop (about 84 mV at typical: 3.27 mA in Ls's 26 ohm, currents bench in the full `signoff run signoff/lna.toml` on the extracted core). The gate g1 is held at AC ground by Cg1, and the input resistance is about 1/(gm + gmb) of M1, which sets the 50 ohm match.
+
+The drain load is the pair of coils L1 (d1 to x) and L2 (x to vdd), both outside the cell, with Rd1 across L1 and Rd2 across L2. Only the coils carry DC, so M1 keeps its drain voltage. At the low resonance L1 is close to a short and L2 resonates with the capacitance at x, damped by Rd2. At the high resonance L2 is open, and M1's drain capacitance, L1 and the capacitance at x form a pi network, trimmed by Rd1. Between the two the load dips, which is why the stage gain is lowest near 6 GHz and the cascode after it is peaked.
+
+M1's bias comes from Mr1, one finger of M1's row, which is diode-connected and fed with about 0.16 mA at ib by bias_ref. Rr1 under Mr1 stands for Ls's DC resistance, so the mirror sees the same source drop as M1, and Rg1 carries the gate voltage to g1. The 20 to 1 finger ratio sets 3.3 mA in M1.
+
+## Schematic
+
+![cg_stage schematic](schematics/cg_stage.svg)
+
+The picture is written by `make schematics` from design/cg_stage.sch. The R= beside each resistor is the kit symbol's nominal for the drawn w and l at typical, shown for reading only (the netlist passes w and l), and tests/netlists.test holds it to the kit's formula.
+
+## Ports
+
+| Port | Connects to |
+|---|---|
+| rfin | input pad, Ls to vss outside the cell |
+| d1 | M1's drain, L1 to x outside the cell |
+| x | stage output, L2 to vdd outside the cell, into cas_stage |
+| ib | about 0.16 mA sourced by bias_ref (ib_cg) |
+| vdd, vss | supply |
+
+## Devices
+
+| Device | Kind | Size or value | Why |
+|---|---|---|---|
+| M1 | sg13_lv_rf_nmos, rfmode=1 | 10 cells of 10/0.13 um, 2 fingers each (20 fingers of 5 um) | gm near 29 mS at 3.3 mA. Each cell carries the kit's fixed gate resistance, so ten cells share it ten ways (doc/notes/gate_resistance.md) |
+| Mr1 | sg13_lv_nmos | 5/0.13 um, 1 finger | one finger of M1's row, 0.16 mA sets 3.3 mA |
+| Rr1 | rppd | 0.5 x 0.52 um, 407 ohm | 20 times Ls's 26 ohm less 22%, which offsets the replica's lower Vds. At its shortest a third is contact resistance, so it is nearly flat over temperature like the coil (doc/notes/replica_tracking.md) |
+| Rg1 | rppd | 0.5 x 0.7 um, 500 ohm | keeps the gate bias RC near 2.5 ns |
+| Cg1 | cap_cmim | 58 x 58 um, 5.06 pF | 10 ohm of gate reactance at 3.1 GHz |
+| Rd1 | rppd | 1 x 37.5 um, 9.76 kohm | across L1, only trims the upper resonance, since heavier damping costs NF at 10.6 GHz |
+| Rd2 | rppd | 2 x 2.33 um, 337 ohm | across L2, holds the load near rds at the lower resonance |
+| Ls, L1, L2 (outside) | ind_q10 | 14.2, 2.83 and 7.05 nH | input choke and the two-resonance load, set in design/lna.spice |
+
+The cell is drawn in layout/core.tcl together with cas_stage (doc/layout.md).
+
+## Results
+
+The cell's own row holds the voltage gain from the available input voltage to x at 6 GHz, with the coils and the drawn cascode as loads (tb/cg_stage.spice). From `signoff run signoff/cg_stage.toml -j 2` on the extracted cell, which ended SIGNOFF PASS with DRC clean and LVS matched:
+
+| Corner | x gain at 6 GHz (dB) |
+|---|---|
+| typical | 9.52 |
+| slow_cold | 9.54 |
+| slow_hot | 9.43 |
+| fast_cold | 9.50 |
+
+The limit is 7 dB. The stage's share of noise and gain at 3.1, 6 and 10.6 GHz is in doc/budget.rst (schematic), and M1's current and gm at every corner in doc/currents.md.
