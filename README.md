@@ -58,7 +58,7 @@ From `signoff run signoff/lna.toml` (verdict SIGNOFF OPEN). "extracted core" mea
 
 These figures hold for the specification's coil (ind_q10, Q of 10 and no winding capacitance) and ports (50 ohm, 100 fF on rfout, nothing on rfin). The datasheet (doc/datasheet.md) is what an integrator reads: ports, operating conditions, the assumptions behind each figure, the input network that we recommend between pad and rfin, and how to use the Verilog-A model and the Touchstone files. doc/corners.md gives every row at every corner from the same run. The crossings of the ranges are in doc/crossings.md (extracted core) and doc/crossings_schematic.md, the chip around the amplifier in doc/sensitivity.md, the stage currents in doc/currents.md, the input P1dB in doc/p1db.md and the planted faults in doc/faults.md. Rows and items still unmet stand in signoff/pending.
 
-Each leaf cell has its own document (doc/cg_stage.md, doc/cas_stage.md, doc/sf_buffer.md, doc/bias_ref.md, doc/supply_decap.md), doc/model.md describes the model, doc/budget.rst gives the node gains and noise shares at typical and slow_hot, doc/layout.md the drawn core and doc/design_review.rst the review findings with their fixes.
+Each leaf cell has a document with its schematic, ports and devices (doc/cg_stage.md, doc/cas_stage.md, doc/sf_buffer.md, doc/bias_ref.md and doc/supply_decap.md). doc/model.md describes the model, doc/budget.rst gives the node gains and noise shares at typical and slow_hot, doc/layout.md the drawn core and doc/design_review.rst the review findings with their fixes.
 
 ## Building and testing
 
@@ -66,6 +66,7 @@ Each leaf cell has its own document (doc/cg_stage.md, doc/cas_stage.md, doc/sf_b
 make         # netlists from xschem, then every bench at typical
 make test    # Tcl tests of the benches' measurements, then signoff run on each configuration
 make budget datasheet plots   # regenerate doc/budget.rst, doc/corners.md (after make test) and doc/plots (needs gnuplot)
+make schematics              # pictures of the leaf schematics in doc/schematics, from xschem
 make layout layout_plots      # the drawn core into build/gds, and its pictures in doc/plots
 make crossings crossings_schematic sensitivity p1db currents   # runs outside CI, each with its record in doc/
 ```
