@@ -3,7 +3,7 @@
 SHELL := /bin/bash
 PYTHON_EXE ?= python3
 CELLS := cg_stage cas_stage sf_buffer bias_ref supply_decap
-BENCHES := sparam noise compression function startup ringing
+BENCHES := sparam noise compression function startup ringing model
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= typical
 
@@ -19,9 +19,9 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/
 GDS := $(DRAWN:%=build/gds/%.gds)
 LAYOUT_PLOTS := $(DRAWN:%=doc/plots/%.png)
 
-.PHONY: all netlists layout layout_plots extract benches budget datasheet plots p1db currents crossings crossings_schematic sensitivity test unit signoff clean
+.PHONY: all netlists layout layout_plots extract model benches budget datasheet plots p1db currents crossings crossings_schematic sensitivity test unit signoff clean
 
-all: netlists benches budget
+all: netlists model benches budget
 
 netlists: $(NETLISTS)
 
@@ -46,13 +46,20 @@ layout_plots: $(LAYOUT_PLOTS)
 doc/plots/%.png: build/gds/%.gds layout/snapshot.py
 	klayout -zz -rd gds=$< -rd png=$@ -rd lyp=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp -r layout/snapshot.py
 
+# Verilog-A model, outside build/signoff because every signoff run empties that folder
+model: build/model/lna.osdi
+
+build/model/lna.osdi: model/lna.va
+	@mkdir -p build/model
+	openvaf $< -o $@
+
 # extracted netlists of the drawn cells, read by tests/layout.test
 extract: netlists layout
 	signoff extract signoff/cg_stage.toml cg_stage > build/extract.cg_stage.log 2>&1 || { tail -n 20 build/extract.cg_stage.log; exit 1; }
 	signoff extract signoff/cas_stage.toml cas_stage > build/extract.cas_stage.log 2>&1 || { tail -n 20 build/extract.cas_stage.log; exit 1; }
 
 # one bench at one corner each; a missed row is printed, a bench that prints no figure stops the build
-benches: netlists layout
+benches: netlists layout model
 	@mkdir -p build/benches
 	@for bench in $(BENCHES); do \
 	  log=build/benches/$$bench.$(CORNER).log; \
@@ -139,10 +146,10 @@ sensitivity: netlists layout
 	done
 	tclsh scripts/record.tcl sensitivity build/sensitivity > doc/sensitivity.md
 
-unit: extract
+unit: extract model
 	tclsh tests/all.tcl
 
-signoff: netlists layout
+signoff: netlists layout model
 	@status=0; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config 2>&1 | tee build/signoff.$$(basename $$config .toml).log; \

@@ -34,7 +34,8 @@ Each row's worst figure over the four corners of the specification, from one ful
 | start-up under mismatch (20 samples) | 2 us or less | 0.27 us | slow_cold | schematic (bias_ref), startup |
 | S11 under mismatch (10 samples) | -8 dB or less | -10.25 dB | typical | extracted, sparam |
 | idle ringing after a kick at o2 | 1% or less | 7.5e-6 | fast_cold | extracted, ringing |
-| model S21 error at 6 GHz | 1 dB or less | not built | | model |
+| model S21 error at 6 GHz | 1 dB or less | 0.020 dB | fast_cold | extracted, model (signoff sim at each corner, doc/model.md) |
+| IIP3 at 6 GHz (stretch) | -8 dBm or more | -6.10 dBm | slow_cold | model fitted to the extracted core (signoff sim, doc/model.md) |
 
 The project's own rows from the same run:
 
@@ -50,7 +51,7 @@ The project's own rows from the same run:
 
 These figures hold for the specification's coil (ind_q10 with no winding capacitance) and ports (50 ohm, 100 fF on rfout, nothing on rfin). doc/sensitivity.md repeats sparam and noise with every coil self-resonant at 25 GHz and with 100 fF of pad on rfin, and NF at slow_hot misses there. The crossings of the ranges are in doc/crossings.md (extracted core) and doc/crossings_schematic.md, the stage currents in doc/currents.md and the input P1dB in doc/p1db.md. Rows and items still unmet stand in signoff/pending.
 
-The datasheet (doc/datasheet.md) explains the design, doc/budget.rst gives the node gains and noise shares at typical and slow_hot, doc/layout.md the drawn core and doc/design_review.rst the review findings with their fixes.
+The datasheet (doc/datasheet.md) explains the design, doc/model.md the Verilog-A model and its fit, doc/budget.rst gives the node gains and noise shares at typical and slow_hot, doc/layout.md the drawn core and doc/design_review.rst the review findings with their fixes.
 
 ## Building and testing
 
@@ -62,6 +63,6 @@ make layout layout_plots      # the drawn core into build/gds, and its pictures 
 make crossings crossings_schematic sensitivity p1db currents   # runs outside CI, each with its record in doc/
 ```
 
-`make test` is what CI runs (.ci/run). It needs ngspice 45, xschem, Magic, Netgen, KLayout with $PYTHON_EXE (the Python that has the klayout module), tclsh with tcllib, and the IHP SG13G2 kit under $PDK_ROOT.
+`make test` is what CI runs (.ci/run). It needs ngspice 45, xschem, Magic, Netgen, KLayout with $PYTHON_EXE (the Python that has the klayout module), OpenVAF, tclsh with tcllib, and the IHP SG13G2 kit under $PDK_ROOT.
 
 The project's sign-off is `signoff`, a tool that the project needs and does not contain. `signoff run signoff/lna.toml` simulates every bench at the four corners of signoff/lna.limits.toml, with the mismatch runs, and holds each figure to the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.

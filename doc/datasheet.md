@@ -73,4 +73,4 @@ Rollett K stays above 3.9 and abs(Delta) below 0.58 from 0.1 to 30 GHz at every 
 
 ## Not yet done
 
-The Verilog-A model and its agreement row, and the two planted faults in circuits, are not built yet. They stand in signoff/pending with the crossing and sensitivity misses.
+The two planted faults in circuits are not built yet. They stand in signoff/pending with the crossing and sensitivity misses. The Verilog-A model is described in doc/model.md, with its S21 error and IIP3 at each corner from the model bench.
