@@ -17,10 +17,11 @@ module lna_model(rfin, rfout);
     (*type="instance"*) parameter real f_norm = 6e9 from (0:inf);
     (*type="instance"*) parameter real gain = -4.855784227;
     (*type="instance"*) parameter real c3 = 43.29563818;
-    // input noise vn^2 = vn_c0 + vn_c2 x^2 + vn_c4 x^4 in V^2/Hz, x = f/f_norm
-    (*type="instance"*) parameter real vn_c0 = 2.119455531e-19 from [0:inf);
-    (*type="instance"*) parameter real vn_c2 = 0 from [0:inf);
+    // input noise vn^2 = vn_cm2 x^-2 + vn_c0 + vn_c2 x^2 + vn_c4 x^4 in V^2/Hz, x = f/f_norm
+    (*type="instance"*) parameter real vn_c0 = 1.990227153e-19 from [0:inf);
+    (*type="instance"*) parameter real vn_c2 = 1.243870279e-21 from [0:inf);
     (*type="instance"*) parameter real vn_c4 = 0 from [0:inf);
+    (*type="instance"*) parameter real vn_cm2 = 1.056705462e-20 from [0:inf);
 
     // biquads (b2 p^2 + b1 p + b0)/(p^2 + a1 p + a0), p = s/(2 pi f_norm)
     (*type="instance"*) parameter real a0_1 = 0.01890674347;
@@ -58,6 +59,7 @@ module lna_model(rfin, rfout);
         I(sense) <+ white_noise(vn_c0, "vn_white");
         I(sense) <+ flicker_noise(vn_c2/(f_norm*f_norm), -2, "vn_f2");
         I(sense) <+ flicker_noise(vn_c4/(f_norm*f_norm*f_norm*f_norm), -4, "vn_f4");
+        I(sense) <+ flicker_noise(vn_cm2*f_norm*f_norm, 2, "vn_fm2");
 
         // cubic ahead of the filter
         v = V(sense);

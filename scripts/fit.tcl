@@ -391,9 +391,11 @@ proc fit::biquad_response {model frequency} {
     return $value
 }
 
-# Input noise: vn^2 = c0 + c2 x^2 + c4 x^4 in V^2/Hz, x = f/f_norm, from NF in
-# dB with a noiseless source of r_source. Every subset of the three terms is
-# solved, and the best fit with no negative term is kept.
+# Input noise: vn^2 = cm2 x^-2 + c0 + c2 x^2 + c4 x^4 in V^2/Hz, x = f/f_norm,
+# from NF in dB with a noiseless source of r_source. Every subset of the four
+# terms is solved, and the best fit with no negative term is kept. Smaller
+# subsets go first and keep their place unless a larger one fits clearly
+# better, so a round-off gain never adds a term of 1e-35.
 proc fit::noise {frequencies nf_db args} {
     variable defaults
     variable boltzmann
@@ -415,13 +417,27 @@ proc fit::noise {frequencies nf_db args} {
         }
         set density [expr {$excess*$boltzmann*$t0*$r_source}]
         set x [expr {$f/$f_norm}]
-        lappend rows [list [expr {1.0/$density}] [expr {$x**2/$density}] [expr {$x**4/$density}]]
+        lappend rows [list [expr {1.0/$density}] [expr {$x**2/$density}] [expr {$x**4/$density}] \
+            [expr {$x**-2/$density}]]
         lappend targets 1.0
     }
 
     set best {}
     set best_residual Inf
-    foreach subset {{0} {1} {2} {0 1} {0 2} {1 2} {0 1 2}} {
+    set subsets {}
+    for {set mask 1} {$mask < 16} {incr mask} {
+        set subset {}
+        foreach index {0 1 2 3} {
+            if {$mask & (1 << $index)} {
+                lappend subset $index
+            }
+        }
+        lappend subsets $subset
+    }
+    foreach subset [lsort -command {apply {{a b} {expr {[llength $a] - [llength $b]}}}} $subsets] {
+        if {[llength $subset] > [llength $frequencies]} {
+            continue
+        }
         set reduced {}
         foreach row $rows {
             set new {}
@@ -431,7 +447,7 @@ proc fit::noise {frequencies nf_db args} {
             lappend reduced $new
         }
         set solution [solve $reduced $targets]
-        set coefficients {0.0 0.0 0.0}
+        set coefficients {0.0 0.0 0.0 0.0}
         foreach index $subset value $solution {
             lset coefficients $index $value
         }
@@ -446,13 +462,13 @@ proc fit::noise {frequencies nf_db args} {
             }
             set residual [expr {$residual + ($sum - $target)**2}]
         }
-        if {$residual < $best_residual} {
+        if {$residual < $best_residual - 1e-12} {
             set best_residual $residual
             set best $coefficients
         }
     }
-    lassign $best c0 c2 c4
-    return [dict create vn_c0 $c0 vn_c2 $c2 vn_c4 $c4]
+    lassign $best c0 c2 c4 cm2
+    return [dict create vn_c0 $c0 vn_c2 $c2 vn_c4 $c4 vn_cm2 $cm2]
 }
 
 proc fit::noise_figure {noise frequency args} {
@@ -462,6 +478,9 @@ proc fit::noise_figure {noise frequency args} {
     set options [dict merge $defaults $args]
     set x [expr {$frequency/[dict get $options f_norm]}]
     set density [expr {[dict get $noise vn_c0] + [dict get $noise vn_c2]*$x**2 + [dict get $noise vn_c4]*$x**4}]
+    if {[dict exists $noise vn_cm2]} {
+        set density [expr {$density + [dict get $noise vn_cm2]*$x**-2}]
+    }
     expr {10*log10(1 + $density/($boltzmann*$t0*[dict get $options r_source]))}
 }
 

@@ -90,7 +90,7 @@ test rational-garbled {a sample that is not complex fails} -body {
 
 # noise
 
-proc noise_samples {c0 c2 c4} {
+proc noise_samples {c0 c2 c4 {cm2 0}} {
     global kt0_50
     set frequencies {}
     set nf_db {}
@@ -98,7 +98,7 @@ proc noise_samples {c0 c2 c4} {
         set f [expr {3.1e9 + $i*0.1e9}]
         set x [expr {$f/6e9}]
         lappend frequencies $f
-        lappend nf_db [expr {10*log10(1 + ($c0 + $c2*$x**2 + $c4*$x**4)/$kt0_50)}]
+        lappend nf_db [expr {10*log10(1 + ($cm2*$x**-2 + $c0 + $c2*$x**2 + $c4*$x**4)/$kt0_50)}]
     }
     return [list $frequencies $nf_db]
 }
@@ -110,6 +110,14 @@ test noise-known {c0, c2 and c4 are recovered} -body {
         [near [dict get $noise vn_c4] 1e-20 1e-26] \
         [near [fit::noise_figure $noise 6e9] [expr {10*log10(1 + 2.6e-19/$kt0_50)}] 1e-6]
 } -result {1 1 1 1}
+
+test noise-low-end {an NF that is highest at 3.1 GHz is recovered with the x^-2 term} -body {
+    lassign [noise_samples 1.5e-19 0 2e-20 6e-20] frequencies nf_db
+    set noise [fit::noise $frequencies $nf_db]
+    list [near [dict get $noise vn_cm2] 6e-20 6e-26] [near [dict get $noise vn_c0] 1.5e-19 1.5e-25] \
+        [dict get $noise vn_c2] [near [dict get $noise vn_c4] 2e-20 2e-26] \
+        [near [fit::noise_figure $noise 3.1e9] [lindex $nf_db 0] 1e-6]
+} -result {1 1 0.0 1 1}
 
 test noise-flat {a flat NF of 3.01 dB is c0 = k T0 50 alone} -body {
     lassign [noise_samples $kt0_50 0 0] frequencies nf_db
@@ -299,7 +307,7 @@ foreach k {1 2 3 4} {
 }
 
 test va-flat {gain 4 is S21 of 12.04 dB, vn^2 = k T0 50 is NF of 3.01 dB} -constraints tools -body {
-    set parameters "gain=4 r_out=50 c3=0 vn_c0=$kt0_50 vn_c2=0 vn_c4=0$identity"
+    set parameters "gain=4 r_out=50 c3=0 vn_c0=$kt0_50 vn_c2=0 vn_c4=0 vn_cm2=0$identity"
     set sparam [model_run $parameters $port_jig {
 sp lin 3 5e9 7e9
 let s21_db = db(S_2_1[1])
@@ -314,6 +322,18 @@ echo "nf_db = $&nf_db"}]
     concat [bench::compare $sparam {s21_db 12.0412 0.001}] [bench::compare $noise {nf_db 3.0103 0.001}] \
         [expr {[dict get $sparam s11_db] < -40}]
 } -result 1
+
+test va-noise-shape {vn^2 = k T0 50 (f_norm/f)^2 is NF of 3.01 dB at 6 GHz and 6.99 dB at 3 GHz} -constraints tools -body {
+    set parameters "gain=4 r_out=50 c3=0 vn_c0=0 vn_c2=0 vn_c4=0 vn_cm2=$kt0_50$identity"
+    set noise [model_run $parameters $noise_jig {
+noise v(rfout) vin lin 3 3e9 6e9
+setplot noise1
+let nf_low_db = 10*log10(1 + inoise_spectrum[0]^2/(4*1.380649e-23*290*50))
+let nf_norm_db = 10*log10(1 + inoise_spectrum[2]^2/(4*1.380649e-23*290*50))
+echo "nf_low_db = $&nf_low_db"
+echo "nf_norm_db = $&nf_norm_db"}]
+    bench::compare $noise {nf_low_db 6.9897 0.001 nf_norm_db 3.0103 0.001}
+} -result {}
 
 test va-biquad {the first biquad gives the fitted response in magnitude and phase} -constraints tools -body {
     lassign [known_samples] frequencies values

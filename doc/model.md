@@ -10,7 +10,7 @@ rfin -- r_in to ground
 
 with p = s/(2 pi f_norm). Every state is a ddt() node, so ac, .noise, .sp and tran all see the same filter. A small reverse conductance (g_reverse) feeds rfout back into rfin so that S12 is not zero and Rollett's K stays finite on the model.
 
-The noise is vn^2 = vn_c0 + vn_c2 x^2 + vn_c4 x^4 in V^2/Hz with x = f/f_norm, made from white_noise and flicker_noise with negative exponents. A ddt()-filtered noise node would be wrong in .noise, which is why the shape is a polynomial. On a noiseless 50 ohm source the model's noise factor is F = 1 + vn^2/(k T0 50), because vn sits at the input node and the source EMF sees it doubled.
+The noise is vn^2 = vn_cm2 x^-2 + vn_c0 + vn_c2 x^2 + vn_c4 x^4 in V^2/Hz with x = f/f_norm, made from white_noise and three flicker_noise terms (exponents 2, -2 and -4). The x^-2 term lets NF fall from 3.1 GHz before it rises again, as the circuit's does. A ddt()-filtered noise node would be wrong in .noise, which is why the shape is a polynomial. On a noiseless 50 ohm source the model's noise factor is F = 1 + vn^2/(k T0 50), because vn sits at the input node and the source EMF sees it doubled.
 
 The cubic acts on the input voltage, not on the EMF. For y = x - c3 x^3 the input IIP3 amplitude is A^2 = 4/(3 c3), and P_IIP3 = A^2/(2 * 50 ohm).
 
@@ -31,7 +31,7 @@ Every parameter is an instance parameter. The defaults are the fit at typical on
 | f_norm | 6e9 | Hz | frequency that normalises p and x |
 | gain | -4.856 | | overall gain of the filter |
 | c3 | 43.30 | 1/V^2 | a3/a1 of the cubic on the input voltage |
-| vn_c0, vn_c2, vn_c4 | 2.12e-19, 0, 0 | V^2/Hz | input noise polynomial |
+| vn_c0, vn_c2, vn_c4, vn_cm2 | 1.99e-19, 1.24e-21, 0, 1.06e-20 | V^2/Hz | input noise terms |
 | a0_k, a1_k | fitted | | biquad k's denominator p^2 + a1 p + a0 (k = 1 to 4) |
 | b0_k, b1_k, b2_k | fitted | | biquad k's numerator b2 p^2 + b1 p + b0, unit gain at f_norm |
 
@@ -42,7 +42,7 @@ A biquad with every coefficient at 1 passes its input unchanged.
 The fit is scripts/fit.tcl (tcllib math::linearalgebra), called by the model bench at every corner from the circuit's own runs in the jigs of the sparam, noise and compression benches:
 
 - S21 and S22 from .sp, 0.5 to 15 GHz in 100 MHz steps. r_out comes from S22 at 6 GHz, with the 100 fF load removed. S21 is divided by the jig's output divider, 2 Z_L/(Z_L + r_out) with Z_L = 50 ohm || 100 fF, and fitted by Sanathanan-Koerner iterations as eight poles over eight zeros in p. Unstable poles are mirrored into the left half plane and the numerator is fitted again. Poles and zeros are then grouped into biquads, the slowest zeros with the slowest poles, each scaled to unit gain at f_norm.
-- NF from .noise, 3.1 to 10.6 GHz, turned into vn^2 and fitted by least squares relative to each point. Each subset of the three terms is solved and the best fit with no negative term is kept.
+- NF from .noise, 3.1 to 10.6 GHz, turned into vn^2 and fitted by least squares relative to each point. Each subset of the four terms is solved, smallest first, and the best fit with no negative term is kept.
 - The fundamental at rfout from the compression transient at -27, -21 and -17 dBm (48 settling and 12 kept cycles at 6 GHz). With A the model's input amplitude (half the EMF), out/A = a1 - (3/4) a3 A^2 is fitted for a1 and a3, and c3 = a3/a1.
 
 The circuit's NF is highest at 3.1 GHz at the corners we ran (3.50 dB against 3.11 dB at 10.6 GHz at typical), which a polynomial with no negative term cannot follow. The fit then settles on vn_c0 alone (with a small vn_c4 at slow_hot), and the NF error, up to 0.39 dB, is the model's largest.
