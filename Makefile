@@ -94,11 +94,15 @@ budget: netlists
 	  tclsh scripts/budget.tcl build/signoff/lna.sim.budget/spec/budget/slow_hot/run.log slow_hot; } > build/benches/budget.rst
 	mv build/benches/budget.rst doc/budget.rst
 
-# datasheet plots at typical; needs gnuplot with the pngcairo terminal
-plots: netlists layout
+# datasheet plots at typical into doc/plots; needs gnuplot with the pngcairo terminal,
+# and the p1db bench's run from make p1db for the transistor points of pout.png
+plots: netlists layout model
 	@mkdir -p build/benches
 	signoff sim signoff/lna.toml curves --corner typical > build/benches/curves.typical.log 2>&1
 	tclsh scripts/plots.tcl build/signoff/lna.sim.curves/spec/curves/typical doc/plots build/benches/curves.typical.log
+	signoff sim signoff/lna.toml model --corner typical --samples 0 --out build/benches/model.typical > build/benches/model.typical.log 2>&1
+	tclsh scripts/pout.tcl build/benches/p1db.log build/signoff/lna.sim.p1db/spec/p1db/typical/run.log \
+	  build/benches/model.typical/spec/model/typical/model/parameters.spice build/pout doc/plots/pout.png
 
 # corner tables and the results tables of README.md and doc/datasheet.md, from the last signoff run
 datasheet:

@@ -244,6 +244,42 @@ test results-missing {a run folder without its report fails} -body {
     lindex [results_run $folder] 0
 } -result 1
 
+# pout: transistor points and the model's inputs, checked before any run
+proc pout_inputs {levels} {
+    set folder [scratch_folder]
+    set sim_log [file join $folder sim.log]
+    set channel [open $sim_log w]
+    puts $channel "Not a sign-off. Schematic of sf_buffer, bias_ref, supply_decap; runs in somewhere"
+    close $channel
+    set run_log [file join $folder run.log]
+    set channel [open $run_log w]
+    puts $channel $levels
+    close $channel
+    set parameters [file join $folder parameters.spice]
+    set channel [open $parameters w]
+    puts $channel ".param lna_gain = 4\n.param lna_c3 = 40"
+    close $channel
+    return [list $sim_log $run_log $parameters [file join $folder out] [file join $folder pout.png]]
+}
+
+test pout-garbled {a level line that is not a number fails} -body {
+    set levels "level -30 dBm: gain 16.1 dB, compression 0 dB\nlevel -29 dBm: gain 16.x dB, compression 0 dB\nlevel -28 dBm: gain 16.1 dB, compression 0 dB"
+    lassign [run_script pout.tcl {*}[pout_inputs $levels]] status output
+    list $status [string match "*garbled level line*" $output]
+} -result {1 1}
+
+test pout-few {fewer than three transistor points fail} -body {
+    lassign [run_script pout.tcl {*}[pout_inputs "level -30 dBm: gain 16.1 dB, compression 0 dB"]] status output
+    list $status [string match "*at least 3 needed*" $output]
+} -result {1 1}
+
+test pout-missing {a missing parameter file fails} -body {
+    set inputs [pout_inputs "level -30 dBm: gain 16.1 dB, compression 0 dB"]
+    file delete [lindex $inputs 2]
+    lassign [run_script pout.tcl {*}$inputs] status output
+    list $status [string match "*is missing*" $output]
+} -result {1 1}
+
 # record: runs outside CI, from the logs that the make targets leave
 proc currents_log {corner figures {row ""} {schematics "cg_stage, cas_stage"}} {
     set text "command: signoff sim signoff/lna.toml currents --corner $corner --schematic\n"

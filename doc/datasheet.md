@@ -104,7 +104,9 @@ We recommend a series inductor of 0.25 nH between the pad and rfin. With the pad
 
 ![Noise figure at typical](plots/noise.png)
 
-Both come from the curves bench at typical on the extracted core (`make plots`).
+![Output against input power at 6 GHz, typical](plots/pout.png)
+
+The S-parameters and the noise figure come from the curves bench at typical on the extracted core. The output power is the model fitted at typical (model bench) against the transistor points of the p1db bench on the extracted core, one 6 GHz transient a level. `make plots` draws all three. The model follows the transistors to within 0.04 dB up to -14 dBm, past the input P1dB (-14.9 dBm at typical, doc/p1db.md). Its cubic term folds over above about -10 dBm, so the model must not be used beyond that.
 
 ## Using the Verilog-A model
 
