@@ -19,7 +19,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/
 GDS := $(DRAWN:%=build/gds/%.gds)
 LAYOUT_PLOTS := $(DRAWN:%=doc/plots/%.png)
 
-.PHONY: all netlists layout layout_plots extract benches budget datasheet plots p1db currents crossings crossings_schematic sensitivity test unit signoff clean
+.PHONY: all netlists layout layout_plots extract benches budget datasheet plots p1db currents crossings crossings_schematic sensitivity touchstone test unit signoff clean
 
 all: netlists benches budget
 
@@ -138,6 +138,19 @@ sensitivity: netlists layout
 	  done; \
 	done
 	tclsh scripts/record.tcl sensitivity build/sensitivity > doc/sensitivity.md
+
+# Touchstone files for integrators at the four corners, on the extracted core. Each
+# corner's NF at 6 GHz from the file's noise parameters must agree with the noise
+# bench within 0.1 dB, or the target stops.
+touchstone: netlists layout
+	@rm -rf build/touchstone; mkdir -p build/touchstone
+	@for corner in $(LOCKED); do \
+	  echo "touchstone: $$corner"; \
+	  $(call SIM_LOG,signoff/lna.toml touchstone --corner $$corner --samples 0,build/touchstone/touchstone.$$corner); \
+	  $(call SIM_LOG,signoff/lna.toml noise --corner $$corner --samples 0,build/touchstone/noise.$$corner); \
+	  tclsh scripts/touchstone.tcl compare build/touchstone/touchstone.$$corner.log build/touchstone/noise.$$corner.log || exit 1; \
+	  cp build/touchstone/touchstone.$$corner.run/spec/touchstone/$$corner/limba.s2p build/touchstone/limba_$$corner.s2p || exit 1; \
+	done
 
 unit: extract
 	tclsh tests/all.tcl

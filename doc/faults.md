@@ -1,0 +1,49 @@
+# Planted faults
+
+Each planted fault is a slip that a designer could make, kept as a patch in tests/faults/ and listed as a [[fault]] in signoff/lna.toml. signoff applies the patch to a copy of the project, runs the entry's build there, simulates the named row at every corner, and counts the fault as caught when an item that passes on the clean project fails on the copy. A row that prints no figure at a corner fails there, so a fault that kills the bias at one corner is enough.
+
+| Fault | Patch | Slip | Build | Caught by |
+|---|---|---|---|---|
+| fault_startup_dead | startup_dead.patch | MS's gate tied to vss | make netlists | startup row |
+| fault_follower_half | follower_half.patch | the follower's replica Mrep drawn with two fingers | make netlists | ratio_sf row |
+| fault_drain_strap | drain_strap.patch | M1's drain strap drawn as a 40 by 40 um Metal1 plate | make layout | s21 row |
+
+The figures below come from `signoff run signoff/lna.toml --only faults -j 2`, which runs each fault's row on the patched copy and the whole specification on the clean project. It ran bias_ref and sf_buffer from their schematics and cg_stage and cas_stage from their extracted layouts. Where a figure comes from another run, the text says so.
+
+## fault_startup_dead
+
+The patch changes one line of design/bias_ref.sch, the label on MS's gate pin (`C {lab_pin.sym} 1480 -250 0 0 {name=l38 lab=start}`), from start to vss. MS then never conducts, and the supply ramp no longer pulls pg down.
+
+The reference still leaves its zero state by itself at three corners, because M1 and M2 of the core conduct at zero gate voltage (doc/bias_ref.md). It stays dead at slow_cold only, where the startup bench prints no figure, so the startup row fails there and the fault is caught. At the other corners the start-up with the 100 ns ramp takes two to four times as long, still well inside the 2 us limit.
+
+| Corner | Ramp | settle_us, clean | settle_us, fault |
+|---|---|---|---|
+| typical | 100 ns | 0.144 | 0.376 |
+| typical | 10 us | 0 | 0 |
+| slow_cold | 100 ns | 0.257 | no figure (reference off) |
+| slow_cold | 10 us | 0.230 | no figure (reference off) |
+| slow_hot | 100 ns | 0.198 | 0.398 |
+| slow_hot | 10 us | 0 | 0 |
+| fast_cold | 100 ns | 0.112 | 0.403 |
+| fast_cold | 10 us | 0 | 0 |
+
+We did not make the zero state stable at every corner to catch the fault more widely, for the reason given in doc/bias_ref.md.
+
+## fault_follower_half
+
+The patch changes two lines of design/sf_buffer.sch, Mrep's `w=4u` and `ng=1`, to `w=8u` and `ng=2`. Mrep still carries ib, so at the same Vgs the mirror through Rrep sets about half of the follower's 8 mA.
+
+The compression row does not catch this fault. The follower still carries the -21 dBm tone's signal current at the lower bias, and compression rises by only 0.03 to 0.05 dB, while the small-signal gain at 6 GHz falls by about 0.6 dB. The fault is therefore caught by the project's ratio_sf row, which holds the follower's current against its replica's to 19 to 21.
+
+Compression at 6 GHz with the -21 dBm tone, extracted core. The clean figures are from the run named above. The fault's figures are from `signoff sim signoff/lna.toml compression --corner CORNER --samples 0` on a patched copy of the project.
+
+| Corner | compression_db, clean | compression_db, fault | gain_ac_db, clean | gain_ac_db, fault |
+|---|---|---|---|---|
+| typical | 0.229 | 0.264 | 16.21 | 15.57 |
+| slow_cold | 0.277 | 0.322 | 15.55 | 14.90 |
+| slow_hot | 0.224 | 0.260 | 13.46 | 12.77 |
+| fast_cold | 0.208 | 0.241 | 18.36 | 17.81 |
+
+## fault_drain_strap
+
+The layout fault is described in doc/layout.md.
