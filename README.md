@@ -50,7 +50,7 @@ The project's own rows from the same run:
 
 These figures hold for the specification's coil (ind_q10 with no winding capacitance) and ports (50 ohm, 100 fF on rfout, nothing on rfin). doc/sensitivity.md repeats sparam and noise with every coil self-resonant at 25 GHz and with 100 fF of pad on rfin, and NF at slow_hot misses there. The crossings of the ranges are in doc/crossings.md (extracted core) and doc/crossings_schematic.md, the stage currents in doc/currents.md and the input P1dB in doc/p1db.md. Rows and items still unmet stand in signoff/pending.
 
-The datasheet (doc/datasheet.md) explains the design, doc/budget.rst gives the node gains and noise shares at typical and slow_hot, doc/layout.md the drawn core and doc/design_review.rst the review findings with their fixes.
+The datasheet (doc/datasheet.md) explains the design, doc/budget.rst gives the node gains and noise shares at typical and slow_hot, doc/layout.md the drawn core, doc/faults.md the planted faults and doc/design_review.rst the review findings with their fixes.
 
 ## Building and testing
 
@@ -60,6 +60,7 @@ make test    # Tcl tests of the benches' measurements, then signoff run on each 
 make budget datasheet plots   # regenerate doc/budget.rst, doc/corners.md (after make test) and doc/plots (needs gnuplot)
 make layout layout_plots      # the drawn core into build/gds, and its pictures in doc/plots
 make crossings crossings_schematic sensitivity p1db currents   # runs outside CI, each with its record in doc/
+make touchstone               # .s2p files with noise parameters in build/touchstone, checked against the noise bench
 ```
 
 `make test` is what CI runs (.ci/run). It needs ngspice 45, xschem, Magic, Netgen, KLayout with $PYTHON_EXE (the Python that has the klayout module), tclsh with tcllib, and the IHP SG13G2 kit under $PDK_ROOT.

@@ -26,7 +26,7 @@ The startup testbench loads the outputs with the three stages themselves, so the
 
 CS couples the net start up with the supply ramp, and MS pulls pg down until the loop runs. MK, a small copy of M1, then empties start. CS has no DC path, so the start-up draws nothing once the reference runs (MS leaks about 1 nA at slow_hot).
 
-MS is the one start-up device, and its gate is the net start. Note that M1 and M2 carry a sizeable current at zero gate voltage, since their operating Vgs is only 0.18 V at typical, so the loop also leaves its zero state by itself at most corners. In exploratory runs with MS's gate tied to vss (scratch decks, before the stages loaded the outputs), the reference stayed dead at slow_cold, for both ramps and in all 20 mismatch samples, but started within 0.4 us at typical, slow_hot and fast_cold. A start-up fault is therefore seen at slow_cold only. We did not make the zero state stable to catch it everywhere, because a bleed across M3 strong enough for that takes about 15% of the core current and leaves the reference dependent on the ramp.
+MS is the one start-up device, and its gate is the net start. Note that M1 and M2 carry a sizeable current at zero gate voltage, since their operating Vgs is only 0.18 V at typical, so the loop also leaves its zero state by itself at most corners. In exploratory runs with MS's gate tied to vss (scratch decks, before the stages loaded the outputs), the reference stayed dead at slow_cold, for both ramps and in all 20 mismatch samples, but started within 0.4 us at typical, slow_hot and fast_cold. A start-up fault is therefore seen at slow_cold only. The planted fault fault_startup_dead repeats this with the stages as loads: the reference stays dead at slow_cold for both ramps and starts within 0.41 us at the other three corners (doc/faults.md). We did not make the zero state stable to catch it everywhere, because a bleed across M3 strong enough for that takes about 15% of the core current and leaves the reference dependent on the ramp.
 
 ## Sizes
 

@@ -71,6 +71,21 @@ The shares of the noise factor come from the budget bench on the schematic (doc/
 
 Rollett K stays above 3.9 and abs(Delta) below 0.58 from 0.1 to 30 GHz at every corner on the extracted core. Because K at the ports says nothing of a loop inside the amplifier, the ringing bench starts from the operating point, kicks o2 with 4 fC, and runs 100 ns with a 2 ps step ceiling. The bench integrates with the trapezoidal rule, which does not damp a ring numerically. The ring at rfout has died to below 1e-5 of its first peak-to-peak at every corner on the extracted core (doc/corners.md).
 
+## Touchstone files
+
+`make touchstone` writes build/touchstone/limba_CORNER.s2p at each of the four corners, on the extracted core. The jig is the S-parameter bench's (50 ohm ports, 100 fF on rfout, supply through the 1 nH bond wire), swept from 0.5 to 15 GHz in 100 MHz steps. Each file holds the S block in RI format and a Touchstone v1 noise block over the whole sweep. ngspice's sp analysis refers its noise to the circuit temperature, so the bench rescales Fmin - 1 and Rn to T0 = 290 K, as the noise bench's NF is defined. The target stops if NF with a 50 ohm source, computed from the file's noise parameters at 6 GHz, differs from the noise bench's NF there by more than 0.1 dB.
+
+Noise parameters at 6 GHz from the files (touchstone and noise benches, `signoff sim signoff/lna.toml BENCH --corner CORNER --samples 0`, extracted core):
+
+| Corner | Fmin (dB) | abs(Gamma_opt) | angle (deg) | Rn/50 | NF at 50 ohm (dB) | NF, noise bench (dB) |
+|---|---|---|---|---|---|---|
+| typical | 2.86 | 0.292 | 15.2 | 0.626 | 3.143 | 3.143 |
+| slow_cold | 2.38 | 0.292 | 16.8 | 0.484 | 2.627 | 2.627 |
+| slow_hot | 3.68 | 0.317 | 16.3 | 0.913 | 4.066 | 4.066 |
+| fast_cold | 2.12 | 0.249 | 15.0 | 0.395 | 2.285 | 2.285 |
+
+The files are not kept in the project.
+
 ## Not yet done
 
-The Verilog-A model and its agreement row, and the two planted faults in circuits, are not built yet. They stand in signoff/pending with the crossing and sensitivity misses.
+The Verilog-A model and its agreement row are not built yet. They stand in signoff/pending with the crossing and sensitivity misses. The planted faults are described in doc/faults.md.
