@@ -31,9 +31,18 @@ We did not make the zero state stable at every corner to catch the fault more wi
 
 ## fault_follower_half
 
-The patch changes two lines of design/sf_buffer.sch, Mrep's `w=4u` and `ng=1`, to `w=8u` and `ng=2`. Mrep still carries ib, so at the same Vgs the mirror through Rrep sets about half of the follower's 8 mA.
+The patch changes two lines of design/sf_buffer.sch, Mrep's `w=4u` and `ng=1`, to `w=8u` and `ng=2`. Mrep still carries ib, so its Vgs falls and the follower, which copies that Vgs, runs at about 0.6 times its current rather than half, because the replica's source drop across Rrep is now larger than the follower's across Lf.
 
-The compression row does not catch this fault. The follower still carries the -21 dBm tone's signal current at the lower bias, and compression rises by only 0.03 to 0.05 dB, while the small-signal gain at 6 GHz falls by about 0.6 dB. The fault is therefore caught by the project's ratio_sf row, which holds the follower's current against its replica's to 19 to 21.
+Follower current (i_sf_ma) and ratio_sf from the currents bench, extracted core, `signoff sim signoff/lna.toml currents --corner CORNER --samples 0` on the clean project and on a patched copy:
+
+| Corner | i_sf_ma, clean | i_sf_ma, fault | ratio_sf, clean | ratio_sf, fault |
+|---|---|---|---|---|
+| typical | 8.42 | 5.15 | 20.77 | 12.48 |
+| slow_cold | 7.20 | 4.42 | 20.43 | 12.11 |
+| slow_hot | 7.10 | 4.29 | 20.62 | 12.15 |
+| fast_cold | 10.12 | 6.28 | 20.65 | 12.60 |
+
+The compression row does not catch this fault. The follower still carries the -21 dBm tone's signal current at the lower bias, and compression rises by only 0.03 to 0.05 dB, while the small-signal gain at 6 GHz falls by 0.55 to 0.69 dB. The fault is therefore caught by the project's ratio_sf row, which holds the follower's current against its replica's to 19 to 21.
 
 Compression at 6 GHz with the -21 dBm tone, extracted core. The clean figures are from the run named above. The fault's figures are from `signoff sim signoff/lna.toml compression --corner CORNER --samples 0` on a patched copy of the project.
 
