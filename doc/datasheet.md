@@ -114,7 +114,18 @@ model/lna.va is a behavioural two-port of Limba for system simulation. It carrie
 
 ## Touchstone files
 
-`make touchstone` writes build/touchstone/limba_CORNER.s2p for each of the four corners, from the extracted core. Each file holds the S-parameters from 0.5 to 15 GHz with 50 ohm reference and the noise parameters (Fmin, Gamma_opt and Rn) in the usual Touchstone noise block. The S-parameters include the 100 fF of the mixer's input on rfout, as in every bench. The target checks that NF at 50 ohm from the noise parameters matches the noise bench at 6 GHz.
+`make touchstone` writes build/touchstone/limba_CORNER.s2p at each of the four corners, on the extracted core. The jig is the S-parameter bench's (50 ohm ports, 100 fF on rfout, supply through the 1 nH bond wire), swept from 0.5 to 15 GHz in 100 MHz steps. Each file holds the S block in RI format and a Touchstone v1 noise block over the whole sweep. ngspice's sp analysis refers its noise to the circuit temperature, so the bench rescales Fmin - 1 and Rn to T0 = 290 K, as the noise bench's NF is defined. The target stops if NF with a 50 ohm source, computed from the file's noise parameters at 6 GHz, differs from the noise bench's NF there by more than 0.1 dB.
+
+Noise parameters at 6 GHz from the files (touchstone and noise benches, `signoff sim signoff/lna.toml BENCH --corner CORNER --samples 0`, extracted core):
+
+| Corner | Fmin (dB) | abs(Gamma_opt) | angle (deg) | Rn/50 | NF at 50 ohm (dB) | NF, noise bench (dB) |
+|---|---|---|---|---|---|---|
+| typical | 2.86 | 0.292 | 15.2 | 0.626 | 3.143 | 3.143 |
+| slow_cold | 2.38 | 0.292 | 16.8 | 0.484 | 2.627 | 2.627 |
+| slow_hot | 3.68 | 0.317 | 16.3 | 0.913 | 4.066 | 4.066 |
+| fast_cold | 2.12 | 0.249 | 15.0 | 0.395 | 2.285 | 2.285 |
+
+The files are not kept in the project.
 
 ## How it works
 
