@@ -63,13 +63,14 @@ Each leaf cell has a document with its schematic, ports and devices (doc/cg_stag
 ## Building and testing
 
 ```
-make         # netlists from xschem, then every bench at typical
-make test    # Tcl tests of the benches' measurements, then signoff run on each configuration
-make budget datasheet plots   # regenerate doc/budget.rst, doc/corners.md (after make test) and doc/plots (needs gnuplot)
-make schematics              # pictures of the leaf schematics in doc/schematics, from xschem
-make layout layout_plots      # the drawn core into build/gds, and its pictures in doc/plots
+make         # netlists from xschem, the model from OpenVAF, then every bench at typical
+make test    # Tcl tests of the measurements and the fit, then signoff run on each configuration
+make model   # model/lna.va into build/model/lna.osdi
+make datasheet   # doc/corners.md and the results tables of README.md and doc/datasheet.md, after make test
+make plots   # doc/plots: S-parameters, NF and output power (needs gnuplot, and make p1db first)
+make touchstone  # build/touchstone/limba_CORNER.s2p with noise parameters, extracted core
+make budget schematics layout_plots   # doc/budget.rst, doc/schematics and the layout pictures
 make crossings crossings_schematic sensitivity p1db currents   # runs outside CI, each with its record in doc/
-make touchstone               # .s2p files with noise parameters in build/touchstone, checked against the noise bench
 ```
 
 `make test` is what CI runs (.ci/run). It needs ngspice 45, xschem, Magic, Netgen, KLayout with $PYTHON_EXE (the Python that has the klayout module), OpenVAF, tclsh with tcllib, and the IHP SG13G2 kit under $PDK_ROOT.

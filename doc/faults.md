@@ -12,7 +12,7 @@ The figures below come from `signoff run signoff/lna.toml --only faults -j 2`, w
 
 ## fault_startup_dead
 
-The patch changes one line of design/bias_ref.sch, the label on MS's gate pin (`C {lab_pin.sym} 1480 -250 0 0 {name=l38 lab=start}`), from start to vss. MS then never conducts, and the supply ramp no longer pulls pg down.
+The patch removes the wire from the net start to MS's gate in design/bias_ref.sch and puts a vss label on the gate pin. MS then never conducts, and the supply ramp no longer pulls pg down.
 
 The reference still leaves its zero state by itself at three corners, because M1 and M2 of the core conduct at zero gate voltage (doc/bias_ref.md). It stays dead at slow_cold only, where the startup bench prints no figure, so the startup row fails there and the fault is caught. At the other corners the start-up with the 100 ns ramp takes two to four times as long, still well inside the 2 us limit.
 
@@ -52,6 +52,16 @@ Compression at 6 GHz with the -21 dBm tone, extracted core. The clean figures ar
 | slow_cold | 0.277 | 0.322 | 15.55 | 14.90 |
 | slow_hot | 0.224 | 0.260 | 13.46 | 12.77 |
 | fast_cold | 0.208 | 0.241 | 18.36 | 17.81 |
+
+The fault also moves the model. We ran the model bench at typical on the clean project and on a copy with the patch applied (`signoff sim signoff/lna.toml model --corner typical --samples 0`, extracted core). The cubic term grows by 12% and IIP3 falls by 0.5 dB, because the follower distorts more at its lower current, as the transistors' own compression in the table above shows. The fitted output resistance rises with the follower's lower transconductance.
+
+| Figure (model, typical) | clean | fault |
+|---|---|---|
+| a3_over_a1 (1/V^2) | 43.30 | 48.47 |
+| iip3_dbm | -5.15 | -5.65 |
+| r_out (ohm) | 24.97 | 30.15 |
+| s21_model_db at 6 GHz | 16.21 | 15.57 |
+| compression_model_db at -21 dBm | 0.225 | 0.253 |
 
 ## fault_drain_strap
 
