@@ -60,6 +60,12 @@ while {[gets $channel line] >= 0} {
     if {$netlist eq "schematic" && $drawn_label ne ""} {
         set netlist $drawn_label
     }
+    # the model's rows: its agreement with the circuit, and what it alone gives
+    if {$row eq "model_agreement"} {
+        set netlist "model against $netlist"
+    } elseif {$row eq "iip3"} {
+        set netlist model
+    }
     dict set sources $row $netlist
 }
 close $channel

@@ -257,7 +257,9 @@ if {[llength $faults]} {
     lappend lines "|---|---|---|"
     foreach fault $faults {
         set caught [expr {[dict get $fault status] eq "pass" ? "yes" : "no"}]
-        lappend lines "| [dict get $fault name] | $caught | [string map {| \\|} [dict get $fault text]] |"
+        # the record's pointer to a run folder names this machine's paths, so it stays out
+        regsub {; see /\S+$} [dict get $fault text] {} text
+        lappend lines "| [dict get $fault name] | $caught | [string map {| \\|} $text] |"
     }
 }
 set tables [join $lines \n]

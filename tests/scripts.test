@@ -182,7 +182,7 @@ test results-rows {worst and limit from the report, typical and stretch ranges f
         [regexp -line {^\| S11, highest in band \| at most -8 dB \| -11.3 to -10.5 dB \| -8.5 dB \| fast_cold \| extracted core \|$} $output] \
         [regexp -line {^\| IIP3 at 6 GHz \(stretch row\) \| stretch, gates nothing \| -3.5 dBm \| -6.25 to -3.5 dBm \| over the corners \| model \|$} $output] \
         [regexp -line {^\| M1's mirror ratio \| at least 19, at most 20 \| 20.5 \| 20.5 \(missed\) \| typical \| extracted core \|$} $output] \
-        [regexp -line {^\| fault_test \| yes \| caught by spec:s21} $output] \
+        [regexp -line {^\| fault_test \| yes \| caught by spec:s21: 7.5 dB \(at least 10\) at slow_hot \|$} $output] \
         [regexp {verdict SIGNOFF OPEN} $output]
 } -result {0 1 1 1 1 1 1}
 

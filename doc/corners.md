@@ -19,6 +19,8 @@ Where a row was run more than once at a corner (supply ramps, mismatch samples),
 | startup | us | 0 to 0.1441 (2 runs) | 0.23 to 0.257 (2 runs) | 0 to 0.1985 (2 runs) | 0 to 0.1125 (2 runs) | extracted core |
 | startup_mismatch | us | - | 0.14 to 0.27 (20 runs) | - | - | extracted core |
 | s11_mismatch | dB | -10.7 to -10.25 (10 runs) | - | - | - | extracted core |
+| model_agreement | dB | 0.0035 | 0.0021 | 0.004 | 0.0199 | model against extracted core |
+| iip3 | dBm | -5.152 | -6.095 | -5.014 | -5.178 | model |
 | idle_ringing |  | 4.111e-08 | 2.931e-06 | 7.262e-07 | 7.494e-06 | extracted core |
 | margin_m1 | V | 0.8267 | 0.7543 | 0.7268 | 0.9226 | extracted core |
 | margin_m2 | V | 0.1192 | 0.05402 | 0.0692 | 0.1379 | extracted core |
@@ -47,8 +49,8 @@ Where a row was run more than once at a corner (supply ramps, mismatch samples),
 | bias reference: from the supply at 90% to its current within 2% of final, fast and slow supply ramps | at most 2 | 0.25698 | us | slow_cold ramp=100n | 0 | 0.25698 | met on the schematic |
 | bias reference start-up under mismatch, slow supply ramp | at most 2 | 0.27 | us | slow_cold ramp=10u sample 3 | 0.14 | 0.27 | met on the schematic |
 | input match under mismatch of the bias mirrors that set the transconductance | at most -8 | -10.251 | dB | typical sample 5 | -10.696 | -10.251 | met on the schematic |
-| \|S21 of the Verilog-A model less S21 of the extracted circuit\| at 6 GHz | at most 1 |  | dB |  |  |  | not measured |
-| input third-order intercept at 6 GHz, from the model | at least -8 |  | dBm |  |  |  | not measured (stretch) |
+| \|S21 of the Verilog-A model less S21 of the extracted circuit\| at 6 GHz | at most 1 | 0.0199 | dB | fast_cold | 0.0021 | 0.0199 | met on the schematic |
+| input third-order intercept at 6 GHz, from the model | at least -8 | -6.095 | dBm | slow_cold | -6.095 | -5.014 | met on the schematic (stretch) |
 | rfout ripple over the last 10 ns of a 100 ns idle run, against its first 10 ns after a 4 fC kick at o2 | at most 0.01 | 7.4944e-06 |  | fast_cold | 4.1114e-08 | 7.4944e-06 | met on the schematic |
 | least Vds - Vdsat of M1, the common-gate device over the kept cycles of the -21 dBm tone at 6 GHz | at least 0.05 | 0.72683 | V | slow_hot | 0.72683 | 0.92257 | met on the schematic |
 | least Vds - Vdsat of M2, the cascode input device over the kept cycles of the -21 dBm tone at 6 GHz | at least 0.05 | 0.054021 | V | slow_cold | 0.054021 | 0.13794 | met on the schematic |

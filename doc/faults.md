@@ -8,7 +8,7 @@ Each planted fault is a slip that a designer could make, kept as a patch in test
 | fault_follower_half | follower_half.patch | the follower's replica Mrep drawn with two fingers | make netlists | ratio_sf row |
 | fault_drain_strap | drain_strap.patch | M1's drain strap drawn as a 40 by 40 um Metal1 plate | make layout | s21 row |
 
-The figures below come from `signoff run signoff/lna.toml --only faults -j 2`, which runs each fault's row on the patched copy and the whole specification on the clean project. It ran bias_ref and sf_buffer from their schematics and cg_stage and cas_stage from their extracted layouts. The faults check passed with all three faults caught, and the run took 53 minutes, most of it the clean specification. Where a figure comes from another run, the text says so.
+The full `signoff run signoff/lna.toml` whose figures stand in README.md caught all three faults (faults check PASS, 3 of 3): fault_startup_dead by the startup row, where no settle_us was printed at slow_cold with either ramp, fault_follower_half by ratio_sf at 12.11 to 12.60, and fault_drain_strap by s21 at 7.52 dB at slow_hot. The tables below come from an earlier `signoff run signoff/lna.toml --only faults -j 2`, which runs each fault's row on the patched copy and the whole specification on the clean project, with cg_stage and cas_stage from their extracted layouts and the other cells from their schematics. That run took 53 minutes, most of it the clean specification. Its patches were written against the schematics before they were redrawn with wires, and they gave the same netlists as the patches in tests/faults/ now. Where a figure comes from another run, the text says so.
 
 ## fault_startup_dead
 

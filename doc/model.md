@@ -45,7 +45,7 @@ The fit is scripts/fit.tcl (tcllib math::linearalgebra), called by the model ben
 - NF from .noise, 3.1 to 10.6 GHz, turned into vn^2 and fitted by least squares relative to each point. Each subset of the four terms is solved, smallest first, and the best fit with no negative term is kept.
 - The fundamental at rfout from the compression transient at -27, -21 and -17 dBm (48 settling and 12 kept cycles at 6 GHz). With A the model's input amplitude (half the EMF), out/A = a1 - (3/4) a3 A^2 is fitted for a1 and a3, and c3 = a3/a1.
 
-The circuit's NF is highest at 3.1 GHz at the corners we ran (3.50 dB against 3.11 dB at 10.6 GHz at typical), which a polynomial with no negative term cannot follow. The fit then settles on vn_c0 alone (with a small vn_c4 at slow_hot), and the NF error, up to 0.39 dB, is the model's largest.
+The circuit's NF is highest at 3.1 GHz at every corner (3.50 dB against 3.11 dB at 10.6 GHz at typical), dips in the middle of the band and rises again. The x^-2 term follows that fall. A polynomial in x^2 with no negative term could not, and with the three terms alone the NF error was up to 0.39 dB. With the fourth term it is 0.18 dB at worst.
 
 ## Loading it in ngspice
 
@@ -78,13 +78,13 @@ tb/model.tcl is the command bench `model` of signoff/lna.toml. At its corner it 
 
 ## Results
 
-Each corner is one `signoff sim signoff/lna.toml model --corner CORNER -j 1 --samples 0` on the extracted core (cg_stage and cas_stage from their layouts, sf_buffer, bias_ref and supply_decap from their schematics).
+The model bench at each corner in one full `signoff run signoff/lna.toml` (the model fitted to, and compared with, the extracted core: cg_stage and cas_stage from their layouts, sf_buffer, bias_ref and supply_decap from their schematics).
 
 | Corner | S21 circuit (dB) | S21 error at 6 GHz (dB) | S21 error in band (dB) | NF error (dB) | Compression circuit / model (dB) | c3 (1/V^2) | IIP3 (dBm) |
 |---|---|---|---|---|---|---|---|
-| typical | 16.207 | 0.004 | 0.018 | 0.37 | 0.229 / 0.225 | 43.3 | -5.15 |
-| slow_cold | 15.550 | 0.002 | 0.020 | 0.24 | 0.277 / 0.280 | 53.7 | -6.10 |
-| slow_hot | 13.460 | 0.004 | 0.011 | 0.28 | 0.224 / 0.220 | 42.0 | -5.01 |
-| fast_cold | 18.364 | 0.020 | 0.047 | 0.39 | 0.208 / 0.225 | 43.5 | -5.18 |
+| typical | 16.21 | 0.004 | 0.018 | 0.09 | 0.229 / 0.225 | 43.3 | -5.15 |
+| slow_cold | 15.55 | 0.002 | 0.020 | 0.10 | 0.277 / 0.280 | 53.7 | -6.10 |
+| slow_hot | 13.46 | 0.004 | 0.011 | 0.18 | 0.224 / 0.220 | 42.0 | -5.01 |
+| fast_cold | 18.36 | 0.020 | 0.047 | 0.03 | 0.208 / 0.225 | 43.5 | -5.18 |
 
-The S21 row holds at every corner by a wide margin, and the IIP3 meets the stretch row by 1.9 dB at slow_cold, where the cubic is strongest. A pure cubic puts the input P1dB 9.6 dB below IIP3, near -14.8 dBm, which is close to the -14.7 to -15.8 dBm that the p1db bench finds on the transistors.
+The S21 row holds at every corner by a wide margin, and the IIP3 meets the stretch row by 1.9 dB at slow_cold, where the cubic is strongest. A pure cubic puts the input P1dB 9.6 dB below IIP3, near -14.8 dBm at typical, which is close to the -14.7 to -15.8 dBm that the p1db bench finds on the transistors (doc/p1db.md). The cubic folds over above about -10 dBm of input, so the model must not be driven harder than that. doc/faults.md gives the model's figures at typical with the follower's planted fault.
