@@ -33,10 +33,13 @@ proc touchstone::numbers {line count where} {
     return $values
 }
 
-# S block as ngspice's wrs2p writes it: returns {option rows}
-proc touchstone::read_s_block {path} {
+# Lines of a Touchstone v1 two-port file: returns {option s_rows noise_rows}.
+# Comments after ! are dropped, and the noise block starts at the first row
+# that does not hold nine numbers.
+proc touchstone::read_lines {path} {
     set option ""
-    set rows {}
+    set s_rows {}
+    set noise_rows {}
     set number 0
     foreach line [split [read_file $path] \n] {
         incr number
@@ -51,7 +54,21 @@ proc touchstone::read_s_block {path} {
             set option $line
             continue
         }
-        lappend rows [numbers $line 9 $path:$number]
+        set count [llength [regexp -all -inline {\S+} $line]]
+        if {$count == 9 && ![llength $noise_rows]} {
+            lappend s_rows [numbers $line 9 $path:$number]
+        } else {
+            lappend noise_rows [numbers $line 5 $path:$number]
+        }
+    }
+    return [list $option $s_rows $noise_rows]
+}
+
+# S block as ngspice's wrs2p writes it: returns {option rows}
+proc touchstone::read_s_block {path} {
+    lassign [read_lines $path] option rows noise_rows
+    if {[llength $noise_rows]} {
+        error "$path: a row that is not nine numbers in the S block"
     }
     if {[string tolower [join [regexp -all -inline {\S+} $option]]] ne "# hz s ri r 50"} {
         error "$path: option line '$option', expected '# Hz S RI R 50'"
@@ -134,30 +151,9 @@ proc touchstone::write {s_path noise_path out_path} {
     return [llength $kept]
 }
 
-# A two-port Touchstone v1 file: returns {s_rows noise_rows}. The noise block
-# starts at the first row of five numbers.
+# A two-port Touchstone v1 file: returns {s_rows noise_rows}
 proc touchstone::read_s2p {path} {
-    set s_rows {}
-    set noise_rows {}
-    set number 0
-    set option ""
-    foreach line [split [read_file $path] \n] {
-        incr number
-        set line [string trim [lindex [split $line !] 0]]
-        if {$line eq ""} {
-            continue
-        }
-        if {[string index $line 0] eq "#"} {
-            set option $line
-            continue
-        }
-        set count [llength [regexp -all -inline {\S+} $line]]
-        if {$count == 9 && ![llength $noise_rows]} {
-            lappend s_rows [numbers $line 9 $path:$number]
-        } else {
-            lappend noise_rows [numbers $line 5 $path:$number]
-        }
-    }
+    lassign [read_lines $path] option s_rows noise_rows
     if {$option eq "" || ![llength $s_rows]} {
         error "$path: no option line or no S-parameter rows"
     }

@@ -152,6 +152,23 @@ if length(frequency) = 76
 end"
 }
 
+# transient of the kept cycles, resampled on a uniform grid through a cubic
+proc kept_wave {start stop step} {
+    return "tran $step $stop $start $step
+linearize v(rfout)
+set polydegree=3
+let points = length(time)
+let wave = interpolate(tran1.v(rfout))
+let wave = wave\[0, points - 2\]
+let window = tran1.time\[length(tran1.time) - 1\] - $start"
+}
+
+# amplitude of one frequency in the kept wave
+proc amplitude {name frequency} {
+    return "let phase = 2*pi*$frequency*time\[0, points - 2\]
+let $name = sqrt((2*mean(wave*cos(phase)))^2 + (2*mean(wave*sin(phase)))^2)"
+}
+
 # one tone: small-signal gain, then the fundamental of the kept cycles, as in
 # tb/compression.spice
 proc tone_control {guard saved emf} {
@@ -162,19 +179,10 @@ proc tone_control {guard saved emf} {
 $guard
 ac lin 1 $tone_freq $tone_freq
 let gain_ac_db = db(2*v(rfout)/1)
-tran 2p $stop $start 2p
-linearize v(rfout)
-set polydegree=3
-let points = length(time)
-let wave = interpolate(tran1.v(rfout))
-let wave = wave\[0, points - 2\]
-let phase = 2*pi*$tone_freq*time\[0, points - 2\]
-let in_phase = 2*mean(wave*cos(phase))
-let quadrature = 2*mean(wave*sin(phase))
-let fundamental = sqrt(in_phase^2 + quadrature^2)
+[kept_wave $start $stop 2p]
+[amplitude fundamental $tone_freq]
 let gain_tran_db = db(2*fundamental/$emf)
 let compression_db = ac1.gain_ac_db - gain_tran_db
-let window = tran1.time\[length(tran1.time) - 1\] - $start
 if abs(window - [expr {$stop - $start}]) < 1p
   echo \"fundamental = \$&fundamental\"
   echo \"compression_db = \$&compression_db\"
@@ -195,19 +203,13 @@ proc two_tone_control {emf} {
 op
 ac lin 4 $low_im3 $high_im3
 let gain = mag(2*v(rfout))
-tran 1p $stop $start 1p
-linearize v(rfout)
-set polydegree=3
-let points = length(time)
-let wave = interpolate(tran1.v(rfout))
-let wave = wave\[0, points - 2\]
-let window = tran1.time\[length(tran1.time) - 1\] - $start"
+[kept_wave $start $stop 1p]"
     set index 0
     foreach name {im3_low tone_low tone_high im3_high} \
             frequency [list $low_im3 $two_tone_low $two_tone_high $high_im3] {
         append text "
-let phase = 2*pi*$frequency*time\[0, points - 2\]
-let $name = sqrt((2*mean(wave*cos(phase)))^2 + (2*mean(wave*sin(phase)))^2)/ac1.gain\[$index\]"
+[amplitude $name $frequency]
+let $name = $name/ac1.gain\[$index\]"
         incr index
     }
     append text "
