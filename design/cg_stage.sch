@@ -124,4 +124,61 @@ value=337
 }
 T {340 ohm across L2: holds the load
 near rds at the lower resonance} 480 -310 0 0 0.2 0.2 {}
+T {gain step} 1000 -440 0 0 0.3 0.3 {}
+C {iopin.sym} 1000 -380 0 1 {name=p7 lab=lo}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -300 0 0 {name=Mdp
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 -180 0 0 {name=Mdn
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1080 -300 0 0 {name=p20 lab=lo}
+C {lab_pin.sym} 1080 -180 0 0 {name=p21 lab=lo}
+C {lab_pin.sym} 1120 -330 0 1 {name=p22 lab=vdd}
+C {lab_pin.sym} 1120 -300 0 1 {name=p23 lab=vdd}
+C {lab_pin.sym} 1120 -150 0 1 {name=p24 lab=vss}
+C {lab_pin.sym} 1120 -180 0 1 {name=p25 lab=vss}
+N 1120 -270 1120 -210 {}
+N 1120 -240 1200 -240 {}
+C {lab_wire.sym} 1160 -240 0 0 {name=p26 lab=shunt_g}
+T {driver: lo high pulls the
+shunt gates to vss} 1000 -100 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -300 0 0 {name=Msd1
+l=0.13u
+w=4u
+ng=2
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1380 -300 0 0 {name=p27 lab=shunt_g}
+C {lab_pin.sym} 1420 -330 0 1 {name=p28 lab=vdd}
+C {lab_pin.sym} 1420 -300 0 1 {name=p29 lab=vdd}
+C {lab_pin.sym} 1420 -270 0 1 {name=p30 lab=d1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -120 0 0 {name=Msx
+l=0.13u
+w=20u
+ng=4
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1380 -120 0 0 {name=p31 lab=shunt_g}
+C {lab_pin.sym} 1420 -150 0 1 {name=p32 lab=vdd}
+C {lab_pin.sym} 1420 -120 0 1 {name=p33 lab=vdd}
+C {lab_pin.sym} 1420 -90 0 1 {name=p34 lab=x}
+T {d1 shunt: its channel is the
+resistor, sized for the band edges} 1480 -320 0 0 0.2 0.2 {}
+T {x shunt: takes the low edge
+and part of the mid band} 1480 -140 0 0 0.2 0.2 {}
 C {title.sym} -260 480 0 0 {name=l1 author="Limba, common-gate input stage"}

@@ -1,16 +1,16 @@
 * Limba: 3.1 to 10.6 GHz common-gate LNA, top level
 * The five inductors are ind_q10 models outside the drawn core.
 
-.subckt lna rfin rfout vdd vss
+.subckt lna rfin rfout vdd vss lo
 
 * common-gate stage and its dual-resonance load
-xcg rfin d1 x ib_cg vdd vss cg_stage
+xcg rfin d1 x ib_cg vdd vss lo cg_stage
 xls rfin vss ind_q10 l=14.2n
 xl1 d1 x ind_q10 l=2.83n
 xl2 x vdd ind_q10 l=7.05n
 
 * shunt-peaked cascode
-xcas x o2 ldp ib_cas ib_g3 vdd vss cas_stage
+xcas x o2 ldp ib_cas ib_g3 vdd vss lo cas_stage
 xld ldp vdd ind_q10 l=1.15n
 
 * source follower into the mixer

@@ -11,7 +11,10 @@ rbond vbw vdd_chip 0.1
 vin src 0 dc 0 ac 1
 cblock src src2 1u
 rsource src2 rfin 50 noisy=0
-xdut rfin rfout vdd_chip 0 lna
+xdut rfin rfout vdd_chip 0 lo lna
+* gain step held at high gain: lo from a bench source through 1 kohm
+vlo lo_drive 0 dc 0
+rlo lo_drive lo 1k
 rload rfout 0 50 noisy=0
 cload rfout 0 100f
 

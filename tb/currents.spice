@@ -22,7 +22,10 @@ rbond vbw vdd_chip 0.1
 vin source 0 dc 0
 rsource source port1 50 noisy=0
 cblock port1 rfin 10p
-xdut rfin rfout vdd_chip 0 lna
+xdut rfin rfout vdd_chip 0 lo lna
+* gain step held at high gain: lo from a bench source through 1 kohm
+vlo lo_drive 0 dc 0
+rlo lo_drive lo 1k
 rload rfout 0 50 noisy=0
 cload rfout 0 100f
 

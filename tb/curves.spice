@@ -10,13 +10,16 @@ rbond vbw vdd_chip 0.1
 vport1 port1 0 dc 0 ac 1 portnum 1 z0 50
 cblock port1 rfin 1u
 vport2 rfout 0 dc 0 ac 0 portnum 2 z0 50
-xdut rfin rfout vdd_chip 0 lna
+xdut rfin rfout vdd_chip 0 lo lna
+* gain step held at high gain: lo from a bench source through 1 kohm
+vlo lo_drive 0 dc 0
+rlo lo_drive lo 1k
 cload rfout 0 100f
 
 vin src 0 dc 0 ac 1
 cblock2 src src2 1u
 rsource src2 rfin2 50 noisy=0
-xdut2 rfin2 rfout2 vdd_chip 0 lna
+xdut2 rfin2 rfout2 vdd_chip 0 lo lna
 rload rfout2 0 50 noisy=0
 cload2 rfout2 0 100f
 

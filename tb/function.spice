@@ -15,7 +15,10 @@ rsource src port1 50
 * A 100 pF block charges in 5 ns. A 1 uF block behind 50 ohm would still be
 * charging at 1 us and feed about 1 mA into M1's source.
 cblock port1 rfin 100p
-xdut rfin rfout vdd_chip 0 lna
+xdut rfin rfout vdd_chip 0 lo lna
+* gain step held at high gain: lo from a bench source through 1 kohm
+vlo lo_drive 0 dc 0
+rlo lo_drive lo 1k
 rload rfout 0 50
 cload rfout 0 100f
 

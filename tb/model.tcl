@@ -91,7 +91,9 @@ set circuit "
 .include [file join $root design ind_q10.spice]
 .include $env(SIGNOFF_NETLIST)
 .include [file join $root design lna.spice]
-xdut rfin rfout vdd_chip 0 lna
+xdut rfin rfout vdd_chip 0 lo lna
+vlo lo_drive 0 dc 0
+rlo lo_drive lo 1k
 vsup vdd_pad 0 dc {vdd}
 lbond vdd_pad bond 1n
 rbond bond vdd_chip 0.1"

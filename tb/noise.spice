@@ -7,7 +7,10 @@ Limba noise figure, 3.1 to 10.6 GHz
 .include design/ind_q10.spice
 .include design/lna.spice
 
-xdut rfin rfout vdd_chip 0 lna
+xdut rfin rfout vdd_chip 0 lo lna
+* gain step held at high gain: lo from a bench source through 1 kohm
+vlo lo_drive 0 dc 0
+rlo lo_drive lo 1k
 
 * supply through the bond wire
 vsup vdd_pad 0 dc {vdd}

@@ -9,7 +9,10 @@ rbond vbw vdd_chip 0.1
 
 rsource port1 0 50
 cblock port1 rfin 1u
-xdut rfin rfout vdd_chip 0 lna
+xdut rfin rfout vdd_chip 0 lo lna
+* gain step held at high gain: lo from a bench source through 1 kohm
+vlo lo_drive 0 dc 0
+rlo lo_drive lo 1k
 rload rfout 0 50
 cload rfout 0 100f
 

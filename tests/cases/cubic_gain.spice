@@ -1,6 +1,6 @@
 * Gain of 10 with a cubic term, y = 10 x - 1000 x^3, behind 50 ohm
 * x*x*x is written out because ngspice takes x^3 of a negative x as |x|^3.
-.subckt lna rfin rfout vdd vss
+.subckt lna rfin rfout vdd vss lo
 rin rfin vss 50
 bamp drive vss v = 10*v(rfin) - 1000*v(rfin)*v(rfin)*v(rfin)
 rout drive rfout 50

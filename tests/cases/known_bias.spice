@@ -1,6 +1,6 @@
 * Gain of 10 behind 50 ohm, with every probed terminal at a fixed DC level
 * d1 and g1 ride on rfin, so M1 keeps Vds = 0.9 V and Vgs = 0.75 V.
-.subckt lna rfin rfout vdd vss
+.subckt lna rfin rfout vdd vss lo
 rin rfin vss 50
 eamp drive vss rfin vss 10
 rout drive rfout 50

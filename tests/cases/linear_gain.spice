@@ -1,5 +1,5 @@
 * Linear gain of 10 behind 50 ohm, with inner nets at known DC and 6 GHz levels
-.subckt lna rfin rfout vdd vss
+.subckt lna rfin rfout vdd vss lo
 rin rfin vss 50
 eamp drive vss rfin vss 10
 rout drive rfout 50

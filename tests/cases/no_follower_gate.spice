@@ -1,6 +1,6 @@
 * As known_bias, without the follower gate net
 * d1 and g1 ride on rfin, so M1 keeps Vds = 0.9 V and Vgs = 0.75 V.
-.subckt lna rfin rfout vdd vss
+.subckt lna rfin rfout vdd vss lo
 rin rfin vss 50
 eamp drive vss rfin vss 10
 rout drive rfout 50

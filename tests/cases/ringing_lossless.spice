@@ -1,5 +1,5 @@
 * Lossless tank at o2 (5 GHz): a kick rings for ever
-.subckt lna rfin rfout vdd vss
+.subckt lna rfin rfout vdd vss lo
 rin rfin vss 50
 ltank o2 vss 1.013n
 ctank o2 vss 1p

@@ -1,5 +1,5 @@
 * Stages at 4.8, 7.2 and 8.4 mA on the lna's coils, against replicas of 0.25, 0.4 and 0.35 mA
-.subckt lna rfin rfout vdd vss
+.subckt lna rfin rfout vdd vss lo
 xls rfin vss ind_q10 l=14.2n
 xld ldp vdd ind_q10 l=1.15n
 xlf fs vss ind_q10 l=2.84n

@@ -1,5 +1,5 @@
 * Stages and replicas at a tenth of their current: 2.13 mA in all, under the 10 mA threshold
-.subckt lna rfin rfout vdd vss
+.subckt lna rfin rfout vdd vss lo
 xls rfin vss ind_q10 l=14.2n
 xld ldp vdd ind_q10 l=1.15n
 xlf fs vss ind_q10 l=2.84n

@@ -1,5 +1,5 @@
 * The same currents in the other order: stages at 8.4, 7.2 and 4.8 mA, replicas of 0.35, 0.4 and 0.25 mA
-.subckt lna rfin rfout vdd vss
+.subckt lna rfin rfout vdd vss lo
 xls rfin vss ind_q10 l=14.2n
 xld ldp vdd ind_q10 l=1.15n
 xlf fs vss ind_q10 l=2.84n

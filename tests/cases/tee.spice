@@ -1,5 +1,5 @@
 * Resistive tee with unequal arms
-.subckt lna rfin rfout vdd vss
+.subckt lna rfin rfout vdd vss lo
 rfirst rfin mid 20
 rshunt mid vss 100
 rsecond mid rfout 40
