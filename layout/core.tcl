@@ -226,6 +226,123 @@ proc strip_up {row name k y y_end} {
     return $sx
 }
 
+# PMOS shunts
+#
+# A shunt is one generator cell of nf fingers, each w wide. The pmos cell is 0.92 + 0.51 nf wide
+# (its n-well reaches 0.31 past the diffusion) and w + 0.74 tall, with the source and drain
+# strips at 0.36 + 0.51 k from its left edge and Metal2 on them from 0.4 to w + 0.34. A band
+# 0.2 um below the cell and one 0.2 um above it each hold a Metal2 plate under metal3, with
+# Via2 over the plate. Drain strips (odd) run to the band on drain_side (bottom or top) and
+# source strips (even) to the other, which also holds the well's ntap, tied to its plate by
+# Via1. Both gate ends are contacted, and a Metal1 strap 0.3 um left of the cell joins the bars.
+# The shunt is placed by the outer edge of its drain band (edge), so that it grows away from
+# the node it switches. Returns the cell's width and the drain band, source band and gate
+# strap, each {x0 y0 x1 y1}.
+
+proc pmos_width {nf} { expr {0.92 + 0.51 * $nf} }
+
+proc shunt {name x edge w nf drain_side drain_height source_height} {
+    global finger_l
+    set width [pmos_width $nf]
+    set x1 [expr {$x + $width}]
+    if {$drain_side eq "bottom"} {
+        set y [expr {$edge + $drain_height + 0.2}]
+    } else {
+        set y [expr {$edge - $drain_height - 0.94 - $w}]
+    }
+    set top [expr {$y + $w + 0.74}]
+    place $name sg13_lv_pmos $x $y w $w l $finger_l nf $nf conn_gates 1 viagate 0 topc 1 botc 1
+
+    # bands
+    if {$drain_side eq "bottom"} {
+        set drain [list $x [expr {$y - 0.2 - $drain_height}] $x1 [expr {$y - 0.2}]]
+        set source [list $x [expr {$top + 0.2}] $x1 [expr {$top + 0.2 + $source_height}]]
+        set tap_y [expr {$top + 0.35}]
+        set well [list $x [expr {$y + 0.06}] $x1 [expr {$tap_y + 0.61}]]
+    } else {
+        set drain [list $x [expr {$top + 0.2}] $x1 [expr {$top + 0.2 + $drain_height}]]
+        set source [list $x [expr {$y - 0.2 - $source_height}] $x1 [expr {$y - 0.2}]]
+        set tap_y [expr {$y - 0.65}]
+        set well [list $x [expr {$tap_y - 0.31}] $x1 [expr {$y + $w + 0.68}]]
+    }
+    foreach band [list $drain $source] {
+        lassign $band bx0 by0 bx1 by1
+        rect metal2 $bx0 $by0 $bx1 $by1
+        rect metal3 $bx0 $by0 $bx1 $by1
+        rect via2 [expr {$bx0 + 0.1}] [expr {$by0 + 0.1}] [expr {$bx1 - 0.1}] [expr {$by1 - 0.1}]
+    }
+
+    # strips to their bands
+    for {set k 0} {$k <= $nf} {incr k} {
+        set sx [expr {$x + 0.36 + 0.51 * $k}]
+        set band [expr {$k % 2 ? $drain : $source}]
+        if {[lindex $band 1] < $y} {
+            rect metal2 $sx [lindex $band 1] [expr {$sx + 0.2}] [expr {$y + 0.6}]
+        } else {
+            rect metal2 $sx [expr {$y + $w}] [expr {$sx + 0.2}] [lindex $band 3]
+        }
+    }
+
+    # ntap and well
+    box values [expr {$x + 0.31}] $tap_y [expr {$x1 - 0.31}] [expr {$tap_y + 0.3}]
+    paint nsc
+    box grow c 0.07
+    paint nsd
+    rect metal1 [expr {$x + 0.26}] [expr {$tap_y - 0.05}] [expr {$x1 - 0.26}] [expr {$tap_y + 0.35}]
+    rect via1 [expr {$x + 0.31}] $tap_y [expr {$x1 - 0.31}] [expr {$tap_y + 0.3}]
+    rect nwell {*}$well
+
+    # gate bars and strap
+    set bar_end [expr {$x + 0.46 + 0.51 * $nf}]
+    set strap [list [expr {$x - 0.6}] [expr {$y + 0.045}] [expr {$x - 0.3}] [expr {$y + $w + 0.695}]]
+    rect metal1 [expr {$x - 0.6}] [expr {$y + 0.045}] $bar_end [expr {$y + 0.255}]
+    rect metal1 [expr {$x - 0.6}] [expr {$y + $w + 0.485}] $bar_end [expr {$y + $w + 0.695}]
+    rect metal1 {*}$strap
+    return [dict create width $width drain $drain source $source gate $strap]
+}
+
+# Shunt driver: an inverter from lo to the shunts' gates, with Mdp (2 um) in its own n-well
+# beside an ntap on the left and Mdn (1 um) beside a substrate tie on the right. The gates share
+# a Metal1 bar along the bottom. Returns the vdd tie and the vss tie (Metal1), and the lo pad
+# and the output bar (Metal2), each {x0 y0 x1 y1}.
+
+proc driver {x y} {
+    global finger_l
+
+    # ntap and Mdp
+    box values [expr {$x + 0.31}] [expr {$y + 0.5}] [expr {$x + 0.61}] [expr {$y + 2.2}]
+    paint nsc
+    box grow c 0.07
+    paint nsd
+    rect metal1 [expr {$x + 0.26}] [expr {$y + 0.45}] [expr {$x + 0.66}] [expr {$y + 2.25}]
+    place Mdp sg13_lv_pmos [expr {$x + 1.0}] $y w 2 l $finger_l nf 1 viagate 0 topc 0 botc 1
+    rect nwell $x [expr {$y + 0.06}] [expr {$x + 2.43}] [expr {$y + 2.68}]
+    rect metal1 [expr {$x + 0.66}] [expr {$y + 1.0}] [expr {$x + 1.31}] [expr {$y + 1.6}]
+
+    # Mdn and substrate tie
+    place Mdn sg13_lv_nmos [expr {$x + 3.5}] $y w 1 l $finger_l nf 1 viagate 0 topc 0 botc 1
+    box values [expr {$x + 4.81}] [expr {$y + 0.4}] [expr {$x + 5.11}] [expr {$y + 1.9}]
+    sg13g2::subconn_draw
+    rect metal1 [expr {$x + 4.31}] [expr {$y + 0.6}] [expr {$x + 4.81}] [expr {$y + 1.2}]
+
+    # gate bar and lo pad
+    rect metal1 [expr {$x + 1.585}] [expr {$y + 0.045}] [expr {$x + 4.035}] [expr {$y + 0.255}]
+    rect metal1 [expr {$x + 2.5}] [expr {$y - 0.45}] [expr {$x + 3.0}] [expr {$y + 0.255}]
+    set lo [list [expr {$x + 2.5}] [expr {$y - 0.45}] [expr {$x + 3.0}] [expr {$y + 0.05}]]
+    rect metal2 {*}$lo
+    rect via1 [expr {$x + 2.5}] [expr {$y - 0.45}] [expr {$x + 3.0}] [expr {$y + 0.05}]
+
+    # output: Mdp's right strip and Mdn's left strip, joined above the cells
+    set out [list [expr {$x + 1.87}] [expr {$y + 2.9}] [expr {$x + 3.75}] [expr {$y + 3.2}]]
+    rect metal2 [expr {$x + 1.87}] [expr {$y + 2.0}] [expr {$x + 2.07}] [expr {$y + 3.2}]
+    rect metal2 [expr {$x + 3.55}] [expr {$y + 1.0}] [expr {$x + 3.75}] [expr {$y + 3.2}]
+    rect metal2 {*}$out
+
+    return [dict create vdd [list [expr {$x + 0.26}] [expr {$y + 0.45}] [expr {$x + 0.66}] [expr {$y + 2.25}]] \
+                vss [list [expr {$x + 4.81}] [expr {$y + 0.35}] [expr {$x + 5.11}] [expr {$y + 1.95}]] \
+                lo $lo out $out]
+}
+
 # ---------------------------------------------------------------------------
 # cg_stage: rfin d1 x ib vdd vss
 
@@ -314,6 +431,56 @@ lassign [lindex $Rd2 1] px0 py0 px1 py1
 stack $res_x $py0 [expr {$res_x + 2.2}] [expr {$py0 + 2.5}] 1 7
 rect metal7 $res_x $py0 $width [expr {$py0 + 2.5}]
 pin vdd metal7 [expr {$width - 2.0}] $py0 $width [expr {$py0 + 2.5}]
+set x_strap [list [expr {$ay1 - 0.5}] [expr {$ay1 + 2.0}]]
+set vdd_strap [list $py0 [expr {$py0 + 2.5}]]
+
+# Gain-step shunts between Cg1 and Rd1: Msd1 on the d1 bus, Msx under the x strap, and
+# their driver between them. Both sources go left to a vdd spine that meets the vdd strap.
+set shunt_x 70.5
+set spine {65.8 68.3}
+set Msd1 [shunt Msd1 $shunt_x [expr {[lindex $drain_bus 1] + 0.2}] 2 2 bottom 0.7 2.5]
+set Msx [shunt Msx $shunt_x [lindex $x_strap 1] 5 4 top 2.5 2.5]
+
+# d1: the drain band's metal3 down into the bus
+lassign [dict get $Msd1 drain] bx0 by0 bx1 by1
+rect metal3 $bx0 [lindex $drain_bus 1] $bx1 $by1
+
+# x: the drain band up to TopMetal2 and strapped to Rd1's upper head
+lassign [dict get $Msx drain] bx0 by0 bx1 by1
+bus $bx0 $by0 $bx1 $by1
+strap $bx1 $by0 $res_x $by1
+
+# vdd: sources to the spine, the spine up to the vdd strap and along it to Rd2
+lassign $spine spine_x0 spine_x1
+foreach name {Msd1 Msx} {
+    lassign [dict get [set $name] source] bx0 by0 bx1 by1
+    bus $spine_x0 $by0 $bx1 $by1
+}
+bus $spine_x0 [lindex [dict get $Msd1 source] 1] $spine_x1 [lindex $vdd_strap 1]
+strap $spine_x0 [lindex $vdd_strap 0] $res_x [lindex $vdd_strap 1]
+
+# driver: vdd from the spine, vss and lo out through the right edge over Rd1's body
+set driver_y 36.0
+set drv [driver $shunt_x $driver_y]
+lassign [dict get $drv vdd] vx0 vy0 vx1 vy1
+rect metal1 [expr {$spine_x0 + 0.5}] [expr {$vy0 + 0.55}] $vx1 [expr {$vy0 + 1.55}]
+stack [expr {$spine_x0 + 0.5}] [expr {$vy0 + 0.25}] [expr {$spine_x1 - 0.5}] [expr {$vy0 + 1.85}] 1 3
+lassign [dict get $drv vss] vx0 vy0 vx1 vy1
+rect via1 $vx0 [expr {$vy0 + 0.65}] $vx1 [expr {$vy0 + 1.15}]
+rect metal2 $vx0 [expr {$vy0 + 0.65}] [expr {$width - 0.1}] [expr {$vy0 + 1.15}]
+rect via1 [expr {$width - 0.9}] [expr {$vy0 + 0.65}] [expr {$width - 0.1}] [expr {$vy0 + 1.15}]
+lassign [dict get $drv lo] lx0 ly0 lx1 ly1
+rect metal2 $lx0 $ly0 $width [expr {$ly0 + 0.4}]
+pin lo metal2 [expr {$width - 1.0}] $ly0 $width [expr {$ly0 + 0.4}]
+
+# shunt_g: a Metal2 line down the gate straps, from Msd1's to Msx's, and over to the driver
+set gate_x0 [lindex [dict get $Msd1 gate] 0]
+rect metal2 $gate_x0 [lindex [dict get $Msd1 gate] 1] [expr {$gate_x0 + 0.3}] [lindex [dict get $Msx gate] 3]
+foreach name {Msd1 Msx} {
+    rect via1 {*}[dict get [set $name] gate]
+}
+lassign [dict get $drv out] ox0 oy0 ox1 oy1
+rect metal2 $gate_x0 $oy0 $ox1 $oy1
 
 pin vss metal1 0 40.0 1.0 44.0
 
@@ -474,6 +641,39 @@ rect metal1 $px0 $py0 $px1 39.4
 stack $px0 36.9 $px1 39.4 1 7
 rect metal7 $px0 36.9 $width 39.4
 pin ldp metal7 [expr {$width - 2.0}] 36.9 $width 39.4
+
+# Gain-step shunt on the o2 bus, left of Mr3's source line, with its driver beside it. The
+# source band runs under Cc and Cvdd on metal3 to metal5 and meets a tab from Cvdd's top plate.
+set Mso2 [shunt Mso2 17.0 [expr {[lindex $o2_bus 1] + 0.2}] 1.625 4 bottom 0.7 2.0]
+lassign [dict get $Mso2 drain] bx0 by0 bx1 by1
+rect metal3 $bx0 [lindex $o2_bus 1] $bx1 $by1
+
+# driver: vdd from the source band, vss and lo out through the left edge under it
+set drv [driver 9.5 35.0]
+lassign [dict get $drv vdd] vx0 vy0 vx1 vy1
+lassign [dict get $Mso2 source] bx0 by0 bx1 by1
+stack $vx0 $by0 47.0 $by1 3 5
+rect metal1 $vx0 $vy1 $vx1 [expr {$by0 + 0.8}]
+stack $vx0 [expr {$by0 + 0.05}] $vx1 [expr {$by0 + 0.8}] 1 3
+lassign $Cvdd cx0 cy0 cx1 cy1
+rect metal6 43.0 $by0 47.0 [expr {$cy0 + 1.5}]
+stack 43.0 $by0 47.0 $by1 5 6
+lassign [dict get $drv vss] vx0 vy0 vx1 vy1
+set vss_y [expr {$vy0 - 1.55}]
+rect metal1 $vx0 $vss_y $vx1 $vy0
+rect via1 $vx0 $vss_y $vx1 [expr {$vss_y + 0.45}]
+rect metal2 0.1 $vss_y $vx1 [expr {$vss_y + 0.45}]
+rect via1 0.1 $vss_y 0.9 [expr {$vss_y + 0.45}]
+lassign [dict get $drv lo] lx0 ly0 lx1 ly1
+rect metal2 0 $ly0 $lx1 [expr {$ly0 + 0.4}]
+pin lo metal2 0 $ly0 1.0 [expr {$ly0 + 0.4}]
+
+# shunt_g: the driver's output over to Mso2's gate strap
+lassign [dict get $Mso2 gate] gx0 gy0 gx1 gy1
+lassign [dict get $drv out] ox0 oy0 ox1 oy1
+rect metal2 $ox0 $oy0 $gx1 $oy1
+rect metal2 $gx0 $gy0 $gx1 $oy1
+rect via1 $gx0 $gy0 $gx1 $gy1
 
 select top cell
 gds write $out/cas_stage.gds
