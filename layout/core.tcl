@@ -403,10 +403,11 @@ rect via1 60.1 [expr {$py0 + 0.05}] 60.35 [expr {$py1 - 0.05}]
 set strap [dict get $row left_strap]
 lassign [lindex $Rg1 1] px0 py0 px1 py1
 rect metal1 $px0 $py0 [expr {$strap + 0.3}] $py1
-rect metal1 $strap [expr {$row_y + 5.5}] [expr {$strap + 0.3}] 24.6
+rect metal1 [expr {$strap - 1.2}] [expr {$row_y + 5.5}] [expr {$strap + 0.3}] 24.6
 net_label g1 metal1 $strap [expr {$py1 + 1.0}] [expr {$strap + 0.3}] [expr {$py1 + 1.5}]
 set Cg1 [mim Cg1 2.0 22.0 58 58]
-stack 61.7 22.2 [expr {$strap + 0.3}] 24.6 1 6
+stack 61.7 20.5 [expr {$strap + 0.3}] 24.6 1 5
+stack 61.7 22.2 [expr {$strap + 0.3}] 24.6 5 6
 rect metal6 58.0 22.2 [expr {$strap + 0.3}] 24.6
 
 # Cg1 bottom plate to the top ring
@@ -438,7 +439,7 @@ set vdd_strap [list $py0 [expr {$py0 + 2.5}]]
 # their driver between them. Both sources go left to a vdd spine that meets the vdd strap.
 set shunt_x 70.5
 set spine {65.8 68.3}
-set Msd1 [shunt Msd1 $shunt_x [expr {[lindex $drain_bus 1] + 0.2}] 2 2 bottom 0.7 2.5]
+set Msd1 [shunt Msd1 $shunt_x [expr {[lindex $drain_bus 1] + 0.2}] 2 2 bottom 2.0 2.5]
 set Msx [shunt Msx $shunt_x [lindex $x_strap 1] 5 4 top 2.5 2.5]
 
 # d1: the drain band's metal3 down into the bus
@@ -576,12 +577,13 @@ rect via1 3.15 [expr {$py0 + 0.05}] 3.4 [expr {$py1 - 0.05}]
 set strap [dict get $m2 left_strap]
 set bar_low [expr {$m2_y + 9 + 0.485}]
 rect metal1 6.0 $bar_low $strap [expr {$bar_low + 0.21}]
+rect metal1 5.5 [expr {$bar_low - 1.3}] [expr {$strap - 1.45}] [expr {$bar_low + 0.21}]
 lassign [lindex $Rb2 1] px0 py0 px1 py1
-rect metal1 6.0 $bar_low 6.3 $py1
+rect metal1 5.5 [expr {$bar_low - 1.3}] 6.5 $py1
 rect metal1 $px0 $py0 6.3 $py1
 net_label g2 metal1 6.0 [expr {$bar_low + 1.0}] 6.3 [expr {$bar_low + 2.0}]
 set Cc [mim Cc 3.0 41.0 31.3 31.3]
-stack 5.0 38.0 7.5 40.3 1 5
+stack 5.0 36.0 7.5 40.3 1 5
 rect metal5 5.0 38.0 7.5 42.0
 
 # x: Cc's top plate to the left edge on TopMetal1
@@ -601,7 +603,8 @@ set strap [dict get $m3 right_strap]
 set Cg3 [mim Cg3 70.0 41.0 25 25]
 lassign $Cg3 cx0 cy0 cx1 cy1
 rect metal1 $strap [expr {$m3_y + 4.4}] [expr {$strap + 0.3}] 39.3
-stack [expr {$strap - 0.6}] 37.0 [expr {$strap + 2.0}] 39.3 1 6
+rect metal1 $strap [expr {$m3_y + 4.9}] [expr {$strap + 1.5}] 37.0
+stack [expr {$strap - 0.6}] 35.0 [expr {$strap + 2.0}] 39.3 1 6
 rect metal6 [expr {$strap - 0.6}] 37.0 [expr {$cx0 + 4.0}] 43.0
 rect metal6 [expr {$cx1 - 2.0}] 50.0 $width 54.0
 pin ib_g3 metal6 [expr {$width - 2.0}] 50.0 $width 54.0
