@@ -1,14 +1,16 @@
 # Layout of the core
 
-cg_stage and cas_stage are drawn by layout/core.tcl, a Magic Tcl script that places the PDK's own device generators (sg13_lv_nmos, rppd, cap_cmim) and paints the wiring between them. `make layout` runs it and then layout/extblock.py, which adds EXTBlock over each rppd because Magic writes rppd without it. The GDS files land in build/gds and are never committed. `make layout_plots` redraws the pictures below from them.
+cg_stage and cas_stage are drawn by layout/core.tcl, a Magic Tcl script that places the PDK's own device generators (sg13_lv_nmos, sg13_lv_pmos, rppd, cap_cmim) and paints the wiring between them. `make layout` runs it and then layout/extblock.py, which adds EXTBlock over each rppd because Magic writes rppd without it. The GDS files land in build/gds and are never committed. `make layout_plots` redraws the pictures below from them.
 
-Each device's size is the one line that draws it, so a changed resistor or capacitor value is a one-line edit. Resistors are placed upright by `resistor` (lower-left poly corner, width, length) and capacitors by `mim`. Every row of transistors is drawn by `mos_row` from a list of cells, so a device added to a row needs one more entry in that list. Rd1, Rd2, Cc and Rd3 are still being tuned, and each has room to grow by about 30% without moving anything else (Rd2 is placed from Rd1's upper head, so it follows a longer Rd1).
+Each device's size is the one line that draws it, so a changed resistor or capacitor value is a one-line edit. Resistors are placed upright by `resistor` (lower-left poly corner, width, length) and capacitors by `mim`. Every row of transistors is drawn by `mos_row` from a list of cells, so a device added to a row needs one more entry in that list. Each gain-step shunt is one call to `shunt`, and its driver one call to `driver` (see Gain-step shunts below). Rd1, Rd2, Cc and Rd3 are still being tuned, and each has room to grow by about 30% without moving anything else (Rd2 is placed from Rd1's upper head, and Msx from the x strap there, so both follow a longer Rd1).
 
 ## cg_stage
 
 ![cg_stage](plots/cg_stage.png)
 
 The cell is 86 um by 84 um inside a 1 um substrate-tie ring. M1's row sits at the lower right, so that both of its RF straps are short: the source bus (rfin) is below the row and leaves through the bottom edge, and the drain bus (d1) is above it and leaves through the right edge. Cg1 (58 um square) fills the upper left. Its top plate is reached from the side by a TopMetal1 tab, because a via stack under the plate would touch the bottom plate (vss). Rr1 and Rg1 sit just left of the row, and Rd1 and Rd2 stand on the right side, where x and vdd leave the cell.
+
+The gain-step shunts fill the strip between Cg1 and Rd1. Msd1 stands on the d1 bus, just above M1's row, and Msx hangs from the x strap, which now runs left from Rd1's upper head to Msx's drain. Both sources go left into a vdd spine (metal3 to TopMetal2, 2.5 um wide) that climbs to the vdd strap, which in turn runs left from Rd2's upper head over both shunts. The driver sits between the two shunts, with its vdd taken from the spine. Its vss and lo run out to the right edge on Metal2, across the middle of Rd1's body, and vss lands on the ring there.
 
 | Port | Edge | Layer |
 |---|---|---|
@@ -18,6 +20,7 @@ The cell is 86 um by 84 um inside a 1 um substrate-tie ring. M1's row sits at th
 | ib | left, at the bottom | Metal2 |
 | vdd | right, above Rd2 | TopMetal2 |
 | vss | left, on the ring | Metal1 |
+| lo | right, across Rd1's middle (y = 35.6 um) | Metal2 |
 
 The inner net g1 is labelled on Metal1, on the gate strap that runs from the row to Rg1 and Cg1.
 
@@ -29,6 +32,8 @@ The cell is 98 um by 80 um inside the ring. M2's row is at the bottom, centred u
 
 M3's gate stack is split. Mr3 is the middle finger of M3's row. Its source (s3) climbs over the o2 bus on Metal2 and runs across to Rst and Mb3, which stand at the right below the o2 strap, with Mb3's source on the ring. Cc, Cvdd and Cg3 are in a line along the top, and Rb2 (36 um) runs up the left side from ib to g2.
 
+Mso2 stands on the o2 bus, in the gap under Cc and left of the s3 line (x = 17 um), so its drain reaches the bus through a short metal3 step. Its source band (metal3 to metal5) runs right under Cc and Cvdd to a TopMetal1 tab from Cvdd's top plate, which is vdd, and left over the driver, whose vdd it also takes. The driver sits between Rb2 and Mso2. Its vss and lo run out to the left edge on Metal2 under the driver, and vss lands on the ring there.
+
 | Port | Edge | Layer |
 |---|---|---|
 | x | left, on Cc's top plate | TopMetal1 |
@@ -38,6 +43,7 @@ M3's gate stack is split. Mr3 is the middle finger of M3's row. Its source (s3) 
 | ib_g3 | right, on Cg3's top plate | TopMetal1 |
 | vdd | top, on Cvdd's top plate | TopMetal1 |
 | vss | bottom, under M2's source bus | TopMetal2 |
+| lo | left, between ib and x (y = 34.6 um) | Metal2 |
 
 The inner nets g2 (Metal1), mid (the plate) and s3 (Metal2) are labelled and keep their names in the extracted netlist.
 
@@ -54,6 +60,28 @@ Every row is one line of generator cells at a common y, with the fingers on a 0.
 Each replica finger is in the middle of its device's row, with as many fingers on either side, and the dummy at each end has its gate, source and drain on vss. Mr3 shares M3's gate, so the bottom gate bar runs straight through it, while Mr1 and Mr2 have gates of their own and the bar stops short of them. Mb3 is a single 4 um finger beside Rst. The schematic's instances (ten 2-finger M1s, five 4-finger M2s, eight 12-finger M3s) are drawn as larger cells, and the extracted netlist has one device per finger either way.
 
 M1's and M2's fingers are contacted at both gate ends, and so are M3's. The top gate bar runs over the whole row, and a Metal1 strap in each outer gap (between the last RF finger and the dummy) joins it to the bottom bars. The replicas and dummies have their gate contact at the bottom only, so that the top bar can pass over them.
+
+## Gain-step shunts
+
+Each shunt is a single sg13_lv_pmos cell with both gate ends contacted. A Metal1 strap 0.3 um left of the cell joins the two gate bars, and shunt_g runs to it on Metal2. Below and above the cell lies a band with a solid Metal2 plate under metal3 and Via2 over the whole plate. The drain strips run to the band on the RF node's side and the source strips to the other one. The source band also holds the n-well's own ntap, tied to the plate by Via1, so the well and the source meet vdd together. The n-well is one rectangle over the cell and the ntap.
+
+A shunt is placed by the outer edge of its drain band, so it grows away from its node. Its size is the line that places it, with the finger width and the finger count as the fourth and fifth arguments:
+
+```
+set Msx [shunt Msx $shunt_x [lindex $x_strap 1] 5 4 top 2.5 2.5]
+```
+
+Note that the generator's w is one finger's width, while the schematic's w is that of all the fingers (Msx is w=20u ng=4 there). The last three arguments are the drain side and the two band heights, which stay as they are when the size changes. The generator draws fingers on a 10 nm grid, so Mso2's 1.625 um fingers come out at 1.63 um, 0.3% wide, which LVS accepts.
+
+| Shunt | Drawn | Grows | Room |
+|---|---|---|---|
+| Msd1 | 2 fingers of 2 um | up and right | to about 9 um fingers and 17 fingers |
+| Msx | 4 fingers of 5 um | down and right | to about 17 um fingers and 17 fingers |
+| Mso2 | 4 fingers of 1.63 um | right | to about 3.3 um fingers and 44 fingers |
+
+The limits are the driver (Msd1 and Msx), Rd1 on the right (both), and Cc above and the s3 line on the right (Mso2). Both cells stayed clean in DRC and matched in LVS with every shunt at twice its finger count, and again at twice its finger width (`signoff run signoff/cg_stage.toml --only drc,lvs` on a scratch copy with the netlists edited to match).
+
+The driver is a 2 um Mdp and a 1 um Mdn side by side, with Mdp in an n-well of its own next to an ntap and Mdn next to its own substrate tie. Their gates share a Metal1 bar, from which lo leaves on Metal2 below the cells, and the output joins Mdp's and Mdn's inner strips on Metal2 above them.
 
 ## Straps
 
@@ -78,13 +106,55 @@ The cut counts are in parentheses. Both of M1's paths are within the 0.3 ohm tha
 
 The path from M2's drains through the mid plate to M3's sources has no port, and we only estimated it at about 0.2 ohm. Most of that is M2's 9 um fingers and the 1.2 um of bare Metal2 between each drain strip and the plate, which crosses M2's top gate bar.
 
+## Shunt resistance
+
+The channel of each shunt is its resistance, so the metal in series with it must stay small. The count follows the rules of the Straps table, with the same sheet and via resistances, for the path from the channel to the RF node and from vdd to the channel. The Metal2 run between a finger's end and its band is 0.57 um of Metal2 alone (0.44 ohm/um). The shares of the strips are those of a cell with one finger per outer strip and two per inner strip (a sum of squared shares of 1 and 0.5 for Msd1's drain and source, 0.5 and 0.375 for the drain and source of Msx and Mso2).
+
+| Path (typical, ohm) | Finger strips | Via1 | Via2 | Band to node | Total |
+|---|---|---|---|---|---|
+| Msd1 channel to d1 | 0.38 | 1.80 (5) | 0.56 (16) | 0.05 | 2.79 |
+| Msd1 vdd to channel | 0.19 | 0.90 (10) | 0.45 (20) | 0.16 | 1.70 |
+| Msx channel to x | 0.29 | 0.38 (24) | 0.30 (30) | 1.17 | 2.14 |
+| Msx vdd to channel | 0.22 | 0.28 (36) | 0.30 (30) | 0.10 | 0.90 |
+| Mso2 channel to o2 | 0.18 | 1.13 (8) | 1.29 (7) | 0.02 | 2.61 |
+| Mso2 vdd to channel | 0.14 | 0.84 (12) | 0.38 (24) | 1.02 | 2.37 |
+
+The band column covers, for d1 and o2, the metal3 step into the bus. For x it is the band's Via3 and Via4 (30 each, 0.30 ohm each) and TopVia1 (4, 0.55 ohm) up to the x strap on TopMetal1 and TopMetal2. On the vdd side it is the band, the spine and the vdd strap in cg_stage, and in cas_stage the 26 um of metal3 to metal5 to Cvdd's tab (0.39 ohm), the tab's four TopVia1 (0.55 ohm) and the plate to the pin.
+
+| Shunt | Series metal | Channel, typical | Share | Channel, slow_hot | Channel, fast_cold |
+|---|---|---|---|---|---|
+| Msd1 (w=4u ng=2) | 4.5 ohm | 495 ohm | 0.9% | 704 ohm | 329 ohm |
+| Msx (w=20u ng=4) | 3.0 ohm | 101 ohm | 3.0% | 144 ohm | 68 ohm |
+| Mso2 (w=6.5u ng=4) | 5.0 ohm | 302 ohm | 1.7% | 431 ohm | 201 ohm |
+
+The channel resistances are from the schematic sizes, each device alone with its gate at 0, its source at vdd and 10 mV across the channel (a scratch deck run with `signoff sim ... --schematic` at typical, slow_hot and fast_cold, which the project does not keep). Via1 on the strips is the largest part everywhere, and it cannot grow without longer fingers. Msx has the largest share because its channel is the smallest.
+
+The shunts also put wiring capacitance on their nodes, mostly between the interleaved source and drain strips of the fingers. In the extraction of this drawing (`make extract`, typical) d1 has 2.1 fF to vdd and 0.3 fF to shunt_g, x has 9.0 fF to vdd and 0.6 fF to shunt_g, and o2 has 4.2 fF to vdd and 0.5 fF to shunt_g. vdd is an AC ground, so these add to the node's capacitance.
+
+## Gate resistance
+
+The gate networks are not in the extraction either, so they are counted by hand too. A finger contacted at both ends counts half of one end's series part plus a twelfth of its poly, (Rc + Rneck)/2 + Rsh W/(12 L). We take 7.0 ohm/sq for salicided GatPoly (the Rsil sheet resistance, same layer) and 15 ohm for a Metal1 contact on salicided GatPoly (SG13G2 Process Specification, Rev. 1.2, Rsil and contact resistance tables). Each finger end has one contact, and between the contact and the diffusion there is 0.07 um of the 0.3 um head and 0.07 um of the 0.13 um gate (0.8 square, 5.4 ohm). For M1's 5 um fingers that is (15 + 5.4)/2 + 7.0 x 5/0.13/12 = 10.2 + 22.4 = 32.6 ohm a finger, and 1.63 ohm for 20 in parallel.
+
+The two Metal1 gate bars (0.21 um, 0.52 ohm/um each) are counted in parallel, fed from one end and loaded evenly, so a third of their end-to-end resistance. The feed is the Metal1 from the row's strap to the gate's capacitor (Cg1, Cc or Cg3) and the via stack onto it.
+
+| Gate (typical, ohm) | Fingers | Poly and contacts | Gate bars | Feed | Drawn | Model, schematic | Model, extracted |
+|---|---|---|---|---|---|---|---|
+| M1 (g1 to Cg1) | 20 of 5 um | 1.63 | 1.15 (13.2 um) | 1.9 | 4.7 | 4 (10 instances) | 2 (20 fingers) |
+| M2 (g2 to Cc) | 20 of 9 um | 2.53 | 1.15 (13.2 um) | 5.5 | 9.2 | 8 (5 instances) | 2 (20 fingers) |
+| M3 (ib_g3 to Cg3) | 96 of 4 um | 0.29 | 5.11 (58.6 um) | 1.55 | 7.0 | 5 (8 instances) | 0.4 (96 fingers) |
+| Follower, drawn like M1's row | 20 of 4 um | 1.41 | 0.96 (11 um) | about 1.9 | about 4.3 | 42 (1 instance) | not drawn |
+
+The model columns are the kit's fixed gate resistance of about 40 ohm for each rfmode=1 instance (Gate resistance of one large RF device), divided by the number of instances. The schematic has ten, five and eight instances, and the extracted netlist has one instance per finger, so it shows the least. For the follower the 42 ohm of its single 20-finger instance is the schematic's value, and the drawn one is an estimate for a row like M1's with a feed like g1's.
+
+The feeds are the 1.5 um g1 strap (5.8 um, 0.43 ohm) with its stack (40 cuts for each of Via1 to Via4, 0.90 ohm, and 4 TopVia1, 0.55 ohm), the g2 line (25.5 um of 1.5 um Metal1, 1.45 um of 0.21 um beside M2's dummy and 18 um of 1 um Metal1 up to the stack, 4.6 ohm, and 45 cuts a level, 0.80 ohm), and the 1.5 um ib_g3 strap (6.1 um, 0.45 ohm) with its stack (45 cuts a level and 8 TopVia1, 1.08 ohm). Before this drawing the g2 line was a single 0.21 um bar and its feed counted about 23 ohm. M3's bars are now its largest part, because its 58.6 um row is fed from the right end only. A second feed from the left strap would cut them to a quarter.
+
 ## DRC, LVS and extraction
 
-Both cells are clean in the PDK's KLayout deck and match their schematics in netgen. `signoff run signoff/cg_stage.toml` and `signoff run signoff/cas_stage.toml` both ended SIGNOFF PASS on the final drawing, with drc, lvs, pex and their gain rows passed (cg_stage.toml checks both cells, since its testbench loads x with the drawn cascode). The extracted wiring is 112 fF in cg_stage and 386 fF in cas_stage (figures cg_stage.wiring_fF and cas_stage.wiring_fF of the cg_stage.toml run). Extraction is capacitance only.
+Both cells are clean in the PDK's KLayout deck and match their schematics in netgen. `signoff run signoff/cg_stage.toml` and `signoff run signoff/cas_stage.toml` both ended SIGNOFF PASS on the final drawing, with drc, lvs, pex and their gain rows passed (cg_stage.toml checks both cells, since its testbench loads x with the drawn cascode). The extracted wiring is 156 fF in cg_stage and 406 fF in cas_stage (figures cg_stage.wiring_fF and cas_stage.wiring_fF of the cg_stage.toml run), against 112 and 386 fF before the shunts were drawn. About 20 fF of the increase in cg_stage is between the vdd spine and straps and the substrate. Extraction is capacitance only.
 
 Note that most of the coupling from d1 to rfin (36 fF) and from mid to o2 (137 fF) sits between the interleaved source and drain strips of the fingers. The previous drawing of M1's row had 34 fF from d1 to rfin, and taking the buses off the finger ends removes only 2 fF of it (Magic extraction of the cell, tried on this drawing).
 
-The extracted netlist is flat, with one sg13_lv_nmos per finger, and signoff adds rfmode=1 to the fingers whose gate net has it in the schematic. tests/layout.test reads build/extracted/cg_stage.spice and cas_stage.spice (written by `make extract`) and checks that M1 and M2 have 20 fingers and M3 has 96, each with rfmode=1. M3's fingers are found by their gate net ib_g3, which Mr3 shares, and Mr3 is left out because its channel nets differ.
+The extracted netlist is flat, with one transistor per finger, and signoff adds rfmode=1 to the fingers whose gate net has it in the schematic. tests/layout.test reads build/extracted/cg_stage.spice and cas_stage.spice (written by `make extract`) and checks that M1 and M2 have 20 fingers and M3 has 96, each with rfmode=1. M3's fingers are found by their gate net ib_g3, which Mr3 shares, and Mr3 is left out because its channel nets differ. It also checks that each shunt, and Mdp and Mdn in each cell, has the finger count and total width (within 1%) of its instance in build/netlist, so the test follows the schematic when a shunt is resized.
 
 ## Block rows
 
@@ -92,15 +162,15 @@ Each drawn cell has a gain row of its own at 6 GHz, run at the four corners of t
 
 | Row | Testbench | Loads | Limit | Schematic, worst | Extracted, worst |
 |---|---|---|---|---|---|
-| x_gain | tb/cg_stage.spice | Ls, L1, L2, the drawn cas_stage with Ld | 7 dB or more | 8.93 dB (fast_cold) | 9.43 dB (slow_hot) |
-| o2_gain | tb/cas_stage.spice | L2 on x, Ld, the follower of design/sf_buffer.sch built from kit devices | 2 dB or more | 9.91 dB (slow_hot) | 11.45 dB (slow_hot) |
+| x_gain | tb/cg_stage.spice | Ls, L1, L2, the drawn cas_stage with Ld | 7 dB or more | 8.63 dB (fast_cold) | 8.78 dB (slow_hot) |
+| o2_gain | tb/cas_stage.spice | L2 on x, Ld, the follower of design/sf_buffer.sch built from kit devices | 2 dB or more | 9.92 dB (slow_hot) | 11.46 dB (slow_hot) |
 
-x_gain is the voltage gain from the available voltage of a 50 ohm source at rfin (half its EMF) to x, and o2_gain is v(o2)/v(x). The schematic figures are from `signoff sim signoff/cg_stage.toml cg_stage --corner typical,slow_cold,slow_hot,fast_cold --schematic` and the same for cas_stage, and the extracted ones from the same command without --schematic. 6 GHz is the trough between stage 1's two resonances, so x_gain is low there by design. Both testbenches use the coils of design/lna.spice, which tests/coils.test checks. Note that the follower in tb/cas_stage.spice is a copy of the schematic's devices, so it must follow design/sf_buffer.sch when that changes.
+x_gain is the voltage gain from the available voltage of a 50 ohm source at rfin (half its EMF) to x, and o2_gain is v(o2)/v(x). The schematic figures are from `signoff sim signoff/cg_stage.toml cg_stage --corner typical,slow_cold,slow_hot,fast_cold --schematic` and the same for cas_stage, and the extracted ones from the same command without --schematic. Both testbenches hold lo low through 1 kohm, so the shunts are off and add only their capacitance. 6 GHz is the trough between stage 1's two resonances, so x_gain is low there by design. Both testbenches use the coils of design/lna.spice, which tests/coils.test checks. Note that the follower in tb/cas_stage.spice is a copy of the schematic's devices, so it must follow design/sf_buffer.sch when that changes.
 
 ## The amplifier on the extracted core
 
-`signoff run signoff/lna.toml` simulates every testbench with the extracted cg_stage and cas_stage (capacitance only) and the other cells from their schematics. The first run on this drawing ended SIGNOFF FAIL on S11 (-5.99 dB at fast_cold) and on M3's margin at fast_cold. The cause was the 36 fF from d1 to rfin across M1's fingers, which the schematic does not have, and the coils and M1's current were retuned on the extracted core (doc/notes/drain_source_coupling.md). Rst was lowered at the same time (doc/notes/cascode_headroom.md). The full run after that ended SIGNOFF OPEN with only the model's row open, and the planted fault caught. Its figures at every corner are in doc/corners.md, and the README gives each row's worst case.
+`signoff run signoff/lna.toml` simulates every testbench with the extracted cg_stage and cas_stage (capacitance only) and the other cells from their schematics. The first run on this drawing ended SIGNOFF FAIL on S11 (-5.99 dB at fast_cold) and on M3's margin at fast_cold. The cause was the 36 fF from d1 to rfin across M1's fingers, which the schematic does not have, and the coils and M1's current were retuned on the extracted core (doc/notes/drain_source_coupling.md). Rst was lowered at the same time (doc/notes/cascode_headroom.md). The full run after that ended SIGNOFF OPEN with only the model's row open, and the planted fault caught. Its figures at every corner are in doc/corners.md, and the README gives each row's worst case. Those runs predate the gain-step shunts, and the full run has not been repeated on the drawing with them.
 
 ## Planted fault
 
-fault_drain_strap (tests/faults/drain_strap.patch) draws M1's drain strap with a 40 um by 40 um Metal1 plate over the substrate under Cg1, joined to the drain bus on metal3. It raises the extracted capacitance from d1 to vss from 11 fF to 93 fF. In a patched copy, `signoff sim signoff/lna.toml sparam --corner slow_hot,typical --samples 0` gave a lowest S21 in band of 4.68 dB at slow_hot and 8.01 dB at typical (12.41 and 15.01 dB unpatched), both at 10.6 GHz, while S11 got better. Those runs were made before the retune of the coils. The fault is caught by the s21 row, and the full run after the retune caught it again (faults passed).
+fault_drain_strap (tests/faults/drain_strap.patch) draws M1's drain strap with a 40 um by 40 um Metal1 plate over the substrate under Cg1, joined to the drain bus on metal3. It raises the extracted capacitance from d1 to vss from 11 fF to 93 fF. In a patched copy, `signoff sim signoff/lna.toml sparam --corner slow_hot,typical --samples 0` gave a lowest S21 in band of 4.68 dB at slow_hot and 8.01 dB at typical (12.41 and 15.01 dB unpatched), both at 10.6 GHz, while S11 got better. Those runs were made before the retune of the coils. The fault is caught by the s21 row, and the full run after the retune caught it again (faults passed). The patch was rebased onto the drawing with the shunts. It applies without fuzz, the patched cg_stage still matches in LVS, and DRC flags only the plate's missing slits (Slt.c.M1), as expected of a 40 um plate.
