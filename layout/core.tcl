@@ -344,7 +344,7 @@ proc driver {x y} {
 }
 
 # ---------------------------------------------------------------------------
-# cg_stage: rfin d1 x ib vdd vss
+# cg_stage: rfin d1 x ib vdd vss lo
 
 load cg_stage
 box values 0 0 0 0
@@ -489,7 +489,7 @@ select top cell
 gds write $out/cg_stage.gds
 
 # ---------------------------------------------------------------------------
-# cas_stage: x o2 ldp ib ib_g3 vdd vss
+# cas_stage: x o2 ldp ib ib_g3 vdd vss lo
 
 load cas_stage
 box values 0 0 0 0

@@ -77,7 +77,7 @@ Note that the generator's w is one finger's width, while the schematic's w is th
 |---|---|---|---|
 | Msd1 | 2 fingers of 2 um | up and right | to about 9 um fingers and 17 fingers |
 | Msx | 4 fingers of 5 um | down and right | to about 17 um fingers and 17 fingers |
-| Mso2 | 4 fingers of 1.63 um | right | to about 3.3 um fingers and 44 fingers |
+| Mso2 | 4 fingers of 1.63 um | up and right | to about 3.3 um fingers and 42 fingers |
 
 The limits are the driver (Msd1 and Msx), Rd1 on the right (both), and Cc above and the s3 line on the right (Mso2). Both cells stayed clean in DRC and matched in LVS with every shunt at twice its finger count, and again at twice its finger width (`signoff run signoff/cg_stage.toml --only drc,lvs` on a scratch copy with the netlists edited to match).
 
