@@ -10,7 +10,7 @@ Each device's size is the one line that draws it, so a changed resistor or capac
 
 The cell is 86 um by 84 um inside a 1 um substrate-tie ring. M1's row sits at the lower right, so that both of its RF straps are short: the source bus (rfin) is below the row and leaves through the bottom edge, and the drain bus (d1) is above it and leaves through the right edge. Cg1 (58 um square) fills the upper left. Its top plate is reached from the side by a TopMetal1 tab, because a via stack under the plate would touch the bottom plate (vss). Rr1 and Rg1 sit just left of the row, and Rd1 and Rd2 stand on the right side, where x and vdd leave the cell.
 
-The gain-step shunts fill the strip between Cg1 and Rd1. Msd1 stands on the d1 bus, just above M1's row, and Msx hangs from the x strap, which now runs left from Rd1's upper head to Msx's drain. Both sources go left into a vdd spine (metal3 to TopMetal2, 2.5 um wide) that climbs to the vdd strap, which in turn runs left from Rd2's upper head over both shunts. The driver sits between the two shunts, with its vdd taken from the spine. Its vss and lo run out to the right edge on Metal2, across the middle of Rd1's body, and vss lands on the ring there.
+The gain-step shunts fill the strip between Cg1 and Rd1. Msd1 stands on the d1 bus, just above M1's row, and Msx hangs from the x strap, which now runs left from Rd1's upper head to Msx's drain. Both sources go left into a vdd spine (metal3 to TopMetal2, 2.5 um wide) that climbs to the vdd strap, which in turn runs left from Rd2's upper head to the spine above Msx. The driver sits between the two shunts, with its vdd taken from the spine. Its vss and lo run out to the right edge on Metal2, across the middle of Rd1's body, and vss lands on the ring there.
 
 | Port | Edge | Layer |
 |---|---|---|
@@ -32,7 +32,7 @@ The cell is 98 um by 80 um inside the ring. M2's row is at the bottom, centred u
 
 M3's gate stack is split. Mr3 is the middle finger of M3's row. Its source (s3) climbs over the o2 bus on Metal2 and runs across to Rst and Mb3, which stand at the right below the o2 strap, with Mb3's source on the ring. Cc, Cvdd and Cg3 are in a line along the top, and Rb2 (36 um) runs up the left side from ib to g2.
 
-Mso2 stands on the o2 bus, in the gap under Cc and left of the s3 line (x = 17 um), so its drain reaches the bus through a short metal3 step. Its source band (metal3 to metal5) runs right under Cc and Cvdd to a TopMetal1 tab from Cvdd's top plate, which is vdd, and left over the driver, whose vdd it also takes. The driver sits between Rb2 and Mso2. Its vss and lo run out to the left edge on Metal2 under the driver, and vss lands on the ring there.
+Mso2 stands on the o2 bus, in the gap under Cc and left of the s3 line (x = 17 um), so its drain reaches the bus through a short metal3 step. Its source band (metal3 to metal5) runs right, below Cc and Cvdd, to a TopMetal1 tab from Cvdd's top plate, which is vdd, and left over the driver, whose vdd it also takes. The driver sits between Rb2 and Mso2. Its vss and lo run out to the left edge on Metal2 under the driver, and vss lands on the ring there.
 
 | Port | Edge | Layer |
 |---|---|---|
