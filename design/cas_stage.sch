@@ -213,8 +213,8 @@ T {driver: lo high pulls the
 shunt gates to vss} 1100 -100 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -300 0 0 {name=Mso2
 l=0.13u
-w=6.5u
-ng=4
+w=64u
+ng=20
 m=1
 model=sg13_lv_pmos
 spiceprefix=X

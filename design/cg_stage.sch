@@ -155,7 +155,7 @@ T {driver: lo high pulls the
 shunt gates to vss} 1000 -100 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -300 0 0 {name=Msd1
 l=0.13u
-w=4u
+w=5u
 ng=2
 m=1
 model=sg13_lv_pmos
@@ -167,7 +167,7 @@ C {lab_pin.sym} 1420 -300 0 1 {name=p29 lab=vdd}
 C {lab_pin.sym} 1420 -270 0 1 {name=p30 lab=d1}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -120 0 0 {name=Msx
 l=0.13u
-w=20u
+w=12u
 ng=4
 m=1
 model=sg13_lv_pmos
@@ -177,8 +177,10 @@ C {lab_pin.sym} 1380 -120 0 0 {name=p31 lab=shunt_g}
 C {lab_pin.sym} 1420 -150 0 1 {name=p32 lab=vdd}
 C {lab_pin.sym} 1420 -120 0 1 {name=p33 lab=vdd}
 C {lab_pin.sym} 1420 -90 0 1 {name=p34 lab=x}
-T {d1 shunt: its channel is the
-resistor, sized for the band edges} 1480 -320 0 0 0.2 0.2 {}
-T {x shunt: takes the low edge
-and part of the mid band} 1480 -140 0 0 0.2 0.2 {}
+T {5 um in two fingers: its channel is the
+shunt, about 0.3 kohm at typical,
+and it takes the band edges} 1480 -320 0 0 0.2 0.2 {}
+T {12 um in four fingers: takes the low
+edge and part of the mid band; wider
+fills the low edge past the step's spread} 1480 -140 0 0 0.2 0.2 {}
 C {title.sym} -260 480 0 0 {name=l1 author="Limba, common-gate input stage"}

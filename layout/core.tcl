@@ -439,8 +439,8 @@ set vdd_strap [list $py0 [expr {$py0 + 2.5}]]
 # their driver between them. Both sources go left to a vdd spine that meets the vdd strap.
 set shunt_x 70.5
 set spine {65.8 68.3}
-set Msd1 [shunt Msd1 $shunt_x [expr {[lindex $drain_bus 1] + 0.2}] 2 2 bottom 2.0 2.5]
-set Msx [shunt Msx $shunt_x [lindex $x_strap 1] 5 4 top 2.5 2.5]
+set Msd1 [shunt Msd1 $shunt_x [expr {[lindex $drain_bus 1] + 0.2}] 2.5 2 bottom 2.0 2.5]
+set Msx [shunt Msx $shunt_x [lindex $x_strap 1] 3 4 top 2.5 2.5]
 
 # d1: the drain band's metal3 down into the bus
 lassign [dict get $Msd1 drain] bx0 by0 bx1 by1
@@ -647,7 +647,7 @@ pin ldp metal7 [expr {$width - 2.0}] 36.9 $width 39.4
 
 # Gain-step shunt on the o2 bus, left of Mr3's source line, with its driver beside it. The
 # source band runs under Cc and Cvdd on metal3 to metal5 and meets a tab from Cvdd's top plate.
-set Mso2 [shunt Mso2 17.0 [expr {[lindex $o2_bus 1] + 0.2}] 1.625 4 bottom 0.7 2.0]
+set Mso2 [shunt Mso2 17.0 [expr {[lindex $o2_bus 1] + 0.2}] 3.2 20 bottom 0.7 2.0]
 lassign [dict get $Mso2 drain] bx0 by0 bx1 by1
 rect metal3 $bx0 [lindex $o2_bus 1] $bx1 $by1
 
