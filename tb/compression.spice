@@ -2,6 +2,9 @@ Limba gain compression at 6 GHz, -21 dBm
 .param idd_min=10m
 .param tone_freq=6e9
 .param tone_dbm=-21
+.param lo_high=0
+.csparam tone_dbm={tone_dbm}
+.csparam lo_high={lo_high}
 .param tone_emf={2*sqrt(2*50*1m*pow(10, tone_dbm/10))}
 .param settle_cycles=48
 .param kept_cycles=12
@@ -15,8 +18,8 @@ Limba gain compression at 6 GHz, -21 dBm
 .include design/lna.spice
 
 xdut rfin rfout vdd_chip 0 lo lna
-* gain step held at high gain: lo from a bench source through 1 kohm
-vlo lo_drive 0 dc 0
+* gain step: lo from a bench source through 1 kohm, high for low gain
+vlo lo_drive 0 dc {lo_high*vdd}
 rlo lo_drive lo 1k
 
 * supply through the bond wire

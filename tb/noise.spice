@@ -3,13 +3,15 @@ Limba noise figure, 3.1 to 10.6 GHz
 .param rsource=50
 .csparam idd_min={idd_min}
 .csparam rsource={rsource}
+.param lo_high=0
+.csparam lo_high={lo_high}
 
 .include design/ind_q10.spice
 .include design/lna.spice
 
 xdut rfin rfout vdd_chip 0 lo lna
-* gain step held at high gain: lo from a bench source through 1 kohm
-vlo lo_drive 0 dc 0
+* gain step: lo from a bench source through 1 kohm, high for low gain
+vlo lo_drive 0 dc {lo_high*vdd}
 rlo lo_drive lo 1k
 
 * supply through the bond wire
