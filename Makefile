@@ -19,7 +19,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/
 GDS := $(DRAWN:%=build/gds/%.gds)
 LAYOUT_PLOTS := $(DRAWN:%=doc/plots/%.png)
 
-.PHONY: all netlists schematics layout layout_plots extract model benches budget datasheet plots p1db currents crossings crossings_schematic sensitivity touchstone test unit signoff clean
+.PHONY: all netlists schematics layout layout_plots extract model benches budget datasheet plots p1db currents crossings crossings_schematic sensitivity package supply touchstone test unit signoff clean
 
 # Neither all nor test writes doc/. Only the targets whose comment says so do.
 all: netlists model benches
@@ -168,6 +168,14 @@ sensitivity: netlists layout
 	  done; \
 	done
 	tclsh scripts/record.tcl sensitivity build/sensitivity > doc/sensitivity.md
+
+# Largest inductance between rfin's ground and vss that keeps K above 1, by bisection.
+# PACKAGE_FLAGS=--schematic runs it on the schematics while the layout lags.
+PACKAGE_FLAGS ?=
+package: netlists layout
+	@rm -rf build/package
+	tclsh scripts/package.tcl build/package -j 2 $(PACKAGE_FLAGS) > build/package.md
+	mv build/package.md doc/package.md
 
 # Touchstone files for integrators at the four corners, on the extracted core. Each
 # corner's NF at 6 GHz from the file's noise parameters must agree with the noise

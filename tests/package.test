@@ -87,4 +87,39 @@ test package-missing-dut {case file missing} -body {
     bench::run package no_such_case -idd_min 0
 } -returnCodes error -match glob -result {ngspice failed on package*}
 
+# The inductance search, with a stand-in for signoff sim whose least K
+# crosses 1 at a known inductance
+
+proc search {args} {
+    set folder [bench::folder]
+    try {
+        set sim [list tclsh [file join $bench::root tests cases package_sim.tcl] {*}$args]
+        cd $bench::root
+        return [exec tclsh scripts/package.tcl $folder -sim $sim 2>@1]
+    } finally {
+        file delete -force $folder
+    }
+}
+
+test search-bisection {K reaches 1 at 180 pH, six halvings of 0 to 1 nH} -body {
+    # 500 and 250 miss, 125 holds, 187.5 misses, 156.25 and 171.875 hold
+    set record [search 180]
+    list [regexp {Result: met up to 171.9 pH, missed at 187.5 pH\.} $record] \
+        [regexp {\| 187.5 pH \| 0.925 \| fast_cold, low gain \| no \|} $record] \
+        [regexp {simulated the extracted core} $record]
+} -result {1 1 1}
+
+test search-whole-range {K holds at 1 nH, so the search stops at its upper end} -body {
+    regexp {Result: met over the whole search, so the tolerated inductance is at least 1000 pH\.} \
+        [search 2000]
+} -result 1
+
+test search-missed-at-zero {K under 1 with no inductance} -body {
+    regexp {Result: missed already at 0 pH\.} [search -50]
+} -result 1
+
+test search-garbled {a figure without a number stops the search} -body {
+    search 180 garbled
+} -returnCodes error -match glob -result {*garbled figure*}
+
 cleanupTests
