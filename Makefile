@@ -169,6 +169,17 @@ sensitivity: netlists layout
 	done
 	tclsh scripts/record.tcl sensitivity build/sensitivity > doc/sensitivity.md
 
+# gain from the vdd pad to rfout at the four corners; SUPPLY_FLAGS=--schematic as for package
+SUPPLY_FLAGS ?=
+supply: netlists layout
+	@rm -rf build/supply; mkdir -p build/supply
+	@for corner in $(LOCKED); do \
+	  echo "supply: $$corner"; \
+	  $(call SIM_LOG,signoff/lna.toml supply --corner $$corner --samples 0 $(SUPPLY_FLAGS),build/supply/supply.$$corner); \
+	done
+	tclsh scripts/record.tcl supply build/supply > build/supply.md
+	mv build/supply.md doc/supply.md
+
 # Largest inductance between rfin's ground and vss that keeps K above 1, by bisection.
 # PACKAGE_FLAGS=--schematic runs it on the schematics while the layout lags.
 PACKAGE_FLAGS ?=
