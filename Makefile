@@ -152,9 +152,11 @@ crossings crossings_schematic: netlists layout
 	tclsh scripts/record.tcl crossings build/$@ > build/$@.md
 	mv build/$@.md doc/$@.md
 
+# SENSITIVITY_FLAGS=--schematic runs every variant on the schematics while the layout lags
+SENSITIVITY_FLAGS ?=
 sensitivity: netlists layout
 	@rm -rf build/sensitivity
-	@for variant in specified winding pad both network network_winding; do \
+	@for variant in specified winding pad both network network_winding esd esd_network; do \
 	  mkdir -p build/sensitivity/$$variant; \
 	  config=build/sensitivity/$$variant/lna.toml; \
 	  if [ $$variant = specified ]; then config=signoff/lna.toml; else tclsh scripts/variant.tcl $$variant build/sensitivity/$$variant || exit 1; fi; \
@@ -163,7 +165,7 @@ sensitivity: netlists layout
 	    corners="$(LOCKED)"; [ $$bench = coil_q ] && corners=typical; \
 	    for corner in $$corners; do \
 	      echo "sensitivity: $$bench at $$corner, $$variant"; \
-	      $(call SIM_LOG,$$config $$bench --corner $$corner --samples 0,build/sensitivity/$$variant/$$bench.$$corner); \
+	      $(call SIM_LOG,$$config $$bench --corner $$corner --samples 0 $(SENSITIVITY_FLAGS),build/sensitivity/$$variant/$$bench.$$corner); \
 	    done; \
 	  done; \
 	done

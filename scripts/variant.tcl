@@ -1,16 +1,17 @@
 # Sensitivity variant of the amplifier: copies of design/lna.spice and of the
 # sparam and noise decks under FOLDER, with a configuration that runs them
-# usage: tclsh scripts/variant.tcl winding|pad|both|network|network_winding FOLDER
+# usage: tclsh scripts/variant.tcl winding|pad|both|network|network_winding|esd|esd_network FOLDER
 
-set variants {winding pad both network network_winding}
+set variants {winding pad both network network_winding esd esd_network}
 lassign $argv variant folder
 if {$variant ni $variants || $folder eq ""} {
     puts stderr "usage: tclsh scripts/variant.tcl [join $variants |] FOLDER"
     exit 1
 }
 set winding [expr {$variant in {winding both network_winding}}]
-set pad [expr {$variant in {pad both network network_winding}}]
-set network [expr {$variant in {network network_winding}}]
+set pad [expr {$variant in {pad both network network_winding esd esd_network}}]
+set esd [expr {$variant in {esd esd_network}}]
+set network [expr {$variant in {network network_winding esd_network}}]
 
 proc read_file {path} {
     set channel [open $path]
@@ -28,8 +29,21 @@ proc write_file {path text} {
 file mkdir $folder
 
 # top level: every coil at 25 GHz self-resonance, and a pad on rfin
-# The input network puts the pad at the subcircuit's port and 0.25 nH between
+# The input network puts the pad at the subcircuit's port and a coil between
 # pad and rfin, so the pad, the coil and rfin form a 50 ohm low-pass section.
+# With the kit's 2 kV ESD diodes (54 fF at the pad's bias) the pad itself
+# takes 96 fF, so that 150 fF sit on the pad in all.
+if {$esd} {
+    set pad_lines {"xcpad pad vss cparasitic C=96f" "xesd_vdd vdd pad vss diodevdd_2kv"
+        "xesd_vss vdd pad vss diodevss_2kv"}
+    set coil 0.375n
+} else {
+    set pad_lines {"xcpad pad vss cparasitic C=100f"}
+    set coil 0.25n
+}
+if {!$network} {
+    set pad_lines [string map {" pad " " rfin "} $pad_lines]
+}
 set coils 0
 set pads 0
 set ports 0
@@ -39,16 +53,16 @@ foreach line [split [read_file design/lna.spice] \n] {
         append line " f_sr=25e9"
         incr coils
     }
-    if {$network && $line eq ".subckt lna rfin rfout vdd vss"} {
-        set line ".subckt lna pad rfout vdd vss"
+    if {$network && $line eq ".subckt lna rfin rfout vdd vss lo"} {
+        set line ".subckt lna pad rfout vdd vss lo"
         incr ports
     }
     if {$pad && $line eq ".ends lna"} {
         if {$network} {
-            lappend lines "* pad and ESD capacitance, and the input network" \
-                "xcpad pad vss cparasitic C=100f" "xlin pad rfin ind_q10 l=0.25n"
+            lappend lines "* pad and ESD, and the input network" {*}$pad_lines \
+                "xlin pad rfin ind_q10 l=$coil"
         } else {
-            lappend lines "* pad and ESD capacitance" "xcpad rfin vss cparasitic C=100f"
+            lappend lines "* pad and ESD" {*}$pad_lines
         }
         incr pads
     }

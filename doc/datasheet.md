@@ -100,6 +100,12 @@ A real chip adds a winding capacitance to each coil and a pad with its ESD devic
 
 We recommend a series inductor of 0.25 nH between the pad and rfin. With the pad's 100 fF on one side and the capacitance at rfin on the other, it forms a low-pass section of 50 ohm (L = 50^2 x 100 fF), so the pad no longer loads the input at the top of the band. A bond wire of about 0.25 mm or a short on-chip trace gives this inductance. In the sensitivity record (the network variants of `make sensitivity`, extracted core, ind_q10 with Q 10 for the 0.25 nH) NF at slow_hot falls from 4.63 dB with the pad alone to 4.46 dB, and S11 at fast_cold stays at -8.8 dB. With the coils' winding capacitance as well, NF at slow_hot is 4.60 dB with the network against 4.80 dB without it, which is still over the limit. Before that record we ran the pad variant with other values of the series coil (`signoff sim` of the noise bench at slow_hot and of the S-parameter bench at fast_cold, extracted core, outside any make target). With 0.2 nH NF at slow_hot is 4.48 dB and S11 at fast_cold -9.4 dB, with 0.3 nH 4.43 dB and -8.16 dB, and with 0.4 nH 4.44 dB and -7.08 dB, which misses S11. 0.25 nH keeps a margin on both rows.
 
+With the kit's ESD diodes on rfin (diodevdd_2kv and diodevss_2kv, 54 fF at the pad's bias) and 96 fF of pad, 150 fF sit on the pad in all, and we recommend 0.375 nH between the pad and rfin (L = 50^2 x 150 fF). In the sensitivity record (the esd and esd_network variants, run on the schematic because the drawn core does not yet hold the gain-step shunts) NF at slow_hot falls from 5.77 dB without the coil to 5.37 dB with it, S11 at fast_cold improves from -10.5 to -12.8 dB, and S21 at slow_hot stays at 9.96 dB, under the 10 dB row. We ran the same variant with 0.25, 0.3, 0.45 and 0.5 nH (`signoff sim` of the noise bench at slow_hot and of the S-parameter bench at fast_cold and typical, schematic, outside any make target). NF at slow_hot was 5.47, 5.42, 5.33 and 5.31 dB and S11 at fast_cold -12.4, -12.6, -12.8 and -12.7 dB, while the lowest S21 at typical fell from 13.05 dB at 0.25 nH to 12.73 dB at 0.5 nH. Above 0.375 nH NF improves by less than 0.06 dB, so the matched section's value stands. The network alone does not bring NF under 4.5 dB with ESD on rfin. On the same schematic the specified ports give 4.91 dB at slow_hot.
+
+## Package and supply
+
+rfin's ground pads must be tied to the IP's vss on the die, so that the input signal returns on the same ground as M1's gate. doc/package.md gives the package testbench, with 0.3 nH and 0.1 ohm from vss to the board, at the four corners in both gain modes, and the inductance between rfin's ground pads and vss that keeps K above 1. doc/supply.md gives the gain from the vdd pad to rfout across the band at the four corners. On the schematic it is highest at fast_cold, -9.7 dB at 3.1 GHz.
+
 ## Curves
 
 ![S-parameters at typical](plots/sparam.png)
