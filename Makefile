@@ -19,7 +19,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/
 GDS := $(DRAWN:%=build/gds/%.gds)
 LAYOUT_PLOTS := $(DRAWN:%=doc/plots/%.png)
 
-.PHONY: all netlists schematics layout layout_plots extract model benches budget datasheet plots p1db currents crossings crossings_schematic sensitivity touchstone test unit signoff clean
+.PHONY: all netlists schematics layout layout_plots extract model benches budget datasheet plots p1db currents crossings crossings_schematic sensitivity package supply touchstone test unit signoff clean
 
 # Neither all nor test writes doc/. Only the targets whose comment says so do.
 all: netlists model benches
@@ -152,9 +152,11 @@ crossings crossings_schematic: netlists layout
 	tclsh scripts/record.tcl crossings build/$@ > build/$@.md
 	mv build/$@.md doc/$@.md
 
+# SENSITIVITY_FLAGS=--schematic runs every variant on the schematics while the layout lags
+SENSITIVITY_FLAGS ?=
 sensitivity: netlists layout
 	@rm -rf build/sensitivity
-	@for variant in specified winding pad both network network_winding; do \
+	@for variant in specified winding pad both network network_winding esd esd_network; do \
 	  mkdir -p build/sensitivity/$$variant; \
 	  config=build/sensitivity/$$variant/lna.toml; \
 	  if [ $$variant = specified ]; then config=signoff/lna.toml; else tclsh scripts/variant.tcl $$variant build/sensitivity/$$variant || exit 1; fi; \
@@ -163,11 +165,30 @@ sensitivity: netlists layout
 	    corners="$(LOCKED)"; [ $$bench = coil_q ] && corners=typical; \
 	    for corner in $$corners; do \
 	      echo "sensitivity: $$bench at $$corner, $$variant"; \
-	      $(call SIM_LOG,$$config $$bench --corner $$corner --samples 0,build/sensitivity/$$variant/$$bench.$$corner); \
+	      $(call SIM_LOG,$$config $$bench --corner $$corner --samples 0 $(SENSITIVITY_FLAGS),build/sensitivity/$$variant/$$bench.$$corner); \
 	    done; \
 	  done; \
 	done
 	tclsh scripts/record.tcl sensitivity build/sensitivity > doc/sensitivity.md
+
+# gain from the vdd pad to rfout at the four corners; SUPPLY_FLAGS=--schematic as for package
+SUPPLY_FLAGS ?=
+supply: netlists layout
+	@rm -rf build/supply; mkdir -p build/supply
+	@for corner in $(LOCKED); do \
+	  echo "supply: $$corner"; \
+	  $(call SIM_LOG,signoff/lna.toml supply --corner $$corner --samples 0 $(SUPPLY_FLAGS),build/supply/supply.$$corner); \
+	done
+	tclsh scripts/record.tcl supply build/supply > build/supply.md
+	mv build/supply.md doc/supply.md
+
+# Largest inductance between rfin's ground and vss that keeps K above 1, by bisection.
+# PACKAGE_FLAGS=--schematic runs it on the schematics while the layout lags.
+PACKAGE_FLAGS ?=
+package: netlists layout
+	@rm -rf build/package
+	tclsh scripts/package.tcl build/package -j 2 $(PACKAGE_FLAGS) > build/package.md
+	mv build/package.md doc/package.md
 
 # Touchstone files for integrators at the four corners, on the extracted core. Each
 # corner's NF at 6 GHz from the file's noise parameters must agree with the noise
