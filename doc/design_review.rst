@@ -246,10 +246,10 @@ kept here with their fixes.
        integration damps a 15 GHz ring by a factor of about 2000.
      - would ship an oscillating amplifier
      - A separate ringing bench starts from the operating point, kicks o2
-       with 4 fC and runs 100 ns with a 2 ps step ceiling and trapezoidal
+       and runs 12 ns with a small step ceiling and trapezoidal
        integration, which does not damp a ring (a lossless test tank reads
-       1.00). Its row holds the ripple over the last 10 ns to 1% of the
-       first 10 ns.
+       1 ms). Its row holds the decay time of the slowest ring, from the
+       envelope in 2 ns windows, to 10 ns.
      - ringing at every corner (row idle_ringing), its cases in
        tests/decks.test
    * - 25

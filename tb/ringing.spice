@@ -1,4 +1,4 @@
-* Limba idle ringing: a kick at o2 from the operating point, watched for 100 ns
+* Limba idle ringing: decay time of the slowest ring after a kick at o2
 
 .include design/ind_q10.spice
 .include design/lna.spice
@@ -20,30 +20,77 @@ cload rfout 0 100f
 ikick 0 xdut.o2 dc 0 pulse(0 200u 1n 5p 5p 20p 1)
 
 .control
-* Trapezoidal integration with a 2 ps ceiling keeps a 15 GHz ring as it is. Gear, which the
-* other benches use, and a free-growing step both damp a ring numerically.
+* Trapezoidal integration keeps a ring's amplitude at any step, and the 3 ps ceiling gives
+* 22 steps a cycle of a 15 GHz ring. Gear, which the other benches use, and a free-growing
+* step both damp a ring numerically.
 option method=trap
 save v(rfout) i(vsupply)
-tran 1p 101n 0 2p
+tran 1p 13.2n 0 3p
 
 let idd = 0
-let early = 1
-let late = 1
 meas tran idd_avg avg i(vsupply) from=0 to=1n
 let idd = -idd_avg
-meas tran early_max max v(rfout) from=1n to=11n
-meas tran early_min min v(rfout) from=1n to=11n
-meas tran late_max max v(rfout) from=91n to=101n
-meas tran late_min min v(rfout) from=91n to=101n
-let early = early_max - early_min
-let late = late_max - late_min
 
+* envelope, peak to peak in six 2 ns windows from 0.2 ns after the kick
+let windows = 6
+let window_ns = 2
+let ring = vector(windows)
+let index = 0
+while index < windows
+  let from = 1.2n + index*window_ns*1n
+  let to = from + window_ns*1n
+  let outside = 1 - (time ge from)*(time le to)
+  let ring[index] = vecmax(v(rfout) - outside) - vecmin(v(rfout) + outside)
+  let index = index + 1
+end
+
+let live = 0
 if idd < 10m
   echo note: the bias is off, so no figure is printed
 else
-  let ring_ratio = late/early
-  let kick_mv = early*1e3
-  print kick_mv ring_ratio
+  if ring[0] > 0
+    let live = 1
+  else
+    echo note: the kick left no ring at rfout, so no figure is printed
+  end
+end
+
+if live
+
+  * Decay time from each pair of neighbouring windows, and the longest of them.
+  * Once a window falls under 1e-3 of the first, it is at the simulator's floor
+  * (about 1e-6 here) and its own ratio means nothing, so the first such window
+  * gives only the bound of having fallen that far since the kick. A ring that
+  * holds or grows reads 1 ms.
+  let floor = ring[0]*1e-3
+  let decay_ns = 0
+  let fallen = 0
+  let index = 1
+  while index < windows
+    if ring[index] >= floor
+      let rate = ln(ring[index - 1]/ring[index])/window_ns
+      if rate < 1e-6
+        let rate = 1e-6
+      end
+      if 1/rate > decay_ns
+        let decay_ns = 1/rate
+      end
+    else
+      if fallen = 0
+        let bound_ns = index*window_ns/ln(ring[0]/floor)
+        if bound_ns > decay_ns
+          let decay_ns = bound_ns
+        end
+        let fallen = 1
+      end
+    end
+    let index = index + 1
+  end
+
+  let kick_mv = ring[0]*1e3
+  let tail_ratio = ring[windows - 1]/ring[0]
+  print kick_mv tail_ratio decay_ns
+  echo "envelope of each window in V: $&ring"
 end
 .endc
 

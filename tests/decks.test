@@ -32,22 +32,61 @@ test function-missing-dut {a deck whose DUT file is missing fails} -body {
 } -result 1
 
 # ringing: a 5 GHz tank of 15 kohm and 1 pF decays as exp(-t/2RC), 30 ns,
-# so the last 10 ns against the first 10 ns read exp(-90/30) = 0.0498. A
-# lossless tank keeps ringing, 1.0.
+# and with 1.5 kohm, 3 ns. The reading is the longest decay time over
+# neighbouring windows, so it must find the slow ring whichever of two rings
+# is larger at first.
 test ringing-tank {a known decay} -body {
     bench::compare [bench::run ringing ringing_tank] {
-        ring_ratio 0.0498 0.005
+        decay_ns 30 3
     }
 } -result {}
 
-test ringing-lossless {a ring that does not decay} -body {
-    bench::compare [bench::run ringing ringing_lossless] {
-        ring_ratio 1.0 0.02
+test ringing-fast {a fast known decay} -body {
+    bench::compare [bench::run ringing ringing_fast] {
+        decay_ns 3 0.3
     }
 } -result {}
+
+test ringing-two-fast-first {the slow ring under a larger, faster one} -body {
+    bench::compare [bench::run ringing ringing_two_fast_first] {
+        decay_ns 30 3
+    }
+} -result {}
+
+test ringing-two-slow-first {the slow ring over a smaller, faster one} -body {
+    bench::compare [bench::run ringing ringing_two_slow_first] {
+        decay_ns 30 3
+    }
+} -result {}
+
+# A 0.2 ns ring falls to a residue that never decays. The windows at the
+# residue must not read as a long ring.
+test ringing-floor {a ring that falls to the floor reads short} -body {
+    expr {[dict get [bench::run ringing ringing_floor] decay_ns] < 0.5}
+} -result 1
+
+test ringing-lossless {a ring that does not decay reads 1 ms} -body {
+    expr {[dict get [bench::run ringing ringing_lossless] decay_ns] > 1e3}
+} -result 1
+
+test ringing-growing {a ring that grows reads 1 ms} -body {
+    expr {[dict get [bench::run ringing ringing_growing] decay_ns] > 1e3}
+} -result 1
 
 test ringing-idle {no supply current, so no figure} -body {
-    dict exists [bench::run ringing tee] ring_ratio
+    dict exists [bench::run ringing tee] decay_ns
 } -result 0
+
+test ringing-still {a kick that leaves rfout still gives no figure} -body {
+    dict exists [bench::run ringing ringing_still] decay_ns
+} -result 0
+
+test ringing-garbled {a DUT that ngspice cannot read fails} -body {
+    catch {bench::run ringing ringing_garbled}
+} -result 1
+
+test ringing-missing-dut {a deck whose DUT file is missing fails} -body {
+    catch {bench::run ringing no_such_case}
+} -result 1
 
 cleanupTests
