@@ -172,7 +172,10 @@ let $name = sqrt((2*mean(wave*cos(phase)))^2 + (2*mean(wave*sin(phase)))^2)"
 }
 
 # one tone: small-signal gain, then the fundamental of the kept cycles, as in
-# tb/compression.spice
+# tb/compression.spice but at a 4 ps step ceiling. Gear's damping at 4 ps takes the
+# same fraction off every level, so c3 and the IIP3 stay within 0.01 dB of a 2 ps
+# run while the three circuit tones take a third less time. The circuit's compression
+# at -21 dBm then reads within 0.005 dB of the compression bench's.
 proc tone_control {guard saved emf} {
     global tone_freq settle_cycles kept_cycles
     set start [expr {$settle_cycles/$tone_freq}]
@@ -181,7 +184,7 @@ proc tone_control {guard saved emf} {
 $guard
 ac lin 1 $tone_freq $tone_freq
 let gain_ac_db = db(2*v(rfout)/1)
-[kept_wave $start $stop 2p]
+[kept_wave $start $stop 4p]
 [amplitude fundamental $tone_freq]
 let gain_tran_db = db(2*fundamental/$emf)
 let compression_db = ac1.gain_ac_db - gain_tran_db

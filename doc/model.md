@@ -43,7 +43,7 @@ The fit is scripts/fit.tcl (tcllib math::linearalgebra), called by the model ben
 
 - S21 and S22 from .sp, 0.5 to 15 GHz in 100 MHz steps. r_out comes from S22 at 6 GHz, with the 100 fF load removed. S21 is divided by the jig's output divider, 2 Z_L/(Z_L + r_out) with Z_L = 50 ohm || 100 fF, and fitted by Sanathanan-Koerner iterations as eight poles over eight zeros in p. Unstable poles are mirrored into the left half plane and the numerator is fitted again. Poles and zeros are then grouped into biquads, the slowest zeros with the slowest poles, each scaled to unit gain at f_norm.
 - NF from .noise, 3.1 to 10.6 GHz, turned into vn^2 and fitted by least squares relative to each point. Each subset of the four terms is solved, smallest first, and the best fit with no negative term is kept.
-- The fundamental at rfout from the compression transient at -27, -21 and -17 dBm (48 settling and 12 kept cycles at 6 GHz). With A the model's input amplitude (half the EMF), out/A = a1 - (3/4) a3 A^2 is fitted for a1 and a3, and c3 = a3/a1.
+- The fundamental at rfout from the compression transient at -27, -21 and -17 dBm (48 settling and 12 kept cycles at 6 GHz, at a 4 ps step ceiling). With A the model's input amplitude (half the EMF), out/A = a1 - (3/4) a3 A^2 is fitted for a1 and a3, and c3 = a3/a1.
 
 The circuit's NF is highest at 3.1 GHz at every corner (3.50 dB against 3.11 dB at 10.6 GHz at typical), dips in the middle of the band and rises again. The x^-2 term follows that fall. A polynomial in x^2 with no negative term could not, and with the three terms alone the NF error was up to 0.39 dB. With the fourth term it is 0.18 dB at worst.
 
