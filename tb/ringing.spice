@@ -31,7 +31,9 @@ let idd = 0
 meas tran idd_avg avg i(vsupply) from=0 to=1n
 let idd = -idd_avg
 
-* envelope, peak to peak in six 2 ns windows from 0.2 ns after the kick
+* Envelope, peak to peak in six 2 ns windows. The first window starts 0.2 ns after
+* the kick, so that it holds no part of the kick itself. The kick's own peak to
+* peak, from the kick to the end of the first window, is the reference.
 let windows = 6
 let window_ns = 2
 let ring = vector(windows)
@@ -43,12 +45,14 @@ while index < windows
   let ring[index] = vecmax(v(rfout) - outside) - vecmin(v(rfout) + outside)
   let index = index + 1
 end
+let outside = 1 - (time ge 1n)*(time le 3.2n)
+let kick = vecmax(v(rfout) - outside) - vecmin(v(rfout) + outside)
 
 let live = 0
 if idd < 10m
   echo note: the bias is off, so no figure is printed
 else
-  if ring[0] > 0
+  if kick > 0
     let live = 1
   else
     echo note: the kick left no ring at rfout, so no figure is printed
@@ -58,26 +62,28 @@ end
 if live
 
   * Decay time from each pair of neighbouring windows, and the longest of them.
-  * Once a window falls under 1e-3 of the first, it is at the simulator's floor
-  * (about 1e-6 here) and its own ratio means nothing, so the first such window
-  * gives only the bound of having fallen that far since the kick. A ring that
-  * holds or grows reads 1 ms.
-  let floor = ring[0]*1e-3
+  * A window under 1e-3 of the kick is at the simulator's floor, where the bias
+  * nodes' slow return after the kick (1e-5 to 1e-4 of it) and rounding take over,
+  * so its own ratio means nothing. The first such window gives only the bound of
+  * having fallen that far since the kick. A ring that holds or grows reads 1 ms.
+  let floor = kick*1e-3
   let decay_ns = 0
   let fallen = 0
-  let index = 1
+  let index = 0
   while index < windows
     if ring[index] >= floor
-      let rate = ln(ring[index - 1]/ring[index])/window_ns
-      if rate < 1e-6
-        let rate = 1e-6
-      end
-      if 1/rate > decay_ns
-        let decay_ns = 1/rate
+      if index > 0
+        let rate = ln(ring[index - 1]/ring[index])/window_ns
+        if rate < 1e-6
+          let rate = 1e-6
+        end
+        if 1/rate > decay_ns
+          let decay_ns = 1/rate
+        end
       end
     else
       if fallen = 0
-        let bound_ns = index*window_ns/ln(ring[0]/floor)
+        let bound_ns = (0.2 + index*window_ns)/ln(kick/floor)
         if bound_ns > decay_ns
           let decay_ns = bound_ns
         end
@@ -87,8 +93,8 @@ if live
     let index = index + 1
   end
 
-  let kick_mv = ring[0]*1e3
-  let tail_ratio = ring[windows - 1]/ring[0]
+  let kick_mv = kick*1e3
+  let tail_ratio = ring[windows - 1]/kick
   print kick_mv tail_ratio decay_ns
   echo "envelope of each window in V: $&ring"
 end

@@ -147,7 +147,7 @@ The currents come from the currents bench at typical on the schematic (doc/curre
 
 ## Stability
 
-Rollett K stays above 3.9 and abs(Delta) below 0.58 from 0.1 to 30 GHz at every corner on the extracted core. K at the ports says nothing of a loop inside the amplifier, so the ringing bench starts from the operating point, kicks o2 with a 200 uA, 20 ps pulse and follows rfout for 12 ns under the trapezoidal rule, which does not damp a ring numerically. We take the peak-to-peak envelope in six 2 ns windows and report the longest decay time between neighbouring windows, which the row holds to 10 ns. A window whose envelope is under 1e-3 of the first one is at the simulator's floor, so it only bounds the decay time by how far the ring has fallen since the kick. Each corner's figure is in doc/corners.md.
+Rollett K stays above 3.9 and abs(Delta) below 0.58 from 0.1 to 30 GHz at every corner on the extracted core. K at the ports says nothing of a loop inside the amplifier, so the ringing bench starts from the operating point, kicks o2 with a 200 uA, 20 ps pulse and follows rfout for 12 ns under the trapezoidal rule, which does not damp a ring numerically. We take the peak-to-peak envelope in six 2 ns windows and report the longest decay time between neighbouring windows, which the row holds to 10 ns. A window whose envelope is under 1e-3 of the kick's is at the simulator's floor, so it only bounds the decay time by how far the ring has fallen since the kick. Each corner's figure is in doc/corners.md.
 
 ## Layout
 
