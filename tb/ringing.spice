@@ -62,10 +62,11 @@ end
 if live
 
   * Decay time from each pair of neighbouring windows, and the longest of them.
-  * A window under 1e-3 of the kick is at the simulator's floor, where the bias
-  * nodes' slow return after the kick (1e-5 to 1e-4 of it) and rounding take over,
-  * so its own ratio means nothing. The first such window gives only the bound of
-  * having fallen that far since the kick. A ring that holds or grows reads 1 ms.
+  * A window under 1e-3 of the kick is at the simulator's floor, where rounding and
+  * the bias nodes' slow return after the kick (under 3e-5 of it on the extracted
+  * core) take over, so its own ratio means nothing. The first such window gives
+  * only the bound of having fallen that far since the kick. A ring that holds or
+  * grows reads 1 ms.
   let floor = kick*1e-3
   let decay_ns = 0
   let fallen = 0
