@@ -38,8 +38,10 @@ if idd_op >= idd_min
   * A 4 ps ceiling keeps 40 steps a cycle, enough for amplitude ratios, at half the cost of 2 ps.
   tran $&sample $&stop 0 4p
   let idd = -i(vsup)
-  meas tran idd_high avg idd from=$&edge-2n to=$&edge
-  meas tran idd_low avg idd from=$&stop-2n to=$&stop
+  let high_from = edge - 2e-9
+  let low_from = stop - 2e-9
+  meas tran idd_high avg idd from=$&high_from to=$&edge
+  meas tran idd_low avg idd from=$&low_from to=$&stop
   meas tran lo_final find v(lo) at=$&stop
 
   * amplitude of the tone over each pair of cycles, on a grid of 100 samples a cycle
@@ -74,19 +76,19 @@ if idd_op >= idd_min
   let count_after_early = 0
   let k = 0
   while k < windows
-    if centre[k] > edge - 2n and centre[k] < edge
+    if centre[k] > edge - 2e-9 and centre[k] < edge
       let before = before + amplitude[k]
       let count_before = count_before + 1
     end
-    if centre[k] > edge - 4n and centre[k] < edge - 2n
+    if centre[k] > edge - 4e-9 and centre[k] < edge - 2e-9
       let before_early = before_early + amplitude[k]
       let count_before_early = count_before_early + 1
     end
-    if centre[k] > stop - 2n
+    if centre[k] > stop - 2e-9
       let after = after + amplitude[k]
       let count_after = count_after + 1
     end
-    if centre[k] > stop - 4n and centre[k] < stop - 2n
+    if centre[k] > stop - 4e-9 and centre[k] < stop - 2e-9
       let after_early = after_early + amplitude[k]
       let count_after_early = count_after_early + 1
     end
