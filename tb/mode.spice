@@ -8,6 +8,7 @@ Limba mode change: a -30 dBm 6 GHz tone through the whole circuit while lo steps
 .csparam edge={edge}
 .csparam stop={edge + span}
 .csparam sample={1/(100*tone_freq)}
+.csparam lo_high={vdd}
 
 .include design/ind_q10.spice
 .include design/lna.spice
@@ -112,12 +113,12 @@ if idd_op >= idd_min
     let step_db = 20*log10(before/after)
     let drift_before_db = 20*log10(before/before_early)
     let drift_after_db = 20*log10(after/after_early)
-    let idd_change_ma = abs(idd_low - idd_high)*1e3
-    let idd_high_ma = idd_high*1e3
-    let idd_low_ma = idd_low*1e3
+    let idd_change_ma = abs(tran1.idd_low - tran1.idd_high)*1e3
+    let idd_high_ma = tran1.idd_high*1e3
+    let idd_low_ma = tran1.idd_low*1e3
 
     * Each level must be flat over its last 4 ns, or the step and the settle time mean nothing.
-    if abs(drift_before_db) < 0.1 and abs(drift_after_db) < 0.1 and lo_final > 0.9*vdd
+    if abs(drift_before_db) < 0.1 and abs(drift_after_db) < 0.1 and tran1.lo_final > 0.9*lo_high
       echo "step_db = $&step_db"
       echo "settle_ns = $&settle_ns"
       echo "idd_change_ma = $&idd_change_ma"
