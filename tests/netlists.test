@@ -114,7 +114,22 @@ test netlist-changed-size {Rd1 at a tenth of its length is caught} -body {
 
 test netlist-port-order {rfin and d1 exchanged in the .subckt line is caught} -body {
     compare_netlist [file join $cases netlist_port_order.spice] [file join $cases netlist_cg_stage.txt]
-} -result {{ports: .subckt cg_stage d1 rfin x ib vdd vss, expected .subckt cg_stage rfin d1 x ib vdd vss}}
+} -result {{ports: .subckt cg_stage d1 rfin x ib vdd vss lo, expected .subckt cg_stage rfin d1 x ib vdd vss lo}}
+
+test netlist-shunt-on-lo {Msx driven from lo instead of its driver is caught} -body {
+    compare_netlist [file join $cases netlist_shunt_on_lo.spice] [file join $cases netlist_cg_stage.txt]
+} -result [list \
+    "missing: XMsx x shunt_g vdd vdd sg13_lv_pmos w=12u l=0.13u ng=4 m=1" \
+    "extra: XMsx x lo vdd vdd sg13_lv_pmos w=12u l=0.13u ng=4 m=1"]
+
+test netlist-before-step {a netlist from before the gain step is caught} -body {
+    compare_netlist [file join $cases netlist_before_step.spice] [file join $cases netlist_cg_stage.txt]
+} -result [list \
+    "ports: .subckt cg_stage rfin d1 x ib vdd vss, expected .subckt cg_stage rfin d1 x ib vdd vss lo" \
+    "missing: XMdn shunt_g lo vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1" \
+    "missing: XMdp shunt_g lo vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1" \
+    "missing: XMsd1 d1 shunt_g vdd vdd sg13_lv_pmos w=5u l=0.13u ng=2 m=1" \
+    "missing: XMsx x shunt_g vdd vdd sg13_lv_pmos w=12u l=0.13u ng=4 m=1"]
 
 test netlist-missing-device {a device only in the reference is caught} -body {
     compare_netlist [file join $cases netlist_missing_device.spice] [file join $cases netlist_cg_stage.txt]
@@ -125,8 +140,9 @@ test netlist-extra-device {a device only in the netlist is caught} -body {
 } -result {{extra: XCg2 g1 vss cap_cmim w=58e-6 l=58e-6 m=1}}
 
 test netlist-other-cell {another cell's reference does not match} -body {
+    # the ports, sf_buffer's 9 devices missing and cg_stage's 11 extra
     llength [compare_netlist [file join $cases netlist_reordered.spice] [file join $cases netlist_sf_buffer.txt]]
-} -result 17
+} -result 21
 
 test netlist-cut {a netlist cut off before .ends is an error} -body {
     compare_netlist [file join $cases netlist_cut.spice] [file join $cases netlist_cg_stage.txt]
