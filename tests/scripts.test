@@ -334,6 +334,76 @@ test record-missing {a folder without logs fails} -body {
     lindex [run_script record.tcl crossings [scratch_folder]] 0
 } -result 1
 
+# record supply: one log for each corner, the worst gain from the pad over them
+proc supply_log {corner figures} {
+    set text "command: signoff sim signoff/lna.toml supply --corner $corner --samples 0 --schematic\n"
+    if {$figures ne ""} {
+        append text "supply $corner: $figures\n"
+    }
+    append text "Not a sign-off. Schematic of cg_stage, cas_stage, sf_buffer, bias_ref, supply_decap; runs in x\nexit: 0\n"
+    return $text
+}
+
+proc supply_figures {worst at} {
+    return "psr_max_db=$worst, psr_max_ghz=$at, psr_3g1_db=-12.5, psr_6g_db=-20.25, psr_10g6_db=-40.5, chip_max_db=1.5"
+}
+
+# The worst corner is placed first and then last in corner order, with every
+# other corner lower, and the log names sort against the corner order.
+proc supply_worst {worst_corner} {
+    set logs {}
+    foreach corner {typical slow_cold slow_hot fast_cold} name {d c b a} value {-13.5 -11.25 -12.75 -14.5} {
+        if {$corner eq $worst_corner} {
+            set value -9.75
+        }
+        lappend logs ${name}_$corner [supply_log $corner [supply_figures $value 4.2]]
+    }
+    lassign [run_script record.tcl supply [log_folder $logs]] status output
+    set rows [lmap line [split $output \n] {
+        if {![regexp {^\| (typical|slow_cold|slow_hot|fast_cold) \| (\S+) \|} $line -> corner value]} continue
+        list $corner $value
+    }]
+    list $status [join $rows] \
+        [regexp "highest gain from the pad is -9.75 dB at 4.2 GHz, at $worst_corner\\." $output] \
+        [regexp {## Failures\n\nNone\.} $output]
+}
+
+test record-supply-worst-first {the worst corner is typical, first in corner order} -body {
+    supply_worst typical
+} -result {0 {typical -9.75 slow_cold -11.25 slow_hot -12.75 fast_cold -14.5} 1 1}
+
+test record-supply-worst-last {the worst corner is fast_cold, last in corner order} -body {
+    supply_worst fast_cold
+} -result {0 {typical -13.5 slow_cold -11.25 slow_hot -12.75 fast_cold -9.75} 1 1}
+
+test record-supply-gaps {a corner without a figure and a corner not run are listed} -body {
+    set folder [log_folder [list \
+        typical [supply_log typical [supply_figures -10.5 3.3]] \
+        slow_cold [supply_log slow_cold ""] \
+        fast_cold [supply_log fast_cold [supply_figures -11.5 3.1]]]]
+    lassign [run_script record.tcl supply $folder] status output
+    list $status \
+        [regexp -line {^\| slow_cold \| none \| none \|} $output] \
+        [string match "*The run at slow_cold printed no figure (slow_cold.log).*" $output] \
+        [string match "*The supply bench was not run at slow_hot.*" $output] \
+        [regexp "highest gain from the pad is -10.5 dB at 3.3 GHz, at typical\\." $output]
+} -result {0 1 1 1 1}
+
+test record-supply-garbled {a figure that is not a number fails} -body {
+    set folder [log_folder [list typical [supply_log typical "psr_max_db=-10.x, psr_max_ghz=3.3"]]]
+    lindex [run_script record.tcl supply $folder] 0
+} -result 1
+
+test record-supply-cut {a log cut off before its exit line fails} -body {
+    set text [supply_log typical [supply_figures -10.5 3.3]]
+    set folder [log_folder [list typical [string range $text 0 [string first "Not a sign-off" $text]-1]]]
+    lindex [run_script record.tcl supply $folder] 0
+} -result 1
+
+test record-supply-missing {a folder without logs fails} -body {
+    lindex [run_script record.tcl supply [scratch_folder]] 0
+} -result 1
+
 # p1db: a run folder with a log for each corner, in the p1db bench's format
 proc p1db_folder {values} {
     set folder [scratch_folder]
