@@ -3,7 +3,7 @@
 SHELL := /bin/bash
 PYTHON_EXE ?= python3
 CELLS := cg_stage cas_stage sf_buffer bias_ref supply_decap
-BENCHES := sparam noise compression function startup ringing model
+BENCHES := sparam sparam_low noise compression function startup ringing mode package model
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= typical
 
