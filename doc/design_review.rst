@@ -1,13 +1,15 @@
 Design review
 =============
 
-The plan was reviewed three times: before any design work (rows 1 to 12),
-on the first circuit at transistor level (rows 13 to 18), and once more on
-the changes that the second review first proposed (rows 19 to 23). The
-reviewers worked by hand and with short simulations, and each finding was
-checked against the plan's numbers before the plan was fixed. Every row
-below names the bench or run that covers it, and an item that still misses
-stands in ``signoff/pending``.
+The plan was reviewed five times: before any design work (rows 1 to 12),
+on the first circuit at transistor level (rows 13 to 18), on the changes
+that the second review first proposed (rows 19 to 23), on the extracted
+core (rows 27 to 32) and on the plan of the gain step (rows 33 to 38).
+Rows 24 to 26 were found while building. The reviewers worked by hand and
+with short simulations, and each finding was checked against the plan's
+numbers before the plan was fixed. Every row below names the bench or run
+that covers it, and an item that still misses stands in
+``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -276,3 +278,201 @@ kept here with their fixes.
        only, because the extracted devices are renumbered.
      - tests/layout.test; noise at every corner on the extracted core;
        make budget (schematic)
+
+Review of the extracted core
+----------------------------
+
+The landed core (every row met at the four corners on the extracted core)
+was read once more as at a tape-out review, with short runs on a private
+copy. A clean clone was also run through CI on a loaded 8-core machine.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - 27
+     - Every bench ties vss to an ideal ground. With inductance between
+       the IP's vss and the ports' ground, K fell to 0.31 at 50 pH at
+       fast_cold (extracted core) and below 0 at 0.1 nH (schematic), and
+       S11 neared 0 dB at 0.3 nH. A series resistor on M1's gate
+       capacitor (0.001 to 100 ohm) did not help. With the input's ground
+       return on the IP's vss, 1 nH from vss to the board left K at 13.
+     - the IP can oscillate in a package
+     - rfin's ground pads must be tied to the IP's vss on the die, and the
+       datasheet and the README say so. The package bench puts 0.3 nH and
+       0.1 ohm between vss and the board ground, returns rfin's port on
+       vss and the output port on the board ground, and holds K,
+       abs(Delta) and S11 in both modes and S21 in high gain. The package
+       record gives the largest inductance between rfin's ground pads and
+       vss that keeps K above 1.
+     - package bench at every corner in both modes (rows package_k_high
+       to package_s21_high); make package (Limba in a package)
+   * - 28
+     - On a clean clone on a loaded machine CI took 39 minutes and failed.
+       The 100 ns ringing run on the extracted core took 961 to 1301 s a
+       corner and did not finish at slow_cold within signoff's 30 minutes,
+       and its figure sat at the simulator's floor, where it would pass
+       any ring with a Q under about 900.
+     - CI red on a busy machine; the stability row shows no margin
+     - The ringing bench runs 13.2 ns and kicks o2 at 1 ns. Its figure is
+       the longest decay time between neighbouring 2 ns windows after the
+       kick, held to 10 ns, so every single ring that the old row rejected
+       (1% left after 100 ns, a decay time of 19.5 ns or more) still
+       fails. It reads 0.318 ns at every corner, the bound that the
+       floor sets, and takes 28 to 111 s a corner against 284 to 1066 s
+       for the 100 ns run. The compression bench settles 24 cycles and
+       keeps 6 (91 s at slow_cold), and the model bench runs its tones
+       at a 4 ps ceiling (236 s at slow_cold). CI on a clean clone has
+       not been timed again since.
+     - ringing at every corner (row idle_ringing); CI time
+   * - 29
+     - From the on-chip vdd to rfout the gain is +2.1 dB at 3.3 GHz
+       (-9.3 dB from the vdd pad), because L2 and Ld return to vdd, which
+       at RF is only supply_decap behind its damping resistor and Cvdd.
+     - supply noise reaches the output amplified
+     - The supply record gives the gain from the vdd pad to rfout across
+       the band at every corner, and the datasheet points to it. No
+       decoupling has been added at the coils' cold ends yet.
+     - make supply (Supply rejection)
+   * - 30
+     - There is no ESD on rfin. The kit's diodevdd_2kv and diodevss_2kv
+       on rfin raised NF at 10.6 GHz at slow_hot from 4.16 to 4.36 dB, and
+       4.63 dB with the pad as well.
+     - an integrator's pad and ESD break nf
+     - The sensitivity record carries the diodes with about 150 fF on the
+       pad in all, with and without the recommended input network, which
+       the datasheet sizes for that case (0.375 nH between pad and rfin).
+     - make sensitivity (Limba with the chip around it, esd variants)
+   * - 31
+     - At slow_cold MOG3 has 6 mV of Vds and M3's gate stack gets 4.5 uA,
+       so M3's gate sits at vdd. MPB keeps 15 mV over Vdsat, and M2's
+       margin is 0.000 V at slow_cold_rc_fast.
+     - thin headroom at 1.08 V
+     - The crossings stay listed in ``signoff/pending`` as before. The
+       low-gain mode has its own margin rows, run on the compression bench
+       with lo high and a -12 dBm tone. M1, M3 and the follower keep at
+       least 0.58, 0.20 and 0.63 V at every corner, but M2 does not:
+       75.6 mV at typical, -21.8 mV at slow_cold, -8.5 mV at slow_hot and
+       148 mV at fast_cold (row 38). The mode bench reads 20.46 mA in
+       high gain and 20.55 mA in low gain at typical, so the step moves no
+       bias.
+     - compression and compression_low with their margin rows; mode
+       (row idd_change)
+   * - 32
+     - The kit's rfmode=1 adds about 40 ohm of gate resistance to each
+       instance, so the follower's single 20-finger instance has 42 ohm
+       where a drawn one would have about 4 ohm, about 0.9 dB of S21 at
+       10.6 GHz. The core's gate networks are neither extracted nor
+       counted.
+     - the schematic follower misstates band-edge gain
+     - The layout notes count the gate networks of M1, M2 and M3 by hand
+       (4.7, 9.2 and 7.0 ohm drawn) and estimate about 4.3 ohm for a
+       follower drawn like M1's row. The follower's drawing is later work.
+       The same notes count the metal in series with each gain-step
+       shunt at its drawn size.
+     - Layout of the core (Gate resistance, Shunt resistance)
+
+Review of the gain-step plan
+----------------------------
+
+The first plan of the gain step (switched resistive shunts on d1 and o2
+behind PMOS switches, a detector on o2 with two thresholds chosen by lo, a
+settle lock-out on every change) was read with the specification and the
+whole plan, by hand and with short runs on the schematic. In low gain at
+typical with real switches it found K of 44, abs(Delta) of 0.548 and S11
+of -13.7 dB, and the compression bench's figure sound.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - 33
+     - A PMOS switch of 10% of its shunt at slow_cold (520 um for 50 ohm
+       on o2, 90 um for 300 ohm on d1) hangs 295 fF and 51 fF on the RF
+       nodes when off. High-gain S21 at typical fell to 11.55 dB at 6 GHz
+       and 5.2 dB at 10.6 GHz.
+     - blocks s21
+     - Each shunt's channel is its resistance: Msd1 5 um on d1, Msx 12 um
+       on x and Mso2 64 um on o2, switched off by their gates at vdd. L1
+       went from 2.83 to 3.4 nH, which gives back the top-edge gain that
+       Mso2's off capacitance costs. In signoff sim runs before the
+       sign-off run (extracted core) high-gain S21 stays within about
+       0.5 dB of the circuit without shunts at typical, but falls up to
+       about 0.8 dB at the top edge at the slow corners, so the plan's
+       0.5 dB budget is missed there. S21 stays over the specification's
+       10 dB, and the next sign-off run gives the final figures.
+     - every row of the specification with lo low; x_gain and o2_gain
+       with lo low; Layout of the core (extracted wiring on d1, x and o2)
+   * - 34
+     - The trial's low-gain set gave a step of 8.2 dB at 6 GHz (10.2 and
+       11.3 dB at the band edges), under the 10 dB floor, and 5.0 dB with
+       real switches.
+     - blocks the step rows
+     - Mso2 sets the mid-band step, Msd1 the band edges, and Msx the low
+       edge and some of the mid band. On the extracted core (sparam_low,
+       signoff sim runs before the sign-off run) the step at 6 GHz is
+       13.55, 11.22, 10.05 and 18.35 dB at typical, slow_cold, slow_hot
+       and fast_cold, with a spread across the band of 2.34 to 2.91 dB.
+       The mode bench gives 13.47 dB at typical. The fix did not hold the
+       corners: the shunts follow vdd, mobility and threshold, and high
+       gain itself spans 11.7 to 18.2 dB, so no size keeps both slow_hot
+       and fast_cold inside 10 to 16 dB. A replica-biased gate level did
+       not help (design failure note Gain step over the corners). The row
+       step stays pending at fast_cold.
+     - step_typical and step (mode); step_spread, s11_low, k_low,
+       delta_low (sparam_low)
+   * - 35
+     - With the detector on o2, the low-gain threshold lowered by the step
+       less 3 dB is 3 dB higher when referred to rfin, so a steady blocker
+       between -24 and -21 dBm toggles the gain every hold time.
+     - the loop oscillates
+     - The plan moves the detector to rfin, whose level moves less than
+       2 dB between modes, with one threshold and a fixed 3 dB
+       hysteresis. blk_det and step_ctrl are not built yet, so there is
+       no fix in the design yet.
+     - detector bench and the logic bench's steady-blocker case, both
+       still to be built (pending)
+   * - 36
+     - o2's gain from rfin peaks 2.5 to 3 dB above its 6 GHz value near
+       3.6 GHz, so a detector trimmed to trip at -27 dBm at 6 GHz trips
+       on a -30 dBm tone at 3.6 GHz at slow_cold.
+     - false steps on in-band signals
+     - The plan sets the threshold at -22 dBm at rfin, within -24 to
+       -20 dBm at any in-band frequency. Not built yet.
+     - detector bench at 3.1, 6 and 10.6 GHz, still to be built
+       (pending)
+   * - 37
+     - The detector's sequences need at least 5 us of tone, about 1.9 h a
+       corner on the schematic and 14 to 25 h on the extracted core.
+     - the bench cannot run
+     - The plan keeps only short transistor cases in CI (each under
+       200 ns) and runs the long sequences around the Verilog-A model,
+       with the long transistor runs as a make target. Not built yet.
+     - detector and logic benches and their make target, still to be
+       built (pending)
+   * - 38
+     - A settle lock-out on every change delays an attack that follows a
+       release by about 150 ns against a 100 ns budget. Minor: o2 moved
+       59 mV with its shunt on, over the 50 mV budget.
+     - late protection
+     - In the plan only a change toward high gain waits for the settle
+       count, which comes with step_ctrl (not built yet). The DC budget is
+       80 mV with every margin row met in low gain. No bench prints the
+       shift itself, and the margin rows show that it is not met for M2,
+       which keeps -21.8 mV at slow_cold and -8.5 mV at slow_hot. A shunt
+       on x large enough to cut M2's drive by 10 dB still left 13 mV at
+       slow_cold and broke the step's spread, so margin_m2_low stays
+       pending. The mode change settles in 0.67 ns at typical.
+     - logic bench (attack after release), still to be built;
+       margin_m2_low and the other low-gain margin rows; mode (row
+       settle)
