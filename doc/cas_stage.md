@@ -16,6 +16,12 @@ M3's gate (ib_g3) comes from a small replica stack fed by MOG3 in bias_ref (abou
 
 Note that a stack of two Vgs drops asks for the most at the cold corners, while the supply is highest at fast_cold. We did not find a simple stack that tracks the supply rather than temperature, so at slow_cold the clamp does the work, and M2's margin there is the least of the four devices (doc/notes/cascode_headroom.md).
 
+## Gain step
+
+Mso2 is the gain step's shunt on o2, a PMOS with its source and n-well on vdd, so its channel is a shunt resistance to AC ground. An inverter (Mdp, Mdn) in this cell turns lo into its gate net shunt_g, as in cg_stage. With lo high Mso2 is on and takes the mid band, while the shunts on d1 and x in cg_stage shape the band edges. With lo low it is off, and its capacitance on o2 costs gain at the top edge, which L1 at 3.4 nH gives back.
+
+Only a shunt on x reduces M2's drive, so with the -12 dBm tone of the low-gain rows M2 keeps 75.6 mV over its Vdsat at the trough at typical and 148 mV at fast_cold, but -21.8 mV at slow_cold and -8.5 mV at slow_hot (compression bench with lo high, extracted core, signoff sim runs before the sign-off run). margin_m2_low is pending, and the design failure note Gain step over the corners gives what was tried.
+
 ## Ports
 
 | Port | Connects to |
@@ -26,6 +32,7 @@ Note that a stack of two Vgs drops asks for the most at the cold corners, while 
 | ib | 0.41 mA sourced by bias_ref, M2's replica |
 | ib_g3 | about 35 uA sourced by bias_ref at typical, M3's gate and its stack |
 | vdd, vss | supply |
+| lo | gain step, a logic level from 0 to vdd; high selects low gain. Drives only the gates of Mdp and Mdn |
 
 ## Devices
 
@@ -43,6 +50,11 @@ Note that a stack of two Vgs drops asks for the most at the cold corners, while 
 | Mb3 | sg13_lv_nmos | 4/0.13 um, 1 finger | base level of the stack |
 | Cg3 | cap_cmim | 25 x 25 um, 0.94 pF | M3's gate decoupling |
 | Cvdd | cap_cmim | 25 x 25 um, 0.94 pF | local supply decoupling |
+| Mdp | sg13_lv_pmos | 2/0.13 um, 1 finger | pulls shunt_g to vdd with lo low. The mode change settles in 0.67 ns at typical (mode bench), so the driver needs no more width |
+| Mdn | sg13_lv_nmos | 1/0.13 um, 1 finger | pulls shunt_g to vss with lo high |
+| Mso2 | sg13_lv_pmos | 64/0.13 um, 20 fingers of 3.2 um | o2 shunt, about 31 ohm at typical. It sets the step at 6 GHz, sized so that slow_hot stays just above 10 dB (10.05 dB, sparam_low) |
+
+Mso2's resistance is the typical channel figure of the layout notes (Layout of the core, Shunt resistance), scaled to the drawn width.
 
 ## Results
 
@@ -55,7 +67,7 @@ The cell's own row holds the voltage gain from x to o2 at 6 GHz, with L2 on x, L
 | slow_hot | 11.45 |
 | fast_cold | 12.43 |
 
-The limit is 2 dB. The compression figures below come from the full `signoff run signoff/lna.toml` on the extracted core (doc/corners.md). The margins are the least Vds - Vdsat over the kept cycles of the -21 dBm tone, with Vdsat from the compression bench's probe devices.
+The limit is 2 dB. The compression figures below come from the full `signoff run signoff/lna.toml` on the extracted core (doc/corners.md). Both tables were taken before the gain-step shunt was drawn, and neither has been run again at the drawn sizes. The margins are the least Vds - Vdsat over the kept cycles of the -21 dBm tone, with Vdsat from the compression bench's probe devices.
 
 | Corner | compression (dB) | margin M1 (V) | margin M2 (V) | margin M3 (V) | margin follower (V) |
 |---|---|---|---|---|---|
