@@ -67,7 +67,7 @@ The cell's own row holds the voltage gain from x to o2 at 6 GHz, with L2 on x, L
 | slow_hot | 11.45 |
 | fast_cold | 12.43 |
 
-The limit is 2 dB. The compression figures below come from the full `signoff run signoff/lna.toml` on the extracted core (doc/corners.md). Both tables were taken before the gain-step shunt was drawn, and neither has been run again at the drawn sizes. The margins are the least Vds - Vdsat over the kept cycles of the -21 dBm tone, with Vdsat from the compression bench's probe devices.
+The limit is 2 dB. The compression figures below come from the full `signoff run signoff/lna.toml` on the extracted core (doc/corners.md). Both tables were taken before the gain-step shunt was drawn, and no figures at the drawn sizes are recorded yet. The margins are the least Vds - Vdsat over the kept cycles of the -21 dBm tone, with Vdsat from the compression bench's probe devices.
 
 | Corner | compression (dB) | margin M1 (V) | margin M2 (V) | margin M3 (V) | margin follower (V) |
 |---|---|---|---|---|---|

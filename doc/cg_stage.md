@@ -55,4 +55,4 @@ The cell's own row holds the voltage gain from the available input voltage to x 
 | slow_hot | 9.43 |
 | fast_cold | 9.50 |
 
-The limit is 7 dB. These figures were taken before the gain-step shunts were drawn. With the shunts at their earlier sizes and lo low, the extracted cell read 8.78 dB at worst (Layout of the core, Block rows), and the row has not been run at the drawn sizes. The stage's share of noise and gain at 3.1, 6 and 10.6 GHz is in doc/budget.rst (schematic), and M1's current and gm at every corner in doc/currents.md.
+The limit is 7 dB. These figures were taken before the gain-step shunts were drawn. With the shunts at their earlier sizes and lo low, the extracted cell read 8.78 dB at worst (Layout of the core, Block rows), and no figure at the drawn sizes is recorded yet. The stage's share of noise and gain at 3.1, 6 and 10.6 GHz is in doc/budget.rst (schematic), and M1's current and gm at every corner in doc/currents.md.

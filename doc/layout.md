@@ -32,7 +32,7 @@ The cell is 98 um by 80 um inside the ring. M2's row is at the bottom, centred u
 
 M3's gate stack is split. Mr3 is the middle finger of M3's row. Its source (s3) climbs over the o2 bus on Metal2 and runs across to Rst and Mb3, which stand at the right below the o2 strap, with Mb3's source on the ring. Cc, Cvdd and Cg3 are in a line along the top, and Rb2 (36 um) runs up the left side from ib to g2.
 
-Mso2 stands on the o2 bus, in the gap under Cc and left of the s3 line (x = 17 um), so its drain reaches the bus through a short metal3 step. Its source band (metal3 to metal5) runs right, below Cc and Cvdd, to a TopMetal1 tab from Cvdd's top plate, which is vdd, and left over the driver, whose vdd it also takes. The driver sits between Rb2 and Mso2. Its vss and lo run out to the left edge on Metal2 under the driver, and vss lands on the ring there.
+Mso2 stands on the o2 bus over the left cells of M3's row, from x = 17 um to 28.1 um, under Cc's lower edge and left of the s3 line, which rises from Mr3 at about x = 40 um. Its drain band lies on the bus, and a metal3 step over the band's whole width joins the two. Its source band (metal3 to metal5) ends 0.8 um below Cc, runs right, below Cc and Cvdd, to a TopMetal1 tab from Cvdd's top plate, which is vdd, and left over the driver, whose vdd it also takes. The driver sits between Rb2 and Mso2. Its vss and lo run out to the left edge on Metal2 under the driver, and vss lands on the ring there.
 
 | Port | Edge | Layer |
 |---|---|---|
@@ -68,18 +68,18 @@ Each shunt is a single sg13_lv_pmos cell with both gate ends contacted. A Metal1
 A shunt is placed by the outer edge of its drain band, so it grows away from its node. Its size is the line that places it, with the finger width and the finger count as the fourth and fifth arguments:
 
 ```
-set Msx [shunt Msx $shunt_x [lindex $x_strap 1] 5 4 top 2.5 2.5]
+set Msx [shunt Msx $shunt_x [lindex $x_strap 1] 3 4 top 2.5 2.5]
 ```
 
-Note that the generator's w is one finger's width, while the schematic's w is that of all the fingers (Msx is w=20u ng=4 there). The last three arguments are the drain side and the two band heights, which stay as they are when the size changes. The generator draws fingers on a 10 nm grid, so Mso2's 1.625 um fingers come out at 1.63 um, 0.3% wide, which LVS accepts.
+Note that the generator's w is one finger's width, while the schematic's w is that of all the fingers (Msx is w=12u ng=4 there). The last three arguments are the drain side and the two band heights, which stay as they are when the size changes. The generator draws fingers on a 10 nm grid, so a finger width off that grid comes out slightly wide. The drawn sizes are all on it.
 
 | Shunt | Drawn | Grows | Room |
 |---|---|---|---|
-| Msd1 | 2 fingers of 2 um | up and right | to about 9 um fingers and 17 fingers |
-| Msx | 4 fingers of 5 um | down and right | to about 17 um fingers and 17 fingers |
-| Mso2 | 4 fingers of 1.63 um | up and right | to about 3.3 um fingers and 42 fingers |
+| Msd1 | 2 fingers of 2.5 um | up and right | to about 9 um fingers and 17 fingers |
+| Msx | 4 fingers of 3 um | down and right | to about 17 um fingers and 17 fingers |
+| Mso2 | 20 fingers of 3.2 um | up and right | to about 3.3 um fingers and 42 fingers |
 
-The limits are the driver (Msd1 and Msx), Rd1 on the right (both), and Cc above and the s3 line on the right (Mso2). Both cells stayed clean in DRC and matched in LVS with every shunt at twice its finger count, and again at twice its finger width (`signoff run signoff/cg_stage.toml --only drc,lvs` on a scratch copy with the netlists edited to match).
+The limits are the driver (Msd1 and Msx), Rd1 on the right (both), and Cc above and the s3 line on the right (Mso2). Mso2 can still take twice its fingers, but its finger width is within 0.1 um of its limit, so a stronger o2 shunt must grow in fingers. Both cells stayed clean in DRC and matched in LVS with every shunt at twice its finger count, and again at twice its finger width, at the earlier sizes (Msd1 2 fingers of 2 um, Msx 4 of 5 um, Mso2 4 of 1.63 um; `signoff run signoff/cg_stage.toml --only drc,lvs` on a scratch copy with the netlists edited to match). No DRC or LVS result at the drawn sizes is recorded yet.
 
 The driver is a 2 um Mdp and a 1 um Mdn side by side, with Mdp in an n-well of its own next to an ntap and Mdn next to its own substrate tie. Their gates share a Metal1 bar, from which lo leaves on Metal2 below the cells, and the output joins Mdp's and Mdn's inner strips on Metal2 above them.
 
@@ -108,28 +108,30 @@ The path from M2's drains through the mid plate to M3's sources has no port, and
 
 ## Shunt resistance
 
-The channel of each shunt is its resistance, so the metal in series with it must stay small. The count follows the rules of the Straps table, with the same sheet and via resistances, for the path from the channel to the RF node and from vdd to the channel. The Metal2 run between a finger's end and its band is 0.57 um of Metal2 alone (0.44 ohm/um). The shares of the strips are those of a cell with one finger per outer strip and two per inner strip (a sum of squared shares of 1 and 0.5 for Msd1's drain and source, 0.5 and 0.375 for the drain and source of Msx and Mso2).
+The channel of each shunt is its resistance, so the metal in series with it must stay small. The count follows the rules of the Straps table, with the same sheet and via resistances, for the path from the channel to the RF node and from vdd to the channel, at the drawn sizes. The Metal2 run between a finger's end and its band is 0.57 um of Metal2 alone (0.44 ohm/um). The shares of the strips are those of a cell with one finger per outer strip and two per inner strip, which gives a sum of squared shares of 1 and 0.5 for Msd1's drain and source, 0.5 and 0.375 for Msx's, and 0.1 and 0.095 for Mso2's. The cut counts are read from the GDS of `make layout`.
 
 | Path (typical, ohm) | Finger strips | Via1 | Via2 | Band to node | Total |
 |---|---|---|---|---|---|
-| Msd1 channel to d1 | 0.38 | 1.80 (5) | 0.56 (16) | 0.05 | 2.79 |
-| Msd1 vdd to channel | 0.19 | 0.90 (10) | 0.45 (20) | 0.16 | 1.70 |
-| Msx channel to x | 0.29 | 0.38 (24) | 0.30 (30) | 1.17 | 2.14 |
-| Msx vdd to channel | 0.22 | 0.28 (36) | 0.30 (30) | 0.10 | 0.90 |
-| Mso2 channel to o2 | 0.18 | 1.13 (8) | 1.29 (7) | 0.02 | 2.61 |
-| Mso2 vdd to channel | 0.14 | 0.84 (12) | 0.38 (24) | 1.02 | 2.37 |
+| Msd1 channel to d1 | 0.42 | 1.50 (6) | 0.56 (16) | 0.05 | 2.53 |
+| Msd1 vdd to channel | 0.21 | 0.75 (12) | 0.45 (20) | 0.16 | 1.57 |
+| Msx channel to x | 0.23 | 0.64 (14) | 0.30 (30) | 1.17 | 2.34 |
+| Msx vdd to channel | 0.17 | 0.48 (21) | 0.30 (30) | 0.10 | 1.05 |
+| Mso2 channel to o2 | 0.05 | 0.13 (70) | 0.33 (27) | 0.01 | 0.52 |
+| Mso2 vdd to channel | 0.04 | 0.12 (77) | 0.10 (92) | 0.93 | 1.19 |
 
-The band column covers, for d1 and o2, the metal3 step into the bus. For x it is the band's Via3 and Via4 (30 each, 0.30 ohm each) and TopVia1 (4, 0.55 ohm) up to the x strap on TopMetal1 and TopMetal2. On the vdd side it is the band, the spine and the vdd strap in cg_stage, and in cas_stage the 26 um of metal3 to metal5 to Cvdd's tab (0.39 ohm), the tab's four TopVia1 (0.55 ohm) and the plate to the pin.
+The band column covers, for d1 and o2, the metal3 step into the bus. For x it is the band's Via3 and Via4 (30 each, 0.30 ohm each) and TopVia1 (4, 0.55 ohm) up to the x strap on TopMetal1 and TopMetal2. On the vdd side it is the band, the spine and the vdd strap in cg_stage. In cas_stage it is a third of Mso2's own 11 um of source band (0.05 ohm), the 17 um of metal3 to metal5 from the band's end to Cvdd's tab (0.25 ohm), the tab's four TopVia1 (0.55 ohm) and the plate to the pin. The bands of Msd1 and Msx kept their size when the fingers changed, so their band column is the count of the earlier drawing.
 
 | Shunt | Series metal | Channel, typical | Share | Channel, slow_hot | Channel, fast_cold |
 |---|---|---|---|---|---|
-| Msd1 (w=4u ng=2) | 4.5 ohm | 495 ohm | 0.9% | 704 ohm | 329 ohm |
-| Msx (w=20u ng=4) | 3.0 ohm | 101 ohm | 3.0% | 144 ohm | 68 ohm |
-| Mso2 (w=6.5u ng=4) | 5.0 ohm | 302 ohm | 1.7% | 431 ohm | 201 ohm |
+| Msd1 (w=5u ng=2) | 4.1 ohm | 396 ohm | 1.0% | 563 ohm | 263 ohm |
+| Msx (w=12u ng=4) | 3.4 ohm | 168 ohm | 2.0% | 240 ohm | 113 ohm |
+| Mso2 (w=64u ng=20) | 1.7 ohm | 31 ohm | 5.6% | 44 ohm | 20 ohm |
 
-The channel resistances are from the schematic sizes, each device alone with its gate at 0, its source at vdd and 10 mV across the channel (a scratch deck run with `signoff sim ... --schematic` at typical, slow_hot and fast_cold, which the project does not keep). Via1 on the strips is the largest part everywhere, and it cannot grow without longer fingers. Msx has the largest share because its channel is the smallest.
+The channel resistances are scaled, not simulated. They were run at the earlier sizes, each device alone with its gate at 0, its source at vdd and 10 mV across the channel (a scratch deck run with `signoff sim ... --schematic` at typical, slow_hot and fast_cold, which the project does not keep): 495 ohm for Msd1 at 4 um, 101 ohm for Msx at 20 um and 302 ohm for Mso2 at 6.5 um at typical. That is 1980, 2020 and 1960 ohm um, nearly the same for fingers from 1.6 to 5 um wide, so each figure above is the earlier one scaled by the ratio of the widths.
 
-The shunts also put wiring capacitance on their nodes, mostly between the interleaved source and drain strips of the fingers. In the extraction of this drawing (`make extract`, typical) d1 has 2.1 fF to vdd and 0.3 fF to shunt_g, x has 9.0 fF to vdd and 0.6 fF to shunt_g, and o2 has 4.2 fF to vdd and 0.5 fF to shunt_g. vdd is an AC ground, so these add to the node's capacitance.
+Via1 on the strips is still the largest part of the d1 and x paths. Mso2's metal is the smallest in ohms, since its twenty fingers put many cuts in parallel, but its share is the largest, because its channel is only about 31 ohm, and 8.4% at fast_cold. Extraction is capacitance only, so the simulated step does not see this metal. If Mso2 alone set the step at 6 GHz, its metal would take about 0.5 dB (20 log 1.056) off it at typical and 0.3 dB at slow_hot, and in fact less, because Rd3, Ld and the follower load o2 as well. At slow_hot the step on the extracted core is 10.05 dB, so the drawn metal could take it under the 10 dB floor there.
+
+The shunts also put wiring capacitance on their nodes, mostly between the interleaved source and drain strips of the fingers. In the extraction of this drawing (`make extract`) d1 has 2.4 fF to vdd and 0.3 fF to shunt_g, x has 6.4 fF to vdd and 0.5 fF to shunt_g, and o2 has 23.2 fF to vdd and 2.7 fF to shunt_g. vdd is an AC ground, so these add to the node's capacitance. At the earlier sizes o2 had 4.2 fF to vdd, so most of Mso2's wiring came with its twenty fingers.
 
 ## Gate resistance
 
@@ -150,7 +152,7 @@ The feeds are the 1.5 um g1 strap (5.8 um, 0.43 ohm) with its stack (40 cuts for
 
 ## DRC, LVS and extraction
 
-Both cells are clean in the PDK's KLayout deck and match their schematics in netgen. `signoff run signoff/cg_stage.toml` and `signoff run signoff/cas_stage.toml` both ended SIGNOFF PASS on the final drawing, with drc, lvs, pex and their gain rows passed (cg_stage.toml checks both cells, since its testbench loads x with the drawn cascode). The extracted wiring is 156 fF in cg_stage and 406 fF in cas_stage (figures cg_stage.wiring_fF and cas_stage.wiring_fF of the cg_stage.toml run), against 112 and 386 fF before the shunts were drawn. About 20 fF of the increase in cg_stage is between the vdd spine and straps and the substrate. Extraction is capacitance only.
+Both cells were clean in the PDK's KLayout deck and matched their schematics in netgen. `signoff run signoff/cg_stage.toml` and `signoff run signoff/cas_stage.toml` both ended SIGNOFF PASS on the drawing with the shunts at their earlier sizes, with drc, lvs, pex and their gain rows passed (cg_stage.toml checks both cells, since its testbench loads x with the drawn cascode). That run gave 156 fF of extracted wiring in cg_stage and 406 fF in cas_stage (figures cg_stage.wiring_fF and cas_stage.wiring_fF), against 112 and 386 fF before the shunts were drawn. About 20 fF of the increase in cg_stage is between the vdd spine and straps and the substrate. At the drawn sizes the capacitors of the extracted netlists from `make extract` sum to 153 fF in cg_stage and 434 fF in cas_stage. Extraction is capacitance only.
 
 Note that most of the coupling from d1 to rfin (36 fF) and from mid to o2 (137 fF) sits between the interleaved source and drain strips of the fingers. The previous drawing of M1's row had 34 fF from d1 to rfin, and taking the buses off the finger ends removes only 2 fF of it (Magic extraction of the cell, tried on this drawing).
 
@@ -165,7 +167,7 @@ Each drawn cell has a gain row of its own at 6 GHz, run at the four corners of t
 | x_gain | tb/cg_stage.spice | Ls, L1, L2, the drawn cas_stage with Ld | 7 dB or more | 8.63 dB (fast_cold) | 8.78 dB (slow_hot) |
 | o2_gain | tb/cas_stage.spice | L2 on x, Ld, the follower of design/sf_buffer.sch built from kit devices | 2 dB or more | 9.92 dB (slow_hot) | 11.46 dB (slow_hot) |
 
-x_gain is the voltage gain from the available voltage of a 50 ohm source at rfin (half its EMF) to x, and o2_gain is v(o2)/v(x). The schematic figures are from `signoff sim signoff/cg_stage.toml cg_stage --corner typical,slow_cold,slow_hot,fast_cold --schematic` and the same for cas_stage, and the extracted ones from the same command without --schematic. Both testbenches hold lo low through 1 kohm, so the shunts are off and add only their capacitance. 6 GHz is the trough between stage 1's two resonances, so x_gain is low there by design. Both testbenches use the coils of design/lna.spice, which tests/coils.test checks. Note that the follower in tb/cas_stage.spice is a copy of the schematic's devices, so it must follow design/sf_buffer.sch when that changes.
+The figures are from the drawing with the shunts at their earlier sizes and L1 at 2.83 nH. No figures at the drawn sizes are recorded yet. x_gain is the voltage gain from the available voltage of a 50 ohm source at rfin (half its EMF) to x, and o2_gain is v(o2)/v(x). The schematic figures are from `signoff sim signoff/cg_stage.toml cg_stage --corner typical,slow_cold,slow_hot,fast_cold --schematic` and the same for cas_stage, and the extracted ones from the same command without --schematic. Both testbenches hold lo low through 1 kohm, so the shunts are off and add only their capacitance. 6 GHz is the trough between stage 1's two resonances, so x_gain is low there by design. Both testbenches use the coils of design/lna.spice, which tests/coils.test checks. Note that the follower in tb/cas_stage.spice is a copy of the schematic's devices, so it must follow design/sf_buffer.sch when that changes.
 
 ## The amplifier on the extracted core
 
