@@ -1,6 +1,6 @@
 # Limba
 
-Limba is a 3.1 to 10.6 GHz low-noise amplifier for the UWB ranging receiver of a sensor-node radio, built from sg13_lv devices of IHP SG13G2 at 1.2 V. Its input stage is common-gate, and its drain load has two parallel resonances that hold the load near the device's rds across the band. The input then matches 50 ohm at a transconductance near 2/Rs, and the noise figure stays flat up to the top of the band instead of climbing near 10 GHz as a cascode's does (Shim et al., Design of Full Band UWB Common-Gate LNA, Section II). A shunt-peaked cascode fills the mid-band droop, a source follower drives the mixer, and a self-biased beta multiplier sets every current.
+Limba is a 3.1 to 10.6 GHz low-noise amplifier for the UWB ranging receiver of a sensor-node radio, built from sg13_lv devices of IHP SG13G2 at 1.2 V. Its input stage is common-gate, and its drain load has two parallel resonances that hold the load near the device's rds across the band. The input then matches 50 ohm at a transconductance near 2/Rs, and the noise figure stays flat up to the top of the band instead of climbing near 10 GHz as a cascode's does (Shim et al., Design of Full Band UWB Common-Gate LNA, Section II). A shunt-peaked cascode fills the mid-band droop, a source follower drives the mixer, and a self-biased beta multiplier sets every current. A gain step, selected by the logic input lo and specified at 10 to 16 dB, protects the amplifier from a strong out-of-channel signal such as a 5 GHz WLAN blocker.
 
 ```
                                L2 (x to vdd)            Ld (ldp to vdd)
@@ -14,6 +14,18 @@ Limba is a 3.1 to 10.6 GHz low-noise amplifier for the UWB ranging receiver of a
 ```
 
 The leaf cells are xschem schematics in design/, and the top level (design/lna.spice) and the inductor model (design/ind_q10.spice, Q of 10 at 5.73 GHz) are hand-written SPICE. The five inductors are lumped models outside the cells.
+
+| Port | Direction | Function |
+|---|---|---|
+| rfin | input | RF input, 50 ohm, DC-coupled on the drop across Ls |
+| rfout | output | RF output, AC-coupled, into 50 ohm and 100 fF |
+| vdd | supply | 1.08 to 1.32 V |
+| vss | ground | the IP's ground |
+| lo | input | gain step, a logic level from 0 to vdd. High selects low gain |
+
+lo high turns on three PMOS shunts from vdd to the stage nodes d1, x and o2, and the gain at 6 GHz falls by about 13.5 dB at typical while the input stays matched (sparam_low and mode benches, extracted core, signoff sim runs before the sign-off run). The shunts are off with lo low and add only their capacitance, which L1 at 3.4 nH makes up at the top edge. In the chip lo will come from step_ctrl, a control block that is not built yet, and every testbench drives it today from a bench source through 1 kohm. The step stays inside its window at three corners but reads 18.35 dB at fast_cold, and the low-gain figures at every corner are in the datasheet.
+
+rfin's ground pads must be tied to the IP's vss on the die, so that the input signal returns on the same ground as M1's gate. With the input returned on the board ground and inductance between vss and the board, the amplifier can oscillate (K of 0.31 with 50 pH at fast_cold on the extracted core, in a short run of the design review). The package testbench holds the tied case in both gain modes at every corner.
 
 ## Results
 
@@ -58,9 +70,22 @@ From `signoff run signoff/lna.toml` (verdict SIGNOFF PASS). "extracted core" mea
 | fault_startup_dead | yes | caught by spec:startup: 2 of 8 runs gave no value: at slow_cold ramp=100n, no line 'settle_us = number' was printed (only: none) |
 <!-- end of results -->
 
-These figures hold for the specification's coil (ind_q10, Q of 10 and no winding capacitance) and ports (50 ohm, 100 fF on rfout, nothing on rfin). The datasheet (doc/datasheet.md) is what an integrator reads: ports, operating conditions, the assumptions behind each figure, the input network that we recommend between pad and rfin, and how to use the Verilog-A model and the Touchstone files. doc/corners.md gives every row at every corner from the same run. The crossings of the ranges are in doc/crossings.md (extracted core) and doc/crossings_schematic.md, the chip around the amplifier in doc/sensitivity.md, the stage currents in doc/currents.md, the input P1dB in doc/p1db.md and the planted faults in doc/faults.md. Rows and items still unmet stand in signoff/pending.
+These figures hold for the specification's coil (ind_q10, Q of 10 and no winding capacitance) and ports (50 ohm, 100 fF on rfout, nothing on rfin). They come from the sign-off run before the gain-step shunts were drawn, and the next sign-off run replaces them. The datasheet (doc/datasheet.md) is what an integrator reads: ports, operating conditions, the assumptions behind each figure, the input network that we recommend between pad and rfin, and how to use the Verilog-A model and the Touchstone files. The records of the runs are in doc/:
 
-Each leaf cell has a document with its schematic, ports and devices (doc/cg_stage.md, doc/cas_stage.md, doc/sf_buffer.md, doc/bias_ref.md and doc/supply_decap.md). doc/model.md describes the Verilog-A model and its fit, doc/budget.rst gives the node gains and noise shares at typical and slow_hot, doc/layout.md the drawn core, doc/faults.md the planted faults and doc/design_review.rst the review findings with their fixes.
+| Record | Made by | Contents |
+|---|---|---|
+| Limba over its corners | make datasheet | every row at every corner from the sign-off run |
+| Limba at the crossings of its ranges | make crossings, make crossings_schematic | the short benches where supply, temperature and the passives pull apart, on the extracted core and on the schematic |
+| Limba with the chip around it | make sensitivity | winding capacitance, pad, ESD diodes and the recommended input network |
+| Limba in a package | make package | both gain modes with 0.3 nH from vss to the board, and the inductance between rfin's ground pads and vss that keeps K above 1 |
+| Supply rejection | make supply | gain from the vdd pad to rfout across the band |
+| Stage currents | make currents | each stage's current and mirror ratio at every corner and crossing |
+| Input 1 dB compression point at 6 GHz | make p1db | the power sweep at the four corners |
+| Planted faults | signoff run signoff/lna.toml | each planted fault and the row that catches it |
+
+Rows and items still unmet stand in signoff/pending.
+
+Each leaf cell has a document with its schematic, ports and devices (doc/cg_stage.md, doc/cas_stage.md, doc/sf_buffer.md, doc/bias_ref.md and doc/supply_decap.md). doc/model.md describes the Verilog-A model and its fit, doc/budget.rst gives the node gains and noise shares at typical and slow_hot, doc/layout.md the drawn core, doc/faults.md the planted faults and doc/design_review.rst the review findings with their fixes. Each design failure has a short note in doc/notes, the gain step's among them.
 
 ## Building and testing
 
@@ -72,7 +97,7 @@ make datasheet   # doc/corners.md and the results tables of README.md and doc/da
 make plots   # doc/plots: S-parameters, NF and output power (needs gnuplot, and make p1db first)
 make touchstone  # build/touchstone/limba_CORNER.s2p with noise parameters, extracted core
 make budget schematics layout_plots   # doc/budget.rst, doc/schematics and the layout pictures
-make crossings crossings_schematic sensitivity p1db currents   # runs outside CI, each with its record in doc/
+make crossings crossings_schematic sensitivity p1db currents package supply   # runs outside CI, each with its record in doc/
 ```
 
 `make test` is what CI runs (.ci/run). It needs ngspice 45, xschem, Magic, Netgen, KLayout with $PYTHON_EXE (the Python that has the klayout module), OpenVAF, tclsh with tcllib, and the IHP SG13G2 kit under $PDK_ROOT.
