@@ -1,6 +1,6 @@
 # Limba datasheet
 
-Limba is a 3.1 to 10.6 GHz low-noise amplifier for the UWB ranging receiver of a sensor-node radio. It is built from sg13_lv devices of IHP SG13G2 and runs from 1.2 V. The input is a common-gate stage whose drain load has two parallel resonances, so the input matches 50 ohm and the noise figure stays flat up to the top of the band. A shunt-peaked cascode adds gain in the middle of the band, and a source follower drives the mixer's input. A self-biased current reference inside the block sets every current, so the block needs only its supply, its two RF ports, five inductors and one logic input, lo, which steps the gain down by 10 to 16 dB for strong signals.
+Limba is a 3.1 to 10.6 GHz low-noise amplifier for the UWB ranging receiver of a sensor-node radio. It is built from sg13_lv devices of IHP SG13G2 and runs from 1.2 V. The input is a common-gate stage whose drain load has two parallel resonances, so the input matches 50 ohm and the noise figure stays flat up to the top of the band. A shunt-peaked cascode adds gain in the middle of the band, and a source follower drives the mixer's input. A self-biased current reference inside the block sets every current, so the block needs only its supply, its two RF ports, five inductors and one logic input, lo, which steps the gain down for strong signals (10 to 16 dB by specification).
 
 ```
                                L2 (x to vdd)            Ld (ldp to vdd)
