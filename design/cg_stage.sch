@@ -178,7 +178,7 @@ C {lab_pin.sym} 1420 -150 0 1 {name=p32 lab=vdd}
 C {lab_pin.sym} 1420 -120 0 1 {name=p33 lab=vdd}
 C {lab_pin.sym} 1420 -90 0 1 {name=p34 lab=x}
 T {5 um in two fingers: its channel is the
-shunt, about 0.3 kohm at typical,
+shunt, about 0.4 kohm at typical,
 and it takes the band edges} 1480 -320 0 0 0.2 0.2 {}
 T {12 um in four fingers: takes the low
 edge and part of the mid band; wider
