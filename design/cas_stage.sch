@@ -213,8 +213,8 @@ T {driver: lo high pulls the
 shunt gates to vss} 1100 -100 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -300 0 0 {name=Mso2
 l=0.13u
-w=64u
-ng=20
+w=70.4u
+ng=22
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -223,4 +223,8 @@ C {lab_pin.sym} 1480 -300 0 0 {name=p77 lab=shunt_g}
 C {lab_pin.sym} 1520 -330 0 1 {name=p78 lab=vdd}
 C {lab_pin.sym} 1520 -300 0 1 {name=p79 lab=vdd}
 C {lab_pin.sym} 1520 -270 0 1 {name=p80 lab=o2}
+T {70 um in 22 fingers: the channel is the
+shunt, about 28 ohm at typical, for the 6 GHz
+step. Its off capacitance at o2 costs the top
+edge, which L1 at 3.2 nH gives back} 1580 -320 0 0 0.2 0.2 {}
 C {title.sym} -260 480 0 0 {name=l1 author="Limba, shunt-peaked cascode stage"}

@@ -6,7 +6,7 @@
 * common-gate stage and its dual-resonance load
 xcg rfin d1 x ib_cg vdd vss lo cg_stage
 xls rfin vss ind_q10 l=14.2n
-xl1 d1 x ind_q10 l=3.4n
+xl1 d1 x ind_q10 l=3.2n
 xl2 x vdd ind_q10 l=7.05n
 
 * shunt-peaked cascode

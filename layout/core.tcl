@@ -647,7 +647,7 @@ pin ldp metal7 [expr {$width - 2.0}] 36.9 $width 39.4
 
 # Gain-step shunt on the o2 bus, left of Mr3's source line, with its driver beside it. The
 # source band runs under Cc and Cvdd on metal3 to metal5 and meets a tab from Cvdd's top plate.
-set Mso2 [shunt Mso2 17.0 [expr {[lindex $o2_bus 1] + 0.2}] 3.2 20 bottom 0.7 2.0]
+set Mso2 [shunt Mso2 17.0 [expr {[lindex $o2_bus 1] + 0.2}] 3.2 22 bottom 0.7 2.0]
 lassign [dict get $Mso2 drain] bx0 by0 bx1 by1
 rect metal3 $bx0 [lindex $o2_bus 1] $bx1 $by1
 

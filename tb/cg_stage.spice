@@ -12,7 +12,7 @@ xdut rfin d1 x ib_cg vdd 0 lo cg_stage
 vlo lo_drive 0 dc 0
 rlo lo_drive lo 1k
 xls rfin 0 ind_q10 l=14.2n
-xl1 d1 x ind_q10 l=3.4n
+xl1 d1 x ind_q10 l=3.2n
 xl2 x vdd ind_q10 l=7.05n
 xcas x o2 ldp ib_cas ib_g3 vdd 0 lo cas_stage
 xld ldp vdd ind_q10 l=1.15n
