@@ -403,14 +403,14 @@ of -13.7 dB, and the compression bench's figure sound.
        and 5.2 dB at 10.6 GHz.
      - blocks s21
      - Each shunt's channel is its resistance: Msd1 5 um on d1, Msx 12 um
-       on x and Mso2 64 um on o2, switched off by their gates at vdd. L1
-       went from 2.83 to 3.4 nH, which gives back the top-edge gain that
-       Mso2's off capacitance costs. In signoff sim runs before the
-       sign-off run (extracted core) high-gain S21 stays within about
-       0.5 dB of the circuit without shunts at typical, but falls up to
-       about 0.8 dB at the top edge at the slow corners, so the plan's
-       0.5 dB budget is missed there. S21 stays over the specification's
-       10 dB, and the next sign-off run gives the final figures.
+       on x and Mso2 70.4 um on o2, switched off by their gates at vdd. L1
+       went from 2.83 to 3.2 nH, which gives back part of the top-edge
+       gain that Mso2's off capacitance costs. In the sign-off run
+       (extracted core) high-gain S21 at 3.1 and 6 GHz stays within
+       0.4 dB of the circuit without shunts, but at 10.6 GHz it is 1.1 dB
+       lower at typical and 1.2 dB lower at slow_hot (11.05 dB), so the
+       plan's 0.5 dB budget is missed at the top edge. S21 stays over the
+       specification's 10 dB at every corner.
      - every row of the specification with lo low; x_gain and o2_gain
        with lo low; Layout of the core (extracted wiring on d1, x and o2)
    * - 34
@@ -419,11 +419,10 @@ of -13.7 dB, and the compression bench's figure sound.
        real switches.
      - blocks the step rows
      - Mso2 sets the mid-band step, Msd1 the band edges, and Msx the low
-       edge and some of the mid band. On the extracted core (sparam_low,
-       signoff sim runs before the sign-off run) the step at 6 GHz is
-       13.55, 11.22, 10.05 and 18.35 dB at typical, slow_cold, slow_hot
-       and fast_cold, with a spread across the band of 2.34 to 2.91 dB.
-       The mode bench gives 13.47 dB at typical. The fix did not hold the
+       edge and some of the mid band. In the sign-off run (extracted
+       core, mode bench) the step at 6 GHz is 13.93, 11.60, 10.42 and
+       18.72 dB at typical, slow_cold, slow_hot and fast_cold, with a
+       spread across the band of 2.36 to 2.84 dB (sparam_low). The fix did not hold the
        corners: the shunts follow vdd, mobility and threshold, and high
        gain itself spans 11.7 to 18.2 dB, so no size keeps both slow_hot
        and fast_cold inside 10 to 16 dB. A replica-biased gate level did
@@ -469,10 +468,11 @@ of -13.7 dB, and the compression bench's figure sound.
        count, which comes with step_ctrl (not built yet). The DC budget is
        80 mV with every margin row met in low gain. No bench prints the
        shift itself, and the margin rows show that it is not met for M2,
-       which keeps -21.8 mV at slow_cold and -8.5 mV at slow_hot. A shunt
+       which keeps -16.2 mV at slow_cold and -3.1 mV at slow_hot. A shunt
        on x large enough to cut M2's drive by 10 dB still left 13 mV at
        slow_cold and broke the step's spread, so margin_m2_low stays
-       pending. The mode change settles in 0.67 ns at typical.
+       pending. The mode change settles in 1.33 ns or less at every
+       corner.
      - logic bench (attack after release), still to be built;
        margin_m2_low and the other low-gain margin rows; mode (row
        settle)

@@ -59,6 +59,10 @@ eprobe_sf_d probe_sf_d 0 vdd_chip 0 1
 eprobe_sf_g probe_sf_g 0 xdut.xbuf.g 0 1
 eprobe_sf_s probe_sf_s 0 xdut.fs 0 1
 
+* The shunt gates start at their driven level. Without this hint the operating point of
+* some mismatch samples at slow_cold fails in gmin and source stepping.
+.nodeset v(xdut.xcg.shunt_g)={vdd*(1 - lo_high)} v(xdut.xcas.shunt_g)={vdd*(1 - lo_high)}
+
 .control
 save v(rfout) v(vdd_chip) v(rfin) v(xdut.d1) v(xdut.xcas.mid) v(xdut.o2) v(xdut.fs) vsup#branch
 save @n.xprobe_m1.nsg13_lv_nmos[vdss] @n.xprobe_m2.nsg13_lv_nmos[vdss]

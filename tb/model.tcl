@@ -54,12 +54,35 @@ proc write_deck {name title device control} {
 }
 
 # ngspice in batch, one run at a time; figures as a dict
-proc run_deck {name} {
+# Decks run side by side, one ngspice process each, and their figures come back
+# as {name figures ...}. The three circuit tones at slow_cold take minutes each,
+# so run one after another they would hold the bench over five minutes.
+proc run_decks {names} {
     global folder
     set here [pwd]
     cd $folder
-    set status [catch {exec ngspice -b $name.cir > $name.log 2>@1}]
+    set channels {}
+    foreach name $names {
+        lappend channels $name [open |[list ngspice -b $name.cir > $name.log 2>@1] w]
+    }
     cd $here
+    set statuses {}
+    foreach {name channel} $channels {
+        lappend statuses $name [catch {close $channel}]
+    }
+    set results {}
+    foreach {name status} $statuses {
+        lappend results $name [deck_figures $name $status]
+    }
+    return $results
+}
+
+proc run_deck {name} {
+    return [dict get [run_decks [list $name]] $name]
+}
+
+proc deck_figures {name status} {
+    global folder
     set channel [open [file join $folder $name.log]]
     set log [read $channel]
     close $channel
@@ -228,28 +251,34 @@ end"
     return $text
 }
 
-# circuit
+# circuit: S-parameters, noise and the three tones side by side
 write_deck circuit_sparam "Limba circuit S-parameters for the model fit" \
     "$circuit$port_jig" [sparam_control $bias_guard]
-set circuit_sparam [run_deck circuit_sparam]
-need $circuit_sparam s21_6g_db circuit_sparam
-file rename -force [file join $folder sparam.dat] [file join $folder circuit_sparam.dat]
-
 write_deck circuit_noise "Limba circuit noise for the model fit" \
     "$circuit[source_jig {}]" [noise_control $bias_guard]
-need [run_deck circuit_noise] noise_points circuit_noise
-file rename -force [file join $folder noise.dat] [file join $folder circuit_noise.dat]
-
-set tones {}
+set circuit_decks {circuit_sparam circuit_noise}
 foreach level $tone_levels {
     set amplitude [emf $level]
     set name circuit_tone_[string map {- m} $level]
     write_deck $name "Limba circuit tone at $level dBm for the model fit" \
         "$circuit[source_jig "sin(0 $amplitude $tone_freq)"]" \
         [tone_control $bias_guard "v(rfout) vsup#branch" $amplitude]
-    set figures [run_deck $name]
+    lappend circuit_decks $name
+}
+set circuit_runs [run_decks $circuit_decks]
+
+set circuit_sparam [dict get $circuit_runs circuit_sparam]
+need $circuit_sparam s21_6g_db circuit_sparam
+file rename -force [file join $folder sparam.dat] [file join $folder circuit_sparam.dat]
+need [dict get $circuit_runs circuit_noise] noise_points circuit_noise
+file rename -force [file join $folder noise.dat] [file join $folder circuit_noise.dat]
+
+set tones {}
+foreach level $tone_levels {
+    set name circuit_tone_[string map {- m} $level]
+    set figures [dict get $circuit_runs $name]
     need $figures {fundamental compression_db} $name
-    lappend tones [format "%.10g %.10g" $amplitude [dict get $figures fundamental]]
+    lappend tones [format "%.10g %.10g" [emf $level] [dict get $figures fundamental]]
     if {$level == $check_level} {
         set circuit_compression [dict get $figures compression_db]
     }

@@ -23,7 +23,7 @@ The leaf cells are xschem schematics in design/, and the top level (design/lna.s
 | vss | ground | the IP's ground |
 | lo | input | gain step, a logic level from 0 to vdd. High selects low gain |
 
-lo high turns on three PMOS shunts from vdd to the stage nodes d1, x and o2, and the gain at 6 GHz falls by about 13.5 dB at typical while the input stays matched (sparam_low and mode benches, extracted core, signoff sim runs before the sign-off run). The shunts are off with lo low and add only their capacitance, which L1 at 3.4 nH makes up at the top edge. In the chip lo will come from step_ctrl, a control block that is not built yet, and every testbench drives it today from a bench source through 1 kohm. The step stays inside its window at three corners but reads 18.35 dB at fast_cold, and the low-gain figures at every corner are in the datasheet.
+lo high turns on three PMOS shunts from vdd to the stage nodes d1, x and o2, and the gain at 6 GHz falls by about 14 dB at typical while the input stays matched (sparam_low and mode benches, extracted core, signoff sim runs before the sign-off run). The shunts are off with lo low and add only their capacitance, which L1 at 3.4 nH makes up at the top edge. In the chip lo will come from step_ctrl, a control block that is not built yet, and every testbench drives it today from a bench source through 1 kohm. The step stays inside its window at three corners but reads 18.35 dB at fast_cold, and the low-gain figures at every corner are in the datasheet.
 
 rfin's ground pads must be tied to the IP's vss on the die, so that the input signal returns on the same ground as M1's gate. With the input returned on the board ground and inductance between vss and the board, the amplifier can oscillate (K of 0.31 with 50 pH at fast_cold on the extracted core, in a short run of the design review). The package testbench holds the tied case in both gain modes at every corner.
 

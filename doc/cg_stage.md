@@ -40,7 +40,7 @@ The picture is written by `make schematics` from design/cg_stage.sch. The R= bes
 | Mdn | sg13_lv_nmos | 1/0.13 um, 1 finger | pulls shunt_g to vss with lo high |
 | Msd1 | sg13_lv_pmos | 5/0.13 um, 2 fingers of 2.5 um | d1 shunt, about 400 ohm at typical. d1's impedance is high at the band edges, so it lowers 3.1 and 10.6 GHz and hardly moves 6 GHz |
 | Msx | sg13_lv_pmos | 12/0.13 um, 4 fingers of 3 um | x shunt, about 170 ohm at typical. It takes the low edge and some of the mid band, and it is the shunt that widens the step at 3.1 GHz, so it is held small to keep the step's spread under 3 dB |
-| Ls, L1, L2 (outside) | ind_q10 | 14.2, 3.4 and 7.05 nH | input choke and the two-resonance load, set in design/lna.spice. L1 went from 2.83 to 3.4 nH with the shunts, to give back the top-edge gain that Mso2's off capacitance costs |
+| Ls, L1, L2 (outside) | ind_q10 | 14.2, 3.2 and 7.05 nH | input choke and the two-resonance load, set in design/lna.spice. L1 went from 2.83 to 3.2 nH with the shunts, to give back the top-edge gain that Mso2's off capacitance costs |
 
 The shunt resistances are the typical channel figures of the layout notes (Layout of the core, Shunt resistance), scaled to the drawn widths. The cell is drawn in layout/core.tcl together with cas_stage (doc/layout.md).
 

@@ -27,7 +27,7 @@ The two stages (cg_stage and cas_stage) are drawn in Magic and are the only layo
 
 The block has no enable. The bias reference starts by itself when the supply comes up, within 0.3 us at every corner for supply ramps of 100 ns and 10 us.
 
-lo high switches three PMOS shunts from the stage nodes d1, x and o2 to vdd, which lowers the gain at 6 GHz by about 13.5 dB at typical (sparam_low and mode benches, extracted core) while the input stays matched. The gain step is meant for a strong out-of-channel signal, such as a 5 GHz WLAN blocker, that would otherwise compress the amplifier. In the chip lo will come from step_ctrl, a control block that is not built yet. Every testbench today drives lo from a bench source through 1 kohm. The mode bench steps lo during one transient and finds rfout's 6 GHz amplitude within 0.5 dB of its final value 0.67 ns after lo's edge at typical, with the supply current changing by 0.09 mA. Low-gain figures are under Low gain below.
+lo high switches three PMOS shunts from the stage nodes d1, x and o2 to vdd, which lowers the gain at 6 GHz by about 14 dB at typical (sparam_low and mode benches in the sign-off run, extracted core) while the input stays matched. The gain step is meant for a strong out-of-channel signal, such as a 5 GHz WLAN blocker, that would otherwise compress the amplifier. In the chip lo will come from step_ctrl, a control block that is not built yet. Every testbench today drives lo from a bench source through 1 kohm. The mode bench steps lo during one transient and finds rfout's 6 GHz amplitude within 0.5 dB of its final value 0.67 ns after lo's edge at typical (1.33 ns at fast_cold), with the supply current changing by 0.14 mA or less. Low-gain figures are under Low gain below.
 
 ## Operating conditions
 
@@ -83,25 +83,25 @@ From `signoff run signoff/lna.toml` (verdict SIGNOFF PASS). "extracted core" mea
 | fault_startup_dead | yes | caught by spec:startup: 2 of 8 runs gave no value: at slow_cold ramp=100n, no line 'settle_us = number' was printed (only: none) |
 <!-- end of results -->
 
-doc/corners.md gives every row at each corner from the same run. That run predates the gain-step shunts (and L1 at 3.4 nH), and the next sign-off run replaces these tables. In signoff sim runs before it, on the extracted core with the shunts drawn and off, high-gain S21 is within about 0.5 dB of the circuit without them at typical and up to about 0.8 dB lower at the top edge at the slow corners, still over the specification's 10 dB.
+doc/corners.md gives every row at each corner from the same run. With the shunts drawn and off, high-gain S21 at 3.1 and 6 GHz is within 0.4 dB of the circuit without them, but at 10.6 GHz it is 1.1 dB lower at typical (14.53 against 15.62 dB) and 1.2 dB lower at slow_hot (11.05 against 12.25 dB), through Mso2's capacitance and its wiring on o2. That misses the 0.5 dB that we budgeted for the switches, while the specification's 10 dB still holds at every corner.
 
 ## Low gain
 
-The figures below are from `signoff sim` runs before the sign-off run, on the extracted core, at the four corners. sparam_low runs the S-parameter sweep with lo low and then with lo high, so the step is the difference of the two. The noise and compression benches run with lo high (lo_high = 1), the compression bench with a -12 dBm tone at 6 GHz. The mode bench runs the whole circuit at typical and steps lo during one transient.
+The figures below are from the sign-off run (`signoff run signoff/lna.toml`), on the extracted core, at the four corners. sparam_low runs the S-parameter sweep with lo low and then with lo high, so the step is the difference of the two. The noise and compression benches run with lo high (lo_high = 1), the compression bench with a -12 dBm tone at 6 GHz. The mode bench runs the whole circuit and steps lo during one transient.
 
 | Figure | Limit | typical | slow_cold | slow_hot | fast_cold | Run |
 |---|---|---|---|---|---|---|
-| step at 6 GHz | 10 to 16 dB | 13.55 dB | 11.22 dB | 10.05 dB | 18.35 dB | sparam_low |
-| step at 6 GHz, lo stepped in one transient | 10 to 16 dB | 13.47 dB | - | - | - | mode |
-| step across 3.1 to 10.6 GHz, largest departure from 6 GHz | at most 3 dB | 2.71 dB | 2.91 dB | 2.86 dB | 2.34 dB | sparam_low |
+| step at 6 GHz | 10 to 16 dB | 14.02 dB | 11.68 dB | 10.48 dB | 18.82 dB | sparam_low |
+| step at 6 GHz, lo stepped in one transient | 10 to 16 dB | 13.93 dB | 11.60 dB | 10.42 dB | 18.72 dB | mode |
+| step across 3.1 to 10.6 GHz, largest departure from 6 GHz | at most 3 dB | 2.67 dB | 2.84 dB | 2.79 dB | 2.36 dB | sparam_low |
 | S11, highest in band | at most -10 dB | -13.4 dB | -14.1 dB | -16.9 dB | -10.6 dB | sparam_low |
-| Rollett K, 0.1 to 30 GHz | at least 1 | 77.8 | 72.9 | 61.1 | 121.5 | sparam_low |
+| Rollett K, 0.1 to 30 GHz | at least 1 | 83.3 | 77.6 | 64.8 | 130.6 | sparam_low |
 | abs(Delta), 0.1 to 30 GHz | at most 1 | 0.549 | 0.543 | 0.525 | 0.576 | sparam_low |
-| NF, highest in band | at most 8 dB | 8.83 dB | 6.88 dB | 8.93 dB | 9.73 dB | noise, lo high |
-| compression at 6 GHz, -12 dBm | at most 1 dB | 0.135 dB | 0.291 dB | 0.355 dB | 0.061 dB | compression, lo high |
-| Vds - Vdsat of M2 at the tone's trough | at least 50 mV | 75.6 mV | -21.8 mV | -8.5 mV | 148 mV | compression, lo high |
-| settle time after lo's edge, to within 0.5 dB | at most 30 ns | 0.67 ns | - | - | - | mode |
-| supply current, low gain less high gain | at most 1 mA | 0.09 mA | - | - | - | mode |
+| NF, highest in band | at most 8 dB | 8.72 dB | 6.75 dB | 8.79 dB | 9.64 dB | noise, lo high |
+| compression at 6 GHz, -12 dBm | at most 1 dB | 0.147 dB | 0.282 dB | 0.344 dB | 0.079 dB | compression, lo high |
+| Vds - Vdsat of M2 at the tone's trough | at least 50 mV | 80.7 mV | -16.2 mV | -3.1 mV | 151 mV | compression, lo high |
+| settle time after lo's edge, to within 0.5 dB | at most 30 ns | 0.67 ns | 0.67 ns | 0.67 ns | 1.33 ns | mode |
+| supply current, low gain less high gain | at most 1 mA | 0.09 mA | 0.06 mA | 0.06 mA | 0.14 mA | mode |
 
 M1, M3 and the follower keep at least 0.58, 0.20 and 0.63 V over Vdsat at every corner in the same compression runs. The mode bench reads 20.46 mA in high gain and 20.55 mA in low gain at typical.
 
@@ -114,7 +114,7 @@ Every figure above holds for the coil and ports of the specification. All five i
 | Inductor | Between | Value | DC resistance |
 |---|---|---|---|
 | Ls | rfin and vss | 14.2 nH | 25.6 ohm |
-| L1 | d1 and x | 3.4 nH | 6.1 ohm |
+| L1 | d1 and x | 3.2 nH | 5.8 ohm |
 | L2 | x and vdd | 7.05 nH | 12.7 ohm |
 | Ld | ldp and vdd | 1.15 nH | 2.1 ohm |
 | Lf | fs and vss | 2.84 nH | 5.1 ohm |
@@ -166,7 +166,7 @@ M1's source is the input and its gate is AC-grounded by a 5 pF MIM. Its drain lo
 
 The second stage is a cascode (M2 and M3) with a shunt-peaked load, Rd3 in series with Ld. It takes x through Cc, which is ten times M2's input capacitance, so little of the signal is lost in the coupling divider. M3's gate comes from a small replica stack fed by the reference. The source follower Msf, with the choke Lf as its sink, drives rfout through Cout.
 
-The gain step is three PMOS shunts from vdd, one on each of d1, x and o2, whose channels are the shunt resistances (Msd1 5 um, Msx 12 um and Mso2 64 um). An inverter in each drawn cell turns lo into the shunts' gates, so lo high pulls the gates to vss and turns the shunts on. Mso2 takes the mid band. Msd1 takes the band edges, where d1's impedance is high, and Msx the low edge and some of the mid band. Msx is held small because it is the one that widens the step at 3.1 GHz. With the stage-1 shunts on, the common-gate stage's load falls toward the shunts, so its input resistance moves from about 2/gm toward 1/gm and the match holds. With lo low the shunts are off and add only their capacitance, and L1 at 3.4 nH gives back the top-edge gain that Mso2's capacitance costs. The design failure note Gain step over the corners explains why the step cannot be held at every corner.
+The gain step is three PMOS shunts from vdd, one on each of d1, x and o2, whose channels are the shunt resistances (Msd1 5 um, Msx 12 um and Mso2 70.4 um). An inverter in each drawn cell turns lo into the shunts' gates, so lo high pulls the gates to vss and turns the shunts on. Mso2 takes the mid band. Msd1 takes the band edges, where d1's impedance is high, and Msx the low edge and some of the mid band. Msx is held small because it is the one that widens the step at 3.1 GHz. With the stage-1 shunts on, the common-gate stage's load falls toward the shunts, so its input resistance moves from about 2/gm toward 1/gm and the match holds. With lo low the shunts are off and add only their capacitance, and L1 at 3.2 nH gives back part of the top-edge gain that Mso2's capacitance costs. The design failure note Gain step over the corners explains why the step cannot be held at every corner.
 
 A self-biased beta multiplier in weak inversion (bias_ref) feeds each stage's replica through a PMOS mirror. Each replica is one finger of its RF device's row, and the replicas of M1 and the follower have a source resistor of 20 times the DC resistance under their device, so the mirror sees the same drop as the RF device.
 

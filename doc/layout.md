@@ -77,9 +77,9 @@ Note that the generator's w is one finger's width, while the schematic's w is th
 |---|---|---|---|
 | Msd1 | 2 fingers of 2.5 um | up and right | to about 9 um fingers and 17 fingers |
 | Msx | 4 fingers of 3 um | down and right | to about 17 um fingers and 17 fingers |
-| Mso2 | 20 fingers of 3.2 um | up and right | to about 3.3 um fingers and 42 fingers |
+| Mso2 | 22 fingers of 3.2 um | up and right | to about 3.3 um fingers and 42 fingers |
 
-The limits are the driver (Msd1 and Msx), Rd1 on the right (both), and Cc above and the s3 line on the right (Mso2). Mso2 can still take twice its fingers, but its finger width is within 0.1 um of its limit, so a stronger o2 shunt must grow in fingers. Both cells stayed clean in DRC and matched in LVS with every shunt at twice its finger count, and again at twice its finger width, at the earlier sizes (Msd1 2 fingers of 2 um, Msx 4 of 5 um, Mso2 4 of 1.63 um; `signoff run signoff/cg_stage.toml --only drc,lvs` on a scratch copy with the netlists edited to match). No DRC or LVS result at the drawn sizes is recorded yet.
+The limits are the driver (Msd1 and Msx), Rd1 on the right (both), and Cc above and the s3 line on the right (Mso2). Mso2 can still take twice its fingers, but its finger width is within 0.1 um of its limit, so a stronger o2 shunt must grow in fingers. Both cells stayed clean in DRC and matched in LVS with every shunt at twice its finger count, and again at twice its finger width, at the earlier sizes (Msd1 2 fingers of 2 um, Msx 4 of 5 um, Mso2 4 of 1.63 um; `signoff run signoff/cg_stage.toml --only drc,lvs` on a scratch copy with the netlists edited to match). At the drawn sizes (Msd1 2 fingers of 2.5 um, Msx 4 of 3 um, Mso2 22 of 3.2 um) both cells are clean in DRC and match in LVS in `signoff run` of both cell configurations.
 
 The driver is a 2 um Mdp and a 1 um Mdn side by side, with Mdp in an n-well of its own next to an ntap and Mdn next to its own substrate tie. Their gates share a Metal1 bar, from which lo leaves on Metal2 below the cells, and the output joins Mdp's and Mdn's inner strips on Metal2 above them.
 
@@ -125,11 +125,11 @@ The band column covers, for d1 and o2, the metal3 step into the bus. For x it is
 |---|---|---|---|---|---|
 | Msd1 (w=5u ng=2) | 4.1 ohm | 396 ohm | 1.0% | 563 ohm | 263 ohm |
 | Msx (w=12u ng=4) | 3.4 ohm | 168 ohm | 2.0% | 240 ohm | 113 ohm |
-| Mso2 (w=64u ng=20) | 1.7 ohm | 31 ohm | 5.6% | 44 ohm | 20 ohm |
+| Mso2 (w=70.4u ng=22) | 1.6 ohm | 28 ohm | 5.7% | 40 ohm | 18 ohm |
 
 The channel resistances are scaled, not simulated. They were run at the earlier sizes, each device alone with its gate at 0, its source at vdd and 10 mV across the channel (a scratch deck run with `signoff sim ... --schematic` at typical, slow_hot and fast_cold, which the project does not keep): 495 ohm for Msd1 at 4 um, 101 ohm for Msx at 20 um and 302 ohm for Mso2 at 6.5 um at typical. That is 1980, 2020 and 1960 ohm um, nearly the same for fingers from 1.6 to 5 um wide, so each figure above is the earlier one scaled by the ratio of the widths.
 
-Via1 on the strips is still the largest part of the d1 and x paths. Mso2's metal is the smallest in ohms, since its twenty fingers put many cuts in parallel, but its share is the largest, because its channel is only about 31 ohm, and 8.4% at fast_cold. Extraction is capacitance only, so the simulated step does not see this metal. If Mso2 alone set the step at 6 GHz, its metal would take about 0.5 dB (20 log 1.056) off it at typical and 0.3 dB at slow_hot, and in fact less, because Rd3, Ld and the follower load o2 as well. At slow_hot the step on the extracted core is 10.05 dB, so the drawn metal could take it under the 10 dB floor there.
+Via1 on the strips is still the largest part of the d1 and x paths. Mso2's metal is the smallest in ohms, since its 22 fingers put many cuts in parallel, but its share is the largest, because its channel is only about 28 ohm, and 8.9% at fast_cold. Its metal was counted at 20 fingers (1.7 ohm) and scaled to 22. Extraction is capacitance only, so the simulated step does not see this metal. If Mso2 alone set the step at 6 GHz, its metal would take about 0.5 dB (20 log 1.056) off it at typical and 0.3 dB at slow_hot, and in fact less, because Rd3, Ld and the follower load o2 as well. At slow_hot the step on the extracted core is 10.42 dB in the sign-off run, so the drawn metal could take most of the margin there.
 
 The shunts also put wiring capacitance on their nodes, mostly between the interleaved source and drain strips of the fingers. In the extraction of this drawing (`make extract`) d1 has 2.4 fF to vdd and 0.3 fF to shunt_g, x has 6.4 fF to vdd and 0.5 fF to shunt_g, and o2 has 23.2 fF to vdd and 2.7 fF to shunt_g. vdd is an AC ground, so these add to the node's capacitance. At the earlier sizes o2 had 4.2 fF to vdd, so most of Mso2's wiring came with its twenty fingers.
 
@@ -152,7 +152,7 @@ The feeds are the 1.5 um g1 strap (5.8 um, 0.43 ohm) with its stack (40 cuts for
 
 ## DRC, LVS and extraction
 
-Both cells were clean in the PDK's KLayout deck and matched their schematics in netgen. `signoff run signoff/cg_stage.toml` and `signoff run signoff/cas_stage.toml` both ended SIGNOFF PASS on the drawing with the shunts at their earlier sizes, with drc, lvs, pex and their gain rows passed (cg_stage.toml checks both cells, since its testbench loads x with the drawn cascode). That run gave 156 fF of extracted wiring in cg_stage and 406 fF in cas_stage (figures cg_stage.wiring_fF and cas_stage.wiring_fF), against 112 and 386 fF before the shunts were drawn. About 20 fF of the increase in cg_stage is between the vdd spine and straps and the substrate. At the drawn sizes the capacitors of the extracted netlists from `make extract` sum to 153 fF in cg_stage and 434 fF in cas_stage. Extraction is capacitance only.
+Both cells were clean in the PDK's KLayout deck and matched their schematics in netgen. `signoff run signoff/cg_stage.toml` and `signoff run signoff/cas_stage.toml` ended SIGNOFF PASS on the drawing with the shunts at their earlier sizes, and again at the drawn sizes (in the CI run of a clean clone), with drc, lvs, pex and their gain rows passed (cg_stage.toml checks both cells, since its testbench loads x with the drawn cascode). That run gave 156 fF of extracted wiring in cg_stage and 406 fF in cas_stage (figures cg_stage.wiring_fF and cas_stage.wiring_fF), against 112 and 386 fF before the shunts were drawn. About 20 fF of the increase in cg_stage is between the vdd spine and straps and the substrate. At the drawn sizes the capacitors of the extracted netlists from `make extract` sum to 153 fF in cg_stage and 434 fF in cas_stage. Extraction is capacitance only.
 
 Note that most of the coupling from d1 to rfin (36 fF) and from mid to o2 (137 fF) sits between the interleaved source and drain strips of the fingers. The previous drawing of M1's row had 34 fF from d1 to rfin, and taking the buses off the finger ends removes only 2 fF of it (Magic extraction of the cell, tried on this drawing).
 
@@ -164,14 +164,14 @@ Each drawn cell has a gain row of its own at 6 GHz, run at the four corners of t
 
 | Row | Testbench | Loads | Limit | Schematic, worst | Extracted, worst |
 |---|---|---|---|---|---|
-| x_gain | tb/cg_stage.spice | Ls, L1, L2, the drawn cas_stage with Ld | 7 dB or more | 8.63 dB (fast_cold) | 8.78 dB (slow_hot) |
-| o2_gain | tb/cas_stage.spice | L2 on x, Ld, the follower of design/sf_buffer.sch built from kit devices | 2 dB or more | 9.92 dB (slow_hot) | 11.46 dB (slow_hot) |
+| x_gain | tb/cg_stage.spice | Ls, L1, L2, the drawn cas_stage with Ld | 7 dB or more | 8.63 dB (fast_cold) | 9.11 dB (slow_hot) |
+| o2_gain | tb/cas_stage.spice | L2 on x, Ld, the follower of design/sf_buffer.sch built from kit devices | 2 dB or more | 9.92 dB (slow_hot) | 11.61 dB (slow_hot) |
 
-The figures are from the drawing with the shunts at their earlier sizes and L1 at 2.83 nH. No figures at the drawn sizes are recorded yet. x_gain is the voltage gain from the available voltage of a 50 ohm source at rfin (half its EMF) to x, and o2_gain is v(o2)/v(x). The schematic figures are from `signoff sim signoff/cg_stage.toml cg_stage --corner typical,slow_cold,slow_hot,fast_cold --schematic` and the same for cas_stage, and the extracted ones from the same command without --schematic. Both testbenches hold lo low through 1 kohm, so the shunts are off and add only their capacitance. 6 GHz is the trough between stage 1's two resonances, so x_gain is low there by design. Both testbenches use the coils of design/lna.spice, which tests/coils.test checks. Note that the follower in tb/cas_stage.spice is a copy of the schematic's devices, so it must follow design/sf_buffer.sch when that changes.
+The extracted figures are from the drawn sizes with L1 at 3.2 nH (the CI run of a clean clone, cell configurations). The schematic figures were taken with the shunts at their earlier sizes and L1 at 2.83 nH. x_gain is the voltage gain from the available voltage of a 50 ohm source at rfin (half its EMF) to x, and o2_gain is v(o2)/v(x). The schematic figures are from `signoff sim signoff/cg_stage.toml cg_stage --corner typical,slow_cold,slow_hot,fast_cold --schematic` and the same for cas_stage, and the extracted ones from the same command without --schematic. Both testbenches hold lo low through 1 kohm, so the shunts are off and add only their capacitance. 6 GHz is the trough between stage 1's two resonances, so x_gain is low there by design. Both testbenches use the coils of design/lna.spice, which tests/coils.test checks. Note that the follower in tb/cas_stage.spice is a copy of the schematic's devices, so it must follow design/sf_buffer.sch when that changes.
 
 ## The amplifier on the extracted core
 
-`signoff run signoff/lna.toml` simulates every testbench with the extracted cg_stage and cas_stage (capacitance only) and the other cells from their schematics. The first run on this drawing ended SIGNOFF FAIL on S11 (-5.99 dB at fast_cold) and on M3's margin at fast_cold. The cause was the 36 fF from d1 to rfin across M1's fingers, which the schematic does not have, and the coils and M1's current were retuned on the extracted core (doc/notes/drain_source_coupling.md). Rst was lowered at the same time (doc/notes/cascode_headroom.md). The full run after that ended SIGNOFF OPEN with only the model's row open, and the planted fault caught. Its figures at every corner are in doc/corners.md, and the README gives each row's worst case. Those runs predate the gain-step shunts, and the full run has not been repeated on the drawing with them.
+`signoff run signoff/lna.toml` simulates every testbench with the extracted cg_stage and cas_stage (capacitance only) and the other cells from their schematics. The first run on this drawing ended SIGNOFF FAIL on S11 (-5.99 dB at fast_cold) and on M3's margin at fast_cold. The cause was the 36 fF from d1 to rfin across M1's fingers, which the schematic does not have, and the coils and M1's current were retuned on the extracted core (doc/notes/drain_source_coupling.md). Rst was lowered at the same time (doc/notes/cascode_headroom.md). The full run after that ended SIGNOFF OPEN with only the model's row open, and the planted fault caught. Its figures at every corner are in doc/corners.md, and the README gives each row's worst case. The sign-off run on the drawing with the shunts is summarised in the datasheet and doc/corners.md.
 
 ## Planted fault
 

@@ -1,6 +1,6 @@
 # Gain step over the corners
 
-The gain step does not fit its 10 to 16 dB window at all four corners. With the shunts as drawn (Msd1 5 um on d1, Msx 12 um on x, Mso2 64 um on o2, L1 at 3.4 nH) the step at 6 GHz reads 13.55 dB at typical, 11.22 dB at slow_cold, 10.05 dB at slow_hot and 18.35 dB at fast_cold (sparam_low, extracted core, signoff sim runs before the sign-off run). The mode bench, which steps lo during one transient, gives 13.47 dB at typical. Two low-gain rows of our own miss as well: M2's margin at the slow corners and NF at three corners.
+The gain step does not fit its 10 to 16 dB window at all four corners. With the shunts as drawn (Msd1 5 um on d1, Msx 12 um on x, Mso2 70.4 um on o2, L1 at 3.2 nH) the mode bench, which steps lo during one transient, reads a step at 6 GHz of 13.93 dB at typical, 11.60 dB at slow_cold, 10.42 dB at slow_hot and 18.72 dB at fast_cold (sign-off run, extracted core). Two low-gain rows of our own miss as well: M2's margin at the slow corners and NF at three corners.
 
 ## Cause
 
@@ -22,17 +22,18 @@ Every attempt below was run on the extracted core of the previous drawing, with 
 
    The window is 6 dB wide and the corners span 7.3 dB or more, so no size in the grid held both ends.
 3. We then took the overdrive off vdd with a replica-biased low level for the shunt gates. A one-finger PMOS diode at a constant current sets the gates' low level. With an ideal 70 uA source the steps were 9.6, 8.1, 7.3 and 12.8 dB at typical, slow_cold, slow_hot and fast_cold, a span of 5.5 dB but all of it low, and recentring them needs wider shunts that cost more than 0.5 dB of high gain. With a real NMOS mirror sink (40 um by 0.5 um) at 100 uA the steps were 11.9, 9.4, 8.6 and 16.1 dB, a span of 7.5 dB, no better than the plain drive, because at slow_hot the low level cannot go under vss.
+4. Last, we looked for a low level that rises only at high supply, so that fast_cold (1.32 V) loses drive and the 1.08 V corners keep all of it. The level would have to stay near 0 V at 1.08 V and rise by a few hundred millivolts at 1.32 V, whatever the temperature. A clamp of a PMOS and an NMOS diode over a 20 kohm rppd pull-down (a scratch deck at the four corners, operating point only) gave 0.04 to 0.07 V at slow_hot and only 0.13 to 0.19 V at fast_cold: the diodes' thresholds rise at cold, so the clamp voltage is highest exactly where the level should be lowest. We did not take it further.
 
 ## What was kept
 
-The plain inverter drive stays, with the sizes chosen to keep slow_hot just above 10 dB, which leaves fast_cold, where the amplifier has the most gain, over 16 dB. The step's spread is 2.71, 2.91, 2.86 and 2.34 dB at typical, slow_cold, slow_hot and fast_cold, under its 3 dB row (sparam_low, as above).
+The plain inverter drive stays. The drawn sizes first gave 13.55, 11.22, 10.05 and 18.35 dB (Mso2 64 um, L1 3.4 nH, sparam_low on the extracted core), too close to 10 dB at slow_hot, so Mso2 went to 70.4 um in 22 fingers and L1 back to 3.2 nH, which also recovered S11 and S21 at the top edge. The step at slow_hot is now 10.42 dB, and fast_cold, where the amplifier has the most gain, stays over 16 dB. The step's spread is 2.67, 2.84, 2.79 and 2.36 dB at typical, slow_cold, slow_hot and fast_cold, under its 3 dB row (sparam_low, sign-off run).
 
-The row step stays pending at fast_cold. Closing it would need a gate drive that tracks the amplifier's gain rather than the supply, which we have not found.
+The row step stays pending at fast_cold. Closing it would need a gate drive that holds the shunts' resistance over the corners, for example a replica switch held to an rppd reference by a loop, which we have not built.
 
 ## M2's margin in low gain
 
-Low gain is judged with a -12 dBm tone at 6 GHz. M2 keeps 75.6 mV over its Vdsat at the trough at typical and 148 mV at fast_cold, but -21.8 mV at slow_cold and -8.5 mV at slow_hot (compression bench with lo high, extracted core, signoff sim runs before the sign-off run), so margin_m2_low misses its 50 mV at both slow corners. Only the x shunt reduces M2's drive. In the exploration deck an x shunt large enough to cut x by 10 dB at 6 GHz (d1 30 um, x 80 um) still left M2 13 mV at slow_cold, and it broke the step's spread (8 dB). Compression in low gain still meets its 1 dB row, at 0.355 dB or less. A way to reduce M2's drive without the x node, for example a switched capacitive divider at g2, was not tried. margin_m2_low stays pending.
+Low gain is judged with a -12 dBm tone at 6 GHz. M2 keeps 80.7 mV over its Vdsat at the trough at typical and 151 mV at fast_cold, but -16.2 mV at slow_cold and -3.1 mV at slow_hot (compression bench with lo high, extracted core, sign-off run), so margin_m2_low misses its 50 mV at both slow corners. Only the x shunt reduces M2's drive. In the exploration deck an x shunt large enough to cut x by 10 dB at 6 GHz (d1 30 um, x 80 um) still left M2 13 mV at slow_cold, and it broke the step's spread (8 dB). Compression in low gain still meets its 1 dB row, at 0.344 dB or less. A way to reduce M2's drive without the x node, for example a switched capacitive divider at g2, was not tried. margin_m2_low stays pending.
 
 ## NF in low gain
 
-NF in low gain is 8.83, 6.88, 8.93 and 9.73 dB at typical, slow_cold, slow_hot and fast_cold (noise bench with lo high, as above), over the 8 dB of its row everywhere but slow_cold. The stage-1 shunts lower the common-gate stage's gain, so the later stages dominate the noise. nf_low stays pending.
+NF in low gain is 8.72, 6.75, 8.79 and 9.64 dB at typical, slow_cold, slow_hot and fast_cold (noise bench with lo high, sign-off run), over the 8 dB of its row everywhere but slow_cold. The stage-1 shunts lower the common-gate stage's gain, so the later stages dominate the noise. nf_low stays pending.
