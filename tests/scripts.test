@@ -280,14 +280,16 @@ test pout-missing {a missing parameter file fails} -body {
     list $status [string match "*is missing*" $output]
 } -result {1 1}
 
-# record: runs outside CI, from the logs that the make targets leave
-proc currents_log {corner figures {row ""} {schematics "cg_stage, cas_stage"}} {
-    set text "command: signoff sim signoff/lna.toml currents --corner $corner --schematic\n"
+# record: runs outside CI, from the logs that the make targets leave. signoff
+# sim's own lines say "met on the schematic" and "Schematic of" whatever it ran,
+# so every log here says so, and the record must not believe it.
+proc currents_log {corner figures {row ""} {flag " --schematic"}} {
+    set text "command: signoff sim signoff/lna.toml currents --corner $corner$flag\n"
     append text "currents $corner: $figures\n"
     if {$row ne ""} {
         append text "$row\n"
     }
-    append text "Not a sign-off. Schematic of $schematics; runs in x\nexit: 0\n"
+    append text "Not a sign-off. Schematic of cg_stage, cas_stage; runs in x\nexit: 0\n"
     return $text
 }
 
@@ -301,6 +303,19 @@ proc log_folder {logs} {
     return $folder
 }
 
+# the cells.spice that signoff leaves in a run folder, NAME.run beside NAME.log
+proc run_cells {folder name point header} {
+    set path [file join $folder $name.run spec currents $point]
+    file mkdir $path
+    set channel [open [file join $path cells.spice] w]
+    puts $channel "* The cells of bench currents"
+    foreach cell {cg_stage cas_stage} {
+        puts $channel "* $cell$header\n.subckt $cell a b\n.ends"
+    }
+    puts $channel "* sf_buffer\n.subckt sf_buffer a b\n.ends"
+    close $channel
+}
+
 test record-currents {corners in their own order, gm against typical, a missed row listed} -body {
     # slow_hot's log sorts first by name, but typical must lead the table
     set folder [log_folder [list \
@@ -312,18 +327,73 @@ test record-currents {corners in their own order, gm against typical, a missed r
     list $status [llength $lines] \
         [string match {| typical | 5 | 0.25 | 20 |*| 40 | 1.000 |*} [lindex $lines 0]] \
         [string match {| slow_hot | 4 |*| 30 | 0.750 |*} [lindex $lines 1]] \
-        [string match "*Row ratio_m1 is missed on the schematic at slow_hot*" $output]
+        [string match "*Row ratio_m1 is missed at slow_hot: 22.5*" $output]
 } -result {0 2 1 1 1}
 
-test record-netlist {runs on the extracted core and on the schematic are told apart} -body {
+test record-netlist {the netlist comes from the run's cells, never from signoff's status text} -body {
     set folder [log_folder [list \
-        a_typical [currents_log typical {i_m1_ma=5, ratio_m1=20, gm_m1_ms=40} "" "sf_buffer, bias_ref, supply_decap"] \
-        b_slow_hot [currents_log slow_hot {i_m1_ma=4, ratio_m1=20, gm_m1_ms=30} "" "cg_stage, cas_stage, sf_buffer"]]]
+        a_typical [currents_log typical {i_m1_ma=5, ratio_m1=20, gm_m1_ms=40} \
+            {row ratio_m1, met on the schematic: 20 (at least 19, at most 21) at typical} ""] \
+        b_slow_hot [currents_log slow_hot {i_m1_ma=4, ratio_m1=20, gm_m1_ms=30}] \
+        c_slow_cold [currents_log slow_cold {i_m1_ma=4, ratio_m1=20, gm_m1_ms=30}]]]
+    run_cells $folder a_typical typical ", extracted by Magic"
+    run_cells $folder a_typical typical_lo_high_1 ", extracted by Magic"
+    run_cells $folder c_slow_cold slow_cold ""
     lassign [run_script record.tcl currents $folder] status output
     list $status \
         [regexp -line {^\| typical \|.*\| extracted core \|$} $output] \
-        [regexp -line {^\| slow_hot \|.*\| schematic \|$} $output]
+        [regexp -line {^\| slow_hot \|.*\| schematic \|$} $output] \
+        [regexp -line {^\| slow_cold \|.*\| schematic \|$} $output] \
+        [regexp {on the schematic} $output]
+} -result {0 1 1 1 0}
+
+test record-netlist-unknown {a run with no cells and no --schematic is listed} -body {
+    set folder [log_folder [list typical [currents_log typical {i_m1_ma=5, gm_m1_ms=40} "" ""]]]
+    lassign [run_script record.tcl currents $folder] status output
+    list $status [regexp -line {^\| typical \|.*\| not known \|$} $output] \
+        [string match "*its netlist is not known*" $output]
 } -result {0 1 1}
+
+test record-netlist-mixed {points of one run on different netlists fail} -body {
+    set folder [log_folder [list typical [currents_log typical {i_m1_ma=5, gm_m1_ms=40} "" ""]]]
+    run_cells $folder typical typical ", extracted by Magic"
+    run_cells $folder typical typical_lo_high_1 ""
+    lindex [run_script record.tcl currents $folder] 0
+} -result 1
+
+test record-supply {supply runs on each netlist, and the worst corner named} -body {
+    set folder [scratch_folder]
+    foreach corner {typical slow_cold slow_hot fast_cold} value {-10 -11 -12 -9} flag {"" "" "" " --schematic"} {
+        set channel [open [file join $folder supply.$corner.log] w]
+        puts $channel "command: signoff sim signoff/lna.toml supply --corner $corner --samples 0$flag"
+        puts $channel "supply $corner: psr_max_db=$value, psr_max_ghz=3.3, psr_3g1_db=-11, psr_6g_db=-20, psr_10g6_db=-40, chip_max_db=1"
+        puts $channel "Not a sign-off. Schematic of sf_buffer; runs in x\nexit: 0"
+        close $channel
+        if {$flag eq ""} {
+            set path [file join $folder supply.$corner.run spec supply $corner]
+            file mkdir $path
+            set channel [open [file join $path cells.spice] w]
+            puts $channel "* cg_stage, extracted by Magic\n* cas_stage, extracted by Magic"
+            close $channel
+        }
+    }
+    lassign [run_script record.tcl supply $folder] status output
+    list $status \
+        [regexp -line {^\| slow_hot \| -12 \|.*\| extracted core \|$} $output] \
+        [regexp -line {^\| fast_cold \| -9 \|.*\| schematic \|$} $output] \
+        [string match "*highest gain from the pad is -9 dB at 3.3 GHz, at fast_cold*" $output]
+} -result {0 1 1 1}
+
+test record-garbled-status {a row whose status is neither met, missed nor not measured fails} -body {
+    set folder [log_folder [list typical [currents_log typical {ratio_m1=20, gm_m1_ms=40} \
+        {row ratio_m1, passed: 20 (at least 19, at most 21) at typical}]]]
+    lindex [run_script record.tcl currents $folder] 0
+} -result 1
+
+test record-no-exit {a log cut short before its exit line fails} -body {
+    set folder [log_folder [list typical "command: signoff sim signoff/lna.toml currents --corner typical\ncurrents typical: gm_m1_ms=40\n"]]
+    lindex [run_script record.tcl currents $folder] 0
+} -result 1
 
 test record-garbled {a figure that is not a number fails} -body {
     set folder [log_folder [list typical [currents_log typical {ratio_m1=abc, gm_m1_ms=40}]]]
@@ -334,46 +404,73 @@ test record-missing {a folder without logs fails} -body {
     lindex [run_script record.tcl crossings [scratch_folder]] 0
 } -result 1
 
-# p1db: a run folder with a log for each corner, in the p1db bench's format
-proc p1db_folder {values} {
+# p1db: run folders with a log for each corner, in the p1db bench's format, and
+# the cells that signoff wrote for the run
+proc p1db_folder {values {suffix ""} {header ", extracted by Magic"}} {
     set folder [scratch_folder]
     foreach {corner p1db} $values {
-        file mkdir [file join $folder $corner]
-        set channel [open [file join $folder $corner run.log] w]
+        set path [file join $folder $corner$suffix]
+        file mkdir $path
+        set channel [open [file join $path run.log] w]
         puts $channel "level -22 dBm: gain 14.5 dB, compression 0.2 dB"
         puts $channel "level -21 dBm: gain 14.4 dB, compression 0.3 dB"
         puts $channel "p1db_dbm = $p1db\ngain_ac_db = 14.7"
+        close $channel
+        set channel [open [file join $path cells.spice] w]
+        puts $channel "* cg_stage$header\n* cas_stage$header\n* sf_buffer"
         close $channel
     }
     return $folder
 }
 
-set p1db_sim_log [write_file "Not a sign-off. Schematic of cg_stage, cas_stage; runs in somewhere\n"]
+set p1db_high {typical -16.5 slow_cold -17.25 slow_hot -15.75 fast_cold -18.0}
+set p1db_low_suffix _first_dbm_-14.0_lo_high_1.0
 
-test p1db-table {each corner's P1dB lands in its own row} -body {
-    set folder [p1db_folder {typical -16.5 slow_cold -17.25 slow_hot -15.75 fast_cold -18.0}]
-    lassign [run_script p1db.tcl $p1db_sim_log $folder] status output
+test p1db-table {each corner's P1dB lands in its own row, in both modes} -body {
+    set high [p1db_folder $p1db_high]
+    set low [p1db_folder {typical -8.5 slow_cold -9.25 slow_hot -7.75 fast_cold -10.5} $p1db_low_suffix]
+    lassign [run_script p1db.tcl $high $low] status output
     list $status \
         [regexp -line {^\| slow_cold \| -17.25 \| 14.70 \| 0.30 \|$} $output] \
         [regexp -line {^\| fast_cold \| -18.00 \| 14.70 \| 0.30 \|$} $output] \
-        [regexp -line {Schematic of cg_stage, cas_stage\.} $output]
-} -result {0 1 1 1}
+        [regexp -line {^\| slow_cold \| -9.25 \| 14.70 \| met \|$} $output] \
+        [regexp -line {^\| fast_cold \| -10.50 \| 14.70 \| missed \|$} $output] \
+        [string match "*The aim is missed at fast_cold, with -10.50 dBm at fast_cold the lowest.*" $output] \
+        [string match "*simulated the extracted core*" $output]
+} -result {0 1 1 1 1 1 1}
 
-test p1db-extracted {a run with both drawn cells extracted says so} -body {
-    set folder [p1db_folder {typical -16.5 slow_cold -17.25 slow_hot -15.75 fast_cold -18.0}]
-    set log [write_file "Not a sign-off. Schematic of sf_buffer, bias_ref, supply_decap; runs in somewhere\n"]
-    lassign [run_script p1db.tcl $log $folder] status output
-    list $status [regexp -line {Extracted core \(cg_stage and cas_stage from their layouts\), with sf_buffer, bias_ref, supply_decap from their schematics\.} $output]
-} -result {0 1}
+test p1db-schematic {a run on the schematics says so} -body {
+    set high [p1db_folder $p1db_high "" ""]
+    set low [p1db_folder {typical -8.5 slow_cold -9.25 slow_hot -7.75 fast_cold -9.5} $p1db_low_suffix ""]
+    lassign [run_script p1db.tcl $high $low] status output
+    list $status [string match "*simulated the schematic*" $output] \
+        [string match "*The aim is met at every corner that was run*" $output]
+} -result {0 1 1}
 
-test p1db-missing-corner {a corner without a log fails} -body {
-    set folder [p1db_folder {typical -16.5 slow_cold -17.25 slow_hot -15.75}]
-    lindex [run_script p1db.tcl $p1db_sim_log $folder] 0
+test p1db-mixed {runs on different netlists fail} -body {
+    set high [p1db_folder $p1db_high]
+    set low [p1db_folder {typical -8.5 slow_cold -9.25 slow_hot -7.75 fast_cold -9.5} $p1db_low_suffix ""]
+    lindex [run_script p1db.tcl $high $low] 0
+} -result 1
+
+test p1db-low-two-corners {a low-gain sweep at two corners leaves the others open} -body {
+    set high [p1db_folder $p1db_high]
+    set low [p1db_folder {typical -8.5 slow_cold -9.25} $p1db_low_suffix]
+    lassign [run_script p1db.tcl $high $low] status output
+    list $status [regexp -line {^\| slow_hot \| not run \| \| \|$} $output] \
+        [string match "*not run at slow_hot and fast_cold for time*" $output]
+} -result {0 1 1}
+
+test p1db-missing-corner {a high-gain corner without a log fails} -body {
+    set high [p1db_folder {typical -16.5 slow_cold -17.25 slow_hot -15.75}]
+    set low [p1db_folder {typical -8.5} $p1db_low_suffix]
+    lindex [run_script p1db.tcl $high $low] 0
 } -result 1
 
 test p1db-garbled {a P1dB that is not a number fails} -body {
-    set folder [p1db_folder {typical -16.5 slow_cold high slow_hot -15.75 fast_cold -18.0}]
-    lindex [run_script p1db.tcl $p1db_sim_log $folder] 0
+    set high [p1db_folder {typical -16.5 slow_cold high slow_hot -15.75 fast_cold -18.0}]
+    set low [p1db_folder {typical -8.5} $p1db_low_suffix]
+    lindex [run_script p1db.tcl $high $low] 0
 } -result 1
 
 foreach folder $folders {
