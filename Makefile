@@ -101,7 +101,7 @@ plots: netlists layout model
 	signoff sim signoff/lna.toml curves --corner typical > build/benches/curves.typical.log 2>&1
 	tclsh scripts/plots.tcl build/signoff/lna.sim.curves/spec/curves/typical doc/plots build/benches/curves.typical.log
 	signoff sim signoff/lna.toml model --corner typical --samples 0 --out build/benches/model.typical > build/benches/model.typical.log 2>&1
-	tclsh scripts/pout.tcl build/benches/p1db.log build/signoff/lna.sim.p1db/spec/p1db/typical/run.log \
+	tclsh scripts/pout.tcl build/benches/p1db.log $(wildcard build/signoff/lna.sim.p1db/spec/p1db/typical*/run.log) \
 	  build/benches/model.typical/spec/model/typical/model/parameters.spice build/pout doc/plots/pout.png
 
 # corner tables and the results tables of README.md and doc/datasheet.md, from the last signoff run
@@ -110,11 +110,16 @@ datasheet:
 	mv build/corners.md doc/corners.md
 	tclsh scripts/results.tcl build/signoff/lna build/signoff.lna.log signoff/lna.limits.toml signoff/lna.toml README.md doc/datasheet.md
 
-# input 1 dB compression point at the four corners, outside CI
-p1db: netlists
+# Input 1 dB compression point at the four corners in both modes, outside CI. The
+# sweeps start a few dB under compression because each level is a long transient.
+# P1DB_LOW_CORNERS=typical,slow_cold shortens the low-gain sweep.
+P1DB_LOW_CORNERS ?= typical,slow_cold,slow_hot,fast_cold
+p1db: netlists layout
 	@mkdir -p build/benches
-	signoff sim signoff/lna.toml p1db --corner typical,slow_cold,slow_hot,fast_cold -j 4 > build/benches/p1db.log 2>&1
-	tclsh scripts/p1db.tcl build/benches/p1db.log build/signoff/lna.sim.p1db/spec/p1db > build/benches/p1db.md
+	signoff sim signoff/lna.toml p1db --corner typical,slow_cold,slow_hot,fast_cold -j 2 --at first_dbm=-22 > build/benches/p1db.log 2>&1
+	@rm -rf build/benches/p1db_low
+	signoff sim signoff/lna.toml p1db --corner $(P1DB_LOW_CORNERS) -j 2 --at lo_high=1 --at first_dbm=-14 --out build/benches/p1db_low > build/benches/p1db_low.log 2>&1
+	tclsh scripts/p1db.tcl build/signoff/lna.sim.p1db/spec/p1db build/benches/p1db_low/spec/p1db > build/benches/p1db.md
 	mv build/benches/p1db.md doc/p1db.md
 
 # Runs outside CI. Each writes its logs under build/ and its record in doc/. A bench
@@ -182,8 +187,9 @@ supply: netlists layout
 	tclsh scripts/record.tcl supply build/supply > build/supply.md
 	mv build/supply.md doc/supply.md
 
-# Largest inductance between rfin's ground and vss that keeps K above 1, by bisection.
-# PACKAGE_FLAGS=--schematic runs it on the schematics while the layout lags.
+# Largest inductance between the IP's vss and the board, with rfin's source on the
+# board, that keeps K above 1, by bisection. PACKAGE_FLAGS=--schematic runs it on
+# the schematics while the layout lags.
 PACKAGE_FLAGS ?=
 package: netlists layout
 	@rm -rf build/package

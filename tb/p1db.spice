@@ -6,10 +6,12 @@ Limba input 1 dB compression point at 6 GHz
 .param last_dbm=0
 .param settle_cycles=48
 .param kept_cycles=12
+.param lo_high=0
 .csparam idd_min={idd_min}
 .csparam tone_freq={tone_freq}
 .csparam first_dbm={first_dbm}
 .csparam last_dbm={last_dbm}
+.csparam lo_high={lo_high}
 .csparam tone_start={settle_cycles/tone_freq}
 .csparam tone_stop={(settle_cycles + kept_cycles)/tone_freq}
 
@@ -17,8 +19,8 @@ Limba input 1 dB compression point at 6 GHz
 .include design/lna.spice
 
 xdut rfin rfout vdd_chip 0 lo lna
-* gain step held at high gain: lo from a bench source through 1 kohm
-vlo lo_drive 0 dc 0
+* gain step: lo from a bench source through 1 kohm, low gain with lo_high=1
+vlo lo_drive 0 dc {lo_high*vdd}
 rlo lo_drive lo 1k
 
 * supply through the bond wire
