@@ -1,11 +1,12 @@
 # Sensitivity variant of the amplifier: copies of design/lna.spice and of the
 # sparam and noise decks under FOLDER, with a configuration that runs them
-# usage: tclsh scripts/variant.tcl winding|pad|both|network|network_winding|esd|esd_network FOLDER
+# usage: tclsh scripts/variant.tcl winding|pad|both|network|network_winding|esd|esd_network FOLDER [COIL]
+# COIL sets the network's coil between pad and rfin in place of its default, for sizing it
 
 set variants {winding pad both network network_winding esd esd_network}
-lassign $argv variant folder
-if {$variant ni $variants || $folder eq ""} {
-    puts stderr "usage: tclsh scripts/variant.tcl [join $variants |] FOLDER"
+lassign $argv variant folder coil_given
+if {$variant ni $variants || $folder eq "" || [llength $argv] > 3} {
+    puts stderr "usage: tclsh scripts/variant.tcl [join $variants |] FOLDER \[COIL\]"
     exit 1
 }
 set winding [expr {$variant in {winding both network_winding}}]
@@ -40,6 +41,13 @@ if {$esd} {
 } else {
     set pad_lines {"xcpad pad vss cparasitic C=100f"}
     set coil 0.25n
+}
+if {$coil_given ne ""} {
+    if {!$network || ![regexp {^\d+(\.\d+)?[pn]$} $coil_given]} {
+        puts stderr "variant: COIL is an inductance such as 0.4n, and only a network variant has a coil"
+        exit 1
+    }
+    set coil $coil_given
 }
 if {!$network} {
     set pad_lines [string map {" pad " " rfin "} $pad_lines]
