@@ -116,7 +116,7 @@ datasheet:
 P1DB_LOW_CORNERS ?= typical,slow_cold,slow_hot,fast_cold
 p1db: netlists layout
 	@mkdir -p build/benches
-	signoff sim signoff/lna.toml p1db --corner typical,slow_cold,slow_hot,fast_cold -j 2 --at first_dbm=-22 > build/benches/p1db.log 2>&1
+	signoff sim signoff/lna.toml p1db --corner typical,slow_cold,slow_hot,fast_cold -j 2 --at first_dbm=-18 > build/benches/p1db.log 2>&1
 	@rm -rf build/benches/p1db_low
 	signoff sim signoff/lna.toml p1db --corner $(P1DB_LOW_CORNERS) -j 2 --at lo_high=1 --at first_dbm=-14 --out build/benches/p1db_low > build/benches/p1db_low.log 2>&1
 	tclsh scripts/p1db.tcl build/signoff/lna.sim.p1db/spec/p1db build/benches/p1db_low/spec/p1db > build/benches/p1db.md

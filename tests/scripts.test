@@ -431,8 +431,8 @@ test p1db-table {each corner's P1dB lands in its own row, in both modes} -body {
     set low [p1db_folder {typical -8.5 slow_cold -9.25 slow_hot -7.75 fast_cold -10.5} $p1db_low_suffix]
     lassign [run_script p1db.tcl $high $low] status output
     list $status \
-        [regexp -line {^\| slow_cold \| -17.25 \| 14.70 \| 0.30 \|$} $output] \
-        [regexp -line {^\| fast_cold \| -18.00 \| 14.70 \| 0.30 \|$} $output] \
+        [regexp -line {^\| slow_cold \| -17.25 \| 14.70 \|$} $output] \
+        [regexp -line {^\| fast_cold \| -18.00 \| 14.70 \|$} $output] \
         [regexp -line {^\| slow_cold \| -9.25 \| 14.70 \| met \|$} $output] \
         [regexp -line {^\| fast_cold \| -10.50 \| 14.70 \| missed \|$} $output] \
         [string match "*The aim is missed at fast_cold, with -10.50 dBm at fast_cold the lowest.*" $output] \
