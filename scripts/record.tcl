@@ -76,10 +76,17 @@ proc run_netlist {path command} {
     foreach cells [glob -nocomplain $pattern] {
         set text [read_file $cells]
         set word "extracted core"
+        set drawn 0
         foreach cell $::drawn_cells {
+            if {[regexp -line "^\\* $cell\\M" $text]} {
+                incr drawn
+            }
             if {![regexp -line "^\\* $cell, extracted by " $text]} {
                 set word schematic
             }
+        }
+        if {!$drawn} {
+            set word "no drawn cell"
         }
         lappend words $word
     }

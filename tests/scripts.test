@@ -347,6 +347,17 @@ test record-netlist {the netlist comes from the run's cells, never from signoff'
         [regexp {on the schematic} $output]
 } -result {0 1 1 1 0}
 
+test record-no-drawn-cell {a bench of the coil alone names no netlist of the amplifier} -body {
+    set folder [log_folder [list typical [currents_log typical {i_m1_ma=5, gm_m1_ms=40} "" ""]]]
+    set path [file join $folder typical.run spec currents typical]
+    file mkdir $path
+    set channel [open [file join $path cells.spice] w]
+    puts $channel "* The cells of bench currents"
+    close $channel
+    lassign [run_script record.tcl currents $folder] status output
+    list $status [regexp -line {^\| typical \|.*\| no drawn cell \|$} $output]
+} -result {0 1}
+
 test record-netlist-unknown {a run with no cells and no --schematic is listed} -body {
     set folder [log_folder [list typical [currents_log typical {i_m1_ma=5, gm_m1_ms=40} "" ""]]]
     lassign [run_script record.tcl currents $folder] status output
