@@ -1,10 +1,9 @@
-# Largest inductance between rfin's ground and vss that keeps Rollett K above 1
-# at the four locked corners in both gain modes, by bisection from 0 to 1 nH
-# usage: tclsh scripts/package.tcl FOLDER [-steps N] [-sim COMMAND] [signoff sim options] > doc/package.md
+# Largest inductance between the IP's vss and the board that keeps Rollett K above 1
+# usage: tclsh scripts/package.tcl FOLDER [-steps N] [-upper PH] [-sim COMMAND] [signoff sim options] > doc/package.md
 
 set corners {typical slow_cold slow_hot fast_cold}
+set modes {high low}
 set drawn_cells {cg_stage cas_stage}
-set upper_ph 1000.0
 
 proc fail {message} {
     puts stderr "package: $message"
@@ -21,15 +20,17 @@ proc read_file {path} {
 # arguments
 set folder [lindex $argv 0]
 if {$folder eq "" || [string match -* $folder]} {
-    fail "usage: tclsh scripts/package.tcl FOLDER \[-steps N\] \[-sim COMMAND\] \[signoff sim options\]"
+    fail "usage: tclsh scripts/package.tcl FOLDER \[-steps N\] \[-upper PH\] \[-sim COMMAND\] \[signoff sim options\]"
 }
-set steps 6
+set steps 5
+set upper_ph 160.0
 set sim {signoff sim}
 set options {}
 for {set index 1} {$index < [llength $argv]} {incr index} {
     set argument [lindex $argv $index]
     switch -- $argument {
         -steps { set steps [lindex $argv [incr index]] }
+        -upper { set upper_ph [lindex $argv [incr index]] }
         -sim { set sim [lindex $argv [incr index]] }
         default { lappend options $argument }
     }
@@ -37,55 +38,43 @@ for {set index 1} {$index < [llength $argv]} {incr index} {
 if {![string is integer -strict $steps] || $steps < 1 || $steps > 12} {
     fail "-steps wants a count from 1 to 12, got '$steps'"
 }
+if {![string is double -strict $upper_ph] || $upper_ph <= 0} {
+    fail "-upper wants an inductance in pH above 0, got '$upper_ph'"
+}
+set upper_ph [expr {double($upper_ph)}]
 file mkdir $folder
 
-# One run of the package bench at every corner with l_rfin_gnd in pH. Returns
-# a dict with ok (K above 1 everywhere), worst (least K and where), figures
-# (corner -> figures) and netlist, which is read from the cells the run simulated.
-proc evaluate {value_ph} {
-    global folder sim options corners drawn_cells runs
-    set index [llength $runs]
-    set out [file join $folder step$index]
-    set command [list {*}$sim signoff/lna.toml package --corner [join $corners ,] \
-        --samples 0 --at l_rfin_gnd=[format %gp $value_ph] --out $out {*}$options]
+# One run of the package bench at every corner. settings are the bench's
+# parameters as NAME=VALUE, empty for the bench as CI runs it. The netlist is
+# read from the cells that the run itself was given.
+proc run_bench {settings} {
+    global folder sim options corners modes drawn_cells
+    set out [file join $folder run[incr ::run_count]]
+    set command [list {*}$sim signoff/lna.toml package --corner [join $corners ,] --samples 0]
+    foreach setting $settings {
+        lappend command --at $setting
+    }
+    lappend command --out $out {*}$options
     catch {exec {*}$command 2>@1} log
     set channel [open $out.log w]
     puts $channel "command: [join $command]\n$log"
     close $channel
 
     set figures [dict create]
+    set rows {}
     foreach line [split $log \n] {
-        if {![regexp {^package (\S+) l_rfin_gnd=\S+: (.*)$} $line -> corner list]} {
-            continue
-        }
-        if {$corner ni $corners} {
-            fail "$out.log: unknown corner $corner"
-        }
-        foreach item [split $list ,] {
-            if {![regexp {^\s*(\w+)=([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$} $item -> name value]} {
-                fail "$out.log: garbled figure '$item'"
+        if {[regexp {^package (\S+)(?: \S+=\S+)*: (.*)$} $line -> corner list]} {
+            if {$corner ni $corners} {
+                fail "$out.log: unknown corner $corner"
             }
-            dict set figures $corner $name $value
-        }
-    }
-
-    set ok 1
-    set worst {}
-    set missing {}
-    foreach corner $corners {
-        foreach mode {high low} {
-            if {![dict exists $figures $corner k_min_$mode]} {
-                lappend missing "$corner $mode"
-                set ok 0
-                continue
+            foreach item [split $list ,] {
+                if {![regexp {^\s*(\w+)=([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$} $item -> name value]} {
+                    fail "$out.log: garbled figure '$item'"
+                }
+                dict set figures $corner $name $value
             }
-            set k [dict get $figures $corner k_min_$mode]
-            if {$k <= 1} {
-                set ok 0
-            }
-            if {$worst eq "" || $k < [lindex $worst 0]} {
-                set worst [list $k $corner $mode]
-            }
+        } elseif {[regexp {^row (\S+), (met|missed|not measured)\M[^:]*: (.*?)(?: at \S+(?: \S+=\S+)*)?(?:;.*)?$} $line -> row status text]} {
+            lappend rows [list $row $status $text]
         }
     }
 
@@ -105,8 +94,58 @@ proc evaluate {value_ph} {
         set netlist $word
     }
 
-    set run [dict create value $value_ph ok $ok worst $worst missing $missing \
-        figures $figures netlist $netlist command [join $command] log $out.log]
+    return [dict create figures $figures rows $rows netlist $netlist \
+        command [join $command] log $out.log index $::run_count]
+}
+
+# One step of the search, with port 1 returning on the board and l_vss in pH.
+# k_ok and s11_ok hold over every corner and both modes, and a corner and mode
+# without a figure counts against both.
+proc evaluate {value_ph} {
+    global corners modes runs
+    foreach run $runs {
+        if {[dict get $run value] == $value_ph} {
+            return $run
+        }
+    }
+    set run [run_bench [list port1_board=1 l_vss=[format %gp $value_ph]]]
+    set figures [dict get $run figures]
+    set k_ok 1
+    set s11_ok 1
+    set k_worst {}
+    set s11_worst {}
+    set missing {}
+    foreach corner $corners {
+        foreach mode $modes {
+            if {![dict exists $figures $corner k_min_$mode]
+                    || ![dict exists $figures $corner s11_max_db_$mode]} {
+                lappend missing "$corner $mode"
+                set k_ok 0
+                set s11_ok 0
+                continue
+            }
+            set k [dict get $figures $corner k_min_$mode]
+            set s11 [dict get $figures $corner s11_max_db_$mode]
+            if {$k <= 1} {
+                set k_ok 0
+            }
+            if {$s11 > -8} {
+                set s11_ok 0
+            }
+            if {$k_worst eq "" || $k < [lindex $k_worst 0]} {
+                set k_worst [list $k $corner $mode]
+            }
+            if {$s11_worst eq "" || $s11 > [lindex $s11_worst 0]} {
+                set s11_worst [list $s11 $corner $mode]
+            }
+        }
+    }
+    dict set run value $value_ph
+    dict set run k_ok $k_ok
+    dict set run s11_ok $s11_ok
+    dict set run k_worst $k_worst
+    dict set run s11_worst $s11_worst
+    dict set run missing $missing
     lappend runs $run
     return $run
 }
@@ -115,73 +154,107 @@ proc picohenry {value} {
     return [format "%.4g pH" $value]
 }
 
-# search: both ends first, then a fixed count of halvings
-set runs {}
-set top [evaluate $upper_ph]
-set bottom [evaluate 0]
-if {[dict get $top ok]} {
-    set tolerated $upper_ph
-    set result "met over the whole search, so the tolerated inductance is at least [picohenry $upper_ph]"
-} elseif {![dict get $bottom ok]} {
-    set tolerated ""
-    set result "missed already at 0 pH"
-} else {
+proc number {value} {
+    return [format %.4g $value]
+}
+
+proc by_value {a b} {
+    return [expr {[dict get $a value] < [dict get $b value] ? -1 : [dict get $a value] > [dict get $b value]}]
+}
+
+# Bisection on one test (k_ok or s11_ok) from both ends, reusing the runs that
+# are already there, until the interval is upper/2^steps wide.
+proc search {test} {
+    global runs upper_ph steps
+    set width [expr {$upper_ph / (2 ** $steps)}]
+    if {[dict get [evaluate 0.0] $test] == 0} {
+        return [list "" 0.0 "missed already at 0 pH"]
+    }
+    if {[dict get [evaluate $upper_ph] $test]} {
+        return [list $upper_ph "" "met over the whole search, so at least [picohenry $upper_ph]"]
+    }
     set low 0.0
     set high $upper_ph
-    for {set step 0} {$step < $steps} {incr step} {
+    foreach run [lsort -command by_value $runs] {
+        if {[dict get $run value] > $low && [dict get $run value] < $high} {
+            if {[dict get $run $test]} {
+                set low [dict get $run value]
+            } else {
+                set high [dict get $run value]
+            }
+        }
+    }
+    while {$high - $low > $width * 1.0001} {
         set middle [expr {($low + $high)/2}]
-        if {[dict get [evaluate $middle] ok]} {
+        if {[dict get [evaluate $middle] $test]} {
             set low $middle
         } else {
             set high $middle
         }
     }
-    set tolerated $low
-    set result "met up to [picohenry $low], missed at [picohenry $high]"
+    return [list $low $high "met up to [picohenry $low], missed at [picohenry $high]"]
 }
 
-set netlists [lsort -unique [lmap run $runs {dict get $run netlist}]]
+# the CI case, then K, then S11 on the runs that K left
+set run_count 0
+set specified [run_bench {}]
+set runs {}
+lassign [search k_ok] k_low k_high k_result
+lassign [search s11_ok] s11_low s11_high s11_result
+
+set netlists [lsort -unique [lmap run [list $specified {*}$runs] {dict get $run netlist}]]
 if {[llength $netlists] != 1 || [lindex $netlists 0] eq ""} {
     fail "the runs name no single netlist ([join $netlists {, }])"
 }
 set netlist [lindex $netlists 0]
+set runs [lsort -command by_value $runs]
 
-# the run that the record's corner table shows
-set shown $bottom
-foreach run $runs {
-    if {$tolerated ne "" && [dict get $run value] == $tolerated} {
-        set shown $run
+# Each corner and mode between its last run above K = 1 and its first below,
+# with the crossing read on a straight line between the two.
+proc crossing {corner mode} {
+    global runs
+    set below ""
+    set above ""
+    foreach run $runs {
+        if {![dict exists $run figures $corner k_min_$mode]} {
+            continue
+        }
+        set k [dict get $run figures $corner k_min_$mode]
+        if {$k > 1} {
+            if {$above eq ""} {
+                set below [list [dict get $run value] $k]
+            }
+        } elseif {$above eq ""} {
+            set above [list [dict get $run value] $k]
+        }
     }
-}
-
-# rows as signoff judged them in the run at 0 pH, with its own netlist word
-set rows {}
-foreach line [split [read_file [dict get $bottom log]] \n] {
-    if {[regexp {^row (\S+), (\S+)[^:]*: (.*?) at \S+ l_rfin_gnd=\S+(?:;.*)?$} $line -> row status text]} {
-        lappend rows [list $row $status $text]
+    if {$above eq ""} {
+        return [list "at least [picohenry [lindex $below 0]]" "" ""]
     }
-}
-
-proc number {value} {
-    return [format %.4g $value]
+    if {$below eq ""} {
+        return [list "under [picohenry [lindex $above 0]]" "" ""]
+    }
+    lassign $below value_low k_low
+    lassign $above value_high k_high
+    set estimate [expr {$value_low + ($k_low - 1)*($value_high - $value_low)/($k_low - $k_high)}]
+    return [list [picohenry $value_low] [picohenry $value_high] [picohenry $estimate]]
 }
 
 # record
 puts "# Limba in a package\n"
-puts "The specification's benches tie vss to an ideal ground. In a package the IP's vss reaches the board through its bond (0.3 nH and 0.1 ohm in the package bench, tb/package.spice), and the supply comes through 1 nH and 0.1 ohm from the board. rfin's ground pads are tied to vss on the die, so the input port returns on the IP's vss, while the output port and its 100 fF sit on the board. The bench measures Rollett K and abs(Delta) from 0.1 to 30 GHz and S11 and S21 from 3.1 to 10.6 GHz at high gain (lo at 0) and at low gain (lo at vdd), and the project's own rows hold all but the low-gain S21, which is 10 to 16 dB below high gain by design.\n"
-puts "Generated by scripts/package.tcl from the runs of \`make package\` in $folder. Do not edit by hand. Every run simulated the $netlist, as read from the cells that the run itself was given.\n"
+puts "The specification's benches tie vss to an ideal ground. In a package the IP's vss reaches the board through its bond, and a common-gate input is sensitive to any inductance between its gate's AC ground (vss) and the ground that the input signal returns to. The package bench (tb/package.spice) holds the case that the datasheet asks for. rfin's ground pads are tied to vss on the die, so the input port returns on the IP's vss, and the IP's vss reaches the board through 0.3 nH and 0.1 ohm. The supply comes through 1 nH and 0.1 ohm from the board, and the output port and its 100 fF sit on the board. The bench measures Rollett K and abs(Delta) from 0.1 to 30 GHz and S11 and S21 from 3.1 to 10.6 GHz at high gain (lo at 0) and at low gain (lo at vdd). The project's own rows hold all of these but the low-gain S21, whose step from high gain is held by the sparam_low bench's rows.\n"
+puts "Generated by scripts/package.tcl from the runs of \`make package\` in $folder. Do not edit by hand. Every run simulated the $netlist, as read from the cells.spice that signoff wrote for the run.\n"
 
-puts "## Figures at the four corners\n"
-puts "With rfin's ground pads tied straight to vss (l_rfin_gnd = 0):\n"
-set names {k_min delta_max s11_max_db s21_min_db}
+puts "## Rfin's ground pads on vss\n"
+puts "The bench as CI runs it, with 0.3 nH from vss to the board:\n"
 puts "| Corner | K, high gain | K, low gain | abs(Delta), high gain | abs(Delta), low gain | S11 (dB), high gain | S11 (dB), low gain | S21 (dB), high gain | S21 (dB), low gain |"
 puts "|---|---|---|---|---|---|---|---|---|"
 foreach corner $corners {
     set cells {}
-    foreach name $names {
-        foreach mode {high low} {
-            if {[dict exists $bottom figures $corner ${name}_$mode]} {
-                lappend cells [number [dict get $bottom figures $corner ${name}_$mode]]
+    foreach name {k_min delta_max s11_max_db s21_min_db} {
+        foreach mode $modes {
+            if {[dict exists $specified figures $corner ${name}_$mode]} {
+                lappend cells [number [dict get $specified figures $corner ${name}_$mode]]
             } else {
                 lappend cells none
             }
@@ -190,46 +263,57 @@ foreach corner $corners {
     puts "| $corner | [join $cells { | }] |"
 }
 puts ""
-if {[llength $rows]} {
+if {[llength [dict get $specified rows]]} {
     puts "| Row | Status | Worst over the corners |"
     puts "|---|---|---|"
-    foreach row $rows {
+    foreach row [dict get $specified rows] {
         lassign $row name status text
         puts "| $name | $status | $text |"
     }
     puts ""
 } else {
-    puts "The run at 0 pH judged no row.\n"
+    puts "The run judged no row, so the bench printed too little to judge.\n"
 }
 
-puts "## Inductance between rfin's ground and vss\n"
-puts "The search runs the bench at 1 nH and at 0, then halves the interval $steps times, keeping the half where K stays above 1 at every corner in both modes. Result: $result.\n"
-set spread [lmap run $runs {lindex [dict get $run worst] 0}]
-set spread [lsearch -all -inline -not $spread {}]
-if {[llength $spread] == [llength $runs]
-        && [tcl::mathfunc::max {*}$spread] - [tcl::mathfunc::min {*}$spread] < 1e-3 * [tcl::mathfunc::min {*}$spread]} {
-    puts "The least K does not move with the inductance. With nothing else on rfin's ground pads, l_rfin_gnd is in series with port 1 alone, and a lossless element at one port leaves K unchanged, so the search can only bound it by its own upper end. The case that does set a limit is inductance between vss and a ground that the input shares with the output.\n"
-}
-puts "| l_rfin_gnd | Least K | At | K above 1 |"
-puts "|---|---|---|---|"
-proc by_value {a b} {
-    return [expr {[dict get $a value] < [dict get $b value] ? -1 : [dict get $a value] > [dict get $b value]}]
-}
-foreach run [lsort -command by_value $runs] {
-    set worst [dict get $run worst]
-    if {$worst eq ""} {
-        set cells [list none none]
-    } else {
-        set cells [list [number [lindex $worst 0]] "[lindex $worst 1], [lindex $worst 2] gain"]
+puts "## Inductance between vss and the board\n"
+puts "When rfin's source returns on the board together with the output port, the inductance between the IP's vss and the board (l_vss) sits in the loop of both ports and feeds the output current back into M1's source-to-gate voltage. This is the case that limits the package. The search sets port1_board = 1, which moves port 1's return from the IP's vss to the board, and sweeps l_vss by bisection from 0 to [picohenry $upper_ph] until the interval is [picohenry [expr {$upper_ph / (2 ** $steps)}]] wide. A step holds when K stays above 1 at every corner in both modes. The S11 search then reuses those runs and halves its own interval to the same width, holding S11 at -8 dB or less at every corner in both modes. r_vss stays at 0.1 ohm.\n"
+puts "| Test | Result |"
+puts "|---|---|"
+puts "| K above 1 | $k_result |"
+puts "| S11 at most -8 dB | $s11_result |"
+puts ""
+puts "Each corner and mode on its own, between its last run with K above 1 and its first without, and the crossing of K = 1 read on a straight line in K between those two runs:\n"
+puts "| Corner | Mode | K above 1 up to | K below 1 at | Crossing, estimated |"
+puts "|---|---|---|---|---|"
+foreach corner $corners {
+    foreach mode $modes {
+        lassign [crossing $corner $mode] held lost estimate
+        puts "| $corner | $mode gain | $held | [expr {$lost eq "" ? "-" : $lost}] | [expr {$estimate eq "" ? "-" : $estimate}] |"
     }
-    set verdict [expr {[dict get $run ok] ? "yes" : "no"}]
-    if {[llength [dict get $run missing]]} {
-        append verdict " (no figure at [join [dict get $run missing] {, }])"
+}
+puts ""
+puts "| l_vss | Least K | At | K above 1 | Highest S11 (dB) | At | S11 at most -8 dB |"
+puts "|---|---|---|---|---|---|---|"
+foreach run $runs {
+    set cells {}
+    foreach name {k_worst s11_worst} test {k_ok s11_ok} {
+        set worst [dict get $run $name]
+        if {$worst eq ""} {
+            lappend cells none none
+        } else {
+            lappend cells [number [lindex $worst 0]] "[lindex $worst 1], [lindex $worst 2] gain"
+        }
+        set verdict [expr {[dict get $run $test] ? "yes" : "no"}]
+        if {[llength [dict get $run missing]]} {
+            append verdict " (no figure at [join [dict get $run missing] {, }])"
+        }
+        lappend cells $verdict
     }
-    puts "| [picohenry [dict get $run value]] | [join $cells { | }] | $verdict |"
+    puts "| [picohenry [dict get $run value]] | [join $cells { | }] |"
 }
 
 puts "\n## Runs\n"
-foreach run $runs {
-    puts "    [dict get $run command]"
+set order [lsort -integer -index 1 [lmap run [list $specified {*}$runs] {list [dict get $run command] [dict get $run index]}]]
+foreach entry $order {
+    puts "    [lindex $entry 0]"
 }

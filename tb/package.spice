@@ -4,6 +4,8 @@ Limba in a package, S-parameters at high and low gain
 .param l_rfin_gnd=0
 .csparam l_rfin_gnd={l_rfin_gnd}
 .param l_vss=0.3n r_vss=0.1
+.param port1_board=0
+.csparam port1_board={port1_board}
 .param gain_step=0
 
 .include design/ind_q10.spice
@@ -26,9 +28,14 @@ rbond bond vdd_chip 0.1
 * ports
 * The input port returns on rfin's ground pads, which are tied to the IP's vss
 * on the die, through l_rfin_gnd. The output port and its 100 fF sit on the board.
+* With port1_board=1 the input port returns on the board beside the output port
+* instead, so l_vss sits in the loop of both ports. Topology cannot follow a
+* parameter, so the two returns are resistors of 1 uohm or 1 Gohm.
 vsrc1 port1 rfin_gnd dc 0 ac 1 portnum 1 z0 50
 cblock port1 rfin 1u
-lrfin_gnd rfin_gnd vss {l_rfin_gnd}
+lrfin_gnd rfin_gnd return1 {l_rfin_gnd}
+rreturn_pads return1 vss {port1_board ? 1g : 1u}
+rreturn_board return1 0 {port1_board ? 1u : 1g}
 vsrc2 rfout 0 dc 0 ac 0 portnum 2 z0 50
 cload rfout 0 100f
 

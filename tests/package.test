@@ -56,6 +56,18 @@ test package-bond {the attenuator's output current returns through 0.3 nH and 0.
     }
 } -result {}
 
+test package-board-return {port 1 on the board, so 0.3 nH and 0.1 ohm sit in both ports' loops} -body {
+    # The attenuator's shunt arms now return through the bond for both ports,
+    # which lowers K from 2.13 to 1.74 and moves S11 from -39.8 to -37.7 dB.
+    bench::compare [bench::run package attenuator \
+            -replace {{^\.param port1_board=} {.param port1_board=1}}] [both_modes {
+        k_min       1.7408   0.01
+        delta_max   0.27858  0.01
+        s11_max_db -37.729   0.1
+        s21_min_db  -5.9893  0.05
+    }]
+} -result {}
+
 test package-rfin-ground {1 nH between rfin's ground and vss, in series with port 1} -body {
     # 50 ohm from rfin to rfout and nothing to vss: every path is in series,
     # so K = 1 at every frequency. Without l_rfin_gnd S11 is -9.55 dB (at
@@ -101,25 +113,40 @@ proc search {args} {
     }
 }
 
-test search-bisection {K reaches 1 at 180 pH, six halvings of 0 to 1 nH} -body {
-    # 500 and 250 miss, 125 holds, 187.5 misses, 156.25 and 171.875 hold
-    set record [search 180]
-    list [regexp {Result: met up to 171.9 pH, missed at 187.5 pH\.} $record] \
-        [regexp {\| 187.5 pH \| 0.925 \| fast_cold, low gain \| no \|} $record] \
+test search-bisection {K reaches 1 at 78 pH, five halvings of 0 to 160 pH} -body {
+    # 160 and 80 miss, 40, 60, 70 and 75 hold
+    set record [search 78 500]
+    list [regexp {\| K above 1 \| met up to 75 pH, missed at 80 pH \|} $record] \
+        [regexp {\| 80 pH \| 0.98 \| fast_cold, low gain \| no \|} $record] \
+        [regexp {\| fast_cold \| low gain \| 75 pH \| 80 pH \| 78 pH \|} $record] \
+        [regexp {\| typical \| high gain \| at least 160 pH \| - \| - \|} $record] \
         [regexp {simulated the extracted core} $record]
-} -result {1 1 1}
+} -result {1 1 1 1 1}
 
-test search-whole-range {K holds at 1 nH, so the search stops at its upper end} -body {
-    regexp {Result: met over the whole search, so the tolerated inductance is at least 1000 pH\.} \
-        [search 2000]
+test search-s11 {S11 reaches -8 dB at 120 pH, from the runs that K left} -body {
+    # K leaves S11 met up to 80 pH and missed at 160; 120 holds, then three misses
+    set record [search 78 120]
+    list [regexp {\| S11 at most -8 dB \| met up to 120 pH, missed at 125 pH \|} $record] \
+        [regexp -all -line {^    .* --at port1_board=1 --at l_vss=} $record]
+} -result {1 11}
+
+test search-specified {the CI case runs first, and its rows are met in the record's own words} -body {
+    set record [search 78 120]
+    list [regexp -line {^    tclsh \S+ 78 120 signoff/lna.toml package --corner \S+ --samples 0 --out \S+/run1$} $record] \
+        [regexp -line {^\| package_k_low \| met \| 1.78 \(at least 1\) \|$} $record] \
+        [regexp {on the schematic} $record]
+} -result {1 1 0}
+
+test search-whole-range {K holds at 160 pH, so the search stops at its upper end} -body {
+    regexp {\| K above 1 \| met over the whole search, so at least 160 pH \|} [search 2000 5000]
 } -result 1
 
 test search-missed-at-zero {K under 1 with no inductance} -body {
-    regexp {Result: missed already at 0 pH\.} [search -50]
+    regexp {\| K above 1 \| missed already at 0 pH \|} [search -50 120]
 } -result 1
 
 test search-garbled {a figure without a number stops the search} -body {
-    search 180 garbled
+    search 180 250 garbled
 } -returnCodes error -match glob -result {*garbled figure*}
 
 cleanupTests
