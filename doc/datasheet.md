@@ -94,17 +94,37 @@ Every figure above holds for the coil and ports of the specification. All five i
 | Ld | ldp and vdd | 1.15 nH | 2.1 ohm |
 | Lf | fs and vss | 2.84 nH | 5.1 ohm |
 
-A real chip adds a winding capacitance to each coil and a pad with its ESD devices on rfin. doc/sensitivity.md repeats the S-parameter and noise benches at the four corners with every coil self-resonant at 25 GHz, with 100 fF on rfin, and with both. The winding capacitance alone keeps every row. The pad raises NF at 10.6 GHz, and at slow_hot it reaches 4.63 dB, over the specification's 4.5 dB.
+A real chip adds a winding capacitance to each coil and a pad with its ESD devices on rfin. doc/sensitivity.md repeats the S-parameter and noise benches at the four corners with every coil self-resonant at 25 GHz, with 100 fF on rfin, and with both. All figures in this section and the next come from that record (`make sensitivity`, extracted core) unless they say otherwise. The specified coil and ports give NF of 4.38 dB at slow_hot. The winding capacitance costs the top of the band. S21 at 10.6 GHz falls to 7.0 dB at slow_hot and 9.4 dB at slow_cold, and NF at slow_hot rises to 5.43 dB, so a coil with f_sr of 25 GHz does not keep the specification. The pad alone raises NF at 10.6 GHz, and at slow_hot it reaches 4.89 dB, over the specification's 4.5 dB, while S11 stays at -8.75 dB or lower.
 
 ## Recommended input network
 
-We recommend a series inductor of 0.25 nH between the pad and rfin. With the pad's 100 fF on one side and the capacitance at rfin on the other, it forms a low-pass section of 50 ohm (L = 50^2 x 100 fF), so the pad no longer loads the input at the top of the band. A bond wire of about 0.25 mm or a short on-chip trace gives this inductance. In the sensitivity record (the network variants of `make sensitivity`, extracted core, ind_q10 with Q 10 for the 0.25 nH) NF at slow_hot falls from 4.63 dB with the pad alone to 4.46 dB, and S11 at fast_cold stays at -8.8 dB. With the coils' winding capacitance as well, NF at slow_hot is 4.60 dB with the network against 4.80 dB without it, which is still over the limit. Before that record we ran the pad variant with other values of the series coil (`signoff sim` of the noise bench at slow_hot and of the S-parameter bench at fast_cold, extracted core, outside any make target). With 0.2 nH NF at slow_hot is 4.48 dB and S11 at fast_cold -9.4 dB, with 0.3 nH 4.43 dB and -8.16 dB, and with 0.4 nH 4.44 dB and -7.08 dB, which misses S11. 0.25 nH keeps a margin on both rows.
+For a pad of 100 fF we sized a series inductor of 0.25 nH between the pad and rfin. With the pad's 100 fF on one side and the capacitance at rfin on the other, it forms a low-pass section of 50 ohm (L = 50^2 x 100 fF), so the pad no longer loads the input at the top of the band. A bond wire of about 0.25 mm or a short on-chip trace gives this inductance. On the present core NF at slow_hot falls from 4.89 dB with the pad alone to 4.70 dB with the network, which is still over the limit, and S11 at 10.6 GHz rises to -7.87 dB at slow_cold and -7.66 dB at slow_hot, outside the -8 dB row. The value was sized on the core before the gain-step shunts and L1 at 3.4 nH, and it must be sized again for this core. With the coils' winding capacitance as well, NF at slow_hot is 5.74 dB with the network against 6.00 dB without it.
 
-With the kit's ESD diodes on rfin (diodevdd_2kv and diodevss_2kv, 54 fF at the pad's bias) and 96 fF of pad, 150 fF sit on the pad in all, and we recommend 0.375 nH between the pad and rfin (L = 50^2 x 150 fF). In the sensitivity record (the esd and esd_network variants, run on the schematic because the drawn core does not yet hold the gain-step shunts) NF at slow_hot falls from 5.77 dB without the coil to 5.37 dB with it, S11 at fast_cold improves from -10.5 to -12.8 dB, and S21 at slow_hot stays at 9.96 dB, under the 10 dB row. We ran the same variant with 0.25, 0.3, 0.45 and 0.5 nH (`signoff sim` of the noise bench at slow_hot and of the S-parameter bench at fast_cold and typical, schematic, outside any make target). NF at slow_hot was 5.47, 5.42, 5.33 and 5.31 dB and S11 at fast_cold -12.4, -12.6, -12.8 and -12.7 dB, while the lowest S21 at typical fell from 13.05 dB at 0.25 nH to 12.73 dB at 0.5 nH. Above 0.375 nH NF improves by less than 0.06 dB, so the matched section's value stands. The network alone does not bring NF under 4.5 dB with ESD on rfin. On the same schematic the specified ports give 4.91 dB at slow_hot.
+With the kit's ESD diodes on rfin (diodevdd_2kv and diodevss_2kv, 54 fF at the pad's bias) and 96 fF of pad, 150 fF sit on the pad in all. The matched section for that load would be 0.375 nH (L = 50^2 x 150 fF), but on this core a series coil cannot be sized for the ESD case, and we recommend no coil between the pad and rfin. The coil buys little noise and costs the match at 10.6 GHz at every value that we tried. We ran the esd variant with a series coil of 0.15, 0.2, 0.25 and 0.3 nH (`tclsh scripts/variant.tcl esd_network FOLDER COIL`, then `signoff sim FOLDER/lna.toml sparam --corner typical,slow_cold,slow_hot,fast_cold --samples 0` and `signoff sim FOLDER/lna.toml noise --corner slow_hot --samples 0`, extracted core, outside any make target), and the sensitivity record gives 0 and 0.375 nH. The highest S11 is at slow_hot in every case.
+
+| Series coil | NF at slow_hot | Highest S11 | Lowest S21 at slow_hot |
+|---|---|---|---|
+| none (esd variant) | 5.28 dB | -8.03 dB | 10.59 dB |
+| 0.15 nH | 5.12 dB | -7.62 dB | 10.44 dB |
+| 0.2 nH | 5.08 dB | -7.44 dB | 10.38 dB |
+| 0.25 nH | 5.04 dB | -7.26 dB | 10.32 dB |
+| 0.3 nH | 5.00 dB | -7.07 dB | 10.26 dB |
+| 0.375 nH (esd_network variant) | 4.95 dB | -6.77 dB | 10.15 dB |
+
+Without the coil the ESD case keeps S11 (-8.03 dB) and S21 (10.59 dB) at every corner and misses only NF at slow_hot, 5.28 dB against 4.5 dB. Every coil moves S11 over -8 dB, and even 0.375 nH takes back only 0.33 dB of NF. The input network cannot recover NF with ESD on rfin, so an integrator who needs the 4.5 dB row at slow_hot must use less capacitance on rfin than the kit's 2 kV diodes and this pad.
 
 ## Package and supply
 
-rfin's ground pads must be tied to the IP's vss on the die, so that the input signal returns on the same ground as M1's gate. doc/package.md gives the package testbench, with 0.3 nH and 0.1 ohm from vss to the board, at the four corners in both gain modes, and the inductance between rfin's ground pads and vss that keeps K above 1. doc/supply.md gives the gain from the vdd pad to rfout across the band at the four corners. On the schematic it is highest at fast_cold, -9.7 dB at 3.1 GHz.
+rfin's ground pads must be tied to the IP's vss on the die, so that the input signal returns on the same ground as M1's gate. doc/package.md gives the package testbench at the four corners in both gain modes (`make package`, extracted core). With rfin's ground pads on vss and 0.3 nH and 0.1 ohm from vss to the board, K is 6.18 or more (lowest at fast_cold, high gain) and S11 at -8.43 dB or lower. If instead the source at rfin returns on the board beside the output port, the inductance between vss and the board sits in the loop of both ports. K then stays above 1 at every corner in both modes only up to 30 pH (it is 0.85 at 35 pH at fast_cold, high gain), and S11 stays at -8 dB or lower up to 90 pH. Low gain keeps K above 1 up to at least 160 pH, so high gain sets the limit. A package that cannot bring rfin's ground to vss on the die must keep the inductance between vss and the board under 30 pH.
+
+doc/supply.md gives the gain from the vdd pad to rfout across the band at the four corners (`make supply`, extracted core). Ripple on the pad is attenuated by at least 8.95 dB, and the gain is highest near the bottom of the band:
+
+| Corner | Highest gain from the vdd pad | At | Highest gain from the on-chip vdd |
+|---|---|---|---|
+| typical | -9.53 dB | 3.2 GHz | +1.77 dB |
+| slow_cold | -9.73 dB | 3.2 GHz | +2.34 dB |
+| slow_hot | -9.87 dB | 3.4 GHz | +0.16 dB |
+| fast_cold | -8.95 dB | 3.1 GHz | +3.30 dB |
 
 ## Curves
 
