@@ -395,6 +395,27 @@ test record-supply {supply runs on each netlist, and the worst corner named} -bo
         [string match "*highest gain from the pad is -9 dB at 3.3 GHz, at fast_cold*" $output]
 } -result {0 1 1 1}
 
+test record-crossings {a missed row on the extracted core, in the record's own words} -body {
+    set folder [log_folder [list sparam.slow_cold_high [join {
+        "command: signoff sim tb/crossings.toml sparam --corner slow_cold_high --samples 0"
+        "sparam slow_cold_high: s21_min_db=12, s11_max_db=-7"
+        "row s11, missed on the schematic: -7 dB (at most -8) at slow_cold_high"
+        "Not a sign-off. Schematic of sf_buffer; runs in x"
+        "exit: 1" ""} \n]]]
+    set path [file join $folder sparam.slow_cold_high.run spec sparam slow_cold_high]
+    file mkdir $path
+    set channel [open [file join $path cells.spice] w]
+    puts $channel "* cg_stage, extracted by Magic\n* cas_stage, extracted by Magic\n* sf_buffer"
+    close $channel
+    lassign [run_script record.tcl crossings $folder] status output
+    list $status \
+        [regexp -line {^\| slow_cold_high \| 12 \| -7 \| extracted core \|$} $output] \
+        [regexp -line {^\| s11 \| slow_cold_high \| missed \| -7 dB} $output] \
+        [string match "*Row s11 is missed at slow_cold_high: -7 dB*" $output] \
+        [string match "*The noise bench was not run.*" $output] \
+        [regexp {on the schematic} $output]
+} -result {0 1 1 1 1 0}
+
 test record-garbled-status {a row whose status is neither met, missed nor not measured fails} -body {
     set folder [log_folder [list typical [currents_log typical {ratio_m1=20, gm_m1_ms=40} \
         {row ratio_m1, passed: 20 (at least 19, at most 21) at typical}]]]
