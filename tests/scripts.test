@@ -493,6 +493,16 @@ test p1db-low-two-corners {a low-gain sweep at two corners leaves the others ope
         [string match "*not run at slow_hot and fast_cold for time*" $output]
 } -result {0 1 1}
 
+test p1db-low-two-folders {low-gain corners from two runs are read together, a corner twice fails} -body {
+    set high [p1db_folder $p1db_high]
+    set first [p1db_folder {typical -8.5 slow_cold -9.25} $p1db_low_suffix]
+    set second [p1db_folder {slow_hot -7.75 fast_cold -9.5} $p1db_low_suffix]
+    lassign [run_script p1db.tcl $high $first $second] status output
+    list $status [regexp -line {^\| fast_cold \| -9.50 \| 14.70 \| met \|$} $output] \
+        [string match "*not run at*" $output] \
+        [lindex [run_script p1db.tcl $high $first $first] 0]
+} -result {0 1 0 1}
+
 test p1db-missing-corner {a high-gain corner without a log fails} -body {
     set high [p1db_folder {typical -16.5 slow_cold -17.25 slow_hot -15.75}]
     set low [p1db_folder {typical -8.5} $p1db_low_suffix]
