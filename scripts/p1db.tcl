@@ -151,7 +151,7 @@ set worst ""
 set rows {}
 foreach corner $corners {
     if {![dict exists $low $corner]} {
-        lappend rows "| $corner | not run | | |"
+        lappend rows "| $corner | no result | | |"
         continue
     }
     set figures [dict get $low $corner]
@@ -179,7 +179,7 @@ if {[llength $short]} {
     set sentence "We aim for an input P1dB of $aim dBm or better in low gain. The aim is met at every corner that was run, and the lowest is [format %.2f $worst_value] dBm at $worst_corner"
 }
 if {[llength $missing]} {
-    append sentence ". The low-gain sweep was not run at [join $missing { and }] for time, so the aim is open there"
+    append sentence ". The low-gain sweep has no result at [join $missing { and }], which was left out for time, so the aim is open there"
 }
 puts "$sentence.\n"
 puts "| Corner | Input P1dB (dBm) | Small-signal gain (dB) | $aim dBm or better |"

@@ -489,8 +489,8 @@ test p1db-low-two-corners {a low-gain sweep at two corners leaves the others ope
     set high [p1db_folder $p1db_high]
     set low [p1db_folder {typical -8.5 slow_cold -9.25} $p1db_low_suffix]
     lassign [run_script p1db.tcl $high $low] status output
-    list $status [regexp -line {^\| slow_hot \| not run \| \| \|$} $output] \
-        [string match "*not run at slow_hot and fast_cold for time*" $output]
+    list $status [regexp -line {^\| slow_hot \| no result \| \| \|$} $output] \
+        [string match "*no result at slow_hot and fast_cold, which was left out for time*" $output]
 } -result {0 1 1}
 
 test p1db-low-two-folders {low-gain corners from two runs are read together, a corner twice fails} -body {
@@ -499,7 +499,7 @@ test p1db-low-two-folders {low-gain corners from two runs are read together, a c
     set second [p1db_folder {slow_hot -7.75 fast_cold -9.5} $p1db_low_suffix]
     lassign [run_script p1db.tcl $high $first $second] status output
     list $status [regexp -line {^\| fast_cold \| -9.50 \| 14.70 \| met \|$} $output] \
-        [string match "*not run at*" $output] \
+        [string match "*no result at*" $output] \
         [lindex [run_script p1db.tcl $high $first $first] 0]
 } -result {0 1 0 1}
 

@@ -134,7 +134,7 @@ doc/supply.md gives the gain from the vdd pad to rfout across the band at the fo
 
 ![Output against input power at 6 GHz, typical](plots/pout.png)
 
-The S-parameters and the noise figure come from the curves bench at typical on the extracted core. The output power is the model fitted at typical (model bench) against the transistor points of the p1db bench on the extracted core, one 6 GHz transient a level. `make plots` draws all three. The model follows the transistors to within 0.04 dB up to -14 dBm, past the input P1dB (-15.1 dBm at typical in `make p1db` on the extracted core, doc/p1db.md). Its cubic term folds over above about -10 dBm, so the model must not be used beyond that. In low gain (lo high) the input P1dB from the same record is -4.4 dBm at typical and -7.5 dBm at slow_cold.
+The S-parameters and the noise figure come from the curves bench at typical on the extracted core. The output power is the model fitted at typical (model bench) against the transistor points of the p1db bench on the extracted core, one 6 GHz transient a level. `make plots` draws all three. The model follows the transistors to within 0.04 dB up to -14 dBm, past the input P1dB (-15.1 dBm at typical in `make p1db` on the extracted core, doc/p1db.md). Its cubic term folds over above about -10 dBm, so the model must not be used beyond that. In low gain (lo high) the input P1dB from the same record is -4.4 dBm at typical, -7.5 dBm at slow_cold and -1.2 dBm at fast_cold, and slow_hot has no result yet.
 
 ## Using the Verilog-A model
 
