@@ -1,5 +1,10 @@
 Limba gain compression at 6 GHz, -21 dBm
 .param idd_min=10m
+* gmin at 100 pS instead of 1 pS. Without it some mismatch samples at slow_cold find no
+* operating point for the ac and tran analyses, whose fallback transient then stops on a
+* timestep too small; the figures move by under 0.001 dB. rshunt would do it too, but it
+* would also tie a missing probed net to ground, which must stay an error.
+.option gmin=1e-10
 .param tone_freq=6e9
 .param tone_dbm=-21
 .param lo_high=0
@@ -58,10 +63,6 @@ xprobe_sf probe_sf_d probe_sf_g probe_sf_s 0 sg13_lv_nmos w=80u l=0.13u ng=20 rf
 eprobe_sf_d probe_sf_d 0 vdd_chip 0 1
 eprobe_sf_g probe_sf_g 0 xdut.xbuf.g 0 1
 eprobe_sf_s probe_sf_s 0 xdut.fs 0 1
-
-* The shunt gates start at their driven level. Without this hint the operating point of
-* some mismatch samples at slow_cold fails in gmin and source stepping.
-.nodeset v(xdut.xcg.shunt_g)={vdd*(1 - lo_high)} v(xdut.xcas.shunt_g)={vdd*(1 - lo_high)}
 
 .control
 save v(rfout) v(vdd_chip) v(rfin) v(xdut.d1) v(xdut.xcas.mid) v(xdut.o2) v(xdut.fs) vsup#branch

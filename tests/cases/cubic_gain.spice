@@ -15,7 +15,6 @@ rsupply vdd vss 100
 .ends lna
 
 .subckt stage_one vss
-rgate shunt_g vss 1meg
 vg1 g1 vss 0.75
 .ends stage_one
 
@@ -24,7 +23,6 @@ vg g vss 0.9
 .ends follower_gate
 
 .subckt levels_cascode vdd vss
-rgate shunt_g vss 1meg
 rtop vdd mid 1k
 rbottom mid vss 1k
 vg2 g2 vss 0.7

@@ -14,7 +14,6 @@ rsupply vdd vss 100
 .ends lna
 
 .subckt stage_one vss
-rgate shunt_g vss 1meg
 vg1 g1 vss 0.75
 .ends stage_one
 
@@ -23,7 +22,6 @@ vg g vss 0.9
 .ends follower_gate
 
 .subckt levels_cascode rfin vss
-rgate shunt_g vss 1meg
 bmid mid vss v = 0.4 + 5*v(rfin)
 vg2 g2 vss 0.7
 .ends levels_cascode

@@ -15,12 +15,10 @@ rsupply vdd vss 100
 .ends lna
 
 .subckt stage_one rfin vss
-rgate shunt_g vss 1meg
 bg1 g1 vss v = 0.75 + v(rfin)
 .ends stage_one
 
 .subckt levels vss
-rgate shunt_g vss 1meg
 vmid mid vss 0.45
 vg2 g2 vss 0.7
 .ends levels
