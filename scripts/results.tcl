@@ -36,6 +36,34 @@ set labels {
     compression_mismatch_slow_cold "compression under mismatch at slow_cold"
     ratio_m1 "M1's mirror ratio"
     ratio_sf "the follower's mirror ratio"
+    step_typical "gain step at 6 GHz, lo stepped in one transient, typical only"
+    step "gain step at 6 GHz, lo stepped in one transient, every corner"
+    k_low "Rollett K in low gain, 0.1 to 30 GHz"
+    delta_low "abs(Delta) in low gain, 0.1 to 30 GHz"
+    logic_bench "failed checks of the logic bench"
+    reset_test "unknown outputs after reset"
+    setup_slack_slow "setup slack, slow Liberty"
+    hold_slack_slow "hold slack, slow Liberty"
+    setup_slack_fast "setup slack, fast Liberty"
+    hold_slack_fast "hold slack, fast Liberty"
+    route_violations "violations after detailed routing"
+    package_k_high "Rollett K in the package, high gain"
+    package_k_low "Rollett K in the package, low gain"
+    package_delta_high "abs(Delta) in the package, high gain"
+    package_delta_low "abs(Delta) in the package, low gain"
+    package_s11_high "S11 in the package, high gain"
+    package_s11_low "S11 in the package, low gain"
+    package_s21_high "S21 in the package, high gain"
+    s11_low "S11 in low gain, highest in band"
+    step_spread "step across the band, largest departure from 6 GHz"
+    nf_low "NF in low gain, highest in band"
+    compression_low "compression in low gain at 6 GHz, -12 dBm"
+    margin_m1_low "Vds - Vdsat of M1 in low gain, -12 dBm"
+    margin_m2_low "Vds - Vdsat of M2 in low gain, -12 dBm"
+    margin_m3_low "Vds - Vdsat of M3 in low gain, -12 dBm"
+    margin_sf_low "Vds - Vdsat of the follower in low gain, -12 dBm"
+    settle "settle after lo's edge, to within 0.5 dB"
+    idd_change "supply current change between the modes"
 }
 
 proc fail {message} {
@@ -206,6 +234,9 @@ proc table_row {row} {
     set text [dict get $item text]
     set status [dict get $item status]
     if {$status ne "pass" && ![regexp {^-?[0-9.]} $text]} {
+        if {[string match "there is no \\\[\\\[bench\\\]\\\] named *" $text]} {
+            return "| $label | | not built yet | | | - |"
+        }
         return "| $label | | not measured | | | $from |"
     }
     if {![regexp {^(\S+)(?: (\S+))? \(([^)]+)\) at ([^;]+)} $text -> worst worst_unit limit where]} {

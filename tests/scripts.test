@@ -198,6 +198,17 @@ test results-order {the values in the opposite order give the same tables} -body
     string equal [lindex [results_run [file join $root tests cases results]] 1] [lindex [results_run $folder] 1]
 } -result 1
 
+test results-not-built {a row whose bench does not exist yet reads not built, from no netlist} -body {
+    set folder [results_copy]
+    set channel [open [file join $folder limits.toml] a]
+    puts $channel "\n\[\[spec\]\]\nname = \"logic_bench\"\nfigure = \"logic.failures\"\nmax = 0"
+    close $channel
+    set item "\"name\": \"logic_bench\", \"status\": \"fail\", \"text\": \"there is no \[\[bench\]\] named logic yet\", \"pending\": \"a test row\""
+    replace_in [file join $folder report.json] "\"name\": \"ratio_m1\"," "$item\}, \{\"name\": \"ratio_m1\","
+    lassign [results_run $folder] status output
+    list $status [regexp -line {^\| failed checks of the logic bench \| \| not built yet \| \| \| - \|$} $output]
+} -result {0 1}
+
 test results-schematic {a run with a drawn cell from its schematic says so} -body {
     set folder [results_copy]
     replace_in [file join $folder run.log] "sf_buffer, bias_ref" "cg_stage, sf_buffer, bias_ref"

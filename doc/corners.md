@@ -6,58 +6,107 @@ Where a row was run more than once at a corner (supply ramps, mismatch samples),
 
 | Row | Unit | typical | slow_cold | slow_hot | fast_cold | Netlist |
 |---|---|---|---|---|---|---|
-| s21 | dB | 15.62 | 14.88 | 12.25 | 17.79 | extracted core |
-| s11 | dB | -10.5 | -10.55 | -12.68 | -8.426 | extracted core |
-| nf | dB | 3.505 | 2.862 | 4.342 | 2.646 | extracted core |
-| nf_spread | dB | 0.4457 | - | - | - | extracted core |
-| compression | dB | 0.2291 | 0.277 | 0.2244 | 0.2081 | extracted core |
-| rollett_k |  | 4.868 | 6.192 | 6.246 | 3.935 | extracted core |
-| delta |  | 0.5489 | 0.543 | 0.5246 | 0.576 | extracted core |
+| s21 | dB | 14.53 | 13.76 | 11.05 | 17.54 | extracted core |
+| s11 | dB | -9.596 | -9.335 | -9.754 | -8.457 | extracted core |
+| nf | dB | 3.452 | 2.819 | 4.291 | 2.603 | extracted core |
+| nf_spread | dB | 0.465 | - | - | - | extracted core |
+| compression | dB | 0.2249 | 0.2774 | 0.2178 | 0.2115 | extracted core |
+| rollett_k |  | 5.423 | 6.828 | 6.978 | 4.332 | extracted core |
+| delta |  | 0.5488 | 0.5428 | 0.5245 | 0.5759 | extracted core |
 | supply_current | mA | 20.42 | - | - | - | extracted core |
-| function_typical | dB | 16.14 | - | - | - | extracted core |
-| function | dB | 16.14 | 15.48 | 13.37 | 18.32 | extracted core |
-| startup | us | 0 to 0.1441 (2 runs) | 0.23 to 0.257 (2 runs) | 0 to 0.1985 (2 runs) | 0 to 0.1125 (2 runs) | extracted core |
-| startup_mismatch | us | - | 0.14 to 0.27 (20 runs) | - | - | extracted core |
-| s11_mismatch | dB | -10.7 to -10.25 (10 runs) | - | - | - | extracted core |
-| model_agreement | dB | 0.0035 | 0.0021 | 0.004 | 0.0199 | model against extracted core |
-| iip3 | dBm | -5.152 | -6.095 | -5.014 | -5.178 | model |
-| idle_ringing |  | 4.111e-08 | 2.931e-06 | 7.262e-07 | 7.494e-06 | extracted core |
-| margin_m1 | V | 0.8267 | 0.7543 | 0.7268 | 0.9226 | extracted core |
-| margin_m2 | V | 0.1192 | 0.05402 | 0.0692 | 0.1379 | extracted core |
-| margin_m3 | V | 0.09462 | 0.1476 | 0.1359 | 0.08107 | extracted core |
-| margin_sf | V | 0.6157 | 0.5559 | 0.5755 | 0.6456 | extracted core |
-| s11_mismatch_fast_cold | dB | - | - | - | -8.569 to -8.227 (10 runs) | extracted core |
-| nf_mismatch_slow_hot | dB | - | - | 4.24 to 4.408 (10 runs) | - | extracted core |
-| compression_mismatch_slow_cold | dB | - | 0.2605 to 0.2987 (10 runs) | - | - | extracted core |
-| ratio_m1 |  | 19.96 | 19.82 | 20.26 | 19.29 | extracted core |
+| function_typical | dB | 16.08 | - | - | - | extracted core |
+| function | dB | 16.08 | 15.42 | 13.28 | 18.29 | extracted core |
+| startup | us | 0 to 0.1442 (2 runs) | 0.22 to 0.2573 (2 runs) | 0 to 0.1986 (2 runs) | 0 to 0.1121 (2 runs) | extracted core |
+| startup_mismatch | us | - | 0.15 to 0.27 (20 runs) | - | - | extracted core |
+| s11_mismatch | dB | -9.751 to -9.487 (10 runs) | - | - | - | extracted core |
+| model_agreement | dB | 0.0051 | 0.0051 | 0.0013 | 0.0194 | model against extracted core |
+| iip3 | dBm | -5.152 | -6.044 | -4.87 | -5.371 | model |
+| step_typical | dB | 13.93 | - | - | - | extracted core |
+| step | dB | 13.93 | 11.6 | 10.42 | 18.72 | extracted core |
+| k_low |  | 83.3 | 77.58 | 64.8 | 130.6 | extracted core |
+| delta_low |  | 0.549 | 0.543 | 0.5246 | 0.5763 | extracted core |
+| idle_ringing | ns | 0.3185 | 0.3185 | 0.3185 | 0.3185 | extracted core |
+| margin_m1 | V | 0.8229 | 0.7503 | 0.7254 | 0.9156 | extracted core |
+| margin_m2 | V | 0.1227 | 0.056 | 0.07206 | 0.1406 | extracted core |
+| margin_m3 | V | 0.09025 | 0.1442 | 0.1339 | 0.07478 | extracted core |
+| margin_sf | V | 0.624 | 0.5633 | 0.5815 | 0.6556 | extracted core |
+| s11_mismatch_fast_cold | dB | - | - | - | -8.618 to -8.259 (10 runs) | extracted core |
+| nf_mismatch_slow_hot | dB | - | - | 4.21 to 4.377 (10 runs) | - | extracted core |
+| compression_mismatch_slow_cold | dB | - | 0.2609 to 0.2835 (10 runs) | - | - | extracted core |
+| ratio_m1 |  | 19.95 | 19.82 | 20.25 | 19.28 | extracted core |
 | ratio_sf |  | 20.77 | 20.43 | 20.62 | 20.64 | extracted core |
+| package_k_high |  | 7.576 | 9.442 | 9.515 | 6.229 | extracted core |
+| package_k_low |  | 108.4 | 101.4 | 84.51 | 170.3 | extracted core |
+| package_delta_high |  | 0.5486 | 0.5427 | 0.5243 | 0.5757 | extracted core |
+| package_delta_low |  | 0.5489 | 0.5429 | 0.5245 | 0.5761 | extracted core |
+| package_s11_high | dB | -9.642 | -9.354 | -9.782 | -8.531 | extracted core |
+| package_s11_low | dB | -13.37 | -14.06 | -16.85 | -10.59 | extracted core |
+| package_s21_high | dB | 14.8 | 14.02 | 11.31 | 17.83 | extracted core |
+| s11_low | dB | -13.38 | -14.08 | -16.89 | -10.59 | extracted core |
+| step_spread | dB | 2.667 | 2.843 | 2.792 | 2.355 | extracted core |
+| nf_low | dB | 8.716 | 6.747 | 8.789 | 9.642 | extracted core |
+| compression_low | dB | 0.1471 | 0.282 | 0.3436 | 0.07938 | extracted core |
+| margin_m1_low | V | 0.6664 | 0.5975 | 0.5874 | 0.7523 | extracted core |
+| margin_m2_low | V | 0.08065 | -0.01617 | -0.003078 | 0.1509 | extracted core |
+| margin_m3_low | V | 0.2765 | 0.252 | 0.2173 | 0.4055 | extracted core |
+| margin_sf_low | V | 0.7605 | 0.6541 | 0.6411 | 0.8874 | extracted core |
+| settle | ns | 0.6658 | 0.6658 | 0.6658 | 1.333 | extracted core |
+| idd_change | mA | 0.09195 | 0.06488 | 0.06295 | 0.1353 | extracted core |
 
 ## Worst case of each row, as signoff reports it
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| S21, lowest from 3.1 to 10.6 GHz | at least 10 | 12.246 | dB | slow_hot | 12.246 | 17.795 | met on the schematic |
-| S11, highest from 3.1 to 10.6 GHz | at most -8 | -8.4261 | dB | fast_cold | -12.683 | -8.4261 | met on the schematic |
-| noise figure from .noise, highest from 3.1 to 10.6 GHz | at most 4.5 | 4.3423 | dB | slow_hot | 2.6456 | 4.3423 | met on the schematic |
-| noise figure, highest less lowest from 3.1 to 10.6 GHz | at most 1 | 0.44566 | dB | typical | 0.44566 | 0.44566 | met on the schematic |
-| gain compression at 6 GHz with a -21 dBm tone, one transient against the small-signal S21 of the same corner | at most 1 | 0.27699 | dB | slow_cold | 0.20806 | 0.27699 | met on the schematic |
-| Rollett stability factor K, lowest from 0.1 to 30 GHz | at least 1 | 3.9353 |  | fast_cold | 3.9353 | 6.2459 | met on the schematic |
-| \|Delta\| of the S-matrix, highest from 0.1 to 30 GHz | at most 1 | 0.57603 |  | fast_cold | 0.52458 | 0.57603 | met on the schematic |
-| supply current, idle, from the start-up transient | at most 24 | 20.417 | mA | typical | 20.417 | 20.417 | met on the schematic |
-| whole circuit from a supply ramp: 6 GHz tone gain in one transient | at least 10 | 16.144 | dB | typical | 16.144 | 16.144 | met on the schematic |
-| whole circuit from a supply ramp: 6 GHz tone gain in one transient | at least 10 | 13.373 | dB | slow_hot | 13.373 | 18.319 | met on the schematic |
-| bias reference: from the supply at 90% to its current within 2% of final, fast and slow supply ramps | at most 2 | 0.25698 | us | slow_cold ramp=100n | 0 | 0.25698 | met on the schematic |
-| bias reference start-up under mismatch, slow supply ramp | at most 2 | 0.27 | us | slow_cold ramp=10u sample 3 | 0.14 | 0.27 | met on the schematic |
-| input match under mismatch of the bias mirrors that set the transconductance | at most -8 | -10.251 | dB | typical sample 5 | -10.696 | -10.251 | met on the schematic |
-| \|S21 of the Verilog-A model less S21 of the extracted circuit\| at 6 GHz | at most 1 | 0.0199 | dB | fast_cold | 0.0021 | 0.0199 | met on the schematic |
-| input third-order intercept at 6 GHz, from the model | at least -8 | -6.095 | dBm | slow_cold | -6.095 | -5.014 | met on the schematic (stretch) |
-| rfout ripple over the last 10 ns of a 100 ns idle run, against its first 10 ns after a 4 fC kick at o2 | at most 0.01 | 7.4944e-06 |  | fast_cold | 4.1114e-08 | 7.4944e-06 | met on the schematic |
-| least Vds - Vdsat of M1, the common-gate device over the kept cycles of the -21 dBm tone at 6 GHz | at least 0.05 | 0.72683 | V | slow_hot | 0.72683 | 0.92257 | met on the schematic |
-| least Vds - Vdsat of M2, the cascode input device over the kept cycles of the -21 dBm tone at 6 GHz | at least 0.05 | 0.054021 | V | slow_cold | 0.054021 | 0.13794 | met on the schematic |
-| least Vds - Vdsat of M3, the cascode device over the kept cycles of the -21 dBm tone at 6 GHz | at least 0.05 | 0.081075 | V | fast_cold | 0.081075 | 0.14757 | met on the schematic |
-| least Vds - Vdsat of the source follower over the kept cycles of the -21 dBm tone at 6 GHz | at least 0.05 | 0.5559 | V | slow_cold | 0.5559 | 0.64564 | met on the schematic |
-| input match under mismatch of M1's mirror, at the corner where S11 is worst | at most -8 | -8.2269 | dB | fast_cold sample 5 | -8.5691 | -8.2269 | met on the schematic |
-| noise figure under mismatch of the mirrors of M1 and M2 | at most 4.5 | 4.4078 | dB | slow_hot sample 10 | 4.24 | 4.4078 | met on the schematic |
-| compression at 6 GHz, -21 dBm, under mismatch of the follower's and M2's mirrors | at most 1 | 0.29871 | dB | slow_cold sample 1 | 0.26046 | 0.29871 | met on the schematic |
-| M1's current, from the DC drop across Ls, against its replica's from bias_ref; 20 by its fingers | at least 19, at most 21 | 19.285 |  | fast_cold | 19.285 | 20.259 | met on the schematic |
+| S21, lowest from 3.1 to 10.6 GHz | at least 10 | 11.05 | dB | slow_hot | 11.05 | 17.54 | met on the schematic |
+| S11, highest from 3.1 to 10.6 GHz | at most -8 | -8.4573 | dB | fast_cold | -9.754 | -8.4573 | met on the schematic |
+| noise figure from .noise, highest from 3.1 to 10.6 GHz | at most 4.5 | 4.2913 | dB | slow_hot | 2.6032 | 4.2913 | met on the schematic |
+| noise figure, highest less lowest from 3.1 to 10.6 GHz | at most 1 | 0.46501 | dB | typical | 0.46501 | 0.46501 | met on the schematic |
+| gain compression at 6 GHz with a -21 dBm tone, one transient against the small-signal S21 of the same corner | at most 1 | 0.27738 | dB | slow_cold | 0.21149 | 0.27738 | met on the schematic |
+| Rollett stability factor K, lowest from 0.1 to 30 GHz | at least 1 | 4.3323 |  | fast_cold | 4.3323 | 6.9778 | met on the schematic |
+| \|Delta\| of the S-matrix, highest from 0.1 to 30 GHz | at most 1 | 0.57588 |  | fast_cold | 0.52446 | 0.57588 | met on the schematic |
+| supply current, idle, from the start-up transient | at most 24 | 20.416 | mA | typical | 20.416 | 20.416 | met on the schematic |
+| whole circuit from a supply ramp: 6 GHz tone gain in one transient | at least 10 | 16.076 | dB | typical | 16.076 | 16.076 | met on the schematic |
+| whole circuit from a supply ramp: 6 GHz tone gain in one transient | at least 10 | 13.284 | dB | slow_hot | 13.284 | 18.294 | met on the schematic |
+| bias reference: from the supply at 90% to its current within 2% of final, fast and slow supply ramps | at most 2 | 0.25733 | us | slow_cold ramp=100n | 0 | 0.25733 | met on the schematic |
+| bias reference start-up under mismatch, slow supply ramp | at most 2 | 0.27 | us | slow_cold ramp=10u sample 15 | 0.15 | 0.27 | met on the schematic |
+| input match under mismatch of the bias mirrors that set the transconductance | at most -8 | -9.4867 | dB | typical sample 3 | -9.7507 | -9.4867 | met on the schematic |
+| \|S21 of the Verilog-A model less S21 of the extracted circuit\| at 6 GHz | at most 1 | 0.0194 | dB | fast_cold | 0.0013 | 0.0194 | met on the schematic |
+| input third-order intercept at 6 GHz, from the model | at least -8 | -6.044 | dBm | slow_cold | -6.044 | -4.87 | met on the schematic (stretch) |
+| whole circuit: 6 GHz gain in high gain less the gain in low gain, one transient with lo changed during the run | at least 10, at most 16 | 13.931 | dB | typical | 13.931 | 13.931 | met on the schematic |
+| whole circuit: 6 GHz gain in high gain less the gain in low gain, one transient with lo changed during the run | at least 10, at most 16 | 18.719 | dB | fast_cold | 10.422 | 18.719 | missed on the schematic |
+| Rollett stability factor K in low gain, lowest from 0.1 to 30 GHz | at least 1 | 64.803 |  | slow_hot | 64.803 | 130.55 | met on the schematic |
+| \|Delta\| of the S-matrix in low gain, highest from 0.1 to 30 GHz | at most 1 | 0.57628 |  | fast_cold | 0.52462 | 0.57628 | met on the schematic |
+| failed checks of the self-checking bench of step_ctrl around the Verilog-A model | at most 0 |  |  |  |  |  | not measured |
+| outputs of step_ctrl that are unknown after reset, in Icarus | at most 0 |  |  |  |  |  | not measured |
+| worst setup slack of the routed step_ctrl at the slow Liberty with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| worst hold slack of the routed step_ctrl at the slow Liberty with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| worst setup slack of the routed step_ctrl at the fast Liberty with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| worst hold slack of the routed step_ctrl at the fast Liberty with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| violations left after detailed routing of step_ctrl | at most 0 |  |  |  |  |  | not measured |
+| decay time of the slowest ring at rfout after a 200 uA, 20 ps kick at o2, from its envelope in 2 ns windows over 12 ns. A single ring of 19.5 ns or more keeps 1% after 90 ns, and 10 ns leaves room for a faster second ring, which shortens the reading | at most 10 | 0.31848 | ns | typical | 0.31848 | 0.31848 | met on the schematic |
+| least Vds - Vdsat of M1, the common-gate device over the kept cycles of the -21 dBm tone at 6 GHz | at least 0.05 | 0.72542 | V | slow_hot | 0.72542 | 0.9156 | met on the schematic |
+| least Vds - Vdsat of M2, the cascode input device over the kept cycles of the -21 dBm tone at 6 GHz | at least 0.05 | 0.055998 | V | slow_cold | 0.055998 | 0.14059 | met on the schematic |
+| least Vds - Vdsat of M3, the cascode device over the kept cycles of the -21 dBm tone at 6 GHz | at least 0.05 | 0.074781 | V | fast_cold | 0.074781 | 0.14418 | met on the schematic |
+| least Vds - Vdsat of the source follower over the kept cycles of the -21 dBm tone at 6 GHz | at least 0.05 | 0.56332 | V | slow_cold | 0.56332 | 0.6556 | met on the schematic |
+| input match under mismatch of M1's mirror, at the corner where S11 is worst | at most -8 | -8.2589 | dB | fast_cold sample 2 | -8.6177 | -8.2589 | met on the schematic |
+| noise figure under mismatch of the mirrors of M1 and M2 | at most 4.5 | 4.3766 | dB | slow_hot sample 10 | 4.2098 | 4.3766 | met on the schematic |
+| compression at 6 GHz, -21 dBm, under mismatch of the follower's and M2's mirrors | at most 1 | 0.28352 | dB | slow_cold sample 5 | 0.26092 | 0.28352 | met on the schematic |
+| M1's current, from the DC drop across Ls, against its replica's from bias_ref; 20 by its fingers | at least 19, at most 21 | 19.278 |  | fast_cold | 19.278 | 20.251 | met on the schematic |
 | the follower's current, from the DC drop across Lf, against its replica's from bias_ref; 20 by its fingers | at least 19, at most 21 | 20.765 |  | typical | 20.432 | 20.765 | met on the schematic |
+| least Rollett K from 0.1 to 30 GHz in the package, high gain | at least 1 | 6.2294 |  | fast_cold | 6.2294 | 9.5146 | met on the schematic |
+| least Rollett K from 0.1 to 30 GHz in the package, low gain | at least 1 | 84.507 |  | slow_hot | 84.507 | 170.29 | met on the schematic |
+| largest abs(Delta) from 0.1 to 30 GHz in the package, high gain | at most 1 | 0.57571 |  | fast_cold | 0.52434 | 0.57571 | met on the schematic |
+| largest abs(Delta) from 0.1 to 30 GHz in the package, low gain | at most 1 | 0.57611 |  | fast_cold | 0.5245 | 0.57611 | met on the schematic |
+| highest S11 from 3.1 to 10.6 GHz in the package, high gain | at most -8 | -8.5306 | dB | fast_cold | -9.7822 | -8.5306 | met on the schematic |
+| highest S11 from 3.1 to 10.6 GHz in the package, low gain | at most -8 | -10.589 | dB | fast_cold | -16.855 | -10.589 | met on the schematic |
+| lowest S21 from 3.1 to 10.6 GHz in the package, high gain | at least 10 | 11.307 | dB | slow_hot | 11.307 | 17.828 | met on the schematic |
+| S11 in low gain, highest from 3.1 to 10.6 GHz | at most -10 | -10.588 | dB | fast_cold | -16.885 | -10.588 | met on the schematic |
+| step across 3.1 to 10.6 GHz, largest departure from its 6 GHz value | at most 3 | 2.8426 | dB | slow_cold | 2.3549 | 2.8426 | met on the schematic |
+| noise figure in low gain from .noise, highest from 3.1 to 10.6 GHz | at most 8 | 9.6419 | dB | fast_cold lo_high=1 | 6.7475 | 9.6419 | missed on the schematic |
+| gain compression in low gain at 6 GHz with a -12 dBm tone, against the small-signal S21 in low gain | at most 1 | 0.34364 | dB | slow_hot lo_high=1 tone_dbm=-12 | 0.079383 | 0.34364 | met on the schematic |
+| least Vds - Vdsat of M1 in low gain over the kept cycles of the -12 dBm tone | at least 0.05 | 0.58739 | V | slow_hot lo_high=1 tone_dbm=-12 | 0.58739 | 0.75235 | met on the schematic |
+| least Vds - Vdsat of M2 in low gain over the kept cycles of the -12 dBm tone | at least 0.05 | -0.016175 | V | slow_cold lo_high=1 tone_dbm=-12 | -0.016175 | 0.15086 | missed on the schematic |
+| least Vds - Vdsat of M3 in low gain over the kept cycles of the -12 dBm tone | at least 0.05 | 0.21732 | V | slow_hot lo_high=1 tone_dbm=-12 | 0.21732 | 0.40549 | met on the schematic |
+| least Vds - Vdsat of the follower in low gain over the kept cycles of the -12 dBm tone | at least 0.05 | 0.64109 | V | slow_hot lo_high=1 tone_dbm=-12 | 0.64109 | 0.88741 | met on the schematic |
+| from lo's edge until rfout's 6 GHz amplitude stays within 0.5 dB of its final value | at most 30 | 1.3325 | ns | fast_cold | 0.66585 | 1.3325 | met on the schematic |
+| supply current in low gain less that in high gain, magnitude | at most 1 | 0.13525 | mA | fast_cold | 0.06295 | 0.13525 | met on the schematic |
