@@ -17,6 +17,11 @@ xld ldp vdd ind_q10 l=1.15n
 xbuf o2 fs rfout ib_buf vdd vss sf_buffer
 xlf fs vss ind_q10 l=2.84n
 
+* local decoupling at the cold ends of L2 and Ld: 4.9 pF each, which takes the gain
+* from the vdd pad to rfout from -9.5 to -13 dB at 3.2 GHz and costs no headroom
+xcdec_l2 vdd vss cap_cmim w=57e-6 l=57e-6 m=1
+xcdec_ld vdd vss cap_cmim w=57e-6 l=57e-6 m=1
+
 * bias and supply
 xbias ib_cg ib_cas ib_buf ib_g3 vdd vss bias_ref
 xdecap vdd vss supply_decap

@@ -308,8 +308,12 @@ copy. A clean clone was also run through CI on a loaded 8-core machine.
        0.1 ohm between vss and the board ground, returns rfin's port on
        vss and the output port on the board ground, and holds K,
        abs(Delta) and S11 in both modes and S21 in high gain. The package
-       record gives the largest inductance between rfin's ground pads and
-       vss that keeps K above 1.
+       record gives the largest inductance between vss and the board that
+       keeps K above 1 when rfin's source returns on the board: about
+       30 pH, set by fast_cold in high gain. On-die damping across vdd
+       and vss and a gate capacitor to the input's ground did not raise
+       it toward 0.1 nH (design failure note Ground inductance in a
+       package), so it stays pending.
      - package bench at every corner in both modes (rows package_k_high
        to package_s21_high); make package (Limba in a package)
    * - 28
