@@ -309,8 +309,8 @@ copy. A clean clone was also run through CI on a loaded 8-core machine.
        vss and the output port on the board ground, and holds K,
        abs(Delta) and S11 in both modes and S21 in high gain. The package
        record gives the largest inductance between vss and the board that
-       keeps K above 1 when rfin's source returns on the board: about
-       30 pH, set by fast_cold in high gain. On-die damping across vdd
+       keeps K above 1 when rfin's source returns on the board: 25 pH,
+       set by fast_cold in high gain. On-die damping across vdd
        and vss and a gate capacitor to the input's ground did not raise
        it toward 0.1 nH (design failure note Ground inductance in a
        package), so it stays pending.
@@ -339,9 +339,11 @@ copy. A clean clone was also run through CI on a loaded 8-core machine.
        (-9.3 dB from the vdd pad), because L2 and Ld return to vdd, which
        at RF is only supply_decap behind its damping resistor and Cvdd.
      - supply noise reaches the output amplified
-     - The supply record gives the gain from the vdd pad to rfout across
-       the band at every corner, and the datasheet points to it. No
-       decoupling has been added at the coils' cold ends yet.
+     - Two MIMs of 4.9 pF across vdd and vss at the cold ends of L2 and
+       Ld take the gain from the vdd pad to rfout at 3.2 GHz from -9.5 to
+       about -13 dB at typical. They carry no DC, so they cost no
+       headroom. The supply record gives the gain from the pad across the
+       band at every corner, and the datasheet carries it.
      - make supply (Supply rejection)
    * - 30
      - There is no ESD on rfin. The kit's diodevdd_2kv and diodevss_2kv
@@ -349,8 +351,12 @@ copy. A clean clone was also run through CI on a loaded 8-core machine.
        4.63 dB with the pad as well.
      - an integrator's pad and ESD break nf
      - The sensitivity record carries the diodes with about 150 fF on the
-       pad in all, with and without the recommended input network, which
-       the datasheet sizes for that case (0.375 nH between pad and rfin).
+       pad in all, with and without a series coil between pad and rfin.
+       On the extracted core every coil from 0.15 to 0.375 nH pushes S11
+       over -8 dB while NF at slow_hot stays near 5 dB, so the datasheet
+       recommends no coil for that case and says that only less
+       capacitance on rfin brings NF back. NF with the ESD case stays
+       pending under sensitivity.
      - make sensitivity (Limba with the chip around it, esd variants)
    * - 31
      - At slow_cold MOG3 has 6 mV of Vds and M3's gate stack gets 4.5 uA,

@@ -133,7 +133,7 @@ The figures below are from the sign-off run (`signoff run signoff/lna.toml`), on
 
 M1, M3 and the follower keep at least 0.58, 0.20 and 0.63 V over Vdsat at every corner in the same compression runs. The mode bench reads 20.46 mA in high gain and 20.55 mA in low gain at typical.
 
-Three figures miss. The step is 18.35 dB at fast_cold, over the 16 dB ceiling, because the shunts' on-resistance follows the supply, mobility and threshold while the amplifier's own gain is highest there. M2's margin misses at both slow corners, and NF in low gain is over 8 dB at every corner but slow_cold, because the stage-1 shunts lower the first stage's gain and the later stages then dominate. All three are listed in signoff/pending. The input P1dB in low gain is in the record Input 1 dB compression point at 6 GHz (`make p1db`).
+Three figures miss. The step is 18.35 dB at fast_cold, over the 16 dB ceiling, because the shunts' on-resistance follows the supply, mobility and threshold while the amplifier's own gain is highest there. M2's margin misses at both slow corners, and NF in low gain is over 8 dB at every corner but slow_cold, because the stage-1 shunts lower the first stage's gain and the later stages then dominate. All three are listed in signoff/pending. The input P1dB in low gain is in the record Input 1 dB compression point at 6 GHz (`make p1db`), which was run on the drawing before the final retune (Mso2 64 um, L1 3.4 nH, no decoupling at the coils' cold ends): -4.4, -7.5 and -1.2 dBm at typical, slow_cold and fast_cold, with slow_hot not run.
 
 ## Assumptions behind the figures
 
@@ -147,37 +147,33 @@ Every figure above holds for the coil and ports of the specification. All five i
 | Ld | ldp and vdd | 1.15 nH | 2.1 ohm |
 | Lf | fs and vss | 2.84 nH | 5.1 ohm |
 
-A real chip adds a winding capacitance to each coil and a pad with its ESD devices on rfin. doc/sensitivity.md repeats the S-parameter and noise benches at the four corners with every coil self-resonant at 25 GHz, with 100 fF on rfin, and with both. All figures in this section and the next come from that record (`make sensitivity`, extracted core) unless they say otherwise. The specified coil and ports give NF of 4.38 dB at slow_hot. The winding capacitance costs the top of the band. S21 at 10.6 GHz falls to 7.0 dB at slow_hot and 9.4 dB at slow_cold, and NF at slow_hot rises to 5.43 dB, so a coil with f_sr of 25 GHz does not keep the specification. The pad alone raises NF at 10.6 GHz, and at slow_hot it reaches 4.89 dB, over the specification's 4.5 dB, while S11 stays at -8.75 dB or lower.
+A real chip adds a winding capacitance to each coil and a pad with its ESD devices on rfin. doc/sensitivity.md repeats the S-parameter and noise benches at the four corners with every coil self-resonant at 25 GHz, with 100 fF on rfin, and with both. All figures in this section and the next come from that record (`make sensitivity`, extracted core, final drawing) unless they say otherwise. The specified coil and ports give NF of 4.30 dB at slow_hot. The winding capacitance costs the top of the band: S21 falls to 8.09 dB at slow_hot and 10.56 dB at slow_cold, and NF at slow_hot rises to 5.09 dB, so a coil with f_sr of 25 GHz does not keep the specification. The pad alone raises NF at 10.6 GHz, and at slow_hot it reaches 4.79 dB, over the specification's 4.5 dB, while S11 stays at -10.09 dB or lower.
 
 ## Recommended input network
 
-For a pad of 100 fF we sized a series inductor of 0.25 nH between the pad and rfin. With the pad's 100 fF on one side and the capacitance at rfin on the other, it forms a low-pass section of 50 ohm (L = 50^2 x 100 fF), so the pad no longer loads the input at the top of the band. A bond wire of about 0.25 mm or a short on-chip trace gives this inductance. On the present core NF at slow_hot falls from 4.89 dB with the pad alone to 4.70 dB with the network, which is still over the limit, and S11 at 10.6 GHz rises to -7.87 dB at slow_cold and -7.66 dB at slow_hot, outside the -8 dB row. The value was sized on the core before the gain-step shunts and L1 at 3.4 nH, and it must be sized again for this core. With the coils' winding capacitance as well, NF at slow_hot is 5.74 dB with the network against 6.00 dB without it.
+For a pad of 100 fF we recommend a series inductor of 0.25 nH between the pad and rfin. With the pad's 100 fF on one side and the capacitance at rfin on the other, it forms a low-pass section of 50 ohm (L = 50^2 x 100 fF), so the pad no longer loads the input at the top of the band. A bond wire of about 0.25 mm or a short on-chip trace gives this inductance. NF at slow_hot falls from 4.79 dB with the pad alone to 4.61 dB with the network, still over the limit, and S11 stays at -8.37 dB or lower (fast_cold). With the coils' winding capacitance as well, NF at slow_hot is 5.40 dB with the network.
 
-With the kit's ESD diodes on rfin (diodevdd_2kv and diodevss_2kv, 54 fF at the pad's bias) and 96 fF of pad, 150 fF sit on the pad in all. The matched section for that load would be 0.375 nH (L = 50^2 x 150 fF), but on this core a series coil cannot be sized for the ESD case, and we recommend no coil between the pad and rfin. The coil buys little noise and costs the match at 10.6 GHz at every value that we tried. We ran the esd variant with a series coil of 0.15, 0.2, 0.25 and 0.3 nH (`tclsh scripts/variant.tcl esd_network FOLDER COIL`, then `signoff sim FOLDER/lna.toml sparam --corner typical,slow_cold,slow_hot,fast_cold --samples 0` and `signoff sim FOLDER/lna.toml noise --corner slow_hot --samples 0`, extracted core, outside any make target), and the sensitivity record gives 0 and 0.375 nH. The highest S11 is at slow_hot in every case.
+With the kit's ESD diodes on rfin (diodevdd_2kv and diodevss_2kv, 54 fF at the pad's bias) and 96 fF of pad, 150 fF sit on the pad in all. The matched section for that load would be 0.375 nH (L = 50^2 x 150 fF), but it moves S11 over -8 dB at every corner, so we recommend no coil between the pad and rfin for that case.
 
-| Series coil | NF at slow_hot | Highest S11 | Lowest S21 at slow_hot |
+| ESD case | NF at slow_hot | Highest S11 | Lowest S21 |
 |---|---|---|---|
-| none (esd variant) | 5.28 dB | -8.03 dB | 10.59 dB |
-| 0.15 nH | 5.12 dB | -7.62 dB | 10.44 dB |
-| 0.2 nH | 5.08 dB | -7.44 dB | 10.38 dB |
-| 0.25 nH | 5.04 dB | -7.26 dB | 10.32 dB |
-| 0.3 nH | 5.00 dB | -7.07 dB | 10.26 dB |
-| 0.375 nH (esd_network variant) | 4.95 dB | -6.77 dB | 10.15 dB |
+| no coil (esd variant) | 5.15 dB | -10.22 dB (fast_cold) | 11.13 dB (slow_hot) |
+| 0.375 nH (esd_network variant) | 4.85 dB | -7.28 dB (slow_cold) | 10.48 dB (slow_hot) |
 
-Without the coil the ESD case keeps S11 (-8.03 dB) and S21 (10.59 dB) at every corner and misses only NF at slow_hot, 5.28 dB against 4.5 dB. Every coil moves S11 over -8 dB, and even 0.375 nH takes back only 0.33 dB of NF. The input network cannot recover NF with ESD on rfin, so an integrator who needs the 4.5 dB row at slow_hot must use less capacitance on rfin than the kit's 2 kV diodes and this pad.
+Without the coil the ESD case keeps S11 and S21 at every corner and misses only NF at slow_hot, 5.15 dB against 4.5 dB. On the drawing before the final retune (Mso2 64 um, L1 3.4 nH, without the decoupling at the coils' cold ends) coils of 0.15, 0.2, 0.25 and 0.3 nH were also run (`tclsh scripts/variant.tcl esd_network FOLDER COIL`), and each moved S11 over -8 dB while taking back 0.3 dB of NF or less. The input network cannot recover NF with ESD on rfin, so an integrator who needs the 4.5 dB row at slow_hot must use less capacitance on rfin than the kit's 2 kV diodes and this pad.
 
 ## Package and supply
 
-rfin's ground pads must be tied to the IP's vss on the die, so that the input signal returns on the same ground as M1's gate. doc/package.md gives the package testbench at the four corners in both gain modes (`make package`, extracted core). With rfin's ground pads on vss and 0.3 nH and 0.1 ohm from vss to the board, K is 6.18 or more (lowest at fast_cold, high gain) and S11 at -8.43 dB or lower. If instead the source at rfin returns on the board beside the output port, the inductance between vss and the board sits in the loop of both ports. K then stays above 1 at every corner in both modes only up to 30 pH (it is 0.85 at 35 pH at fast_cold, high gain), and S11 stays at -8 dB or lower up to 90 pH. Low gain keeps K above 1 up to at least 160 pH, so high gain sets the limit. A package that cannot bring rfin's ground to vss on the die must keep the inductance between vss and the board under 30 pH.
+rfin's ground pads must be tied to the IP's vss on the die, so that the input signal returns on the same ground as M1's gate. doc/package.md gives the package testbench at the four corners in both gain modes (`make package`, extracted core). With rfin's ground pads on vss and 0.3 nH and 0.1 ohm from vss to the board, K is 10.8 or more (lowest at fast_cold, high gain) and S11 at -8.67 dB or lower. If instead the source at rfin returns on the board beside the output port, the inductance between vss and the board sits in the loop of both ports. K then stays above 1 at every corner in both modes only up to 25 pH (it crosses 1 near 30 pH at fast_cold, high gain), and S11 stays at -8 dB or lower up to 80 pH. Low gain keeps K above 1 up to at least 160 pH, so high gain sets the limit. A package that cannot bring rfin's ground to vss on the die must keep the inductance between vss and the board under 25 pH. The design failure note Ground inductance in a package gives what was tried to raise it.
 
-doc/supply.md gives the gain from the vdd pad to rfout across the band at the four corners (`make supply`, extracted core). Ripple on the pad is attenuated by at least 8.95 dB, and the gain is highest near the bottom of the band:
+doc/supply.md gives the gain from the vdd pad to rfout across the band at the four corners (`make supply`, extracted core). Ripple on the pad is attenuated by at least 12.25 dB, and the gain is highest at the bottom of the band. Two MIMs of 4.9 pF across vdd and vss at the cold ends of L2 and Ld set this, and they took about 3.5 dB off it:
 
 | Corner | Highest gain from the vdd pad | At | Highest gain from the on-chip vdd |
 |---|---|---|---|
-| typical | -9.53 dB | 3.2 GHz | +1.77 dB |
-| slow_cold | -9.73 dB | 3.2 GHz | +2.34 dB |
-| slow_hot | -9.87 dB | 3.4 GHz | +0.16 dB |
-| fast_cold | -8.95 dB | 3.1 GHz | +3.30 dB |
+| typical | -13.02 dB | 3.1 GHz | +1.83 dB |
+| slow_cold | -13.47 dB | 3.1 GHz | +2.40 dB |
+| slow_hot | -14.33 dB | 3.1 GHz | +0.23 dB |
+| fast_cold | -12.25 dB | 3.1 GHz | +3.35 dB |
 
 ## Curves
 

@@ -10,20 +10,20 @@ The bench as CI runs it, with 0.3 nH from vss to the board:
 
 | Corner | K, high gain | K, low gain | abs(Delta), high gain | abs(Delta), low gain | S11 (dB), high gain | S11 (dB), low gain | S21 (dB), high gain | S21 (dB), low gain |
 |---|---|---|---|---|---|---|---|---|
-| typical | 7.516 | 101.1 | 0.5486 | 0.5488 | -9.372 | -13.37 | 14.76 | 0.1347 |
-| slow_cold | 9.359 | 95.22 | 0.5427 | 0.5429 | -9.105 | -14.06 | 13.86 | 2.046 |
-| slow_hot | 9.436 | 79.61 | 0.5243 | 0.5244 | -8.972 | -16.82 | 11.19 | 0.7683 |
-| fast_cold | 6.181 | 158.1 | 0.5756 | 0.576 | -8.43 | -10.6 | 17.87 | -2.311 |
+| typical | 13.36 | 174.9 | 0.5486 | 0.5489 | -9.744 | -13.54 | 14.8 | -0.4171 |
+| slow_cold | 16.58 | 162.3 | 0.5427 | 0.5429 | -9.412 | -14.25 | 14.02 | 1.614 |
+| slow_hot | 18.17 | 151.8 | 0.5243 | 0.5245 | -9.867 | -17.16 | 11.31 | 0.4015 |
+| fast_cold | 10.84 | 248.2 | 0.5757 | 0.5761 | -8.669 | -10.67 | 17.78 | -3.25 |
 
 | Row | Status | Worst over the corners |
 |---|---|---|
-| package_k_high | met | 6.18106 (at least 1) |
-| package_k_low | met | 79.6108 (at least 1) |
-| package_delta_high | met | 0.575632 (at most 1) |
-| package_delta_low | met | 0.576037 (at most 1) |
-| package_s11_high | met | -8.42992 dB (at most -8) |
-| package_s11_low | met | -10.5968 dB (at most -8) |
-| package_s21_high | met | 11.1923 dB (at least 10) |
+| package_k_high | met | 10.8347 (at least 1) |
+| package_k_low | met | 151.809 (at least 1) |
+| package_delta_high | met | 0.575707 (at most 1) |
+| package_delta_low | met | 0.576108 (at most 1) |
+| package_s11_high | met | -8.66859 dB (at most -8) |
+| package_s11_low | met | -10.6666 dB (at most -8) |
+| package_s21_high | met | 11.3088 dB (at least 10) |
 
 ## Inductance between vss and the board
 
@@ -31,47 +31,47 @@ When rfin's source returns on the board together with the output port, the induc
 
 | Test | Result |
 |---|---|
-| K above 1 | met up to 30 pH, missed at 35 pH |
-| S11 at most -8 dB | met up to 90 pH, missed at 95 pH |
+| K above 1 | met up to 25 pH, missed at 30 pH |
+| S11 at most -8 dB | met up to 80 pH, missed at 85 pH |
 
 Each corner and mode on its own, between its last run with K above 1 and its first without, and the crossing of K = 1 read on a straight line in K between those two runs:
 
 | Corner | Mode | K above 1 up to | K below 1 at | Crossing, estimated |
 |---|---|---|---|---|
-| typical | high gain | 40 pH | 80 pH | 58.17 pH |
+| typical | high gain | 40 pH | 80 pH | 56.07 pH |
 | typical | low gain | at least 160 pH | - | - |
-| slow_cold | high gain | 40 pH | 80 pH | 59.67 pH |
+| slow_cold | high gain | 40 pH | 80 pH | 58.89 pH |
 | slow_cold | low gain | at least 160 pH | - | - |
-| slow_hot | high gain | 90 pH | 95 pH | 91.19 pH |
+| slow_hot | high gain | 90 pH | 100 pH | 91.52 pH |
 | slow_hot | low gain | at least 160 pH | - | - |
-| fast_cold | high gain | 30 pH | 35 pH | 31.33 pH |
+| fast_cold | high gain | 25 pH | 30 pH | 29.84 pH |
 | fast_cold | low gain | at least 160 pH | - | - |
 
 | l_vss | Least K | At | K above 1 | Highest S11 (dB) | At | S11 at most -8 dB |
 |---|---|---|---|---|---|---|
-| 0 pH | 3.536 | fast_cold, high gain | yes | -8.175 | fast_cold, high gain | yes |
-| 20 pH | 1.8 | fast_cold, high gain | yes | -9.567 | slow_hot, high gain | yes |
-| 30 pH | 1.056 | fast_cold, high gain | yes | -9.901 | slow_hot, high gain | yes |
-| 35 pH | 0.845 | fast_cold, high gain | no | -10.07 | slow_hot, high gain | yes |
-| 40 pH | 0.6694 | fast_cold, high gain | no | -10.24 | slow_hot, high gain | yes |
-| 80 pH | 0.01867 | fast_cold, high gain | no | -8.854 | fast_cold, high gain | yes |
-| 90 pH | -0.07069 | fast_cold, high gain | no | -8.334 | fast_cold, high gain | yes |
-| 95 pH | -0.1092 | fast_cold, high gain | no | -7.645 | fast_cold, high gain | no |
-| 100 pH | -0.1438 | fast_cold, high gain | no | -6.945 | fast_cold, high gain | no |
-| 120 pH | -0.253 | fast_cold, high gain | no | -3.981 | fast_cold, high gain | no |
-| 160 pH | -0.3913 | fast_cold, high gain | no | 1.533 | fast_cold, high gain | no |
+| 0 pH | 6.226 | fast_cold, high gain | yes | -8.496 | fast_cold, high gain | yes |
+| 20 pH | 1.683 | fast_cold, high gain | yes | -9.681 | fast_cold, high gain | yes |
+| 25 pH | 1.268 | fast_cold, high gain | yes | -9.904 | fast_cold, high gain | yes |
+| 30 pH | 0.9909 | fast_cold, high gain | no | -10.02 | slow_cold, high gain | yes |
+| 40 pH | 0.6139 | fast_cold, high gain | no | -10.11 | slow_cold, high gain | yes |
+| 80 pH | -0.01596 | fast_cold, high gain | no | -8.309 | fast_cold, high gain | yes |
+| 85 pH | -0.06187 | fast_cold, high gain | no | -7.806 | fast_cold, high gain | no |
+| 90 pH | -0.1027 | fast_cold, high gain | no | -7.28 | fast_cold, high gain | no |
+| 100 pH | -0.1721 | fast_cold, high gain | no | -6.188 | fast_cold, high gain | no |
+| 120 pH | -0.2763 | fast_cold, high gain | no | -3.988 | fast_cold, high gain | no |
+| 160 pH | -0.4104 | fast_cold, high gain | no | -0.03277 | fast_cold, high gain | no |
 
 ## Runs
 
-    signoff sim signoff/lna.toml package --corner typical,slow_cold,slow_hot,fast_cold --samples 0 --out build/package/run1 -j 1
-    signoff sim signoff/lna.toml package --corner typical,slow_cold,slow_hot,fast_cold --samples 0 --at port1_board=1 --at l_vss=0p --out build/package/run2 -j 1
-    signoff sim signoff/lna.toml package --corner typical,slow_cold,slow_hot,fast_cold --samples 0 --at port1_board=1 --at l_vss=160p --out build/package/run3 -j 1
-    signoff sim signoff/lna.toml package --corner typical,slow_cold,slow_hot,fast_cold --samples 0 --at port1_board=1 --at l_vss=80p --out build/package/run4 -j 1
-    signoff sim signoff/lna.toml package --corner typical,slow_cold,slow_hot,fast_cold --samples 0 --at port1_board=1 --at l_vss=40p --out build/package/run5 -j 1
-    signoff sim signoff/lna.toml package --corner typical,slow_cold,slow_hot,fast_cold --samples 0 --at port1_board=1 --at l_vss=20p --out build/package/run6 -j 1
-    signoff sim signoff/lna.toml package --corner typical,slow_cold,slow_hot,fast_cold --samples 0 --at port1_board=1 --at l_vss=30p --out build/package/run7 -j 1
-    signoff sim signoff/lna.toml package --corner typical,slow_cold,slow_hot,fast_cold --samples 0 --at port1_board=1 --at l_vss=35p --out build/package/run8 -j 1
-    signoff sim signoff/lna.toml package --corner typical,slow_cold,slow_hot,fast_cold --samples 0 --at port1_board=1 --at l_vss=120p --out build/package/run9 -j 1
-    signoff sim signoff/lna.toml package --corner typical,slow_cold,slow_hot,fast_cold --samples 0 --at port1_board=1 --at l_vss=100p --out build/package/run10 -j 1
-    signoff sim signoff/lna.toml package --corner typical,slow_cold,slow_hot,fast_cold --samples 0 --at port1_board=1 --at l_vss=90p --out build/package/run11 -j 1
-    signoff sim signoff/lna.toml package --corner typical,slow_cold,slow_hot,fast_cold --samples 0 --at port1_board=1 --at l_vss=95p --out build/package/run12 -j 1
+    signoff sim signoff/lna.toml package --corner typical,slow_cold,slow_hot,fast_cold --samples 0 --out build/package/run1 -j 2
+    signoff sim signoff/lna.toml package --corner typical,slow_cold,slow_hot,fast_cold --samples 0 --at port1_board=1 --at l_vss=0p --out build/package/run2 -j 2
+    signoff sim signoff/lna.toml package --corner typical,slow_cold,slow_hot,fast_cold --samples 0 --at port1_board=1 --at l_vss=160p --out build/package/run3 -j 2
+    signoff sim signoff/lna.toml package --corner typical,slow_cold,slow_hot,fast_cold --samples 0 --at port1_board=1 --at l_vss=80p --out build/package/run4 -j 2
+    signoff sim signoff/lna.toml package --corner typical,slow_cold,slow_hot,fast_cold --samples 0 --at port1_board=1 --at l_vss=40p --out build/package/run5 -j 2
+    signoff sim signoff/lna.toml package --corner typical,slow_cold,slow_hot,fast_cold --samples 0 --at port1_board=1 --at l_vss=20p --out build/package/run6 -j 2
+    signoff sim signoff/lna.toml package --corner typical,slow_cold,slow_hot,fast_cold --samples 0 --at port1_board=1 --at l_vss=30p --out build/package/run7 -j 2
+    signoff sim signoff/lna.toml package --corner typical,slow_cold,slow_hot,fast_cold --samples 0 --at port1_board=1 --at l_vss=25p --out build/package/run8 -j 2
+    signoff sim signoff/lna.toml package --corner typical,slow_cold,slow_hot,fast_cold --samples 0 --at port1_board=1 --at l_vss=120p --out build/package/run9 -j 2
+    signoff sim signoff/lna.toml package --corner typical,slow_cold,slow_hot,fast_cold --samples 0 --at port1_board=1 --at l_vss=100p --out build/package/run10 -j 2
+    signoff sim signoff/lna.toml package --corner typical,slow_cold,slow_hot,fast_cold --samples 0 --at port1_board=1 --at l_vss=90p --out build/package/run11 -j 2
+    signoff sim signoff/lna.toml package --corner typical,slow_cold,slow_hot,fast_cold --samples 0 --at port1_board=1 --at l_vss=85p --out build/package/run12 -j 2

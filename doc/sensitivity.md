@@ -10,61 +10,61 @@ sparam, configuration signoff/lna.toml:
 
 | Corner | s21_min_db | s11_max_db | k_min | delta_max | s21_3g1_db | s21_6g_db | s21_10g6_db | s11_3g1_db | s11_6g_db | s11_10g6_db | Netlist |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| typical | 14.48 | -9.335 | 5.384 | 0.5487 | 16.01 | 16.32 | 14.48 | -13.68 | -13.9 | -9.335 | extracted core |
-| slow_cold | 13.6 | -9.094 | 6.772 | 0.5428 | 16.29 | 15.69 | 13.6 | -14.34 | -14.4 | -9.094 | extracted core |
-| slow_hot | 10.93 | -8.956 | 6.925 | 0.5244 | 13.68 | 13.56 | 10.93 | -14.69 | -18.11 | -8.956 | extracted core |
-| fast_cold | 17.57 | -8.343 | 4.302 | 0.5758 | 18.12 | 18.52 | 17.57 | -12.13 | -10.89 | -9.232 | extracted core |
+| typical | 14.59 | -9.769 | 9.947 | 0.5488 | 16.25 | 16.08 | 14.59 | -14.9 | -13.83 | -9.769 | extracted core |
+| slow_cold | 13.82 | -9.439 | 12.43 | 0.5428 | 16.35 | 15.51 | 13.82 | -15.43 | -14.41 | -9.439 | extracted core |
+| slow_hot | 11.14 | -9.892 | 13.62 | 0.5245 | 13.93 | 13.47 | 11.14 | -15.58 | -18.13 | -9.892 | extracted core |
+| fast_cold | 17.55 | -8.67 | 8 | 0.5759 | 18.18 | 18.22 | 17.57 | -13.1 | -10.84 | -9.013 | extracted core |
 
 Rows judged:
 
 | Row | Corner | Status | Figure |
 |---|---|---|---|
-| s21 | typical | met | 14.48 dB (at least 10) at typical |
-| s11 | typical | met | -9.33498 dB (at most -8) at typical |
-| rollett_k | typical | met | 5.38414 (at least 1) at typical |
-| delta | typical | met | 0.548711 (at most 1) at typical |
-| s21 | slow_cold | met | 13.5959 dB (at least 10) at slow_cold |
-| s11 | slow_cold | met | -9.09405 dB (at most -8) at slow_cold |
-| rollett_k | slow_cold | met | 6.77217 (at least 1) at slow_cold |
-| delta | slow_cold | met | 0.542777 (at most 1) at slow_cold |
-| s21 | slow_hot | met | 10.926 dB (at least 10) at slow_hot |
-| s11 | slow_hot | met | -8.95558 dB (at most -8) at slow_hot |
-| rollett_k | slow_hot | met | 6.92536 (at least 1) at slow_hot |
-| delta | slow_hot | met | 0.524401 (at most 1) at slow_hot |
-| s21 | fast_cold | met | 17.571 dB (at least 10) at fast_cold |
-| s11 | fast_cold | met | -8.34266 dB (at most -8) at fast_cold |
-| rollett_k | fast_cold | met | 4.30186 (at least 1) at fast_cold |
-| delta | fast_cold | met | 0.575805 (at most 1) at fast_cold |
+| s21 | typical | met | 14.589 dB (at least 10) at typical |
+| s11 | typical | met | -9.7689 dB (at most -8) at typical |
+| rollett_k | typical | met | 9.94702 (at least 1) at typical |
+| delta | typical | met | 0.54878 (at most 1) at typical |
+| s21 | slow_cold | met | 13.8229 dB (at least 10) at slow_cold |
+| s11 | slow_cold | met | -9.43939 dB (at most -8) at slow_cold |
+| rollett_k | slow_cold | met | 12.4245 (at least 1) at slow_cold |
+| delta | slow_cold | met | 0.542837 (at most 1) at slow_cold |
+| s21 | slow_hot | met | 11.1388 dB (at least 10) at slow_hot |
+| s11 | slow_hot | met | -9.89147 dB (at most -8) at slow_hot |
+| rollett_k | slow_hot | met | 13.6252 (at least 1) at slow_hot |
+| delta | slow_hot | met | 0.524462 (at most 1) at slow_hot |
+| s21 | fast_cold | met | 17.5453 dB (at least 10) at fast_cold |
+| s11 | fast_cold | met | -8.67012 dB (at most -8) at fast_cold |
+| rollett_k | fast_cold | met | 8.00028 (at least 1) at fast_cold |
+| delta | fast_cold | met | 0.57588 (at most 1) at fast_cold |
 
 noise, configuration signoff/lna.toml:
 
 | Corner | nf_max_db | nf_spread_db | nf_3g1_db | nf_6g_db | nf_10g6_db | Netlist |
 |---|---|---|---|---|---|---|
-| typical | 3.437 | 0.5121 | 3.437 | 3.064 | 3.272 | extracted core |
-| typical (lo_high=1) | 8.828 | 1.526 | 8.566 | 7.439 | 8.828 | extracted core |
-| slow_cold | 2.806 | 0.3554 | 2.806 | 2.558 | 2.802 | extracted core |
-| slow_cold (lo_high=1) | 6.878 | 1.318 | 6.633 | 5.731 | 6.878 | extracted core |
-| slow_hot | 4.383 | 0.4909 | 4.26 | 3.987 | 4.383 | extracted core |
-| slow_hot (lo_high=1) | 8.926 | 1.525 | 8.565 | 7.533 | 8.926 | extracted core |
-| fast_cold | 2.591 | 0.545 | 2.591 | 2.209 | 2.279 | extracted core |
-| fast_cold (lo_high=1) | 9.732 | 1.763 | 9.035 | 8.015 | 9.732 | extracted core |
+| typical | 3.42 | 0.4347 | 3.42 | 3.119 | 3.209 | extracted core |
+| typical (lo_high=1) | 9.161 | 1.324 | 8.754 | 7.903 | 9.161 | extracted core |
+| slow_cold | 2.796 | 0.2871 | 2.796 | 2.607 | 2.732 | extracted core |
+| slow_cold (lo_high=1) | 6.996 | 1.035 | 6.76 | 6.097 | 6.996 | extracted core |
+| slow_hot | 4.296 | 0.317 | 4.224 | 4.053 | 4.296 | extracted core |
+| slow_hot (lo_high=1) | 9.092 | 1.163 | 8.715 | 8.04 | 9.092 | extracted core |
+| fast_cold | 2.586 | 0.4992 | 2.586 | 2.25 | 2.234 | extracted core |
+| fast_cold (lo_high=1) | 10.24 | 1.793 | 9.307 | 8.457 | 10.24 | extracted core |
 
 Rows judged:
 
 | Row | Corner | Status | Figure |
 |---|---|---|---|
-| nf | typical | met | 3.43737 dB (at most 4.5) at typical |
-| nf_spread | typical | met | 0.512138 dB (at most 1) at typical |
-| nf_low | typical | missed | 8.82835 dB (at most 8) at typical lo_high=1 |
-| nf | slow_cold | met | 2.80605 dB (at most 4.5) at slow_cold |
-| nf_spread (held at typical only) | slow_cold | met | 0.3554 dB (at most 1) at slow_cold |
-| nf_low | slow_cold | met | 6.8778 dB (at most 8) at slow_cold lo_high=1 |
-| nf | slow_hot | met | 4.38245 dB (at most 4.5) at slow_hot |
-| nf_spread (held at typical only) | slow_hot | met | 0.490899 dB (at most 1) at slow_hot |
-| nf_low | slow_hot | missed | 8.92568 dB (at most 8) at slow_hot lo_high=1 |
-| nf | fast_cold | met | 2.59118 dB (at most 4.5) at fast_cold |
-| nf_spread (held at typical only) | fast_cold | met | 0.545017 dB (at most 1) at fast_cold |
-| nf_low | fast_cold | missed | 9.73213 dB (at most 8) at fast_cold lo_high=1 |
+| nf | typical | met | 3.41995 dB (at most 4.5) at typical |
+| nf_spread | typical | met | 0.434681 dB (at most 1) at typical |
+| nf_low | typical | missed | 9.16045 dB (at most 8) at typical lo_high=1 |
+| nf | slow_cold | met | 2.79603 dB (at most 4.5) at slow_cold |
+| nf_spread (held at typical only) | slow_cold | met | 0.287089 dB (at most 1) at slow_cold |
+| nf_low | slow_cold | met | 6.99633 dB (at most 8) at slow_cold lo_high=1 |
+| nf | slow_hot | met | 4.29582 dB (at most 4.5) at slow_hot |
+| nf_spread (held at typical only) | slow_hot | met | 0.317055 dB (at most 1) at slow_hot |
+| nf_low | slow_hot | missed | 9.09192 dB (at most 8) at slow_hot lo_high=1 |
+| nf | fast_cold | met | 2.58593 dB (at most 4.5) at fast_cold |
+| nf_spread (held at typical only) | fast_cold | met | 0.499245 dB (at most 1) at fast_cold |
+| nf_low | fast_cold | missed | 10.2404 dB (at most 8) at fast_cold lo_high=1 |
 
 ## Winding capacitance, f_sr = 25 GHz on every coil
 
@@ -78,53 +78,53 @@ sparam, configuration build/sensitivity/winding/lna.toml:
 
 | Corner | s21_min_db | s11_max_db | k_min | delta_max | s21_3g1_db | s21_6g_db | s21_10g6_db | s11_3g1_db | s11_6g_db | s11_10g6_db | Netlist |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| typical | 10.73 | -9.722 | 5.209 | 0.5597 | 16.31 | 17.05 | 10.73 | -13.76 | -13.37 | -10.21 | extracted core |
-| slow_cold | 9.438 | -9.5 | 6.556 | 0.5538 | 16.57 | 16.43 | 9.438 | -14.47 | -13.87 | -10.11 | extracted core |
-| slow_hot | 7.004 | -8.808 | 6.736 | 0.5361 | 13.98 | 14.27 | 7.004 | -14.78 | -17.41 | -8.838 | extracted core |
-| fast_cold | 13.95 | -8.45 | 4.137 | 0.586 | 18.41 | 19.26 | 13.95 | -12.19 | -10.48 | -11.97 | extracted core |
+| typical | 11.78 | -10.05 | 9.619 | 0.5598 | 16.52 | 16.84 | 11.78 | -15.09 | -13.35 | -10.2 | extracted core |
+| slow_cold | 10.56 | -9.749 | 12.05 | 0.5539 | 16.6 | 16.27 | 10.56 | -15.65 | -13.92 | -10.01 | extracted core |
+| slow_hot | 8.091 | -8.899 | 13.18 | 0.5361 | 14.2 | 14.23 | 8.091 | -15.81 | -17.49 | -8.899 | extracted core |
+| fast_cold | 14.94 | -8.826 | 7.702 | 0.5861 | 18.44 | 18.97 | 14.94 | -13.19 | -10.46 | -11.64 | extracted core |
 
 Rows judged:
 
 | Row | Corner | Status | Figure |
 |---|---|---|---|
-| s21 | typical | met | 10.726 dB (at least 10) at typical |
-| s11 | typical | met | -9.7223 dB (at most -8) at typical |
-| rollett_k | typical | met | 5.20929 (at least 1) at typical |
-| delta | typical | met | 0.559726 (at most 1) at typical |
-| s21 | slow_cold | missed | 9.43773 dB (at least 10) at slow_cold |
-| s11 | slow_cold | met | -9.4996 dB (at most -8) at slow_cold |
-| rollett_k | slow_cold | met | 6.55645 (at least 1) at slow_cold |
-| delta | slow_cold | met | 0.553848 (at most 1) at slow_cold |
-| s21 | slow_hot | missed | 7.00407 dB (at least 10) at slow_hot |
-| s11 | slow_hot | met | -8.80815 dB (at most -8) at slow_hot |
-| rollett_k | slow_hot | met | 6.73608 (at least 1) at slow_hot |
-| delta | slow_hot | met | 0.536079 (at most 1) at slow_hot |
-| s21 | fast_cold | met | 13.95 dB (at least 10) at fast_cold |
-| s11 | fast_cold | met | -8.44982 dB (at most -8) at fast_cold |
-| rollett_k | fast_cold | met | 4.13657 (at least 1) at fast_cold |
-| delta | fast_cold | met | 0.586055 (at most 1) at fast_cold |
+| s21 | typical | met | 11.7769 dB (at least 10) at typical |
+| s11 | typical | met | -10.0524 dB (at most -8) at typical |
+| rollett_k | typical | met | 9.61929 (at least 1) at typical |
+| delta | typical | met | 0.559789 (at most 1) at typical |
+| s21 | slow_cold | met | 10.5588 dB (at least 10) at slow_cold |
+| s11 | slow_cold | met | -9.74882 dB (at most -8) at slow_cold |
+| rollett_k | slow_cold | met | 12.0514 (at least 1) at slow_cold |
+| delta | slow_cold | met | 0.553902 (at most 1) at slow_cold |
+| s21 | slow_hot | missed | 8.09088 dB (at least 10) at slow_hot |
+| s11 | slow_hot | met | -8.89863 dB (at most -8) at slow_hot |
+| rollett_k | slow_hot | met | 13.1803 (at least 1) at slow_hot |
+| delta | slow_hot | met | 0.536134 (at most 1) at slow_hot |
+| s21 | fast_cold | met | 14.9359 dB (at least 10) at fast_cold |
+| s11 | fast_cold | met | -8.82617 dB (at most -8) at fast_cold |
+| rollett_k | fast_cold | met | 7.7024 (at least 1) at fast_cold |
+| delta | fast_cold | met | 0.586124 (at most 1) at fast_cold |
 
 noise, configuration build/sensitivity/winding/lna.toml:
 
 | Corner | nf_max_db | nf_spread_db | nf_3g1_db | nf_6g_db | nf_10g6_db | Netlist |
 |---|---|---|---|---|---|---|
-| typical | 3.993 | 1.169 | 3.378 | 2.984 | 3.993 | extracted core |
-| slow_cold | 3.562 | 1.207 | 2.756 | 2.487 | 3.562 | extracted core |
-| slow_hot | 5.435 | 1.689 | 4.193 | 3.889 | 5.435 | extracted core |
-| fast_cold | 2.773 | 0.7964 | 2.543 | 2.146 | 2.773 | extracted core |
+| typical | 3.748 | 0.8747 | 3.363 | 3.037 | 3.748 | extracted core |
+| slow_cold | 3.303 | 0.9004 | 2.748 | 2.534 | 3.303 | extracted core |
+| slow_hot | 5.088 | 1.271 | 4.16 | 3.952 | 5.088 | extracted core |
+| fast_cold | 2.6 | 0.5896 | 2.539 | 2.187 | 2.6 | extracted core |
 
 Rows judged:
 
 | Row | Corner | Status | Figure |
 |---|---|---|---|
-| nf | typical | met | 3.99319 dB (at most 4.5) at typical |
-| nf_spread | typical | missed | 1.16929 dB (at most 1) at typical |
-| nf | slow_cold | met | 3.56152 dB (at most 4.5) at slow_cold |
-| nf_spread (held at typical only) | slow_cold | missed | 1.20669 dB (at most 1) at slow_cold |
-| nf | slow_hot | missed | 5.43486 dB (at most 4.5) at slow_hot |
-| nf_spread (held at typical only) | slow_hot | missed | 1.68916 dB (at most 1) at slow_hot |
-| nf | fast_cold | met | 2.77331 dB (at most 4.5) at fast_cold |
-| nf_spread (held at typical only) | fast_cold | met | 0.796414 dB (at most 1) at fast_cold |
+| nf | typical | met | 3.74829 dB (at most 4.5) at typical |
+| nf_spread | typical | met | 0.874744 dB (at most 1) at typical |
+| nf | slow_cold | met | 3.30263 dB (at most 4.5) at slow_cold |
+| nf_spread (held at typical only) | slow_cold | met | 0.900382 dB (at most 1) at slow_cold |
+| nf | slow_hot | missed | 5.08845 dB (at most 4.5) at slow_hot |
+| nf_spread (held at typical only) | slow_hot | missed | 1.27101 dB (at most 1) at slow_hot |
+| nf | fast_cold | met | 2.6 dB (at most 4.5) at fast_cold |
+| nf_spread (held at typical only) | fast_cold | met | 0.589622 dB (at most 1) at fast_cold |
 
 ## 100 fF on rfin
 
@@ -132,53 +132,53 @@ sparam, configuration build/sensitivity/pad/lna.toml:
 
 | Corner | s21_min_db | s11_max_db | k_min | delta_max | s21_3g1_db | s21_6g_db | s21_10g6_db | s11_3g1_db | s11_6g_db | s11_10g6_db | Netlist |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| typical | 14.59 | -10.3 | 5.384 | 0.5486 | 16.07 | 16.29 | 14.59 | -15.54 | -13.2 | -10.3 | extracted core |
-| slow_cold | 13.66 | -9.547 | 6.772 | 0.5426 | 16.36 | 15.65 | 13.66 | -16.66 | -13.42 | -9.547 | extracted core |
-| slow_hot | 10.89 | -8.749 | 6.925 | 0.5242 | 13.75 | 13.5 | 10.89 | -17.54 | -15.42 | -8.749 | extracted core |
-| fast_cold | 17.8 | -9.912 | 4.302 | 0.5757 | 18.18 | 18.51 | 17.8 | -13.15 | -10.75 | -11.49 | extracted core |
+| typical | 14.84 | -12.72 | 9.947 | 0.5486 | 16.31 | 16.05 | 14.84 | -17.21 | -13.18 | -12.72 | extracted core |
+| slow_cold | 14.06 | -11.88 | 12.43 | 0.5427 | 16.41 | 15.46 | 14.06 | -18.21 | -13.43 | -11.88 | extracted core |
+| slow_hot | 11.26 | -11.17 | 13.62 | 0.5243 | 14 | 13.41 | 11.26 | -18.87 | -15.54 | -11.17 | extracted core |
+| fast_cold | 17.52 | -10.09 | 8 | 0.5758 | 18.23 | 18.21 | 17.91 | -14.23 | -10.71 | -12.64 | extracted core |
 
 Rows judged:
 
 | Row | Corner | Status | Figure |
 |---|---|---|---|
-| s21 | typical | met | 14.593 dB (at least 10) at typical |
-| s11 | typical | met | -10.3023 dB (at most -8) at typical |
-| rollett_k | typical | met | 5.38414 (at least 1) at typical |
-| delta | typical | met | 0.548581 (at most 1) at typical |
-| s21 | slow_cold | met | 13.6559 dB (at least 10) at slow_cold |
-| s11 | slow_cold | met | -9.5467 dB (at most -8) at slow_cold |
-| rollett_k | slow_cold | met | 6.77217 (at least 1) at slow_cold |
-| delta | slow_cold | met | 0.542628 (at most 1) at slow_cold |
-| s21 | slow_hot | met | 10.8952 dB (at least 10) at slow_hot |
-| s11 | slow_hot | met | -8.74937 dB (at most -8) at slow_hot |
-| rollett_k | slow_hot | met | 6.92536 (at least 1) at slow_hot |
-| delta | slow_hot | met | 0.52423 (at most 1) at slow_hot |
-| s21 | fast_cold | met | 17.8033 dB (at least 10) at fast_cold |
-| s11 | fast_cold | met | -9.9122 dB (at most -8) at fast_cold |
-| rollett_k | fast_cold | met | 4.30186 (at least 1) at fast_cold |
-| delta | fast_cold | met | 0.57571 (at most 1) at fast_cold |
+| s21 | typical | met | 14.8345 dB (at least 10) at typical |
+| s11 | typical | met | -12.7213 dB (at most -8) at typical |
+| rollett_k | typical | met | 9.94702 (at least 1) at typical |
+| delta | typical | met | 0.54865 (at most 1) at typical |
+| s21 | slow_cold | met | 14.0562 dB (at least 10) at slow_cold |
+| s11 | slow_cold | met | -11.8801 dB (at most -8) at slow_cold |
+| rollett_k | slow_cold | met | 12.4245 (at least 1) at slow_cold |
+| delta | slow_cold | met | 0.542688 (at most 1) at slow_cold |
+| s21 | slow_hot | met | 11.2636 dB (at least 10) at slow_hot |
+| s11 | slow_hot | met | -11.1714 dB (at most -8) at slow_hot |
+| rollett_k | slow_hot | met | 13.6252 (at least 1) at slow_hot |
+| delta | slow_hot | met | 0.524291 (at most 1) at slow_hot |
+| s21 | fast_cold | met | 17.5244 dB (at least 10) at fast_cold |
+| s11 | fast_cold | met | -10.0855 dB (at most -8) at fast_cold |
+| rollett_k | fast_cold | met | 8.00028 (at least 1) at fast_cold |
+| delta | fast_cold | met | 0.575786 (at most 1) at fast_cold |
 
 noise, configuration build/sensitivity/pad/lna.toml:
 
 | Corner | nf_max_db | nf_spread_db | nf_3g1_db | nf_6g_db | nf_10g6_db | Netlist |
 |---|---|---|---|---|---|---|
-| typical | 3.661 | 0.5266 | 3.424 | 3.154 | 3.661 | extracted core |
-| slow_cold | 3.199 | 0.5762 | 2.796 | 2.654 | 3.199 | extracted core |
-| slow_hot | 4.894 | 0.898 | 4.246 | 4.117 | 4.894 | extracted core |
-| fast_cold | 2.581 | 0.387 | 2.581 | 2.265 | 2.541 | extracted core |
+| typical | 3.585 | 0.3892 | 3.408 | 3.209 | 3.585 | extracted core |
+| slow_cold | 3.114 | 0.4555 | 2.787 | 2.703 | 3.114 | extracted core |
+| slow_hot | 4.788 | 0.7347 | 4.211 | 4.182 | 4.788 | extracted core |
+| fast_cold | 2.576 | 0.3346 | 2.576 | 2.307 | 2.488 | extracted core |
 
 Rows judged:
 
 | Row | Corner | Status | Figure |
 |---|---|---|---|
-| nf | typical | met | 3.66103 dB (at most 4.5) at typical |
-| nf_spread | typical | met | 0.5266 dB (at most 1) at typical |
-| nf | slow_cold | met | 3.19883 dB (at most 4.5) at slow_cold |
-| nf_spread (held at typical only) | slow_cold | met | 0.576199 dB (at most 1) at slow_cold |
-| nf | slow_hot | missed | 4.89445 dB (at most 4.5) at slow_hot |
-| nf_spread (held at typical only) | slow_hot | met | 0.897962 dB (at most 1) at slow_hot |
-| nf | fast_cold | met | 2.58078 dB (at most 4.5) at fast_cold |
-| nf_spread (held at typical only) | fast_cold | met | 0.386999 dB (at most 1) at fast_cold |
+| nf | typical | met | 3.58526 dB (at most 4.5) at typical |
+| nf_spread | typical | met | 0.3892 dB (at most 1) at typical |
+| nf | slow_cold | met | 3.11421 dB (at most 4.5) at slow_cold |
+| nf_spread (held at typical only) | slow_cold | met | 0.4555 dB (at most 1) at slow_cold |
+| nf | slow_hot | missed | 4.78755 dB (at most 4.5) at slow_hot |
+| nf_spread (held at typical only) | slow_hot | met | 0.734693 dB (at most 1) at slow_hot |
+| nf | fast_cold | met | 2.57587 dB (at most 4.5) at fast_cold |
+| nf_spread (held at typical only) | fast_cold | met | 0.334639 dB (at most 1) at fast_cold |
 
 ## Winding capacitance and 100 fF on rfin
 
@@ -186,53 +186,53 @@ sparam, configuration build/sensitivity/both/lna.toml:
 
 | Corner | s21_min_db | s11_max_db | k_min | delta_max | s21_3g1_db | s21_6g_db | s21_10g6_db | s11_3g1_db | s11_6g_db | s11_10g6_db | Netlist |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| typical | 10.4 | -7.927 | 5.209 | 0.5596 | 16.37 | 17.02 | 10.4 | -15.63 | -12.89 | -7.927 | extracted core |
-| slow_cold | 9.025 | -7.465 | 6.556 | 0.5537 | 16.64 | 16.4 | 9.025 | -16.82 | -13.15 | -7.465 | extracted core |
-| slow_hot | 6.536 | -6.584 | 6.736 | 0.5359 | 14.05 | 14.22 | 6.536 | -17.66 | -15.3 | -6.584 | extracted core |
-| fast_cold | 13.75 | -9.736 | 4.137 | 0.586 | 18.47 | 19.25 | 13.75 | -13.21 | -10.43 | -9.736 | extracted core |
+| typical | 11.56 | -8.544 | 9.619 | 0.5597 | 16.57 | 16.82 | 11.56 | -17.45 | -12.91 | -8.544 | extracted core |
+| slow_cold | 10.25 | -7.929 | 12.05 | 0.5537 | 16.66 | 16.24 | 10.25 | -18.49 | -13.19 | -7.929 | extracted core |
+| slow_hot | 7.725 | -7.007 | 13.18 | 0.536 | 14.26 | 14.18 | 7.725 | -19.21 | -15.44 | -7.007 | extracted core |
+| fast_cold | 14.85 | -9.958 | 7.702 | 0.586 | 18.49 | 18.97 | 14.85 | -14.31 | -10.41 | -10.57 | extracted core |
 
 Rows judged:
 
 | Row | Corner | Status | Figure |
 |---|---|---|---|
-| s21 | typical | met | 10.3976 dB (at least 10) at typical |
-| s11 | typical | missed | -7.92686 dB (at most -8) at typical |
-| rollett_k | typical | met | 5.20929 (at least 1) at typical |
-| delta | typical | met | 0.559596 (at most 1) at typical |
-| s21 | slow_cold | missed | 9.02493 dB (at least 10) at slow_cold |
-| s11 | slow_cold | missed | -7.46514 dB (at most -8) at slow_cold |
-| rollett_k | slow_cold | met | 6.55645 (at least 1) at slow_cold |
-| delta | slow_cold | met | 0.553699 (at most 1) at slow_cold |
-| s21 | slow_hot | missed | 6.53557 dB (at least 10) at slow_hot |
-| s11 | slow_hot | missed | -6.58394 dB (at most -8) at slow_hot |
-| rollett_k | slow_hot | met | 6.73608 (at least 1) at slow_hot |
-| delta | slow_hot | met | 0.535908 (at most 1) at slow_hot |
-| s21 | fast_cold | met | 13.7471 dB (at least 10) at fast_cold |
-| s11 | fast_cold | met | -9.73614 dB (at most -8) at fast_cold |
-| rollett_k | fast_cold | met | 4.13657 (at least 1) at fast_cold |
-| delta | fast_cold | met | 0.58596 (at most 1) at fast_cold |
+| s21 | typical | met | 11.559 dB (at least 10) at typical |
+| s11 | typical | met | -8.54396 dB (at most -8) at typical |
+| rollett_k | typical | met | 9.61929 (at least 1) at typical |
+| delta | typical | met | 0.559659 (at most 1) at typical |
+| s21 | slow_cold | met | 10.2529 dB (at least 10) at slow_cold |
+| s11 | slow_cold | missed | -7.92952 dB (at most -8) at slow_cold |
+| rollett_k | slow_cold | met | 12.0514 (at least 1) at slow_cold |
+| delta | slow_cold | met | 0.553754 (at most 1) at slow_cold |
+| s21 | slow_hot | missed | 7.72515 dB (at least 10) at slow_hot |
+| s11 | slow_hot | missed | -7.00661 dB (at most -8) at slow_hot |
+| rollett_k | slow_hot | met | 13.1803 (at least 1) at slow_hot |
+| delta | slow_hot | met | 0.535963 (at most 1) at slow_hot |
+| s21 | fast_cold | met | 14.8461 dB (at least 10) at fast_cold |
+| s11 | fast_cold | met | -9.95768 dB (at most -8) at fast_cold |
+| rollett_k | fast_cold | met | 7.7024 (at least 1) at fast_cold |
+| delta | fast_cold | met | 0.586029 (at most 1) at fast_cold |
 
 noise, configuration build/sensitivity/both/lna.toml:
 
 | Corner | nf_max_db | nf_spread_db | nf_3g1_db | nf_6g_db | nf_10g6_db | Netlist |
 |---|---|---|---|---|---|---|
-| typical | 4.424 | 1.402 | 3.366 | 3.076 | 4.424 | extracted core |
-| slow_cold | 4.009 | 1.455 | 2.747 | 2.583 | 4.009 | extracted core |
-| slow_hot | 6.004 | 2.058 | 4.179 | 4.021 | 6.004 | extracted core |
-| fast_cold | 3.067 | 0.9552 | 2.534 | 2.203 | 3.067 | extracted core |
+| typical | 4.165 | 1.087 | 3.351 | 3.129 | 4.165 | extracted core |
+| slow_cold | 3.733 | 1.125 | 2.739 | 2.63 | 3.733 | extracted core |
+| slow_hot | 5.639 | 1.636 | 4.148 | 4.083 | 5.639 | extracted core |
+| fast_cold | 2.883 | 0.7307 | 2.53 | 2.244 | 2.883 | extracted core |
 
 Rows judged:
 
 | Row | Corner | Status | Figure |
 |---|---|---|---|
-| nf | typical | met | 4.42377 dB (at most 4.5) at typical |
-| nf_spread | typical | missed | 1.40213 dB (at most 1) at typical |
-| nf | slow_cold | met | 4.00901 dB (at most 4.5) at slow_cold |
-| nf_spread (held at typical only) | slow_cold | missed | 1.45534 dB (at most 1) at slow_cold |
-| nf | slow_hot | missed | 6.00424 dB (at most 4.5) at slow_hot |
-| nf_spread (held at typical only) | slow_hot | missed | 2.05812 dB (at most 1) at slow_hot |
-| nf | fast_cold | met | 3.06669 dB (at most 4.5) at fast_cold |
-| nf_spread (held at typical only) | fast_cold | met | 0.955155 dB (at most 1) at fast_cold |
+| nf | typical | met | 4.16472 dB (at most 4.5) at typical |
+| nf_spread | typical | missed | 1.0865 dB (at most 1) at typical |
+| nf | slow_cold | met | 3.73298 dB (at most 4.5) at slow_cold |
+| nf_spread (held at typical only) | slow_cold | missed | 1.12512 dB (at most 1) at slow_cold |
+| nf | slow_hot | missed | 5.63899 dB (at most 4.5) at slow_hot |
+| nf_spread (held at typical only) | slow_hot | missed | 1.63635 dB (at most 1) at slow_hot |
+| nf | fast_cold | met | 2.88257 dB (at most 4.5) at fast_cold |
+| nf_spread (held at typical only) | fast_cold | met | 0.730711 dB (at most 1) at fast_cold |
 
 ## 100 fF pad with 0.25 nH between pad and rfin
 
@@ -240,53 +240,53 @@ sparam, configuration build/sensitivity/network/lna.toml:
 
 | Corner | s21_min_db | s11_max_db | k_min | delta_max | s21_3g1_db | s21_6g_db | s21_10g6_db | s11_3g1_db | s11_6g_db | s11_10g6_db | Netlist |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| typical | 14.19 | -8.168 | 5.453 | 0.538 | 15.96 | 16.25 | 14.19 | -13.99 | -15.32 | -8.168 | extracted core |
-| slow_cold | 13.29 | -7.867 | 6.861 | 0.5322 | 16.25 | 15.62 | 13.29 | -14.87 | -16.05 | -7.867 | extracted core |
-| slow_hot | 10.61 | -7.659 | 7.004 | 0.5141 | 13.63 | 13.48 | 10.61 | -15.08 | -20.51 | -7.659 | extracted core |
-| fast_cold | 17.28 | -8.138 | 4.365 | 0.5647 | 18.06 | 18.45 | 17.28 | -12.35 | -11.78 | -8.236 | extracted core |
+| typical | 14.31 | -8.831 | 10.09 | 0.5381 | 16.2 | 16.01 | 14.31 | -15.2 | -15.24 | -8.831 | extracted core |
+| slow_cold | 13.55 | -8.514 | 12.6 | 0.5322 | 16.31 | 15.44 | 13.55 | -15.99 | -16.06 | -8.514 | extracted core |
+| slow_hot | 10.85 | -8.651 | 13.79 | 0.5141 | 13.89 | 13.39 | 10.85 | -15.9 | -20.57 | -8.651 | extracted core |
+| fast_cold | 17.28 | -8.367 | 8.13 | 0.5648 | 18.12 | 18.15 | 17.28 | -13.35 | -11.73 | -8.367 | extracted core |
 
 Rows judged:
 
 | Row | Corner | Status | Figure |
 |---|---|---|---|
-| s21 | typical | met | 14.1874 dB (at least 10) at typical |
-| s11 | typical | met | -8.16754 dB (at most -8) at typical |
-| rollett_k | typical | met | 5.45312 (at least 1) at typical |
-| delta | typical | met | 0.538035 (at most 1) at typical |
-| s21 | slow_cold | met | 13.2879 dB (at least 10) at slow_cold |
-| s11 | slow_cold | missed | -7.86669 dB (at most -8) at slow_cold |
-| rollett_k | slow_cold | met | 6.86106 (at least 1) at slow_cold |
-| delta | slow_cold | met | 0.532172 (at most 1) at slow_cold |
-| s21 | slow_hot | met | 10.6078 dB (at least 10) at slow_hot |
-| s11 | slow_hot | missed | -7.65915 dB (at most -8) at slow_hot |
-| rollett_k | slow_hot | met | 7.0041 (at least 1) at slow_hot |
-| delta | slow_hot | met | 0.514056 (at most 1) at slow_hot |
-| s21 | fast_cold | met | 17.2759 dB (at least 10) at fast_cold |
-| s11 | fast_cold | met | -8.13828 dB (at most -8) at fast_cold |
-| rollett_k | fast_cold | met | 4.36535 (at least 1) at fast_cold |
-| delta | fast_cold | met | 0.56475 (at most 1) at fast_cold |
+| s21 | typical | met | 14.315 dB (at least 10) at typical |
+| s11 | typical | met | -8.83127 dB (at most -8) at typical |
+| rollett_k | typical | met | 10.0853 (at least 1) at typical |
+| delta | typical | met | 0.538102 (at most 1) at typical |
+| s21 | slow_cold | met | 13.5481 dB (at least 10) at slow_cold |
+| s11 | slow_cold | met | -8.51383 dB (at most -8) at slow_cold |
+| rollett_k | slow_cold | met | 12.5968 (at least 1) at slow_cold |
+| delta | slow_cold | met | 0.532231 (at most 1) at slow_cold |
+| s21 | slow_hot | met | 10.851 dB (at least 10) at slow_hot |
+| s11 | slow_hot | met | -8.65084 dB (at most -8) at slow_hot |
+| rollett_k | slow_hot | met | 13.793 (at least 1) at slow_hot |
+| delta | slow_hot | met | 0.514116 (at most 1) at slow_hot |
+| s21 | fast_cold | met | 17.2768 dB (at least 10) at fast_cold |
+| s11 | fast_cold | met | -8.36692 dB (at most -8) at fast_cold |
+| rollett_k | fast_cold | met | 8.12992 (at least 1) at fast_cold |
+| delta | fast_cold | met | 0.564824 (at most 1) at fast_cold |
 
 noise, configuration build/sensitivity/network/lna.toml:
 
 | Corner | nf_max_db | nf_spread_db | nf_3g1_db | nf_6g_db | nf_10g6_db | Netlist |
 |---|---|---|---|---|---|---|
-| typical | 3.51 | 0.4185 | 3.487 | 3.163 | 3.51 | extracted core |
-| slow_cold | 3.053 | 0.4352 | 2.85 | 2.655 | 3.053 | extracted core |
-| slow_hot | 4.697 | 0.6574 | 4.313 | 4.109 | 4.697 | extracted core |
-| fast_cold | 2.636 | 0.4651 | 2.636 | 2.285 | 2.447 | extracted core |
+| typical | 3.47 | 0.3151 | 3.47 | 3.217 | 3.447 | extracted core |
+| slow_cold | 2.98 | 0.3019 | 2.84 | 2.703 | 2.98 | extracted core |
+| slow_hot | 4.607 | 0.5063 | 4.277 | 4.174 | 4.607 | extracted core |
+| fast_cold | 2.631 | 0.415 | 2.631 | 2.326 | 2.403 | extracted core |
 
 Rows judged:
 
 | Row | Corner | Status | Figure |
 |---|---|---|---|
-| nf | typical | met | 3.5105 dB (at most 4.5) at typical |
-| nf_spread | typical | met | 0.418481 dB (at most 1) at typical |
-| nf | slow_cold | met | 3.05248 dB (at most 4.5) at slow_cold |
-| nf_spread (held at typical only) | slow_cold | met | 0.435185 dB (at most 1) at slow_cold |
-| nf | slow_hot | missed | 4.69713 dB (at most 4.5) at slow_hot |
-| nf_spread (held at typical only) | slow_hot | met | 0.65739 dB (at most 1) at slow_hot |
-| nf | fast_cold | met | 2.63651 dB (at most 4.5) at fast_cold |
-| nf_spread (held at typical only) | fast_cold | met | 0.465054 dB (at most 1) at fast_cold |
+| nf | typical | met | 3.46992 dB (at most 4.5) at typical |
+| nf_spread | typical | met | 0.315139 dB (at most 1) at typical |
+| nf | slow_cold | met | 2.97957 dB (at most 4.5) at slow_cold |
+| nf_spread (held at typical only) | slow_cold | met | 0.301856 dB (at most 1) at slow_cold |
+| nf | slow_hot | missed | 4.60703 dB (at most 4.5) at slow_hot |
+| nf_spread (held at typical only) | slow_hot | met | 0.506293 dB (at most 1) at slow_hot |
+| nf | fast_cold | met | 2.6312 dB (at most 4.5) at fast_cold |
+| nf_spread (held at typical only) | fast_cold | met | 0.415007 dB (at most 1) at fast_cold |
 
 ## Winding capacitance, and the pad with 0.25 nH between pad and rfin
 
@@ -294,53 +294,53 @@ sparam, configuration build/sensitivity/network_winding/lna.toml:
 
 | Corner | s21_min_db | s11_max_db | k_min | delta_max | s21_3g1_db | s21_6g_db | s21_10g6_db | s11_3g1_db | s11_6g_db | s11_10g6_db | Netlist |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| typical | 10.47 | -8.575 | 5.277 | 0.5489 | 16.25 | 16.98 | 10.47 | -14.07 | -14.71 | -8.916 | extracted core |
-| slow_cold | 9.142 | -8.29 | 6.645 | 0.5431 | 16.53 | 16.36 | 9.142 | -15 | -15.44 | -8.61 | extracted core |
-| slow_hot | 6.694 | -7.548 | 6.814 | 0.5256 | 13.94 | 14.2 | 6.694 | -15.16 | -19.71 | -7.613 | extracted core |
-| fast_cold | 13.73 | -8.508 | 4.197 | 0.5749 | 18.35 | 19.18 | 13.73 | -12.41 | -11.33 | -10.49 | extracted core |
+| typical | 11.5 | -8.706 | 9.752 | 0.549 | 16.46 | 16.77 | 11.5 | -15.4 | -14.68 | -8.765 | extracted core |
+| slow_cold | 10.25 | -8.353 | 12.22 | 0.5432 | 16.55 | 16.21 | 10.25 | -16.23 | -15.5 | -8.418 | extracted core |
+| slow_hot | 7.771 | -7.567 | 13.34 | 0.5256 | 14.15 | 14.15 | 7.771 | -16.13 | -19.84 | -7.567 | extracted core |
+| fast_cold | 14.69 | -8.842 | 7.827 | 0.5749 | 18.38 | 18.9 | 14.69 | -13.44 | -11.31 | -10.02 | extracted core |
 
 Rows judged:
 
 | Row | Corner | Status | Figure |
 |---|---|---|---|
-| s21 | typical | met | 10.4689 dB (at least 10) at typical |
-| s11 | typical | met | -8.57501 dB (at most -8) at typical |
-| rollett_k | typical | met | 5.27741 (at least 1) at typical |
-| delta | typical | met | 0.548899 (at most 1) at typical |
-| s21 | slow_cold | missed | 9.14154 dB (at least 10) at slow_cold |
-| s11 | slow_cold | met | -8.28964 dB (at most -8) at slow_cold |
-| rollett_k | slow_cold | met | 6.64461 (at least 1) at slow_cold |
-| delta | slow_cold | met | 0.543092 (at most 1) at slow_cold |
-| s21 | slow_hot | missed | 6.69408 dB (at least 10) at slow_hot |
-| s11 | slow_hot | missed | -7.54781 dB (at most -8) at slow_hot |
-| rollett_k | slow_hot | met | 6.8141 (at least 1) at slow_hot |
-| delta | slow_hot | met | 0.525577 (at most 1) at slow_hot |
-| s21 | fast_cold | met | 13.7262 dB (at least 10) at fast_cold |
-| s11 | fast_cold | met | -8.50821 dB (at most -8) at fast_cold |
-| rollett_k | fast_cold | met | 4.19677 (at least 1) at fast_cold |
-| delta | fast_cold | met | 0.574857 (at most 1) at fast_cold |
+| s21 | typical | met | 11.5041 dB (at least 10) at typical |
+| s11 | typical | met | -8.70597 dB (at most -8) at typical |
+| rollett_k | typical | met | 9.7523 (at least 1) at typical |
+| delta | typical | met | 0.548961 (at most 1) at typical |
+| s21 | slow_cold | met | 10.2514 dB (at least 10) at slow_cold |
+| s11 | slow_cold | met | -8.35301 dB (at most -8) at slow_cold |
+| rollett_k | slow_cold | met | 12.219 (at least 1) at slow_cold |
+| delta | slow_cold | met | 0.543146 (at most 1) at slow_cold |
+| s21 | slow_hot | missed | 7.77103 dB (at least 10) at slow_hot |
+| s11 | slow_hot | missed | -7.56746 dB (at most -8) at slow_hot |
+| rollett_k | slow_hot | met | 13.3415 (at least 1) at slow_hot |
+| delta | slow_hot | met | 0.525631 (at most 1) at slow_hot |
+| s21 | fast_cold | met | 14.6878 dB (at least 10) at fast_cold |
+| s11 | fast_cold | met | -8.84219 dB (at most -8) at fast_cold |
+| rollett_k | fast_cold | met | 7.8267 (at least 1) at fast_cold |
+| delta | fast_cold | met | 0.574925 (at most 1) at fast_cold |
 
 noise, configuration build/sensitivity/network_winding/lna.toml:
 
 | Corner | nf_max_db | nf_spread_db | nf_3g1_db | nf_6g_db | nf_10g6_db | Netlist |
 |---|---|---|---|---|---|---|
-| typical | 4.224 | 1.244 | 3.428 | 3.083 | 4.224 | extracted core |
-| slow_cold | 3.812 | 1.3 | 2.8 | 2.583 | 3.812 | extracted core |
-| slow_hot | 5.74 | 1.795 | 4.245 | 4.012 | 5.74 | extracted core |
-| fast_cold | 2.937 | 0.8442 | 2.589 | 2.222 | 2.937 | extracted core |
+| typical | 3.982 | 0.9484 | 3.413 | 3.135 | 3.982 | extracted core |
+| slow_cold | 3.554 | 0.9906 | 2.792 | 2.63 | 3.554 | extracted core |
+| slow_hot | 5.398 | 1.379 | 4.213 | 4.074 | 5.398 | extracted core |
+| fast_cold | 2.766 | 0.6354 | 2.585 | 2.263 | 2.766 | extracted core |
 
 Rows judged:
 
 | Row | Corner | Status | Figure |
 |---|---|---|---|
-| nf | typical | met | 4.22429 dB (at most 4.5) at typical |
-| nf_spread | typical | missed | 1.24385 dB (at most 1) at typical |
-| nf | slow_cold | met | 3.81167 dB (at most 4.5) at slow_cold |
-| nf_spread (held at typical only) | slow_cold | missed | 1.30029 dB (at most 1) at slow_cold |
-| nf | slow_hot | missed | 5.74051 dB (at most 4.5) at slow_hot |
-| nf_spread (held at typical only) | slow_hot | missed | 1.79526 dB (at most 1) at slow_hot |
-| nf | fast_cold | met | 2.93718 dB (at most 4.5) at fast_cold |
-| nf_spread (held at typical only) | fast_cold | met | 0.84417 dB (at most 1) at fast_cold |
+| nf | typical | met | 3.9823 dB (at most 4.5) at typical |
+| nf_spread | typical | met | 0.948351 dB (at most 1) at typical |
+| nf | slow_cold | met | 3.55347 dB (at most 4.5) at slow_cold |
+| nf_spread (held at typical only) | slow_cold | met | 0.990598 dB (at most 1) at slow_cold |
+| nf | slow_hot | missed | 5.39799 dB (at most 4.5) at slow_hot |
+| nf_spread (held at typical only) | slow_hot | missed | 1.37934 dB (at most 1) at slow_hot |
+| nf | fast_cold | met | 2.76573 dB (at most 4.5) at fast_cold |
+| nf_spread (held at typical only) | fast_cold | met | 0.635429 dB (at most 1) at fast_cold |
 
 ## ESD diodes and pad, 150 fF on rfin
 
@@ -348,53 +348,53 @@ sparam, configuration build/sensitivity/esd/lna.toml:
 
 | Corner | s21_min_db | s11_max_db | k_min | delta_max | s21_3g1_db | s21_6g_db | s21_10g6_db | s11_3g1_db | s11_6g_db | s11_10g6_db | Netlist |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| typical | 14.36 | -9.972 | 6.319 | 0.5485 | 16.06 | 16.32 | 14.36 | -16.79 | -12.91 | -9.972 | extracted core |
-| slow_cold | 13.42 | -9.019 | 7.802 | 0.5426 | 16.34 | 15.66 | 13.42 | -17.96 | -13.01 | -9.019 | extracted core |
-| slow_hot | 10.59 | -8.034 | 8.276 | 0.5242 | 13.75 | 13.51 | 10.59 | -19.91 | -14.4 | -8.034 | extracted core |
-| fast_cold | 17.66 | -10.3 | 4.932 | 0.5757 | 18.15 | 18.55 | 17.66 | -13.66 | -10.74 | -12.15 | extracted core |
+| typical | 14.78 | -12.42 | 11.19 | 0.5486 | 16.28 | 16.06 | 14.78 | -18.48 | -12.72 | -12.81 | extracted core |
+| slow_cold | 13.99 | -11.55 | 13.84 | 0.5426 | 16.39 | 15.46 | 13.99 | -19.53 | -12.84 | -11.55 | extracted core |
+| slow_hot | 11.13 | -10.23 | 15.38 | 0.5242 | 13.98 | 13.39 | 11.13 | -21.19 | -14.15 | -10.23 | extracted core |
+| fast_cold | 17.52 | -10.22 | 8.867 | 0.5757 | 18.2 | 18.24 | 17.92 | -14.66 | -10.64 | -14.62 | extracted core |
 
 Rows judged:
 
 | Row | Corner | Status | Figure |
 |---|---|---|---|
-| s21 | typical | met | 14.3551 dB (at least 10) at typical |
-| s11 | typical | met | -9.97146 dB (at most -8) at typical |
-| rollett_k | typical | met | 6.31914 (at least 1) at typical |
-| delta | typical | met | 0.548518 (at most 1) at typical |
-| s21 | slow_cold | met | 13.4196 dB (at least 10) at slow_cold |
-| s11 | slow_cold | met | -9.01869 dB (at most -8) at slow_cold |
-| rollett_k | slow_cold | met | 7.80183 (at least 1) at slow_cold |
-| delta | slow_cold | met | 0.542566 (at most 1) at slow_cold |
-| s21 | slow_hot | met | 10.585 dB (at least 10) at slow_hot |
-| s11 | slow_hot | met | -8.03416 dB (at most -8) at slow_hot |
-| rollett_k | slow_hot | met | 8.27607 (at least 1) at slow_hot |
-| delta | slow_hot | met | 0.52415 (at most 1) at slow_hot |
-| s21 | fast_cold | met | 17.6616 dB (at least 10) at fast_cold |
-| s11 | fast_cold | met | -10.3046 dB (at most -8) at fast_cold |
-| rollett_k | fast_cold | met | 4.93199 (at least 1) at fast_cold |
-| delta | fast_cold | met | 0.575662 (at most 1) at fast_cold |
+| s21 | typical | met | 14.7809 dB (at least 10) at typical |
+| s11 | typical | met | -12.419 dB (at most -8) at typical |
+| rollett_k | typical | met | 11.1937 (at least 1) at typical |
+| delta | typical | met | 0.548587 (at most 1) at typical |
+| s21 | slow_cold | met | 13.9866 dB (at least 10) at slow_cold |
+| s11 | slow_cold | met | -11.5503 dB (at most -8) at slow_cold |
+| rollett_k | slow_cold | met | 13.8404 (at least 1) at slow_cold |
+| delta | slow_cold | met | 0.542626 (at most 1) at slow_cold |
+| s21 | slow_hot | met | 11.1303 dB (at least 10) at slow_hot |
+| s11 | slow_hot | met | -10.2303 dB (at most -8) at slow_hot |
+| rollett_k | slow_hot | met | 15.3756 (at least 1) at slow_hot |
+| delta | slow_hot | met | 0.524211 (at most 1) at slow_hot |
+| s21 | fast_cold | met | 17.5233 dB (at least 10) at fast_cold |
+| s11 | fast_cold | met | -10.2226 dB (at most -8) at fast_cold |
+| rollett_k | fast_cold | met | 8.867 (at least 1) at fast_cold |
+| delta | fast_cold | met | 0.575737 (at most 1) at fast_cold |
 
 noise, configuration build/sensitivity/esd/lna.toml:
 
 | Corner | nf_max_db | nf_spread_db | nf_3g1_db | nf_6g_db | nf_10g6_db | Netlist |
 |---|---|---|---|---|---|---|
-| typical | 3.964 | 0.7661 | 3.422 | 3.23 | 3.964 | extracted core |
-| slow_cold | 3.464 | 0.8189 | 2.796 | 2.721 | 3.464 | extracted core |
-| slow_hot | 5.276 | 1.25 | 4.244 | 4.216 | 5.276 | extracted core |
-| fast_cold | 2.756 | 0.4612 | 2.578 | 2.316 | 2.756 | extracted core |
+| typical | 3.877 | 0.6322 | 3.409 | 3.288 | 3.877 | extracted core |
+| slow_cold | 3.368 | 0.6892 | 2.79 | 2.772 | 3.368 | extracted core |
+| slow_hot | 5.151 | 1.071 | 4.216 | 4.287 | 5.151 | extracted core |
+| fast_cold | 2.696 | 0.3512 | 2.576 | 2.359 | 2.696 | extracted core |
 
 Rows judged:
 
 | Row | Corner | Status | Figure |
 |---|---|---|---|
-| nf | typical | met | 3.96432 dB (at most 4.5) at typical |
-| nf_spread | typical | met | 0.766072 dB (at most 1) at typical |
-| nf | slow_cold | met | 3.46387 dB (at most 4.5) at slow_cold |
-| nf_spread (held at typical only) | slow_cold | met | 0.818908 dB (at most 1) at slow_cold |
-| nf | slow_hot | missed | 5.27611 dB (at most 4.5) at slow_hot |
-| nf_spread (held at typical only) | slow_hot | missed | 1.25048 dB (at most 1) at slow_hot |
-| nf | fast_cold | met | 2.75615 dB (at most 4.5) at fast_cold |
-| nf_spread (held at typical only) | fast_cold | met | 0.461234 dB (at most 1) at fast_cold |
+| nf | typical | met | 3.87671 dB (at most 4.5) at typical |
+| nf_spread | typical | met | 0.632178 dB (at most 1) at typical |
+| nf | slow_cold | met | 3.36814 dB (at most 4.5) at slow_cold |
+| nf_spread (held at typical only) | slow_cold | met | 0.689216 dB (at most 1) at slow_cold |
+| nf | slow_hot | missed | 5.15048 dB (at most 4.5) at slow_hot |
+| nf_spread (held at typical only) | slow_hot | missed | 1.07131 dB (at most 1) at slow_hot |
+| nf | fast_cold | met | 2.69552 dB (at most 4.5) at fast_cold |
+| nf_spread (held at typical only) | fast_cold | met | 0.351186 dB (at most 1) at fast_cold |
 
 ## ESD diodes and pad with 0.375 nH between pad and rfin
 
@@ -402,89 +402,79 @@ sparam, configuration build/sensitivity/esd_network/lna.toml:
 
 | Corner | s21_min_db | s11_max_db | k_min | delta_max | s21_3g1_db | s21_6g_db | s21_10g6_db | s11_3g1_db | s11_6g_db | s11_10g6_db | Netlist |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| typical | 13.73 | -7.357 | 6.689 | 0.5327 | 15.89 | 16.3 | 13.73 | -14.46 | -16.86 | -7.357 | extracted core |
-| slow_cold | 12.85 | -6.968 | 8.255 | 0.5269 | 16.18 | 15.66 | 12.85 | -15.23 | -17.89 | -6.968 | extracted core |
-| slow_hot | 10.15 | -6.771 | 8.739 | 0.5089 | 13.58 | 13.53 | 10.15 | -15.59 | -24.66 | -6.771 | extracted core |
-| fast_cold | 16.85 | -7.595 | 5.231 | 0.5593 | 17.97 | 18.5 | 16.85 | -12.64 | -12.58 | -7.595 | extracted core |
+| typical | 13.97 | -7.676 | 11.81 | 0.5328 | 16.12 | 16.04 | 13.97 | -15.41 | -16.92 | -7.676 | extracted core |
+| slow_cold | 13.19 | -7.276 | 14.6 | 0.527 | 16.24 | 15.45 | 13.19 | -16.12 | -17.96 | -7.276 | extracted core |
+| slow_hot | 10.48 | -7.304 | 16.15 | 0.509 | 13.82 | 13.4 | 10.48 | -16.06 | -24.45 | -7.304 | extracted core |
+| fast_cold | 16.95 | -7.585 | 9.401 | 0.5594 | 18.04 | 18.18 | 16.95 | -13.49 | -12.65 | -7.585 | extracted core |
 
 Rows judged:
 
 | Row | Corner | Status | Figure |
 |---|---|---|---|
-| s21 | typical | met | 13.7337 dB (at least 10) at typical |
-| s11 | typical | missed | -7.3575 dB (at most -8) at typical |
-| rollett_k | typical | met | 6.68897 (at least 1) at typical |
-| delta | typical | met | 0.53275 (at most 1) at typical |
-| s21 | slow_cold | met | 12.8529 dB (at least 10) at slow_cold |
-| s11 | slow_cold | missed | -6.96813 dB (at most -8) at slow_cold |
-| rollett_k | slow_cold | met | 8.25454 (at least 1) at slow_cold |
-| delta | slow_cold | met | 0.526934 (at most 1) at slow_cold |
-| s21 | slow_hot | met | 10.1481 dB (at least 10) at slow_hot |
-| s11 | slow_hot | missed | -6.77112 dB (at most -8) at slow_hot |
-| rollett_k | slow_hot | met | 8.73879 (at least 1) at slow_hot |
-| delta | slow_hot | met | 0.508939 (at most 1) at slow_hot |
-| s21 | fast_cold | met | 16.8483 dB (at least 10) at fast_cold |
-| s11 | fast_cold | missed | -7.59509 dB (at most -8) at fast_cold |
-| rollett_k | fast_cold | met | 5.23125 (at least 1) at fast_cold |
-| delta | fast_cold | met | 0.559277 (at most 1) at fast_cold |
+| s21 | typical | met | 13.9711 dB (at least 10) at typical |
+| s11 | typical | missed | -7.67615 dB (at most -8) at typical |
+| rollett_k | typical | met | 11.8126 (at least 1) at typical |
+| delta | typical | met | 0.532818 (at most 1) at typical |
+| s21 | slow_cold | met | 13.1871 dB (at least 10) at slow_cold |
+| s11 | slow_cold | missed | -7.27582 dB (at most -8) at slow_cold |
+| rollett_k | slow_cold | met | 14.6038 (at least 1) at slow_cold |
+| delta | slow_cold | met | 0.526992 (at most 1) at slow_cold |
+| s21 | slow_hot | met | 10.4843 dB (at least 10) at slow_hot |
+| s11 | slow_hot | missed | -7.30359 dB (at most -8) at slow_hot |
+| rollett_k | slow_hot | met | 16.1521 (at least 1) at slow_hot |
+| delta | slow_hot | met | 0.508998 (at most 1) at slow_hot |
+| s21 | fast_cold | met | 16.9462 dB (at least 10) at fast_cold |
+| s11 | fast_cold | missed | -7.58525 dB (at most -8) at fast_cold |
+| rollett_k | fast_cold | met | 9.40067 (at least 1) at fast_cold |
+| delta | fast_cold | met | 0.559351 (at most 1) at fast_cold |
 
 noise, configuration build/sensitivity/esd_network/lna.toml:
 
 | Corner | nf_max_db | nf_spread_db | nf_3g1_db | nf_6g_db | nf_10g6_db | Netlist |
 |---|---|---|---|---|---|---|
-| typical | 3.714 | 0.5038 | 3.514 | 3.234 | 3.714 | extracted core |
-| slow_cold | 3.224 | 0.5281 | 2.874 | 2.716 | 3.224 | extracted core |
-| slow_hot | 4.952 | 0.8624 | 4.342 | 4.193 | 4.952 | extracted core |
-| fast_cold | 2.66 | 0.3912 | 2.66 | 2.339 | 2.597 | extracted core |
+| typical | 3.645 | 0.3699 | 3.5 | 3.29 | 3.645 | extracted core |
+| slow_cold | 3.146 | 0.4125 | 2.867 | 2.767 | 3.146 | extracted core |
+| slow_hot | 4.852 | 0.7021 | 4.312 | 4.265 | 4.852 | extracted core |
+| fast_cold | 2.656 | 0.3396 | 2.656 | 2.381 | 2.55 | extracted core |
 
 Rows judged:
 
 | Row | Corner | Status | Figure |
 |---|---|---|---|
-| nf | typical | met | 3.7141 dB (at most 4.5) at typical |
-| nf_spread | typical | met | 0.503752 dB (at most 1) at typical |
-| nf | slow_cold | met | 3.22366 dB (at most 4.5) at slow_cold |
-| nf_spread (held at typical only) | slow_cold | met | 0.528089 dB (at most 1) at slow_cold |
-| nf | slow_hot | missed | 4.95212 dB (at most 4.5) at slow_hot |
-| nf_spread (held at typical only) | slow_hot | met | 0.862381 dB (at most 1) at slow_hot |
-| nf | fast_cold | met | 2.65959 dB (at most 4.5) at fast_cold |
-| nf_spread (held at typical only) | fast_cold | met | 0.391182 dB (at most 1) at fast_cold |
+| nf | typical | met | 3.64476 dB (at most 4.5) at typical |
+| nf_spread | typical | met | 0.369912 dB (at most 1) at typical |
+| nf | slow_cold | met | 3.14619 dB (at most 4.5) at slow_cold |
+| nf_spread (held at typical only) | slow_cold | met | 0.412534 dB (at most 1) at slow_cold |
+| nf | slow_hot | missed | 4.85164 dB (at most 4.5) at slow_hot |
+| nf_spread (held at typical only) | slow_hot | met | 0.702086 dB (at most 1) at slow_hot |
+| nf | fast_cold | met | 2.65623 dB (at most 4.5) at fast_cold |
+| nf_spread (held at typical only) | fast_cold | met | 0.339588 dB (at most 1) at fast_cold |
 
 ## Failures and missed rows
 
-- Specified coil and ports (signoff/lna.toml): Row nf_low is missed at typical: 8.82835 dB (at most 8) at typical lo_high=1.
-- Specified coil and ports (signoff/lna.toml): Row nf_low is missed at slow_hot: 8.92568 dB (at most 8) at slow_hot lo_high=1.
-- Specified coil and ports (signoff/lna.toml): Row nf_low is missed at fast_cold: 9.73213 dB (at most 8) at fast_cold lo_high=1.
-- Winding capacitance, f_sr = 25 GHz on every coil: Row s21 is missed at slow_cold: 9.43773 dB (at least 10) at slow_cold.
-- Winding capacitance, f_sr = 25 GHz on every coil: Row s21 is missed at slow_hot: 7.00407 dB (at least 10) at slow_hot.
-- Winding capacitance, f_sr = 25 GHz on every coil: Row nf_spread is missed at typical: 1.16929 dB (at most 1) at typical.
-- Winding capacitance, f_sr = 25 GHz on every coil: Row nf_spread (held at typical only) is missed at slow_cold, where it is not held: 1.20669 dB (at most 1) at slow_cold.
-- Winding capacitance, f_sr = 25 GHz on every coil: Row nf is missed at slow_hot: 5.43486 dB (at most 4.5) at slow_hot.
-- Winding capacitance, f_sr = 25 GHz on every coil: Row nf_spread (held at typical only) is missed at slow_hot, where it is not held: 1.68916 dB (at most 1) at slow_hot.
-- 100 fF on rfin: Row nf is missed at slow_hot: 4.89445 dB (at most 4.5) at slow_hot.
-- Winding capacitance and 100 fF on rfin: Row s11 is missed at typical: -7.92686 dB (at most -8) at typical.
-- Winding capacitance and 100 fF on rfin: Row s21 is missed at slow_cold: 9.02493 dB (at least 10) at slow_cold.
-- Winding capacitance and 100 fF on rfin: Row s11 is missed at slow_cold: -7.46514 dB (at most -8) at slow_cold.
-- Winding capacitance and 100 fF on rfin: Row s21 is missed at slow_hot: 6.53557 dB (at least 10) at slow_hot.
-- Winding capacitance and 100 fF on rfin: Row s11 is missed at slow_hot: -6.58394 dB (at most -8) at slow_hot.
-- Winding capacitance and 100 fF on rfin: Row nf_spread is missed at typical: 1.40213 dB (at most 1) at typical.
-- Winding capacitance and 100 fF on rfin: Row nf_spread (held at typical only) is missed at slow_cold, where it is not held: 1.45534 dB (at most 1) at slow_cold.
-- Winding capacitance and 100 fF on rfin: Row nf is missed at slow_hot: 6.00424 dB (at most 4.5) at slow_hot.
-- Winding capacitance and 100 fF on rfin: Row nf_spread (held at typical only) is missed at slow_hot, where it is not held: 2.05812 dB (at most 1) at slow_hot.
-- 100 fF pad with 0.25 nH between pad and rfin: Row s11 is missed at slow_cold: -7.86669 dB (at most -8) at slow_cold.
-- 100 fF pad with 0.25 nH between pad and rfin: Row s11 is missed at slow_hot: -7.65915 dB (at most -8) at slow_hot.
-- 100 fF pad with 0.25 nH between pad and rfin: Row nf is missed at slow_hot: 4.69713 dB (at most 4.5) at slow_hot.
-- Winding capacitance, and the pad with 0.25 nH between pad and rfin: Row s21 is missed at slow_cold: 9.14154 dB (at least 10) at slow_cold.
-- Winding capacitance, and the pad with 0.25 nH between pad and rfin: Row s21 is missed at slow_hot: 6.69408 dB (at least 10) at slow_hot.
-- Winding capacitance, and the pad with 0.25 nH between pad and rfin: Row s11 is missed at slow_hot: -7.54781 dB (at most -8) at slow_hot.
-- Winding capacitance, and the pad with 0.25 nH between pad and rfin: Row nf_spread is missed at typical: 1.24385 dB (at most 1) at typical.
-- Winding capacitance, and the pad with 0.25 nH between pad and rfin: Row nf_spread (held at typical only) is missed at slow_cold, where it is not held: 1.30029 dB (at most 1) at slow_cold.
-- Winding capacitance, and the pad with 0.25 nH between pad and rfin: Row nf is missed at slow_hot: 5.74051 dB (at most 4.5) at slow_hot.
-- Winding capacitance, and the pad with 0.25 nH between pad and rfin: Row nf_spread (held at typical only) is missed at slow_hot, where it is not held: 1.79526 dB (at most 1) at slow_hot.
-- ESD diodes and pad, 150 fF on rfin: Row nf is missed at slow_hot: 5.27611 dB (at most 4.5) at slow_hot.
-- ESD diodes and pad, 150 fF on rfin: Row nf_spread (held at typical only) is missed at slow_hot, where it is not held: 1.25048 dB (at most 1) at slow_hot.
-- ESD diodes and pad with 0.375 nH between pad and rfin: Row s11 is missed at typical: -7.3575 dB (at most -8) at typical.
-- ESD diodes and pad with 0.375 nH between pad and rfin: Row s11 is missed at slow_cold: -6.96813 dB (at most -8) at slow_cold.
-- ESD diodes and pad with 0.375 nH between pad and rfin: Row s11 is missed at slow_hot: -6.77112 dB (at most -8) at slow_hot.
-- ESD diodes and pad with 0.375 nH between pad and rfin: Row s11 is missed at fast_cold: -7.59509 dB (at most -8) at fast_cold.
-- ESD diodes and pad with 0.375 nH between pad and rfin: Row nf is missed at slow_hot: 4.95212 dB (at most 4.5) at slow_hot.
+- Specified coil and ports (signoff/lna.toml): Row nf_low is missed at typical: 9.16045 dB (at most 8) at typical lo_high=1.
+- Specified coil and ports (signoff/lna.toml): Row nf_low is missed at slow_hot: 9.09192 dB (at most 8) at slow_hot lo_high=1.
+- Specified coil and ports (signoff/lna.toml): Row nf_low is missed at fast_cold: 10.2404 dB (at most 8) at fast_cold lo_high=1.
+- Winding capacitance, f_sr = 25 GHz on every coil: Row s21 is missed at slow_hot: 8.09088 dB (at least 10) at slow_hot.
+- Winding capacitance, f_sr = 25 GHz on every coil: Row nf is missed at slow_hot: 5.08845 dB (at most 4.5) at slow_hot.
+- Winding capacitance, f_sr = 25 GHz on every coil: Row nf_spread (held at typical only) is missed at slow_hot, where it is not held: 1.27101 dB (at most 1) at slow_hot.
+- 100 fF on rfin: Row nf is missed at slow_hot: 4.78755 dB (at most 4.5) at slow_hot.
+- Winding capacitance and 100 fF on rfin: Row s11 is missed at slow_cold: -7.92952 dB (at most -8) at slow_cold.
+- Winding capacitance and 100 fF on rfin: Row s21 is missed at slow_hot: 7.72515 dB (at least 10) at slow_hot.
+- Winding capacitance and 100 fF on rfin: Row s11 is missed at slow_hot: -7.00661 dB (at most -8) at slow_hot.
+- Winding capacitance and 100 fF on rfin: Row nf_spread is missed at typical: 1.0865 dB (at most 1) at typical.
+- Winding capacitance and 100 fF on rfin: Row nf_spread (held at typical only) is missed at slow_cold, where it is not held: 1.12512 dB (at most 1) at slow_cold.
+- Winding capacitance and 100 fF on rfin: Row nf is missed at slow_hot: 5.63899 dB (at most 4.5) at slow_hot.
+- Winding capacitance and 100 fF on rfin: Row nf_spread (held at typical only) is missed at slow_hot, where it is not held: 1.63635 dB (at most 1) at slow_hot.
+- 100 fF pad with 0.25 nH between pad and rfin: Row nf is missed at slow_hot: 4.60703 dB (at most 4.5) at slow_hot.
+- Winding capacitance, and the pad with 0.25 nH between pad and rfin: Row s21 is missed at slow_hot: 7.77103 dB (at least 10) at slow_hot.
+- Winding capacitance, and the pad with 0.25 nH between pad and rfin: Row s11 is missed at slow_hot: -7.56746 dB (at most -8) at slow_hot.
+- Winding capacitance, and the pad with 0.25 nH between pad and rfin: Row nf is missed at slow_hot: 5.39799 dB (at most 4.5) at slow_hot.
+- Winding capacitance, and the pad with 0.25 nH between pad and rfin: Row nf_spread (held at typical only) is missed at slow_hot, where it is not held: 1.37934 dB (at most 1) at slow_hot.
+- ESD diodes and pad, 150 fF on rfin: Row nf is missed at slow_hot: 5.15048 dB (at most 4.5) at slow_hot.
+- ESD diodes and pad, 150 fF on rfin: Row nf_spread (held at typical only) is missed at slow_hot, where it is not held: 1.07131 dB (at most 1) at slow_hot.
+- ESD diodes and pad with 0.375 nH between pad and rfin: Row s11 is missed at typical: -7.67615 dB (at most -8) at typical.
+- ESD diodes and pad with 0.375 nH between pad and rfin: Row s11 is missed at slow_cold: -7.27582 dB (at most -8) at slow_cold.
+- ESD diodes and pad with 0.375 nH between pad and rfin: Row s11 is missed at slow_hot: -7.30359 dB (at most -8) at slow_hot.
+- ESD diodes and pad with 0.375 nH between pad and rfin: Row s11 is missed at fast_cold: -7.58525 dB (at most -8) at fast_cold.
+- ESD diodes and pad with 0.375 nH between pad and rfin: Row nf is missed at slow_hot: 4.85164 dB (at most 4.5) at slow_hot.
