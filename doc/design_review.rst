@@ -418,7 +418,7 @@ of -13.7 dB, and the compression bench's figure sound.
        gain that Mso2's off capacitance costs. In the sign-off run
        (extracted core) high-gain S21 at 3.1 and 6 GHz stays within
        0.4 dB of the circuit without shunts, but at 10.6 GHz it is 1.1 dB
-       lower at typical and 1.2 dB lower at slow_hot (11.05 dB), so the
+       lower at typical and 1.1 dB lower at slow_hot (11.14 dB), so the
        plan's 0.5 dB budget is missed at the top edge. S21 stays over the
        specification's 10 dB at every corner.
      - every row of the specification with lo low; x_gain and o2_gain
@@ -430,9 +430,9 @@ of -13.7 dB, and the compression bench's figure sound.
      - blocks the step rows
      - Mso2 sets the mid-band step, Msd1 the band edges, and Msx the low
        edge and some of the mid band. In the sign-off run (extracted
-       core, mode bench) the step at 6 GHz is 13.93, 11.60, 10.42 and
-       18.72 dB at typical, slow_cold, slow_hot and fast_cold, with a
-       spread across the band of 2.36 to 2.84 dB (sparam_low). The fix did not hold the
+       core, mode bench) the step at 6 GHz is 14.51, 12.15, 11.25 and
+       19.08 dB at typical, slow_cold, slow_hot and fast_cold, with a
+       spread across the band of 1.93 to 2.22 dB (sparam_low). The fix did not hold the
        corners: the shunts follow vdd, mobility and threshold, and high
        gain itself spans 11.7 to 18.2 dB, so no size keeps both slow_hot
        and fast_cold inside 10 to 16 dB. A replica-biased gate level did
@@ -478,10 +478,10 @@ of -13.7 dB, and the compression bench's figure sound.
        count, which comes with step_ctrl (not built yet). The DC budget is
        80 mV with every margin row met in low gain. No bench prints the
        shift itself, and the margin rows show that it is not met for M2,
-       which keeps -16.2 mV at slow_cold and -3.1 mV at slow_hot. A shunt
+       which keeps -13.0 mV at slow_cold and 2.9 mV at slow_hot. A shunt
        on x large enough to cut M2's drive by 10 dB still left 13 mV at
        slow_cold and broke the step's spread, so margin_m2_low stays
-       pending. The mode change settles in 1.33 ns or less at every
+       pending. The mode change settles in 1.67 ns or less at every
        corner.
      - logic bench (attack after release), still to be built;
        margin_m2_low and the other low-gain margin rows; mode (row

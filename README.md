@@ -23,7 +23,7 @@ The leaf cells are xschem schematics in design/, and the top level (design/lna.s
 | vss | ground | the IP's ground |
 | lo | input | gain step, a logic level from 0 to vdd. High selects low gain |
 
-lo high turns on three PMOS shunts from vdd to the stage nodes d1, x and o2, and the gain at 6 GHz falls by about 14 dB at typical while the input stays matched (sparam_low and mode benches, extracted core, signoff sim runs before the sign-off run). The shunts are off with lo low and add only their capacitance, which L1 at 3.4 nH makes up at the top edge. In the chip lo will come from step_ctrl, a control block that is not built yet, and every testbench drives it today from a bench source through 1 kohm. The step stays inside its window at three corners but reads 18.35 dB at fast_cold, and the low-gain figures at every corner are in the datasheet.
+lo high turns on three PMOS shunts from vdd to the stage nodes d1, x and o2, and the gain at 6 GHz falls by about 14.5 dB at typical while the input stays matched (sparam_low and mode benches in the sign-off run, extracted core). The shunts are off with lo low and add only their capacitance, which L1 at 3.2 nH partly makes up at the top edge. In the chip lo will come from step_ctrl, a control block that is not built yet, and every testbench drives it today from a bench source through 1 kohm. The step stays inside its window at three corners but reads 18.35 dB at fast_cold, and the low-gain figures at every corner are in the datasheet.
 
 rfin's ground pads must be tied to the IP's vss on the die, so that the input signal returns on the same ground as M1's gate. With the input returned on the board ground and inductance between vss and the board, the amplifier can oscillate (K of 0.31 with 50 pH at fast_cold on the extracted core, in a short run of the design review). The package testbench holds the tied case in both gain modes at every corner.
 
@@ -34,24 +34,24 @@ From `signoff run signoff/lna.toml` (verdict SIGNOFF OPEN). "extracted core" mea
 
 | Row of the specification | Limit | Typical | Worst | At | From |
 |---|---|---|---|---|---|
-| S21, lowest in band | at least 10 dB | 14.5 dB | 11.1 dB | slow_hot | extracted core |
-| S11, highest in band | at most -8 dB | -9.6 dB | -8.46 dB | fast_cold | extracted core |
-| NF, highest in band | at most 4.5 dB | 3.45 dB | 4.29 dB | slow_hot | extracted core |
-| NF spread in band, typical only | at most 1 dB | 0.465 dB | 0.465 dB | typical | extracted core |
-| compression at 6 GHz, -21 dBm | at most 1 dB | 0.225 dB | 0.277 dB | slow_cold | extracted core |
-| Rollett K, 0.1 to 30 GHz | at least 1 | 5.42 | 4.33 | fast_cold | extracted core |
+| S21, lowest in band | at least 10 dB | 14.6 dB | 11.1 dB | slow_hot | extracted core |
+| S11, highest in band | at most -8 dB | -9.77 dB | -8.67 dB | fast_cold | extracted core |
+| NF, highest in band | at most 4.5 dB | 3.42 dB | 4.3 dB | slow_hot | extracted core |
+| NF spread in band, typical only | at most 1 dB | 0.435 dB | 0.435 dB | typical | extracted core |
+| compression at 6 GHz, -21 dBm | at most 1 dB | 0.203 dB | 0.259 dB | slow_cold | extracted core |
+| Rollett K, 0.1 to 30 GHz | at least 1 | 9.95 | 8 | fast_cold | extracted core |
 | abs(Delta), 0.1 to 30 GHz | at most 1 | 0.549 | 0.576 | fast_cold | extracted core |
 | supply current, typical only | at most 24 mA | 20.4 mA | 20.4 mA | typical | extracted core |
 | 6 GHz gain from a supply ramp, typical only | at least 10 dB | 16.1 dB | 16.1 dB | typical | extracted core |
-| 6 GHz gain from a supply ramp, every corner | at least 10 dB | 16.1 dB | 13.3 dB | slow_hot | extracted core |
+| 6 GHz gain from a supply ramp, every corner | at least 10 dB | 16.1 dB | 13.4 dB | slow_hot | extracted core |
 | bias start-up, 100 ns and 10 us ramps | at most 2 us | 0 to 0.144 us | 0.257 us | slow_cold ramp=100n | extracted core |
 | bias start-up under mismatch | at most 2 us | - | 0.27 us | slow_cold ramp=10u sample 15 | extracted core |
-| S11 under mismatch | at most -8 dB | -9.75 to -9.49 dB | -9.49 dB | typical sample 3 | extracted core |
-| model S21 error at 6 GHz | at most 1 dB | 0.0051 dB | 0.0194 dB | fast_cold | model against extracted core |
-| IIP3 at 6 GHz (stretch row) | stretch, gates nothing | -5.15 dBm | -6.04 to -4.87 dBm | over the corners | model |
-| gain step at 6 GHz, lo stepped in one transient, typical only | at least 10, at most 16 dB | 13.9 dB | 13.9 dB | typical | extracted core |
-| gain step at 6 GHz, lo stepped in one transient, every corner | at least 10, at most 16 dB | 13.9 dB | 18.7 dB (missed) | fast_cold | extracted core |
-| Rollett K in low gain, 0.1 to 30 GHz | at least 1 | 83.3 | 64.8 | slow_hot | extracted core |
+| S11 under mismatch | at most -8 dB | -9.9 to -9.67 dB | -9.67 dB | typical sample 3 | extracted core |
+| model S21 error at 6 GHz | at most 1 dB | 0.0015 dB | 0.026 dB | fast_cold | model against extracted core |
+| IIP3 at 6 GHz (stretch row) | stretch, gates nothing | -4.84 dBm | -5.83 to -4.61 dBm | over the corners | model |
+| gain step at 6 GHz, lo stepped in one transient, typical only | at least 10, at most 16 dB | 14.5 dB | 14.5 dB | typical | extracted core |
+| gain step at 6 GHz, lo stepped in one transient, every corner | at least 10, at most 16 dB | 14.5 dB | 19.1 dB (missed) | fast_cold | extracted core |
+| Rollett K in low gain, 0.1 to 30 GHz | at least 1 | 132 | 114 | slow_hot | extracted core |
 | abs(Delta) in low gain, 0.1 to 30 GHz | at most 1 | 0.549 | 0.576 | fast_cold | extracted core |
 | failed checks of the logic bench | | not built yet | | | - |
 | unknown outputs after reset | | not built yet | | | - |
@@ -64,37 +64,37 @@ From `signoff run signoff/lna.toml` (verdict SIGNOFF OPEN). "extracted core" mea
 | Own row | Limit | Typical | Worst | At | From |
 |---|---|---|---|---|---|
 | idle ringing after a kick at o2 | at most 10 ns | 0.318 ns | 0.318 ns | typical | extracted core |
-| Vds - Vdsat of M1 at the tone's trough | at least 0.05 V | 0.823 V | 0.725 V | slow_hot | extracted core |
-| Vds - Vdsat of M2 at the tone's trough | at least 0.05 V | 0.123 V | 0.056 V | slow_cold | extracted core |
-| Vds - Vdsat of M3 at the tone's trough | at least 0.05 V | 0.0902 V | 0.0748 V | fast_cold | extracted core |
-| Vds - Vdsat of the follower at the tone's trough | at least 0.05 V | 0.624 V | 0.563 V | slow_cold | extracted core |
-| S11 under mismatch at fast_cold | at most -8 dB | - | -8.26 dB | fast_cold sample 2 | extracted core |
-| NF under mismatch at slow_hot | at most 4.5 dB | - | 4.38 dB | slow_hot sample 10 | extracted core |
-| compression under mismatch at slow_cold | at most 1 dB | - | 0.284 dB | slow_cold sample 5 | extracted core |
+| Vds - Vdsat of M1 at the tone's trough | at least 0.05 V | 0.82 V | 0.723 V | slow_hot | extracted core |
+| Vds - Vdsat of M2 at the tone's trough | at least 0.05 V | 0.127 V | 0.0583 V | slow_cold | extracted core |
+| Vds - Vdsat of M3 at the tone's trough | at least 0.05 V | 0.0902 V | 0.0774 V | fast_cold | extracted core |
+| Vds - Vdsat of the follower at the tone's trough | at least 0.05 V | 0.625 V | 0.562 V | slow_cold | extracted core |
+| S11 under mismatch at fast_cold | at most -8 dB | - | -8.53 dB | fast_cold sample 7 | extracted core |
+| NF under mismatch at slow_hot | at most 4.5 dB | - | 4.35 dB | slow_hot sample 10 | extracted core |
+| compression under mismatch at slow_cold | at most 1 dB | - | 0.269 dB | slow_cold sample 9 | extracted core |
 | M1's mirror ratio | at least 19, at most 21 | 20 | 19.3 | fast_cold | extracted core |
 | the follower's mirror ratio | at least 19, at most 21 | 20.8 | 20.8 | typical | extracted core |
-| Rollett K in the package, high gain | at least 1 | 7.58 | 6.23 | fast_cold | extracted core |
-| Rollett K in the package, low gain | at least 1 | 108 | 84.5 | slow_hot | extracted core |
+| Rollett K in the package, high gain | at least 1 | 13.4 | 10.8 | fast_cold | extracted core |
+| Rollett K in the package, low gain | at least 1 | 175 | 152 | slow_hot | extracted core |
 | abs(Delta) in the package, high gain | at most 1 | 0.549 | 0.576 | fast_cold | extracted core |
 | abs(Delta) in the package, low gain | at most 1 | 0.549 | 0.576 | fast_cold | extracted core |
-| S11 in the package, high gain | at most -8 dB | -9.64 dB | -8.53 dB | fast_cold | extracted core |
-| S11 in the package, low gain | at most -8 dB | -13.4 dB | -10.6 dB | fast_cold | extracted core |
+| S11 in the package, high gain | at most -8 dB | -9.74 dB | -8.67 dB | fast_cold | extracted core |
+| S11 in the package, low gain | at most -8 dB | -13.5 dB | -10.7 dB | fast_cold | extracted core |
 | S21 in the package, high gain | at least 10 dB | 14.8 dB | 11.3 dB | slow_hot | extracted core |
-| S11 in low gain, highest in band | at most -10 dB | -13.4 dB | -10.6 dB | fast_cold | extracted core |
-| step across the band, largest departure from 6 GHz | at most 3 dB | 2.67 dB | 2.84 dB | slow_cold | extracted core |
-| NF in low gain, highest in band | at most 8 dB | 8.72 dB | 9.64 dB (missed) | fast_cold lo_high=1 | extracted core |
-| compression in low gain at 6 GHz, -12 dBm | at most 1 dB | 0.147 dB | 0.344 dB | slow_hot lo_high=1 tone_dbm=-12 | extracted core |
-| Vds - Vdsat of M1 in low gain, -12 dBm | at least 0.05 V | 0.666 V | 0.587 V | slow_hot lo_high=1 tone_dbm=-12 | extracted core |
-| Vds - Vdsat of M2 in low gain, -12 dBm | at least 0.05 V | 0.0807 V | -0.0162 V (missed) | slow_cold lo_high=1 tone_dbm=-12 | extracted core |
-| Vds - Vdsat of M3 in low gain, -12 dBm | at least 0.05 V | 0.276 V | 0.217 V | slow_hot lo_high=1 tone_dbm=-12 | extracted core |
-| Vds - Vdsat of the follower in low gain, -12 dBm | at least 0.05 V | 0.76 V | 0.641 V | slow_hot lo_high=1 tone_dbm=-12 | extracted core |
-| settle after lo's edge, to within 0.5 dB | at most 30 ns | 0.666 ns | 1.33 ns | fast_cold | extracted core |
-| supply current change between the modes | at most 1 mA | 0.092 mA | 0.135 mA | fast_cold | extracted core |
+| S11 in low gain, highest in band | at most -10 dB | -13.5 dB | -10.7 dB | fast_cold | extracted core |
+| step across the band, largest departure from 6 GHz | at most 3 dB | 2.05 dB | 2.22 dB | slow_cold | extracted core |
+| NF in low gain, highest in band | at most 8 dB | 9.16 dB | 10.2 dB (missed) | fast_cold lo_high=1 | extracted core |
+| compression in low gain at 6 GHz, -12 dBm | at most 1 dB | 0.136 dB | 0.288 dB | slow_hot lo_high=1 tone_dbm=-12 | extracted core |
+| Vds - Vdsat of M1 in low gain, -12 dBm | at least 0.05 V | 0.676 V | 0.597 V | slow_hot lo_high=1 tone_dbm=-12 | extracted core |
+| Vds - Vdsat of M2 in low gain, -12 dBm | at least 0.05 V | 0.0824 V | -0.013 V (missed) | slow_cold lo_high=1 tone_dbm=-12 | extracted core |
+| Vds - Vdsat of M3 in low gain, -12 dBm | at least 0.05 V | 0.287 V | 0.23 V | slow_hot lo_high=1 tone_dbm=-12 | extracted core |
+| Vds - Vdsat of the follower in low gain, -12 dBm | at least 0.05 V | 0.757 V | 0.639 V | slow_hot lo_high=1 tone_dbm=-12 | extracted core |
+| settle after lo's edge, to within 0.5 dB | at most 30 ns | 0.666 ns | 1.67 ns | fast_cold | extracted core |
+| supply current change between the modes | at most 1 mA | 0.0938 mA | 0.138 mA | fast_cold | extracted core |
 
 | Planted fault | Caught | signoff's record |
 |---|---|---|
 | fault_follower_half | yes | caught by spec:ratio_sf: 12.11418 (at least 19, at most 21) at slow_cold; 4 values from 12.114 to 12.596, 4 outside |
-| fault_drain_strap | yes | caught by spec:s21: 2.61319 dB (at least 10) at slow_hot; 4 values from 2.6132 to 8.717, 4 outside |
+| fault_drain_strap | yes | caught by spec:s21: 2.80182 dB (at least 10) at slow_hot; 4 values from 2.8018 to 8.857, 4 outside |
 | fault_startup_dead | yes | caught by spec:startup: 2 of 8 runs gave no value: at slow_cold ramp=100n, no line 'settle_us = number' was printed (only: none) |
 <!-- end of results -->
 

@@ -20,7 +20,7 @@ Note that a stack of two Vgs drops asks for the most at the cold corners, while 
 
 Mso2 is the gain step's shunt on o2, a PMOS with its source and n-well on vdd, so its channel is a shunt resistance to AC ground. An inverter (Mdp, Mdn) in this cell turns lo into its gate net shunt_g, as in cg_stage. With lo high Mso2 is on and takes the mid band, while the shunts on d1 and x in cg_stage shape the band edges. With lo low it is off, and its capacitance on o2 costs gain at the top edge, which L1 at 3.2 nH partly gives back.
 
-Only a shunt on x reduces M2's drive, so with the -12 dBm tone of the low-gain rows M2 keeps 80.7 mV over its Vdsat at the trough at typical and 151 mV at fast_cold, but -16.2 mV at slow_cold and -3.1 mV at slow_hot (compression bench with lo high, extracted core, sign-off run). margin_m2_low is pending, and the design failure note Gain step over the corners gives what was tried.
+Only a shunt on x reduces M2's drive, so with the -12 dBm tone of the low-gain rows M2 keeps 82.4 mV over its Vdsat at the trough at typical and 149 mV at fast_cold, but -13.0 mV at slow_cold and 2.9 mV at slow_hot (compression bench with lo high, extracted core, sign-off run). margin_m2_low is pending, and the design failure note Gain step over the corners gives what was tried.
 
 ## Ports
 
@@ -52,7 +52,7 @@ Only a shunt on x reduces M2's drive, so with the -12 dBm tone of the low-gain r
 | Cvdd | cap_cmim | 25 x 25 um, 0.94 pF | local supply decoupling |
 | Mdp | sg13_lv_pmos | 2/0.13 um, 1 finger | pulls shunt_g to vdd with lo low. The mode change settles in 0.67 ns at typical (mode bench), so the driver needs no more width |
 | Mdn | sg13_lv_nmos | 1/0.13 um, 1 finger | pulls shunt_g to vss with lo high |
-| Mso2 | sg13_lv_pmos | 70.4/0.13 um, 22 fingers of 3.2 um | o2 shunt, about 28 ohm at typical. It sets the step at 6 GHz, sized so that slow_hot stays above 10 dB (10.42 dB in the mode bench of the sign-off run) |
+| Mso2 | sg13_lv_pmos | 70.4/0.13 um, 22 fingers of 3.2 um | o2 shunt, about 28 ohm at typical. It sets the step at 6 GHz, sized so that slow_hot stays above 10 dB (11.25 dB in the mode bench of the sign-off run) |
 
 Mso2's resistance is the typical channel figure of the layout notes (Layout of the core, Shunt resistance), scaled to the drawn width.
 

@@ -6,75 +6,75 @@ Where a row was run more than once at a corner (supply ramps, mismatch samples),
 
 | Row | Unit | typical | slow_cold | slow_hot | fast_cold | Netlist |
 |---|---|---|---|---|---|---|
-| s21 | dB | 14.53 | 13.76 | 11.05 | 17.54 | extracted core |
-| s11 | dB | -9.596 | -9.335 | -9.754 | -8.457 | extracted core |
-| nf | dB | 3.452 | 2.819 | 4.291 | 2.603 | extracted core |
-| nf_spread | dB | 0.465 | - | - | - | extracted core |
-| compression | dB | 0.2249 | 0.2774 | 0.2178 | 0.2115 | extracted core |
-| rollett_k |  | 5.423 | 6.828 | 6.978 | 4.332 | extracted core |
+| s21 | dB | 14.59 | 13.82 | 11.14 | 17.55 | extracted core |
+| s11 | dB | -9.769 | -9.439 | -9.891 | -8.67 | extracted core |
+| nf | dB | 3.42 | 2.796 | 4.296 | 2.586 | extracted core |
+| nf_spread | dB | 0.4347 | - | - | - | extracted core |
+| compression | dB | 0.2029 | 0.2587 | 0.1974 | 0.1922 | extracted core |
+| rollett_k |  | 9.947 | 12.42 | 13.63 | 8 | extracted core |
 | delta |  | 0.5488 | 0.5428 | 0.5245 | 0.5759 | extracted core |
 | supply_current | mA | 20.42 | - | - | - | extracted core |
-| function_typical | dB | 16.08 | - | - | - | extracted core |
-| function | dB | 16.08 | 15.42 | 13.28 | 18.29 | extracted core |
+| function_typical | dB | 16.05 | - | - | - | extracted core |
+| function | dB | 16.05 | 15.46 | 13.42 | 18.2 | extracted core |
 | startup | us | 0 to 0.1442 (2 runs) | 0.22 to 0.2573 (2 runs) | 0 to 0.1986 (2 runs) | 0 to 0.1121 (2 runs) | extracted core |
 | startup_mismatch | us | - | 0.15 to 0.27 (20 runs) | - | - | extracted core |
-| s11_mismatch | dB | -9.751 to -9.487 (10 runs) | - | - | - | extracted core |
-| model_agreement | dB | 0.0051 | 0.0051 | 0.0013 | 0.0194 | model against extracted core |
-| iip3 | dBm | -5.152 | -6.044 | -4.87 | -5.371 | model |
-| step_typical | dB | 13.93 | - | - | - | extracted core |
-| step | dB | 13.93 | 11.6 | 10.42 | 18.72 | extracted core |
-| k_low |  | 83.3 | 77.58 | 64.8 | 130.6 | extracted core |
+| s11_mismatch | dB | -9.898 to -9.671 (10 runs) | - | - | - | extracted core |
+| model_agreement | dB | 0.0015 | 0.001 | 0.003 | 0.026 | model against extracted core |
+| iip3 | dBm | -4.836 | -5.831 | -4.605 | -5.043 | model |
+| step_typical | dB | 14.51 | - | - | - | extracted core |
+| step | dB | 14.51 | 12.15 | 11.25 | 19.08 | extracted core |
+| k_low |  | 131.7 | 122.4 | 113.8 | 167.4 | extracted core |
 | delta_low |  | 0.549 | 0.543 | 0.5246 | 0.5763 | extracted core |
 | idle_ringing | ns | 0.3185 | 0.3185 | 0.3185 | 0.3185 | extracted core |
-| margin_m1 | V | 0.8229 | 0.7503 | 0.7254 | 0.9156 | extracted core |
-| margin_m2 | V | 0.1227 | 0.056 | 0.07206 | 0.1406 | extracted core |
-| margin_m3 | V | 0.09025 | 0.1442 | 0.1339 | 0.07478 | extracted core |
-| margin_sf | V | 0.624 | 0.5633 | 0.5815 | 0.6556 | extracted core |
-| s11_mismatch_fast_cold | dB | - | - | - | -8.618 to -8.259 (10 runs) | extracted core |
-| nf_mismatch_slow_hot | dB | - | - | 4.21 to 4.377 (10 runs) | - | extracted core |
-| compression_mismatch_slow_cold | dB | - | 0.2609 to 0.2835 (10 runs) | - | - | extracted core |
+| margin_m1 | V | 0.8204 | 0.7479 | 0.7226 | 0.9134 | extracted core |
+| margin_m2 | V | 0.1269 | 0.05829 | 0.07452 | 0.145 | extracted core |
+| margin_m3 | V | 0.09021 | 0.1427 | 0.1301 | 0.07739 | extracted core |
+| margin_sf | V | 0.6248 | 0.5622 | 0.5793 | 0.6591 | extracted core |
+| s11_mismatch_fast_cold | dB | - | - | - | -8.786 to -8.528 (10 runs) | extracted core |
+| nf_mismatch_slow_hot | dB | - | - | 4.232 to 4.35 (10 runs) | - | extracted core |
+| compression_mismatch_slow_cold | dB | - | 0.2438 to 0.2688 (10 runs) | - | - | extracted core |
 | ratio_m1 |  | 19.95 | 19.82 | 20.25 | 19.28 | extracted core |
 | ratio_sf |  | 20.77 | 20.43 | 20.62 | 20.64 | extracted core |
-| package_k_high |  | 7.576 | 9.442 | 9.515 | 6.229 | extracted core |
-| package_k_low |  | 108.4 | 101.4 | 84.51 | 170.3 | extracted core |
+| package_k_high |  | 13.36 | 16.58 | 18.17 | 10.83 | extracted core |
+| package_k_low |  | 174.9 | 162.3 | 151.8 | 248.2 | extracted core |
 | package_delta_high |  | 0.5486 | 0.5427 | 0.5243 | 0.5757 | extracted core |
 | package_delta_low |  | 0.5489 | 0.5429 | 0.5245 | 0.5761 | extracted core |
-| package_s11_high | dB | -9.642 | -9.354 | -9.782 | -8.531 | extracted core |
-| package_s11_low | dB | -13.37 | -14.06 | -16.85 | -10.59 | extracted core |
-| package_s21_high | dB | 14.8 | 14.02 | 11.31 | 17.83 | extracted core |
-| s11_low | dB | -13.38 | -14.08 | -16.89 | -10.59 | extracted core |
-| step_spread | dB | 2.667 | 2.843 | 2.792 | 2.355 | extracted core |
-| nf_low | dB | 8.716 | 6.747 | 8.789 | 9.642 | extracted core |
-| compression_low | dB | 0.1471 | 0.282 | 0.3436 | 0.07938 | extracted core |
-| margin_m1_low | V | 0.6664 | 0.5975 | 0.5874 | 0.7523 | extracted core |
-| margin_m2_low | V | 0.08065 | -0.01617 | -0.003078 | 0.1509 | extracted core |
-| margin_m3_low | V | 0.2765 | 0.252 | 0.2173 | 0.4055 | extracted core |
-| margin_sf_low | V | 0.7605 | 0.6541 | 0.6411 | 0.8874 | extracted core |
-| settle | ns | 0.6658 | 0.6658 | 0.6658 | 1.333 | extracted core |
-| idd_change | mA | 0.09195 | 0.06488 | 0.06295 | 0.1353 | extracted core |
+| package_s11_high | dB | -9.744 | -9.412 | -9.867 | -8.669 | extracted core |
+| package_s11_low | dB | -13.54 | -14.25 | -17.15 | -10.67 | extracted core |
+| package_s21_high | dB | 14.8 | 14.02 | 11.31 | 17.78 | extracted core |
+| s11_low | dB | -13.54 | -14.25 | -17.17 | -10.66 | extracted core |
+| step_spread | dB | 2.047 | 2.224 | 1.929 | 2.011 | extracted core |
+| nf_low | dB | 9.16 | 6.996 | 9.092 | 10.24 | extracted core |
+| compression_low | dB | 0.1356 | 0.2487 | 0.2875 | 0.07424 | extracted core |
+| margin_m1_low | V | 0.676 | 0.6049 | 0.5966 | 0.7585 | extracted core |
+| margin_m2_low | V | 0.08236 | -0.01296 | 0.002871 | 0.1492 | extracted core |
+| margin_m3_low | V | 0.2872 | 0.2631 | 0.2303 | 0.4107 | extracted core |
+| margin_sf_low | V | 0.7573 | 0.6523 | 0.6386 | 0.8845 | extracted core |
+| settle | ns | 0.6658 | 0.6658 | 0.6658 | 1.666 | extracted core |
+| idd_change | mA | 0.09377 | 0.0653 | 0.06291 | 0.1381 | extracted core |
 
 ## Worst case of each row, as signoff reports it
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| S21, lowest from 3.1 to 10.6 GHz | at least 10 | 11.05 | dB | slow_hot | 11.05 | 17.54 | met on the schematic |
-| S11, highest from 3.1 to 10.6 GHz | at most -8 | -8.4573 | dB | fast_cold | -9.754 | -8.4573 | met on the schematic |
-| noise figure from .noise, highest from 3.1 to 10.6 GHz | at most 4.5 | 4.2913 | dB | slow_hot | 2.6032 | 4.2913 | met on the schematic |
-| noise figure, highest less lowest from 3.1 to 10.6 GHz | at most 1 | 0.46501 | dB | typical | 0.46501 | 0.46501 | met on the schematic |
-| gain compression at 6 GHz with a -21 dBm tone, one transient against the small-signal S21 of the same corner | at most 1 | 0.27738 | dB | slow_cold | 0.21149 | 0.27738 | met on the schematic |
-| Rollett stability factor K, lowest from 0.1 to 30 GHz | at least 1 | 4.3323 |  | fast_cold | 4.3323 | 6.9778 | met on the schematic |
+| S21, lowest from 3.1 to 10.6 GHz | at least 10 | 11.139 | dB | slow_hot | 11.139 | 17.545 | met on the schematic |
+| S11, highest from 3.1 to 10.6 GHz | at most -8 | -8.6701 | dB | fast_cold | -9.8915 | -8.6701 | met on the schematic |
+| noise figure from .noise, highest from 3.1 to 10.6 GHz | at most 4.5 | 4.2958 | dB | slow_hot | 2.5859 | 4.2958 | met on the schematic |
+| noise figure, highest less lowest from 3.1 to 10.6 GHz | at most 1 | 0.43468 | dB | typical | 0.43468 | 0.43468 | met on the schematic |
+| gain compression at 6 GHz with a -21 dBm tone, one transient against the small-signal S21 of the same corner | at most 1 | 0.25874 | dB | slow_cold | 0.19217 | 0.25874 | met on the schematic |
+| Rollett stability factor K, lowest from 0.1 to 30 GHz | at least 1 | 8.0003 |  | fast_cold | 8.0003 | 13.625 | met on the schematic |
 | \|Delta\| of the S-matrix, highest from 0.1 to 30 GHz | at most 1 | 0.57588 |  | fast_cold | 0.52446 | 0.57588 | met on the schematic |
 | supply current, idle, from the start-up transient | at most 24 | 20.416 | mA | typical | 20.416 | 20.416 | met on the schematic |
-| whole circuit from a supply ramp: 6 GHz tone gain in one transient | at least 10 | 16.076 | dB | typical | 16.076 | 16.076 | met on the schematic |
-| whole circuit from a supply ramp: 6 GHz tone gain in one transient | at least 10 | 13.284 | dB | slow_hot | 13.284 | 18.294 | met on the schematic |
+| whole circuit from a supply ramp: 6 GHz tone gain in one transient | at least 10 | 16.054 | dB | typical | 16.054 | 16.054 | met on the schematic |
+| whole circuit from a supply ramp: 6 GHz tone gain in one transient | at least 10 | 13.424 | dB | slow_hot | 13.424 | 18.203 | met on the schematic |
 | bias reference: from the supply at 90% to its current within 2% of final, fast and slow supply ramps | at most 2 | 0.25733 | us | slow_cold ramp=100n | 0 | 0.25733 | met on the schematic |
 | bias reference start-up under mismatch, slow supply ramp | at most 2 | 0.27 | us | slow_cold ramp=10u sample 15 | 0.15 | 0.27 | met on the schematic |
-| input match under mismatch of the bias mirrors that set the transconductance | at most -8 | -9.4867 | dB | typical sample 3 | -9.7507 | -9.4867 | met on the schematic |
-| \|S21 of the Verilog-A model less S21 of the extracted circuit\| at 6 GHz | at most 1 | 0.0194 | dB | fast_cold | 0.0013 | 0.0194 | met on the schematic |
-| input third-order intercept at 6 GHz, from the model | at least -8 | -6.044 | dBm | slow_cold | -6.044 | -4.87 | met on the schematic (stretch) |
-| whole circuit: 6 GHz gain in high gain less the gain in low gain, one transient with lo changed during the run | at least 10, at most 16 | 13.931 | dB | typical | 13.931 | 13.931 | met on the schematic |
-| whole circuit: 6 GHz gain in high gain less the gain in low gain, one transient with lo changed during the run | at least 10, at most 16 | 18.719 | dB | fast_cold | 10.422 | 18.719 | missed on the schematic |
-| Rollett stability factor K in low gain, lowest from 0.1 to 30 GHz | at least 1 | 64.803 |  | slow_hot | 64.803 | 130.55 | met on the schematic |
+| input match under mismatch of the bias mirrors that set the transconductance | at most -8 | -9.6707 | dB | typical sample 3 | -9.8976 | -9.6707 | met on the schematic |
+| \|S21 of the Verilog-A model less S21 of the extracted circuit\| at 6 GHz | at most 1 | 0.026 | dB | fast_cold | 0.001 | 0.026 | met on the schematic |
+| input third-order intercept at 6 GHz, from the model | at least -8 | -5.831 | dBm | slow_cold | -5.831 | -4.605 | met on the schematic (stretch) |
+| whole circuit: 6 GHz gain in high gain less the gain in low gain, one transient with lo changed during the run | at least 10, at most 16 | 14.514 | dB | typical | 14.514 | 14.514 | met on the schematic |
+| whole circuit: 6 GHz gain in high gain less the gain in low gain, one transient with lo changed during the run | at least 10, at most 16 | 19.082 | dB | fast_cold | 11.251 | 19.082 | missed on the schematic |
+| Rollett stability factor K in low gain, lowest from 0.1 to 30 GHz | at least 1 | 113.78 |  | slow_hot | 113.78 | 167.36 | met on the schematic |
 | \|Delta\| of the S-matrix in low gain, highest from 0.1 to 30 GHz | at most 1 | 0.57628 |  | fast_cold | 0.52462 | 0.57628 | met on the schematic |
 | failed checks of the self-checking bench of step_ctrl around the Verilog-A model | at most 0 |  |  |  |  |  | not measured |
 | outputs of step_ctrl that are unknown after reset, in Icarus | at most 0 |  |  |  |  |  | not measured |
@@ -84,29 +84,29 @@ Where a row was run more than once at a corner (supply ramps, mismatch samples),
 | worst hold slack of the routed step_ctrl at the fast Liberty with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | violations left after detailed routing of step_ctrl | at most 0 |  |  |  |  |  | not measured |
 | decay time of the slowest ring at rfout after a 200 uA, 20 ps kick at o2, from its envelope in 2 ns windows over 12 ns. A single ring of 19.5 ns or more keeps 1% after 90 ns, and 10 ns leaves room for a faster second ring, which shortens the reading | at most 10 | 0.31848 | ns | typical | 0.31848 | 0.31848 | met on the schematic |
-| least Vds - Vdsat of M1, the common-gate device over the kept cycles of the -21 dBm tone at 6 GHz | at least 0.05 | 0.72542 | V | slow_hot | 0.72542 | 0.9156 | met on the schematic |
-| least Vds - Vdsat of M2, the cascode input device over the kept cycles of the -21 dBm tone at 6 GHz | at least 0.05 | 0.055998 | V | slow_cold | 0.055998 | 0.14059 | met on the schematic |
-| least Vds - Vdsat of M3, the cascode device over the kept cycles of the -21 dBm tone at 6 GHz | at least 0.05 | 0.074781 | V | fast_cold | 0.074781 | 0.14418 | met on the schematic |
-| least Vds - Vdsat of the source follower over the kept cycles of the -21 dBm tone at 6 GHz | at least 0.05 | 0.56332 | V | slow_cold | 0.56332 | 0.6556 | met on the schematic |
-| input match under mismatch of M1's mirror, at the corner where S11 is worst | at most -8 | -8.2589 | dB | fast_cold sample 2 | -8.6177 | -8.2589 | met on the schematic |
-| noise figure under mismatch of the mirrors of M1 and M2 | at most 4.5 | 4.3766 | dB | slow_hot sample 10 | 4.2098 | 4.3766 | met on the schematic |
-| compression at 6 GHz, -21 dBm, under mismatch of the follower's and M2's mirrors | at most 1 | 0.28352 | dB | slow_cold sample 5 | 0.26092 | 0.28352 | met on the schematic |
+| least Vds - Vdsat of M1, the common-gate device over the kept cycles of the -21 dBm tone at 6 GHz | at least 0.05 | 0.72259 | V | slow_hot | 0.72259 | 0.91341 | met on the schematic |
+| least Vds - Vdsat of M2, the cascode input device over the kept cycles of the -21 dBm tone at 6 GHz | at least 0.05 | 0.058286 | V | slow_cold | 0.058286 | 0.145 | met on the schematic |
+| least Vds - Vdsat of M3, the cascode device over the kept cycles of the -21 dBm tone at 6 GHz | at least 0.05 | 0.077391 | V | fast_cold | 0.077391 | 0.14268 | met on the schematic |
+| least Vds - Vdsat of the source follower over the kept cycles of the -21 dBm tone at 6 GHz | at least 0.05 | 0.5622 | V | slow_cold | 0.5622 | 0.65913 | met on the schematic |
+| input match under mismatch of M1's mirror, at the corner where S11 is worst | at most -8 | -8.5284 | dB | fast_cold sample 7 | -8.7858 | -8.5284 | met on the schematic |
+| noise figure under mismatch of the mirrors of M1 and M2 | at most 4.5 | 4.3497 | dB | slow_hot sample 10 | 4.232 | 4.3497 | met on the schematic |
+| compression at 6 GHz, -21 dBm, under mismatch of the follower's and M2's mirrors | at most 1 | 0.26878 | dB | slow_cold sample 9 | 0.24375 | 0.26878 | met on the schematic |
 | M1's current, from the DC drop across Ls, against its replica's from bias_ref; 20 by its fingers | at least 19, at most 21 | 19.278 |  | fast_cold | 19.278 | 20.251 | met on the schematic |
 | the follower's current, from the DC drop across Lf, against its replica's from bias_ref; 20 by its fingers | at least 19, at most 21 | 20.765 |  | typical | 20.432 | 20.765 | met on the schematic |
-| least Rollett K from 0.1 to 30 GHz in the package, high gain | at least 1 | 6.2294 |  | fast_cold | 6.2294 | 9.5146 | met on the schematic |
-| least Rollett K from 0.1 to 30 GHz in the package, low gain | at least 1 | 84.507 |  | slow_hot | 84.507 | 170.29 | met on the schematic |
+| least Rollett K from 0.1 to 30 GHz in the package, high gain | at least 1 | 10.835 |  | fast_cold | 10.835 | 18.172 | met on the schematic |
+| least Rollett K from 0.1 to 30 GHz in the package, low gain | at least 1 | 151.81 |  | slow_hot | 151.81 | 248.17 | met on the schematic |
 | largest abs(Delta) from 0.1 to 30 GHz in the package, high gain | at most 1 | 0.57571 |  | fast_cold | 0.52434 | 0.57571 | met on the schematic |
 | largest abs(Delta) from 0.1 to 30 GHz in the package, low gain | at most 1 | 0.57611 |  | fast_cold | 0.5245 | 0.57611 | met on the schematic |
-| highest S11 from 3.1 to 10.6 GHz in the package, high gain | at most -8 | -8.5306 | dB | fast_cold | -9.7822 | -8.5306 | met on the schematic |
-| highest S11 from 3.1 to 10.6 GHz in the package, low gain | at most -8 | -10.589 | dB | fast_cold | -16.855 | -10.589 | met on the schematic |
-| lowest S21 from 3.1 to 10.6 GHz in the package, high gain | at least 10 | 11.307 | dB | slow_hot | 11.307 | 17.828 | met on the schematic |
-| S11 in low gain, highest from 3.1 to 10.6 GHz | at most -10 | -10.588 | dB | fast_cold | -16.885 | -10.588 | met on the schematic |
-| step across 3.1 to 10.6 GHz, largest departure from its 6 GHz value | at most 3 | 2.8426 | dB | slow_cold | 2.3549 | 2.8426 | met on the schematic |
-| noise figure in low gain from .noise, highest from 3.1 to 10.6 GHz | at most 8 | 9.6419 | dB | fast_cold lo_high=1 | 6.7475 | 9.6419 | missed on the schematic |
-| gain compression in low gain at 6 GHz with a -12 dBm tone, against the small-signal S21 in low gain | at most 1 | 0.34364 | dB | slow_hot lo_high=1 tone_dbm=-12 | 0.079383 | 0.34364 | met on the schematic |
-| least Vds - Vdsat of M1 in low gain over the kept cycles of the -12 dBm tone | at least 0.05 | 0.58739 | V | slow_hot lo_high=1 tone_dbm=-12 | 0.58739 | 0.75235 | met on the schematic |
-| least Vds - Vdsat of M2 in low gain over the kept cycles of the -12 dBm tone | at least 0.05 | -0.016175 | V | slow_cold lo_high=1 tone_dbm=-12 | -0.016175 | 0.15086 | missed on the schematic |
-| least Vds - Vdsat of M3 in low gain over the kept cycles of the -12 dBm tone | at least 0.05 | 0.21732 | V | slow_hot lo_high=1 tone_dbm=-12 | 0.21732 | 0.40549 | met on the schematic |
-| least Vds - Vdsat of the follower in low gain over the kept cycles of the -12 dBm tone | at least 0.05 | 0.64109 | V | slow_hot lo_high=1 tone_dbm=-12 | 0.64109 | 0.88741 | met on the schematic |
-| from lo's edge until rfout's 6 GHz amplitude stays within 0.5 dB of its final value | at most 30 | 1.3325 | ns | fast_cold | 0.66585 | 1.3325 | met on the schematic |
-| supply current in low gain less that in high gain, magnitude | at most 1 | 0.13525 | mA | fast_cold | 0.06295 | 0.13525 | met on the schematic |
+| highest S11 from 3.1 to 10.6 GHz in the package, high gain | at most -8 | -8.6686 | dB | fast_cold | -9.8669 | -8.6686 | met on the schematic |
+| highest S11 from 3.1 to 10.6 GHz in the package, low gain | at most -8 | -10.667 | dB | fast_cold | -17.155 | -10.667 | met on the schematic |
+| lowest S21 from 3.1 to 10.6 GHz in the package, high gain | at least 10 | 11.309 | dB | slow_hot | 11.309 | 17.781 | met on the schematic |
+| S11 in low gain, highest from 3.1 to 10.6 GHz | at most -10 | -10.663 | dB | fast_cold | -17.167 | -10.663 | met on the schematic |
+| step across 3.1 to 10.6 GHz, largest departure from its 6 GHz value | at most 3 | 2.2244 | dB | slow_cold | 1.9291 | 2.2244 | met on the schematic |
+| noise figure in low gain from .noise, highest from 3.1 to 10.6 GHz | at most 8 | 10.24 | dB | fast_cold lo_high=1 | 6.9963 | 10.24 | missed on the schematic |
+| gain compression in low gain at 6 GHz with a -12 dBm tone, against the small-signal S21 in low gain | at most 1 | 0.28752 | dB | slow_hot lo_high=1 tone_dbm=-12 | 0.07424 | 0.28752 | met on the schematic |
+| least Vds - Vdsat of M1 in low gain over the kept cycles of the -12 dBm tone | at least 0.05 | 0.59663 | V | slow_hot lo_high=1 tone_dbm=-12 | 0.59663 | 0.75855 | met on the schematic |
+| least Vds - Vdsat of M2 in low gain over the kept cycles of the -12 dBm tone | at least 0.05 | -0.012962 | V | slow_cold lo_high=1 tone_dbm=-12 | -0.012962 | 0.14922 | missed on the schematic |
+| least Vds - Vdsat of M3 in low gain over the kept cycles of the -12 dBm tone | at least 0.05 | 0.2303 | V | slow_hot lo_high=1 tone_dbm=-12 | 0.2303 | 0.4107 | met on the schematic |
+| least Vds - Vdsat of the follower in low gain over the kept cycles of the -12 dBm tone | at least 0.05 | 0.63862 | V | slow_hot lo_high=1 tone_dbm=-12 | 0.63862 | 0.88446 | met on the schematic |
+| from lo's edge until rfout's 6 GHz amplitude stays within 0.5 dB of its final value | at most 30 | 1.6659 | ns | fast_cold | 0.66585 | 1.6659 | met on the schematic |
+| supply current in low gain less that in high gain, magnitude | at most 1 | 0.13809 | mA | fast_cold | 0.06291 | 0.13809 | met on the schematic |

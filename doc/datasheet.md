@@ -27,7 +27,7 @@ The two stages (cg_stage and cas_stage) are drawn in Magic and are the only layo
 
 The block has no enable. The bias reference starts by itself when the supply comes up, within 0.3 us at every corner for supply ramps of 100 ns and 10 us.
 
-lo high switches three PMOS shunts from the stage nodes d1, x and o2 to vdd, which lowers the gain at 6 GHz by about 14 dB at typical (sparam_low and mode benches in the sign-off run, extracted core) while the input stays matched. The gain step is meant for a strong out-of-channel signal, such as a 5 GHz WLAN blocker, that would otherwise compress the amplifier. In the chip lo will come from step_ctrl, a control block that is not built yet. Every testbench today drives lo from a bench source through 1 kohm. The mode bench steps lo during one transient and finds rfout's 6 GHz amplitude within 0.5 dB of its final value 0.67 ns after lo's edge at typical (1.33 ns at fast_cold), with the supply current changing by 0.14 mA or less. Low-gain figures are under Low gain below.
+lo high switches three PMOS shunts from the stage nodes d1, x and o2 to vdd, which lowers the gain at 6 GHz by about 14.5 dB at typical (sparam_low and mode benches in the sign-off run, extracted core) while the input stays matched. The gain step is meant for a strong out-of-channel signal, such as a 5 GHz WLAN blocker, that would otherwise compress the amplifier. In the chip lo will come from step_ctrl, a control block that is not built yet. Every testbench today drives lo from a bench source through 1 kohm. The mode bench steps lo during one transient and finds rfout's 6 GHz amplitude within 0.5 dB of its final value 0.67 ns after lo's edge at typical (1.67 ns at fast_cold), with the supply current changing by 0.14 mA or less. Low-gain figures are under Low gain below.
 
 ## Operating conditions
 
@@ -47,24 +47,24 @@ From `signoff run signoff/lna.toml` (verdict SIGNOFF OPEN). "extracted core" mea
 
 | Row of the specification | Limit | Typical | Worst | At | From |
 |---|---|---|---|---|---|
-| S21, lowest in band | at least 10 dB | 14.5 dB | 11.1 dB | slow_hot | extracted core |
-| S11, highest in band | at most -8 dB | -9.6 dB | -8.46 dB | fast_cold | extracted core |
-| NF, highest in band | at most 4.5 dB | 3.45 dB | 4.29 dB | slow_hot | extracted core |
-| NF spread in band, typical only | at most 1 dB | 0.465 dB | 0.465 dB | typical | extracted core |
-| compression at 6 GHz, -21 dBm | at most 1 dB | 0.225 dB | 0.277 dB | slow_cold | extracted core |
-| Rollett K, 0.1 to 30 GHz | at least 1 | 5.42 | 4.33 | fast_cold | extracted core |
+| S21, lowest in band | at least 10 dB | 14.6 dB | 11.1 dB | slow_hot | extracted core |
+| S11, highest in band | at most -8 dB | -9.77 dB | -8.67 dB | fast_cold | extracted core |
+| NF, highest in band | at most 4.5 dB | 3.42 dB | 4.3 dB | slow_hot | extracted core |
+| NF spread in band, typical only | at most 1 dB | 0.435 dB | 0.435 dB | typical | extracted core |
+| compression at 6 GHz, -21 dBm | at most 1 dB | 0.203 dB | 0.259 dB | slow_cold | extracted core |
+| Rollett K, 0.1 to 30 GHz | at least 1 | 9.95 | 8 | fast_cold | extracted core |
 | abs(Delta), 0.1 to 30 GHz | at most 1 | 0.549 | 0.576 | fast_cold | extracted core |
 | supply current, typical only | at most 24 mA | 20.4 mA | 20.4 mA | typical | extracted core |
 | 6 GHz gain from a supply ramp, typical only | at least 10 dB | 16.1 dB | 16.1 dB | typical | extracted core |
-| 6 GHz gain from a supply ramp, every corner | at least 10 dB | 16.1 dB | 13.3 dB | slow_hot | extracted core |
+| 6 GHz gain from a supply ramp, every corner | at least 10 dB | 16.1 dB | 13.4 dB | slow_hot | extracted core |
 | bias start-up, 100 ns and 10 us ramps | at most 2 us | 0 to 0.144 us | 0.257 us | slow_cold ramp=100n | extracted core |
 | bias start-up under mismatch | at most 2 us | - | 0.27 us | slow_cold ramp=10u sample 15 | extracted core |
-| S11 under mismatch | at most -8 dB | -9.75 to -9.49 dB | -9.49 dB | typical sample 3 | extracted core |
-| model S21 error at 6 GHz | at most 1 dB | 0.0051 dB | 0.0194 dB | fast_cold | model against extracted core |
-| IIP3 at 6 GHz (stretch row) | stretch, gates nothing | -5.15 dBm | -6.04 to -4.87 dBm | over the corners | model |
-| gain step at 6 GHz, lo stepped in one transient, typical only | at least 10, at most 16 dB | 13.9 dB | 13.9 dB | typical | extracted core |
-| gain step at 6 GHz, lo stepped in one transient, every corner | at least 10, at most 16 dB | 13.9 dB | 18.7 dB (missed) | fast_cold | extracted core |
-| Rollett K in low gain, 0.1 to 30 GHz | at least 1 | 83.3 | 64.8 | slow_hot | extracted core |
+| S11 under mismatch | at most -8 dB | -9.9 to -9.67 dB | -9.67 dB | typical sample 3 | extracted core |
+| model S21 error at 6 GHz | at most 1 dB | 0.0015 dB | 0.026 dB | fast_cold | model against extracted core |
+| IIP3 at 6 GHz (stretch row) | stretch, gates nothing | -4.84 dBm | -5.83 to -4.61 dBm | over the corners | model |
+| gain step at 6 GHz, lo stepped in one transient, typical only | at least 10, at most 16 dB | 14.5 dB | 14.5 dB | typical | extracted core |
+| gain step at 6 GHz, lo stepped in one transient, every corner | at least 10, at most 16 dB | 14.5 dB | 19.1 dB (missed) | fast_cold | extracted core |
+| Rollett K in low gain, 0.1 to 30 GHz | at least 1 | 132 | 114 | slow_hot | extracted core |
 | abs(Delta) in low gain, 0.1 to 30 GHz | at most 1 | 0.549 | 0.576 | fast_cold | extracted core |
 | failed checks of the logic bench | | not built yet | | | - |
 | unknown outputs after reset | | not built yet | | | - |
@@ -77,41 +77,41 @@ From `signoff run signoff/lna.toml` (verdict SIGNOFF OPEN). "extracted core" mea
 | Own row | Limit | Typical | Worst | At | From |
 |---|---|---|---|---|---|
 | idle ringing after a kick at o2 | at most 10 ns | 0.318 ns | 0.318 ns | typical | extracted core |
-| Vds - Vdsat of M1 at the tone's trough | at least 0.05 V | 0.823 V | 0.725 V | slow_hot | extracted core |
-| Vds - Vdsat of M2 at the tone's trough | at least 0.05 V | 0.123 V | 0.056 V | slow_cold | extracted core |
-| Vds - Vdsat of M3 at the tone's trough | at least 0.05 V | 0.0902 V | 0.0748 V | fast_cold | extracted core |
-| Vds - Vdsat of the follower at the tone's trough | at least 0.05 V | 0.624 V | 0.563 V | slow_cold | extracted core |
-| S11 under mismatch at fast_cold | at most -8 dB | - | -8.26 dB | fast_cold sample 2 | extracted core |
-| NF under mismatch at slow_hot | at most 4.5 dB | - | 4.38 dB | slow_hot sample 10 | extracted core |
-| compression under mismatch at slow_cold | at most 1 dB | - | 0.284 dB | slow_cold sample 5 | extracted core |
+| Vds - Vdsat of M1 at the tone's trough | at least 0.05 V | 0.82 V | 0.723 V | slow_hot | extracted core |
+| Vds - Vdsat of M2 at the tone's trough | at least 0.05 V | 0.127 V | 0.0583 V | slow_cold | extracted core |
+| Vds - Vdsat of M3 at the tone's trough | at least 0.05 V | 0.0902 V | 0.0774 V | fast_cold | extracted core |
+| Vds - Vdsat of the follower at the tone's trough | at least 0.05 V | 0.625 V | 0.562 V | slow_cold | extracted core |
+| S11 under mismatch at fast_cold | at most -8 dB | - | -8.53 dB | fast_cold sample 7 | extracted core |
+| NF under mismatch at slow_hot | at most 4.5 dB | - | 4.35 dB | slow_hot sample 10 | extracted core |
+| compression under mismatch at slow_cold | at most 1 dB | - | 0.269 dB | slow_cold sample 9 | extracted core |
 | M1's mirror ratio | at least 19, at most 21 | 20 | 19.3 | fast_cold | extracted core |
 | the follower's mirror ratio | at least 19, at most 21 | 20.8 | 20.8 | typical | extracted core |
-| Rollett K in the package, high gain | at least 1 | 7.58 | 6.23 | fast_cold | extracted core |
-| Rollett K in the package, low gain | at least 1 | 108 | 84.5 | slow_hot | extracted core |
+| Rollett K in the package, high gain | at least 1 | 13.4 | 10.8 | fast_cold | extracted core |
+| Rollett K in the package, low gain | at least 1 | 175 | 152 | slow_hot | extracted core |
 | abs(Delta) in the package, high gain | at most 1 | 0.549 | 0.576 | fast_cold | extracted core |
 | abs(Delta) in the package, low gain | at most 1 | 0.549 | 0.576 | fast_cold | extracted core |
-| S11 in the package, high gain | at most -8 dB | -9.64 dB | -8.53 dB | fast_cold | extracted core |
-| S11 in the package, low gain | at most -8 dB | -13.4 dB | -10.6 dB | fast_cold | extracted core |
+| S11 in the package, high gain | at most -8 dB | -9.74 dB | -8.67 dB | fast_cold | extracted core |
+| S11 in the package, low gain | at most -8 dB | -13.5 dB | -10.7 dB | fast_cold | extracted core |
 | S21 in the package, high gain | at least 10 dB | 14.8 dB | 11.3 dB | slow_hot | extracted core |
-| S11 in low gain, highest in band | at most -10 dB | -13.4 dB | -10.6 dB | fast_cold | extracted core |
-| step across the band, largest departure from 6 GHz | at most 3 dB | 2.67 dB | 2.84 dB | slow_cold | extracted core |
-| NF in low gain, highest in band | at most 8 dB | 8.72 dB | 9.64 dB (missed) | fast_cold lo_high=1 | extracted core |
-| compression in low gain at 6 GHz, -12 dBm | at most 1 dB | 0.147 dB | 0.344 dB | slow_hot lo_high=1 tone_dbm=-12 | extracted core |
-| Vds - Vdsat of M1 in low gain, -12 dBm | at least 0.05 V | 0.666 V | 0.587 V | slow_hot lo_high=1 tone_dbm=-12 | extracted core |
-| Vds - Vdsat of M2 in low gain, -12 dBm | at least 0.05 V | 0.0807 V | -0.0162 V (missed) | slow_cold lo_high=1 tone_dbm=-12 | extracted core |
-| Vds - Vdsat of M3 in low gain, -12 dBm | at least 0.05 V | 0.276 V | 0.217 V | slow_hot lo_high=1 tone_dbm=-12 | extracted core |
-| Vds - Vdsat of the follower in low gain, -12 dBm | at least 0.05 V | 0.76 V | 0.641 V | slow_hot lo_high=1 tone_dbm=-12 | extracted core |
-| settle after lo's edge, to within 0.5 dB | at most 30 ns | 0.666 ns | 1.33 ns | fast_cold | extracted core |
-| supply current change between the modes | at most 1 mA | 0.092 mA | 0.135 mA | fast_cold | extracted core |
+| S11 in low gain, highest in band | at most -10 dB | -13.5 dB | -10.7 dB | fast_cold | extracted core |
+| step across the band, largest departure from 6 GHz | at most 3 dB | 2.05 dB | 2.22 dB | slow_cold | extracted core |
+| NF in low gain, highest in band | at most 8 dB | 9.16 dB | 10.2 dB (missed) | fast_cold lo_high=1 | extracted core |
+| compression in low gain at 6 GHz, -12 dBm | at most 1 dB | 0.136 dB | 0.288 dB | slow_hot lo_high=1 tone_dbm=-12 | extracted core |
+| Vds - Vdsat of M1 in low gain, -12 dBm | at least 0.05 V | 0.676 V | 0.597 V | slow_hot lo_high=1 tone_dbm=-12 | extracted core |
+| Vds - Vdsat of M2 in low gain, -12 dBm | at least 0.05 V | 0.0824 V | -0.013 V (missed) | slow_cold lo_high=1 tone_dbm=-12 | extracted core |
+| Vds - Vdsat of M3 in low gain, -12 dBm | at least 0.05 V | 0.287 V | 0.23 V | slow_hot lo_high=1 tone_dbm=-12 | extracted core |
+| Vds - Vdsat of the follower in low gain, -12 dBm | at least 0.05 V | 0.757 V | 0.639 V | slow_hot lo_high=1 tone_dbm=-12 | extracted core |
+| settle after lo's edge, to within 0.5 dB | at most 30 ns | 0.666 ns | 1.67 ns | fast_cold | extracted core |
+| supply current change between the modes | at most 1 mA | 0.0938 mA | 0.138 mA | fast_cold | extracted core |
 
 | Planted fault | Caught | signoff's record |
 |---|---|---|
 | fault_follower_half | yes | caught by spec:ratio_sf: 12.11418 (at least 19, at most 21) at slow_cold; 4 values from 12.114 to 12.596, 4 outside |
-| fault_drain_strap | yes | caught by spec:s21: 2.61319 dB (at least 10) at slow_hot; 4 values from 2.6132 to 8.717, 4 outside |
+| fault_drain_strap | yes | caught by spec:s21: 2.80182 dB (at least 10) at slow_hot; 4 values from 2.8018 to 8.857, 4 outside |
 | fault_startup_dead | yes | caught by spec:startup: 2 of 8 runs gave no value: at slow_cold ramp=100n, no line 'settle_us = number' was printed (only: none) |
 <!-- end of results -->
 
-doc/corners.md gives every row at each corner from the same run. With the shunts drawn and off, high-gain S21 at 3.1 and 6 GHz is within 0.4 dB of the circuit without them, but at 10.6 GHz it is 1.1 dB lower at typical (14.53 against 15.62 dB) and 1.2 dB lower at slow_hot (11.05 against 12.25 dB), through Mso2's capacitance and its wiring on o2. That misses the 0.5 dB that we budgeted for the switches, while the specification's 10 dB still holds at every corner.
+doc/corners.md gives every row at each corner from the same run. With the shunts drawn and off, high-gain S21 at 3.1 and 6 GHz is within 0.7 dB of the circuit without them, but at 10.6 GHz it is 1.0 dB lower at typical (14.59 against 15.62 dB) and 1.1 dB lower at slow_hot (11.14 against 12.25 dB), through Mso2's capacitance and its wiring on o2. That misses the 0.5 dB that we budgeted for the switches, while the specification's 10 dB still holds at every corner.
 
 ## Low gain
 
@@ -119,21 +119,21 @@ The figures below are from the sign-off run (`signoff run signoff/lna.toml`), on
 
 | Figure | Limit | typical | slow_cold | slow_hot | fast_cold | Run |
 |---|---|---|---|---|---|---|
-| step at 6 GHz | 10 to 16 dB | 14.02 dB | 11.68 dB | 10.48 dB | 18.82 dB | sparam_low |
-| step at 6 GHz, lo stepped in one transient | 10 to 16 dB | 13.93 dB | 11.60 dB | 10.42 dB | 18.72 dB | mode |
-| step across 3.1 to 10.6 GHz, largest departure from 6 GHz | at most 3 dB | 2.67 dB | 2.84 dB | 2.79 dB | 2.36 dB | sparam_low |
-| S11, highest in band | at most -10 dB | -13.4 dB | -14.1 dB | -16.9 dB | -10.6 dB | sparam_low |
-| Rollett K, 0.1 to 30 GHz | at least 1 | 83.3 | 77.6 | 64.8 | 130.6 | sparam_low |
+| step at 6 GHz | 10 to 16 dB | 14.58 dB | 12.22 dB | 11.29 dB | 19.16 dB | sparam_low |
+| step at 6 GHz, lo stepped in one transient | 10 to 16 dB | 14.51 dB | 12.15 dB | 11.25 dB | 19.08 dB | mode |
+| step across 3.1 to 10.6 GHz, largest departure from 6 GHz | at most 3 dB | 2.05 dB | 2.22 dB | 1.93 dB | 2.01 dB | sparam_low |
+| S11, highest in band | at most -10 dB | -13.5 dB | -14.3 dB | -17.2 dB | -10.7 dB | sparam_low |
+| Rollett K, 0.1 to 30 GHz | at least 1 | 131.7 | 122.4 | 113.8 | 167.4 | sparam_low |
 | abs(Delta), 0.1 to 30 GHz | at most 1 | 0.549 | 0.543 | 0.525 | 0.576 | sparam_low |
-| NF, highest in band | at most 8 dB | 8.72 dB | 6.75 dB | 8.79 dB | 9.64 dB | noise, lo high |
-| compression at 6 GHz, -12 dBm | at most 1 dB | 0.147 dB | 0.282 dB | 0.344 dB | 0.079 dB | compression, lo high |
-| Vds - Vdsat of M2 at the tone's trough | at least 50 mV | 80.7 mV | -16.2 mV | -3.1 mV | 151 mV | compression, lo high |
-| settle time after lo's edge, to within 0.5 dB | at most 30 ns | 0.67 ns | 0.67 ns | 0.67 ns | 1.33 ns | mode |
+| NF, highest in band | at most 8 dB | 9.16 dB | 7.00 dB | 9.09 dB | 10.24 dB | noise, lo high |
+| compression at 6 GHz, -12 dBm | at most 1 dB | 0.136 dB | 0.249 dB | 0.288 dB | 0.074 dB | compression, lo high |
+| Vds - Vdsat of M2 at the tone's trough | at least 50 mV | 82.4 mV | -13.0 mV | 2.9 mV | 149 mV | compression, lo high |
+| settle time after lo's edge, to within 0.5 dB | at most 30 ns | 0.67 ns | 0.67 ns | 0.67 ns | 1.67 ns | mode |
 | supply current, low gain less high gain | at most 1 mA | 0.09 mA | 0.06 mA | 0.06 mA | 0.14 mA | mode |
 
-M1, M3 and the follower keep at least 0.58, 0.20 and 0.63 V over Vdsat at every corner in the same compression runs. The mode bench reads 20.46 mA in high gain and 20.55 mA in low gain at typical.
+M1, M3 and the follower keep at least 0.60, 0.23 and 0.64 V over Vdsat at every corner in the same compression runs. The mode bench reads 20.46 mA in high gain and 20.55 mA in low gain at typical.
 
-Three figures miss. The step is 18.35 dB at fast_cold, over the 16 dB ceiling, because the shunts' on-resistance follows the supply, mobility and threshold while the amplifier's own gain is highest there. M2's margin misses at both slow corners, and NF in low gain is over 8 dB at every corner but slow_cold, because the stage-1 shunts lower the first stage's gain and the later stages then dominate. All three are listed in signoff/pending. The input P1dB in low gain is in the record Input 1 dB compression point at 6 GHz (`make p1db`), which was run on the drawing before the final retune (Mso2 64 um, L1 3.4 nH, no decoupling at the coils' cold ends): -4.4, -7.5 and -1.2 dBm at typical, slow_cold and fast_cold, with slow_hot not run.
+Three figures miss. The step is 19.08 dB at fast_cold, over the 16 dB ceiling, because the shunts' on-resistance follows the supply, mobility and threshold while the amplifier's own gain is highest there. M2's margin misses at both slow corners, and NF in low gain is over 8 dB at every corner but slow_cold, because the stage-1 shunts lower the first stage's gain and the later stages then dominate. All three are listed in signoff/pending. The input P1dB in low gain is in the record Input 1 dB compression point at 6 GHz (`make p1db`), which was run on the drawing before the final retune (Mso2 64 um, L1 3.4 nH, no decoupling at the coils' cold ends): -4.4, -7.5 and -1.2 dBm at typical, slow_cold and fast_cold, with slow_hot not run.
 
 ## Assumptions behind the figures
 
@@ -224,7 +224,7 @@ The currents come from the currents bench at typical on the schematic (doc/curre
 
 ## Stability
 
-Rollett K stays above 3.9 and abs(Delta) below 0.58 from 0.1 to 30 GHz at every corner on the extracted core. In low gain K stays above 61 and abs(Delta) below 0.58 (sparam_low, above). K at the ports says nothing of a loop inside the amplifier, so the ringing bench starts from the operating point, kicks o2 with a 200 uA, 20 ps pulse and follows rfout for 12 ns under the trapezoidal rule, which does not damp a ring numerically. We take the peak-to-peak envelope in six 2 ns windows and report the longest decay time between neighbouring windows, which the row holds to 10 ns. A window whose envelope is under 1e-3 of the kick's is at the simulator's floor, so it only bounds the decay time by how far the ring has fallen since the kick. Each corner's figure is in doc/corners.md.
+Rollett K stays above 8.0 and abs(Delta) below 0.58 from 0.1 to 30 GHz at every corner on the extracted core. In low gain K stays above 113 and abs(Delta) below 0.58 (sparam_low, above). K at the ports says nothing of a loop inside the amplifier, so the ringing bench starts from the operating point, kicks o2 with a 200 uA, 20 ps pulse and follows rfout for 12 ns under the trapezoidal rule, which does not damp a ring numerically. We take the peak-to-peak envelope in six 2 ns windows and report the longest decay time between neighbouring windows, which the row holds to 10 ns. A window whose envelope is under 1e-3 of the kick's is at the simulator's floor, so it only bounds the decay time by how far the ring has fallen since the kick. Each corner's figure is in doc/corners.md.
 
 ## Layout
 

@@ -1,6 +1,6 @@
 # Gain step over the corners
 
-The gain step does not fit its 10 to 16 dB window at all four corners. With the shunts as drawn (Msd1 5 um on d1, Msx 12 um on x, Mso2 70.4 um on o2, L1 at 3.2 nH) the mode bench, which steps lo during one transient, reads a step at 6 GHz of 13.93 dB at typical, 11.60 dB at slow_cold, 10.42 dB at slow_hot and 18.72 dB at fast_cold (sign-off run, extracted core). Two low-gain rows of our own miss as well: M2's margin at the slow corners and NF at three corners.
+The gain step does not fit its 10 to 16 dB window at all four corners. With the shunts as drawn (Msd1 5 um on d1, Msx 12 um on x, Mso2 70.4 um on o2, L1 at 3.2 nH) the mode bench, which steps lo during one transient, reads a step at 6 GHz of 14.51 dB at typical, 12.15 dB at slow_cold, 11.25 dB at slow_hot and 19.08 dB at fast_cold (sign-off run, extracted core). Two low-gain rows of our own miss as well: M2's margin at the slow corners and NF at three corners.
 
 ## Cause
 
@@ -26,14 +26,14 @@ Every attempt below was run on the extracted core of the previous drawing, with 
 
 ## What was kept
 
-The plain inverter drive stays. The drawn sizes first gave 13.55, 11.22, 10.05 and 18.35 dB (Mso2 64 um, L1 3.4 nH, sparam_low on the extracted core), too close to 10 dB at slow_hot, so Mso2 went to 70.4 um in 22 fingers and L1 back to 3.2 nH, which also recovered S11 and S21 at the top edge. The step at slow_hot is now 10.42 dB, and fast_cold, where the amplifier has the most gain, stays over 16 dB. The step's spread is 2.67, 2.84, 2.79 and 2.36 dB at typical, slow_cold, slow_hot and fast_cold, under its 3 dB row (sparam_low, sign-off run).
+The plain inverter drive stays. The drawn sizes first gave 13.55, 11.22, 10.05 and 18.35 dB (Mso2 64 um, L1 3.4 nH, sparam_low on the extracted core), too close to 10 dB at slow_hot, so Mso2 went to 70.4 um in 22 fingers and L1 back to 3.2 nH, which also recovered S11 and S21 at the top edge. The decoupling that was then added at the cold ends of L2 and Ld raised every corner by about 0.4 to 0.8 dB. The step at slow_hot is now 11.25 dB, and fast_cold, where the amplifier has the most gain, stays over 16 dB. The step's spread is 2.05, 2.22, 1.93 and 2.01 dB at typical, slow_cold, slow_hot and fast_cold, under its 3 dB row (sparam_low, sign-off run).
 
 The row step stays pending at fast_cold. Closing it would need a gate drive that holds the shunts' resistance over the corners, for example a replica switch held to an rppd reference by a loop, which we have not built.
 
 ## M2's margin in low gain
 
-Low gain is judged with a -12 dBm tone at 6 GHz. M2 keeps 80.7 mV over its Vdsat at the trough at typical and 151 mV at fast_cold, but -16.2 mV at slow_cold and -3.1 mV at slow_hot (compression bench with lo high, extracted core, sign-off run), so margin_m2_low misses its 50 mV at both slow corners. Only the x shunt reduces M2's drive. In the exploration deck an x shunt large enough to cut x by 10 dB at 6 GHz (d1 30 um, x 80 um) still left M2 13 mV at slow_cold, and it broke the step's spread (8 dB). Compression in low gain still meets its 1 dB row, at 0.344 dB or less. A way to reduce M2's drive without the x node, for example a switched capacitive divider at g2, was not tried. margin_m2_low stays pending.
+Low gain is judged with a -12 dBm tone at 6 GHz. M2 keeps 82.4 mV over its Vdsat at the trough at typical and 149 mV at fast_cold, but -13.0 mV at slow_cold and 2.9 mV at slow_hot (compression bench with lo high, extracted core, sign-off run), so margin_m2_low misses its 50 mV at both slow corners. Only the x shunt reduces M2's drive. In the exploration deck an x shunt large enough to cut x by 10 dB at 6 GHz (d1 30 um, x 80 um) still left M2 13 mV at slow_cold, and it broke the step's spread (8 dB). Compression in low gain still meets its 1 dB row, at 0.288 dB or less. A way to reduce M2's drive without the x node, for example a switched capacitive divider at g2, was not tried. margin_m2_low stays pending.
 
 ## NF in low gain
 
-NF in low gain is 8.72, 6.75, 8.79 and 9.64 dB at typical, slow_cold, slow_hot and fast_cold (noise bench with lo high, sign-off run), over the 8 dB of its row everywhere but slow_cold. The stage-1 shunts lower the common-gate stage's gain, so the later stages dominate the noise. nf_low stays pending.
+NF in low gain is 9.16, 7.00, 9.09 and 10.24 dB at typical, slow_cold, slow_hot and fast_cold (noise bench with lo high, sign-off run), over the 8 dB of its row everywhere but slow_cold. The stage-1 shunts lower the common-gate stage's gain, so the later stages dominate the noise. nf_low stays pending.
