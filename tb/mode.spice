@@ -36,8 +36,8 @@ op
 let idd_op = -i(vsup)
 if idd_op >= idd_min
 
-  * A 4 ps ceiling keeps 40 steps a cycle, enough for amplitude ratios, at half the cost of 2 ps.
-  tran $&sample $&stop 0 4p
+  * A 5 ps ceiling keeps 33 steps a cycle, enough for amplitude ratios, at under half the cost of 2 ps.
+  tran $&sample $&stop 0 5p
   let idd = -i(vsup)
   let high_from = edge - 2e-9
   let low_from = stop - 2e-9
