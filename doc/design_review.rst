@@ -430,8 +430,8 @@ of -13.7 dB, and the compression bench's figure sound.
      - blocks the step rows
      - Mso2 sets the mid-band step, Msd1 the band edges, and Msx the low
        edge and some of the mid band. In the sign-off run (extracted
-       core, mode bench) the step at 6 GHz is 14.51, 12.15, 11.25 and
-       19.08 dB at typical, slow_cold, slow_hot and fast_cold, with a
+       core, mode bench) the step at 6 GHz is 14.53, 12.17, 11.27 and
+       19.10 dB at typical, slow_cold, slow_hot and fast_cold, with a
        spread across the band of 1.93 to 2.22 dB (sparam_low). The fix did not hold the
        corners: the shunts follow vdd, mobility and threshold, and high
        gain itself spans 11.7 to 18.2 dB, so no size keeps both slow_hot
@@ -481,7 +481,7 @@ of -13.7 dB, and the compression bench's figure sound.
        which keeps -13.0 mV at slow_cold and 2.9 mV at slow_hot. A shunt
        on x large enough to cut M2's drive by 10 dB still left 13 mV at
        slow_cold and broke the step's spread, so margin_m2_low stays
-       pending. The mode change settles in 1.67 ns or less at every
+       pending. The mode change settles in 1.33 ns or less at every
        corner.
      - logic bench (attack after release), still to be built;
        margin_m2_low and the other low-gain margin rows; mode (row

@@ -88,8 +88,8 @@ From `signoff run signoff/lna.toml` (verdict SIGNOFF OPEN). "extracted core" mea
 | Vds - Vdsat of M2 in low gain, -12 dBm | at least 0.05 V | 0.0824 V | -0.013 V (missed) | slow_cold lo_high=1 tone_dbm=-12 | extracted core |
 | Vds - Vdsat of M3 in low gain, -12 dBm | at least 0.05 V | 0.287 V | 0.23 V | slow_hot lo_high=1 tone_dbm=-12 | extracted core |
 | Vds - Vdsat of the follower in low gain, -12 dBm | at least 0.05 V | 0.757 V | 0.639 V | slow_hot lo_high=1 tone_dbm=-12 | extracted core |
-| settle after lo's edge, to within 0.5 dB | at most 30 ns | 0.666 ns | 1.67 ns | fast_cold | extracted core |
-| supply current change between the modes | at most 1 mA | 0.0938 mA | 0.138 mA | fast_cold | extracted core |
+| settle after lo's edge, to within 0.5 dB | at most 30 ns | 0.666 ns | 1.33 ns | fast_cold | extracted core |
+| supply current change between the modes | at most 1 mA | 0.0939 mA | 0.138 mA | fast_cold | extracted core |
 
 | Planted fault | Caught | signoff's record |
 |---|---|---|

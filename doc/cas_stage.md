@@ -52,7 +52,7 @@ Only a shunt on x reduces M2's drive, so with the -12 dBm tone of the low-gain r
 | Cvdd | cap_cmim | 25 x 25 um, 0.94 pF | local supply decoupling |
 | Mdp | sg13_lv_pmos | 2/0.13 um, 1 finger | pulls shunt_g to vdd with lo low. The mode change settles in 0.67 ns at typical (mode bench), so the driver needs no more width |
 | Mdn | sg13_lv_nmos | 1/0.13 um, 1 finger | pulls shunt_g to vss with lo high |
-| Mso2 | sg13_lv_pmos | 70.4/0.13 um, 22 fingers of 3.2 um | o2 shunt, about 28 ohm at typical. It sets the step at 6 GHz, sized so that slow_hot stays above 10 dB (11.25 dB in the mode bench of the sign-off run) |
+| Mso2 | sg13_lv_pmos | 70.4/0.13 um, 22 fingers of 3.2 um | o2 shunt, about 28 ohm at typical. It sets the step at 6 GHz, sized so that slow_hot stays above 10 dB (11.27 dB in the mode bench of the sign-off run) |
 
 Mso2's resistance is the typical channel figure of the layout notes (Layout of the core, Shunt resistance), scaled to the drawn width.
 

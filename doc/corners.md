@@ -21,8 +21,8 @@ Where a row was run more than once at a corner (supply ramps, mismatch samples),
 | s11_mismatch | dB | -9.898 to -9.671 (10 runs) | - | - | - | extracted core |
 | model_agreement | dB | 0.0015 | 0.001 | 0.003 | 0.026 | model against extracted core |
 | iip3 | dBm | -4.836 | -5.831 | -4.605 | -5.043 | model |
-| step_typical | dB | 14.51 | - | - | - | extracted core |
-| step | dB | 14.51 | 12.15 | 11.25 | 19.08 | extracted core |
+| step_typical | dB | 14.53 | - | - | - | extracted core |
+| step | dB | 14.53 | 12.17 | 11.27 | 19.1 | extracted core |
 | k_low |  | 131.7 | 122.4 | 113.8 | 167.4 | extracted core |
 | delta_low |  | 0.549 | 0.543 | 0.5246 | 0.5763 | extracted core |
 | idle_ringing | ns | 0.3185 | 0.3185 | 0.3185 | 0.3185 | extracted core |
@@ -50,8 +50,8 @@ Where a row was run more than once at a corner (supply ramps, mismatch samples),
 | margin_m2_low | V | 0.08236 | -0.01296 | 0.002871 | 0.1492 | extracted core |
 | margin_m3_low | V | 0.2872 | 0.2631 | 0.2303 | 0.4107 | extracted core |
 | margin_sf_low | V | 0.7573 | 0.6523 | 0.6386 | 0.8845 | extracted core |
-| settle | ns | 0.6658 | 0.6658 | 0.6658 | 1.666 | extracted core |
-| idd_change | mA | 0.09377 | 0.0653 | 0.06291 | 0.1381 | extracted core |
+| settle | ns | 0.6658 | 0.6658 | 0.6658 | 1.333 | extracted core |
+| idd_change | mA | 0.0939 | 0.06536 | 0.06293 | 0.1384 | extracted core |
 
 ## Worst case of each row, as signoff reports it
 
@@ -72,8 +72,8 @@ Where a row was run more than once at a corner (supply ramps, mismatch samples),
 | input match under mismatch of the bias mirrors that set the transconductance | at most -8 | -9.6707 | dB | typical sample 3 | -9.8976 | -9.6707 | met on the schematic |
 | \|S21 of the Verilog-A model less S21 of the extracted circuit\| at 6 GHz | at most 1 | 0.026 | dB | fast_cold | 0.001 | 0.026 | met on the schematic |
 | input third-order intercept at 6 GHz, from the model | at least -8 | -5.831 | dBm | slow_cold | -5.831 | -4.605 | met on the schematic (stretch) |
-| whole circuit: 6 GHz gain in high gain less the gain in low gain, one transient with lo changed during the run | at least 10, at most 16 | 14.514 | dB | typical | 14.514 | 14.514 | met on the schematic |
-| whole circuit: 6 GHz gain in high gain less the gain in low gain, one transient with lo changed during the run | at least 10, at most 16 | 19.082 | dB | fast_cold | 11.251 | 19.082 | missed on the schematic |
+| whole circuit: 6 GHz gain in high gain less the gain in low gain, one transient with lo changed during the run | at least 10, at most 16 | 14.534 | dB | typical | 14.534 | 14.534 | met on the schematic |
+| whole circuit: 6 GHz gain in high gain less the gain in low gain, one transient with lo changed during the run | at least 10, at most 16 | 19.1 | dB | fast_cold | 11.27 | 19.1 | missed on the schematic |
 | Rollett stability factor K in low gain, lowest from 0.1 to 30 GHz | at least 1 | 113.78 |  | slow_hot | 113.78 | 167.36 | met on the schematic |
 | \|Delta\| of the S-matrix in low gain, highest from 0.1 to 30 GHz | at most 1 | 0.57628 |  | fast_cold | 0.52462 | 0.57628 | met on the schematic |
 | failed checks of the self-checking bench of step_ctrl around the Verilog-A model | at most 0 |  |  |  |  |  | not measured |
@@ -108,5 +108,5 @@ Where a row was run more than once at a corner (supply ramps, mismatch samples),
 | least Vds - Vdsat of M2 in low gain over the kept cycles of the -12 dBm tone | at least 0.05 | -0.012962 | V | slow_cold lo_high=1 tone_dbm=-12 | -0.012962 | 0.14922 | missed on the schematic |
 | least Vds - Vdsat of M3 in low gain over the kept cycles of the -12 dBm tone | at least 0.05 | 0.2303 | V | slow_hot lo_high=1 tone_dbm=-12 | 0.2303 | 0.4107 | met on the schematic |
 | least Vds - Vdsat of the follower in low gain over the kept cycles of the -12 dBm tone | at least 0.05 | 0.63862 | V | slow_hot lo_high=1 tone_dbm=-12 | 0.63862 | 0.88446 | met on the schematic |
-| from lo's edge until rfout's 6 GHz amplitude stays within 0.5 dB of its final value | at most 30 | 1.6659 | ns | fast_cold | 0.66585 | 1.6659 | met on the schematic |
-| supply current in low gain less that in high gain, magnitude | at most 1 | 0.13809 | mA | fast_cold | 0.06291 | 0.13809 | met on the schematic |
+| from lo's edge until rfout's 6 GHz amplitude stays within 0.5 dB of its final value | at most 30 | 1.3325 | ns | fast_cold | 0.66585 | 1.3325 | met on the schematic |
+| supply current in low gain less that in high gain, magnitude | at most 1 | 0.13835 | mA | fast_cold | 0.06293 | 0.13835 | met on the schematic |

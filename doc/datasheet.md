@@ -27,7 +27,7 @@ The two stages (cg_stage and cas_stage) are drawn in Magic and are the only layo
 
 The block has no enable. The bias reference starts by itself when the supply comes up, within 0.3 us at every corner for supply ramps of 100 ns and 10 us.
 
-lo high switches three PMOS shunts from the stage nodes d1, x and o2 to vdd, which lowers the gain at 6 GHz by about 14.5 dB at typical (sparam_low and mode benches in the sign-off run, extracted core) while the input stays matched. The gain step is meant for a strong out-of-channel signal, such as a 5 GHz WLAN blocker, that would otherwise compress the amplifier. In the chip lo will come from step_ctrl, a control block that is not built yet. Every testbench today drives lo from a bench source through 1 kohm. The mode bench steps lo during one transient and finds rfout's 6 GHz amplitude within 0.5 dB of its final value 0.67 ns after lo's edge at typical (1.67 ns at fast_cold), with the supply current changing by 0.14 mA or less. Low-gain figures are under Low gain below.
+lo high switches three PMOS shunts from the stage nodes d1, x and o2 to vdd, which lowers the gain at 6 GHz by about 14.5 dB at typical (sparam_low and mode benches in the sign-off run, extracted core) while the input stays matched. The gain step is meant for a strong out-of-channel signal, such as a 5 GHz WLAN blocker, that would otherwise compress the amplifier. In the chip lo will come from step_ctrl, a control block that is not built yet. Every testbench today drives lo from a bench source through 1 kohm. The mode bench steps lo during one transient and finds rfout's 6 GHz amplitude within 0.5 dB of its final value 0.67 ns after lo's edge at typical (1.33 ns at fast_cold), with the supply current changing by 0.14 mA or less. Low-gain figures are under Low gain below.
 
 ## Operating conditions
 
@@ -101,8 +101,8 @@ From `signoff run signoff/lna.toml` (verdict SIGNOFF OPEN). "extracted core" mea
 | Vds - Vdsat of M2 in low gain, -12 dBm | at least 0.05 V | 0.0824 V | -0.013 V (missed) | slow_cold lo_high=1 tone_dbm=-12 | extracted core |
 | Vds - Vdsat of M3 in low gain, -12 dBm | at least 0.05 V | 0.287 V | 0.23 V | slow_hot lo_high=1 tone_dbm=-12 | extracted core |
 | Vds - Vdsat of the follower in low gain, -12 dBm | at least 0.05 V | 0.757 V | 0.639 V | slow_hot lo_high=1 tone_dbm=-12 | extracted core |
-| settle after lo's edge, to within 0.5 dB | at most 30 ns | 0.666 ns | 1.67 ns | fast_cold | extracted core |
-| supply current change between the modes | at most 1 mA | 0.0938 mA | 0.138 mA | fast_cold | extracted core |
+| settle after lo's edge, to within 0.5 dB | at most 30 ns | 0.666 ns | 1.33 ns | fast_cold | extracted core |
+| supply current change between the modes | at most 1 mA | 0.0939 mA | 0.138 mA | fast_cold | extracted core |
 
 | Planted fault | Caught | signoff's record |
 |---|---|---|
@@ -120,7 +120,7 @@ The figures below are from the sign-off run (`signoff run signoff/lna.toml`), on
 | Figure | Limit | typical | slow_cold | slow_hot | fast_cold | Run |
 |---|---|---|---|---|---|---|
 | step at 6 GHz | 10 to 16 dB | 14.58 dB | 12.22 dB | 11.29 dB | 19.16 dB | sparam_low |
-| step at 6 GHz, lo stepped in one transient | 10 to 16 dB | 14.51 dB | 12.15 dB | 11.25 dB | 19.08 dB | mode |
+| step at 6 GHz, lo stepped in one transient | 10 to 16 dB | 14.53 dB | 12.17 dB | 11.27 dB | 19.10 dB | mode |
 | step across 3.1 to 10.6 GHz, largest departure from 6 GHz | at most 3 dB | 2.05 dB | 2.22 dB | 1.93 dB | 2.01 dB | sparam_low |
 | S11, highest in band | at most -10 dB | -13.5 dB | -14.3 dB | -17.2 dB | -10.7 dB | sparam_low |
 | Rollett K, 0.1 to 30 GHz | at least 1 | 131.7 | 122.4 | 113.8 | 167.4 | sparam_low |
@@ -128,12 +128,12 @@ The figures below are from the sign-off run (`signoff run signoff/lna.toml`), on
 | NF, highest in band | at most 8 dB | 9.16 dB | 7.00 dB | 9.09 dB | 10.24 dB | noise, lo high |
 | compression at 6 GHz, -12 dBm | at most 1 dB | 0.136 dB | 0.249 dB | 0.288 dB | 0.074 dB | compression, lo high |
 | Vds - Vdsat of M2 at the tone's trough | at least 50 mV | 82.4 mV | -13.0 mV | 2.9 mV | 149 mV | compression, lo high |
-| settle time after lo's edge, to within 0.5 dB | at most 30 ns | 0.67 ns | 0.67 ns | 0.67 ns | 1.67 ns | mode |
+| settle time after lo's edge, to within 0.5 dB | at most 30 ns | 0.67 ns | 0.67 ns | 0.67 ns | 1.33 ns | mode |
 | supply current, low gain less high gain | at most 1 mA | 0.09 mA | 0.06 mA | 0.06 mA | 0.14 mA | mode |
 
 M1, M3 and the follower keep at least 0.60, 0.23 and 0.64 V over Vdsat at every corner in the same compression runs. The mode bench reads 20.46 mA in high gain and 20.55 mA in low gain at typical.
 
-Three figures miss. The step is 19.08 dB at fast_cold, over the 16 dB ceiling, because the shunts' on-resistance follows the supply, mobility and threshold while the amplifier's own gain is highest there. M2's margin misses at both slow corners, and NF in low gain is over 8 dB at every corner but slow_cold, because the stage-1 shunts lower the first stage's gain and the later stages then dominate. All three are listed in signoff/pending. The input P1dB in low gain is in the record Input 1 dB compression point at 6 GHz (`make p1db`), which was run on the drawing before the final retune (Mso2 64 um, L1 3.4 nH, no decoupling at the coils' cold ends): -4.4, -7.5 and -1.2 dBm at typical, slow_cold and fast_cold, with slow_hot not run.
+Three figures miss. The step is 19.10 dB at fast_cold, over the 16 dB ceiling, because the shunts' on-resistance follows the supply, mobility and threshold while the amplifier's own gain is highest there. M2's margin misses at both slow corners, and NF in low gain is over 8 dB at every corner but slow_cold, because the stage-1 shunts lower the first stage's gain and the later stages then dominate. All three are listed in signoff/pending. The input P1dB in low gain is in the record Input 1 dB compression point at 6 GHz (`make p1db`), which was run on the drawing before the final retune (Mso2 64 um, L1 3.4 nH, no decoupling at the coils' cold ends): -4.4, -7.5 and -1.2 dBm at typical, slow_cold and fast_cold, with slow_hot not run.
 
 ## Assumptions behind the figures
 

@@ -1,6 +1,6 @@
 # Gain step over the corners
 
-The gain step does not fit its 10 to 16 dB window at all four corners. With the shunts as drawn (Msd1 5 um on d1, Msx 12 um on x, Mso2 70.4 um on o2, L1 at 3.2 nH) the mode bench, which steps lo during one transient, reads a step at 6 GHz of 14.51 dB at typical, 12.15 dB at slow_cold, 11.25 dB at slow_hot and 19.08 dB at fast_cold (sign-off run, extracted core). Two low-gain rows of our own miss as well: M2's margin at the slow corners and NF at three corners.
+The gain step does not fit its 10 to 16 dB window at all four corners. With the shunts as drawn (Msd1 5 um on d1, Msx 12 um on x, Mso2 70.4 um on o2, L1 at 3.2 nH) the mode bench, which steps lo during one transient, reads a step at 6 GHz of 14.53 dB at typical, 12.17 dB at slow_cold, 11.27 dB at slow_hot and 19.10 dB at fast_cold (sign-off run, extracted core). Two low-gain rows of our own miss as well: M2's margin at the slow corners and NF at three corners.
 
 ## Cause
 
@@ -26,7 +26,7 @@ Every attempt below was run on the extracted core of the previous drawing, with 
 
 ## What was kept
 
-The plain inverter drive stays. The drawn sizes first gave 13.55, 11.22, 10.05 and 18.35 dB (Mso2 64 um, L1 3.4 nH, sparam_low on the extracted core), too close to 10 dB at slow_hot, so Mso2 went to 70.4 um in 22 fingers and L1 back to 3.2 nH, which also recovered S11 and S21 at the top edge. The decoupling that was then added at the cold ends of L2 and Ld raised every corner by about 0.4 to 0.8 dB. The step at slow_hot is now 11.25 dB, and fast_cold, where the amplifier has the most gain, stays over 16 dB. The step's spread is 2.05, 2.22, 1.93 and 2.01 dB at typical, slow_cold, slow_hot and fast_cold, under its 3 dB row (sparam_low, sign-off run).
+The plain inverter drive stays. The drawn sizes first gave 13.55, 11.22, 10.05 and 18.35 dB (Mso2 64 um, L1 3.4 nH, sparam_low on the extracted core), too close to 10 dB at slow_hot, so Mso2 went to 70.4 um in 22 fingers and L1 back to 3.2 nH, which also recovered S11 and S21 at the top edge. The decoupling that was then added at the cold ends of L2 and Ld raised every corner by about 0.4 to 0.8 dB. The step at slow_hot is now 11.27 dB, and fast_cold, where the amplifier has the most gain, stays over 16 dB. The step's spread is 2.05, 2.22, 1.93 and 2.01 dB at typical, slow_cold, slow_hot and fast_cold, under its 3 dB row (sparam_low, sign-off run).
 
 The row step stays pending at fast_cold. Closing it would need a gate drive that holds the shunts' resistance over the corners, for example a replica switch held to an rppd reference by a loop, which we have not built.
 
