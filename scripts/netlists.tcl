@@ -14,3 +14,14 @@ proc drawn_netlist {schematic_cells} {
     }
     return "extracted core"
 }
+
+# The same from the cells.spice that signoff writes into a run folder, where each drawn
+# cell's block begins "* CELL, extracted by ..." when it came from its layout.
+proc cells_netlist {text} {
+    foreach cell $::drawn_cells {
+        if {![regexp -line "^\\* $cell, extracted by " $text]} {
+            return schematic
+        }
+    }
+    return "extracted core"
+}

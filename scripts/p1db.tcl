@@ -66,13 +66,7 @@ proc read_corner {folder corner} {
     if {![file exists [file join $path cells.spice]]} {
         fail "$path has no cells.spice, so its netlist is not known"
     }
-    set text [read_file [file join $path cells.spice]]
-    set netlist "extracted core"
-    foreach cell $::drawn_cells {
-        if {![regexp -line "^\\* $cell, extracted by " $text]} {
-            set netlist schematic
-        }
-    }
+    set netlist [cells_netlist [read_file [file join $path cells.spice]]]
     return [dict create p1db $p1db gain $gain curve $curve netlist $netlist]
 }
 

@@ -3,7 +3,7 @@
 
 set corners {typical slow_cold slow_hot fast_cold}
 set modes {high low}
-set drawn_cells {cg_stage cas_stage}
+source [file join [file dirname [file normalize [info script]]] netlists.tcl]
 
 proc fail {message} {
     puts stderr "package: $message"
@@ -48,7 +48,7 @@ file mkdir $folder
 # parameters as NAME=VALUE, empty for the bench as CI runs it. The netlist is
 # read from the cells that the run itself was given.
 proc run_bench {settings} {
-    global folder sim options corners modes drawn_cells
+    global folder sim options corners modes
     set out [file join $folder run[incr ::run_count]]
     set command [list {*}$sim signoff/lna.toml package --corner [join $corners ,] --samples 0]
     foreach setting $settings {
@@ -81,13 +81,7 @@ proc run_bench {settings} {
     # a drawn cell is extracted when its block in cells.spice says so
     set netlist ""
     foreach path [glob -nocomplain [file join $out spec package * cells.spice]] {
-        set text [read_file $path]
-        set word "extracted core"
-        foreach cell $drawn_cells {
-            if {![regexp -line "^\\* $cell, extracted by " $text]} {
-                set word schematic
-            }
-        }
+        set word [cells_netlist [read_file $path]]
         if {$netlist ne "" && $netlist ne $word} {
             fail "$out: runs on different netlists"
         }

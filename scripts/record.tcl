@@ -75,14 +75,11 @@ proc run_netlist {path command} {
     set pattern [file join [file rootname $path].run spec * * cells.spice]
     foreach cells [glob -nocomplain $pattern] {
         set text [read_file $cells]
-        set word "extracted core"
+        set word [cells_netlist $text]
         set drawn 0
         foreach cell $::drawn_cells {
             if {[regexp -line "^\\* $cell\\M" $text]} {
                 incr drawn
-            }
-            if {![regexp -line "^\\* $cell, extracted by " $text]} {
-                set word schematic
             }
         }
         if {!$drawn} {

@@ -53,8 +53,7 @@ proc write_deck {name title device control} {
     close $channel
 }
 
-# ngspice in batch, one run at a time; figures as a dict
-# Decks run side by side, one ngspice process each, and their figures come back
+# ngspice in batch. Decks run side by side, one process each, and their figures come back
 # as {name figures ...}. The three circuit tones at slow_cold take minutes each,
 # so run one after another they would hold the bench over five minutes.
 proc run_decks {names} {
