@@ -184,6 +184,7 @@ C {lab_pin.sym} 40 -170 0 0 {name=p45 lab=vss}
 T {1 pF at M3's gate} -20 -300 0 0 0.2 0.2 {}
 T {gain step} 1100 -440 0 0 0.3 0.3 {}
 C {iopin.sym} 1100 -380 0 1 {name=p90 lab=lo}
+C {iopin.sym} 1100 -350 0 1 {name=psg lab=sg}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -300 0 0 {name=Mdp
 l=0.13u
 w=2u
@@ -204,13 +205,13 @@ C {lab_pin.sym} 1180 -300 0 0 {name=p70 lab=lo}
 C {lab_pin.sym} 1180 -180 0 0 {name=p71 lab=lo}
 C {lab_pin.sym} 1220 -330 0 1 {name=p72 lab=vdd}
 C {lab_pin.sym} 1220 -300 0 1 {name=p73 lab=vdd}
-C {lab_pin.sym} 1220 -150 0 1 {name=p74 lab=vss}
+C {lab_pin.sym} 1220 -150 0 1 {name=p74 lab=sg}
 C {lab_pin.sym} 1220 -180 0 1 {name=p75 lab=vss}
 N 1220 -270 1220 -210 {}
 N 1220 -240 1300 -240 {}
 C {lab_wire.sym} 1260 -240 0 0 {name=p76 lab=shunt_g}
 T {driver: lo high pulls the
-shunt gates to vss} 1100 -100 0 0 0.2 0.2 {}
+shunt gates to sg} 1100 -100 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -300 0 0 {name=Mso2
 l=0.13u
 w=70.4u

@@ -35,5 +35,8 @@ T {vss} 5 86 0 0 0.2 0.2 {}
 B 5 -142.5 -82.5 -137.5 -77.5 {name=lo dir=inout}
 L 7 -140 -80 -120 -80 {}
 T {lo} -115 -86 0 0 0.2 0.2 {}
+B 5 -142.5 77.5 -137.5 82.5 {name=sg dir=inout}
+L 7 -140 80 -120 80 {}
+T {sg} -115 74 0 0 0.2 0.2 {}
 T {@symname} 0 -10 0 0 0.3 0.3 {hcenter=true}
 T {@name} 80 -120 0 0 0.2 0.2 {}

@@ -126,6 +126,7 @@ T {340 ohm across L2: holds the load
 near rds at the lower resonance} 480 -310 0 0 0.2 0.2 {}
 T {gain step} 1000 -440 0 0 0.3 0.3 {}
 C {iopin.sym} 1000 -380 0 1 {name=p7 lab=lo}
+C {iopin.sym} 1000 -350 0 1 {name=psg lab=sg}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -300 0 0 {name=Mdp
 l=0.13u
 w=2u
@@ -146,13 +147,13 @@ C {lab_pin.sym} 1080 -300 0 0 {name=p20 lab=lo}
 C {lab_pin.sym} 1080 -180 0 0 {name=p21 lab=lo}
 C {lab_pin.sym} 1120 -330 0 1 {name=p22 lab=vdd}
 C {lab_pin.sym} 1120 -300 0 1 {name=p23 lab=vdd}
-C {lab_pin.sym} 1120 -150 0 1 {name=p24 lab=vss}
+C {lab_pin.sym} 1120 -150 0 1 {name=p24 lab=sg}
 C {lab_pin.sym} 1120 -180 0 1 {name=p25 lab=vss}
 N 1120 -270 1120 -210 {}
 N 1120 -240 1200 -240 {}
 C {lab_wire.sym} 1160 -240 0 0 {name=p26 lab=shunt_g}
 T {driver: lo high pulls the
-shunt gates to vss} 1000 -100 0 0 0.2 0.2 {}
+shunt gates to sg} 1000 -100 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -300 0 0 {name=Msd1
 l=0.13u
 w=5u

@@ -4,13 +4,13 @@
 .subckt lna rfin rfout vdd vss lo
 
 * common-gate stage and its dual-resonance load
-xcg rfin d1 x ib_cg vdd vss lo cg_stage
+xcg rfin d1 x ib_cg vdd vss lo vss cg_stage
 xls rfin vss ind_q10 l=14.2n
 xl1 d1 x ind_q10 l=3.2n
 xl2 x vdd ind_q10 l=7.05n
 
 * shunt-peaked cascode
-xcas x o2 ldp ib_cas ib_g3 vdd vss lo cas_stage
+xcas x o2 ldp ib_cas ib_g3 vdd vss lo vss cas_stage
 xld ldp vdd ind_q10 l=1.15n
 
 * source follower into the mixer

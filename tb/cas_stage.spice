@@ -7,7 +7,7 @@ Limba cas_stage: gain from x to o2 at 6 GHz
 * amplifier, and the follower on o2 is built here from the kit devices of design/sf_buffer.sch.
 .include design/ind_q10.spice
 
-xdut x o2 ldp ib_cas ib_g3 vdd 0 lo cas_stage
+xdut x o2 ldp ib_cas ib_g3 vdd 0 lo 0 cas_stage
 * gain step held at high gain: lo from a bench source through 1 kohm
 vlo lo_drive 0 dc 0
 rlo lo_drive lo 1k

@@ -7,14 +7,14 @@ Limba cg_stage: gain from a 50 ohm source at rfin to x at 6 GHz
 * drawn cas_stage itself with Ld at its drain.
 .include design/ind_q10.spice
 
-xdut rfin d1 x ib_cg vdd 0 lo cg_stage
+xdut rfin d1 x ib_cg vdd 0 lo 0 cg_stage
 * gain step held at high gain: lo from a bench source through 1 kohm
 vlo lo_drive 0 dc 0
 rlo lo_drive lo 1k
 xls rfin 0 ind_q10 l=14.2n
 xl1 d1 x ind_q10 l=3.2n
 xl2 x vdd ind_q10 l=7.05n
-xcas x o2 ldp ib_cas ib_g3 vdd 0 lo cas_stage
+xcas x o2 ldp ib_cas ib_g3 vdd 0 lo 0 cas_stage
 xld ldp vdd ind_q10 l=1.15n
 iib_cg vdd ib_cg dc 0.164m
 iib_cas vdd ib_cas dc 0.407m

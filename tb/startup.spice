@@ -13,14 +13,14 @@ xdecap vdd_chip 0 supply_decap
 * The stages themselves load the outputs, so the replicas are the drawn ones. Their RF
 * nets are tied to the rails, which also puts the stages' 20 mA on the bond wire.
 vcg ib_cg cg_load 0
-xcg 0 vdd_chip vdd_chip cg_load vdd_chip 0 lo cg_stage
+xcg 0 vdd_chip vdd_chip cg_load vdd_chip 0 lo 0 cg_stage
 * gain step held at high gain: lo from a bench source through 1 kohm
 vlo lo_drive 0 dc 0
 rlo lo_drive lo 1k
 
 vcas ib_cas cas_load 0
 vg3 ib_g3 g3_load 0
-xcas 0 vdd_chip vdd_chip cas_load g3_load vdd_chip 0 lo cas_stage
+xcas 0 vdd_chip vdd_chip cas_load g3_load vdd_chip 0 lo 0 cas_stage
 
 vbuf ib_buf buf_load 0
 xbuf vdd_chip 0 0 buf_load vdd_chip 0 sf_buffer
