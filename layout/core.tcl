@@ -302,9 +302,10 @@ proc shunt {name x edge w nf drain_side drain_height source_height} {
 }
 
 # Shunt driver: an inverter from lo to the shunts' gates, with Mdp (2 um) in its own n-well
-# beside an ntap on the left and Mdn (1 um) beside a substrate tie on the right. The gates share
-# a Metal1 bar along the bottom. Returns the vdd tie and the vss tie (Metal1), and the lo pad
-# and the output bar (Metal2), each {x0 y0 x1 y1}.
+# beside an ntap on the left and Mdn (1 um) beside a substrate tie on the right. Mdn's source
+# is the low rail sg, so it stays off the tie, which is vss. The gates share a Metal1 bar along
+# the bottom. Returns the vdd tie and the vss tie (Metal1), the lo pad, the output bar and
+# Mdn's source strip (Metal2), each {x0 y0 x1 y1}.
 
 proc driver {x y} {
     global finger_l
@@ -323,7 +324,6 @@ proc driver {x y} {
     place Mdn sg13_lv_nmos [expr {$x + 3.5}] $y w 1 l $finger_l nf 1 viagate 0 topc 0 botc 1
     box values [expr {$x + 4.81}] [expr {$y + 0.4}] [expr {$x + 5.11}] [expr {$y + 1.9}]
     sg13g2::subconn_draw
-    rect metal1 [expr {$x + 4.31}] [expr {$y + 0.6}] [expr {$x + 4.81}] [expr {$y + 1.2}]
 
     # gate bar and lo pad
     rect metal1 [expr {$x + 1.585}] [expr {$y + 0.045}] [expr {$x + 4.035}] [expr {$y + 0.255}]
@@ -340,11 +340,12 @@ proc driver {x y} {
 
     return [dict create vdd [list [expr {$x + 0.26}] [expr {$y + 0.45}] [expr {$x + 0.66}] [expr {$y + 2.25}]] \
                 vss [list [expr {$x + 4.81}] [expr {$y + 0.35}] [expr {$x + 5.11}] [expr {$y + 1.95}]] \
-                lo $lo out $out]
+                lo $lo out $out \
+                sg [list [expr {$x + 4.06}] [expr {$y + 0.4}] [expr {$x + 4.26}] [expr {$y + 1.34}]]]
 }
 
 # ---------------------------------------------------------------------------
-# cg_stage: rfin d1 x ib vdd vss lo
+# cg_stage: rfin d1 x ib vdd vss lo sg
 
 load cg_stage
 box values 0 0 0 0
@@ -474,6 +475,12 @@ lassign [dict get $drv lo] lx0 ly0 lx1 ly1
 rect metal2 $lx0 $ly0 $width [expr {$ly0 + 0.4}]
 pin lo metal2 [expr {$width - 1.0}] $ly0 $width [expr {$ly0 + 0.4}]
 
+# sg: Mdn's source up to metal3 and out to the right edge, between lo and vss
+lassign [dict get $drv sg] sx0 sy0 sx1 sy1
+rect via2 $sx0 [expr {$sy0 + 0.1}] $sx1 [expr {$sy0 + 0.5}]
+rect metal3 $sx0 [expr {$sy0 + 0.1}] $width [expr {$sy0 + 0.5}]
+pin sg metal3 [expr {$width - 1.0}] [expr {$sy0 + 0.1}] $width [expr {$sy0 + 0.5}]
+
 # shunt_g: a Metal2 line down the gate straps, from Msd1's to Msx's, and over to the driver
 set gate_x0 [lindex [dict get $Msd1 gate] 0]
 rect metal2 $gate_x0 [lindex [dict get $Msd1 gate] 1] [expr {$gate_x0 + 0.3}] [lindex [dict get $Msx gate] 3]
@@ -489,7 +496,7 @@ select top cell
 gds write $out/cg_stage.gds
 
 # ---------------------------------------------------------------------------
-# cas_stage: x o2 ldp ib ib_g3 vdd vss lo
+# cas_stage: x o2 ldp ib ib_g3 vdd vss lo sg
 
 load cas_stage
 box values 0 0 0 0
@@ -670,6 +677,14 @@ rect via1 0.1 $vss_y 0.9 [expr {$vss_y + 0.45}]
 lassign [dict get $drv lo] lx0 ly0 lx1 ly1
 rect metal2 0 $ly0 $lx1 [expr {$ly0 + 0.4}]
 pin lo metal2 0 $ly0 1.0 [expr {$ly0 + 0.4}]
+
+# sg: Mdn's source strip down and out to the left edge on metal3, just above lo. It passes
+# below the strip's own vias because metal3 any higher would be too close to the g2 stack.
+lassign [dict get $drv sg] sx0 sy0 sx1 sy1
+rect metal2 $sx0 [expr {$ly0 + 0.5}] $sx1 $sy0
+rect via2 $sx0 [expr {$ly0 + 0.5}] $sx1 [expr {$ly0 + 0.9}]
+rect metal3 0 [expr {$ly0 + 0.5}] $sx1 [expr {$ly0 + 0.9}]
+pin sg metal3 0 [expr {$ly0 + 0.5}] 1.0 [expr {$ly0 + 0.9}]
 
 # shunt_g: the driver's output over to Mso2's gate strap
 lassign [dict get $Mso2 gate] gx0 gy0 gx1 gy1

@@ -182,10 +182,10 @@ test core-mso2 {Mso2 from o2 to vdd at its schematic size} -body {
     same_size cas_stage XMso2 sg13_lv_pmos shunt_g {o2 vdd}
 } -result same
 
-test core-drivers {each cell's driver: Mdp and Mdn from lo to shunt_g} -body {
+test core-drivers {each cell's driver: Mdp and Mdn from lo to shunt_g, Mdn's source on sg} -body {
     foreach cell {cg_stage cas_stage} {
         lappend sizes [same_size $cell XMdp sg13_lv_pmos lo {shunt_g vdd}] \
-            [same_size $cell XMdn sg13_lv_nmos lo {shunt_g vss}]
+            [same_size $cell XMdn sg13_lv_nmos lo {shunt_g sg}]
     }
     set sizes
 } -result {same same same same}

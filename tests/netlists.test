@@ -114,7 +114,7 @@ test netlist-changed-size {Rd1 at a tenth of its length is caught} -body {
 
 test netlist-port-order {rfin and d1 exchanged in the .subckt line is caught} -body {
     compare_netlist [file join $cases netlist_port_order.spice] [file join $cases netlist_cg_stage.txt]
-} -result {{ports: .subckt cg_stage d1 rfin x ib vdd vss lo, expected .subckt cg_stage rfin d1 x ib vdd vss lo}}
+} -result {{ports: .subckt cg_stage d1 rfin x ib vdd vss lo sg, expected .subckt cg_stage rfin d1 x ib vdd vss lo sg}}
 
 test netlist-shunt-on-lo {Msx driven from lo instead of its driver is caught} -body {
     compare_netlist [file join $cases netlist_shunt_on_lo.spice] [file join $cases netlist_cg_stage.txt]
@@ -125,11 +125,18 @@ test netlist-shunt-on-lo {Msx driven from lo instead of its driver is caught} -b
 test netlist-before-step {a netlist from before the gain step is caught} -body {
     compare_netlist [file join $cases netlist_before_step.spice] [file join $cases netlist_cg_stage.txt]
 } -result [list \
-    "ports: .subckt cg_stage rfin d1 x ib vdd vss, expected .subckt cg_stage rfin d1 x ib vdd vss lo" \
-    "missing: XMdn shunt_g lo vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1" \
+    "ports: .subckt cg_stage rfin d1 x ib vdd vss, expected .subckt cg_stage rfin d1 x ib vdd vss lo sg" \
+    "missing: XMdn shunt_g lo sg vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1" \
     "missing: XMdp shunt_g lo vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1" \
     "missing: XMsd1 d1 shunt_g vdd vdd sg13_lv_pmos w=5u l=0.13u ng=2 m=1" \
     "missing: XMsx x shunt_g vdd vdd sg13_lv_pmos w=12u l=0.13u ng=4 m=1"]
+
+test netlist-before-sg {a netlist with Mdn's source still on vss and no sg port is caught} -body {
+    compare_netlist [file join $cases netlist_before_sg.spice] [file join $cases netlist_cg_stage.txt]
+} -result [list \
+    "ports: .subckt cg_stage rfin d1 x ib vdd vss lo, expected .subckt cg_stage rfin d1 x ib vdd vss lo sg" \
+    "missing: XMdn shunt_g lo sg vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1" \
+    "extra: XMdn shunt_g lo vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1"]
 
 test netlist-missing-device {a device only in the reference is caught} -body {
     compare_netlist [file join $cases netlist_missing_device.spice] [file join $cases netlist_cg_stage.txt]
