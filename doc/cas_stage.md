@@ -18,7 +18,7 @@ Note that a stack of two Vgs drops asks for the most at the cold corners, while 
 
 ## Gain step
 
-Mso2 is the gain step's shunt on o2, a PMOS with its source and n-well on vdd, so its channel is a shunt resistance to AC ground. An inverter (Mdp, Mdn) in this cell turns lo into its gate net shunt_g, as in cg_stage. With lo high Mso2 is on and takes the mid band, while the shunts on d1 and x in cg_stage shape the band edges. With lo low it is off, and its capacitance on o2 costs gain at the top edge, which L1 at 3.2 nH partly gives back.
+Mso2 is the gain step's shunt on o2, a PMOS with its source and n-well on vdd, so its channel is a shunt resistance to AC ground. An inverter (Mdp, Mdn) in this cell turns lo into its gate net shunt_g, as in cg_stage, with Mdn's source on the port sg. With lo high Mso2's gate sits at sg (vss until step_bias is built), and Mso2 is on and takes the mid band, while the shunts on d1 and x in cg_stage shape the band edges. With lo low it is off, and its capacitance on o2 costs gain at the top edge, which L1 at 3.2 nH partly gives back.
 
 Only a shunt on x reduces M2's drive, so with the -12 dBm tone of the low-gain rows M2 keeps 82.4 mV over its Vdsat at the trough at typical and 149 mV at fast_cold, but -13.0 mV at slow_cold and 2.9 mV at slow_hot (compression bench with lo high, extracted core, sign-off run). margin_m2_low is pending, and the design failure note Gain step over the corners gives what was tried.
 
@@ -33,6 +33,7 @@ Only a shunt on x reduces M2's drive, so with the -12 dBm tone of the low-gain r
 | ib_g3 | about 35 uA sourced by bias_ref at typical, M3's gate and its stack |
 | vdd, vss | supply |
 | lo | gain step, a logic level from 0 to vdd; high selects low gain. Drives only the gates of Mdp and Mdn |
+| sg | low rail of the shunt driver, from step_bias (tied to vss in design/lna.spice today). Carries Mso2's gate charge at each change of lo |
 
 ## Devices
 
@@ -51,23 +52,23 @@ Only a shunt on x reduces M2's drive, so with the -12 dBm tone of the low-gain r
 | Cg3 | cap_cmim | 25 x 25 um, 0.94 pF | M3's gate decoupling |
 | Cvdd | cap_cmim | 25 x 25 um, 0.94 pF | local supply decoupling |
 | Mdp | sg13_lv_pmos | 2/0.13 um, 1 finger | pulls shunt_g to vdd with lo low. The mode change settles in 0.67 ns at typical (mode bench), so the driver needs no more width |
-| Mdn | sg13_lv_nmos | 1/0.13 um, 1 finger | pulls shunt_g to vss with lo high |
+| Mdn | sg13_lv_nmos | 1/0.13 um, 1 finger, source on sg, body on vss | pulls shunt_g to sg with lo high, so in low gain Mso2's gate sits at the voltage that step_bias drives |
 | Mso2 | sg13_lv_pmos | 70.4/0.13 um, 22 fingers of 3.2 um | o2 shunt, about 28 ohm at typical. It sets the step at 6 GHz, sized so that slow_hot stays above 10 dB (11.27 dB in the mode bench of the sign-off run) |
 
 Mso2's resistance is the typical channel figure of the layout notes (Layout of the core, Shunt resistance), scaled to the drawn width.
 
 ## Results
 
-The cell's own row holds the voltage gain from x to o2 at 6 GHz, with L2 on x, Ld and the follower as loads (tb/cas_stage.spice). From `signoff run signoff/cas_stage.toml -j 2` on the extracted cell, which ended SIGNOFF PASS with DRC clean and LVS matched:
+The cell's own row holds the voltage gain from x to o2 at 6 GHz, with L2 on x, Ld and the follower as loads (tb/cas_stage.spice, lo low and sg on vss). From `signoff run signoff/cas_stage.toml` on the extracted cell as drawn now, with Mso2 at its drawn size and Mdn's source on sg, which ended SIGNOFF PASS with DRC clean and LVS matched:
 
 | Corner | o2 gain at 6 GHz (dB) |
 |---|---|
-| typical | 12.04 |
-| slow_cold | 12.97 |
-| slow_hot | 11.45 |
-| fast_cold | 12.43 |
+| typical | 12.30 |
+| slow_cold | 13.10 |
+| slow_hot | 11.61 |
+| fast_cold | 12.76 |
 
-The limit is 2 dB. The compression figures below come from the full `signoff run signoff/lna.toml` on the extracted core (doc/corners.md). Both tables were taken before the gain-step shunt was drawn, and no figures at the drawn sizes are recorded yet. The margins are the least Vds - Vdsat over the kept cycles of the -21 dBm tone, with Vdsat from the compression bench's probe devices.
+The limit is 2 dB. The compression figures below come from the full `signoff run signoff/lna.toml` on the extracted core (doc/corners.md), taken before the gain-step shunt was drawn, and no compression figures at the drawn sizes are recorded in this document yet. The margins are the least Vds - Vdsat over the kept cycles of the -21 dBm tone, with Vdsat from the compression bench's probe devices.
 
 | Corner | compression (dB) | margin M1 (V) | margin M2 (V) | margin M3 (V) | margin follower (V) |
 |---|---|---|---|---|---|

@@ -6,7 +6,9 @@ The drain load is the pair of coils L1 (d1 to x) and L2 (x to vdd), both outside
 
 M1's bias comes from Mr1, one finger of M1's row, which is diode-connected and fed with about 0.16 mA at ib by bias_ref. Rr1 under Mr1 stands for Ls's DC resistance, so the mirror sees the same source drop as M1, and Rg1 carries the gate voltage to g1. The 20 to 1 finger ratio sets 3.3 mA in M1.
 
-The cell also holds two of the gain step's three shunts. Msd1 on d1 and Msx on x are PMOS devices with their sources and n-wells on vdd, so each channel is a shunt resistance to AC ground. An inverter (Mdp, Mdn) turns lo into their common gate net shunt_g. With lo low shunt_g sits at vdd and the shunts are off, adding only their capacitance. With lo high shunt_g goes to vss, and the load of the common-gate stage falls toward the shunts, which lowers its gain while Rin moves from about 2/gm toward 1/gm, so the match holds. The shunt on o2 is in cas_stage.
+The cell also holds two of the gain step's three shunts. Msd1 on d1 and Msx on x are PMOS devices with their sources and n-wells on vdd, so each channel is a shunt resistance to AC ground. An inverter (Mdp, Mdn) turns lo into their common gate net shunt_g. With lo low shunt_g sits at vdd and the shunts are off, adding only their capacitance. With lo high shunt_g goes to sg, the inverter's low rail, and the load of the common-gate stage falls toward the shunts, which lowers its gain while Rin moves from about 2/gm toward 1/gm, so the match holds. The shunt on o2 is in cas_stage.
+
+sg is a port of its own so that step_bias can set the shunts' gate voltage in low gain and hold their on-resistance over the corners. Only Mdn's source is on sg, and its body stays on vss. Until step_bias is built, design/lna.spice and every testbench tie sg to vss, which is the circuit as it was before the port existed.
 
 ## Schematic
 
@@ -24,6 +26,7 @@ The picture is written by `make schematics` from design/cg_stage.sch. The R= bes
 | ib | about 0.16 mA sourced by bias_ref (ib_cg) |
 | vdd, vss | supply |
 | lo | gain step, a logic level from 0 to vdd; high selects low gain. Drives only the gates of Mdp and Mdn |
+| sg | low rail of the shunt driver, from step_bias (tied to vss in design/lna.spice today). Carries the gate charge of Msd1 and Msx at each change of lo |
 
 ## Devices
 
@@ -37,7 +40,7 @@ The picture is written by `make schematics` from design/cg_stage.sch. The R= bes
 | Rd1 | rppd | 1 x 37.5 um, 9.76 kohm | across L1, only trims the upper resonance, since heavier damping costs NF at 10.6 GHz |
 | Rd2 | rppd | 2 x 2.33 um, 337 ohm | across L2, holds the load near rds at the lower resonance |
 | Mdp | sg13_lv_pmos | 2/0.13 um, 1 finger | pulls shunt_g to vdd with lo low. The mode change settles in 0.67 ns at typical (mode bench), so the driver needs no more width |
-| Mdn | sg13_lv_nmos | 1/0.13 um, 1 finger | pulls shunt_g to vss with lo high |
+| Mdn | sg13_lv_nmos | 1/0.13 um, 1 finger, source on sg, body on vss | pulls shunt_g to sg with lo high, so in low gain the shunts' gates sit at the voltage that step_bias drives |
 | Msd1 | sg13_lv_pmos | 5/0.13 um, 2 fingers of 2.5 um | d1 shunt, about 400 ohm at typical. d1's impedance is high at the band edges, so it lowers 3.1 and 10.6 GHz and hardly moves 6 GHz |
 | Msx | sg13_lv_pmos | 12/0.13 um, 4 fingers of 3 um | x shunt, about 170 ohm at typical. It takes the low edge and some of the mid band, and it is the shunt that widens the step at 3.1 GHz, so it is held small to keep the step's spread under 3 dB |
 | Ls, L1, L2 (outside) | ind_q10 | 14.2, 3.2 and 7.05 nH | input choke and the two-resonance load, set in design/lna.spice. L1 went from 2.83 to 3.2 nH with the shunts, to give back the top-edge gain that Mso2's off capacitance costs |
@@ -46,13 +49,13 @@ The shunt resistances are the typical channel figures of the layout notes (Layou
 
 ## Results
 
-The cell's own row holds the voltage gain from the available input voltage to x at 6 GHz, with the coils and the drawn cascode as loads (tb/cg_stage.spice). From `signoff run signoff/cg_stage.toml -j 2` on the extracted cell, which ended SIGNOFF PASS with DRC clean and LVS matched:
+The cell's own row holds the voltage gain from the available input voltage to x at 6 GHz, with the coils and the drawn cascode as loads (tb/cg_stage.spice, lo low and sg on vss). From `signoff run signoff/cg_stage.toml` on the extracted cell as drawn now, with the shunts at their drawn sizes and Mdn's source on sg, which ended SIGNOFF PASS with DRC clean and LVS matched:
 
 | Corner | x gain at 6 GHz (dB) |
 |---|---|
-| typical | 9.52 |
-| slow_cold | 9.54 |
-| slow_hot | 9.43 |
-| fast_cold | 9.50 |
+| typical | 9.19 |
+| slow_cold | 9.25 |
+| slow_hot | 9.11 |
+| fast_cold | 9.18 |
 
-The limit is 7 dB. These figures were taken before the gain-step shunts were drawn. With the shunts at their earlier sizes and lo low, the extracted cell read 8.78 dB at worst (Layout of the core, Block rows), and no figure at the drawn sizes is recorded yet. The stage's share of noise and gain at 3.1, 6 and 10.6 GHz is in doc/budget.rst (schematic), and M1's current and gm at every corner in doc/currents.md.
+The limit is 7 dB. The stage's share of noise and gain at 3.1, 6 and 10.6 GHz is in doc/budget.rst (schematic), and M1's current and gm at every corner in doc/currents.md.

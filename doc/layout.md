@@ -10,7 +10,7 @@ Each device's size is the one line that draws it, so a changed resistor or capac
 
 The cell is 86 um by 84 um inside a 1 um substrate-tie ring. M1's row sits at the lower right, so that both of its RF straps are short: the source bus (rfin) is below the row and leaves through the bottom edge, and the drain bus (d1) is above it and leaves through the right edge. Cg1 (58 um square) fills the upper left. Its top plate is reached from the side by a TopMetal1 tab, because a via stack under the plate would touch the bottom plate (vss). Rr1 and Rg1 sit just left of the row, and Rd1 and Rd2 stand on the right side, where x and vdd leave the cell.
 
-The gain-step shunts fill the strip between Cg1 and Rd1. Msd1 stands on the d1 bus, just above M1's row, and Msx hangs from the x strap, which now runs left from Rd1's upper head to Msx's drain. Both sources go left into a vdd spine (metal3 to TopMetal2, 2.5 um wide) that climbs to the vdd strap, which in turn runs left from Rd2's upper head to the spine above Msx. The driver sits between the two shunts, with its vdd taken from the spine. Its vss and lo run out to the right edge on Metal2, across the middle of Rd1's body, and vss lands on the ring there.
+The gain-step shunts fill the strip between Cg1 and Rd1. Msd1 stands on the d1 bus, just above M1's row, and Msx hangs from the x strap, which now runs left from Rd1's upper head to Msx's drain. Both sources go left into a vdd spine (metal3 to TopMetal2, 2.5 um wide) that climbs to the vdd strap, which in turn runs left from Rd2's upper head to the spine above Msx. The driver sits between the two shunts, with its vdd taken from the spine. Its vss and lo run out to the right edge on Metal2, across the middle of Rd1's body, and vss lands on the ring there. sg leaves Mdn's source strip through Via2 and runs to the right edge on metal3, between the lo and vss lines.
 
 | Port | Edge | Layer |
 |---|---|---|
@@ -21,6 +21,7 @@ The gain-step shunts fill the strip between Cg1 and Rd1. Msd1 stands on the d1 b
 | vdd | right, above Rd2 | TopMetal2 |
 | vss | left, on the ring | Metal1 |
 | lo | right, across Rd1's middle (y = 35.6 um) | Metal2 |
+| sg | right, 0.55 um above lo (y = 36.5 um) | metal3 |
 
 The inner net g1 is labelled on Metal1, on the gate strap that runs from the row to Rg1 and Cg1.
 
@@ -32,7 +33,7 @@ The cell is 98 um by 80 um inside the ring. M2's row is at the bottom, centred u
 
 M3's gate stack is split. Mr3 is the middle finger of M3's row. Its source (s3) climbs over the o2 bus on Metal2 and runs across to Rst and Mb3, which stand at the right below the o2 strap, with Mb3's source on the ring. Cc, Cvdd and Cg3 are in a line along the top, and Rb2 (36 um) runs up the left side from ib to g2.
 
-Mso2 stands on the o2 bus over the left cells of M3's row, from x = 17 um to 28.1 um, under Cc's lower edge and left of the s3 line, which rises from Mr3 at about x = 40 um. Its drain band lies on the bus, and a metal3 step over the band's whole width joins the two. Its source band (metal3 to metal5) ends 0.8 um below Cc, runs right, below Cc and Cvdd, to a TopMetal1 tab from Cvdd's top plate, which is vdd, and left over the driver, whose vdd it also takes. The driver sits between Rb2 and Mso2. Its vss and lo run out to the left edge on Metal2 under the driver, and vss lands on the ring there.
+Mso2 stands on the o2 bus over the left cells of M3's row, from x = 17 um to 28.1 um, under Cc's lower edge and left of the s3 line, which rises from Mr3 at about x = 40 um. Its drain band lies on the bus, and a metal3 step over the band's whole width joins the two. Its source band (metal3 to metal5) ends 0.8 um below Cc, runs right, below Cc and Cvdd, to a TopMetal1 tab from Cvdd's top plate, which is vdd, and left over the driver, whose vdd it also takes. The driver sits between Rb2 and Mso2. Its vss and lo run out to the left edge on Metal2 under the driver, and vss lands on the ring there. sg runs down Mdn's source strip on Metal2 to just above lo and out to the left edge on metal3. It cannot run higher, because metal3 there would come too close to the g2 stack under Cc, and on its way it crosses Rb2 and the g2 line.
 
 | Port | Edge | Layer |
 |---|---|---|
@@ -44,6 +45,7 @@ Mso2 stands on the o2 bus over the left cells of M3's row, from x = 17 um to 28.
 | vdd | top, on Cvdd's top plate | TopMetal1 |
 | vss | bottom, under M2's source bus | TopMetal2 |
 | lo | left, between ib and x (y = 34.6 um) | Metal2 |
+| sg | left, just above lo (y = 35.05 um) | metal3 |
 
 The inner nets g2 (Metal1), mid (the plate) and s3 (Metal2) are labelled and keep their names in the extracted netlist.
 
@@ -82,6 +84,8 @@ Note that the generator's w is one finger's width, while the schematic's w is th
 The limits are the driver (Msd1 and Msx), Rd1 on the right (both), and Cc above and the s3 line on the right (Mso2). Mso2 can still take twice its fingers, but its finger width is within 0.1 um of its limit, so a stronger o2 shunt must grow in fingers. Both cells stayed clean in DRC and matched in LVS with every shunt at twice its finger count, and again at twice its finger width, at the earlier sizes (Msd1 2 fingers of 2 um, Msx 4 of 5 um, Mso2 4 of 1.63 um; `signoff run signoff/cg_stage.toml --only drc,lvs` on a scratch copy with the netlists edited to match). At the drawn sizes (Msd1 2 fingers of 2.5 um, Msx 4 of 3 um, Mso2 22 of 3.2 um) both cells are clean in DRC and match in LVS in `signoff run` of both cell configurations.
 
 The driver is a 2 um Mdp and a 1 um Mdn side by side, with Mdp in an n-well of its own next to an ntap and Mdn next to its own substrate tie. Their gates share a Metal1 bar, from which lo leaves on Metal2 below the cells, and the output joins Mdp's and Mdn's inner strips on Metal2 above them.
+
+Mdn's source is the port sg, the driver's low rail, which step_bias will drive. The substrate tie beside Mdn stays on vss, so the source strip is not joined to it, and `driver` returns the strip for the cell to route. From the strip sg goes up through Via2 to a 0.4 um metal3 line that ends at the cell edge beside lo, as described for each cell above. The line carries only the shunts' gate charge when lo changes, so it is kept short but needs no width. In the extraction of `make extract` sg has 1.2 fF to vss and 0.3 fF each to lo and shunt_g in cg_stage, and in cas_stage 0.8 fF to vss, 0.4 fF each to lo and shunt_g and 0.3 fF to g2, where it crosses the g2 line.
 
 ## Straps
 
@@ -152,11 +156,11 @@ The feeds are the 1.5 um g1 strap (5.8 um, 0.43 ohm) with its stack (40 cuts for
 
 ## DRC, LVS and extraction
 
-Both cells were clean in the PDK's KLayout deck and matched their schematics in netgen. `signoff run signoff/cg_stage.toml` and `signoff run signoff/cas_stage.toml` ended SIGNOFF PASS on the drawing with the shunts at their earlier sizes, and again at the drawn sizes (in the CI run of a clean clone), with drc, lvs, pex and their gain rows passed (cg_stage.toml checks both cells, since its testbench loads x with the drawn cascode). That run gave 156 fF of extracted wiring in cg_stage and 406 fF in cas_stage (figures cg_stage.wiring_fF and cas_stage.wiring_fF), against 112 and 386 fF before the shunts were drawn. About 20 fF of the increase in cg_stage is between the vdd spine and straps and the substrate. At the drawn sizes the capacitors of the extracted netlists from `make extract` sum to 153 fF in cg_stage and 434 fF in cas_stage. Extraction is capacitance only.
+Both cells were clean in the PDK's KLayout deck and matched their schematics in netgen. `signoff run signoff/cg_stage.toml` and `signoff run signoff/cas_stage.toml` ended SIGNOFF PASS on the drawing with the shunts at their earlier sizes, and again at the drawn sizes (in the CI run of a clean clone), with drc, lvs, pex and their gain rows passed (cg_stage.toml checks both cells, since its testbench loads x with the drawn cascode). That run gave 156 fF of extracted wiring in cg_stage and 406 fF in cas_stage (figures cg_stage.wiring_fF and cas_stage.wiring_fF), against 112 and 386 fF before the shunts were drawn. About 20 fF of the increase in cg_stage is between the vdd spine and straps and the substrate. At the drawn sizes the capacitors of the extracted netlists from `make extract` sum to 153 fF in cg_stage and 434 fF in cas_stage. With Mdn's source moved to sg, both cell runs ended SIGNOFF PASS again, with DRC at zero, LVS matched and 154 fF and 438.5 fF of wiring (cg_stage.wiring_fF and cas_stage.wiring_fF of `signoff run signoff/cg_stage.toml`). Extraction is capacitance only.
 
 Note that most of the coupling from d1 to rfin (36 fF) and from mid to o2 (137 fF) sits between the interleaved source and drain strips of the fingers. The previous drawing of M1's row had 34 fF from d1 to rfin, and taking the buses off the finger ends removes only 2 fF of it (Magic extraction of the cell, tried on this drawing).
 
-The extracted netlist is flat, with one transistor per finger, and signoff adds rfmode=1 to the fingers whose gate net has it in the schematic. tests/layout.test reads build/extracted/cg_stage.spice and cas_stage.spice (written by `make extract`) and checks that M1 and M2 have 20 fingers and M3 has 96, each with rfmode=1. M3's fingers are found by their gate net ib_g3, which Mr3 shares, and Mr3 is left out because its channel nets differ. It also checks that each shunt, and Mdp and Mdn in each cell, has the finger count and total width (within 1%) of its instance in build/netlist, so the test follows the schematic when a shunt is resized.
+The extracted netlist is flat, with one transistor per finger, and signoff adds rfmode=1 to the fingers whose gate net has it in the schematic. tests/layout.test reads build/extracted/cg_stage.spice and cas_stage.spice (written by `make extract`) and checks that M1 and M2 have 20 fingers and M3 has 96, each with rfmode=1. M3's fingers are found by their gate net ib_g3, which Mr3 shares, and Mr3 is left out because its channel nets differ. It also checks that each shunt, and Mdp and Mdn in each cell, has the finger count and total width (within 1%) of its instance in build/netlist, with Mdn between shunt_g and sg, so the test follows the schematic when a shunt is resized.
 
 ## Block rows
 
@@ -167,11 +171,48 @@ Each drawn cell has a gain row of its own at 6 GHz, run at the four corners of t
 | x_gain | tb/cg_stage.spice | Ls, L1, L2, the drawn cas_stage with Ld | 7 dB or more | 8.63 dB (fast_cold) | 9.11 dB (slow_hot) |
 | o2_gain | tb/cas_stage.spice | L2 on x, Ld, the follower of design/sf_buffer.sch built from kit devices | 2 dB or more | 9.92 dB (slow_hot) | 11.61 dB (slow_hot) |
 
-The extracted figures are from the drawn sizes with L1 at 3.2 nH (the CI run of a clean clone, cell configurations). The schematic figures were taken with the shunts at their earlier sizes and L1 at 2.83 nH. x_gain is the voltage gain from the available voltage of a 50 ohm source at rfin (half its EMF) to x, and o2_gain is v(o2)/v(x). The schematic figures are from `signoff sim signoff/cg_stage.toml cg_stage --corner typical,slow_cold,slow_hot,fast_cold --schematic` and the same for cas_stage, and the extracted ones from the same command without --schematic. Both testbenches hold lo low through 1 kohm, so the shunts are off and add only their capacitance. 6 GHz is the trough between stage 1's two resonances, so x_gain is low there by design. Both testbenches use the coils of design/lna.spice, which tests/coils.test checks. Note that the follower in tb/cas_stage.spice is a copy of the schematic's devices, so it must follow design/sf_buffer.sch when that changes.
+The extracted figures are from the drawn sizes with L1 at 3.2 nH (the CI run of a clean clone, cell configurations), and the cell runs with sg drawn gave the same worst cases. The schematic figures were taken with the shunts at their earlier sizes and L1 at 2.83 nH. x_gain is the voltage gain from the available voltage of a 50 ohm source at rfin (half its EMF) to x, and o2_gain is v(o2)/v(x). The schematic figures are from `signoff sim signoff/cg_stage.toml cg_stage --corner typical,slow_cold,slow_hot,fast_cold --schematic` and the same for cas_stage, and the extracted ones from the same command without --schematic. Both testbenches hold lo low through 1 kohm, so the shunts are off and add only their capacitance. 6 GHz is the trough between stage 1's two resonances, so x_gain is low there by design. Both testbenches use the coils of design/lna.spice, which tests/coils.test checks. Note that the follower in tb/cas_stage.spice is a copy of the schematic's devices, so it must follow design/sf_buffer.sch when that changes.
 
 ## The amplifier on the extracted core
 
 `signoff run signoff/lna.toml` simulates every testbench with the extracted cg_stage and cas_stage (capacitance only) and the other cells from their schematics. The first run on this drawing ended SIGNOFF FAIL on S11 (-5.99 dB at fast_cold) and on M3's margin at fast_cold. The cause was the 36 fF from d1 to rfin across M1's fingers, which the schematic does not have, and the coils and M1's current were retuned on the extracted core (doc/notes/drain_source_coupling.md). Rst was lowered at the same time (doc/notes/cascode_headroom.md). The full run after that ended SIGNOFF OPEN with only the model's row open, and the planted fault caught. Its figures at every corner are in doc/corners.md, and the README gives each row's worst case. The sign-off run on the drawing with the shunts is summarised in the datasheet and doc/corners.md.
+
+Moving Mdn's source to sg leaves the amplifier as it was, since design/lna.spice ties sg to vss. We ran the sparam and mode testbenches at typical on the extracted core of both drawings with `signoff sim signoff/lna.toml BENCH --corner typical --samples 0`:
+
+| Figure (typical, extracted core) | Mdn's source on vss | Mdn's source on sg |
+|---|---|---|
+| S21, lowest in band | 14.589 dB | 14.587 dB |
+| S11, highest in band | -9.769 dB | -9.761 dB |
+| Rollett K, lowest | 9.947 | 9.948 |
+| gain step at 6 GHz (mode) | 14.534 dB | 14.533 dB |
+| settle after lo's edge (mode) | 0.666 ns | 0.666 ns |
+
+The small differences come from sg's own wiring capacitance (see Gain-step shunts). The mode run took 221 s on the shared machine, and the sparam run 13 s.
+
+## Merged fingers
+
+A transient on the extracted core is slow because Magic extracts every finger as an instance of its own (172 transistors in the two cells besides the dummies, 137 of them with rfmode=1). scripts/merge_fingers.tcl writes a copy of an extracted cell in which the parallel fingers of each device are one instance with m:
+
+```
+tclsh scripts/merge_fingers.tcl build/extracted/cas_stage.spice build/explore/merge/cas_stage.spice
+```
+
+Fingers are parallel when they share the model, the gate, the body, both channel nets (in either order) and every parameter but the junction sizes. A merged instance gets the mean ad, as, pd and ps of its fingers, with ad and as exchanged for a finger drawn the other way round, because m repeats the junctions of one finger. Shorted dummies are left out, and the wiring capacitors are copied as they are. Gate nets given after the output file keep their fingers apart, and the word rf keeps every rfmode=1 finger apart. The merged core has 14 transistors. A copy of signoff/cg_stage.toml with `extracted = "..."` on both cells passed lvs and pex with the merged netlists (154.1 and 438.5 fF of wiring, as from Magic).
+
+We compared the merged core with Magic's on the sparam, noise and mode testbenches with `--samples 0`, with `signoff sim COPY BENCH --corner CORNER --samples 0`, where COPY is signoff/lna.toml with the extracted keys added:
+
+| Testbench, corner | Figure | Magic's fingers | Merged | Time, Magic's | Time, merged |
+|---|---|---|---|---|---|
+| sparam, typical | S21 lowest, S11 highest, K | 14.587 dB, -9.761 dB, 9.948 | 14.589 dB, -9.759 dB, 9.948 | 13 s | 6.8 s |
+| sparam, slow_hot | S21 lowest, S11 highest | 11.136 dB, -9.882 dB | 11.139 dB, -9.878 dB | 15 s for both corners | 3.6 s for both corners |
+| sparam, fast_cold | S21 lowest, S11 highest, K | 17.541 dB, -8.665 dB, 8.002 | 17.541 dB, -8.665 dB, 8.001 | | |
+| noise, typical | NF highest, high and low gain | 3.420 dB, 9.162 dB | 3.420 dB, 9.160 dB | 17 s | 3.8 s |
+| noise, slow_hot | NF highest, high and low gain | 4.296 dB, 9.094 dB | 4.294 dB, 9.091 dB | 17 s for both corners | 5.7 s for both corners |
+| noise, fast_cold | NF highest, high and low gain | 2.586 dB, 10.242 dB | 2.586 dB, 10.241 dB | | |
+| mode, typical | step at 6 GHz, settle | 14.533 dB, 0.666 ns | 14.533 dB, 0.666 ns | 221 s | 13 s |
+| mode, fast_cold | step at 6 GHz, settle | 19.101 dB, 1.333 ns | 19.101 dB, 1.333 ns | 278 s | 9.1 s |
+
+No figure moved by more than 0.01 dB, and the mode bench ran 17 to 30 times faster (wall times on the shared machine). The junction sizes matter. With the summed areas of the fingers on the m instance the step read 5.70 dB at typical, and with no areas at all (so that the kit computes them from w) it read 14.31 dB. signoff/lna.toml still simulates Magic's netlists.
 
 ## Planted fault
 
