@@ -216,4 +216,4 @@ No figure moved by more than 0.01 dB, and the mode bench ran 17 to 30 times fast
 
 ## Planted fault
 
-fault_drain_strap (tests/faults/drain_strap.patch) draws M1's drain strap with a 40 um by 40 um Metal1 plate over the substrate under Cg1, joined to the drain bus on metal3. It raises the extracted capacitance from d1 to vss from 11 fF to 93 fF. In a patched copy, `signoff sim signoff/lna.toml sparam --corner slow_hot,typical --samples 0` gave a lowest S21 in band of 4.68 dB at slow_hot and 8.01 dB at typical (12.41 and 15.01 dB unpatched), both at 10.6 GHz, while S11 got better. Those runs were made before the retune of the coils. The fault is caught by the s21 row, and the full run after the retune caught it again (faults passed). The patch was rebased onto the drawing with the shunts. It applies without fuzz, the patched cg_stage still matches in LVS, and DRC flags only the plate's missing slits (Slt.c.M1), as expected of a 40 um plate.
+fault_drain_strap (tests/faults/drain_strap.patch) draws M1's drain strap with a 40 um by 40 um Metal1 plate over the substrate under Cg1, joined to the drain bus on metal3. It raises the extracted capacitance from d1 to vss from 11 fF to 93 fF. In a patched copy, `signoff sim signoff/lna.toml sparam --corner slow_hot,typical --samples 0` gave a lowest S21 in band of 4.68 dB at slow_hot and 8.01 dB at typical (12.41 and 15.01 dB unpatched), both at 10.6 GHz, while S11 got better. Those runs were made before the retune of the coils. The fault is caught by the s21 row, and the full run after the retune caught it again (faults passed). The patch was rebased onto the drawing with the shunts. It applies without fuzz, the patched cg_stage still matches in LVS, and DRC flags only the plate's missing slits (Slt.c.M1), as expected of a 40 um plate. Its context was moved by one line for the drawing with sg. In a patched copy of that drawing d1 has 92 fF to vss against 10 fF unpatched (`make extract`), and `signoff sim signoff/lna.toml sparam --corner slow_hot --samples 0` on the extracted core read a lowest S21 of 2.79 dB, so the s21 row still catches it.
