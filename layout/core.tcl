@@ -678,8 +678,8 @@ lassign [dict get $drv lo] lx0 ly0 lx1 ly1
 rect metal2 0 $ly0 $lx1 [expr {$ly0 + 0.4}]
 pin lo metal2 0 $ly0 1.0 [expr {$ly0 + 0.4}]
 
-# sg: Mdn's source strip down and out to the left edge on metal3, just above lo. It passes
-# below the strip's own vias because metal3 any higher would be too close to the g2 stack.
+# sg: Mdn's source strip extended down below the cell and out to the left edge on metal3, just
+# above lo. Metal3 at the strip's own height would be too close to the g2 stack under Cc.
 lassign [dict get $drv sg] sx0 sy0 sx1 sy1
 rect metal2 $sx0 [expr {$ly0 + 0.5}] $sx1 $sy0
 rect via2 $sx0 [expr {$ly0 + 0.5}] $sx1 [expr {$ly0 + 0.9}]
