@@ -1,7 +1,8 @@
-# Stands in for signoff sim on the package bench. With port 1 on the board, K
-# falls linearly with l_vss and crosses 1 at the first argument (pH) at
-# fast_cold, low gain, and S11 rises and crosses -8 dB at the second. A third
-# argument "garbled" prints a broken figure.
+# Stands in for signoff sim on the package bench. On the test chip with port 1
+# on the board, K falls linearly with l_vss and crosses 1 at the first argument
+# (pH) at fast_cold, low gain, and S11 rises and crosses -8 dB at the second.
+# The product (no product=0 among the settings) adds NF. A third argument
+# "garbled" prints a broken figure.
 set threshold [lindex $argv 0]
 set s11_threshold [lindex $argv 1]
 set mode [lindex $argv 2]
@@ -18,7 +19,11 @@ foreach corner {typical slow_cold slow_hot fast_cold} offset {3 2 1.5 0} {
         set low nan
     }
     set label [join [list $corner {*}$settings]]
-    puts "package $label: k_min_high=$high, delta_max_high=0.5, s11_max_db_high=[expr {$s11 - 1}], k_min_low=$low, delta_max_low=0.5, s11_max_db_low=$s11"
+    set line "package $label: k_min_high=$high, delta_max_high=0.5, s11_max_db_high=[expr {$s11 - 1}], k_min_low=$low, delta_max_low=0.5, s11_max_db_low=$s11"
+    if {"product=0" ni $settings} {
+        append line ", nf_max_db_high=[expr {3 + $offset}], nf_max_db_low=[expr {9 + $offset}]"
+    }
+    puts $line
     set folder [file join $out spec package [regsub -all {[^\w.+-]} $label _]]
     file mkdir $folder
     set channel [open [file join $folder cells.spice] w]
