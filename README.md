@@ -25,7 +25,7 @@ The leaf cells are xschem schematics in design/, and the top level (design/lna.s
 
 lo high turns on three PMOS shunts from vdd to the stage nodes d1, x and o2, and the gain at 6 GHz falls by about 14.5 dB at typical while the input stays matched (sparam_low and mode benches in the sign-off run, extracted core). The shunts are off with lo low and add only their capacitance, which L1 at 3.2 nH partly makes up at the top edge. In the chip lo will come from step_ctrl, a control block that is not built yet, and every testbench drives it today from a bench source through 1 kohm. The step stays inside its window at three corners but reads 18.35 dB at fast_cold, and the low-gain figures at every corner are in the datasheet.
 
-rfin's ground pads must be tied to the IP's vss on the die, so that the input signal returns on the same ground as M1's gate. With the input returned on the board ground and inductance between vss and the board, the amplifier can oscillate (K of 0.31 with 50 pH at fast_cold on the extracted core, in a short run of the design review). The package testbench holds the tied case in both gain modes at every corner.
+In the product rfout drives the mixer on the same die, so only the input returns through the package, and the bond between the IP's vss and the board sits in series with the common-gate input. The pad and the kit's ESD diodes on rfin (150 fF in all) form a low-pass section with that bond, and they are the input network that we recommend, with no coil. The package testbench holds this case with 0.3 nH of ground bond in both gain modes at every corner. On a test chip, where rfout leaves the die as well, rfin's ground pads must be tied to the IP's vss on the die. With the input returned on the board ground and inductance between vss and the board, the amplifier can oscillate (K of 0.31 with 50 pH at fast_cold on the extracted core, in a short run of the design review).
 
 ## Results
 
@@ -98,14 +98,14 @@ From `signoff run signoff/lna.toml` (verdict SIGNOFF OPEN). "extracted core" mea
 | fault_startup_dead | yes | caught by spec:startup: 2 of 8 runs gave no value: at slow_cold ramp=100n, no line 'settle_us = number' was printed (only: none) |
 <!-- end of results -->
 
-These figures hold for the specification's coil (ind_q10, Q of 10 and no winding capacitance) and ports (50 ohm, 100 fF on rfout, nothing on rfin). They come from the sign-off run before the gain-step shunts were drawn, and the next sign-off run replaces them. The datasheet (doc/datasheet.md) is what an integrator reads: ports, operating conditions, the assumptions behind each figure, the input network that we recommend between pad and rfin, and how to use the Verilog-A model and the Touchstone files. The records of the runs are in doc/:
+These figures hold for the specification's coil (ind_q10, Q of 10 and no winding capacitance) and ports (50 ohm, 100 fF on rfout, nothing on rfin). They come from the sign-off run before the gain-step shunts were drawn, and the next sign-off run replaces them. The datasheet (doc/datasheet.md) is what an integrator reads: ports, operating conditions, the assumptions behind each figure, the input network that we recommend on rfin, and how to use the Verilog-A model and the Touchstone files. The records of the runs are in doc/:
 
 | Record | Made by | Contents |
 |---|---|---|
 | Limba over its corners | make datasheet | every row at every corner from the sign-off run |
 | Limba at the crossings of its ranges | make crossings, make crossings_schematic | the short benches where supply, temperature and the passives pull apart, on the extracted core and on the schematic |
 | Limba with the chip around it | make sensitivity | winding capacitance, pad, ESD diodes and the recommended input network |
-| Limba in a package | make package | both gain modes with 0.3 nH from vss to the board, and the inductance between rfin's ground pads and vss that keeps K above 1 |
+| Limba in a package | make package | the product's package with its input network and NF, the test chip with rfin's ground pads on vss, and the inductance between vss and the board that keeps K above 1 on the test chip |
 | Supply rejection | make supply | gain from the vdd pad to rfout across the band |
 | Stage currents | make currents | each stage's current and mirror ratio at every corner and crossing |
 | Input 1 dB compression point at 6 GHz | make p1db | the power sweep at the four corners |

@@ -22,7 +22,7 @@ The two stages (cg_stage and cas_stage) are drawn in Magic and are the only layo
 | rfin | input | RF input, 50 ohm. DC-coupled: it sits on the drop across Ls (about 84 mV at typical) and must be AC-coupled to the source |
 | rfout | output | RF output, AC-coupled inside the block (Cout, 4 pF), into 50 ohm and 100 fF |
 | vdd | supply | 1.08 to 1.32 V |
-| vss | ground | the IP's ground. rfin's ground pads must be tied to it on the die (see Package and supply) |
+| vss | ground | the IP's ground. On a test chip rfin's ground pads must be tied to it on the die (see Package and supply) |
 | lo | input | gain step, a logic level from 0 to vdd. Low selects high gain, high selects low gain. It drives only the gates of two small inverters |
 
 The block has no enable. The bias reference starts by itself when the supply comes up, within 0.3 us at every corner for supply ramps of 100 ns and 10 us.
@@ -151,20 +151,52 @@ A real chip adds a winding capacitance to each coil and a pad with its ESD devic
 
 ## Recommended input network
 
-For a pad of 100 fF we recommend a series inductor of 0.25 nH between the pad and rfin. With the pad's 100 fF on one side and the capacitance at rfin on the other, it forms a low-pass section of 50 ohm (L = 50^2 x 100 fF), so the pad no longer loads the input at the top of the band. A bond wire of about 0.25 mm or a short on-chip trace gives this inductance. NF at slow_hot falls from 4.79 dB with the pad alone to 4.61 dB with the network, still over the limit, and S11 stays at -8.37 dB or lower (fast_cold). With the coils' winding capacitance as well, NF at slow_hot is 5.40 dB with the network.
+In the product rfin's pad carries the kit's 2 kV ESD diodes, and the pad, the diodes and the ground bond of the package are the input network that we recommend. No coil and no shunt element is added. The pad's capacitance and the bond between the IP's vss and the board form a low-pass section close to 50 ohm (L = 50^2 C gives 0.375 nH for 150 fF, against 0.3 nH of bond), so the capacitance that costs NF on an ideal ground is what matches the amplifier in the package.
 
-With the kit's ESD diodes on rfin (diodevdd_2kv and diodevss_2kv, 54 fF at the pad's bias) and 96 fF of pad, 150 fF sit on the pad in all. The matched section for that load would be 0.375 nH (L = 50^2 x 150 fF), but it moves S11 over -8 dB at every corner, so we recommend no coil between the pad and rfin for that case.
+| Element | Between | Value |
+|---|---|---|
+| pad | rfin and vss | 96 fF |
+| diodevdd_2kv | rfin and vdd | kit's 2 kV ESD diode |
+| diodevss_2kv | vss and rfin | kit's 2 kV ESD diode |
+| ESD diodes together | | 54 fF at the pad's bias, so 150 fF on rfin in all |
+| series coil between pad and rfin | | none |
+| ground bond, IP's vss to the board | | 0.3 nH and 0.1 ohm, as the package bench assumes |
 
-| ESD case | NF at slow_hot | Highest S11 | Lowest S21 |
+A coil (ind_q10) between the pad and rfin was tried at 0.1, 0.2 and 0.3 nH in the product's package (runs in the design failure note Ground inductance in a package, extracted core). It lowers NF at slow_hot by at most 0.18 dB, raises it at typical, and takes the highest S11 at fast_cold from -9.91 dB toward -8 dB and past it at 0.3 nH, so it does not pay for itself. The figures of the product with this network are under Package and supply.
+
+### On an ideal ground
+
+The specification's benches tie vss to an ideal ground, and there the pad and ESD only load the input. For a pad of 100 fF on an ideal ground a series inductor of 0.25 nH between the pad and rfin forms a low-pass section of 50 ohm (L = 50^2 x 100 fF), so the pad no longer loads the input at the top of the band. NF at slow_hot falls from 4.79 dB with the pad alone to 4.61 dB with the coil, still over the limit, and S11 stays at -8.37 dB or lower (fast_cold). With the coils' winding capacitance as well, NF at slow_hot is 5.40 dB with the coil. These figures come from the sensitivity record (`make sensitivity`, extracted core).
+
+With the kit's ESD diodes and 96 fF of pad, 150 fF sit on the pad in all. The matched section for that load would be 0.375 nH, but on an ideal ground it moves S11 over -8 dB at every corner:
+
+| ESD case on an ideal ground | NF at slow_hot | Highest S11 | Lowest S21 |
 |---|---|---|---|
 | no coil (esd variant) | 5.15 dB | -10.22 dB (fast_cold) | 11.13 dB (slow_hot) |
 | 0.375 nH (esd_network variant) | 4.85 dB | -7.28 dB (slow_cold) | 10.48 dB (slow_hot) |
 
-Without the coil the ESD case keeps S11 and S21 at every corner and misses only NF at slow_hot, 5.15 dB against 4.5 dB. On the drawing before the final retune (Mso2 64 um, L1 3.4 nH, without the decoupling at the coils' cold ends) coils of 0.15, 0.2, 0.25 and 0.3 nH were also run (`tclsh scripts/variant.tcl esd_network FOLDER COIL`), and each moved S11 over -8 dB while taking back 0.3 dB of NF or less. The input network cannot recover NF with ESD on rfin, so an integrator who needs the 4.5 dB row at slow_hot must use less capacitance on rfin than the kit's 2 kV diodes and this pad.
+On the drawing before the final retune (Mso2 64 um, L1 3.4 nH, without the decoupling at the coils' cold ends) coils of 0.15, 0.2, 0.25 and 0.3 nH were also run on an ideal ground (`tclsh scripts/variant.tcl esd_network FOLDER COIL`), and each moved S11 over -8 dB while taking back 0.3 dB of NF or less.
 
 ## Package and supply
 
-rfin's ground pads must be tied to the IP's vss on the die, so that the input signal returns on the same ground as M1's gate. doc/package.md gives the package testbench at the four corners in both gain modes (`make package`, extracted core). With rfin's ground pads on vss and 0.3 nH and 0.1 ohm from vss to the board, K is 10.8 or more (lowest at fast_cold, high gain) and S11 at -8.67 dB or lower. If instead the source at rfin returns on the board beside the output port, the inductance between vss and the board sits in the loop of both ports. K then stays above 1 at every corner in both modes only up to 25 pH (it crosses 1 near 30 pH at fast_cold, high gain), and S11 stays at -8 dB or lower up to 80 pH. Low gain keeps K above 1 up to at least 160 pH, so high gain sets the limit. A package that cannot bring rfin's ground to vss on the die must keep the inductance between vss and the board under 25 pH. The design failure note Ground inductance in a package gives what was tried to raise it.
+In the product rfout drives the mixer on the same die, so the output's return stays on the IP's vss and only the input returns through the package to the board. The bond between the IP's vss and the board then sits in series with the common-gate input. doc/package.md gives the package testbench for this case at the four corners in both gain modes, with 0.3 nH and 0.1 ohm between vss and the board, the recommended input network on rfin, and 50 ohm with 100 fF on rfout to vss standing in for the mixer. The figures below are from its first run (`make package`, build/package/run1, which is `signoff sim signoff/lna.toml package --corner typical,slow_cold,slow_hot,fast_cold --samples 0`, extracted core). The project's package rows judge this case. NF follows the noise bench's definition, with both ports' 50 ohm noiseless.
+
+| Product's package | typical | slow_cold | slow_hot | fast_cold |
+|---|---|---|---|---|
+| S11, highest in band, high gain | -12.85 dB | -13.24 dB | -13.04 dB | -9.91 dB |
+| S11, highest in band, low gain | -13.04 dB | -13.33 dB | -16.28 dB | -10.37 dB |
+| S21, lowest in band, high gain | 14.88 dB | 14.15 dB | 11.39 dB | 17.82 dB |
+| S21, lowest in band, low gain | -0.71 dB | 1.38 dB | 0.17 dB | -3.62 dB |
+| NF, highest in band, high gain | 3.42 dB | 2.92 dB | 4.57 dB | 2.59 dB |
+| NF, highest in band, low gain | 9.27 dB | 7.12 dB | 9.26 dB | 10.34 dB |
+| Rollett K, 0.1 to 30 GHz, high gain | 5.72 | 7.14 | 9.62 | 3.59 |
+| Rollett K, 0.1 to 30 GHz, low gain | 43.8 | 39.2 | 48.3 | 35.3 |
+| abs(Delta), 0.1 to 30 GHz, high gain | 0.547 | 0.541 | 0.523 | 0.574 |
+| abs(Delta), 0.1 to 30 GHz, low gain | 0.547 | 0.541 | 0.523 | 0.575 |
+
+S11 keeps 1.9 dB of margin to -8 dB at fast_cold, and K stays at 3.59 or more. NF in high gain is at the specification's bare-port figure at typical (3.42 dB) but reaches 4.57 dB at slow_hot, over the specification's 4.5 dB, against 4.30 dB on the specification's ports and 5.15 dB with the same pad and diodes on an ideal ground. No row holds NF in the package, and the bench prints it. The package rows in the results table above come from the last sign-off run, when the bench still held the test chip, and the next sign-off run replaces them.
+
+On a test chip rfout leaves the die as well, and rfin's ground pads must be tied to the IP's vss on the die, so that the input signal returns on the same ground as M1's gate. The same record runs this case with both ports on the board and no pad on rfin (build/package/run2, the same command with `--at product=0`, extracted core). With 0.3 nH and 0.1 ohm from vss to the board, K is TESTCHIP_K or more (lowest at fast_cold, high gain) and S11 at TESTCHIP_S11 dB or lower. If instead the source at rfin returns on the board beside the output port, the inductance between vss and the board sits in the loop of both ports. K then stays above 1 at every corner in both modes only up to SEARCH_K (SEARCH_CROSS), and S11 stays at -8 dB or lower up to SEARCH_S11. A test chip that cannot bring rfin's ground to vss on the die must keep the inductance between vss and the board under SEARCH_K_LIMIT. The design failure note Ground inductance in a package gives what was tried to raise it.
 
 doc/supply.md gives the gain from the vdd pad to rfout across the band at the four corners (`make supply`, extracted core). Ripple on the pad is attenuated by at least 12.25 dB, and the gain is highest at the bottom of the band. Two MIMs of 4.9 pF across vdd and vss at the cold ends of L2 and Ld set this, and they took about 3.5 dB off it:
 
