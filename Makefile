@@ -2,7 +2,7 @@
 
 SHELL := /bin/bash
 PYTHON_EXE ?= python3
-CELLS := cg_stage cas_stage sf_buffer bias_ref supply_decap
+CELLS := cg_stage cas_stage sf_buffer bias_ref supply_decap step_bias
 BENCHES := sparam sparam_low noise compression function startup ringing mode package model
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= typical
@@ -37,6 +37,7 @@ build/netlist/%.spice: design/%.sch
 SCHEMATIC_SVGS := $(CELLS:%=doc/schematics/%.svg)
 SVG_SIZE_bias_ref := 4400 1500
 SVG_SIZE_supply_decap := 2000 1300
+SVG_SIZE_step_bias := 3200 2000
 XSCHEM_SVG := HOME=$(XSCHEM_HOME) xschem -q -x --rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc --tcl 'set undo_type memory; set dark_colorscheme 0'
 
 schematics: $(SCHEMATIC_SVGS)

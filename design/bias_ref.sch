@@ -79,10 +79,15 @@ N 2670 -220 3150 -220 {}
 N 2920 -520 2920 -470 {}
 N 2920 -410 2920 -280 {}
 N 2920 -280 3150 -280 {}
+N 3000 -520 3070 -520 {}
+N 3070 -520 3070 -470 {}
+N 3070 -410 3070 -340 {}
+N 3070 -340 3150 -340 {}
 C {iopin.sym} 3150 -100 0 0 {name=p1 lab=ib_cg}
 C {iopin.sym} 3150 -160 0 0 {name=p2 lab=ib_cas}
 C {iopin.sym} 3150 -220 0 0 {name=p3 lab=ib_buf}
 C {iopin.sym} 3150 -280 0 0 {name=p4 lab=ib_g3}
+C {iopin.sym} 3150 -340 0 0 {name=p7 lab=ib_sg}
 C {iopin.sym} -400 -520 0 1 {name=p5 lab=vdd}
 C {iopin.sym} -400 160 0 1 {name=p6 lab=vss}
 T {Weak-inversion beta multiplier with PMOS outputs for the stage replicas} -380 -680 0 0 0.3 0.3 {}
@@ -372,3 +377,15 @@ T {2x MPA: 50 uA for the cascode
 gate stack. It leaves saturation
 when the stack reaches vdd} 2940 -390 0 0 0.2 0.2 {}
 C {title.sym} -360 360 0 0 {name=l0 author="Limba, bias reference"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3050 -440 0 0 {name=MOSG
+l=0.5u
+w=10u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 3070 -440 0 1 {name=l90 lab=vdd}
+C {lab_pin.sym} 3030 -440 0 0 {name=l91 lab=pga}
+T {one finger of MPA: 12.5 uA
+for step_bias} 3090 -400 0 0 0.2 0.2 {}

@@ -23,6 +23,9 @@ T {ib_buf} 115 14 0 1 0.2 0.2 {}
 B 5 137.5 57.5 142.5 62.5 {name=ib_g3 dir=inout}
 L 7 140 60 120 60 {}
 T {ib_g3} 115 54 0 1 0.2 0.2 {}
+B 5 137.5 97.5 142.5 102.5 {name=ib_sg dir=inout}
+L 7 140 100 120 100 {}
+T {ib_sg} 115 94 0 1 0.2 0.2 {}
 B 5 -2.5 -142.5 2.5 -137.5 {name=vdd dir=inout}
 L 7 0 -140 0 -120 {}
 T {vdd} 5 -118 0 0 0.2 0.2 {}

@@ -4,13 +4,13 @@
 .subckt lna rfin rfout vdd vss lo
 
 * common-gate stage and its dual-resonance load
-xcg rfin d1 x ib_cg vdd vss lo vss cg_stage
+xcg rfin d1 x ib_cg vdd vss lo sg cg_stage
 xls rfin vss ind_q10 l=14.2n
 xl1 d1 x ind_q10 l=3.2n
 xl2 x vdd ind_q10 l=7.05n
 
 * shunt-peaked cascode
-xcas x o2 ldp ib_cas ib_g3 vdd vss lo vss cas_stage
+xcas x o2 ldp ib_cas ib_g3 vdd vss lo sg cas_stage
 xld ldp vdd ind_q10 l=1.15n
 
 * source follower into the mixer
@@ -23,8 +23,11 @@ xcdec_l2 vdd vss cap_cmim w=57e-6 l=57e-6 m=1
 xcdec_ld vdd vss cap_cmim w=57e-6 l=57e-6 m=1
 
 * bias and supply
-xbias ib_cg ib_cas ib_buf ib_g3 vdd vss bias_ref
+xbias ib_cg ib_cas ib_buf ib_g3 ib_sg vdd vss bias_ref
 xdecap vdd vss supply_decap
+
+* low level of the shunts' gates in low gain
+xstep sg ib_sg vdd vss step_bias
 
 * estimated wire loads between the leaves
 xcw_rfin rfin vss cparasitic C=15f
@@ -34,5 +37,6 @@ xcw_o2 o2 vss cparasitic C=10f
 xcw_ldp ldp vss cparasitic C=5f
 xcw_fs fs vss cparasitic C=10f
 xcw_rfout rfout vss cparasitic C=15f
+xcw_sg sg vss cparasitic C=20f
 
 .ends lna

@@ -113,7 +113,7 @@ write_file [file join $folder lna.toml] "include = \"signoff/lna.limits.toml\"
 name = \"lna-$variant\"
 
 \[library\]
-cells = \[\"cg_stage\", \"cas_stage\", \"sf_buffer\", \"bias_ref\", \"supply_decap\"\]
+cells = \[\"cg_stage\", \"cas_stage\", \"sf_buffer\", \"bias_ref\", \"supply_decap\", \"step_bias\"\]
 schematic = \"build/netlist/{cell}.spice\"
 
 [join $cells \n]

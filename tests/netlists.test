@@ -6,7 +6,7 @@ configure {*}$argv
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 set cases [file join $root tests cases]
-set cells {cg_stage cas_stage sf_buffer bias_ref supply_decap}
+set cells {cg_stage cas_stage sf_buffer bias_ref supply_decap step_bias}
 
 proc read_lines {file} {
     if {![file readable $file]} {
