@@ -379,7 +379,7 @@ when the stack reaches vdd} 2940 -390 0 0 0.2 0.2 {}
 C {title.sym} -360 360 0 0 {name=l0 author="Limba, bias reference"}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3050 -440 0 0 {name=MOSG
 l=0.5u
-w=10u
+w=4u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -387,5 +387,5 @@ spiceprefix=X
 }
 C {lab_pin.sym} 3070 -440 0 1 {name=l90 lab=vdd}
 C {lab_pin.sym} 3030 -440 0 0 {name=l91 lab=pga}
-T {one finger of MPA: 12.5 uA
-for step_bias} 3090 -400 0 0 0.2 0.2 {}
+T {0.2x MPA: 5 uA for
+step_bias's reference} 3090 -400 0 0 0.2 0.2 {}

@@ -11,8 +11,8 @@ C {iopin.sym} -200 -580 0 1 {name=p4 lab=vss}
 T {reference and replica} -40 -520 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -380 0 0 {name=MN0
 l=8u
-w=7.5u
-ng=5
+w=3u
+ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -21,12 +21,12 @@ C {lab_pin.sym} -20 -380 0 0 {name=l1 lab=ib}
 C {lab_pin.sym} 20 -380 0 1 {name=l2 lab=vss}
 C {lab_pin.sym} 20 -410 0 1 {name=l3 lab=ib}
 C {lab_pin.sym} 20 -350 0 1 {name=l4 lab=vss}
-T {reference diode: 12.5 uA from bias_ref (ib_sg)
-5 units of 1.5/8 um} 90 -420 0 0 0.2 0.2 {}
+T {reference diode: 5 uA from bias_ref (ib_sg),
+2 units of 1.5/8 um} 90 -420 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -160 0 0 {name=MNR
 l=8u
-w=30u
-ng=20
+w=21u
+ng=14
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -35,12 +35,12 @@ C {lab_pin.sym} -20 -160 0 0 {name=l5 lab=ib}
 C {lab_pin.sym} 20 -160 0 1 {name=l6 lab=vss}
 C {lab_pin.sym} 20 -190 0 1 {name=l7 lab=rep}
 C {lab_pin.sym} 20 -130 0 1 {name=l8 lab=vss}
-T {replica sink, 4x MN0 (50 uA). Long and wide at
-0.3 V overdrive: 0.25 mV Vt sigma, 0.18% of current} 90 -200 0 0 0.2 0.2 {}
+T {replica sink, 8x MN0 (40 uA). Long and wide at
+0.3 V overdrive: 0.28 mV Vt sigma, 0.2% of current} 90 -200 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 60 0 0 {name=MNS
 l=8u
-w=30u
-ng=20
+w=21u
+ng=14
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -64,9 +64,9 @@ C {lab_pin.sym} 20 280 0 1 {name=l14 lab=vdd}
 C {lab_pin.sym} 20 310 0 1 {name=l15 lab=rep}
 C {lab_pin.sym} 20 250 0 1 {name=l16 lab=vdd}
 T {replica: one finger of Mso2 (3.2/0.13 um).
-At 50 uA it sits 40 mV below vdd, not 100 mV,
-to keep the cell under 0.2 mA. d1 and x sit at
-0 V and o2 near 0.1 V, so 40 mV lies between them} 90 240 0 0 0.2 0.2 {}
+At 40 uA it sits 28 mV below vdd, not 100 mV,
+to keep the cell under 0.2 mA at fast_cold.
+d1 and x sit at 0 V and o2 near 0.1 V} 90 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 500 0 0 {name=RREF
 w=2e-6
 l=5.14e-6
@@ -86,8 +86,8 @@ its typical resistance with the gates at vss
 T {folded cascode} 860 -520 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 -380 0 0 {name=MI1
 l=10u
-w=48u
-ng=8
+w=72u
+ng=12
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -100,8 +100,8 @@ T {input pair, 10 uA each: 480 um2 each for
 0.25 mV offset sigma (3.9 mV um per device)} 990 -420 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 -160 0 0 {name=MI2
 l=10u
-w=48u
-ng=8
+w=72u
+ng=12
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -123,10 +123,10 @@ C {lab_pin.sym} 880 60 0 0 {name=l27 lab=ib}
 C {lab_pin.sym} 920 60 0 1 {name=l28 lab=vss}
 C {lab_pin.sym} 920 30 0 1 {name=l29 lab=tail}
 C {lab_pin.sym} 920 90 0 1 {name=l30 lab=vss}
-T {tail, 20 uA} 990 20 0 0 0.2 0.2 {}
+T {tail, 20 uA (8 units)} 990 20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 280 0 0 {name=MF1
-l=6u
-w=24u
+l=4u
+w=48u
 ng=3
 m=1
 model=sg13_lv_pmos
@@ -139,8 +139,8 @@ C {lab_pin.sym} 920 250 0 1 {name=l34 lab=vdd}
 T {fold sources, 15 uA: long and at high overdrive,
 so their mismatch adds 0.08 mV at the input} 990 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 500 0 0 {name=MF2
-l=6u
-w=24u
+l=4u
+w=48u
 ng=3
 m=1
 model=sg13_lv_pmos
@@ -180,8 +180,8 @@ T {} 990 900 0 0 0.2 0.2 {}
 T {mirror load and bias} 1760 -520 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 -380 0 0 {name=ML1
 l=16u
-w=16u
-ng=2
+w=8u
+ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -194,8 +194,8 @@ T {mirror load: 256 um2 each, and out1 stays
 above its Vdsat, so the mirror adds 0.12 mV} 1890 -420 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 -160 0 0 {name=ML2
 l=16u
-w=16u
-ng=2
+w=8u
+ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -207,8 +207,8 @@ C {lab_pin.sym} 1820 -130 0 1 {name=l54 lab=vss}
 T {} 1890 -200 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 60 0 0 {name=MNB
 l=8u
-w=3u
-ng=2
+w=6u
+ng=4
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -217,11 +217,11 @@ C {lab_pin.sym} 1780 60 0 0 {name=l55 lab=ib}
 C {lab_pin.sym} 1820 60 0 1 {name=l56 lab=vss}
 C {lab_pin.sym} 1820 30 0 1 {name=l57 lab=pc}
 C {lab_pin.sym} 1820 90 0 1 {name=l58 lab=vss}
-T {bias branch, 5 uA} 1890 20 0 0 0.2 0.2 {}
+T {bias branch, 5 uA (2 units)} 1890 20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1800 280 0 0 {name=MPB
-l=6u
-w=8u
-ng=1
+l=4u
+w=32u
+ng=2
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -233,13 +233,13 @@ C {lab_pin.sym} 1820 250 0 1 {name=l62 lab=vdd}
 T {unit of MF1, MF2 and MP2} 1890 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1800 500 0 0 {name=RPC
 w=0.5e-6
-l=60e-6
+l=23.1e-6
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1
-value=30.97k
+value=12.0k
 }
 C {lab_pin.sym} 1800 470 0 1 {name=l63 lab=pb}
 C {lab_pin.sym} 1800 530 0 1 {name=l64 lab=pc}
@@ -247,9 +247,9 @@ T {31 kohm: the cascode gates 0.15 V under pb,
 so MF1 and MF2 keep 0.3 V at slow_cold} 1890 460 0 0 0.2 0.2 {}
 T {output stage} 2660 -520 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2700 -380 0 0 {name=MP2
-l=6u
-w=40u
-ng=5
+l=4u
+w=64u
+ng=4
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -258,7 +258,7 @@ C {lab_pin.sym} 2680 -380 0 0 {name=l65 lab=pb}
 C {lab_pin.sym} 2720 -380 0 1 {name=l66 lab=vdd}
 C {lab_pin.sym} 2720 -350 0 1 {name=l67 lab=sg}
 C {lab_pin.sym} 2720 -410 0 1 {name=l68 lab=vdd}
-T {output pull-up, 25 uA} 2790 -420 0 0 0.2 0.2 {}
+T {output pull-up, 20 uA} 2790 -420 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2700 -160 0 0 {name=MN2
 l=0.5u
 w=40u
@@ -271,20 +271,34 @@ C {lab_pin.sym} 2680 -160 0 0 {name=l69 lab=out1}
 C {lab_pin.sym} 2720 -160 0 1 {name=l70 lab=vss}
 C {lab_pin.sym} 2720 -190 0 1 {name=l71 lab=sg}
 C {lab_pin.sym} 2720 -130 0 1 {name=l72 lab=vss}
-T {output: 0.7 mS at 25 uA takes the shunts' gate charge
+T {output: 0.6 mS at 20 uA takes the shunts' gate charge
 back in 20 ns, and at the floor it holds sg
 under 10 mV in triode} 2790 -200 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2700 60 0 0 {name=CC
 model=cap_cmim
-w=40e-6
-l=40e-6
+w=20e-6
+l=20e-6
 m=1
 spiceprefix=X
 }
-C {lab_pin.sym} 2700 30 0 1 {name=l73 lab=out1}
+C {lab_pin.sym} 2700 30 0 1 {name=l73 lab=cz}
 C {lab_pin.sym} 2700 90 0 1 {name=l74 lab=sg}
-T {Miller compensation, 2.4 pF. Bottom plate on sg,
+T {Miller compensation, 0.6 pF. Bottom plate on sg,
 which already carries CL} 2790 20 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2700 500 0 0 {name=RZ
+w=0.5e-6
+l=130e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+value=66.94k
+}
+C {lab_pin.sym} 2700 470 0 1 {name=l75 lab=out1}
+C {lab_pin.sym} 2700 530 0 1 {name=l76 lab=cz}
+T {67 kohm, over 1/gm of MN2: puts the
+compensation zero in the left half plane} 2790 460 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2700 280 0 0 {name=CL
 model=cap_cmim
 w=90e-6
@@ -292,8 +306,8 @@ l=90e-6
 m=1
 spiceprefix=X
 }
-C {lab_pin.sym} 2700 250 0 1 {name=l75 lab=sg}
-C {lab_pin.sym} 2700 310 0 1 {name=l76 lab=vss}
+C {lab_pin.sym} 2700 250 0 1 {name=l77 lab=sg}
+C {lab_pin.sym} 2700 310 0 1 {name=l78 lab=vss}
 T {reservoir, 12.2 pF: the gates take 0.16 pC
 at each change, a kick of under 10 mV} 2790 240 0 0 0.2 0.2 {}
 C {title.sym} -160 1200 0 0 {name=l0 author="Limba, gate level of the gain-step shunts"}

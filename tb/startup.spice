@@ -44,7 +44,7 @@ let vdd_end = v(vsup)[last]
 
 * We take every figure from vectors of this run rather than from meas, because
 * a failed meas keeps its old value. A dead reference prints no figure at all.
-if icg_end gt 125e-6 and isg_end gt 6e-6
+if icg_end gt 125e-6 and isg_end gt 2.5e-6
   * settled once ib_cg is within 2% and sg within 5 mV of their final values
   let outside = (abs(i(vcg) - icg_end) gt 0.02 * icg_end) or (abs(v(sg) - sg_end) gt 5e-3)
   let t_out = vecmax(time * outside)

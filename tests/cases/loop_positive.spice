@@ -1,0 +1,16 @@
+* The two-pole loop with its second stage's sign swapped: positive feedback, with ideal elements
+
+.subckt bias_ref ib_cg ib_cas ib_buf ib_g3 ib_sg vdd vss
+iref vdd ib_sg 10u
+.ends
+
+.subckt step_bias_open sg rg ib vdd vss
+rib ib vss 10k
+rsupply vdd vss 10k
+g1 n1 vss rg vss 1m
+r1 n1 vss 100k
+c1 n1 vss 1.5915494e-9
+g2 sg vss n1 vss 1m
+r2 sg vss 10k
+c2 sg vss 1.5915494e-11
+.ends
