@@ -17,9 +17,10 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 DRAWN := cg_stage cas_stage
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 GDS := $(DRAWN:%=build/gds/%.gds)
+MERGED := $(DRAWN:%=build/merged/%.spice)
 LAYOUT_PLOTS := $(DRAWN:%=doc/plots/%.png)
 
-.PHONY: all netlists schematics layout layout_plots extract model benches budget datasheet plots p1db currents crossings crossings_schematic sensitivity package supply touchstone test unit signoff clean
+.PHONY: all netlists schematics layout layout_plots extract merged mismatch model benches budget datasheet plots p1db currents crossings crossings_schematic sensitivity package supply touchstone test unit signoff clean
 
 # Neither all nor test writes doc/. Only the targets whose comment says so do.
 all: netlists model benches
@@ -49,7 +50,8 @@ doc/schematics/%.svg: design/%.sch
 	sed -E -e 's|$(CURDIR)/||' -e '/>[0-9]{4}-[0-9]{2}-[0-9]{2} +[0-9]{2}:[0-9]{2}:[0-9]{2}</d' \
 	  -e '1a <!-- written by make schematics from design/$*.sch -->' build/schematics/$*.svg > $@
 
-layout: $(GDS)
+# the drawn cells and their merged extraction, which the amplifier's benches simulate
+layout: $(GDS) $(MERGED)
 
 build/gds/raw/cg_stage.gds build/gds/raw/cas_stage.gds &: layout/core.tcl
 	@mkdir -p build/gds/raw
@@ -72,10 +74,16 @@ build/model/lna.osdi: model/lna.va
 	@mkdir -p build/model
 	openvaf $< -o $@
 
-# extracted netlists of the drawn cells, read by tests/layout.test
-extract: netlists layout
-	signoff extract signoff/cg_stage.toml cg_stage > build/extract.cg_stage.log 2>&1 || { tail -n 20 build/extract.cg_stage.log; exit 1; }
-	signoff extract signoff/cas_stage.toml cas_stage > build/extract.cas_stage.log 2>&1 || { tail -n 20 build/extract.cas_stage.log; exit 1; }
+# Extracted netlists of the drawn cells: Magic's, in build/extracted (read by tests/layout.test),
+# and a copy with each device's parallel fingers merged into one instance with m, in
+# build/merged, which signoff/lna.toml names as the cells' extraction. doc/layout.md (Merged
+# fingers) gives the figures of both and the run times.
+extract merged: $(MERGED)
+
+build/merged/%.spice: build/gds/%.gds build/netlist/%.spice signoff/%.toml scripts/merge_fingers.tcl
+	@mkdir -p build/merged
+	signoff extract signoff/$*.toml $* > build/extract.$*.log 2>&1 || { tail -n 20 build/extract.$*.log; exit 1; }
+	tclsh scripts/merge_fingers.tcl build/extracted/$*.spice $@
 
 # one bench at one corner each; a missed row is printed, a bench that prints no figure stops the build
 benches: netlists layout model

@@ -1,4 +1,7 @@
 Limba mode change: a -30 dBm 6 GHz tone through the whole circuit while lo steps to low gain
+* sg, the shunt drivers' low rail from step_bias, is printed at the end of the window
+* against its operating point in high gain: the shunts' gate charge that it takes at the
+* edge must be back within 5 mV by then.
 .param idd_min=10m
 .param tone_freq=6e9
 .param edge=6n
@@ -31,10 +34,11 @@ rload rfout 0 50 noisy=0
 cload rfout 0 100f
 
 .control
-save v(rfout) vsup#branch v(lo)
+save v(rfout) vsup#branch v(lo) v(xdut.sg)
 op
 let idd_op = -i(vsup)
 if idd_op >= idd_min
+  let sg_op = v(xdut.sg)
 
   * A 5 ps ceiling keeps 33 steps a cycle, enough for amplitude ratios, at under half the cost of 2 ps.
   tran $&sample $&stop 0 5p
@@ -44,6 +48,7 @@ if idd_op >= idd_min
   meas tran idd_high avg idd from=$&high_from to=$&edge
   meas tran idd_low avg idd from=$&low_from to=$&stop
   meas tran lo_final find v(lo) at=$&stop
+  meas tran sg_end find v(xdut.sg) at=$&stop
 
   * amplitude of the tone over each pair of cycles, on a grid of 100 samples a cycle
   linearize v(rfout)
@@ -116,6 +121,8 @@ if idd_op >= idd_min
     let idd_change_ma = abs(tran1.idd_low - tran1.idd_high)*1e3
     let idd_high_ma = tran1.idd_high*1e3
     let idd_low_ma = tran1.idd_low*1e3
+    let sg_v = tran1.sg_end
+    let sg_shift_mv = abs(tran1.sg_end - op1.sg_op)*1e3
 
     * Each level must be flat over its last 4 ns, or the step and the settle time mean nothing.
     if abs(drift_before_db) < 0.1 and abs(drift_after_db) < 0.1 and tran1.lo_final > 0.9*lo_high
@@ -126,6 +133,8 @@ if idd_op >= idd_min
       echo "idd_low_ma = $&idd_low_ma"
       echo "drift_before_db = $&drift_before_db"
       echo "drift_after_db = $&drift_after_db"
+      echo "sg_v = $&sg_v"
+      echo "sg_shift_mv = $&sg_shift_mv"
     else
       echo "note: a level still moves ($&drift_before_db dB, $&drift_after_db dB) or lo did not rise, no figure is printed"
     end

@@ -133,6 +133,8 @@ test mode-falling {gain 10 to 3 through 1 ns, supply 12 to 7 mA} -body {
         idd_change_ma   5       0.01
         idd_high_ma    12       0.01
         idd_low_ma      7       0.01
+        sg_v            0.203   0.0002
+        sg_shift_mv     3       0.2
     }
 } -result {}
 
@@ -145,6 +147,8 @@ test mode-rising {gain 4 to 12 through 2 ns, supply 12 to 15 mA, settling from b
         idd_change_ma   3       0.01
         idd_high_ma    12       0.01
         idd_low_ma     15       0.01
+        sg_v            0.293   0.0002
+        sg_shift_mv     7       0.2
     }
 } -result {}
 
@@ -155,6 +159,8 @@ test mode-none {lo has no effect on the attenuator, so no step and no settling} 
         idd_change_ma   0       0.01
         idd_high_ma    11.988   0.01
         idd_low_ma     11.988   0.01
+        sg_v            0.25    0.0002
+        sg_shift_mv     0       0.01
     }
 } -result {}
 
@@ -176,6 +182,10 @@ test mode-lo-loaded {lo held at 0.6 V, so no figure} -body {
     set figures [bench::run mode step_lo_loaded]
     list [dict exists $figures step_db] [dict exists $figures settle_ns]
 } -result {0 0}
+
+test mode-no-sg {a circuit with no node sg fails} -body {
+    bench::run mode mode_no_sg
+} -returnCodes error -match glob -result {ngspice reported an error on mode*}
 
 test mode-wrong-ports {a subcircuit without lo fails} -body {
     bench::run mode wrong_ports -idd_min 0

@@ -4,4 +4,6 @@ rin rfin vss 150
 rseries rfin rfout 37.5
 rout rfout vss 150
 rsupply vdd vss 100
+* sg, the drivers' low rail, held at 0.25 V; the mode bench reads it
+vsg sg vss dc 0.25
 .ends lna

@@ -8,4 +8,6 @@ clag lag vss 1p
 bamp drive vss v = v(rfin, vss)*(10 - 7*v(lag, vss)/1.2)
 rout drive rfout 50
 bsupply vdd vss i = 12m - 5m*v(lag, vss)/1.2
+* sg, the drivers' low rail, 0.2 V in high gain and 3 mV higher once lo has risen
+bsg sg vss v = 0.2 + 0.003*v(lag, vss)/1.2
 .ends lna

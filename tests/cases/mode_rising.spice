@@ -8,4 +8,6 @@ clag lag vss 1p
 bamp drive vss v = v(rfin, vss)*(4 + 8*v(lag, vss)/1.2)
 rout drive rfout 50
 bsupply vdd vss i = 12m + 3m*v(lag, vss)/1.2
+* sg 0.3 V in high gain and 7 mV lower once lo has risen
+bsg sg vss v = 0.3 - 0.007*v(lag, vss)/1.2
 .ends lna

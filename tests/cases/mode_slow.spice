@@ -7,4 +7,6 @@ clag lag vss 20p
 bamp drive vss v = v(rfin, vss)*(10 - 7*v(lag, vss)/1.2)
 rout drive rfout 50
 bsupply vdd vss i = 12m - 5m*v(lag, vss)/1.2
+* sg as in mode_falling
+bsg sg vss v = 0.2 + 0.003*v(lag, vss)/1.2
 .ends lna
