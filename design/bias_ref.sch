@@ -389,3 +389,20 @@ C {lab_pin.sym} 3070 -440 0 1 {name=l90 lab=vdd}
 C {lab_pin.sym} 3030 -440 0 0 {name=l91 lab=pga}
 T {0.2x MPA: 5 uA for
 step_bias's reference} 3090 -400 0 0 0.2 0.2 {}
+N 640 -250 640 -200 {}
+N 640 -200 750 -200 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 620 -280 0 0 {name=MLK
+l=10u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 600 -280 0 0 {name=l92 lab=vss}
+C {lab_pin.sym} 640 -280 0 1 {name=l93 lab=vdd}
+C {lab_pin.sym} 640 -310 0 1 {name=l94 lab=vdd}
+T {always on, about 0.1 uA: lifts start
+at DC while ng is low, so the dead
+state is no operating point. MK sinks
+it once ng rises} 480 -250 0 0 0.2 0.2 {}
