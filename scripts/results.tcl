@@ -266,7 +266,7 @@ foreach row $specification {
 }
 
 set lines {}
-lappend lines "From `signoff run signoff/lna.toml` (verdict SIGNOFF $verdict). \"$drawn_label\" means cg_stage and cas_stage from their extracted layouts with bias_ref, sf_buffer and supply_decap from their schematics. The worst case is over the four corners, and over the supply ramps and mismatch samples where a row has them. Typical is tt, 1.2 V, 27 C."
+lappend lines "From `signoff run signoff/lna.toml` (verdict SIGNOFF $verdict). \"$drawn_label\" means cg_stage and cas_stage from their extracted layouts, with the parallel fingers of each device merged, and bias_ref, sf_buffer, step_bias and supply_decap from their schematics. The worst case is over the four corners, and over the supply ramps and mismatch samples where a row has them. Typical is tt, 1.2 V, 27 C."
 lappend lines ""
 lappend lines "| Row of the specification | Limit | Typical | Worst | At | From |"
 lappend lines "|---|---|---|---|---|---|"

@@ -8,12 +8,15 @@ Limba is a 3.1 to 10.6 GHz low-noise amplifier for the UWB ranging receiver of a
   rfin --+------+----------+  d1    |   x   +-----------+  o2  +-----------+  fs
          |      | cg_stage |---L1---+------>| cas_stage |----->| sf_buffer |--+--> rfout
      Ls (to vss)+----+-----+                +-----+-----+      +-----+-----+  |    50 ohm || 100 fF
-                     | ib_cg                      | ib_cas           | ib_buf  Lf (to vss)
-                     +----------- bias_ref -------+------------------+
+                     | ib_cg  sg                  | ib_cas  sg       | ib_buf  Lf (to vss)
+                     |   |                        |    |             |
+                     +---|------- bias_ref -------+----|-------------+
+                         |           | ib_sg           |
+                         +------ step_bias ------------+
                              supply_decap across vdd and vss
 ```
 
-The leaf cells are xschem schematics in design/, and the top level (design/lna.spice) and the inductor model (design/ind_q10.spice, Q of 10 at 5.73 GHz) are hand-written SPICE. The five inductors are lumped models outside the cells.
+The leaf cells are xschem schematics in design/ (cg_stage, cas_stage, sf_buffer, bias_ref, step_bias, supply_decap), and the top level (design/lna.spice) and the inductor model (design/ind_q10.spice, Q of 10 at 5.73 GHz) are hand-written SPICE. The five inductors are lumped models outside the cells.
 
 | Port | Direction | Function |
 |---|---|---|
@@ -23,7 +26,7 @@ The leaf cells are xschem schematics in design/, and the top level (design/lna.s
 | vss | ground | the IP's ground |
 | lo | input | gain step, a logic level from 0 to vdd. High selects low gain |
 
-lo high turns on three PMOS shunts from vdd to the stage nodes d1, x and o2, and the gain at 6 GHz falls by about 14.5 dB at typical while the input stays matched (sparam_low and mode benches in the sign-off run, extracted core). The shunts are off with lo low and add only their capacitance, which L1 at 3.2 nH partly makes up at the top edge. In the chip lo will come from step_ctrl, a control block that is not built yet, and every testbench drives it today from a bench source through 1 kohm. The step stays inside its window at three corners but reads 18.35 dB at fast_cold, and the low-gain figures at every corner are in the datasheet.
+lo high turns on three PMOS shunts from vdd to the stage nodes d1, x and o2, and the gain at 6 GHz falls by STEP_TYP dB at typical while the input stays matched. The shunts' drivers pull their gates to sg rather than to vss, and step_bias sets sg so that a replica finger of the shunts, carrying a reference current, drops as much as an rppd resistor at the same current. The shunts' resistance then follows rppd instead of the PMOS corners, and the step reads STEP_CORNERS dB at typical, slow_cold, slow_hot and fast_cold (mode bench, RUN_STEP, extracted core). At the slow corners the loop rests at its floor with sg at about 1 mV. The shunts are off with lo low and add only their capacitance, which L1 at 3.2 nH partly makes up at the top edge. In the chip lo will come from step_ctrl, a control block that is not built yet, and every testbench drives it today from a bench source through 1 kohm.
 
 In the product rfout drives the mixer on the same die, so only the input returns through the package, and the bond between the IP's vss and the board sits in series with the common-gate input. The pad and the kit's ESD diodes on rfin (150 fF in all) form a low-pass section with that bond, and they are the input network that we recommend, with no coil. The package testbench holds this case with 0.3 nH of ground bond in both gain modes at every corner. On a test chip, where rfout leaves the die as well, rfin's ground pads must be tied to the IP's vss on the die. With the input returned on the board ground and inductance between vss and the board, the amplifier can oscillate (K of 0.31 with 50 pH at fast_cold on the extracted core, in a short run of the design review).
 
