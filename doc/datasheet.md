@@ -8,12 +8,15 @@ Limba is a 3.1 to 10.6 GHz low-noise amplifier for the UWB ranging receiver of a
   rfin --+------+----------+  d1    |   x   +-----------+  o2  +-----------+  fs
          |      | cg_stage |---L1---+------>| cas_stage |----->| sf_buffer |--+--> rfout
      Ls (to vss)+----+-----+                +-----+-----+      +-----+-----+  |
-                     | ib_cg                      | ib_cas           | ib_buf  Lf (to vss)
-                     +----------- bias_ref -------+------------------+
+                     | ib_cg  sg                  | ib_cas  sg       | ib_buf  Lf (to vss)
+                     |   |                        |    |             |
+                     +---|------- bias_ref -------+----|-------------+
+                         |           | ib_sg           |
+                         +------ step_bias ------------+
                              supply_decap across vdd and vss
 ```
 
-The two stages (cg_stage and cas_stage) are drawn in Magic and are the only layout of the block. The follower, the reference and the supply decoupling are schematics, and the five inductors are lumped models placed outside the core. Unless a figure says otherwise, it comes from a simulation of the extracted core (cg_stage and cas_stage from their layouts, with capacitance extracted) together with the other cells from their schematics.
+The two stages (cg_stage and cas_stage) are drawn in Magic and are the only layout of the block. The follower, the reference, step_bias and the supply decoupling are schematics, and the five inductors are lumped models placed outside the core. Unless a figure says otherwise, it comes from a simulation of the extracted core (cg_stage and cas_stage from their layouts, with capacitance extracted and the parallel fingers of each device merged into one instance) together with the other cells from their schematics.
 
 ## Ports
 
@@ -242,7 +245,7 @@ M1's source is the input and its gate is AC-grounded by a 5 pF MIM. Its drain lo
 
 The second stage is a cascode (M2 and M3) with a shunt-peaked load, Rd3 in series with Ld. It takes x through Cc, which is ten times M2's input capacitance, so little of the signal is lost in the coupling divider. M3's gate comes from a small replica stack fed by the reference. The source follower Msf, with the choke Lf as its sink, drives rfout through Cout.
 
-The gain step is three PMOS shunts from vdd, one on each of d1, x and o2, whose channels are the shunt resistances (Msd1 5 um, Msx 12 um and Mso2 70.4 um). An inverter in each drawn cell turns lo into the shunts' gates, so lo high pulls the gates to vss and turns the shunts on. Mso2 takes the mid band. Msd1 takes the band edges, where d1's impedance is high, and Msx the low edge and some of the mid band. Msx is held small because it is the one that widens the step at 3.1 GHz. With the stage-1 shunts on, the common-gate stage's load falls toward the shunts, so its input resistance moves from about 2/gm toward 1/gm and the match holds. With lo low the shunts are off and add only their capacitance, and L1 at 3.2 nH gives back part of the top-edge gain that Mso2's capacitance costs. The design failure note Gain step over the corners explains why the step cannot be held at every corner.
+The gain step is three PMOS shunts from vdd, one on each of d1, x and o2, whose channels are the shunt resistances (Msd1 5 um, Msx 12 um and Mso2 70.4 um). An inverter in each drawn cell turns lo into the shunts' gates, so lo high pulls the gates to sg and turns the shunts on. sg comes from step_bias, a loop that holds a replica finger of the shunts (one 3.2/0.13 um finger of Mso2) at the same drop as an rppd resistor at the same current, so the shunts' resistance follows rppd rather than the PMOS corners. Where the replica cannot reach the target even with its gate at vss (the slow corners), the loop rests at its floor with sg at about 1 mV and the shunts are as strong as they can be. A 12.2 pF MIM on sg takes the shunts' gate charge at each change (doc/step_bias.md). Mso2 takes the mid band. Msd1 takes the band edges, where d1's impedance is high, and Msx the low edge and some of the mid band. Msx is held small because it is the one that widens the step at 3.1 GHz. With the stage-1 shunts on, the common-gate stage's load falls toward the shunts, so its input resistance moves from about 2/gm toward 1/gm and the match holds. With lo low the shunts are off and add only their capacitance, and L1 at 3.2 nH gives back part of the top-edge gain that Mso2's capacitance costs. The design failure note Gain step over the corners records the attempts without a loop that did not hold the step at every corner.
 
 A self-biased beta multiplier in weak inversion (bias_ref) feeds each stage's replica through a PMOS mirror. Each replica is one finger of its RF device's row, and the replicas of M1 and the follower have a source resistor of 20 times the DC resistance under their device, so the mirror sees the same drop as the RF device.
 
@@ -252,7 +255,7 @@ A self-biased beta multiplier in weak inversion (bias_ref) feeds each stage's re
 | cascode | M2, five cells of 4 x 9 um | 7.61 mA | ib_cas, 0.407 mA, 20 to 1 (18.7 as built, no source resistor) |
 | follower | Msf, 20 x 4 um | 8.42 mA | ib_buf, 0.406 mA, 20 to 1 |
 
-The currents come from the currents bench at typical on the schematic (doc/currents.md), which also gives them at every corner and crossing. The cell documents (doc/cg_stage.md, doc/cas_stage.md, doc/sf_buffer.md, doc/bias_ref.md and doc/supply_decap.md) give each device with its reason, doc/budget.rst the node gains and the noise shares, and doc/layout.md the drawn core.
+The currents come from the currents bench at typical on the schematic (doc/currents.md), which also gives them at every corner and crossing. The cell documents (doc/cg_stage.md, doc/cas_stage.md, doc/sf_buffer.md, doc/bias_ref.md, doc/step_bias.md and doc/supply_decap.md) give each device with its reason, doc/budget.rst the node gains and the noise shares, and doc/layout.md the drawn core.
 
 ## Stability
 

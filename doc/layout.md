@@ -211,8 +211,12 @@ We compared the merged core with Magic's on the sparam, noise and mode testbench
 | noise, fast_cold | NF highest, high and low gain | 2.586 dB, 10.242 dB | 2.586 dB, 10.241 dB | | |
 | mode, typical | step at 6 GHz, settle | 14.533 dB, 0.666 ns | 14.533 dB, 0.666 ns | 221 s | 13 s |
 | mode, fast_cold | step at 6 GHz, settle | 19.101 dB, 1.333 ns | 19.101 dB, 1.333 ns | 278 s | 9.1 s |
+| mode, slow_cold, with step_bias | step at 6 GHz, sg at the end | 12.160 dB, 1.000 mV | 12.157 dB, 1.000 mV | 84 s | 11 s |
+| sparam_low, slow_cold, with step_bias | step at 6 GHz, its spread | 12.203 dB, 2.216 dB | 12.204 dB, 2.216 dB | 89 s | 8 s |
 
-No figure moved by more than 0.01 dB, and the mode bench ran 17 to 30 times faster (wall times on the shared machine). The junction sizes matter. With the summed areas of the fingers on the m instance the step read 5.70 dB at typical, and with no areas at all (so that the kit computes them from w) it read 14.31 dB. signoff/lna.toml still simulates Magic's netlists.
+No figure moved by more than 0.01 dB, and the mode bench ran 8 to 30 times faster (wall times on the shared machine). The two slow_cold rows were run later, with step_bias in the circuit and `rshunt=1e12` in the benches' options (doc/notes/operating_point.md), on a copy of signoff/lna.toml without the extracted keys. The junction sizes matter. With the summed areas of the fingers on the m instance the step read 5.70 dB at typical, and with no areas at all (so that the kit computes them from w) it read 14.31 dB.
+
+signoff/lna.toml now names the merged netlists as the cells' extraction (`extracted = "build/merged/CELL.spice"`), and `make merged`, which `make layout` includes, writes them from `signoff extract`. signoff's lvs and pex checks judge these netlists in every sign-off run, against the schematic and against Magic's capacitance.
 
 ## Planted fault
 
