@@ -80,9 +80,9 @@ build/model/lna.osdi: model/lna.va
 # fingers) gives the figures of both and the run times.
 extract merged: $(MERGED)
 
-build/merged/%.spice: build/gds/%.gds build/netlist/%.spice signoff/%.toml scripts/merge_fingers.tcl
+build/merged/%.spice: build/gds/%.gds build/netlist/%.spice layout/extract.toml scripts/merge_fingers.tcl
 	@mkdir -p build/merged
-	signoff extract signoff/$*.toml $* > build/extract.$*.log 2>&1 || { tail -n 20 build/extract.$*.log; exit 1; }
+	signoff extract layout/extract.toml $* > build/extract.$*.log 2>&1 || { tail -n 20 build/extract.$*.log; exit 1; }
 	tclsh scripts/merge_fingers.tcl build/extracted/$*.spice $@
 
 # one bench at one corner each; a missed row is printed, a bench that prints no figure stops the build
