@@ -183,20 +183,20 @@ In the product rfout drives the mixer on the same die, so the output's return st
 
 | Product's package | typical | slow_cold | slow_hot | fast_cold |
 |---|---|---|---|---|
-| S11, highest in band, high gain | -12.85 dB | -13.24 dB | -13.04 dB | -9.91 dB |
-| S11, highest in band, low gain | -13.04 dB | -13.33 dB | -16.28 dB | -10.37 dB |
+| S11, highest in band, high gain | -12.85 dB | -13.21 dB | -13.02 dB | -9.91 dB |
+| S11, highest in band, low gain | -13.03 dB | -13.33 dB | -16.28 dB | -10.27 dB |
 | S21, lowest in band, high gain | 14.88 dB | 14.15 dB | 11.39 dB | 17.82 dB |
-| S21, lowest in band, low gain | -0.71 dB | 1.38 dB | 0.17 dB | -3.62 dB |
+| S21, lowest in band, low gain | 0.32 dB | 1.40 dB | 0.20 dB | 2.33 dB |
 | NF, highest in band, high gain | 3.42 dB | 2.92 dB | 4.57 dB | 2.59 dB |
-| NF, highest in band, low gain | 9.27 dB | 7.12 dB | 9.26 dB | 10.34 dB |
-| Rollett K, 0.1 to 30 GHz, high gain | 5.72 | 7.14 | 9.62 | 3.59 |
-| Rollett K, 0.1 to 30 GHz, low gain | 43.8 | 39.2 | 48.3 | 35.3 |
+| NF, highest in band, low gain | 8.69 dB | 7.11 dB | 9.25 dB | 6.88 dB |
+| Rollett K, 0.1 to 30 GHz, high gain | 5.79 | 7.22 | 9.76 | 3.64 |
+| Rollett K, 0.1 to 30 GHz, low gain | 40.0 | 39.5 | 48.7 | 25.4 |
 | abs(Delta), 0.1 to 30 GHz, high gain | 0.547 | 0.541 | 0.523 | 0.574 |
-| abs(Delta), 0.1 to 30 GHz, low gain | 0.547 | 0.541 | 0.523 | 0.575 |
+| abs(Delta), 0.1 to 30 GHz, low gain | 0.547 | 0.541 | 0.523 | 0.574 |
 
-S11 keeps 1.9 dB of margin to -8 dB at fast_cold, and K stays at 3.59 or more. NF in high gain is at the specification's bare-port figure at typical (3.42 dB) but reaches 4.57 dB at slow_hot, over the specification's 4.5 dB, against 4.30 dB on the specification's ports and 5.15 dB with the same pad and diodes on an ideal ground. No row holds NF in the package, and the bench prints it. The package rows in the results table above come from the last sign-off run, when the bench still held the test chip, and the next sign-off run replaces them.
+S11 keeps 1.9 dB of margin to -8 dB at fast_cold, and K stays at 3.64 or more. NF in high gain is at the specification's bare-port figure at typical (3.42 dB) but reaches 4.57 dB at slow_hot, over the specification's 4.5 dB, against 4.30 dB on the specification's ports and 5.15 dB with the same pad and diodes on an ideal ground. No row holds NF in the package, and the bench prints it. In low gain step_bias sets the shunts' gate level, and NF in low gain lies between 6.88 dB (fast_cold) and 9.25 dB (slow_hot). The package rows in the results table above come from the last sign-off run, when the bench still held the test chip, and the next sign-off run replaces them.
 
-On a test chip rfout leaves the die as well, and rfin's ground pads must be tied to the IP's vss on the die, so that the input signal returns on the same ground as M1's gate. The same record runs this case with both ports on the board and no pad on rfin (build/package/run2, the same command with `--at product=0`, extracted core). With 0.3 nH and 0.1 ohm from vss to the board, K is TESTCHIP_K or more (lowest at fast_cold, high gain) and S11 at TESTCHIP_S11 dB or lower. If instead the source at rfin returns on the board beside the output port, the inductance between vss and the board sits in the loop of both ports. K then stays above 1 at every corner in both modes only up to SEARCH_K (SEARCH_CROSS), and S11 stays at -8 dB or lower up to SEARCH_S11. A test chip that cannot bring rfin's ground to vss on the die must keep the inductance between vss and the board under SEARCH_K_LIMIT. The design failure note Ground inductance in a package gives what was tried to raise it.
+On a test chip rfout leaves the die as well, and rfin's ground pads must be tied to the IP's vss on the die, so that the input signal returns on the same ground as M1's gate. The same record runs this case with both ports on the board and no pad on rfin (build/package/run2, the same command with `--at product=0`, extracted core). With 0.3 nH and 0.1 ohm from vss to the board, K is 11.0 or more (lowest at fast_cold, high gain) and S11 is -8.66 dB or lower (also fast_cold, high gain). If instead the source at rfin returns on the board beside the output port, the inductance between vss and the board sits in the loop of both ports. The record's search runs this case from 0 to 160 pH (build/package/run3 to run13, with `--at port1_board=1` and `--at l_vss`). K then stays above 1 at every corner in both modes only up to 25 pH, and it falls under 1 at 30 pH at fast_cold in high gain (0.99, crossing near 29.8 pH). S11 stays at -8 dB or lower up to 80 pH. A test chip that cannot bring rfin's ground to vss on the die must keep the inductance between vss and the board under 25 pH. The design failure note Ground inductance in a package gives what was tried to raise it.
 
 doc/supply.md gives the gain from the vdd pad to rfout across the band at the four corners (`make supply`, extracted core). Ripple on the pad is attenuated by at least 12.25 dB, and the gain is highest at the bottom of the band. Two MIMs of 4.9 pF across vdd and vss at the cold ends of L2 and Ld set this, and they took about 3.5 dB off it:
 
