@@ -154,7 +154,7 @@ crossings_schematic: NETLIST_FLAG := --schematic
 crossings crossings_schematic: netlists layout
 	@rm -rf build/$@; mkdir -p build/$@
 	@for corner in $(CROSSINGS); do \
-	  for bench in sparam noise compression function currents startup; do \
+	  for bench in sparam sparam_low noise compression function mode loop currents startup; do \
 	    echo "$@: $$bench at $$corner"; \
 	    $(call SIM_LOG,tb/crossings.toml $$bench --corner $$corner --samples 0 $(NETLIST_FLAG),build/$@/$$bench.$$corner); \
 	  done; \

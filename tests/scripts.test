@@ -427,6 +427,66 @@ test record-crossings {a missed row on the extracted core, in the record's own w
         [regexp {on the schematic} $output]
 } -result {0 1 1 1 1 0}
 
+# The gain step's crossings in tests/cases/crossings_step: the step and its spread missed at
+# fast_cold_rc_slow with a loop gain of 27 dB, the step missed at slow_hot_rc_fast with no loop
+# run, and at typical_rc_fast a loop gain of 14 dB and a mode run that printed no figure. The
+# log names sort against the corner order.
+set step_cases [file join $root tests cases crossings_step]
+
+proc step_lines {output} {
+    set start [string first "## Gain step" $output]
+    set end [string first "## Failures" $output]
+    return [lsearch -all -inline -regexp [split [string range $output $start $end] \n] {^\| [a-z_]+ \|}]
+}
+
+test record-crossings-step {the gain step in corner order, the loop's gain either side of 20 dB} -body {
+    lassign [run_script record.tcl crossings $step_cases] status output
+    list $status [step_lines $output]
+} -result {0 {{| typical_rc_fast | none | none | none | none | none | none | 14 | out of range |} {| slow_hot_rc_fast | 9.62 | 9.75 | 11.25 | 10.5 | 1.5 | 7 | none | no figure |} {| fast_cold_rc_slow | 17.24 | 16.9 | 20.34 | 17.5 | 3.44 | 14 | 27 | holds the replica |}}}
+
+test record-crossings-step-rows {the step, step_typical and the spread judged, and a mode run with no figure listed} -body {
+    lassign [run_script record.tcl crossings $step_cases] status output
+    list $status \
+        [regexp -line {^\| fast_cold_rc_slow \| 17.24 \| 1.333 \| 0.14 \| 0.014 \| 1.5 \| extracted core \|$} $output] \
+        [string match "*Row step is missed at fast_cold_rc_slow: 17.24 dB*" $output] \
+        [string match "*Row step is missed at slow_hot_rc_fast: 9.62 dB*" $output] \
+        [string match "*Row step_spread is missed at fast_cold_rc_slow: 3.44 dB*" $output] \
+        [string match "*Row step_typical (held at typical only) is missed at slow_hot_rc_fast, where it is not held*" $output] \
+        [string match "*The run of mode at typical_rc_fast printed no figure (mode.typical_rc_fast.log).*" $output] \
+        [string match "*Row step is not measured at typical_rc_fast*" $output] \
+        [string match "*Row step_spread is missed at slow_hot_rc_fast*" $output] \
+        [regexp -line {^\| fast_cold_rc_slow \| 27 \| 0.43 \| 142 \| 71.75 \| 3.3 \| no drawn cell \|$} $output] \
+        [regexp -line {^\| loop_phase_margin \| fast_cold_rc_slow \| met \| 71.75 deg} $output] \
+        [regexp {on the schematic} $output]
+} -result {0 1 1 1 1 1 1 1 0 1 1 0}
+
+test record-crossings-step-garbled {a garbled sg from the mode bench fails} -body {
+    set folder [scratch_folder]
+    file copy {*}[glob -directory $step_cases *] $folder
+    set path [file join $folder mode.fast_cold_rc_slow.log]
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    set channel [open $path w]
+    puts -nonewline $channel [string map {sg_v=0.014 sg_v=0.0l4} $text]
+    close $channel
+    lassign [run_script record.tcl crossings $folder] status output
+    list $status [string match "*garbled figure*sg_v*" $output]
+} -result {1 1}
+
+test record-crossings-no-step {a record without the gain step's benches says so} -body {
+    set folder [log_folder [list sparam.slow_cold_high [join {
+        "command: signoff sim tb/crossings.toml sparam --corner slow_cold_high --samples 0"
+        "sparam slow_cold_high: s21_min_db=12, s11_max_db=-9"
+        "exit: 0" ""} \n]]]
+    lassign [run_script record.tcl crossings $folder] status output
+    list $status \
+        [string match "*None of the mode, sparam_low and loop benches was run.*" $output] \
+        [string match "*The mode bench was not run.*" $output] \
+        [string match "*The sparam_low bench was not run.*" $output] \
+        [string match "*The loop bench was not run.*" $output]
+} -result {0 1 1 1 1}
+
 test record-garbled-status {a row whose status is neither met, missed nor not measured fails} -body {
     set folder [log_folder [list typical [currents_log typical {ratio_m1=20, gm_m1_ms=40} \
         {row ratio_m1, passed: 20 (at least 19, at most 21) at typical}]]]

@@ -1,0 +1,3 @@
+* The cells of bench loop
+* bias_ref
+* step_bias
