@@ -96,7 +96,7 @@ test currents-probes {the replica probes name bias_ref's output devices} -body {
             lappend found [expr {[string first "name=[string toupper $name]\n" $schematic] >= 0}]
         }
     }
-    lappend found [regexp -line {^xbias ib_cg ib_cas ib_buf ib_g3 vdd vss bias_ref$} $netlist]
+    lappend found [regexp -line {^xbias ib_cg ib_cas ib_buf ib_g3 ib_sg vdd vss bias_ref$} $netlist]
 } -result {1 1 1 1}
 
 cleanupTests
