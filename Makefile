@@ -38,7 +38,7 @@ build/netlist/%.spice: design/%.sch
 SCHEMATIC_SVGS := $(CELLS:%=doc/schematics/%.svg)
 SVG_SIZE_bias_ref := 4400 1500
 SVG_SIZE_supply_decap := 2000 1300
-SVG_SIZE_step_bias := 3200 2000
+SVG_SIZE_step_bias := 4600 2000
 XSCHEM_SVG := HOME=$(XSCHEM_HOME) xschem -q -x --rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc --tcl 'set undo_type memory; set dark_colorscheme 0'
 
 schematics: $(SCHEMATIC_SVGS)

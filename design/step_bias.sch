@@ -35,8 +35,8 @@ C {lab_pin.sym} -20 -160 0 0 {name=l5 lab=ib}
 C {lab_pin.sym} 20 -160 0 1 {name=l6 lab=vss}
 C {lab_pin.sym} 20 -190 0 1 {name=l7 lab=rep}
 C {lab_pin.sym} 20 -130 0 1 {name=l8 lab=vss}
-T {replica sink, 8x MN0 (40 uA). Long and wide at
-0.3 V overdrive: 0.28 mV Vt sigma, 0.2% of current} 90 -200 0 0 0.2 0.2 {}
+T {replica sink, 7x MN0 (35 uA). Long and wide at
+0.3 V overdrive: 0.30 mV Vt sigma, 0.2% of current} 90 -200 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 60 0 0 {name=MNS
 l=8u
 w=21u
@@ -64,7 +64,7 @@ C {lab_pin.sym} 20 280 0 1 {name=l14 lab=vdd}
 C {lab_pin.sym} 20 310 0 1 {name=l15 lab=rep}
 C {lab_pin.sym} 20 250 0 1 {name=l16 lab=vdd}
 T {replica: one finger of Mso2 (3.2/0.13 um).
-At 40 uA it sits 28 mV below vdd, not 100 mV,
+At 35 uA it sits 27 mV below vdd, not 100 mV,
 to keep the cell under 0.2 mA at fast_cold.
 d1 and x sit at 0 V and o2 near 0.1 V} 90 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 500 0 0 {name=RREF
@@ -96,8 +96,8 @@ C {lab_pin.sym} 880 -380 0 0 {name=l19 lab=rep}
 C {lab_pin.sym} 920 -380 0 1 {name=l20 lab=vss}
 C {lab_pin.sym} 920 -410 0 1 {name=l21 lab=f1}
 C {lab_pin.sym} 920 -350 0 1 {name=l22 lab=tail}
-T {input pair, 10 uA each: 480 um2 each for
-0.25 mV offset sigma (3.9 mV um per device)} 990 -420 0 0 0.2 0.2 {}
+T {input pair, 10 uA each: 720 um2 each, 0.21 mV
+offset sigma for the pair (3.9 mV um per device)} 990 -420 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 -160 0 0 {name=MI2
 l=10u
 w=72u
@@ -190,8 +190,8 @@ C {lab_pin.sym} 1780 -380 0 0 {name=l47 lab=mg}
 C {lab_pin.sym} 1820 -380 0 1 {name=l48 lab=vss}
 C {lab_pin.sym} 1820 -410 0 1 {name=l49 lab=mg}
 C {lab_pin.sym} 1820 -350 0 1 {name=l50 lab=vss}
-T {mirror load: 256 um2 each, and out1 stays
-above its Vdsat, so the mirror adds 0.12 mV} 1890 -420 0 0 0.2 0.2 {}
+T {mirror load: 128 um2 each at 5 uA, about 0.07 mV
+at the input. out1 stays above its Vdsat} 1890 -420 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 -160 0 0 {name=ML2
 l=16u
 w=8u
@@ -217,7 +217,7 @@ C {lab_pin.sym} 1780 60 0 0 {name=l55 lab=ib}
 C {lab_pin.sym} 1820 60 0 1 {name=l56 lab=vss}
 C {lab_pin.sym} 1820 30 0 1 {name=l57 lab=pc}
 C {lab_pin.sym} 1820 90 0 1 {name=l58 lab=vss}
-T {bias branch, 5 uA (2 units)} 1890 20 0 0 0.2 0.2 {}
+T {bias branch, 10 uA (4 units)} 1890 20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1800 280 0 0 {name=MPB
 l=4u
 w=32u
@@ -243,8 +243,8 @@ value=12.0k
 }
 C {lab_pin.sym} 1800 470 0 1 {name=l63 lab=pb}
 C {lab_pin.sym} 1800 530 0 1 {name=l64 lab=pc}
-T {31 kohm: the cascode gates 0.15 V under pb,
-so MF1 and MF2 keep 0.3 V at slow_cold} 1890 460 0 0 0.2 0.2 {}
+T {12 kohm at 10 uA: the cascode gates 0.13 V
+under pb. MF1 and MF2 keep 0.17 V at slow_cold} 1890 460 0 0 0.2 0.2 {}
 T {output stage} 2660 -520 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2700 -380 0 0 {name=MP2
 l=4u
@@ -272,8 +272,8 @@ C {lab_pin.sym} 2720 -160 0 1 {name=l70 lab=vss}
 C {lab_pin.sym} 2720 -190 0 1 {name=l71 lab=sg}
 C {lab_pin.sym} 2720 -130 0 1 {name=l72 lab=vss}
 T {output: 0.6 mS at 20 uA takes the shunts' gate charge
-back in 20 ns, and at the floor it holds sg
-under 10 mV in triode} 2790 -200 0 0 0.2 0.2 {}
+back in 20 ns. In triode at 70 mV (typical),
+so out1 sits 0.28 V, just over its threshold} 2790 -200 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2700 60 0 0 {name=CC
 model=cap_cmim
 w=20e-6
@@ -310,4 +310,117 @@ C {lab_pin.sym} 2700 250 0 1 {name=l77 lab=sg}
 C {lab_pin.sym} 2700 310 0 1 {name=l78 lab=vss}
 T {reservoir, 12.2 pF: the gates take 0.16 pC
 at each change, a kick of under 10 mV} 2790 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1800 720 0 0 {name=CPB
+model=cap_cmim
+w=45e-6
+l=45e-6
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 1800 690 0 1 {name=l79 lab=pb}
+C {lab_pin.sym} 1800 750 0 1 {name=l80 lab=vss}
+T {start-up, 3 pF: holds pb down while a fast ramp
+rises, so the PMOS sources are on when ib arrives.
+MNB alone pulls 6 pF of gates 0.5 V in 0.3 us} 1890 680 0 0 0.2 0.2 {}
+T {floor and clamp} 3560 -520 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3600 -380 0 0 {name=MSN
+l=0.5u
+w=2u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 3580 -380 0 0 {name=l81 lab=out1}
+C {lab_pin.sym} 3620 -380 0 1 {name=l82 lab=vss}
+C {lab_pin.sym} 3620 -410 0 1 {name=l83 lab=ps}
+C {lab_pin.sym} 3620 -350 0 1 {name=l84 lab=vss}
+T {sense: MN2's length, so its threshold follows
+MN2's. 1.9 uA at out1's operating point,
+8 uA at the floor} 3690 -420 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3600 -160 0 0 {name=MSP
+l=0.5u
+w=2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 3580 -160 0 0 {name=l85 lab=ps}
+C {lab_pin.sym} 3620 -160 0 1 {name=l86 lab=vdd}
+C {lab_pin.sym} 3620 -130 0 1 {name=l87 lab=ps}
+C {lab_pin.sym} 3620 -190 0 1 {name=l88 lab=vdd}
+T {diode of the 1:1 mirror, small so that ps
+stays fast at 1 uA} 3690 -200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3600 60 0 0 {name=MSM
+l=0.5u
+w=2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 3580 60 0 0 {name=l89 lab=ps}
+C {lab_pin.sym} 3620 60 0 1 {name=l90 lab=vdd}
+C {lab_pin.sym} 3620 90 0 1 {name=l91 lab=fl}
+C {lab_pin.sym} 3620 30 0 1 {name=l92 lab=vdd}
+T {copies MSN's current into RF1 and RF2} 3690 20 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 3600 280 0 0 {name=RF1
+w=0.5e-6
+l=72e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+value=37.1k
+}
+C {lab_pin.sym} 3600 250 0 1 {name=l93 lab=fl}
+C {lab_pin.sym} 3600 310 0 1 {name=l94 lab=fk}
+T {92.7 kohm with RF2: fl is 0.17 V at out1's
+operating point and 0.71 V at the floor,
+the exponential of MSN giving the gain} 3690 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 3600 500 0 0 {name=RF2
+w=0.5e-6
+l=108e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+value=55.6k
+}
+C {lab_pin.sym} 3600 470 0 1 {name=l95 lab=fk}
+C {lab_pin.sym} 3600 530 0 1 {name=l96 lab=vss}
+T {fk at 0.6 of fl, so MCL takes hold only
+once MFL is fully on} 3690 460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3600 720 0 0 {name=MFL
+l=0.13u
+w=45u
+ng=9
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 3580 720 0 0 {name=l97 lab=fl}
+C {lab_pin.sym} 3620 720 0 1 {name=l98 lab=vss}
+C {lab_pin.sym} 3620 690 0 1 {name=l99 lab=sg}
+C {lab_pin.sym} 3620 750 0 1 {name=l100 lab=vss}
+T {floor pull-down: holds sg under 1 mV against
+MP2 at fl of 0.7 V, and draws 42 nA at 0.17 V} 3690 680 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3600 940 0 0 {name=MCL
+l=1u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 3580 940 0 0 {name=l101 lab=fk}
+C {lab_pin.sym} 3620 940 0 1 {name=l102 lab=vss}
+C {lab_pin.sym} 3620 910 0 1 {name=l103 lab=out1}
+C {lab_pin.sym} 3620 970 0 1 {name=l104 lab=vss}
+T {out1 clamp: narrow, so it sinks the first
+stage's 0.5 to 1 uA only at fk over 0.4 V.
+1 nA at out1's operating point} 3690 900 0 0 0.2 0.2 {}
 C {title.sym} -160 1200 0 0 {name=l0 author="Limba, gate level of the gain-step shunts"}

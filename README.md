@@ -113,7 +113,7 @@ These figures hold for the specification's coil (ind_q10, Q of 10 and no winding
 
 Rows and items still unmet stand in signoff/pending.
 
-Each leaf cell has a document with its schematic, ports and devices (doc/cg_stage.md, doc/cas_stage.md, doc/sf_buffer.md, doc/bias_ref.md and doc/supply_decap.md). doc/model.md describes the Verilog-A model and its fit, doc/budget.rst gives the node gains and noise shares at typical and slow_hot, doc/layout.md the drawn core, doc/faults.md the planted faults and doc/design_review.rst the review findings with their fixes. Each design failure has a short note in doc/notes, the gain step's among them.
+Each leaf cell has a document with its schematic, ports and devices (doc/cg_stage.md, doc/cas_stage.md, doc/sf_buffer.md, doc/bias_ref.md, doc/supply_decap.md and doc/step_bias.md). doc/model.md describes the Verilog-A model and its fit, doc/budget.rst gives the node gains and noise shares at typical and slow_hot, doc/layout.md the drawn core, doc/faults.md the planted faults and doc/design_review.rst the review findings with their fixes. Each design failure has a short note in doc/notes, the gain step's among them.
 
 ## Building and testing
 
