@@ -69,19 +69,20 @@ to keep the cell under 0.2 mA at fast_cold.
 d1 and x sit at 0 V and o2 near 0.1 V} 90 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 500 0 0 {name=RREF
 w=2e-6
-l=5.14e-6
+l=5.4e-6
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1
-value=701
+value=735
 }
 C {lab_pin.sym} 0 470 0 1 {name=l17 lab=vdd}
 C {lab_pin.sym} 0 530 0 1 {name=l18 lab=res}
-T {target: 701 ohm, so Mso2 sits at 1.08 times
+T {target: 735 ohm, so Mso2 sits at 1.13 times
 its typical resistance with the gates at vss
-(31 ohm) for a step near 13 dB at typical.
+(31 ohm) for a step near 13 dB at typical,
+and sg rests at 0.12 V, clear of the floor.
 2 um wide for matching} 90 460 0 0 0.2 0.2 {}
 T {folded cascode} 860 -520 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 -380 0 0 {name=MI1
@@ -233,18 +234,20 @@ C {lab_pin.sym} 1820 250 0 1 {name=l62 lab=vdd}
 T {unit of MF1, MF2 and MP2} 1890 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1800 500 0 0 {name=RPC
 w=0.5e-6
-l=23.1e-6
+l=5e-6
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1
-value=12.0k
+value=2.7k
 }
 C {lab_pin.sym} 1800 470 0 1 {name=l63 lab=pb}
 C {lab_pin.sym} 1800 530 0 1 {name=l64 lab=pc}
-T {12 kohm at 10 uA: the cascode gates 0.13 V
-under pb. MF1 and MF2 keep 0.17 V at slow_cold} 1890 460 0 0 0.2 0.2 {}
+T {2.7 kohm at 10 uA: the cascode gates sit 30 mV
+under pb, so the pair keeps 0.19 V at fast_hot_high
+(1.32 V, 85 C). MF1 and MF2 keep 0.11 V at slow_cold,
+where the loop rests near its floor} 1890 460 0 0 0.2 0.2 {}
 T {output stage} 2660 -520 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2700 -380 0 0 {name=MP2
 l=4u
@@ -260,9 +263,9 @@ C {lab_pin.sym} 2720 -350 0 1 {name=l67 lab=sg}
 C {lab_pin.sym} 2720 -410 0 1 {name=l68 lab=vdd}
 T {output pull-up, 20 uA} 2790 -420 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2700 -160 0 0 {name=MN2
-l=0.5u
-w=40u
-ng=8
+l=1u
+w=16u
+ng=4
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -271,19 +274,21 @@ C {lab_pin.sym} 2680 -160 0 0 {name=l69 lab=out1}
 C {lab_pin.sym} 2720 -160 0 1 {name=l70 lab=vss}
 C {lab_pin.sym} 2720 -190 0 1 {name=l71 lab=sg}
 C {lab_pin.sym} 2720 -130 0 1 {name=l72 lab=vss}
-T {output: 0.6 mS at 20 uA takes the shunts' gate charge
-back in 20 ns. In triode at 70 mV (typical),
-so out1 sits 0.28 V, just over its threshold} 2790 -200 0 0 0.2 0.2 {}
+T {output: narrow and 1 um long, so out1 sits at
+0.25 V or more (fast_hot_high), where ML2 stays in
+saturation and the first stage keeps its gain.
+The floor comes from MFL} 2790 -200 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2700 60 0 0 {name=CC
 model=cap_cmim
-w=20e-6
-l=20e-6
+w=24e-6
+l=24e-6
 m=1
 spiceprefix=X
 }
 C {lab_pin.sym} 2700 30 0 1 {name=l73 lab=cz}
 C {lab_pin.sym} 2700 90 0 1 {name=l74 lab=sg}
-T {Miller compensation, 0.6 pF. Bottom plate on sg,
+T {Miller compensation, 0.86 pF, for 66 deg at fast_cold
+with the larger CL. Bottom plate on sg,
 which already carries CL} 2790 20 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2700 500 0 0 {name=RZ
 w=0.5e-6
@@ -301,15 +306,16 @@ T {67 kohm, over 1/gm of MN2: puts the
 compensation zero in the left half plane} 2790 460 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2700 280 0 0 {name=CL
 model=cap_cmim
-w=90e-6
-l=90e-6
+w=127e-6
+l=127e-6
 m=1
 spiceprefix=X
 }
 C {lab_pin.sym} 2700 250 0 1 {name=l77 lab=sg}
 C {lab_pin.sym} 2700 310 0 1 {name=l78 lab=vss}
-T {reservoir, 12.2 pF: the gates take 0.16 pC
-at each change, a kick of under 10 mV} 2790 240 0 0 0.2 0.2 {}
+T {reservoir, 24 pF: the gates take about 0.16 pC at each
+change, a kick of about 6 mV that the loop brings back
+within 4 mV by the end of the mode bench's window} 2790 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1800 720 0 0 {name=CPB
 model=cap_cmim
 w=45e-6
@@ -324,8 +330,8 @@ rises, so the PMOS sources are on when ib arrives.
 MNB alone pulls 6 pF of gates 0.5 V in 0.3 us} 1890 680 0 0 0.2 0.2 {}
 T {floor and clamp} 3560 -520 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3600 -380 0 0 {name=MSN
-l=0.5u
-w=2u
+l=1u
+w=0.8u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -335,9 +341,9 @@ C {lab_pin.sym} 3580 -380 0 0 {name=l81 lab=out1}
 C {lab_pin.sym} 3620 -380 0 1 {name=l82 lab=vss}
 C {lab_pin.sym} 3620 -410 0 1 {name=l83 lab=ps}
 C {lab_pin.sym} 3620 -350 0 1 {name=l84 lab=vss}
-T {sense: MN2's length, so its threshold follows
-MN2's. 1.9 uA at out1's operating point,
-8 uA at the floor} 3690 -420 0 0 0.2 0.2 {}
+T {sense: MN2's length and a twentieth of its
+width, so it carries MN2's current over 20
+and its threshold follows MN2's} 3690 -420 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3600 -160 0 0 {name=MSP
 l=0.5u
 w=2u

@@ -24,6 +24,13 @@ The input pair MI1 and MI2 sits with its gates 25 to 32 mV under vdd, so its tai
 
 ## Fix
 
-None yet, and the circuit is unchanged. The pair needs more drain-source voltage at high supply and 85 C. Raising the fold nodes with a smaller drop across RPC would give it that, but RPC was set so that MF1 and MF2 keep 0.3 V at slow_cold, so any change has to be checked against both ends. The row step stays pending at this crossing.
+Four sizes in step_bias changed together, each tried first on the loop and mode benches at fast_hot_high and at the four corners with a scratch copy of the netlist (`signoff sim tb/crossings.toml loop|mode --corner X --samples 0`).
+
+- RPC went from 23.1 to 5 um (12 to 2.7 kohm), so the cascode gates sit 30 mV rather than 0.13 V under pb and the fold nodes rise. The pair keeps 0.19 V from drain to source at fast_hot_high. On its own this raised the loop gain there from -12.8 to 10.2 dB.
+- MN2 went from 40/0.5 to 16/1 um. The wide, short MN2 held out1 at 0.19 V at fast_hot_high, which left the mirror ML2 at the edge of saturation and cut the first stage's gain to 21 dB. With the narrower, longer MN2 out1 sits at 0.25 V and the loop gain there is 29 dB. MSN follows MN2 at 0.8/1 um, a twentieth of its width as before. The floor is now MFL's, so MN2 no longer has to be wide.
+- The slower output stage recovers sg more slowly after the shunts' gate charge (a time constant of about 55 ns at fast_hot_high), so CL went from 12.2 to 24 pF (127 x 127 um), which halves the kick, and CC from 0.6 to 0.86 pF to keep the phase margin at fast_cold at 66 deg.
+- RREF went from 5.14 to 5.4 um (701 to 735 ohm). This moves sg at typical from 0.08 to 0.12 V, away from the floor, where the loop gain is 34 dB rather than 23 dB and the start-up with a 10 us ramp settles in 1.35 us rather than 1.7 us, and it brings the step at typical to 12.9 dB.
+
+With these sizes the step reads 12.94, 12.01, 11.28 and 13.03 dB at typical, slow_cold, slow_hot and fast_cold and 13.63 dB at fast_hot_high (mode, extracted core, scratch runs before the sign-off run). The sign-off run and `make crossings` give the figures that the documents carry.
 
 A schematic run of sparam_low at fast_cold_rc_slow (`signoff sim tb/crossings.toml sparam_low --corner fast_cold_rc_slow --samples 0 --schematic`) reads a spread of 3.22 dB, over the 3 dB row, while the extracted core reads 2.76 dB there. The row is judged on the extracted core, so it is met.
