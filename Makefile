@@ -136,7 +136,20 @@ p1db: netlists layout
 LOCKED := typical slow_cold slow_hot fast_cold
 CROSSINGS := slow_cold_high fast_hot_low fast_hot_high typical_rc_slow typical_rc_fast \
 	slow_cold_rc_fast slow_hot_rc_fast fast_cold_rc_slow
-SIM_LOG = { echo "command: signoff sim $(1)"; signoff sim $(1) -j 1 --out $(2).run; echo "exit: $$?"; } > $(2).log 2>&1
+SIM_LOG = { echo "command: signoff sim $(1)"; signoff sim $(1) -j $(or $(3),1) --out $(2).run; echo "exit: $$?"; } > $(2).log 2>&1
+
+# Mismatch draws at slow_cold on the extracted core, for the benches whose operating point
+# is hardest to find there. Every draw is listed in the record, with or without its figures.
+MISMATCH_BENCHES := compression sparam_low
+MISMATCH_SAMPLES ?= 50
+mismatch: netlists layout
+	@rm -rf build/mismatch; mkdir -p build/mismatch
+	@for bench in $(MISMATCH_BENCHES); do \
+	  echo "mismatch: $$bench at slow_cold, $(MISMATCH_SAMPLES) draws"; \
+	  $(call SIM_LOG,signoff/lna.toml $$bench --corner slow_cold --samples $(MISMATCH_SAMPLES),build/mismatch/$$bench.slow_cold,2); \
+	done
+	tclsh scripts/record.tcl mismatch build/mismatch doc/mismatch.md > build/mismatch.md
+	mv build/mismatch.md doc/mismatch.md
 
 # The currents bench prints M1's gm only where device_probes is set, which needs the
 # schematic (the extracted M1 is renumbered), so this table is made on the schematic.

@@ -1,6 +1,7 @@
 # Records of the runs outside CI, from the logs that make crossings, make
-# sensitivity, make currents and make supply leave
+# sensitivity, make currents, make supply and make mismatch leave
 # usage: tclsh scripts/record.tcl crossings|sensitivity|currents|supply FOLDER > doc/NAME.md
+#        tclsh scripts/record.tcl mismatch FOLDER doc/mismatch.md > build/mismatch.md
 
 set corners {typical slow_cold slow_hot fast_cold slow_cold_high fast_hot_low
     fast_hot_high typical_rc_slow typical_rc_fast slow_cold_rc_fast
@@ -24,8 +25,8 @@ proc read_file {path} {
 # One log: the command, then signoff sim's output, then the exit status. A row's
 # status is kept as met, missed or not measured, and the netlist comes from the run.
 proc parse_log {path} {
-    set run [dict create log [file tail $path] figures {} sets {} rows {} netlist "" \
-        command "" exit ""]
+    set run [dict create log [file tail $path] path $path figures {} sets {} rows {} \
+        netlist "" command "" exit ""]
     foreach line [split [read_file $path] \n] {
         if {[regexp {^command: (.*)$} $line -> command]} {
             dict set run command $command
@@ -46,6 +47,11 @@ proc parse_log {path} {
         } elseif {[dict get $run command] ne ""
                 && [regexp {^(\S+) (\S+)((?: [^:\s]+)*): (.*)$} $line -> bench corner extra list]
                 && $bench eq [dict get $run bench] && $corner eq [dict get $run corner]} {
+            # signoff sums up the mismatch draws in ranges, and make mismatch reads each draw instead
+            if {[string trim $extra] eq "mismatch"} {
+                continue
+            }
+
             # a bench swept with --at or a row's at prints a line for each setting
             set figures {}
             foreach item [split $list ,] {
@@ -258,9 +264,265 @@ proc run_list {runs} {
     return [join $commands \n]
 }
 
-lassign $argv mode folder
-if {$mode ni {crossings sensitivity currents supply} || $folder eq ""} {
-    fail "usage: tclsh scripts/record.tcl crossings|sensitivity|currents|supply FOLDER"
+# Every row of the specification and of the project, with its limits
+proc spec_rows {} {
+    set rows {}
+    foreach path {signoff/lna.limits.toml signoff/lna.toml} {
+        set text [read_file [file join $::root $path]]
+        foreach chunk [lrange [split [string map {"\[\[" "\x01"} $text] \x01] 1 end] {
+            if {![regexp {^spec\]\]} $chunk]
+                    || ![regexp {\nname = "([^"]+)"} $chunk -> name]
+                    || ![regexp {\nfigure = "([^".]+)\.([^"]+)"} $chunk -> bench figure]} {
+                continue
+            }
+            set row [dict create name $name bench $bench figure $figure min "" max "" \
+                unit "" samples 0 corners {} at [regexp {\nat = } $chunk]]
+            foreach key {min max samples} {
+                if {[regexp "\n$key = (\\S+)" $chunk -> value]} {
+                    dict set row $key $value
+                }
+            }
+            regexp {\nunit = "([^"]*)"} $chunk -> unit
+            if {[info exists unit]} {
+                dict set row unit $unit
+                unset unit
+            }
+            if {[regexp {\ncorners = \[([^\]]*)\]} $chunk -> list]} {
+                dict set row corners [string map {\" "" , ""} $list]
+            }
+            lappend rows $row
+        }
+    }
+    return $rows
+}
+
+# The rows that hold a draw of a bench at a corner: those on its figures with no
+# setting of their own
+proc draw_rows {rows bench corner} {
+    set found {}
+    foreach row $rows {
+        if {[dict get $row bench] eq $bench && ![dict get $row at]
+                && (![llength [dict get $row corners]] || $corner in [dict get $row corners])} {
+            lappend found $row
+        }
+    }
+    return $found
+}
+
+proc limit_text {row} {
+    set unit [dict get $row unit]
+    set parts {}
+    if {[dict get $row min] ne ""} {
+        lappend parts "at least [dict get $row min]"
+    }
+    if {[dict get $row max] ne ""} {
+        lappend parts "at most [dict get $row max]"
+    }
+    set text [join $parts ", "]
+    if {$unit ne ""} {
+        append text " $unit"
+    }
+    return $text
+}
+
+proc row_met {row value} {
+    if {[dict get $row min] ne "" && $value < [dict get $row min]} {
+        return 0
+    }
+    if {[dict get $row max] ne "" && $value > [dict get $row max]} {
+        return 0
+    }
+    return 1
+}
+
+# One draw from its folder: the seed from run.sp, and the figures, a transient
+# operating point and the last error from run.log
+proc parse_draw {path number} {
+    foreach name {run.sp run.log} {
+        if {![file exists [file join $path $name]]} {
+            fail "$path: no $name"
+        }
+    }
+    if {![regexp -line {^\.option seed=(\d+)} [read_file [file join $path run.sp]] -> seed]} {
+        fail "$path: run.sp sets no seed"
+    }
+    set draw [dict create number $number seed $seed figures {} transient 0 error "" note ""]
+    foreach line [split [read_file [file join $path run.log]] \n] {
+        if {[regexp {^([A-Za-z_]\w*) = (.*)$} $line -> name value]} {
+            if {![string is double -strict $value]} {
+                fail "$path/run.log: garbled figure '$line'"
+            }
+            if {[dict exists $draw figures $name]} {
+                fail "$path/run.log: figure $name printed twice"
+            }
+            dict set draw figures $name $value
+        } elseif {[string match "*Transient op started*" $line]} {
+            dict set draw transient 1
+        } elseif {[regexp -nocase {^\s*(error\M.*)$} $line -> text]} {
+            dict set draw error [string trim $text]
+        } elseif {[regexp {^note: (.*)$} $line -> text]} {
+            dict set draw note [string trim $text]
+        }
+    }
+    return $draw
+}
+
+# Every draw of a run, in the order of their numbers. signoff names draw n of a run
+# CORNER_sample_n in the run's folder, and each must be there.
+proc load_draws {run} {
+    if {![regexp { --samples (\d+)} [dict get $run command] -> samples] || $samples < 2} {
+        fail "[dict get $run log]: the command asks for no mismatch draws"
+    }
+    set corner [dict get $run corner]
+    set pattern [file join [file rootname [dict get $run path]].run spec [dict get $run bench] ${corner}_sample_*]
+    set draws {}
+    foreach path [glob -nocomplain -type d $pattern] {
+        if {[regexp "_sample_(\\d+)\$" $path -> number]} {
+            lappend draws [list $number $path]
+        }
+    }
+    if {[llength $draws] != $samples} {
+        fail "[dict get $run log]: $samples draws asked for, [llength $draws] run folders found"
+    }
+    return [lmap item [lsort -integer -index 0 $draws] {parse_draw [lindex $item 1] [lindex $item 0]}]
+}
+
+# Why a draw gives no figures that can be used, or "" when it gives them
+proc draw_miss {draw names} {
+    set figures [dict get $draw figures]
+    if {[dict get $draw transient]} {
+        if {[dict size $figures]} {
+            return "its operating point came from a transient (run.log: Transient op started), so its figures are not used"
+        }
+        set reason "its operating point came from a transient (run.log: Transient op started)"
+        if {[dict get $draw note] ne ""} {
+            append reason " and the bench printed \"note: [dict get $draw note]\""
+        }
+        return $reason
+    }
+    set missing [lmap name $names {expr {[dict exists $figures $name] ? [continue] : $name}}]
+    if {![llength $missing]} {
+        return ""
+    }
+    if {[dict get $draw error] ne ""} {
+        return "no figure, the last error in run.log is \"[dict get $draw error]\""
+    }
+    if {[dict get $draw note] ne ""} {
+        return "no figure, the bench printed \"note: [dict get $draw note]\""
+    }
+    if {[dict size $figures]} {
+        return "run.log lacks [join $missing {, }]"
+    }
+    return "no figure, and run.log holds no error"
+}
+
+proc mismatch_bench {run rows held} {
+    set bench [dict get $run bench]
+    set corner [dict get $run corner]
+    set draws [load_draws $run]
+    set nominal [expr {[dict exists $run sets ""] ? [dict get $run sets ""] : {}}]
+    set names [dict keys $nominal]
+    if {![llength $names]} {
+        foreach draw $draws {
+            foreach name [dict keys [dict get $draw figures]] {
+                if {$name ni $names} {
+                    lappend names $name
+                }
+            }
+        }
+    }
+    set judged {}
+    set problems {}
+    foreach row [draw_rows $rows $bench $corner] {
+        if {[dict get $row figure] in $names} {
+            lappend judged $row
+        } else {
+            lappend problems "$bench: row [dict get $row name] has no figure [dict get $row figure] in the run."
+        }
+    }
+
+    # draws, and the rows that each misses
+    set table "| Draw | Seed | [join $names { | }] | Rows missed |\n"
+    append table "|---|---|[string repeat ---| [llength $names]]---|\n"
+    set good {}
+    set misses {}
+    foreach draw $draws {
+        set number [dict get $draw number]
+        set reason [draw_miss $draw $names]
+        set cells [lmap name $names {
+            expr {[dict exists $draw figures $name] ? [number [dict get $draw figures $name]] : "none"}
+        }]
+        if {$reason ne ""} {
+            lappend misses "Draw $number (seed [dict get $draw seed]): $reason."
+            append table "| $number | [dict get $draw seed] | [join $cells { | }] | miss |\n"
+            continue
+        }
+        lappend good $draw
+        set missed {}
+        foreach row $judged {
+            set value [dict get $draw figures [dict get $row figure]]
+            if {![row_met $row $value]} {
+                lappend missed [dict get $row name]
+                lappend problems "$bench draw $number misses row [dict get $row name]: [number $value] ([limit_text $row])."
+            }
+        }
+        append table "| $number | [dict get $draw seed] | [join $cells { | }] | [expr {[llength $missed] ? [join $missed {, }] : "none"}] |\n"
+    }
+
+    # the worst draw for each row
+    set worst "| Row | Limit | Under mismatch in the sign-off | Nominal | Worst draw | Draw | Draws outside |\n"
+    append worst "|---|---|---|---|---|---|---|\n"
+    foreach row $judged {
+        set figure [dict get $row figure]
+        set pick ""
+        set outside 0
+        foreach draw $good {
+            set value [dict get $draw figures $figure]
+            if {![row_met $row $value]} {
+                incr outside
+            }
+            set lower [expr {[dict get $row min] ne "" && [dict get $row max] eq ""}]
+            if {$pick eq "" || ($lower ? $value < [lindex $pick 0] : $value > [lindex $pick 0])} {
+                set pick [list $value [dict get $draw number]]
+            }
+        }
+        set mode [expr {[dict get $row samples] ? "yes, [dict get $row samples] draws" : "no, nominal only"}]
+        set at_nominal [expr {[dict exists $nominal $figure] ? [number [dict get $nominal $figure]] : "none"}]
+        if {$pick eq ""} {
+            append worst "| [dict get $row name] | [limit_text $row] | $mode | $at_nominal | none | none | none |\n"
+        } else {
+            append worst "| [dict get $row name] | [limit_text $row] | $mode | $at_nominal | [number [lindex $pick 0]] | [lindex $pick 1] | $outside |\n"
+        }
+    }
+
+    lassign [row_table [list $run] $held] signoff_rows found
+    lappend problems {*}[lmap problem $found {string cat "$bench: " $problem}]
+    foreach miss $misses {
+        lappend problems "$bench: $miss"
+    }
+
+    set count [llength $draws]
+    set text "### $bench\n\n"
+    append text "[llength $good] of $count draws found their operating point and printed their figures, on the [netlist_word $run]. "
+    switch [llength $misses] {
+        0 {append text "No draw is a miss.\n\n"}
+        1 {append text "One draw is a miss.\n\n"}
+        default {append text "[llength $misses] draws are misses.\n\n"}
+    }
+    if {[llength $judged]} {
+        append text "Rows on the figures of the draws, with the worst draw of each:\n\n$worst\n"
+    }
+    append text "Every draw:\n\n$table\n"
+    if {[llength $misses]} {
+        append text "Misses:\n\n[problem_list $misses]\n"
+    }
+    append text "Rows judged by signoff in the same run, at the nominal point and over the draws:\n\n$signoff_rows"
+    return [list $text $problems]
+}
+
+lassign $argv mode folder document
+if {$mode ni {crossings sensitivity currents supply mismatch} || $folder eq ""} {
+    fail "usage: tclsh scripts/record.tcl crossings|sensitivity|currents|supply FOLDER, or mismatch FOLDER DOCUMENT"
 }
 set held [held_corners]
 
@@ -414,5 +676,48 @@ switch $mode {
         }
         puts "\n## Runs\n"
         puts [run_list $runs]
+    }
+    mismatch {
+        set runs [load_runs $folder]
+        set rows [spec_rows]
+        set samples [lsort -unique [lmap run $runs {
+            expr {[regexp { --samples (\d+)} [dict get $run command] -> count] ? $count : "no"}
+        }]]
+        set text "## Draws at slow_cold\n\n"
+        append text "At slow_cold the amplifier's operating point is the hardest for ngspice to find, and a failed one falls back to a transient whose end is taken as the operating point. We run $samples mismatch draws of the compression bench and of the sparam_low bench there and list every draw. A draw that printed no figure, or whose operating point came from a transient, is a miss and is listed with the reason from its log. The rows on a bench's figures are applied to every draw, and each table says which of them the sign-off holds under mismatch and which at the nominal point only.\n\n"
+        append text "This part is generated by scripts/record.tcl from the logs of \`make mismatch\` in $folder.\n\n"
+        append text "### Draws and seeds\n\n"
+        append text "signoff runs draw n of a bench in the folder CORNER_sample_n of its run, on the kit's mismatch libraries (mos_ss_mismatch at slow_cold) with \`.option seed=n\`. With \`--seed S\` the draws are numbered 10000 S + n instead. The seed column below is read from each draw's run.sp. Draw n comes out the same in any run that asks for n draws or more, so \`signoff sim signoff/lna.toml compression --corner slow_cold --samples n\` reruns it (signoff takes no fewer than 2). A single draw can also be rerun in its own folder with the run's spice/.spiceinit, for example:\n\n"
+        append text "    cd $folder/compression.slow_cold.run/spec/compression/slow_cold_sample_17\n"
+        append text "    HOME=../../../spice ngspice -b run.sp\n\n"
+        set problems {}
+        foreach bench {compression sparam_low} {
+            set bench_runs [select $runs bench $bench]
+            if {![llength $bench_runs]} {
+                lappend problems "The $bench bench was not run."
+                continue
+            }
+            foreach run $bench_runs {
+                lassign [mismatch_bench $run $rows $held] section found
+                append text "$section\n"
+                lappend problems {*}$found
+            }
+        }
+        append text "### Misses and missed rows\n\n[problem_list $problems]\n"
+        append text "### Runs\n\n[run_list $runs]\n"
+
+        # the document keeps its own text around the generated part
+        if {$document eq "" || ![file exists $document]} {
+            fail "mismatch needs the document to write into"
+        }
+        set old [read_file $document]
+        set begin "<!-- draws: generated by scripts/record.tcl (make mismatch), do not edit -->"
+        set finish "<!-- end of draws -->"
+        set first [string first $begin $old]
+        set last [string first $finish $old]
+        if {$first < 0 || $last < $first} {
+            fail "$document has no generated part between '$begin' and '$finish'"
+        }
+        puts -nonewline "[string range $old 0 [expr {$first + [string length $begin] - 1}]]\n$text[string range $old $last end]"
     }
 }

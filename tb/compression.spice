@@ -13,7 +13,9 @@ Limba gain compression at 6 GHz, -21 dBm
 .param tone_emf={2*sqrt(2*50*1m*pow(10, tone_dbm/10))}
 .param settle_cycles=24
 .param kept_cycles=6
+.param block_dc_max=1u
 .csparam idd_min={idd_min}
+.csparam block_dc_max={block_dc_max}
 .csparam tone_freq={tone_freq}
 .csparam tone_emf={tone_emf}
 .csparam tone_start={settle_cycles/tone_freq}
@@ -65,12 +67,18 @@ eprobe_sf_g probe_sf_g 0 xdut.xbuf.g 0 1
 eprobe_sf_s probe_sf_s 0 xdut.fs 0 1
 
 .control
-save v(rfout) v(vdd_chip) v(rfin) v(xdut.d1) v(xdut.xcas.mid) v(xdut.o2) v(xdut.fs) vsup#branch
+save v(rfout) v(vdd_chip) v(rfin) v(xdut.d1) v(xdut.xcas.mid) v(xdut.o2) v(xdut.fs) vsup#branch vin#branch
 save @n.xprobe_m1.nsg13_lv_nmos[vdss] @n.xprobe_m2.nsg13_lv_nmos[vdss]
 save @n.xprobe_m3.nsg13_lv_nmos[vdss] @n.xprobe_sf.nsg13_lv_nmos[vdss]
 op
 let idd = -i(vsup)
-if idd >= idd_min
+
+* rfin's 1 uF block carries no current at a true operating point. The transient that ngspice
+* falls back on ends after 10 us, long before the block has charged through the source's 50 ohm.
+let block_dc = abs(i(vin))
+let true_op = block_dc <= block_dc_max
+
+if true_op and idd >= idd_min
 
   * small-signal gain, 2 v(rfout)/EMF
   ac lin 1 $&tone_freq $&tone_freq
@@ -138,7 +146,11 @@ if idd >= idd_min
     echo "note: an analysis did not run to its end, no figure is printed"
   end
 else
-  echo "note: supply current $&idd A under idd_min, bias is off and no figure is printed"
+  if true_op
+    echo "note: supply current $&idd A under idd_min, bias is off and no figure is printed"
+  else
+    echo "note: $&block_dc A through rfin's block, the operating point is a transient's and no figure is printed"
+  end
 end
 .endc
 

@@ -1,6 +1,12 @@
 Limba S-parameters in low gain, and the step against high gain across the band
 .param idd_min=10m
+* itl2 at 200 so that source stepping reaches the low-gain operating point of every mismatch
+* draw at slow_cold. At the default it stalled near 0.2 V of supply, where step_bias's sg falls
+* steeply, and ngspice fell back to a transient (doc/notes/operating_point.md).
+.option itl2=200
+.param block_dc_max=1u
 .csparam idd_min={idd_min}
+.csparam block_dc_max={block_dc_max}
 .csparam lo_high={vdd}
 
 .include design/ind_q10.spice
@@ -25,6 +31,7 @@ cload rfout 0 100f
 .control
 op
 let idd_high = -i(vsup)
+let block_dc_high = abs(i(vsrc1))
 
 * high gain over the band, kept for the step
 sp lin 76 3.1e9 10.6e9
@@ -35,8 +42,13 @@ alter vlo dc = $&lo_high
 op
 let idd = -i(vsup)
 let lo_level = v(lo)
+let block_dc = abs(i(vsrc1))
 
-if idd >= idd_min and op1.idd_high >= idd_min and lo_level > 0.9*lo_high
+* rfin's 1 uF block carries no current at a true operating point. The transient that ngspice
+* falls back on ends after 10 us, long before the block has charged through port 1's 50 ohm.
+let true_op = op1.block_dc_high <= block_dc_max and block_dc <= block_dc_max
+
+if true_op and idd >= idd_min and op1.idd_high >= idd_min and lo_level > 0.9*lo_high
 
   * stability, 0.1 to 30 GHz
   sp dec 100 0.1e9 30.2e9
@@ -80,7 +92,11 @@ if idd >= idd_min and op1.idd_high >= idd_min and lo_level > 0.9*lo_high
     echo "note: a sweep did not run, no figure is printed"
   end
 else
-  echo "note: supply current $&idd A or lo at $&lo_level V is off, no figure is printed"
+  if true_op
+    echo "note: supply current $&idd A or lo at $&lo_level V is off, no figure is printed"
+  else
+    echo "note: $&op1.block_dc_high A and $&block_dc A through rfin's block, the operating point is a transient's and no figure is printed"
+  end
 end
 .endc
 

@@ -211,6 +211,25 @@ test compression-margins-missing {no follower gate net, so no figure} -body {
     list $failed [regexp {margin_\w+ =} $bench::log]
 } -result {1 0}
 
+# biased_input is known_bias with rfin on 70 mV behind 50 ohm. transient_op is the same
+# case with every DC method turned off, so ngspice takes its operating point from a 10 us
+# transient from rest, and the 1 uF block, charging from 70 mV through the 50 ohm of the
+# case and the 50 ohm of the source, still carries 0.7 mA e^-0.1 = 0.6334 mA.
+
+test compression-true-op {rfin on its own bias gives figures from a DC operating point} -body {
+    bench::compare [bench::run compression biased_input] {
+        compression_db 0        0.02
+        gain_ac_db     13.9410  0.02
+        vds_m1_min     0.9      0.001
+    }
+} -result {}
+
+test compression-transient-op {an operating point from a transient gives no figure} -body {
+    set figures [bench::run compression transient_op]
+    set found [regexp {note: (\S+) A through rfin's block} $bench::log -> current]
+    list [dict size $figures] $found [expr {$found && abs($current - 0.6334e-3) < 0.01e-3}]
+} -result {0 1 1}
+
 test compression-cubic {y = 10 x - 1000 x^3} -body {
     # 1 - (3/4)(1000/10) A^2 = 0.94043, so the gain drops by 0.5335 dB
     bench::compare [bench::run compression cubic_gain] {

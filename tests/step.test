@@ -112,6 +112,26 @@ test step-missing-dut {a deck whose DUT file is missing fails} -body {
     bench::run sparam_low no_such_case
 } -returnCodes error -match glob -result {ngspice failed on sparam_low*}
 
+# biased_input holds rfin on 70 mV behind 50 ohm and does not follow lo, so the step is
+# zero. transient_op is the same case with every DC method turned off: each op comes from
+# ngspice's 10 us transient from rest, and the bench's 1 uF block, charging from 70 mV
+# through 100 ohm, still carries 0.7 mA e^-0.1 = 0.6334 mA at its end.
+
+test step-true-op {rfin on its own bias gives figures from a DC operating point} -body {
+    bench::compare [bench::run sparam_low biased_input] {
+        step_6g_db      0        0.001
+        step_spread_db  0        0.001
+        s21_6g_db      13.941    0.02
+    }
+} -result {}
+
+test step-transient-op {an operating point from a transient gives no figure} -body {
+    set figures [bench::run sparam_low transient_op]
+    set found [regexp {note: (\S+) A and (\S+) A through rfin's block} $bench::log -> high low]
+    list [dict size $figures] $found \
+        [expr {$found && abs($high - 0.6334e-3) < 0.01e-3 && abs($low - 0.6334e-3) < 0.01e-3}]
+} -result {0 1 1}
+
 # mode
 #
 # The cases scale a gain behind 50 ohm with lo through an RC of time constant

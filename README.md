@@ -109,6 +109,7 @@ These figures hold for the specification's coil (ind_q10, Q of 10 and no winding
 | Supply rejection | make supply | gain from the vdd pad to rfout across the band |
 | Stage currents | make currents | each stage's current and mirror ratio at every corner and crossing |
 | Input 1 dB compression point at 6 GHz | make p1db | the power sweep at the four corners |
+| Mismatch | make mismatch | the mismatch rows and which devices share a draw, then 50 draws of the compression and sparam_low benches at slow_cold on the extracted core, each with its figures and seed, how to rerun one, and the draws that found no operating point |
 | Planted faults | signoff run signoff/lna.toml | each planted fault and the row that catches it |
 
 Rows and items still unmet stand in signoff/pending.
@@ -125,7 +126,7 @@ make datasheet   # doc/corners.md and the results tables of README.md and doc/da
 make plots   # doc/plots: S-parameters, NF and output power (needs gnuplot, and make p1db first)
 make touchstone  # build/touchstone/limba_CORNER.s2p with noise parameters, extracted core
 make budget schematics layout_plots   # doc/budget.rst, doc/schematics and the layout pictures
-make crossings crossings_schematic sensitivity p1db currents package supply   # runs outside CI, each with its record in doc/
+make crossings crossings_schematic sensitivity p1db currents package supply mismatch   # runs outside CI, each with its record in doc/
 ```
 
 `make test` is what CI runs (.ci/run). It needs ngspice 45, xschem, Magic, Netgen, KLayout with $PYTHON_EXE (the Python that has the klayout module), OpenVAF, tclsh with tcllib, and the IHP SG13G2 kit under $PDK_ROOT.
