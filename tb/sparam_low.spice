@@ -1,9 +1,5 @@
 Limba S-parameters in low gain, and the step against high gain across the band
 .param idd_min=10m
-* itl2 at 200 so that source stepping reaches the low-gain operating point of every mismatch
-* draw at slow_cold. At the default it stalled near 0.2 V of supply, where step_bias's sg falls
-* steeply, and ngspice fell back to a transient (doc/notes/operating_point.md).
-.option itl2=200
 .param block_dc_max=1u
 .csparam idd_min={idd_min}
 .csparam block_dc_max={block_dc_max}

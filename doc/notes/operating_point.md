@@ -34,10 +34,14 @@ Dynamic and true gmin stepping fail at every operating point of these benches at
 
 ### Fix
 
-sparam_low sets `itl2=200`. ngspice allows a source step at least 100 Newton iterations whatever itl2 says, but itl2 also decides when the step is widened or narrowed, so the value changes the path as well as the limit. With it, 150 draws (seeds n, 10000 + n and 20000 + n for n up to 50) found their operating points without a transient, and the dB figures of the draws that had found theirs before moved by 0.0001 dB at most. We tried gmin at 100 pS first, as in the compression bench. It mended draw 23 but sent draws 19 and 45 to a transient, so it is not used. The compression bench found every operating point in 100 draws (seeds n and 20000 + n) and keeps its settings.
+sparam_low first set `itl2=200` in its deck. ngspice allows a source step at least 100 Newton iterations whatever itl2 says, but itl2 also decides when the step is widened or narrowed, so the value changes the path as well as the limit. With it, 150 draws (seeds n, 10000 + n and 20000 + n for n up to 50) found their operating points without a transient, and the dB figures of the draws that had found theirs before moved by 0.0001 dB at most. We tried gmin at 100 pS first, as in the compression bench. It mended draw 23 but sent draws 19 and 45 to a transient, so it is not used. The compression bench found every operating point in 100 draws (seeds n and 20000 + n) and keeps its settings.
 
 Both benches now print no figure when the block on rfin carries more than 1 uA at one of their op commands, because a true operating point puts no current through it. The transient that ngspice falls back on lasts 10 us against the block's 50 us through port 1, so a false point leaves it carrying most of the current with which it started. The case tests/cases/transient_op.spice turns off every DC method to force such a point, and the tests step-transient-op and compression-transient-op check that it is refused. The operating points that the sp, ac and tran analyses compute for themselves cannot be read by the bench, so the record of `make mismatch` counts every draw whose run.log says "Transient op started" as a miss.
 
 ### Also seen
 
 M2's margin under mismatch at slow_cold is under its 50 mV in 6 of the 50 compression draws (41.0 mV at worst, draw 50), against 58.3 mV at the nominal point. The margin_m2 row is held at the nominal point only, so the sign-off does not see it. Note that M2's 20 fingers are one instance in build/merged and share one draw against Mr2's own (doc/mismatch.md), so these draws overstate the spread that silicon will have.
+
+## itl2 for every bench
+
+After step_bias was resized for fast_hot_high (doc/notes/step_bias_range.md), the compression bench in low gain at slow_cold passed its explicit operating point by source stepping, but the operating points that its ac and tran analyses compute for themselves failed source stepping and fell back to a transient. It read 1.94 dB of compression against 0.24 dB from a true operating point. `itl2=200` mends that case as well, so it moved from the sparam_low deck into the [spice] options of signoff/lna.toml, where every bench takes it.
