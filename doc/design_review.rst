@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed five times: before any design work (rows 1 to 12),
+The plan was reviewed six times: before any design work (rows 1 to 12),
 on the first circuit at transistor level (rows 13 to 18), on the changes
 that the second review first proposed (rows 19 to 23), on the extracted
 core (rows 27 to 32) and on the plan of the gain step (rows 33 to 38).
@@ -436,8 +436,9 @@ of -13.7 dB, and the compression bench's figure sound.
        corners: the shunts follow vdd, mobility and threshold, and high
        gain itself spans 11.7 to 18.2 dB, so no size keeps both slow_hot
        and fast_cold inside 10 to 16 dB. A replica-biased gate level did
-       not help (design failure note Gain step over the corners). The row
-       step stays pending at fast_cold.
+       not help (design failure note Gain step over the corners). The
+       step was held only once step_bias set the shunts' gate level
+       (row 39).
      - step_typical and step (mode); step_spread, s11_low, k_low,
        delta_low (sparam_low)
    * - 35
@@ -486,3 +487,88 @@ of -13.7 dB, and the compression bench's figure sound.
      - logic bench (attack after release), still to be built;
        margin_m2_low and the other low-gain margin rows; mode (row
        settle)
+   * - 39
+     - The step at 6 GHz read 14.53, 12.17, 11.27 and 19.10 dB at
+       typical, slow_cold, slow_hot and fast_cold (mode, extracted core),
+       over the 16 dB ceiling at fast_cold. With the gates at vss each
+       shunt's resistance follows vdd - abs(Vtp) and the mobility, a
+       factor of 2.14 over the corners (Msd1 401, 505, 572 and 267 ohm).
+     - blocks the step row
+     - step_bias (doc/step_bias.md) holds a replica finger of Mso2 at the
+       drop of an rppd resistor carrying the same current, and the
+       drivers pull the shunts' gates to its output sg. The loop rests at
+       its floor at the slow corners. In the sign-off run the step reads
+       12.94, 12.01, 11.28 and 13.03 dB at typical, slow_cold,
+       slow_hot and fast_cold (mode, extracted core), with a spread
+       across the band of 1.84 to 2.13 dB (sparam_low). At the crossing fast_hot_high the loop first ran out of range and the step read 16.94 dB, so the fold nodes and the output stage were resized (doc/notes/step_bias_range.md).
+     - step and step_typical (mode), step_spread (sparam_low),
+       step_mismatch_fast_cold, make crossings (doc/crossings.md)
+   * - 40
+     - In the product rfout drives the mixer on the die and only the
+       input returns through the package. With 0.3 nH between the die's
+       vss and the board, K stays at 3.6 or more on the extracted core,
+       but S11 rises to -6.73 dB at fast_cold because the ground bond
+       sits in series with the common-gate input. The package bench held
+       only the test-chip case.
+     - an integrator's package breaks s11
+     - The package bench's main case is the product (port 2 on the IP's
+       vss, port 1 on the board through the pad and the kit's ESD
+       diodes, 0.3 nH and 0.1 ohm of ground bond), with K, abs(Delta),
+       S11, S21 and NF in both modes. The pad and ESD diodes (about
+       150 fF) form a low-pass section with the ground bond and are the
+       recommended network. In the sign-off run K is 4.03 or more in high gain and 24.8 or more in low gain, abs(Delta) 0.574 or less, and S11 -9.98 dB or lower in high gain and -10.28 dB or lower in low gain, each worst at fast_cold (package bench, extracted core). The test chip and the ground
+       inductance search stay in make package (doc/package.md).
+     - package_k_high, package_k_low, package_delta_high,
+       package_delta_low, package_s11_high, package_s11_low,
+       package_s21_high (package); make package
+   * - 41
+     - The loop's accuracy is its amplifier's offset over the sense drop.
+       A 10/1 um pair has 1.74 mV sigma, and at 3 sigma on a 20 mV drop
+       the shunts' resistance moves by 26%.
+     - blocks the step row under mismatch
+     - The input pair is 72/10 um a side (0.15 mV sigma a device by the
+       kit's 3.9 mV um). The replica sits about 30 mV below vdd rather
+       than the planned 100 mV, because the reference current that a
+       larger drop needs would take the cell over 0.2 mA at fast_cold,
+       and the pair's offset (0.21 mV) is then 0.8% of the drop at one
+       sigma. Over ten mismatch draws at fast_cold (the pair, the mirrors
+       and the replica against the shunts all drawn) the step reads 12.36
+       to 13.07 dB in the sign-off run.
+     - step_mismatch_fast_cold (mode, samples = 10)
+   * - 42
+     - An NMOS-input stage with a PMOS mirror load has no room at
+       slow_cold: with its inputs at 1.05 V the mirror's drain sits at
+       0.48 V, so the loop has no gain and sg goes to a rail.
+     - breaks low gain at 1.08 V
+     - The first stage is a folded cascode with an NMOS mirror load, and
+       the second stage's NMOS MN2 pulls sg to vss in triode at the
+       floor. At slow_cold and slow_hot sg rests at 12.1 and 2.2 mV (loop bench),
+       and the loop bench (broken at the replica's gate, with the shunts'
+       gates as its load) gives a phase margin of 77.0 and 66.0 deg at
+       typical and fast_cold, 112 deg at slow_cold and no crossover at slow_hot, with 151 and 188 uA at typical and fast_cold.
+     - step at slow_cold and slow_hot (mode); loop_phase_margin and
+       step_bias_current (loop)
+   * - 43
+     - The shunts' gates take 0.153 to 0.168 pC from sg at each change,
+       and a slow recovery would pass the settle row, which reads only
+       0.1 dB of drift over the last 4 ns.
+     - a slow loop passes the settle row
+     - sg has a 24 pF MIM reservoir (127 x 127 um). The mode bench prints
+       sg at the end of its window against its operating point, and a row
+       of our own holds it to 5 mV. In the sign-off run sg is back within
+       3.33 mV at typical and 2.44 mV at fast_cold (0.16 and 0.003 mV at
+       the slow corners), and the step settles in 1.33 ns or less.
+     - sg_recovery and settle (mode)
+   * - 44
+     - The mode bench took 343 s at slow_cold on the extracted core, over
+       5 minutes a corner.
+     - CI over its time
+     - The benches simulate the extracted core with the parallel fingers
+       of each device merged into one instance with m (make merged),
+       which moves no figure by more than 0.01 dB (Layout of the core,
+       Merged fingers) and runs the mode bench in 8 to 11 s a corner.
+       The whole sign-off run of signoff/lna.toml takes under 4 minutes. The
+       tone already starts 6 ns before lo's edge. The logic's and the
+       detector's benches come with their blocks.
+     - run times in the sign-off run and CI; the logic and detector
+       benches, still to be built (pending)

@@ -4,30 +4,30 @@ step_bias drives sg, the low rail of the gain step's shunt drivers. With lo high
 
 ## Replica loop
 
-MREP is one finger of Mso2 (3.2/0.13 um) with its gate on sg. MNR sinks 35 uA through it, and MNS sinks the same current through RREF, a 701 ohm rppd. The loop drives sg until the drop across MREP (rep below vdd) equals the drop across RREF (res below vdd), so the shunts' channel resistance tracks rppd. The current comes from bias_ref's ib_sg output (5 uA into the diode MN0) and is mirrored up seven times.
+MREP is one finger of Mso2 (3.2/0.13 um) with its gate on sg. MNR sinks 35 uA through it, and MNS sinks the same current through RREF, a 735 ohm rppd. The loop drives sg until the drop across MREP (rep below vdd) equals the drop across RREF (res below vdd), so the shunts' channel resistance tracks rppd. The current comes from bias_ref's ib_sg output (5 uA into the diode MN0) and is mirrored up seven times.
 
-The replica drop is only about 27 mV, which keeps the cell under 0.2 mA at fast_cold, and it changes little with sg. An offset at the input therefore appears in sg many times over, so the input pair MI1 and MI2 is large (720 um2 each) and the first stage is a folded cascode whose mirror load (ML1, ML2) and fold sources (MF1, MF2) add little offset of their own. The second stage is MP2, a 20 uA pull-up, and MN2, which pulls sg down. At typical MN2 sits in triode at sg near 70 mV with out1 at 0.28 V, just over its threshold. CC with RZ in series compensates the loop (Miller, with the zero in the left half plane), and CL, 12.2 pF on sg, takes the shunts' gate charge at each edge of lo with a kick of under 10 mV.
+The replica drop is only about 27 mV, which keeps the cell under 0.2 mA at fast_cold, and it changes little with sg. An offset at the input therefore appears in sg many times over, so the input pair MI1 and MI2 is large (720 um2 each) and the first stage is a folded cascode whose mirror load (ML1, ML2) and fold sources (MF1, MF2) add little offset of their own. The second stage is MP2, a 20 uA pull-up, and MN2, which pulls sg down. MN2 is narrow and 1 um long, so out1 sits at 0.25 V or more at every corner where the loop holds, the mirror ML2 stays in saturation and the first stage keeps its gain. The cascode gates sit only 30 mV under pb (RPC), so the fold nodes are high enough for the input pair to keep 0.19 V from drain to source at 1.32 V and 85 C, where its gates sit 30 mV under vdd and its tail is highest. CC with RZ in series compensates the loop (Miller, with the zero in the left half plane), and CL, 24 pF on sg, takes the shunts' gate charge at each edge of lo with a kick of about 6 mV.
 
-At the slow corners even a gate at vss leaves the shunts above the rppd target, so the loop rests at its floor with sg near 1 mV. Its gain there stays under 1 at every frequency, and the loop bench prints a phase margin of 180 deg and says so in a note.
+RREF puts sg at about 0.12 V at typical. At that level the loop has 34 dB of gain. Nearer the floor the replica's resistance changes little with sg and MN2 leaves saturation, so the gain falls (23 dB with sg at 80 mV). doc/notes/step_bias_range.md gives the sizes that were changed for the crossing fast_hot_high and why.
+
+At the slow corners even a gate at vss leaves the shunts at or above the rppd target, so the loop rests at or near its floor with sg at 2 to 12 mV. Its gain there stays under 1 at every frequency, and the loop bench prints a phase margin of 180 deg and says so in a note.
 
 ## Floor and clamp
 
-The first stage integrates. Whenever the target for sg is below zero (at the slow corners, and at every corner while the supply ramps), it drives out1 as high as it can, to about 0.8 V, because MN2 alone needs that much gate to hold 20 uA at 1 mV. When the target comes back above zero the error at the input is only about 2 mV, and out1 took over 1 us to walk back down to 0.28 V. Before this section was added, the start-up bench read 1.65 and 1.82 us at typical for the two ramps and up to 2.63 us under mismatch (`signoff sim signoff/lna.toml startup --corner typical --schematic`, doc/notes/step_bias_windup.md).
+The first stage integrates. Whenever the target for sg is below zero (at the slow corners, and at every corner while the supply ramps), it drives out1 as high as it can, to about 0.8 V, because MN2 alone needed that much gate to hold 20 uA at 1 mV. When the target comes back above zero the error at the input is only about 2 mV, and out1 took over 1 us to walk back down to 0.28 V. Before this section was added, the start-up bench read 1.65 and 1.82 us at typical for the two ramps and up to 2.63 us under mismatch (`signoff sim signoff/lna.toml startup --corner typical --schematic`, doc/notes/step_bias_windup.md).
 
-The floor and clamp devices keep out1 within about 0.1 to 0.2 V of its operating point instead. MSN has MN2's length and its gate on out1, so it follows MN2's threshold, and MSP and MSM copy its current into RF1 and RF2 (92.7 kohm in all). The voltage fl on top of the pair is therefore exponential in out1. It is 0.17 V at out1's operating point and 0.71 V once out1 is 0.1 to 0.2 V higher. fl drives MFL, a wide pull-down on sg, which takes over from MN2 and holds sg under 1 mV. fk, the tap at 0.6 of fl, drives MCL, a narrow device that sinks the first stage's push from out1 and so stops the wind-up. Because fk is a fraction of fl, MCL takes hold only once MFL is fully on, and the floor stays as low as before.
+The floor and clamp devices keep out1 within about 0.1 to 0.2 V of its operating point instead. MSN has MN2's length and its gate on out1, so it follows MN2's threshold, and MSP and MSM copy its current into RF1 and RF2 (92.7 kohm in all). The voltage fl on top of the pair is therefore exponential in out1. It is 0.13 V at out1's operating point at typical and 0.47 to 0.58 V at the slow corners, where out1 is about 0.2 V higher. fl drives MFL, a wide pull-down on sg, which takes over from MN2 and holds sg at the floor. fk, the tap at 0.6 of fl, drives MCL, a narrow device that sinks the first stage's push from out1 and so stops the wind-up. Because fk is a fraction of fl, MCL takes hold only once MFL is fully on, and the floor stays as low as before.
 
-The path is continuous, with no switching threshold and no hysteresis. A target between the floor and about 20 mV therefore gives a steady sg in between, without a limit cycle. With vdd at 1.11 to 1.15 V at typical the loop bench reads sg from 7.6 to 26.1 mV, with the loop gain under 1 up to 1.13 V and 111.6 deg or more of margin above it, and the start-up bench settles at every point within 0.33 to 1.07 us (`signoff sim signoff/lna.toml loop --corner typical --schematic --samples 0 --at vdd=1.11,1.12,1.13,1.14,1.15`, and the same for startup with `--at ramp=100n,10u`, schematic). At the operating points of typical and fast_cold the path draws 3.3 to 3.6 uA from vdd, MFL carries 42 nA or less and MCL 1 nA or less, and sg moves by 0.2 mV at typical.
+The path is continuous, with no switching threshold and no hysteresis. A target between the floor and about 20 mV therefore gives a steady sg in between, without a limit cycle. Before the sizes were changed for fast_hot_high (doc/notes/step_bias_range.md), with vdd at 1.11 to 1.15 V at typical the loop bench read sg from 7.6 to 26.1 mV, with the loop gain under 1 up to 1.13 V and 111.6 deg or more of margin above it, and the start-up bench settled at every point within 0.33 to 1.07 us (`signoff sim signoff/lna.toml loop --corner typical --schematic --samples 0 --at vdd=1.11,1.12,1.13,1.14,1.15`, and the same for startup with `--at ramp=100n,10u`, schematic). At the operating points of typical and fast_cold MFL now carries 16 nA or less and MCL 0.5 nA.
 
-Operating points, printed from the loop bench's deck (`signoff sim signoff/lna.toml loop --corner X --schematic`, operating point with the internal nodes added, schematic):
+Operating points, printed from the loop bench's deck (`signoff sim signoff/lna.toml loop --corner X`, operating point with the internal nodes and the device currents added, schematic):
 
-| Corner | out1 | fl | fk | sg | MFL | MCL |
-|---|---|---|---|---|---|---|
-| typical | 0.279 V | 0.168 V | 0.101 V | 70.1 mV | 42 nA | 1.0 nA |
-| slow_cold | 0.456 V | 0.714 V | 0.428 V | 0.98 mV | 16.8 uA | 1.05 uA |
-| slow_hot | 0.391 V | 0.710 V | 0.426 V | 0.90 mV | 16.2 uA | 0.51 uA |
-| fast_cold | 0.271 V | 0.142 V | 0.085 V | 329.7 mV | 15 nA | 0.6 nA |
-
-Before the floor and clamp were added, the same deck put out1 at 0.789 V at slow_cold and 0.853 V at slow_hot.
+| Corner | out1 | fl | fk | sg | MN2 | MFL | MCL | Pair's Vds |
+|---|---|---|---|---|---|---|---|---|
+| typical | 0.323 V | 0.127 V | 0.076 V | 117.3 mV | 22.1 uA | 16 nA | 0.5 nA | 0.244 V |
+| slow_cold | 0.506 V | 0.465 V | 0.279 V | 12.1 mV | 16.1 uA | 2.6 uA | 2.1 nA | 0.303 V |
+| slow_hot | 0.508 V | 0.581 V | 0.349 V | 2.2 mV | 2.3 uA | 16.0 uA | 213 nA | 0.225 V |
+| fast_cold | 0.312 V | 0.136 V | 0.081 V | 360.1 mV | 27.6 uA | 13 nA | 0.5 nA | 0.267 V |
 
 ## Start-up
 
@@ -54,7 +54,7 @@ The picture is written by `make schematics` from design/step_bias.sch. The colum
 | MN0 | sg13_lv_nmos | 3/8 um, 2 fingers | reference diode for ib, two units of 1.5/8 um at 2.5 uA each |
 | MNR, MNS | sg13_lv_nmos | 21/8 um, 14 fingers each | replica and reference sinks, 35 uA each. Long and wide at 0.3 V overdrive, so 0.30 mV of Vt sigma is 0.2% of the current |
 | MREP | sg13_lv_pmos | 3.2/0.13 um, 1 finger | one finger of Mso2. It sits 27 mV below vdd at 35 uA, which keeps the cell's current down |
-| RREF | rppd | 2 x 5.14 um, 701 ohm | the target, which puts Mso2 at 1.08 times its typical resistance with the gates at vss. 2 um wide for matching |
+| RREF | rppd | 2 x 5.4 um, 735 ohm | the target, which puts Mso2 at 1.13 times its typical resistance with the gates at vss and sg at 0.12 V at typical. 2 um wide for matching |
 | MI1, MI2 | sg13_lv_nmos | 72/10 um, 12 fingers each | input pair at 10 uA each. 720 um2 each gives 0.21 mV offset sigma for the pair (3.9 mV um per device) |
 | MT | sg13_lv_nmos | 12/8 um, 8 fingers | tail, 20 uA (8 units) |
 | MF1, MF2 | sg13_lv_pmos | 48/4 um, 3 fingers each | fold sources, 15 uA each (1.5 times MPB), long and at high overdrive for matching |
@@ -62,44 +62,53 @@ The picture is written by `make schematics` from design/step_bias.sch. The colum
 | ML1, ML2 | sg13_lv_nmos | 8/16 um, 1 finger each | mirror load, 128 um2 each at 5 uA, about 0.07 mV at the input. out1 stays above its Vdsat |
 | MNB | sg13_lv_nmos | 6/8 um, 4 fingers | bias branch, 10 uA (4 units) |
 | MPB | sg13_lv_pmos | 32/4 um, 2 fingers | unit of MF1, MF2 and MP2 at 10 uA |
-| RPC | rppd | 0.5 x 23.1 um, 12.0 kohm | sets the cascode gates 0.13 V under pb. MF1 and MF2 keep 0.17 V at slow_cold |
+| RPC | rppd | 0.5 x 5 um, 2.7 kohm | sets the cascode gates 30 mV under pb, so the pair keeps 0.19 V at fast_hot_high. MF1 and MF2 keep 0.11 V at slow_cold, where the loop rests near its floor |
 | MP2 | sg13_lv_pmos | 64/4 um, 4 fingers | output pull-up, 20 uA |
-| MN2 | sg13_lv_nmos | 40/0.5 um, 8 fingers | output pull-down, 0.6 mS at 20 uA, which takes the shunts' gate charge back in 20 ns |
-| CC | cap_cmim | 20 x 20 um, 0.6 pF | Miller compensation. Its bottom plate is on sg, which already carries CL |
+| MN2 | sg13_lv_nmos | 16/1 um, 4 fingers | output pull-down. Narrow and long, so out1 sits at 0.25 V or more and ML2 stays in saturation. The floor is MFL's |
+| CC | cap_cmim | 24 x 24 um, 0.86 pF | Miller compensation, for 66 deg at fast_cold with the 24 pF CL. Its bottom plate is on sg, which already carries CL |
 | RZ | rppd | 0.5 x 130 um, 66.9 kohm | larger than 1/gm of MN2, so the compensation zero is in the left half plane |
-| CL | cap_cmim | 90 x 90 um, 12.2 pF | reservoir. The shunts' gates take 0.16 pC at each change of lo, a kick of under 10 mV |
+| CL | cap_cmim | 127 x 127 um, 24 pF | reservoir. The shunts' gates take about 0.16 pC at each change of lo, a kick of about 6 mV, which the loop brings back within 4 mV by the end of the mode bench's window |
 | CPB | cap_cmim | 45 x 45 um, about 3 pF | holds pb down during a fast supply ramp (Start-up) |
-| MSN | sg13_lv_nmos | 2/0.5 um, 1 finger | floor sense with MN2's length, 1.9 uA at out1's operating point and 8 uA at the floor |
+| MSN | sg13_lv_nmos | 0.8/1 um, 1 finger | floor sense with MN2's length and a twentieth of its width, so it carries MN2's current over 20 |
 | MSP, MSM | sg13_lv_pmos | 2/0.5 um, 1 finger each | 1:1 mirror of MSN into RF1 and RF2, small so that ps stays fast at 1 uA |
 | RF1 | rppd | 0.5 x 72 um, 37.1 kohm | upper part of fl's load (92.7 kohm with RF2), sets fl at 0.17 V at the operating point and 0.71 V at the floor |
 | RF2 | rppd | 0.5 x 108 um, 55.6 kohm | lower part, puts fk at 0.6 of fl |
-| MFL | sg13_lv_nmos | 45/0.13 um, 9 fingers | floor pull-down, holds sg under 1 mV against MP2 with fl at 0.7 V and draws 42 nA at 0.17 V |
+| MFL | sg13_lv_nmos | 45/0.13 um, 9 fingers | floor pull-down, holds sg at the floor against MP2 once fl passes about 0.5 V, and draws 16 nA at typical |
 | MCL | sg13_lv_nmos | 0.15/1 um, 1 finger | out1 clamp, narrow so that it sinks the first stage's 0.5 to 1 uA only with fk over 0.4 V, and 1 nA at the operating point |
 
-step_bias is not drawn yet. Every figure below is from the schematic.
+step_bias is not drawn yet, so every run below simulates it from its schematic. The start-up and mode figures have the amplifier's core extracted, and the loop bench holds bias_ref and step_bias alone.
 
 ## Results
 
-The loop bench (tb/loop.spice, written out by tb/loop.tcl) breaks the loop at MREP's gate and loads sg with the drivers and shunts of cg_stage and cas_stage in low gain. It prints the operating point, the loop gain at 10 Hz, the unity-gain frequency and the phase margin, and the cell's supply current including ib. From `signoff sim signoff/lna.toml loop --corner X --schematic`, one corner at a time:
+The loop bench (tb/loop.spice, written out by tb/loop.tcl) breaks the loop at MREP's gate and loads sg with the drivers and shunts of cg_stage and cas_stage in low gain. It prints the operating point, the loop gain at 10 Hz, the unity-gain frequency and the phase margin, and the cell's supply current including ib. From the sign-off run (`signoff run signoff/lna.toml`, schematic of bias_ref and step_bias):
 
 | Corner | sg | Loop gain | Unity gain | Phase margin | Current |
 |---|---|---|---|---|---|
-| typical | 70.1 mV | 27.4 dB | 1.02 MHz | 83.7 deg | 153 uA |
-| slow_cold | 0.98 mV | -33.9 dB | no crossover | 180 deg (printed) | 143 uA |
-| slow_hot | 0.90 mV | -43.7 dB | no crossover | 180 deg (printed) | 138 uA |
-| fast_cold | 329.7 mV | 47.5 dB | 3.52 MHz | 70.7 deg | 190 uA |
+| typical | 117.3 mV | 33.9 dB | 0.68 MHz | 77.0 deg | 151 uA |
+| slow_cold | 12.1 mV | 8.5 dB | 0.23 MHz | 112.1 deg | 136 uA |
+| slow_hot | 2.2 mV | -29.0 dB | no crossover | 180 deg (printed) | 134 uA |
+| fast_cold | 360.1 mV | 49.0 dB | 1.96 MHz | 66.0 deg | 188 uA |
 
-The rows ask for 60 deg or more and 0.2 mA or less.
+The rows ask for 60 deg or more and 0.2 mA or less. At the crossing fast_hot_high (1.32 V, 85 C) the loop reads 28.8 dB of gain with sg at 297 mV and 75.2 deg of margin (`signoff sim tb/crossings.toml loop --corner fast_hot_high`, schematic, before the sign-off run).
 
-The start-up bench (tb/startup.spice) ramps the supply through the bond wire with the three stages as loads and lo low. settle_us is the time from the supply at 90% to the last sample at which ib_cg is outside 2% or sg outside 5 mV of its final value. From `signoff sim signoff/lna.toml startup --corner X --schematic`, one corner at a time, with 20 mismatch draws at the 10 us ramp at each corner:
+The start-up bench (tb/startup.spice) ramps the supply through the bond wire with the three stages as loads and lo low. settle_us is the time from the supply at 90% to the last sample at which ib_cg is outside 2% or sg outside 5 mV of its final value. From the same sign-off run, on the extracted core, with 20 mismatch draws at slow_cold with the 10 us ramp:
 
-| Corner | 100 ns ramp | 10 us ramp | Mismatch, worst of 20 | Final sg |
+| Corner | 100 ns ramp | 10 us ramp |
+|---|---|---|
+| typical | 0.787 us | 1.347 us |
+| slow_cold | 1.168 us | 1.114 us |
+| slow_hot | 0.658 us | 0 us |
+| fast_cold | 0.540 us | 1.191 us |
+
+The limit is 2 us. The 20 mismatch draws at slow_cold read 1.571 us at worst. With the slow ramp most of the time is the ramp itself, because sg follows vdd wherever the loop holds and the supply is still rising for 1 us after it passes 90%.
+
+The mode bench in the same run (extracted core) steps lo once with a 6 GHz tone and reads the step, the settle time and sg at the end of its window against its operating point in high gain:
+
+| Corner | Step at 6 GHz | Settle | sg at the end | sg against its operating point |
 |---|---|---|---|---|
-| typical | 0.743 us | 1.119 us | 1.321 us (sample 15) | 67.6 mV |
-| slow_cold | 0.258 us | 0.230 us | 0.27 us (sample 13) | 0.94 mV |
-| slow_hot | 0.351 us | 0 us | 0 us | 0.89 mV |
-| fast_cold | 0.304 us | 1.131 us | 1.146 us (sample 12) | 326.3 mV |
+| typical | 12.94 dB | 0.67 ns | 118.6 mV | 3.33 mV |
+| slow_cold | 12.01 dB | 0.67 ns | 11.1 mV | 0.16 mV |
+| slow_hot | 11.28 dB | 0.67 ns | 2.1 mV | 0.003 mV |
+| fast_cold | 13.03 dB | 1.33 ns | 360.1 mV | 2.44 mV |
 
-The limit is 2 us. At fast_cold with the slow ramp most of the time is the ramp itself, because sg follows vdd there and the supply is still rising for 1 us after it passes 90%. At typical the slow ramp takes the loop through its floor while vdd is under about 1.12 V, and sg then tracks its target up during the rest of the ramp.
-
-The mode bench on the schematic (`signoff sim signoff/lna.toml mode --corner typical,slow_cold,slow_hot,fast_cold --schematic --samples 0`) reads sg_shift_mv of 2.32, 0.006, 0.002 and 1.45 mV at typical, slow_cold, slow_hot and fast_cold against its 5 mV row, and a step at 6 GHz of 12.86, 11.48, 10.61 and 12.97 dB. The sign-off run, which judges the mode bench on the extracted core, was not run for this change.
+Under mismatch at fast_cold (ten draws, with step_bias's pair, mirrors and replica drawn together with the amplifier's devices) the step reads 12.36 to 13.07 dB.
