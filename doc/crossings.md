@@ -10,50 +10,50 @@ Configuration tb/crossings.toml.
 
 | Corner | s21_min_db | s11_max_db | k_min | delta_max | s21_3g1_db | s21_6g_db | s21_10g6_db | s11_3g1_db | s11_6g_db | s11_10g6_db | Netlist |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| slow_cold_high | 15.16 | -8.944 | 11.38 | 0.5473 | 17.38 | 16.37 | 15.16 | -14.62 | -13.69 | -8.944 | extracted core |
-| fast_hot_low | 14.1 | -10.37 | 9.566 | 0.5544 | 15.1 | 15.76 | 14.1 | -14.92 | -13.44 | -10.37 | extracted core |
-| fast_hot_high | 15.5 | -9.788 | 8.608 | 0.5607 | 16.06 | 16.59 | 15.5 | -14.12 | -12.57 | -9.788 | extracted core |
-| typical_rc_slow | 13.71 | -9.443 | 10.56 | 0.5394 | 16.18 | 15.29 | 13.71 | -15.52 | -15.02 | -9.443 | extracted core |
-| typical_rc_fast | 15.46 | -10.12 | 9.589 | 0.5598 | 16.25 | 16.9 | 15.46 | -14.12 | -12.67 | -10.12 | extracted core |
-| slow_cold_rc_fast | 15.59 | -9.953 | 11.11 | 0.5637 | 16.41 | 17.09 | 15.59 | -13.89 | -12.19 | -10.16 | extracted core |
-| slow_hot_rc_fast | 12.8 | -10.72 | 13.15 | 0.5436 | 13.79 | 14.94 | 12.8 | -14.97 | -15.04 | -10.72 | extracted core |
-| fast_cold_rc_slow | 15.86 | -8.474 | 9.373 | 0.5552 | 17.99 | 16.63 | 15.86 | -14.87 | -12.63 | -8.474 | extracted core |
+| slow_cold_high | 15.16 | -8.942 | 12.44 | 0.5473 | 17.34 | 16.39 | 15.16 | -14.72 | -13.69 | -8.942 | extracted core |
+| fast_hot_low | 14.11 | -10.37 | 10.46 | 0.5544 | 15.07 | 15.78 | 14.11 | -15.08 | -13.45 | -10.37 | extracted core |
+| fast_hot_high | 15.51 | -9.789 | 9.444 | 0.5607 | 16.03 | 16.61 | 15.51 | -14.27 | -12.58 | -9.789 | extracted core |
+| typical_rc_slow | 13.72 | -9.441 | 11.68 | 0.5394 | 16.14 | 15.31 | 13.72 | -15.66 | -15.03 | -9.441 | extracted core |
+| typical_rc_fast | 15.47 | -10.12 | 10.47 | 0.5598 | 16.22 | 16.91 | 15.47 | -14.24 | -12.68 | -10.12 | extracted core |
+| slow_cold_rc_fast | 15.59 | -9.958 | 12.01 | 0.5637 | 16.39 | 17.1 | 15.59 | -13.97 | -12.19 | -10.16 | extracted core |
+| slow_hot_rc_fast | 12.81 | -10.73 | 14.34 | 0.5436 | 13.76 | 14.96 | 12.81 | -15.11 | -15.06 | -10.73 | extracted core |
+| fast_cold_rc_slow | 15.87 | -8.472 | 10.29 | 0.5552 | 17.95 | 16.65 | 15.87 | -14.98 | -12.64 | -8.472 | extracted core |
 
 Rows judged:
 
 | Row | Corner | Status | Figure |
 |---|---|---|---|
-| s21 | slow_cold_high | met | 15.1581 dB (at least 10) at slow_cold_high |
-| s11 | slow_cold_high | met | -8.94402 dB (at most -8) at slow_cold_high |
-| rollett_k | slow_cold_high | met | 11.3749 (at least 1) at slow_cold_high |
+| s21 | slow_cold_high | met | 15.1623 dB (at least 10) at slow_cold_high |
+| s11 | slow_cold_high | met | -8.94226 dB (at most -8) at slow_cold_high |
+| rollett_k | slow_cold_high | met | 12.4435 (at least 1) at slow_cold_high |
 | delta | slow_cold_high | met | 0.547272 (at most 1) at slow_cold_high |
-| s21 | fast_hot_low | met | 14.0996 dB (at least 10) at fast_hot_low |
-| s11 | fast_hot_low | met | -10.3684 dB (at most -8) at fast_hot_low |
-| rollett_k | fast_hot_low | met | 9.56565 (at least 1) at fast_hot_low |
+| s21 | fast_hot_low | met | 14.1055 dB (at least 10) at fast_hot_low |
+| s11 | fast_hot_low | met | -10.3701 dB (at most -8) at fast_hot_low |
+| rollett_k | fast_hot_low | met | 10.4583 (at least 1) at fast_hot_low |
 | delta | fast_hot_low | met | 0.554431 (at most 1) at fast_hot_low |
-| s21 | fast_hot_high | met | 15.5024 dB (at least 10) at fast_hot_high |
-| s11 | fast_hot_high | met | -9.78771 dB (at most -8) at fast_hot_high |
-| rollett_k | fast_hot_high | met | 8.60757 (at least 1) at fast_hot_high |
+| s21 | fast_hot_high | met | 15.5083 dB (at least 10) at fast_hot_high |
+| s11 | fast_hot_high | met | -9.78923 dB (at most -8) at fast_hot_high |
+| rollett_k | fast_hot_high | met | 9.44377 (at least 1) at fast_hot_high |
 | delta | fast_hot_high | met | 0.560712 (at most 1) at fast_hot_high |
-| s21 | typical_rc_slow | met | 13.7149 dB (at least 10) at typical_rc_slow |
-| s11 | typical_rc_slow | met | -9.4428 dB (at most -8) at typical_rc_slow |
-| rollett_k | typical_rc_slow | met | 10.564 (at least 1) at typical_rc_slow |
+| s21 | typical_rc_slow | met | 13.7191 dB (at least 10) at typical_rc_slow |
+| s11 | typical_rc_slow | met | -9.44149 dB (at most -8) at typical_rc_slow |
+| rollett_k | typical_rc_slow | met | 11.6773 (at least 1) at typical_rc_slow |
 | delta | typical_rc_slow | met | 0.539431 (at most 1) at typical_rc_slow |
-| s21 | typical_rc_fast | met | 15.4619 dB (at least 10) at typical_rc_fast |
-| s11 | typical_rc_fast | met | -10.1234 dB (at most -8) at typical_rc_fast |
-| rollett_k | typical_rc_fast | met | 9.58934 (at least 1) at typical_rc_fast |
+| s21 | typical_rc_fast | met | 15.4678 dB (at least 10) at typical_rc_fast |
+| s11 | typical_rc_fast | met | -10.125 dB (at most -8) at typical_rc_fast |
+| rollett_k | typical_rc_fast | met | 10.4707 (at least 1) at typical_rc_fast |
 | delta | typical_rc_fast | met | 0.559767 (at most 1) at typical_rc_fast |
-| s21 | slow_cold_rc_fast | met | 15.5872 dB (at least 10) at slow_cold_rc_fast |
-| s11 | slow_cold_rc_fast | met | -9.95325 dB (at most -8) at slow_cold_rc_fast |
-| rollett_k | slow_cold_rc_fast | met | 11.1094 (at least 1) at slow_cold_rc_fast |
+| s21 | slow_cold_rc_fast | met | 15.5926 dB (at least 10) at slow_cold_rc_fast |
+| s11 | slow_cold_rc_fast | met | -9.95839 dB (at most -8) at slow_cold_rc_fast |
+| rollett_k | slow_cold_rc_fast | met | 12.0138 (at least 1) at slow_cold_rc_fast |
 | delta | slow_cold_rc_fast | met | 0.563667 (at most 1) at slow_cold_rc_fast |
-| s21 | slow_hot_rc_fast | met | 12.8028 dB (at least 10) at slow_hot_rc_fast |
-| s11 | slow_hot_rc_fast | met | -10.7242 dB (at most -8) at slow_hot_rc_fast |
-| rollett_k | slow_hot_rc_fast | met | 13.1462 (at least 1) at slow_hot_rc_fast |
+| s21 | slow_hot_rc_fast | met | 12.8081 dB (at least 10) at slow_hot_rc_fast |
+| s11 | slow_hot_rc_fast | met | -10.7259 dB (at most -8) at slow_hot_rc_fast |
+| rollett_k | slow_hot_rc_fast | met | 14.3361 (at least 1) at slow_hot_rc_fast |
 | delta | slow_hot_rc_fast | met | 0.543592 (at most 1) at slow_hot_rc_fast |
-| s21 | fast_cold_rc_slow | met | 15.8619 dB (at least 10) at fast_cold_rc_slow |
-| s11 | fast_cold_rc_slow | met | -8.47393 dB (at most -8) at fast_cold_rc_slow |
-| rollett_k | fast_cold_rc_slow | met | 9.37277 (at least 1) at fast_cold_rc_slow |
+| s21 | fast_cold_rc_slow | met | 15.8663 dB (at least 10) at fast_cold_rc_slow |
+| s11 | fast_cold_rc_slow | met | -8.47218 dB (at most -8) at fast_cold_rc_slow |
+| rollett_k | fast_cold_rc_slow | met | 10.2883 (at least 1) at fast_cold_rc_slow |
 | delta | fast_cold_rc_slow | met | 0.555177 (at most 1) at fast_cold_rc_slow |
 
 ## sparam_low
@@ -62,51 +62,51 @@ Configuration tb/crossings.toml.
 
 | Corner | k_min | delta_max | s11_max_db | s21_min_db | step_6g_db | step_spread_db | step_3g1_db | step_10g6_db | s21_3g1_db | s21_6g_db | s21_10g6_db | Netlist |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| slow_cold_high | 127.6 | 0.5475 | -13.48 | 1.888 | 12.72 | 2.51 | 15.17 | 13.27 | 2.205 | 3.645 | 1.888 | extracted core |
-| fast_hot_low | 111.6 | 0.5547 | -13.21 | -0.9274 | 14.49 | 1.571 | 15.84 | 15.03 | -0.7443 | 1.269 | -0.9274 | extracted core |
-| fast_hot_high | 146.3 | 0.561 | -12.24 | -2.78 | 17.01 | 1.674 | 18.4 | 18.28 | -2.341 | -0.4234 | -2.78 | extracted core |
-| typical_rc_slow | 116.7 | 0.5396 | -14.77 | 0.5917 | 12.76 | 2.389 | 15.07 | 13.12 | 1.109 | 2.533 | 0.5917 | extracted core |
-| typical_rc_fast | 112.3 | 0.5601 | -12.46 | 0.4886 | 14.35 | 1.637 | 15.76 | 14.95 | 0.4886 | 2.55 | 0.5112 | extracted core |
-| slow_cold_rc_fast | 87.51 | 0.5639 | -12.2 | 3.277 | 11.79 | 1.464 | 13.14 | 11.97 | 3.277 | 5.302 | 3.62 | extracted core |
-| slow_hot_rc_fast | 88.44 | 0.5438 | -14.64 | 1.877 | 10.92 | 1.195 | 11.91 | 10.55 | 1.877 | 4.026 | 2.255 | extracted core |
-| fast_cold_rc_slow | 97.63 | 0.5554 | -12.54 | 3.086 | 11.94 | 2.763 | 14.7 | 12.78 | 3.298 | 4.69 | 3.086 | extracted core |
+| slow_cold_high | 125.1 | 0.5475 | -13.41 | 2.592 | 12.16 | 2.405 | 14.52 | 12.57 | 2.813 | 4.224 | 2.592 | extracted core |
+| fast_hot_low | 104.4 | 0.5547 | -13.32 | 0.1938 | 13.54 | 1.509 | 14.87 | 13.9 | 0.1938 | 2.239 | 0.2005 | extracted core |
+| fast_hot_high | 101.2 | 0.561 | -12.48 | 0.8051 | 13.72 | 1.698 | 15.22 | 14.47 | 0.8051 | 2.887 | 1.039 | extracted core |
+| typical_rc_slow | 114.2 | 0.5396 | -14.85 | 1.362 | 12.14 | 2.281 | 14.37 | 12.36 | 1.77 | 3.177 | 1.362 | extracted core |
+| typical_rc_fast | 112.5 | 0.5601 | -12.51 | 0.9212 | 13.93 | 1.556 | 15.3 | 14.44 | 0.9212 | 2.978 | 1.026 | extracted core |
+| slow_cold_rc_fast | 92.92 | 0.5639 | -12.19 | 3.26 | 11.83 | 1.393 | 13.13 | 11.99 | 3.26 | 5.268 | 3.602 | extracted core |
+| slow_hot_rc_fast | 95.02 | 0.5438 | -14.67 | 1.845 | 10.98 | 1.119 | 11.91 | 10.57 | 1.845 | 3.986 | 2.235 | extracted core |
+| fast_cold_rc_slow | 95.69 | 0.5554 | -12.47 | 3.803 | 11.37 | 2.666 | 14.04 | 12.06 | 3.91 | 5.277 | 3.803 | extracted core |
 
 Rows judged:
 
 | Row | Corner | Status | Figure |
 |---|---|---|---|
-| k_low | slow_cold_high | met | 127.577 (at least 1) at slow_cold_high |
-| delta_low | slow_cold_high | met | 0.547466 (at most 1) at slow_cold_high |
-| s11_low | slow_cold_high | met | -13.4792 dB (at most -10) at slow_cold_high |
-| step_spread | slow_cold_high | met | 2.51019 dB (at most 3) at slow_cold_high |
-| k_low | fast_hot_low | met | 111.618 (at least 1) at fast_hot_low |
-| delta_low | fast_hot_low | met | 0.554745 (at most 1) at fast_hot_low |
-| s11_low | fast_hot_low | met | -13.2138 dB (at most -10) at fast_hot_low |
-| step_spread | fast_hot_low | met | 1.57105 dB (at most 3) at fast_hot_low |
-| k_low | fast_hot_high | met | 146.29 (at least 1) at fast_hot_high |
-| delta_low | fast_hot_high | met | 0.561033 (at most 1) at fast_hot_high |
-| s11_low | fast_hot_high | met | -12.2453 dB (at most -10) at fast_hot_high |
-| step_spread | fast_hot_high | met | 1.67386 dB (at most 3) at fast_hot_high |
-| k_low | typical_rc_slow | met | 116.673 (at least 1) at typical_rc_slow |
-| delta_low | typical_rc_slow | met | 0.539627 (at most 1) at typical_rc_slow |
-| s11_low | typical_rc_slow | met | -14.7713 dB (at most -10) at typical_rc_slow |
-| step_spread | typical_rc_slow | met | 2.38889 dB (at most 3) at typical_rc_slow |
-| k_low | typical_rc_fast | met | 112.343 (at least 1) at typical_rc_fast |
-| delta_low | typical_rc_fast | met | 0.560056 (at most 1) at typical_rc_fast |
-| s11_low | typical_rc_fast | met | -12.4558 dB (at most -10) at typical_rc_fast |
-| step_spread | typical_rc_fast | met | 1.63663 dB (at most 3) at typical_rc_fast |
-| k_low | slow_cold_rc_fast | met | 87.5062 (at least 1) at slow_cold_rc_fast |
+| k_low | slow_cold_high | met | 125.086 (at least 1) at slow_cold_high |
+| delta_low | slow_cold_high | met | 0.547456 (at most 1) at slow_cold_high |
+| s11_low | slow_cold_high | met | -13.4107 dB (at most -10) at slow_cold_high |
+| step_spread | slow_cold_high | met | 2.40493 dB (at most 3) at slow_cold_high |
+| k_low | fast_hot_low | met | 104.433 (at least 1) at fast_hot_low |
+| delta_low | fast_hot_low | met | 0.55472 (at most 1) at fast_hot_low |
+| s11_low | fast_hot_low | met | -13.3208 dB (at most -10) at fast_hot_low |
+| step_spread | fast_hot_low | met | 1.50944 dB (at most 3) at fast_hot_low |
+| k_low | fast_hot_high | met | 101.253 (at least 1) at fast_hot_high |
+| delta_low | fast_hot_high | met | 0.56096 (at most 1) at fast_hot_high |
+| s11_low | fast_hot_high | met | -12.4803 dB (at most -10) at fast_hot_high |
+| step_spread | fast_hot_high | met | 1.69831 dB (at most 3) at fast_hot_high |
+| k_low | typical_rc_slow | met | 114.209 (at least 1) at typical_rc_slow |
+| delta_low | typical_rc_slow | met | 0.539616 (at most 1) at typical_rc_slow |
+| s11_low | typical_rc_slow | met | -14.852 dB (at most -10) at typical_rc_slow |
+| step_spread | typical_rc_slow | met | 2.28095 dB (at most 3) at typical_rc_slow |
+| k_low | typical_rc_fast | met | 112.511 (at least 1) at typical_rc_fast |
+| delta_low | typical_rc_fast | met | 0.560045 (at most 1) at typical_rc_fast |
+| s11_low | typical_rc_fast | met | -12.506 dB (at most -10) at typical_rc_fast |
+| step_spread | typical_rc_fast | met | 1.55597 dB (at most 3) at typical_rc_fast |
+| k_low | slow_cold_rc_fast | met | 92.9231 (at least 1) at slow_cold_rc_fast |
 | delta_low | slow_cold_rc_fast | met | 0.563895 (at most 1) at slow_cold_rc_fast |
-| s11_low | slow_cold_rc_fast | met | -12.195 dB (at most -10) at slow_cold_rc_fast |
-| step_spread | slow_cold_rc_fast | met | 1.4645 dB (at most 3) at slow_cold_rc_fast |
-| k_low | slow_hot_rc_fast | met | 88.4366 (at least 1) at slow_hot_rc_fast |
+| s11_low | slow_cold_rc_fast | met | -12.194 dB (at most -10) at slow_cold_rc_fast |
+| step_spread | slow_cold_rc_fast | met | 1.39285 dB (at most 3) at slow_cold_rc_fast |
+| k_low | slow_hot_rc_fast | met | 95.0186 (at least 1) at slow_hot_rc_fast |
 | delta_low | slow_hot_rc_fast | met | 0.543778 (at most 1) at slow_hot_rc_fast |
-| s11_low | slow_hot_rc_fast | met | -14.6431 dB (at most -10) at slow_hot_rc_fast |
-| step_spread | slow_hot_rc_fast | met | 1.19485 dB (at most 3) at slow_hot_rc_fast |
-| k_low | fast_cold_rc_slow | met | 97.6327 (at least 1) at fast_cold_rc_slow |
-| delta_low | fast_cold_rc_slow | met | 0.555361 (at most 1) at fast_cold_rc_slow |
-| s11_low | fast_cold_rc_slow | met | -12.5385 dB (at most -10) at fast_cold_rc_slow |
-| step_spread | fast_cold_rc_slow | met | 2.76285 dB (at most 3) at fast_cold_rc_slow |
+| s11_low | slow_hot_rc_fast | met | -14.6719 dB (at most -10) at slow_hot_rc_fast |
+| step_spread | slow_hot_rc_fast | met | 1.11846 dB (at most 3) at slow_hot_rc_fast |
+| k_low | fast_cold_rc_slow | met | 95.6914 (at least 1) at fast_cold_rc_slow |
+| delta_low | fast_cold_rc_slow | met | 0.555351 (at most 1) at fast_cold_rc_slow |
+| s11_low | fast_cold_rc_slow | met | -12.4661 dB (at most -10) at fast_cold_rc_slow |
+| step_spread | fast_cold_rc_slow | met | 2.6662 dB (at most 3) at fast_cold_rc_slow |
 
 ## noise
 
@@ -114,51 +114,51 @@ Configuration tb/crossings.toml.
 
 | Corner | nf_max_db | nf_spread_db | nf_3g1_db | nf_6g_db | nf_10g6_db | Netlist |
 |---|---|---|---|---|---|---|
-| slow_cold_high | 2.753 | 0.317 | 2.753 | 2.537 | 2.613 | extracted core |
-| slow_cold_high (lo_high=1) | 6.837 | 0.9364 | 6.742 | 6.043 | 6.837 | extracted core |
-| fast_hot_low | 3.914 | 0.5563 | 3.914 | 3.531 | 3.62 | extracted core |
-| fast_hot_low (lo_high=1) | 10.05 | 1.409 | 9.7 | 8.714 | 10.05 | extracted core |
-| fast_hot_high | 3.845 | 0.5771 | 3.845 | 3.453 | 3.467 | extracted core |
-| fast_hot_high (lo_high=1) | 11.33 | 1.643 | 10.68 | 9.714 | 11.33 | extracted core |
-| typical_rc_slow | 3.472 | 0.326 | 3.472 | 3.253 | 3.368 | extracted core |
-| typical_rc_slow (lo_high=1) | 8.398 | 1.123 | 8.104 | 7.381 | 8.398 | extracted core |
-| typical_rc_fast | 3.368 | 0.5463 | 3.368 | 2.985 | 3.045 | extracted core |
-| typical_rc_fast (lo_high=1) | 8.559 | 1.208 | 8.407 | 7.456 | 8.559 | extracted core |
-| slow_cold_rc_fast | 2.714 | 0.4723 | 2.714 | 2.387 | 2.46 | extracted core |
-| slow_cold_rc_fast (lo_high=1) | 6.278 | 1.052 | 6.278 | 5.436 | 6.093 | extracted core |
-| slow_hot_rc_fast | 4.127 | 0.5234 | 4.127 | 3.747 | 3.92 | extracted core |
-| slow_hot_rc_fast (lo_high=1) | 8.214 | 1.122 | 8.214 | 7.284 | 8.104 | extracted core |
-| fast_cold_rc_slow | 2.665 | 0.3296 | 2.665 | 2.457 | 2.48 | extracted core |
-| fast_cold_rc_slow (lo_high=1) | 6.471 | 0.8915 | 6.471 | 5.769 | 6.389 | extracted core |
+| slow_cold_high | 2.752 | 0.3157 | 2.752 | 2.536 | 2.613 | extracted core |
+| slow_cold_high (lo_high=1) | 6.509 | 0.8619 | 6.505 | 5.819 | 6.509 | extracted core |
+| fast_hot_low | 3.912 | 0.5547 | 3.912 | 3.53 | 3.62 | extracted core |
+| fast_hot_low (lo_high=1) | 9.385 | 1.259 | 9.216 | 8.239 | 9.385 | extracted core |
+| fast_hot_high | 3.843 | 0.5751 | 3.843 | 3.453 | 3.467 | extracted core |
+| fast_hot_high (lo_high=1) | 9.018 | 1.107 | 9.008 | 8.039 | 9.018 | extracted core |
+| typical_rc_slow | 3.47 | 0.3246 | 3.47 | 3.252 | 3.368 | extracted core |
+| typical_rc_slow (lo_high=1) | 7.99 | 1.032 | 7.809 | 7.098 | 7.99 | extracted core |
+| typical_rc_fast | 3.366 | 0.5447 | 3.366 | 2.984 | 3.045 | extracted core |
+| typical_rc_fast (lo_high=1) | 8.282 | 1.141 | 8.202 | 7.263 | 8.282 | extracted core |
+| slow_cold_rc_fast | 2.713 | 0.4713 | 2.713 | 2.387 | 2.46 | extracted core |
+| slow_cold_rc_fast (lo_high=1) | 6.283 | 1.048 | 6.283 | 5.446 | 6.103 | extracted core |
+| slow_hot_rc_fast | 4.125 | 0.5221 | 4.125 | 3.746 | 3.92 | extracted core |
+| slow_hot_rc_fast (lo_high=1) | 8.226 | 1.121 | 8.226 | 7.298 | 8.118 | extracted core |
+| fast_cold_rc_slow | 2.664 | 0.3283 | 2.664 | 2.457 | 2.48 | extracted core |
+| fast_cold_rc_slow (lo_high=1) | 6.249 | 0.9122 | 6.249 | 5.558 | 6.078 | extracted core |
 
 Rows judged:
 
 | Row | Corner | Status | Figure |
 |---|---|---|---|
-| nf | slow_cold_high | met | 2.75344 dB (at most 4.5) at slow_cold_high |
-| nf_spread (held at typical only) | slow_cold_high | met | 0.316981 dB (at most 1) at slow_cold_high |
-| nf_low | slow_cold_high | met | 6.83658 dB (at most 8) at slow_cold_high lo_high=1 |
-| nf | fast_hot_low | met | 3.9139 dB (at most 4.5) at fast_hot_low |
-| nf_spread (held at typical only) | fast_hot_low | met | 0.556322 dB (at most 1) at fast_hot_low |
-| nf_low | fast_hot_low | missed | 10.048 dB (at most 8) at fast_hot_low lo_high=1 |
-| nf | fast_hot_high | met | 3.84475 dB (at most 4.5) at fast_hot_high |
-| nf_spread (held at typical only) | fast_hot_high | met | 0.577136 dB (at most 1) at fast_hot_high |
-| nf_low | fast_hot_high | missed | 11.3319 dB (at most 8) at fast_hot_high lo_high=1 |
-| nf | typical_rc_slow | met | 3.47199 dB (at most 4.5) at typical_rc_slow |
-| nf_spread (held at typical only) | typical_rc_slow | met | 0.326013 dB (at most 1) at typical_rc_slow |
-| nf_low | typical_rc_slow | missed | 8.39813 dB (at most 8) at typical_rc_slow lo_high=1 |
-| nf | typical_rc_fast | met | 3.36772 dB (at most 4.5) at typical_rc_fast |
-| nf_spread (held at typical only) | typical_rc_fast | met | 0.546334 dB (at most 1) at typical_rc_fast |
-| nf_low | typical_rc_fast | missed | 8.5594 dB (at most 8) at typical_rc_fast lo_high=1 |
-| nf | slow_cold_rc_fast | met | 2.71414 dB (at most 4.5) at slow_cold_rc_fast |
-| nf_spread (held at typical only) | slow_cold_rc_fast | met | 0.472306 dB (at most 1) at slow_cold_rc_fast |
-| nf_low | slow_cold_rc_fast | met | 6.27783 dB (at most 8) at slow_cold_rc_fast lo_high=1 |
-| nf | slow_hot_rc_fast | met | 4.12663 dB (at most 4.5) at slow_hot_rc_fast |
-| nf_spread (held at typical only) | slow_hot_rc_fast | met | 0.52338 dB (at most 1) at slow_hot_rc_fast |
-| nf_low | slow_hot_rc_fast | missed | 8.21421 dB (at most 8) at slow_hot_rc_fast lo_high=1 |
-| nf | fast_cold_rc_slow | met | 2.66497 dB (at most 4.5) at fast_cold_rc_slow |
-| nf_spread (held at typical only) | fast_cold_rc_slow | met | 0.329594 dB (at most 1) at fast_cold_rc_slow |
-| nf_low | fast_cold_rc_slow | met | 6.47155 dB (at most 8) at fast_cold_rc_slow lo_high=1 |
+| nf | slow_cold_high | met | 2.75209 dB (at most 4.5) at slow_cold_high |
+| nf_spread (held at typical only) | slow_cold_high | met | 0.315743 dB (at most 1) at slow_cold_high |
+| nf_low | slow_cold_high | met | 6.50939 dB (at most 8) at slow_cold_high lo_high=1 |
+| nf | fast_hot_low | met | 3.91208 dB (at most 4.5) at fast_hot_low |
+| nf_spread (held at typical only) | fast_hot_low | met | 0.55467 dB (at most 1) at fast_hot_low |
+| nf_low | fast_hot_low | missed | 9.38531 dB (at most 8) at fast_hot_low lo_high=1 |
+| nf | fast_hot_high | met | 3.84255 dB (at most 4.5) at fast_hot_high |
+| nf_spread (held at typical only) | fast_hot_high | met | 0.575067 dB (at most 1) at fast_hot_high |
+| nf_low | fast_hot_high | missed | 9.01788 dB (at most 8) at fast_hot_high lo_high=1 |
+| nf | typical_rc_slow | met | 3.47039 dB (at most 4.5) at typical_rc_slow |
+| nf_spread (held at typical only) | typical_rc_slow | met | 0.324576 dB (at most 1) at typical_rc_slow |
+| nf_low | typical_rc_slow | met | 7.99037 dB (at most 8) at typical_rc_slow lo_high=1 |
+| nf | typical_rc_fast | met | 3.36601 dB (at most 4.5) at typical_rc_fast |
+| nf_spread (held at typical only) | typical_rc_fast | met | 0.544738 dB (at most 1) at typical_rc_fast |
+| nf_low | typical_rc_fast | missed | 8.28201 dB (at most 8) at typical_rc_fast lo_high=1 |
+| nf | slow_cold_rc_fast | met | 2.7131 dB (at most 4.5) at slow_cold_rc_fast |
+| nf_spread (held at typical only) | slow_cold_rc_fast | met | 0.471339 dB (at most 1) at slow_cold_rc_fast |
+| nf_low | slow_cold_rc_fast | met | 6.28285 dB (at most 8) at slow_cold_rc_fast lo_high=1 |
+| nf | slow_hot_rc_fast | met | 4.12502 dB (at most 4.5) at slow_hot_rc_fast |
+| nf_spread (held at typical only) | slow_hot_rc_fast | met | 0.522051 dB (at most 1) at slow_hot_rc_fast |
+| nf_low | slow_hot_rc_fast | missed | 8.22584 dB (at most 8) at slow_hot_rc_fast lo_high=1 |
+| nf | fast_cold_rc_slow | met | 2.66363 dB (at most 4.5) at fast_cold_rc_slow |
+| nf_spread (held at typical only) | fast_cold_rc_slow | met | 0.32834 dB (at most 1) at fast_cold_rc_slow |
+| nf_low | fast_cold_rc_slow | met | 6.24901 dB (at most 8) at fast_cold_rc_slow lo_high=1 |
 
 ## compression
 
@@ -166,107 +166,107 @@ Configuration tb/crossings.toml.
 
 | Corner | compression_db | gain_ac_db | gain_tran_db | vds_m1_min | vds_m2_min | vds_m3_min | vds_sf_min | margin_m1 | margin_m2 | margin_m3 | margin_sf | Netlist |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| slow_cold_high | 0.1942 | 16.37 | 16.18 | 1.167 | 0.4532 | 0.355 | 1.084 | 0.9812 | 0.2206 | 0.1656 | 0.7782 | extracted core |
-| slow_cold_high (lo_high=1 tone_dbm=-12) | -0.005694 | 3.645 | 3.65 | 1.043 | 0.418 | 0.5159 | 1.167 | 0.8339 | 0.1485 | 0.304 | 0.8848 | extracted core |
-| fast_hot_low | 0.307 | 15.76 | 15.45 | 0.8885 | 0.3204 | 0.2476 | 0.842 | 0.6518 | 0.02937 | 0.009685 | 0.4624 | extracted core |
-| fast_hot_low (lo_high=1 tone_dbm=-12) | 0.2825 | 1.269 | 0.9866 | 0.7654 | 0.3174 | 0.4555 | 0.9409 | 0.5066 | -0.005112 | 0.2069 | 0.5888 | extracted core |
-| fast_hot_high | 0.1827 | 16.59 | 16.41 | 1.115 | 0.3842 | 0.3759 | 1.056 | 0.8775 | 0.0887 | 0.1389 | 0.6699 | extracted core |
-| fast_hot_high (lo_high=1 tone_dbm=-12) | 0.1624 | -0.4234 | -0.5858 | 0.989 | 0.3929 | 0.6576 | 1.191 | 0.7309 | 0.07193 | 0.413 | 0.8392 | extracted core |
-| typical_rc_slow | 0.182 | 15.29 | 15.11 | 1.045 | 0.3979 | 0.3251 | 0.9854 | 0.8402 | 0.1475 | 0.119 | 0.6615 | extracted core |
-| typical_rc_slow (lo_high=1 tone_dbm=-12) | 0.06284 | 2.533 | 2.47 | 0.9283 | 0.3673 | 0.4844 | 1.06 | 0.7008 | 0.08037 | 0.2596 | 0.7587 | extracted core |
-| typical_rc_fast | 0.237 | 16.9 | 16.66 | 1.012 | 0.3703 | 0.2791 | 0.9363 | 0.7951 | 0.1002 | 0.05809 | 0.5818 | extracted core |
-| typical_rc_fast (lo_high=1 tone_dbm=-12) | 0.1532 | 2.55 | 2.396 | 0.8833 | 0.3613 | 0.4951 | 1.049 | 0.6449 | 0.05904 | 0.2596 | 0.7221 | extracted core |
-| slow_cold_rc_fast | 0.3558 | 17.09 | 16.73 | 0.9009 | 0.2545 | 0.2921 | 0.8153 | 0.7017 | 0.00441 | 0.09551 | 0.4797 | extracted core |
-| slow_cold_rc_fast (lo_high=1 tone_dbm=-12) | 0.4621 | 5.302 | 4.84 | 0.7707 | 0.2251 | 0.4416 | 0.892 | 0.5491 | -0.06166 | 0.225 | 0.5753 | extracted core |
-| slow_hot_rc_fast | 0.2609 | 14.94 | 14.68 | 0.902 | 0.2962 | 0.308 | 0.8623 | 0.6779 | 0.02385 | 0.08824 | 0.5119 | extracted core |
-| slow_hot_rc_fast (lo_high=1 tone_dbm=-12) | 0.4443 | 4.026 | 3.582 | 0.7875 | 0.2621 | 0.4307 | 0.9109 | 0.5418 | -0.0447 | 0.1936 | 0.5741 | extracted core |
-| fast_cold_rc_slow | 0.1651 | 16.63 | 16.46 | 1.156 | 0.4176 | 0.3731 | 1.074 | 0.9596 | 0.1706 | 0.1742 | 0.7475 | extracted core |
-| fast_cold_rc_slow (lo_high=1 tone_dbm=-12) | -0.1323 | 4.69 | 4.823 | 1.026 | 0.3759 | 0.5134 | 1.147 | 0.8067 | 0.08636 | 0.2904 | 0.8444 | extracted core |
+| slow_cold_high | 0.194 | 16.39 | 16.2 | 1.167 | 0.4532 | 0.3544 | 1.084 | 0.981 | 0.2206 | 0.1649 | 0.7781 | extracted core |
+| slow_cold_high (lo_high=1 tone_dbm=-12) | -0.02849 | 4.224 | 4.253 | 1.044 | 0.4129 | 0.4976 | 1.157 | 0.8345 | 0.1423 | 0.2845 | 0.8735 | extracted core |
+| fast_hot_low | 0.3061 | 15.78 | 15.47 | 0.8881 | 0.3204 | 0.247 | 0.8422 | 0.6514 | 0.02942 | 0.009099 | 0.4624 | extracted core |
+| fast_hot_low (lo_high=1 tone_dbm=-12) | 0.2971 | 2.239 | 1.942 | 0.7654 | 0.3104 | 0.435 | 0.9302 | 0.5066 | -0.01447 | 0.1847 | 0.5756 | extracted core |
+| fast_hot_high | 0.1822 | 16.61 | 16.43 | 1.114 | 0.3842 | 0.3753 | 1.057 | 0.8771 | 0.08873 | 0.1383 | 0.6701 | extracted core |
+| fast_hot_high (lo_high=1 tone_dbm=-12) | 0.1412 | 2.887 | 2.745 | 0.9857 | 0.3691 | 0.5884 | 1.157 | 0.7274 | 0.03958 | 0.3372 | 0.7974 | extracted core |
+| typical_rc_slow | 0.182 | 15.31 | 15.13 | 1.045 | 0.3978 | 0.3244 | 0.9854 | 0.8399 | 0.1475 | 0.1182 | 0.6614 | extracted core |
+| typical_rc_slow (lo_high=1 tone_dbm=-12) | 0.04455 | 3.177 | 3.132 | 0.9289 | 0.3622 | 0.4667 | 1.051 | 0.7014 | 0.07399 | 0.2406 | 0.7479 | extracted core |
+| typical_rc_fast | 0.2359 | 16.91 | 16.68 | 1.011 | 0.3703 | 0.2785 | 0.9365 | 0.7947 | 0.1003 | 0.05748 | 0.582 | extracted core |
+| typical_rc_fast (lo_high=1 tone_dbm=-12) | 0.1441 | 2.978 | 2.834 | 0.8836 | 0.3577 | 0.4843 | 1.043 | 0.6452 | 0.05453 | 0.248 | 0.7152 | extracted core |
+| slow_cold_rc_fast | 0.3542 | 17.1 | 16.75 | 0.9006 | 0.2545 | 0.2916 | 0.8154 | 0.7014 | 0.004501 | 0.095 | 0.4797 | extracted core |
+| slow_cold_rc_fast (lo_high=1 tone_dbm=-12) | 0.4561 | 5.268 | 4.812 | 0.771 | 0.2254 | 0.4422 | 0.8922 | 0.5495 | -0.06117 | 0.2258 | 0.5755 | extracted core |
+| slow_hot_rc_fast | 0.26 | 14.96 | 14.7 | 0.9016 | 0.2962 | 0.3073 | 0.8625 | 0.6775 | 0.02387 | 0.08762 | 0.512 | extracted core |
+| slow_hot_rc_fast (lo_high=1 tone_dbm=-12) | 0.4372 | 3.986 | 3.549 | 0.7878 | 0.2626 | 0.4314 | 0.9113 | 0.542 | -0.04405 | 0.1944 | 0.5745 | extracted core |
+| fast_cold_rc_slow | 0.1653 | 16.65 | 16.48 | 1.155 | 0.4175 | 0.3725 | 1.074 | 0.9594 | 0.1706 | 0.1736 | 0.7474 | extracted core |
+| fast_cold_rc_slow (lo_high=1 tone_dbm=-12) | -0.1297 | 5.277 | 5.407 | 1.027 | 0.3711 | 0.4937 | 1.136 | 0.8075 | 0.08024 | 0.2694 | 0.8314 | extracted core |
 
 Rows judged:
 
 | Row | Corner | Status | Figure |
 |---|---|---|---|
-| compression | slow_cold_high | met | 0.194184 dB (at most 1) at slow_cold_high |
-| margin_m1 | slow_cold_high | met | 0.981243 V (at least 0.05) at slow_cold_high |
-| margin_m2 | slow_cold_high | met | 0.220602 V (at least 0.05) at slow_cold_high |
-| margin_m3 | slow_cold_high | met | 0.165582 V (at least 0.05) at slow_cold_high |
-| margin_sf | slow_cold_high | met | 0.778153 V (at least 0.05) at slow_cold_high |
-| compression_low | slow_cold_high | met | -0.00569363 dB (at most 1) at slow_cold_high lo_high=1 tone_dbm=-12 |
-| margin_m1_low | slow_cold_high | met | 0.833934 V (at least 0.05) at slow_cold_high lo_high=1 tone_dbm=-12 |
-| margin_m2_low | slow_cold_high | met | 0.148518 V (at least 0.05) at slow_cold_high lo_high=1 tone_dbm=-12 |
-| margin_m3_low | slow_cold_high | met | 0.304038 V (at least 0.05) at slow_cold_high lo_high=1 tone_dbm=-12 |
-| margin_sf_low | slow_cold_high | met | 0.884768 V (at least 0.05) at slow_cold_high lo_high=1 tone_dbm=-12 |
-| compression | fast_hot_low | met | 0.307001 dB (at most 1) at fast_hot_low |
-| margin_m1 | fast_hot_low | met | 0.651805 V (at least 0.05) at fast_hot_low |
-| margin_m2 | fast_hot_low | missed | 0.0293738 V (at least 0.05) at fast_hot_low |
-| margin_m3 | fast_hot_low | missed | 0.00968499 V (at least 0.05) at fast_hot_low |
-| margin_sf | fast_hot_low | met | 0.462373 V (at least 0.05) at fast_hot_low |
-| compression_low | fast_hot_low | met | 0.282502 dB (at most 1) at fast_hot_low lo_high=1 tone_dbm=-12 |
-| margin_m1_low | fast_hot_low | met | 0.506625 V (at least 0.05) at fast_hot_low lo_high=1 tone_dbm=-12 |
-| margin_m2_low | fast_hot_low | missed | -0.00511248 V (at least 0.05) at fast_hot_low lo_high=1 tone_dbm=-12 |
-| margin_m3_low | fast_hot_low | met | 0.206884 V (at least 0.05) at fast_hot_low lo_high=1 tone_dbm=-12 |
-| margin_sf_low | fast_hot_low | met | 0.588762 V (at least 0.05) at fast_hot_low lo_high=1 tone_dbm=-12 |
-| compression | fast_hot_high | met | 0.182728 dB (at most 1) at fast_hot_high |
-| margin_m1 | fast_hot_high | met | 0.877472 V (at least 0.05) at fast_hot_high |
-| margin_m2 | fast_hot_high | met | 0.0887011 V (at least 0.05) at fast_hot_high |
-| margin_m3 | fast_hot_high | met | 0.138923 V (at least 0.05) at fast_hot_high |
-| margin_sf | fast_hot_high | met | 0.669938 V (at least 0.05) at fast_hot_high |
-| compression_low | fast_hot_high | met | 0.162425 dB (at most 1) at fast_hot_high lo_high=1 tone_dbm=-12 |
-| margin_m1_low | fast_hot_high | met | 0.730949 V (at least 0.05) at fast_hot_high lo_high=1 tone_dbm=-12 |
-| margin_m2_low | fast_hot_high | met | 0.071935 V (at least 0.05) at fast_hot_high lo_high=1 tone_dbm=-12 |
-| margin_m3_low | fast_hot_high | met | 0.412994 V (at least 0.05) at fast_hot_high lo_high=1 tone_dbm=-12 |
-| margin_sf_low | fast_hot_high | met | 0.839161 V (at least 0.05) at fast_hot_high lo_high=1 tone_dbm=-12 |
-| compression | typical_rc_slow | met | 0.182021 dB (at most 1) at typical_rc_slow |
-| margin_m1 | typical_rc_slow | met | 0.840219 V (at least 0.05) at typical_rc_slow |
-| margin_m2 | typical_rc_slow | met | 0.147551 V (at least 0.05) at typical_rc_slow |
-| margin_m3 | typical_rc_slow | met | 0.118957 V (at least 0.05) at typical_rc_slow |
-| margin_sf | typical_rc_slow | met | 0.661526 V (at least 0.05) at typical_rc_slow |
-| compression_low | typical_rc_slow | met | 0.062837 dB (at most 1) at typical_rc_slow lo_high=1 tone_dbm=-12 |
-| margin_m1_low | typical_rc_slow | met | 0.7008 V (at least 0.05) at typical_rc_slow lo_high=1 tone_dbm=-12 |
-| margin_m2_low | typical_rc_slow | met | 0.0803722 V (at least 0.05) at typical_rc_slow lo_high=1 tone_dbm=-12 |
-| margin_m3_low | typical_rc_slow | met | 0.259599 V (at least 0.05) at typical_rc_slow lo_high=1 tone_dbm=-12 |
-| margin_sf_low | typical_rc_slow | met | 0.758681 V (at least 0.05) at typical_rc_slow lo_high=1 tone_dbm=-12 |
-| compression | typical_rc_fast | met | 0.236996 dB (at most 1) at typical_rc_fast |
-| margin_m1 | typical_rc_fast | met | 0.795088 V (at least 0.05) at typical_rc_fast |
-| margin_m2 | typical_rc_fast | met | 0.100227 V (at least 0.05) at typical_rc_fast |
-| margin_m3 | typical_rc_fast | met | 0.0580875 V (at least 0.05) at typical_rc_fast |
-| margin_sf | typical_rc_fast | met | 0.58184 V (at least 0.05) at typical_rc_fast |
-| compression_low | typical_rc_fast | met | 0.153205 dB (at most 1) at typical_rc_fast lo_high=1 tone_dbm=-12 |
-| margin_m1_low | typical_rc_fast | met | 0.644945 V (at least 0.05) at typical_rc_fast lo_high=1 tone_dbm=-12 |
-| margin_m2_low | typical_rc_fast | met | 0.0590375 V (at least 0.05) at typical_rc_fast lo_high=1 tone_dbm=-12 |
-| margin_m3_low | typical_rc_fast | met | 0.259638 V (at least 0.05) at typical_rc_fast lo_high=1 tone_dbm=-12 |
-| margin_sf_low | typical_rc_fast | met | 0.722141 V (at least 0.05) at typical_rc_fast lo_high=1 tone_dbm=-12 |
-| compression | slow_cold_rc_fast | met | 0.355749 dB (at most 1) at slow_cold_rc_fast |
-| margin_m1 | slow_cold_rc_fast | met | 0.701717 V (at least 0.05) at slow_cold_rc_fast |
-| margin_m2 | slow_cold_rc_fast | missed | 0.00441033 V (at least 0.05) at slow_cold_rc_fast |
-| margin_m3 | slow_cold_rc_fast | met | 0.0955094 V (at least 0.05) at slow_cold_rc_fast |
-| margin_sf | slow_cold_rc_fast | met | 0.479677 V (at least 0.05) at slow_cold_rc_fast |
-| compression_low | slow_cold_rc_fast | met | 0.462139 dB (at most 1) at slow_cold_rc_fast lo_high=1 tone_dbm=-12 |
-| margin_m1_low | slow_cold_rc_fast | met | 0.549125 V (at least 0.05) at slow_cold_rc_fast lo_high=1 tone_dbm=-12 |
-| margin_m2_low | slow_cold_rc_fast | missed | -0.0616627 V (at least 0.05) at slow_cold_rc_fast lo_high=1 tone_dbm=-12 |
-| margin_m3_low | slow_cold_rc_fast | met | 0.22504 V (at least 0.05) at slow_cold_rc_fast lo_high=1 tone_dbm=-12 |
-| margin_sf_low | slow_cold_rc_fast | met | 0.575326 V (at least 0.05) at slow_cold_rc_fast lo_high=1 tone_dbm=-12 |
-| compression | slow_hot_rc_fast | met | 0.260898 dB (at most 1) at slow_hot_rc_fast |
-| margin_m1 | slow_hot_rc_fast | met | 0.677883 V (at least 0.05) at slow_hot_rc_fast |
-| margin_m2 | slow_hot_rc_fast | missed | 0.0238482 V (at least 0.05) at slow_hot_rc_fast |
-| margin_m3 | slow_hot_rc_fast | met | 0.0882382 V (at least 0.05) at slow_hot_rc_fast |
-| margin_sf | slow_hot_rc_fast | met | 0.511937 V (at least 0.05) at slow_hot_rc_fast |
-| compression_low | slow_hot_rc_fast | met | 0.444288 dB (at most 1) at slow_hot_rc_fast lo_high=1 tone_dbm=-12 |
-| margin_m1_low | slow_hot_rc_fast | met | 0.541777 V (at least 0.05) at slow_hot_rc_fast lo_high=1 tone_dbm=-12 |
-| margin_m2_low | slow_hot_rc_fast | missed | -0.0447028 V (at least 0.05) at slow_hot_rc_fast lo_high=1 tone_dbm=-12 |
-| margin_m3_low | slow_hot_rc_fast | met | 0.193617 V (at least 0.05) at slow_hot_rc_fast lo_high=1 tone_dbm=-12 |
-| margin_sf_low | slow_hot_rc_fast | met | 0.574111 V (at least 0.05) at slow_hot_rc_fast lo_high=1 tone_dbm=-12 |
-| compression | fast_cold_rc_slow | met | 0.165101 dB (at most 1) at fast_cold_rc_slow |
-| margin_m1 | fast_cold_rc_slow | met | 0.959636 V (at least 0.05) at fast_cold_rc_slow |
-| margin_m2 | fast_cold_rc_slow | met | 0.170635 V (at least 0.05) at fast_cold_rc_slow |
-| margin_m3 | fast_cold_rc_slow | met | 0.174184 V (at least 0.05) at fast_cold_rc_slow |
-| margin_sf | fast_cold_rc_slow | met | 0.747508 V (at least 0.05) at fast_cold_rc_slow |
-| compression_low | fast_cold_rc_slow | met | -0.13231 dB (at most 1) at fast_cold_rc_slow lo_high=1 tone_dbm=-12 |
-| margin_m1_low | fast_cold_rc_slow | met | 0.8067 V (at least 0.05) at fast_cold_rc_slow lo_high=1 tone_dbm=-12 |
-| margin_m2_low | fast_cold_rc_slow | met | 0.0863597 V (at least 0.05) at fast_cold_rc_slow lo_high=1 tone_dbm=-12 |
-| margin_m3_low | fast_cold_rc_slow | met | 0.290434 V (at least 0.05) at fast_cold_rc_slow lo_high=1 tone_dbm=-12 |
-| margin_sf_low | fast_cold_rc_slow | met | 0.844386 V (at least 0.05) at fast_cold_rc_slow lo_high=1 tone_dbm=-12 |
+| compression | slow_cold_high | met | 0.193967 dB (at most 1) at slow_cold_high |
+| margin_m1 | slow_cold_high | met | 0.980959 V (at least 0.05) at slow_cold_high |
+| margin_m2 | slow_cold_high | met | 0.220583 V (at least 0.05) at slow_cold_high |
+| margin_m3 | slow_cold_high | met | 0.164895 V (at least 0.05) at slow_cold_high |
+| margin_sf | slow_cold_high | met | 0.778072 V (at least 0.05) at slow_cold_high |
+| compression_low | slow_cold_high | met | -0.0284859 dB (at most 1) at slow_cold_high lo_high=1 tone_dbm=-12 |
+| margin_m1_low | slow_cold_high | met | 0.83452 V (at least 0.05) at slow_cold_high lo_high=1 tone_dbm=-12 |
+| margin_m2_low | slow_cold_high | met | 0.142315 V (at least 0.05) at slow_cold_high lo_high=1 tone_dbm=-12 |
+| margin_m3_low | slow_cold_high | met | 0.284494 V (at least 0.05) at slow_cold_high lo_high=1 tone_dbm=-12 |
+| margin_sf_low | slow_cold_high | met | 0.873539 V (at least 0.05) at slow_cold_high lo_high=1 tone_dbm=-12 |
+| compression | fast_hot_low | met | 0.306141 dB (at most 1) at fast_hot_low |
+| margin_m1 | fast_hot_low | met | 0.651432 V (at least 0.05) at fast_hot_low |
+| margin_m2 | fast_hot_low | missed | 0.0294158 V (at least 0.05) at fast_hot_low |
+| margin_m3 | fast_hot_low | missed | 0.00909901 V (at least 0.05) at fast_hot_low |
+| margin_sf | fast_hot_low | met | 0.462443 V (at least 0.05) at fast_hot_low |
+| compression_low | fast_hot_low | met | 0.297097 dB (at most 1) at fast_hot_low lo_high=1 tone_dbm=-12 |
+| margin_m1_low | fast_hot_low | met | 0.506608 V (at least 0.05) at fast_hot_low lo_high=1 tone_dbm=-12 |
+| margin_m2_low | fast_hot_low | missed | -0.0144739 V (at least 0.05) at fast_hot_low lo_high=1 tone_dbm=-12 |
+| margin_m3_low | fast_hot_low | met | 0.184715 V (at least 0.05) at fast_hot_low lo_high=1 tone_dbm=-12 |
+| margin_sf_low | fast_hot_low | met | 0.575595 V (at least 0.05) at fast_hot_low lo_high=1 tone_dbm=-12 |
+| compression | fast_hot_high | met | 0.182241 dB (at most 1) at fast_hot_high |
+| margin_m1 | fast_hot_high | met | 0.877061 V (at least 0.05) at fast_hot_high |
+| margin_m2 | fast_hot_high | met | 0.0887256 V (at least 0.05) at fast_hot_high |
+| margin_m3 | fast_hot_high | met | 0.138342 V (at least 0.05) at fast_hot_high |
+| margin_sf | fast_hot_high | met | 0.670062 V (at least 0.05) at fast_hot_high |
+| compression_low | fast_hot_high | met | 0.14122 dB (at most 1) at fast_hot_high lo_high=1 tone_dbm=-12 |
+| margin_m1_low | fast_hot_high | met | 0.727384 V (at least 0.05) at fast_hot_high lo_high=1 tone_dbm=-12 |
+| margin_m2_low | fast_hot_high | missed | 0.0395775 V (at least 0.05) at fast_hot_high lo_high=1 tone_dbm=-12 |
+| margin_m3_low | fast_hot_high | met | 0.337224 V (at least 0.05) at fast_hot_high lo_high=1 tone_dbm=-12 |
+| margin_sf_low | fast_hot_high | met | 0.797441 V (at least 0.05) at fast_hot_high lo_high=1 tone_dbm=-12 |
+| compression | typical_rc_slow | met | 0.182029 dB (at most 1) at typical_rc_slow |
+| margin_m1 | typical_rc_slow | met | 0.839926 V (at least 0.05) at typical_rc_slow |
+| margin_m2 | typical_rc_slow | met | 0.147499 V (at least 0.05) at typical_rc_slow |
+| margin_m3 | typical_rc_slow | met | 0.118245 V (at least 0.05) at typical_rc_slow |
+| margin_sf | typical_rc_slow | met | 0.661445 V (at least 0.05) at typical_rc_slow |
+| compression_low | typical_rc_slow | met | 0.0445505 dB (at most 1) at typical_rc_slow lo_high=1 tone_dbm=-12 |
+| margin_m1_low | typical_rc_slow | met | 0.701359 V (at least 0.05) at typical_rc_slow lo_high=1 tone_dbm=-12 |
+| margin_m2_low | typical_rc_slow | met | 0.0739857 V (at least 0.05) at typical_rc_slow lo_high=1 tone_dbm=-12 |
+| margin_m3_low | typical_rc_slow | met | 0.240618 V (at least 0.05) at typical_rc_slow lo_high=1 tone_dbm=-12 |
+| margin_sf_low | typical_rc_slow | met | 0.747942 V (at least 0.05) at typical_rc_slow lo_high=1 tone_dbm=-12 |
+| compression | typical_rc_fast | met | 0.235887 dB (at most 1) at typical_rc_fast |
+| margin_m1 | typical_rc_fast | met | 0.794709 V (at least 0.05) at typical_rc_fast |
+| margin_m2 | typical_rc_fast | met | 0.100331 V (at least 0.05) at typical_rc_fast |
+| margin_m3 | typical_rc_fast | met | 0.0574778 V (at least 0.05) at typical_rc_fast |
+| margin_sf | typical_rc_fast | met | 0.581957 V (at least 0.05) at typical_rc_fast |
+| compression_low | typical_rc_fast | met | 0.14406 dB (at most 1) at typical_rc_fast lo_high=1 tone_dbm=-12 |
+| margin_m1_low | typical_rc_fast | met | 0.645202 V (at least 0.05) at typical_rc_fast lo_high=1 tone_dbm=-12 |
+| margin_m2_low | typical_rc_fast | met | 0.054526 V (at least 0.05) at typical_rc_fast lo_high=1 tone_dbm=-12 |
+| margin_m3_low | typical_rc_fast | met | 0.24799 V (at least 0.05) at typical_rc_fast lo_high=1 tone_dbm=-12 |
+| margin_sf_low | typical_rc_fast | met | 0.715196 V (at least 0.05) at typical_rc_fast lo_high=1 tone_dbm=-12 |
+| compression | slow_cold_rc_fast | met | 0.354186 dB (at most 1) at slow_cold_rc_fast |
+| margin_m1 | slow_cold_rc_fast | met | 0.701417 V (at least 0.05) at slow_cold_rc_fast |
+| margin_m2 | slow_cold_rc_fast | missed | 0.00450138 V (at least 0.05) at slow_cold_rc_fast |
+| margin_m3 | slow_cold_rc_fast | met | 0.0949985 V (at least 0.05) at slow_cold_rc_fast |
+| margin_sf | slow_cold_rc_fast | met | 0.479736 V (at least 0.05) at slow_cold_rc_fast |
+| compression_low | slow_cold_rc_fast | met | 0.456091 dB (at most 1) at slow_cold_rc_fast lo_high=1 tone_dbm=-12 |
+| margin_m1_low | slow_cold_rc_fast | met | 0.549467 V (at least 0.05) at slow_cold_rc_fast lo_high=1 tone_dbm=-12 |
+| margin_m2_low | slow_cold_rc_fast | missed | -0.0611666 V (at least 0.05) at slow_cold_rc_fast lo_high=1 tone_dbm=-12 |
+| margin_m3_low | slow_cold_rc_fast | met | 0.225797 V (at least 0.05) at slow_cold_rc_fast lo_high=1 tone_dbm=-12 |
+| margin_sf_low | slow_cold_rc_fast | met | 0.575543 V (at least 0.05) at slow_cold_rc_fast lo_high=1 tone_dbm=-12 |
+| compression | slow_hot_rc_fast | met | 0.259965 dB (at most 1) at slow_hot_rc_fast |
+| margin_m1 | slow_hot_rc_fast | met | 0.677543 V (at least 0.05) at slow_hot_rc_fast |
+| margin_m2 | slow_hot_rc_fast | missed | 0.0238723 V (at least 0.05) at slow_hot_rc_fast |
+| margin_m3 | slow_hot_rc_fast | met | 0.0876205 V (at least 0.05) at slow_hot_rc_fast |
+| margin_sf | slow_hot_rc_fast | met | 0.511983 V (at least 0.05) at slow_hot_rc_fast |
+| compression_low | slow_hot_rc_fast | met | 0.437162 dB (at most 1) at slow_hot_rc_fast lo_high=1 tone_dbm=-12 |
+| margin_m1_low | slow_hot_rc_fast | met | 0.542042 V (at least 0.05) at slow_hot_rc_fast lo_high=1 tone_dbm=-12 |
+| margin_m2_low | slow_hot_rc_fast | missed | -0.0440511 V (at least 0.05) at slow_hot_rc_fast lo_high=1 tone_dbm=-12 |
+| margin_m3_low | slow_hot_rc_fast | met | 0.194429 V (at least 0.05) at slow_hot_rc_fast lo_high=1 tone_dbm=-12 |
+| margin_sf_low | slow_hot_rc_fast | met | 0.574498 V (at least 0.05) at slow_hot_rc_fast lo_high=1 tone_dbm=-12 |
+| compression | fast_cold_rc_slow | met | 0.165249 dB (at most 1) at fast_cold_rc_slow |
+| margin_m1 | fast_cold_rc_slow | met | 0.959347 V (at least 0.05) at fast_cold_rc_slow |
+| margin_m2 | fast_cold_rc_slow | met | 0.17057 V (at least 0.05) at fast_cold_rc_slow |
+| margin_m3 | fast_cold_rc_slow | met | 0.173574 V (at least 0.05) at fast_cold_rc_slow |
+| margin_sf | fast_cold_rc_slow | met | 0.747422 V (at least 0.05) at fast_cold_rc_slow |
+| compression_low | fast_cold_rc_slow | met | -0.129659 dB (at most 1) at fast_cold_rc_slow lo_high=1 tone_dbm=-12 |
+| margin_m1_low | fast_cold_rc_slow | met | 0.807524 V (at least 0.05) at fast_cold_rc_slow lo_high=1 tone_dbm=-12 |
+| margin_m2_low | fast_cold_rc_slow | met | 0.0802411 V (at least 0.05) at fast_cold_rc_slow lo_high=1 tone_dbm=-12 |
+| margin_m3_low | fast_cold_rc_slow | met | 0.269438 V (at least 0.05) at fast_cold_rc_slow lo_high=1 tone_dbm=-12 |
+| margin_sf_low | fast_cold_rc_slow | met | 0.83137 V (at least 0.05) at fast_cold_rc_slow lo_high=1 tone_dbm=-12 |
 
 ## function
 
@@ -274,43 +274,43 @@ Configuration tb/crossings.toml.
 
 | Corner | idd_avg | rip_max | rip_min | idd_ma | ripple_mv | gain_db | Netlist |
 |---|---|---|---|---|---|---|---|
-| slow_cold_high | -0.01801 | -5.216e-11 | -1.042e-10 | 18.01 | 5.201e-08 | 16.34 | extracted core |
-| fast_hot_low | -0.02416 | 3.244e-12 | 4.347e-13 | 24.16 | 2.809e-09 | 15.72 | extracted core |
-| fast_hot_high | -0.02605 | 3.413e-12 | -1.521e-12 | 26.05 | 4.934e-09 | 16.57 | extracted core |
-| typical_rc_slow | -0.0183 | -8.348e-12 | -1.728e-11 | 18.3 | 8.93e-09 | 15.26 | extracted core |
-| typical_rc_fast | -0.02355 | 1.229e-12 | -5.654e-13 | 23.55 | 1.794e-09 | 16.87 | extracted core |
-| slow_cold_rc_fast | -0.02274 | -3.937e-13 | -3.956e-12 | 22.74 | 3.563e-09 | 17.05 | extracted core |
-| slow_hot_rc_fast | -0.02207 | 6.181e-12 | 3.704e-12 | 22.07 | 2.477e-09 | 14.92 | extracted core |
-| fast_cold_rc_slow | -0.01941 | 4.104e-09 | 2.717e-09 | 19.41 | 1.388e-06 | 16.6 | extracted core |
+| slow_cold_high | -0.01801 | -1.919e-11 | -4.208e-11 | 18.01 | 2.289e-08 | 16.36 | extracted core |
+| fast_hot_low | -0.02416 | 3.816e-12 | 6.726e-13 | 24.16 | 3.143e-09 | 15.74 | extracted core |
+| fast_hot_high | -0.02605 | 2.639e-12 | -7.356e-13 | 26.05 | 3.375e-09 | 16.59 | extracted core |
+| typical_rc_slow | -0.0183 | 1.595e-12 | -1.761e-12 | 18.3 | 3.356e-09 | 15.28 | extracted core |
+| typical_rc_fast | -0.02356 | 1.233e-12 | -4.083e-14 | 23.56 | 1.274e-09 | 16.89 | extracted core |
+| slow_cold_rc_fast | -0.02276 | 3.029e-13 | -2.588e-12 | 22.76 | 2.891e-09 | 17.06 | extracted core |
+| slow_hot_rc_fast | -0.02209 | 2.844e-12 | 4.326e-13 | 22.09 | 2.411e-09 | 14.94 | extracted core |
+| fast_cold_rc_slow | -0.01941 | 5.897e-09 | 2.669e-09 | 19.41 | 3.228e-06 | 16.62 | extracted core |
 
 Rows judged:
 
 | Row | Corner | Status | Figure |
 |---|---|---|---|
-| supply_current (held at typical only) | slow_cold_high | met | 18.01284 mA (at most 24) at slow_cold_high |
-| function_typical (held at typical only) | slow_cold_high | met | 16.33932 dB (at least 10) at slow_cold_high |
-| function | slow_cold_high | met | 16.33932 dB (at least 10) at slow_cold_high |
-| supply_current (held at typical only) | fast_hot_low | missed | 24.16145 mA (at most 24) at fast_hot_low |
-| function_typical (held at typical only) | fast_hot_low | met | 15.72454 dB (at least 10) at fast_hot_low |
-| function | fast_hot_low | met | 15.72454 dB (at least 10) at fast_hot_low |
-| supply_current (held at typical only) | fast_hot_high | missed | 26.05477 mA (at most 24) at fast_hot_high |
-| function_typical (held at typical only) | fast_hot_high | met | 16.57332 dB (at least 10) at fast_hot_high |
-| function | fast_hot_high | met | 16.57332 dB (at least 10) at fast_hot_high |
-| supply_current (held at typical only) | typical_rc_slow | met | 18.30369 mA (at most 24) at typical_rc_slow |
-| function_typical (held at typical only) | typical_rc_slow | met | 15.25601 dB (at least 10) at typical_rc_slow |
-| function | typical_rc_slow | met | 15.25601 dB (at least 10) at typical_rc_slow |
-| supply_current (held at typical only) | typical_rc_fast | met | 23.55461 mA (at most 24) at typical_rc_fast |
-| function_typical (held at typical only) | typical_rc_fast | met | 16.87299 dB (at least 10) at typical_rc_fast |
-| function | typical_rc_fast | met | 16.87299 dB (at least 10) at typical_rc_fast |
-| supply_current (held at typical only) | slow_cold_rc_fast | met | 22.73622 mA (at most 24) at slow_cold_rc_fast |
-| function_typical (held at typical only) | slow_cold_rc_fast | met | 17.05086 dB (at least 10) at slow_cold_rc_fast |
-| function | slow_cold_rc_fast | met | 17.05086 dB (at least 10) at slow_cold_rc_fast |
-| supply_current (held at typical only) | slow_hot_rc_fast | met | 22.06954 mA (at most 24) at slow_hot_rc_fast |
-| function_typical (held at typical only) | slow_hot_rc_fast | met | 14.91608 dB (at least 10) at slow_hot_rc_fast |
-| function | slow_hot_rc_fast | met | 14.91608 dB (at least 10) at slow_hot_rc_fast |
-| supply_current (held at typical only) | fast_cold_rc_slow | met | 19.41101 mA (at most 24) at fast_cold_rc_slow |
-| function_typical (held at typical only) | fast_cold_rc_slow | met | 16.59794 dB (at least 10) at fast_cold_rc_slow |
-| function | fast_cold_rc_slow | met | 16.59794 dB (at least 10) at fast_cold_rc_slow |
+| supply_current (held at typical only) | slow_cold_high | met | 18.01318 mA (at most 24) at slow_cold_high |
+| function_typical (held at typical only) | slow_cold_high | met | 16.35987 dB (at least 10) at slow_cold_high |
+| function | slow_cold_high | met | 16.35987 dB (at least 10) at slow_cold_high |
+| supply_current (held at typical only) | fast_hot_low | missed | 24.164 mA (at most 24) at fast_hot_low |
+| function_typical (held at typical only) | fast_hot_low | met | 15.744 dB (at least 10) at fast_hot_low |
+| function | fast_hot_low | met | 15.744 dB (at least 10) at fast_hot_low |
+| supply_current (held at typical only) | fast_hot_high | missed | 26.05536 mA (at most 24) at fast_hot_high |
+| function_typical (held at typical only) | fast_hot_high | met | 16.59279 dB (at least 10) at fast_hot_high |
+| function | fast_hot_high | met | 16.59279 dB (at least 10) at fast_hot_high |
+| supply_current (held at typical only) | typical_rc_slow | met | 18.3043 mA (at most 24) at typical_rc_slow |
+| function_typical (held at typical only) | typical_rc_slow | met | 15.28004 dB (at least 10) at typical_rc_slow |
+| function | typical_rc_slow | met | 15.28004 dB (at least 10) at typical_rc_slow |
+| supply_current (held at typical only) | typical_rc_fast | met | 23.55922 mA (at most 24) at typical_rc_fast |
+| function_typical (held at typical only) | typical_rc_fast | met | 16.889 dB (at least 10) at typical_rc_fast |
+| function | typical_rc_fast | met | 16.889 dB (at least 10) at typical_rc_fast |
+| supply_current (held at typical only) | slow_cold_rc_fast | met | 22.75913 mA (at most 24) at slow_cold_rc_fast |
+| function_typical (held at typical only) | slow_cold_rc_fast | met | 17.06311 dB (at least 10) at slow_cold_rc_fast |
+| function | slow_cold_rc_fast | met | 17.06311 dB (at least 10) at slow_cold_rc_fast |
+| supply_current (held at typical only) | slow_hot_rc_fast | met | 22.09053 mA (at most 24) at slow_hot_rc_fast |
+| function_typical (held at typical only) | slow_hot_rc_fast | met | 14.93748 dB (at least 10) at slow_hot_rc_fast |
+| function | slow_hot_rc_fast | met | 14.93748 dB (at least 10) at slow_hot_rc_fast |
+| supply_current (held at typical only) | fast_cold_rc_slow | met | 19.41184 mA (at most 24) at fast_cold_rc_slow |
+| function_typical (held at typical only) | fast_cold_rc_slow | met | 16.61822 dB (at least 10) at fast_cold_rc_slow |
+| function | fast_cold_rc_slow | met | 16.61822 dB (at least 10) at fast_cold_rc_slow |
 
 ## mode
 
@@ -318,59 +318,59 @@ Configuration tb/crossings.toml.
 
 | Corner | idd_high | idd_low | lo_final | sg_end | step_db | settle_ns | idd_change_ma | idd_high_ma | idd_low_ma | drift_before_db | drift_after_db | sg_v | sg_shift_mv | Netlist |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| slow_cold_high | 0.01806 | 0.01814 | 1.32 | 0.2036 | 12.64 | 1.333 | 0.07719 | 18.06 | 18.14 | 3.053e-05 | -0.01164 | 0.2036 | 1.637 | extracted core |
-| fast_hot_low | 0.02419 | 0.0243 | 1.08 | 0.0117 | 14.46 | 1.333 | 0.1137 | 24.19 | 24.3 | -0.00091 | -0.004459 | 0.0117 | 0.001097 | extracted core |
-| fast_hot_high | 0.02609 | 0.02623 | 1.32 | 0.05349 | 16.94 | 1.666 | 0.1359 | 26.09 | 26.23 | -9.91e-05 | -0.009028 | 0.05349 | 3.452 | extracted core |
-| typical_rc_slow | 0.01835 | 0.01843 | 1.2 | 0.143 | 12.66 | 1.333 | 0.08393 | 18.34 | 18.43 | -2.727e-05 | -0.009775 | 0.143 | 2.937 | extracted core |
-| typical_rc_fast | 0.02359 | 0.02369 | 1.2 | 0.004489 | 14.32 | 0.9992 | 0.0951 | 23.59 | 23.69 | -0.0006595 | -0.004555 | 0.004489 | 0.0008903 | extracted core |
-| slow_cold_rc_fast | 0.02277 | 0.02284 | 1.08 | 0.00104 | 11.76 | 0.6659 | 0.07074 | 22.77 | 22.84 | -0.0003729 | -0.003662 | 0.00104 | 0.005131 | extracted core |
-| slow_hot_rc_fast | 0.02209 | 0.02216 | 1.08 | 0.00185 | 10.91 | 0.6659 | 0.06553 | 22.09 | 22.16 | -0.0004415 | -0.002676 | 0.00185 | 5.087e-05 | extracted core |
-| fast_cold_rc_slow | 0.01947 | 0.01956 | 1.32 | 0.4289 | 11.85 | 2.999 | 0.0935 | 19.47 | 19.56 | 0.0006356 | -0.01694 | 0.4289 | 0.4077 | extracted core |
+| slow_cold_high | 0.01806 | 0.01813 | 1.32 | 0.239 | 12.06 | 0.6659 | 0.07176 | 18.06 | 18.13 | 4.071e-05 | -0.006323 | 0.239 | 2.958 | extracted core |
+| fast_hot_low | 0.02419 | 0.0243 | 1.08 | 0.07687 | 13.46 | 0.6659 | 0.1069 | 24.19 | 24.3 | -0.0008979 | -0.006396 | 0.07687 | 2.824 | extracted core |
+| fast_hot_high | 0.02609 | 0.0262 | 1.32 | 0.2984 | 13.63 | 0.6659 | 0.11 | 26.09 | 26.2 | -0.0001034 | -0.006567 | 0.2984 | 3.825 | extracted core |
+| typical_rc_slow | 0.01835 | 0.01842 | 1.2 | 0.1836 | 12.04 | 0.6659 | 0.07845 | 18.35 | 18.42 | -1.766e-05 | -0.005587 | 0.1836 | 3.108 | extracted core |
+| typical_rc_fast | 0.0236 | 0.02369 | 1.2 | 0.04144 | 13.88 | 0.6659 | 0.09289 | 23.6 | 23.69 | -0.0006494 | -0.006709 | 0.04144 | 2.039 | extracted core |
+| slow_cold_rc_fast | 0.02279 | 0.02286 | 1.08 | 0.0006276 | 11.81 | 0.6659 | 0.07158 | 22.79 | 22.86 | -0.0003157 | -0.003658 | 0.0006276 | 0.001422 | extracted core |
+| slow_hot_rc_fast | 0.02211 | 0.02218 | 1.08 | 0.0007783 | 10.97 | 0.6659 | 0.06548 | 22.11 | 22.18 | -0.0004355 | -0.002673 | 0.0007783 | 0.001286 | extracted core |
+| fast_cold_rc_slow | 0.01947 | 0.01955 | 1.32 | 0.454 | 11.24 | 1.333 | 0.08531 | 19.47 | 19.55 | 0.0006339 | -0.008232 | 0.454 | 2.338 | extracted core |
 
 Rows judged:
 
 | Row | Corner | Status | Figure |
 |---|---|---|---|
-| step_typical (held at typical only) | slow_cold_high | met | 12.6426 dB (at least 10, at most 16) at slow_cold_high |
-| step | slow_cold_high | met | 12.6426 dB (at least 10, at most 16) at slow_cold_high |
-| settle | slow_cold_high | met | 1.33251 ns (at most 30) at slow_cold_high |
-| idd_change | slow_cold_high | met | 0.07719 mA (at most 1) at slow_cold_high |
-| sg_recovery | slow_cold_high | met | 1.63748 mV (at most 5) at slow_cold_high |
-| step_typical (held at typical only) | fast_hot_low | met | 14.4564 dB (at least 10, at most 16) at fast_hot_low |
-| step | fast_hot_low | met | 14.4564 dB (at least 10, at most 16) at fast_hot_low |
-| settle | fast_hot_low | met | 1.33251 ns (at most 30) at fast_hot_low |
-| idd_change | fast_hot_low | met | 0.11366 mA (at most 1) at fast_hot_low |
-| sg_recovery | fast_hot_low | met | 0.00109737 mV (at most 5) at fast_hot_low |
-| step_typical (held at typical only) | fast_hot_high | missed | 16.9386 dB (at least 10, at most 16) at fast_hot_high |
-| step | fast_hot_high | missed | 16.9386 dB (at least 10, at most 16) at fast_hot_high |
-| settle | fast_hot_high | met | 1.66585 ns (at most 30) at fast_hot_high |
-| idd_change | fast_hot_high | met | 0.13595 mA (at most 1) at fast_hot_high |
-| sg_recovery | fast_hot_high | met | 3.45241 mV (at most 5) at fast_hot_high |
-| step_typical (held at typical only) | typical_rc_slow | met | 12.6571 dB (at least 10, at most 16) at typical_rc_slow |
-| step | typical_rc_slow | met | 12.6571 dB (at least 10, at most 16) at typical_rc_slow |
-| settle | typical_rc_slow | met | 1.33251 ns (at most 30) at typical_rc_slow |
-| idd_change | typical_rc_slow | met | 0.08393 mA (at most 1) at typical_rc_slow |
-| sg_recovery | typical_rc_slow | met | 2.93734 mV (at most 5) at typical_rc_slow |
-| step_typical (held at typical only) | typical_rc_fast | met | 14.3192 dB (at least 10, at most 16) at typical_rc_fast |
-| step | typical_rc_fast | met | 14.3192 dB (at least 10, at most 16) at typical_rc_fast |
-| settle | typical_rc_fast | met | 0.99918 ns (at most 30) at typical_rc_fast |
-| idd_change | typical_rc_fast | met | 0.0951 mA (at most 1) at typical_rc_fast |
-| sg_recovery | typical_rc_fast | met | 0.000890307 mV (at most 5) at typical_rc_fast |
-| step_typical (held at typical only) | slow_cold_rc_fast | met | 11.76 dB (at least 10, at most 16) at slow_cold_rc_fast |
-| step | slow_cold_rc_fast | met | 11.76 dB (at least 10, at most 16) at slow_cold_rc_fast |
+| step_typical (held at typical only) | slow_cold_high | met | 12.0606 dB (at least 10, at most 16) at slow_cold_high |
+| step | slow_cold_high | met | 12.0606 dB (at least 10, at most 16) at slow_cold_high |
+| settle | slow_cold_high | met | 0.665846 ns (at most 30) at slow_cold_high |
+| idd_change | slow_cold_high | met | 0.07176 mA (at most 1) at slow_cold_high |
+| sg_recovery | slow_cold_high | met | 2.95836 mV (at most 5) at slow_cold_high |
+| step_typical (held at typical only) | fast_hot_low | met | 13.4587 dB (at least 10, at most 16) at fast_hot_low |
+| step | fast_hot_low | met | 13.4587 dB (at least 10, at most 16) at fast_hot_low |
+| settle | fast_hot_low | met | 0.665846 ns (at most 30) at fast_hot_low |
+| idd_change | fast_hot_low | met | 0.10689 mA (at most 1) at fast_hot_low |
+| sg_recovery | fast_hot_low | met | 2.82357 mV (at most 5) at fast_hot_low |
+| step_typical (held at typical only) | fast_hot_high | met | 13.6301 dB (at least 10, at most 16) at fast_hot_high |
+| step | fast_hot_high | met | 13.6301 dB (at least 10, at most 16) at fast_hot_high |
+| settle | fast_hot_high | met | 0.665846 ns (at most 30) at fast_hot_high |
+| idd_change | fast_hot_high | met | 0.11002 mA (at most 1) at fast_hot_high |
+| sg_recovery | fast_hot_high | met | 3.82549 mV (at most 5) at fast_hot_high |
+| step_typical (held at typical only) | typical_rc_slow | met | 12.035 dB (at least 10, at most 16) at typical_rc_slow |
+| step | typical_rc_slow | met | 12.035 dB (at least 10, at most 16) at typical_rc_slow |
+| settle | typical_rc_slow | met | 0.665846 ns (at most 30) at typical_rc_slow |
+| idd_change | typical_rc_slow | met | 0.07845 mA (at most 1) at typical_rc_slow |
+| sg_recovery | typical_rc_slow | met | 3.10802 mV (at most 5) at typical_rc_slow |
+| step_typical (held at typical only) | typical_rc_fast | met | 13.878 dB (at least 10, at most 16) at typical_rc_fast |
+| step | typical_rc_fast | met | 13.878 dB (at least 10, at most 16) at typical_rc_fast |
+| settle | typical_rc_fast | met | 0.665846 ns (at most 30) at typical_rc_fast |
+| idd_change | typical_rc_fast | met | 0.09289 mA (at most 1) at typical_rc_fast |
+| sg_recovery | typical_rc_fast | met | 2.0394 mV (at most 5) at typical_rc_fast |
+| step_typical (held at typical only) | slow_cold_rc_fast | met | 11.8055 dB (at least 10, at most 16) at slow_cold_rc_fast |
+| step | slow_cold_rc_fast | met | 11.8055 dB (at least 10, at most 16) at slow_cold_rc_fast |
 | settle | slow_cold_rc_fast | met | 0.665846 ns (at most 30) at slow_cold_rc_fast |
-| idd_change | slow_cold_rc_fast | met | 0.07074 mA (at most 1) at slow_cold_rc_fast |
-| sg_recovery | slow_cold_rc_fast | met | 0.00513094 mV (at most 5) at slow_cold_rc_fast |
-| step_typical (held at typical only) | slow_hot_rc_fast | met | 10.9127 dB (at least 10, at most 16) at slow_hot_rc_fast |
-| step | slow_hot_rc_fast | met | 10.9127 dB (at least 10, at most 16) at slow_hot_rc_fast |
+| idd_change | slow_cold_rc_fast | met | 0.07158 mA (at most 1) at slow_cold_rc_fast |
+| sg_recovery | slow_cold_rc_fast | met | 0.00142181 mV (at most 5) at slow_cold_rc_fast |
+| step_typical (held at typical only) | slow_hot_rc_fast | met | 10.9729 dB (at least 10, at most 16) at slow_hot_rc_fast |
+| step | slow_hot_rc_fast | met | 10.9729 dB (at least 10, at most 16) at slow_hot_rc_fast |
 | settle | slow_hot_rc_fast | met | 0.665846 ns (at most 30) at slow_hot_rc_fast |
-| idd_change | slow_hot_rc_fast | met | 0.06553 mA (at most 1) at slow_hot_rc_fast |
-| sg_recovery | slow_hot_rc_fast | met | 5.08675e-05 mV (at most 5) at slow_hot_rc_fast |
-| step_typical (held at typical only) | fast_cold_rc_slow | met | 11.8503 dB (at least 10, at most 16) at fast_cold_rc_slow |
-| step | fast_cold_rc_slow | met | 11.8503 dB (at least 10, at most 16) at fast_cold_rc_slow |
-| settle | fast_cold_rc_slow | met | 2.99918 ns (at most 30) at fast_cold_rc_slow |
-| idd_change | fast_cold_rc_slow | met | 0.0935 mA (at most 1) at fast_cold_rc_slow |
-| sg_recovery | fast_cold_rc_slow | met | 0.407655 mV (at most 5) at fast_cold_rc_slow |
+| idd_change | slow_hot_rc_fast | met | 0.06548 mA (at most 1) at slow_hot_rc_fast |
+| sg_recovery | slow_hot_rc_fast | met | 0.00128571 mV (at most 5) at slow_hot_rc_fast |
+| step_typical (held at typical only) | fast_cold_rc_slow | met | 11.2385 dB (at least 10, at most 16) at fast_cold_rc_slow |
+| step | fast_cold_rc_slow | met | 11.2385 dB (at least 10, at most 16) at fast_cold_rc_slow |
+| settle | fast_cold_rc_slow | met | 1.33251 ns (at most 30) at fast_cold_rc_slow |
+| idd_change | fast_cold_rc_slow | met | 0.08531 mA (at most 1) at fast_cold_rc_slow |
+| sg_recovery | fast_cold_rc_slow | met | 2.33756 mV (at most 5) at fast_cold_rc_slow |
 
 ## loop
 
@@ -378,35 +378,35 @@ Configuration tb/crossings.toml.
 
 | Corner | loop_gain_db | sg_v | idd_ua | unity_gain_mhz | phase_margin_deg | Netlist |
 |---|---|---|---|---|---|---|
-| slow_cold_high | 45.72 | 0.2037 | 131.2 | 1.712 | 81.77 | no drawn cell |
-| fast_hot_low | -14.07 | 0.01211 | 177.8 | none | 180 | no drawn cell |
-| fast_hot_high | -12.81 | 0.05064 | 187.9 | none | 180 | no drawn cell |
-| typical_rc_slow | 39.47 | 0.1418 | 131.7 | 1.164 | 80.28 | no drawn cell |
-| typical_rc_fast | -13.88 | 0.004861 | 173.9 | none | 180 | no drawn cell |
-| slow_cold_rc_fast | -63.34 | 0.001033 | 169.9 | none | 180 | no drawn cell |
-| slow_hot_rc_fast | -60.71 | 0.001846 | 163.6 | none | 180 | no drawn cell |
-| fast_cold_rc_slow | 51.14 | 0.4304 | 142.2 | 3.29 | 71.77 | no drawn cell |
+| slow_cold_high | 46.64 | 0.2379 | 131.5 | 0.9707 | 75.2 | no drawn cell |
+| fast_hot_low | 8.762 | 0.07583 | 179.8 | 0.4254 | 103.4 | no drawn cell |
+| fast_hot_high | 28.8 | 0.2971 | 188.8 | 0.7204 | 75.17 | no drawn cell |
+| typical_rc_slow | 42.44 | 0.1823 | 132.3 | 0.6936 | 74.72 | no drawn cell |
+| typical_rc_fast | 6.524 | 0.04097 | 177.7 | 0.2184 | 115.5 | no drawn cell |
+| slow_cold_rc_fast | -48.69 | 0.0006343 | 192.6 | none | 180 | no drawn cell |
+| slow_hot_rc_fast | -50.04 | 0.0007836 | 183.8 | none | 180 | no drawn cell |
+| fast_cold_rc_slow | 51.83 | 0.4536 | 142.8 | 1.664 | 67.29 | no drawn cell |
 
 Rows judged:
 
 | Row | Corner | Status | Figure |
 |---|---|---|---|
-| loop_phase_margin | slow_cold_high | met | 81.7728 deg (at least 60) at slow_cold_high |
-| step_bias_current | slow_cold_high | met | 131.202 uA (at most 200) at slow_cold_high |
-| loop_phase_margin | fast_hot_low | met | 180 deg (at least 60) at fast_hot_low |
-| step_bias_current | fast_hot_low | met | 177.789 uA (at most 200) at fast_hot_low |
-| loop_phase_margin | fast_hot_high | met | 180 deg (at least 60) at fast_hot_high |
-| step_bias_current | fast_hot_high | met | 187.876 uA (at most 200) at fast_hot_high |
-| loop_phase_margin | typical_rc_slow | met | 80.2849 deg (at least 60) at typical_rc_slow |
-| step_bias_current | typical_rc_slow | met | 131.663 uA (at most 200) at typical_rc_slow |
-| loop_phase_margin | typical_rc_fast | met | 180 deg (at least 60) at typical_rc_fast |
-| step_bias_current | typical_rc_fast | met | 173.915 uA (at most 200) at typical_rc_fast |
+| loop_phase_margin | slow_cold_high | met | 75.2032 deg (at least 60) at slow_cold_high |
+| step_bias_current | slow_cold_high | met | 131.478 uA (at most 200) at slow_cold_high |
+| loop_phase_margin | fast_hot_low | met | 103.369 deg (at least 60) at fast_hot_low |
+| step_bias_current | fast_hot_low | met | 179.843 uA (at most 200) at fast_hot_low |
+| loop_phase_margin | fast_hot_high | met | 75.1663 deg (at least 60) at fast_hot_high |
+| step_bias_current | fast_hot_high | met | 188.753 uA (at most 200) at fast_hot_high |
+| loop_phase_margin | typical_rc_slow | met | 74.7221 deg (at least 60) at typical_rc_slow |
+| step_bias_current | typical_rc_slow | met | 132.288 uA (at most 200) at typical_rc_slow |
+| loop_phase_margin | typical_rc_fast | met | 115.523 deg (at least 60) at typical_rc_fast |
+| step_bias_current | typical_rc_fast | met | 177.678 uA (at most 200) at typical_rc_fast |
 | loop_phase_margin | slow_cold_rc_fast | met | 180 deg (at least 60) at slow_cold_rc_fast |
-| step_bias_current | slow_cold_rc_fast | met | 169.931 uA (at most 200) at slow_cold_rc_fast |
+| step_bias_current | slow_cold_rc_fast | met | 192.638 uA (at most 200) at slow_cold_rc_fast |
 | loop_phase_margin | slow_hot_rc_fast | met | 180 deg (at least 60) at slow_hot_rc_fast |
-| step_bias_current | slow_hot_rc_fast | met | 163.616 uA (at most 200) at slow_hot_rc_fast |
-| loop_phase_margin | fast_cold_rc_slow | met | 71.7663 deg (at least 60) at fast_cold_rc_slow |
-| step_bias_current | fast_cold_rc_slow | met | 142.164 uA (at most 200) at fast_cold_rc_slow |
+| step_bias_current | slow_hot_rc_fast | met | 183.837 uA (at most 200) at slow_hot_rc_fast |
+| loop_phase_margin | fast_cold_rc_slow | met | 67.288 deg (at least 60) at fast_cold_rc_slow |
+| step_bias_current | fast_cold_rc_slow | met | 142.766 uA (at most 200) at fast_cold_rc_slow |
 
 ## currents
 
@@ -418,9 +418,9 @@ Configuration tb/crossings.toml.
 | fast_hot_low | 24.16 | 3.749 | 0.1974 | 19 | 9.059 | 0.4899 | 18.49 | 9.838 | 0.4873 | 20.19 | extracted core |
 | fast_hot_high | 26.05 | 4.063 | 0.2066 | 19.67 | 9.752 | 0.5113 | 19.07 | 10.64 | 0.5105 | 20.85 | extracted core |
 | typical_rc_slow | 18.3 | 2.983 | 0.1434 | 20.8 | 6.691 | 0.3555 | 18.82 | 7.524 | 0.3544 | 21.23 | extracted core |
-| typical_rc_fast | 23.55 | 3.644 | 0.1914 | 19.04 | 8.833 | 0.4752 | 18.59 | 9.609 | 0.4744 | 20.25 | extracted core |
-| slow_cold_rc_fast | 22.74 | 3.406 | 0.186 | 18.31 | 8.053 | 0.4661 | 17.28 | 9.835 | 0.5032 | 19.54 | extracted core |
-| slow_hot_rc_fast | 22.07 | 3.453 | 0.1854 | 18.63 | 8.098 | 0.461 | 17.57 | 9.116 | 0.4611 | 19.77 | extracted core |
+| typical_rc_fast | 23.56 | 3.644 | 0.1914 | 19.04 | 8.833 | 0.4752 | 18.59 | 9.609 | 0.4744 | 20.25 | extracted core |
+| slow_cold_rc_fast | 22.76 | 3.406 | 0.186 | 18.31 | 8.053 | 0.4661 | 17.28 | 9.835 | 0.5032 | 19.54 | extracted core |
+| slow_hot_rc_fast | 22.09 | 3.453 | 0.1854 | 18.63 | 8.098 | 0.461 | 17.57 | 9.116 | 0.4611 | 19.77 | extracted core |
 | fast_cold_rc_slow | 19.41 | 3.146 | 0.1493 | 21.07 | 7.125 | 0.3703 | 19.24 | 7.981 | 0.368 | 21.69 | extracted core |
 
 Rows judged:
@@ -428,19 +428,19 @@ Rows judged:
 | Row | Corner | Status | Figure |
 |---|---|---|---|
 | ratio_m1 | slow_cold_high | met | 20.60524 (at least 19, at most 21) at slow_cold_high |
-| ratio_sf | slow_cold_high | missed | 21.18307 (at least 19, at most 21) at slow_cold_high |
+| ratio_sf | slow_cold_high | missed | 21.18306 (at least 19, at most 21) at slow_cold_high |
 | ratio_m1 | fast_hot_low | missed | 18.99596 (at least 19, at most 21) at fast_hot_low |
 | ratio_sf | fast_hot_low | met | 20.18835 (at least 19, at most 21) at fast_hot_low |
 | ratio_m1 | fast_hot_high | met | 19.67152 (at least 19, at most 21) at fast_hot_high |
 | ratio_sf | fast_hot_high | met | 20.84662 (at least 19, at most 21) at fast_hot_high |
 | ratio_m1 | typical_rc_slow | met | 20.79789 (at least 19, at most 21) at typical_rc_slow |
-| ratio_sf | typical_rc_slow | missed | 21.23299 (at least 19, at most 21) at typical_rc_slow |
+| ratio_sf | typical_rc_slow | missed | 21.233 (at least 19, at most 21) at typical_rc_slow |
 | ratio_m1 | typical_rc_fast | met | 19.04052 (at least 19, at most 21) at typical_rc_fast |
 | ratio_sf | typical_rc_fast | met | 20.25406 (at least 19, at most 21) at typical_rc_fast |
-| ratio_m1 | slow_cold_rc_fast | missed | 18.31034 (at least 19, at most 21) at slow_cold_rc_fast |
-| ratio_sf | slow_cold_rc_fast | met | 19.54289 (at least 19, at most 21) at slow_cold_rc_fast |
-| ratio_m1 | slow_hot_rc_fast | missed | 18.62667 (at least 19, at most 21) at slow_hot_rc_fast |
-| ratio_sf | slow_hot_rc_fast | met | 19.77175 (at least 19, at most 21) at slow_hot_rc_fast |
+| ratio_m1 | slow_cold_rc_fast | missed | 18.31033 (at least 19, at most 21) at slow_cold_rc_fast |
+| ratio_sf | slow_cold_rc_fast | met | 19.54287 (at least 19, at most 21) at slow_cold_rc_fast |
+| ratio_m1 | slow_hot_rc_fast | missed | 18.62666 (at least 19, at most 21) at slow_hot_rc_fast |
+| ratio_sf | slow_hot_rc_fast | met | 19.77174 (at least 19, at most 21) at slow_hot_rc_fast |
 | ratio_m1 | fast_cold_rc_slow | missed | 21.0674 (at least 19, at most 21) at fast_cold_rc_slow |
 | ratio_sf | fast_cold_rc_slow | missed | 21.68842 (at least 19, at most 21) at fast_cold_rc_slow |
 
@@ -450,43 +450,43 @@ Configuration signoff/lna.toml and tb/crossings.toml.
 
 | Corner | settle_us | ib_cg_ua | ib_cas_ua | ib_buf_ua | ib_g3_ua | ib_sg_ua | sg_v | supply_ma | Netlist |
 |---|---|---|---|---|---|---|---|---|---|
-| typical (ramp=1m) | 95.79 | 163.9 | 406.6 | 405.6 | 34.55 | 5.366 | 0.06739 | 26.68 | extracted core |
-| slow_cold (ramp=1m) | 0 | 138.5 | 345.6 | 352.5 | 4.478 | 4.643 | 0.0009899 | 21.89 | extracted core |
-| slow_hot (ramp=1m) | 0 | 138.7 | 344 | 344.3 | 15.56 | 4.526 | 0.001497 | 21.26 | extracted core |
-| fast_cold (ramp=1m) | 96.23 | 198.5 | 493 | 490.3 | 52.84 | 6.566 | 0.3262 | 33.96 | extracted core |
-| slow_cold_high (ramp=100n) | 0.9255 | 140.9 | 349.6 | 350 | 26.55 | 4.632 | 0.2014 | 23.22 | extracted core |
-| slow_cold_high (ramp=10u) | 1.105 | 140.9 | 349.6 | 350 | 26.55 | 4.632 | 0.2014 | 23.22 | extracted core |
-| fast_hot_low (ramp=100n) | 1.571 | 197.3 | 489.8 | 487.2 | 43.66 | 6.458 | 0.01103 | 31.57 | extracted core |
-| fast_hot_low (ramp=10u) | 1.477 | 197.3 | 489.8 | 487.2 | 43.66 | 6.458 | 0.01153 | 31.57 | extracted core |
-| fast_hot_high (ramp=100n) | 1.349 | 206.5 | 511.2 | 510.4 | 59.42 | 6.712 | 0.04987 | 34.43 | extracted core |
-| fast_hot_high (ramp=10u) | 1.064 | 206.5 | 511.2 | 510.4 | 59.42 | 6.712 | 0.04987 | 34.43 | extracted core |
-| typical_rc_slow (ramp=100n) | 1.332 | 143.4 | 355.5 | 354.3 | 32.65 | 4.693 | 0.1395 | 23.48 | extracted core |
-| typical_rc_slow (ramp=10u) | 1.252 | 143.4 | 355.5 | 354.3 | 32.65 | 4.693 | 0.1395 | 23.48 | extracted core |
-| typical_rc_fast (ramp=100n) | 0.4621 | 191.4 | 475.1 | 474.4 | 36.46 | 6.267 | 0.003845 | 30.98 | extracted core |
-| typical_rc_fast (ramp=10u) | 0 | 191.4 | 475.1 | 474.4 | 36.46 | 6.267 | 0.004041 | 30.98 | extracted core |
-| slow_cold_rc_fast (ramp=100n) | 0.4072 | 186 | 466.1 | 504.1 | 4.523 | 6.274 | 0.001035 | 30.08 | extracted core |
-| slow_cold_rc_fast (ramp=10u) | 0.58 | 186 | 466.1 | 504.1 | 4.523 | 6.274 | 0.001035 | 30.08 | extracted core |
-| slow_hot_rc_fast (ramp=100n) | 0.5646 | 185.4 | 460.9 | 461 | 16.29 | 6.064 | 0.001851 | 28.01 | extracted core |
-| slow_hot_rc_fast (ramp=10u) | 0 | 185.4 | 460.9 | 461 | 16.29 | 6.064 | 0.001851 | 28.01 | extracted core |
-| fast_cold_rc_slow (ramp=100n) | 0.8363 | 149.3 | 370.2 | 367.9 | 40.84 | 4.939 | 0.4279 | 25.67 | extracted core |
-| fast_cold_rc_slow (ramp=10u) | 1.025 | 149.3 | 370.2 | 367.9 | 40.84 | 4.939 | 0.4279 | 25.67 | extracted core |
+| typical (ramp=1m) | 95.97 | 163.9 | 406.6 | 405.6 | 34.55 | 5.366 | 0.1147 | 26.68 | extracted core |
+| slow_cold (ramp=1m) | 93.36 | 138.5 | 345.6 | 352.5 | 4.478 | 4.643 | 0.01056 | 21.89 | extracted core |
+| slow_hot (ramp=1m) | 0 | 138.7 | 344 | 344.3 | 15.56 | 4.526 | 0.002104 | 21.27 | extracted core |
+| fast_cold (ramp=1m) | 96.27 | 198.5 | 493 | 490.3 | 52.84 | 6.566 | 0.3568 | 33.96 | extracted core |
+| slow_cold_high (ramp=100n) | 0.8627 | 140.9 | 349.6 | 350 | 26.55 | 4.632 | 0.2356 | 23.22 | extracted core |
+| slow_cold_high (ramp=10u) | 1.29 | 140.9 | 349.6 | 350 | 26.55 | 4.632 | 0.2356 | 23.22 | extracted core |
+| fast_hot_low (ramp=100n) | 1.223 | 197.3 | 489.8 | 487.2 | 43.66 | 6.458 | 0.07351 | 31.58 | extracted core |
+| fast_hot_low (ramp=10u) | 1.222 | 197.3 | 489.8 | 487.2 | 43.66 | 6.458 | 0.07351 | 31.58 | extracted core |
+| fast_hot_high (ramp=100n) | 1.046 | 206.5 | 511.2 | 510.4 | 59.42 | 6.712 | 0.2937 | 34.43 | extracted core |
+| fast_hot_high (ramp=10u) | 1.196 | 206.5 | 511.2 | 510.4 | 59.42 | 6.712 | 0.2937 | 34.43 | extracted core |
+| typical_rc_slow (ramp=100n) | 0.7849 | 143.4 | 355.5 | 354.3 | 32.65 | 4.693 | 0.18 | 23.48 | extracted core |
+| typical_rc_slow (ramp=10u) | 1.183 | 143.4 | 355.5 | 354.3 | 32.65 | 4.693 | 0.18 | 23.48 | extracted core |
+| typical_rc_fast (ramp=100n) | 0.7971 | 191.4 | 475.1 | 474.4 | 36.46 | 6.267 | 0.03888 | 30.98 | extracted core |
+| typical_rc_fast (ramp=10u) | 1.307 | 191.4 | 475.1 | 474.4 | 36.46 | 6.267 | 0.03891 | 30.98 | extracted core |
+| slow_cold_rc_fast (ramp=100n) | 0.2821 | 186 | 466.1 | 504.1 | 4.523 | 6.274 | 0.0006237 | 30.1 | extracted core |
+| slow_cold_rc_fast (ramp=10u) | 0.58 | 186 | 466.1 | 504.1 | 4.523 | 6.274 | 0.0006237 | 30.1 | extracted core |
+| slow_hot_rc_fast (ramp=100n) | 0.3552 | 185.4 | 460.9 | 461 | 16.29 | 6.064 | 0.0007753 | 28.03 | extracted core |
+| slow_hot_rc_fast (ramp=10u) | 0 | 185.4 | 460.9 | 461 | 16.29 | 6.064 | 0.0007753 | 28.03 | extracted core |
+| fast_cold_rc_slow (ramp=100n) | 0.8422 | 149.3 | 370.2 | 367.9 | 40.84 | 4.939 | 0.451 | 25.67 | extracted core |
+| fast_cold_rc_slow (ramp=10u) | 1.23 | 149.3 | 370.2 | 367.9 | 40.84 | 4.939 | 0.451 | 25.67 | extracted core |
 
 Rows judged:
 
 | Row | Corner | Status | Figure |
 |---|---|---|---|
-| startup | typical | missed | 95.79 us (at most 2) at typical ramp=1m |
-| startup | slow_cold | met | 0 us (at most 2) at slow_cold ramp=1m |
+| startup | typical | missed | 95.97 us (at most 2) at typical ramp=1m |
+| startup | slow_cold | missed | 93.36 us (at most 2) at slow_cold ramp=1m |
 | startup | slow_hot | met | 0 us (at most 2) at slow_hot ramp=1m |
-| startup | fast_cold | missed | 96.23 us (at most 2) at fast_cold ramp=1m |
-| startup | slow_cold_high | met | 1.10463 us (at most 2) at slow_cold_high ramp=10u; 2 values from 0.92551 to 1.1046 |
-| startup | fast_hot_low | met | 1.571429 us (at most 2) at fast_hot_low ramp=100n; 2 values from 1.477 to 1.5714 |
-| startup | fast_hot_high | met | 1.348472 us (at most 2) at fast_hot_high ramp=100n; 2 values from 1.0642 to 1.3485 |
-| startup | typical_rc_slow | met | 1.332232 us (at most 2) at typical_rc_slow ramp=100n; 2 values from 1.2521 to 1.3322 |
-| startup | typical_rc_fast | met | 0.4620935 us (at most 2) at typical_rc_fast ramp=100n; 2 values from 0 to 0.46209 |
-| startup | slow_cold_rc_fast | met | 0.58 us (at most 2) at slow_cold_rc_fast ramp=10u; 2 values from 0.40719 to 0.58 |
-| startup | slow_hot_rc_fast | met | 0.5645723 us (at most 2) at slow_hot_rc_fast ramp=100n; 2 values from 0 to 0.56457 |
-| startup | fast_cold_rc_slow | met | 1.024565 us (at most 2) at fast_cold_rc_slow ramp=10u; 2 values from 0.83632 to 1.0246 |
+| startup | fast_cold | missed | 96.27 us (at most 2) at fast_cold ramp=1m |
+| startup | slow_cold_high | met | 1.289758 us (at most 2) at slow_cold_high ramp=10u; 2 values from 0.86265 to 1.2898 |
+| startup | fast_hot_low | met | 1.223055 us (at most 2) at fast_hot_low ramp=100n; 2 values from 1.2221 to 1.2231 |
+| startup | fast_hot_high | met | 1.196538 us (at most 2) at fast_hot_high ramp=10u; 2 values from 1.0455 to 1.1965 |
+| startup | typical_rc_slow | met | 1.183535 us (at most 2) at typical_rc_slow ramp=10u; 2 values from 0.78492 to 1.1835 |
+| startup | typical_rc_fast | met | 1.306905 us (at most 2) at typical_rc_fast ramp=10u; 2 values from 0.79714 to 1.3069 |
+| startup | slow_cold_rc_fast | met | 0.58 us (at most 2) at slow_cold_rc_fast ramp=10u; 2 values from 0.28205 to 0.58 |
+| startup | slow_hot_rc_fast | met | 0.3551955 us (at most 2) at slow_hot_rc_fast ramp=100n; 2 values from 0 to 0.3552 |
+| startup | fast_cold_rc_slow | met | 1.22991 us (at most 2) at fast_cold_rc_slow ramp=10u; 2 values from 0.84224 to 1.2299 |
 
 ## Gain step
 
@@ -494,42 +494,41 @@ In low gain step_bias drives sg, the low rail of the shunts' gate drivers, so th
 
 | Corner | Step, mode (dB) | Step at 6 GHz, sparam_low (dB) | Step at 3.1 GHz (dB) | Step at 10.6 GHz (dB) | Spread (dB) | sg in low gain (mV) | DC loop gain (dB) | step_bias's loop |
 |---|---|---|---|---|---|---|---|---|
-| slow_cold_high | 12.64 | 12.72 | 15.17 | 13.27 | 2.51 | 203.6 | 45.72 | holds the replica |
-| fast_hot_low | 14.46 | 14.49 | 15.84 | 15.03 | 1.571 | 11.7 | -14.07 | out of range |
-| fast_hot_high | 16.94 | 17.01 | 18.4 | 18.28 | 1.674 | 53.49 | -12.81 | out of range |
-| typical_rc_slow | 12.66 | 12.76 | 15.07 | 13.12 | 2.389 | 143 | 39.47 | holds the replica |
-| typical_rc_fast | 14.32 | 14.35 | 15.76 | 14.95 | 1.637 | 4.489 | -13.88 | out of range |
-| slow_cold_rc_fast | 11.76 | 11.79 | 13.14 | 11.97 | 1.464 | 1.04 | -63.34 | out of range |
-| slow_hot_rc_fast | 10.91 | 10.92 | 11.91 | 10.55 | 1.195 | 1.85 | -60.71 | out of range |
-| fast_cold_rc_slow | 11.85 | 11.94 | 14.7 | 12.78 | 2.763 | 428.9 | 51.14 | holds the replica |
+| slow_cold_high | 12.06 | 12.16 | 14.52 | 12.57 | 2.405 | 239 | 46.64 | holds the replica |
+| fast_hot_low | 13.46 | 13.54 | 14.87 | 13.9 | 1.509 | 76.87 | 8.762 | out of range |
+| fast_hot_high | 13.63 | 13.72 | 15.22 | 14.47 | 1.698 | 298.4 | 28.8 | holds the replica |
+| typical_rc_slow | 12.04 | 12.14 | 14.37 | 12.36 | 2.281 | 183.6 | 42.44 | holds the replica |
+| typical_rc_fast | 13.88 | 13.93 | 15.3 | 14.44 | 1.556 | 41.44 | 6.524 | out of range |
+| slow_cold_rc_fast | 11.81 | 11.83 | 13.13 | 11.99 | 1.393 | 0.6276 | -48.69 | out of range |
+| slow_hot_rc_fast | 10.97 | 10.98 | 11.91 | 10.57 | 1.119 | 0.7783 | -50.04 | out of range |
+| fast_cold_rc_slow | 11.24 | 11.37 | 14.04 | 12.06 | 2.666 | 454 | 51.83 | holds the replica |
 
 ## Failures and missed rows
 
-- Row nf_low is missed at fast_hot_low: 10.048 dB (at most 8) at fast_hot_low lo_high=1.
-- Row nf_low is missed at fast_hot_high: 11.3319 dB (at most 8) at fast_hot_high lo_high=1.
-- Row nf_low is missed at typical_rc_slow: 8.39813 dB (at most 8) at typical_rc_slow lo_high=1.
-- Row nf_low is missed at typical_rc_fast: 8.5594 dB (at most 8) at typical_rc_fast lo_high=1.
-- Row nf_low is missed at slow_hot_rc_fast: 8.21421 dB (at most 8) at slow_hot_rc_fast lo_high=1.
-- Row margin_m2 is missed at fast_hot_low: 0.0293738 V (at least 0.05) at fast_hot_low.
-- Row margin_m3 is missed at fast_hot_low: 0.00968499 V (at least 0.05) at fast_hot_low.
-- Row margin_m2_low is missed at fast_hot_low: -0.00511248 V (at least 0.05) at fast_hot_low lo_high=1 tone_dbm=-12.
-- Row margin_m2 is missed at slow_cold_rc_fast: 0.00441033 V (at least 0.05) at slow_cold_rc_fast.
-- Row margin_m2_low is missed at slow_cold_rc_fast: -0.0616627 V (at least 0.05) at slow_cold_rc_fast lo_high=1 tone_dbm=-12.
-- Row margin_m2 is missed at slow_hot_rc_fast: 0.0238482 V (at least 0.05) at slow_hot_rc_fast.
-- Row margin_m2_low is missed at slow_hot_rc_fast: -0.0447028 V (at least 0.05) at slow_hot_rc_fast lo_high=1 tone_dbm=-12.
-- Row supply_current (held at typical only) is missed at fast_hot_low, where it is not held: 24.16145 mA (at most 24) at fast_hot_low.
-- Row supply_current (held at typical only) is missed at fast_hot_high, where it is not held: 26.05477 mA (at most 24) at fast_hot_high.
-- Row step_typical (held at typical only) is missed at fast_hot_high, where it is not held: 16.9386 dB (at least 10, at most 16) at fast_hot_high.
-- Row step is missed at fast_hot_high: 16.9386 dB (at least 10, at most 16) at fast_hot_high.
-- Row ratio_sf is missed at slow_cold_high: 21.18307 (at least 19, at most 21) at slow_cold_high.
+- Row nf_low is missed at fast_hot_low: 9.38531 dB (at most 8) at fast_hot_low lo_high=1.
+- Row nf_low is missed at fast_hot_high: 9.01788 dB (at most 8) at fast_hot_high lo_high=1.
+- Row nf_low is missed at typical_rc_fast: 8.28201 dB (at most 8) at typical_rc_fast lo_high=1.
+- Row nf_low is missed at slow_hot_rc_fast: 8.22584 dB (at most 8) at slow_hot_rc_fast lo_high=1.
+- Row margin_m2 is missed at fast_hot_low: 0.0294158 V (at least 0.05) at fast_hot_low.
+- Row margin_m3 is missed at fast_hot_low: 0.00909901 V (at least 0.05) at fast_hot_low.
+- Row margin_m2_low is missed at fast_hot_low: -0.0144739 V (at least 0.05) at fast_hot_low lo_high=1 tone_dbm=-12.
+- Row margin_m2_low is missed at fast_hot_high: 0.0395775 V (at least 0.05) at fast_hot_high lo_high=1 tone_dbm=-12.
+- Row margin_m2 is missed at slow_cold_rc_fast: 0.00450138 V (at least 0.05) at slow_cold_rc_fast.
+- Row margin_m2_low is missed at slow_cold_rc_fast: -0.0611666 V (at least 0.05) at slow_cold_rc_fast lo_high=1 tone_dbm=-12.
+- Row margin_m2 is missed at slow_hot_rc_fast: 0.0238723 V (at least 0.05) at slow_hot_rc_fast.
+- Row margin_m2_low is missed at slow_hot_rc_fast: -0.0440511 V (at least 0.05) at slow_hot_rc_fast lo_high=1 tone_dbm=-12.
+- Row supply_current (held at typical only) is missed at fast_hot_low, where it is not held: 24.164 mA (at most 24) at fast_hot_low.
+- Row supply_current (held at typical only) is missed at fast_hot_high, where it is not held: 26.05536 mA (at most 24) at fast_hot_high.
+- Row ratio_sf is missed at slow_cold_high: 21.18306 (at least 19, at most 21) at slow_cold_high.
 - Row ratio_m1 is missed at fast_hot_low: 18.99596 (at least 19, at most 21) at fast_hot_low.
-- Row ratio_sf is missed at typical_rc_slow: 21.23299 (at least 19, at most 21) at typical_rc_slow.
-- Row ratio_m1 is missed at slow_cold_rc_fast: 18.31034 (at least 19, at most 21) at slow_cold_rc_fast.
-- Row ratio_m1 is missed at slow_hot_rc_fast: 18.62667 (at least 19, at most 21) at slow_hot_rc_fast.
+- Row ratio_sf is missed at typical_rc_slow: 21.233 (at least 19, at most 21) at typical_rc_slow.
+- Row ratio_m1 is missed at slow_cold_rc_fast: 18.31033 (at least 19, at most 21) at slow_cold_rc_fast.
+- Row ratio_m1 is missed at slow_hot_rc_fast: 18.62666 (at least 19, at most 21) at slow_hot_rc_fast.
 - Row ratio_m1 is missed at fast_cold_rc_slow: 21.0674 (at least 19, at most 21) at fast_cold_rc_slow.
 - Row ratio_sf is missed at fast_cold_rc_slow: 21.68842 (at least 19, at most 21) at fast_cold_rc_slow.
-- Row startup is missed at typical: 95.79 us (at most 2) at typical ramp=1m.
-- Row startup is missed at fast_cold: 96.23 us (at most 2) at fast_cold ramp=1m.
+- Row startup is missed at typical: 95.97 us (at most 2) at typical ramp=1m.
+- Row startup is missed at slow_cold: 93.36 us (at most 2) at slow_cold ramp=1m.
+- Row startup is missed at fast_cold: 96.27 us (at most 2) at fast_cold ramp=1m.
 
 ## Runs
 

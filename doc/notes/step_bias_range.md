@@ -31,6 +31,6 @@ Four sizes in step_bias changed together, each tried first on the loop and mode 
 - The slower output stage recovers sg more slowly after the shunts' gate charge (a time constant of about 55 ns at fast_hot_high), so CL went from 12.2 to 24 pF (127 x 127 um), which halves the kick, and CC from 0.6 to 0.86 pF to keep the phase margin at fast_cold at 66 deg.
 - RREF went from 5.14 to 5.4 um (701 to 735 ohm). This moves sg at typical from 0.08 to 0.12 V, away from the floor, where the loop gain is 34 dB rather than 23 dB and the start-up with a 10 us ramp settles in 1.35 us rather than 1.7 us, and it brings the step at typical to 12.9 dB.
 
-With these sizes the step reads 12.94, 12.01, 11.28 and 13.03 dB at typical, slow_cold, slow_hot and fast_cold and 13.63 dB at fast_hot_high (mode, extracted core, scratch runs before the sign-off run). The sign-off run and `make crossings` give the figures that the documents carry.
+With these sizes the step reads 12.94, 12.01, 11.28 and 13.03 dB at typical, slow_cold, slow_hot and fast_cold and 13.63 dB at fast_hot_high (mode, extracted core, scratch runs before the sign-off run). In the sign-off run that followed the step reads 12.94, 12.01, 11.28 and 13.03 dB at the four corners, and `make crossings` reads 10.97 to 13.88 dB over the eight crossings, 13.63 dB at fast_hot_high with 28.8 dB of loop gain there (doc/crossings.md).
 
 A schematic run of sparam_low at fast_cold_rc_slow (`signoff sim tb/crossings.toml sparam_low --corner fast_cold_rc_slow --samples 0 --schematic`) reads a spread of 3.22 dB, over the 3 dB row, while the extracted core reads 2.76 dB there. The row is judged on the extracted core, so it is met.
