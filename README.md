@@ -28,7 +28,7 @@ The leaf cells are xschem schematics in design/ (cg_stage, cas_stage, sf_buffer,
 
 lo high turns on three PMOS shunts from vdd to the stage nodes d1, x and o2, and the gain at 6 GHz falls by 12.9 dB at typical while the input stays matched. The shunts' drivers pull their gates to sg rather than to vss, and step_bias sets sg so that a replica finger of the shunts, carrying a reference current, drops as much as an rppd resistor at the same current. The shunts' resistance then follows rppd instead of the PMOS corners, and the step reads 12.94, 12.01, 11.28 and 13.03 dB at typical, slow_cold, slow_hot and fast_cold (mode bench in `signoff run signoff/lna.toml`, extracted core). At the slow corners the loop rests at or near its floor, with sg at 11 and 2 mV. The shunts are off with lo low and add only their capacitance, which L1 at 3.2 nH partly makes up at the top edge. In the chip lo will come from step_ctrl, a control block that is not built yet, and every testbench drives it today from a bench source through 1 kohm.
 
-In the product rfout drives the mixer on the same die, so only the input returns through the package, and the bond between the IP's vss and the board sits in series with the common-gate input. The pad and the kit's ESD diodes on rfin (150 fF in all) form a low-pass section with that bond, and they are the input network that we recommend, with no coil. The package testbench holds this case with 0.3 nH of ground bond in both gain modes at every corner. There K stays at 3.64 or more and S11 at -9.91 dB or lower, both at their worst at fast_cold in high gain, and NF in high gain reaches 4.57 dB at slow_hot (`make package`, extracted core). On a test chip, where rfout leaves the die as well, rfin's ground pads must be tied to the IP's vss on the die, and K is then 11.0 or more with the same bond. With the input returned on the board ground instead, inductance between vss and the board can make the amplifier oscillate. K stays above 1 only up to 25 pH and falls to 0.99 at 30 pH at fast_cold (same run). The datasheet gives the figures at every corner.
+In the product rfout drives the mixer on the same die, so only the input returns through the package, and the bond between the IP's vss and the board sits in series with the common-gate input. The pad and the kit's ESD diodes on rfin (150 fF in all) form a low-pass section with that bond, and they are the input network that we recommend, with no coil. The package testbench holds this case with 0.3 nH of ground bond in both gain modes at every corner. There K stays at 4.03 or more and S11 at -9.98 dB or lower, both at their worst at fast_cold in high gain, and NF in high gain reaches 4.57 dB at slow_hot (`make package`, extracted core). On a test chip, where rfout leaves the die as well, rfin's ground pads must be tied to the IP's vss on the die, and K is then 11.95 or more with the same bond. With the input returned on the board ground instead, inductance between vss and the board can make the amplifier oscillate. K stays above 1 only up to 25 pH and falls to 0.99 at 30 pH at fast_cold (same run). The datasheet gives the figures at every corner.
 
 ## Results
 

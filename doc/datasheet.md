@@ -145,6 +145,107 @@ step_bias holds the shunts at the resistance of its rppd reference wherever its 
 
 Two figures miss. M2's margin misses at both slow corners, and NF in low gain is over 8 dB at typical and slow_hot, because the stage-1 shunts lower the first stage's gain and the later stages then dominate. Both are listed in signoff/pending. The input P1dB in low gain is in the record Input 1 dB compression point at 6 GHz (`make p1db`), which was run on the drawing before the final retune (Mso2 64 um, L1 3.4 nH, no decoupling at the coils' cold ends) and before step_bias: -4.4, -7.5 and -1.2 dBm at typical, slow_cold and fast_cold, with slow_hot not run.
 
+## Assumptions behind the figures
+
+Every figure above holds for the coil and ports of the specification. All five inductors are the ind_q10 model (L with Rp = 20 w0 L in parallel and Rs = w0 L/20 in series, w0 = 2 pi 5.73 GHz), so Q peaks at 10 at 5.73 GHz and is 8.4 at the band edges, and Rs is also the coil's DC resistance. The model has no winding capacitance. The ports have nothing on rfin but the source, and 50 ohm with 100 fF on rfout. The supply reaches the block through 1 nH and 0.1 ohm.
+
+| Inductor | Between | Value | DC resistance |
+|---|---|---|---|
+| Ls | rfin and vss | 14.2 nH | 25.6 ohm |
+| L1 | d1 and x | 3.2 nH | 5.8 ohm |
+| L2 | x and vdd | 7.05 nH | 12.7 ohm |
+| Ld | ldp and vdd | 1.15 nH | 2.1 ohm |
+| Lf | fs and vss | 2.84 nH | 5.1 ohm |
+
+A real chip adds a winding capacitance to each coil and a pad with its ESD devices on rfin. doc/sensitivity.md repeats the S-parameter and noise benches at the four corners with every coil self-resonant at 25 GHz, with 100 fF on rfin, and with both. All figures in this section and the next come from that record (`make sensitivity`, extracted core, final drawing) unless they say otherwise. The specified coil and ports give NF of 4.30 dB at slow_hot. The winding capacitance costs the top of the band: S21 falls to 8.09 dB at slow_hot and 10.56 dB at slow_cold, and NF at slow_hot rises to 5.09 dB, so a coil with f_sr of 25 GHz does not keep the specification. The pad alone raises NF at 10.6 GHz, and at slow_hot it reaches 4.79 dB, over the specification's 4.5 dB, while S11 stays at -10.09 dB or lower.
+
+## Recommended input network
+
+In the product rfin's pad carries the kit's 2 kV ESD diodes, and the pad, the diodes and the ground bond of the package are the input network that we recommend. No coil and no shunt element is added. The pad's capacitance and the bond between the IP's vss and the board form a low-pass section close to 50 ohm (L = 50^2 C gives 0.375 nH for 150 fF, against 0.3 nH of bond), so the capacitance that costs NF on an ideal ground is what matches the amplifier in the package.
+
+| Element | Between | Value |
+|---|---|---|
+| pad | rfin and vss | 96 fF |
+| diodevdd_2kv | rfin and vdd | kit's 2 kV ESD diode |
+| diodevss_2kv | vss and rfin | kit's 2 kV ESD diode |
+| ESD diodes together | | 54 fF at the pad's bias, so 150 fF on rfin in all |
+| series coil between pad and rfin | | none |
+| ground bond, IP's vss to the board | | 0.3 nH and 0.1 ohm, as the package bench assumes |
+
+A coil (ind_q10) between the pad and rfin was tried at 0.1, 0.2 and 0.3 nH in the product's package (runs in the design failure note Ground inductance in a package, extracted core). It lowers NF at slow_hot by at most 0.18 dB, raises it at typical, and takes the highest S11 at fast_cold from -9.91 dB toward -8 dB and past it at 0.3 nH, so it does not pay for itself. The figures of the product with this network are under Package and supply.
+
+### On an ideal ground
+
+The specification's benches tie vss to an ideal ground, and there the pad and ESD only load the input. For a pad of 100 fF on an ideal ground a series inductor of 0.25 nH between the pad and rfin forms a low-pass section of 50 ohm (L = 50^2 x 100 fF), so the pad no longer loads the input at the top of the band. NF at slow_hot falls from 4.79 dB with the pad alone to 4.61 dB with the coil, still over the limit, and S11 stays at -8.37 dB or lower (fast_cold). With the coils' winding capacitance as well, NF at slow_hot is 5.40 dB with the coil. These figures come from the sensitivity record (`make sensitivity`, extracted core).
+
+With the kit's ESD diodes and 96 fF of pad, 150 fF sit on the pad in all. The matched section for that load would be 0.375 nH, but on an ideal ground it moves S11 over -8 dB at every corner:
+
+| ESD case on an ideal ground | NF at slow_hot | Highest S11 | Lowest S21 |
+|---|---|---|---|
+| no coil (esd variant) | 5.15 dB | -10.22 dB (fast_cold) | 11.13 dB (slow_hot) |
+| 0.375 nH (esd_network variant) | 4.85 dB | -7.28 dB (slow_cold) | 10.48 dB (slow_hot) |
+
+On the drawing before the final retune (Mso2 64 um, L1 3.4 nH, without the decoupling at the coils' cold ends) coils of 0.15, 0.2, 0.25 and 0.3 nH were also run on an ideal ground (`tclsh scripts/variant.tcl esd_network FOLDER COIL`), and each moved S11 over -8 dB while taking back 0.3 dB of NF or less.
+
+## Package and supply
+
+In the product rfout drives the mixer on the same die, so the output's return stays on the IP's vss and only the input returns through the package to the board. The bond between the IP's vss and the board then sits in series with the common-gate input. doc/package.md gives the package testbench for this case at the four corners in both gain modes, with 0.3 nH and 0.1 ohm between vss and the board, the recommended input network on rfin, and 50 ohm with 100 fF on rfout to vss standing in for the mixer. The figures below are from its first run (`make package`, build/package/run1, rerun with step_bias in its final sizes, which is `signoff sim signoff/lna.toml package --corner typical,slow_cold,slow_hot,fast_cold --samples 0`, extracted core). The project's package rows judge this case. NF follows the noise bench's definition, with both ports' 50 ohm noiseless.
+
+| Product's package | typical | slow_cold | slow_hot | fast_cold |
+|---|---|---|---|---|
+| S11, highest in band, high gain | -12.89 dB | -13.18 dB | -13.00 dB | -9.98 dB |
+| S11, highest in band, low gain | -13.05 dB | -13.36 dB | -16.32 dB | -10.28 dB |
+| S21, lowest in band, high gain | 14.89 dB | 14.15 dB | 11.39 dB | 17.78 dB |
+| S21, lowest in band, low gain | 1.13 dB | 1.59 dB | 0.21 dB | 3.00 dB |
+| NF, highest in band, high gain | 3.42 dB | 2.92 dB | 4.57 dB | 2.59 dB |
+| NF, highest in band, low gain | 8.26 dB | 7.02 dB | 9.24 dB | 6.62 dB |
+| Rollett K, 0.1 to 30 GHz, high gain | 6.45 | 7.94 | 10.90 | 4.03 |
+| Rollett K, 0.1 to 30 GHz, low gain | 39.7 | 41.5 | 53.0 | 24.8 |
+| abs(Delta), 0.1 to 30 GHz, high gain | 0.547 | 0.541 | 0.523 | 0.574 |
+| abs(Delta), 0.1 to 30 GHz, low gain | 0.547 | 0.541 | 0.523 | 0.574 |
+
+S11 keeps 2.0 dB of margin to -8 dB at fast_cold, and K stays at 4.03 or more. NF in high gain is at the specification's bare-port figure at typical (3.42 dB) but reaches 4.57 dB at slow_hot, over the specification's 4.5 dB, against 4.30 dB on the specification's ports and 5.15 dB with the same pad and diodes on an ideal ground. No row holds NF in the package, and the bench prints it. In low gain step_bias sets the shunts' gate level, and NF in low gain lies between 6.62 dB (fast_cold) and 9.24 dB (slow_hot). The package rows in the results table above come from the sign-off run and agree with this record.
+
+On a test chip rfout leaves the die as well, and rfin's ground pads must be tied to the IP's vss on the die, so that the input signal returns on the same ground as M1's gate. The same record runs this case with both ports on the board and no pad on rfin (build/package/run2, the same command with `--at product=0`, extracted core). With 0.3 nH and 0.1 ohm from vss to the board, K is 11.95 or more (lowest at fast_cold, high gain) and S11 is -8.67 dB or lower (also fast_cold, high gain). If instead the source at rfin returns on the board beside the output port, the inductance between vss and the board sits in the loop of both ports. The record's search runs this case from 0 to 160 pH (build/package/run3 to run13, with `--at port1_board=1` and `--at l_vss`). K then stays above 1 at every corner in both modes only up to 25 pH, and it falls under 1 at 30 pH at fast_cold in high gain (0.99, crossing near 29.8 pH). S11 stays at -8 dB or lower up to 80 pH. A test chip that cannot bring rfin's ground to vss on the die must keep the inductance between vss and the board under 25 pH. The design failure note Ground inductance in a package gives what was tried to raise it.
+
+doc/supply.md gives the gain from the vdd pad to rfout across the band at the four corners (`make supply`, extracted core). Ripple on the pad is attenuated by at least 12.25 dB, and the gain is highest at the bottom of the band. Two MIMs of 4.9 pF across vdd and vss at the cold ends of L2 and Ld set this, and they took about 3.5 dB off it:
+
+| Corner | Highest gain from the vdd pad | At | Highest gain from the on-chip vdd |
+|---|---|---|---|
+| typical | -13.02 dB | 3.1 GHz | +1.83 dB |
+| slow_cold | -13.47 dB | 3.1 GHz | +2.40 dB |
+| slow_hot | -14.33 dB | 3.1 GHz | +0.23 dB |
+| fast_cold | -12.25 dB | 3.1 GHz | +3.35 dB |
+
+## Curves
+
+![S-parameters at typical](plots/sparam.png)
+
+![Noise figure at typical](plots/noise.png)
+
+![Output against input power at 6 GHz, typical](plots/pout.png)
+
+The S-parameters and the noise figure come from the curves bench at typical on the extracted core. The output power is the model fitted at typical (model bench) against the transistor points of the p1db bench on the extracted core, one 6 GHz transient a level. `make plots` draws all three. The model follows the transistors to within 0.04 dB up to -14 dBm, past the input P1dB (-15.1 dBm at typical in `make p1db` on the extracted core, doc/p1db.md). Its cubic term folds over above about -10 dBm, so the model must not be used beyond that. In low gain (lo high) the input P1dB from the same record is -4.4 dBm at typical, -7.5 dBm at slow_cold and -1.2 dBm at fast_cold, and slow_hot has no result yet.
+
+## Using the Verilog-A model
+
+model/lna.va is a behavioural two-port of Limba for system simulation. It carries S21 from 0.5 to 15 GHz as a rational fit, the input noise that reproduces NF from 3.1 to 10.6 GHz, and a cubic term that sets compression and IIP3. `make model` compiles it with OpenVAF into build/model/lna.osdi. The model's defaults are the typical corner, and the model bench writes a parameter file for each corner that it fits. doc/model.md gives the ports, the parameters, how to load the model in ngspice, and its error against the extracted core at each corner.
+
+## Touchstone files
+
+`make touchstone` writes build/touchstone/limba_CORNER.s2p at each of the four corners, on the extracted core. The jig is the S-parameter bench's (50 ohm ports, 100 fF on rfout, supply through the 1 nH bond wire), swept from 0.5 to 15 GHz in 100 MHz steps. Each file holds the S block in RI format and a Touchstone v1 noise block over the whole sweep. ngspice's sp analysis refers its noise to the circuit temperature, so the bench rescales Fmin - 1 and Rn to T0 = 290 K, as the noise bench's NF is defined. The target stops if NF with a 50 ohm source, computed from the file's noise parameters at 6 GHz, differs from the noise bench's NF there by more than 0.1 dB.
+
+Noise parameters at 6 GHz from the files (touchstone and noise benches, `signoff sim signoff/lna.toml BENCH --corner CORNER --samples 0`, extracted core):
+
+| Corner | Fmin (dB) | abs(Gamma_opt) | angle (deg) | Rn/50 | NF at 50 ohm (dB) | NF, noise bench (dB) |
+|---|---|---|---|---|---|---|
+| typical | 2.86 | 0.292 | 15.2 | 0.626 | 3.143 | 3.143 |
+| slow_cold | 2.38 | 0.292 | 16.8 | 0.484 | 2.627 | 2.627 |
+| slow_hot | 3.68 | 0.317 | 16.3 | 0.913 | 4.066 | 4.066 |
+| fast_cold | 2.12 | 0.249 | 15.0 | 0.395 | 2.285 | 2.285 |
+
+The files are not kept in the project.
+
 ## How it works
 
 M1's source is the input and its gate is AC-grounded by a 5 pF MIM. Its drain load has two parallel resonances. At the lower one, near 3 GHz, L1 is nearly a short and L2 resonates with the capacitance at d1 and x, and Rd2 across L2 sets the load resistance. At the upper one, near 10 GHz, L2 is open and the capacitance at d1, L1 and the capacitance at x form a pi network, lightly damped by Rd1 across L1. Between the two the load stays close to M1's rds, so the input resistance (rds + Z_L)/(1 + gm rds) stays near 2/gm and the noise factor near 1 + gamma/2 (Shim et al., Design of Full Band UWB Common-Gate LNA, Section II). The DC path of M1 runs from vdd through L2, L1, M1 and Ls, so only the coils' DC resistance sits in it.

@@ -10,20 +10,20 @@ In the product rfout drives the mixer on the same die, so port 2 and its 100 fF 
 
 | Corner | K, high gain | K, low gain | abs(Delta), high gain | abs(Delta), low gain | S11 (dB), high gain | S11 (dB), low gain | S21 (dB), high gain | S21 (dB), low gain | NF (dB), high gain | NF (dB), low gain |
 |---|---|---|---|---|---|---|---|---|---|---|
-| typical | 5.795 | 39.98 | 0.5468 | 0.5472 | -12.85 | -13.03 | 14.88 | 0.3171 | 3.419 | 8.694 |
-| slow_cold | 7.218 | 39.46 | 0.5409 | 0.5412 | -13.21 | -13.33 | 14.15 | 1.399 | 2.923 | 7.11 |
-| slow_hot | 9.757 | 48.73 | 0.5225 | 0.5228 | -13.02 | -16.28 | 11.39 | 0.1971 | 4.566 | 9.245 |
-| fast_cold | 3.64 | 25.45 | 0.5738 | 0.5743 | -9.914 | -10.27 | 17.82 | 2.329 | 2.588 | 6.876 |
+| typical | 6.451 | 39.67 | 0.5468 | 0.5472 | -12.89 | -13.05 | 14.89 | 1.127 | 3.415 | 8.262 |
+| slow_cold | 7.938 | 41.48 | 0.5409 | 0.5412 | -13.18 | -13.36 | 14.15 | 1.589 | 2.922 | 7.02 |
+| slow_hot | 10.9 | 52.96 | 0.5225 | 0.5228 | -13 | -16.32 | 11.39 | 0.2129 | 4.565 | 9.238 |
+| fast_cold | 4.034 | 24.84 | 0.5738 | 0.5743 | -9.982 | -10.28 | 17.78 | 3 | 2.585 | 6.62 |
 
 | Row | Status | Worst over the corners |
 |---|---|---|
-| package_k_high | met | 3.64002 (at least 1) |
-| package_k_low | met | 25.4489 (at least 1) |
+| package_k_high | met | 4.034 (at least 1) |
+| package_k_low | met | 24.8423 (at least 1) |
 | package_delta_high | met | 0.573756 (at most 1) |
-| package_delta_low | met | 0.574299 (at most 1) |
-| package_s11_high | met | -9.91353 dB (at most -8) |
-| package_s11_low | met | -10.267 dB (at most -8) |
-| package_s21_high | met | 11.392 dB (at least 10) |
+| package_delta_low | met | 0.574272 (at most 1) |
+| package_s11_high | met | -9.98173 dB (at most -8) |
+| package_s11_low | met | -10.2793 dB (at most -8) |
+| package_s21_high | met | 11.3927 dB (at least 10) |
 
 ## The test chip
 
@@ -31,10 +31,10 @@ On a test chip both ports sit on the board, and rfin's ground pads are tied to v
 
 | Corner | K, high gain | K, low gain | abs(Delta), high gain | abs(Delta), low gain | S11 (dB), high gain | S11 (dB), low gain | S21 (dB), high gain | S21 (dB), low gain |
 |---|---|---|---|---|---|---|---|---|
-| typical | 13.59 | 157.1 | 0.5486 | 0.5489 | -9.733 | -13.6 | 14.8 | 0.5924 |
-| slow_cold | 16.8 | 163.7 | 0.5427 | 0.5429 | -9.401 | -14.25 | 14.02 | 1.634 |
-| slow_hot | 18.5 | 153.6 | 0.5243 | 0.5245 | -9.853 | -17.16 | 11.31 | 0.4261 |
-| fast_cold | 11.01 | 126.5 | 0.5757 | 0.576 | -8.664 | -10.92 | 17.78 | 2.45 |
+| typical | 14.89 | 153.1 | 0.5486 | 0.5489 | -9.733 | -13.68 | 14.8 | 1.362 |
+| slow_cold | 18.25 | 171.2 | 0.5427 | 0.5429 | -9.4 | -14.28 | 14.02 | 1.815 |
+| slow_hot | 20.46 | 166.5 | 0.5243 | 0.5245 | -9.853 | -17.2 | 11.31 | 0.4351 |
+| fast_cold | 11.95 | 122.4 | 0.5757 | 0.576 | -8.668 | -10.97 | 17.75 | 3.127 |
 
 ## Inductance between vss and the board on the test chip
 
@@ -49,28 +49,28 @@ Each corner and mode on its own, between its last run with K above 1 and its fir
 
 | Corner | Mode | K above 1 up to | K below 1 at | Crossing, estimated |
 |---|---|---|---|---|
-| typical | high gain | 40 pH | 80 pH | 56.04 pH |
+| typical | high gain | 40 pH | 80 pH | 55.97 pH |
 | typical | low gain | at least 160 pH | - | - |
-| slow_cold | high gain | 40 pH | 80 pH | 58.87 pH |
+| slow_cold | high gain | 40 pH | 80 pH | 58.83 pH |
 | slow_cold | low gain | at least 160 pH | - | - |
-| slow_hot | high gain | 90 pH | 100 pH | 91.5 pH |
+| slow_hot | high gain | 90 pH | 100 pH | 91.52 pH |
 | slow_hot | low gain | at least 160 pH | - | - |
-| fast_cold | high gain | 25 pH | 30 pH | 29.82 pH |
+| fast_cold | high gain | 25 pH | 30 pH | 29.74 pH |
 | fast_cold | low gain | at least 160 pH | - | - |
 
 | l_vss | Least K | At | K above 1 | Highest S11 (dB) | At | S11 at most -8 dB |
 |---|---|---|---|---|---|---|
-| 0 pH | 6.309 | fast_cold, high gain | yes | -8.492 | fast_cold, high gain | yes |
-| 20 pH | 1.682 | fast_cold, high gain | yes | -9.673 | fast_cold, high gain | yes |
-| 25 pH | 1.267 | fast_cold, high gain | yes | -9.895 | fast_cold, high gain | yes |
-| 30 pH | 0.9901 | fast_cold, high gain | no | -10.01 | slow_cold, high gain | yes |
-| 40 pH | 0.6133 | fast_cold, high gain | no | -10.09 | slow_cold, high gain | yes |
-| 80 pH | -0.01624 | fast_cold, high gain | no | -8.299 | fast_cold, high gain | yes |
-| 85 pH | -0.06216 | fast_cold, high gain | no | -7.796 | fast_cold, high gain | no |
-| 90 pH | -0.103 | fast_cold, high gain | no | -7.271 | fast_cold, high gain | no |
-| 100 pH | -0.1724 | fast_cold, high gain | no | -6.179 | fast_cold, high gain | no |
-| 120 pH | -0.2767 | fast_cold, high gain | no | -3.979 | fast_cold, high gain | no |
-| 160 pH | -0.4104 | fast_cold, high gain | no | -0.02053 | fast_cold, high gain | no |
+| 0 pH | 6.824 | fast_cold, high gain | yes | -8.499 | fast_cold, high gain | yes |
+| 20 pH | 1.673 | fast_cold, high gain | yes | -9.67 | fast_cold, high gain | yes |
+| 25 pH | 1.261 | fast_cold, high gain | yes | -9.889 | fast_cold, high gain | yes |
+| 30 pH | 0.9856 | fast_cold, high gain | no | -10 | slow_cold, high gain | yes |
+| 40 pH | 0.6098 | fast_cold, high gain | no | -10.08 | slow_cold, high gain | yes |
+| 80 pH | -0.01847 | fast_cold, high gain | no | -8.27 | fast_cold, high gain | yes |
+| 85 pH | -0.06429 | fast_cold, high gain | no | -7.768 | fast_cold, high gain | no |
+| 90 pH | -0.105 | fast_cold, high gain | no | -7.242 | fast_cold, high gain | no |
+| 100 pH | -0.1743 | fast_cold, high gain | no | -6.151 | fast_cold, high gain | no |
+| 120 pH | -0.2783 | fast_cold, high gain | no | -3.953 | fast_cold, high gain | no |
+| 160 pH | -0.4118 | fast_cold, high gain | no | 0.003675 | fast_cold, high gain | no |
 
 ## Runs
 

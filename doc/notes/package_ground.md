@@ -14,4 +14,4 @@ Each attempt was a scratch copy of the package bench with one element added, por
 
 ## Outcome
 
-The tolerance stays at 25 pH, with K crossing 1 near 30 pH at fast_cold (doc/package.md has the corner-by-corner search), and the rule that rfin's ground pads are tied to vss on the die stays the way to use the block. With that rule, 0.3 nH between vss and the board leaves K at 11.0 or more at every corner in both modes (with the decoupling at the coils' cold ends and step_bias in, test-chip run of `make package`, extracted core). A separate input ground (attempt 2 carried through the whole input stage) is the remaining design option, and it changes the ports of cg_stage and lna.
+The tolerance stays at 25 pH, with K crossing 1 near 30 pH at fast_cold (doc/package.md has the corner-by-corner search), and the rule that rfin's ground pads are tied to vss on the die stays the way to use the block. With that rule, 0.3 nH between vss and the board leaves K at 11.95 or more at every corner in both modes (with the decoupling at the coils' cold ends and step_bias in its final sizes, test-chip run of `make package`, extracted core). A separate input ground (attempt 2 carried through the whole input stage) is the remaining design option, and it changes the ports of cg_stage and lna.
