@@ -45,3 +45,5 @@ M2's margin under mismatch at slow_cold is under its 50 mV in 6 of the 50 compre
 ## itl2 for every bench
 
 After step_bias was resized for fast_hot_high (doc/notes/step_bias_range.md), the compression bench in low gain at slow_cold passed its explicit operating point by source stepping, but the operating points that its ac and tran analyses compute for themselves failed source stepping and fell back to a transient. It read 1.94 dB of compression against 0.24 dB from a true operating point. `itl2=200` mends that case as well, so it moved from the sparam_low deck into the [spice] options of signoff/lna.toml, where every bench takes it.
+
+With step_bias in its final sizes and itl2 at 200 for every bench, `make mismatch` finds the operating point in 50 of 50 compression draws and 49 of 50 sparam_low draws at slow_cold (doc/mismatch.md). In sparam_low draw 32 the low-gain op after `alter` fails source stepping and then the transient as well, so the bench prints nothing and the record lists it as a miss. The same draw finds its operating point with itl2 at 100, 300 or 500 (step 11.48 dB), so the failure is the path that source stepping takes at this one value and not a missing solution. We keep 200, which the 150 earlier draws and every sign-off run pass with, and list the draw.
