@@ -24,7 +24,7 @@ The leaf cells are xschem schematics in design/ (cg_stage, cas_stage, sf_buffer,
 | rfout | output | RF output, AC-coupled, into 50 ohm and 100 fF |
 | vdd | supply | 1.08 to 1.32 V |
 | vss | ground | the IP's ground |
-| lo | input | gain step, a logic level from 0 to vdd. High selects low gain |
+| lo | input | gain step, a logic level from 0 to vdd. High selects low gain, and the shunts' gates then sit at sg, which step_bias sets inside the block |
 
 lo high turns on three PMOS shunts from vdd to the stage nodes d1, x and o2, and the gain at 6 GHz falls by 12.9 dB at typical while the input stays matched. The shunts' drivers pull their gates to sg rather than to vss, and step_bias sets sg so that a replica finger of the shunts, carrying a reference current, drops as much as an rppd resistor at the same current. The shunts' resistance then follows rppd instead of the PMOS corners, and the step reads 12.94, 12.01, 11.28 and 13.03 dB at typical, slow_cold, slow_hot and fast_cold (mode bench in `signoff run signoff/lna.toml`, extracted core). At the slow corners the loop rests at or near its floor, with sg at 11 and 2 mV. The shunts are off with lo low and add only their capacitance, which L1 at 3.2 nH partly makes up at the top edge. In the chip lo will come from step_ctrl, a control block that is not built yet, and every testbench drives it today from a bench source through 1 kohm.
 

@@ -26,7 +26,7 @@ The two stages (cg_stage and cas_stage) are drawn in Magic and are the only layo
 | rfout | output | RF output, AC-coupled inside the block (Cout, 4 pF), into 50 ohm and 100 fF |
 | vdd | supply | 1.08 to 1.32 V |
 | vss | ground | the IP's ground. On a test chip rfin's ground pads must be tied to it on the die (see Package and supply) |
-| lo | input | gain step, a logic level from 0 to vdd. Low selects high gain, high selects low gain. It drives only the gates of two small inverters |
+| lo | input | gain step, a logic level from 0 to vdd. Low selects high gain, high selects low gain. It drives only the gates of two small inverters, which then put the shunts' gates on sg from step_bias |
 
 The block has no enable. The bias reference and step_bias start by themselves when the supply comes up, within 1.35 us of the supply passing 90% at every corner for supply ramps of 100 ns and 10 us, and within 1.57 us in 20 mismatch draws at slow_cold (start-up bench in the sign-off run).
 
