@@ -91,6 +91,17 @@ proc bench::parse {log} {
     return $figures
 }
 
+# One ngspice thread and the kit's compiled models, as signoff sets up a run folder
+proc bench::spiceinit {folder} {
+    set channel [open [file join $folder .spiceinit] w]
+    puts $channel "set num_threads=1"
+    set osdi [file join [file dirname [kit_models]] osdi]
+    foreach model {psp103 psp103_nqs r3_cmc} {
+        puts $channel "osdi [file join $osdi $model.osdi]"
+    }
+    close $channel
+}
+
 # Run tb/DECK.spice on tests/cases/CASE.spice and return its figures.
 # Options: -idd_min VALUE overrides the deck's threshold (for DUTs that draw
 # no supply current), -replace {PATTERN LINE ...} swaps single deck lines
@@ -113,13 +124,7 @@ proc bench::run {deck case args} {
     set folder [folder]
     set here [pwd]
     try {
-        set channel [open [file join $folder .spiceinit] w]
-        puts $channel "set num_threads=1"
-        set osdi [file join [file dirname [kit_models]] osdi]
-        foreach model {psp103 psp103_nqs r3_cmc} {
-            puts $channel "osdi [file join $osdi $model.osdi]"
-        }
-        close $channel
+        spiceinit $folder
         set channel [open [file join $folder $deck.cir] w]
         puts $channel $text
         close $channel

@@ -25,15 +25,6 @@ proc write_file {path text} {
     close $channel
 }
 
-proc spiceinit {folder} {
-    set osdi [file join [file dirname [bench::kit_models]] osdi]
-    set lines [list "set num_threads=1"]
-    foreach model {psp103 psp103_nqs r3_cmc} {
-        lappend lines "osdi [file join $osdi $model.osdi]"
-    }
-    write_file [file join $folder .spiceinit] [join $lines \n]
-}
-
 # The deck on a case that defines step_bias_open and bias_ref. The kit's gates
 # are left out, so the case's loop is the whole loop.
 proc run_deck {case} {
@@ -48,7 +39,7 @@ proc run_deck {case} {
     set folder [bench::folder]
     set here [pwd]
     try {
-        spiceinit $folder
+        bench::spiceinit $folder
         write_file [file join $folder loop.cir] [join $lines \n]
         cd $folder
         set status [catch {exec ngspice -b loop.cir 2>@1} log]
