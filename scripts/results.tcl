@@ -64,6 +64,10 @@ set labels {
     margin_sf_low "Vds - Vdsat of the follower in low gain, -12 dBm"
     settle "settle after lo's edge, to within 0.5 dB"
     idd_change "supply current change between the modes"
+    loop_phase_margin "phase margin of step_bias's loop"
+    step_bias_current "step_bias's supply current"
+    sg_recovery "sg at the end of the mode window, against its operating point"
+    step_mismatch_fast_cold "gain step at 6 GHz under mismatch at fast_cold"
 }
 
 proc fail {message} {
@@ -188,6 +192,7 @@ proc source_of {figure} {
     switch -glob -- $figure {
         model.s21_error_db { return "model against $::drawn_label" }
         model.* { return model }
+        loop.* { return "schematic of bias_ref and step_bias" }
         default { return $::drawn_label }
     }
 }

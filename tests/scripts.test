@@ -186,6 +186,12 @@ test results-rows {worst and limit from the report, typical and stretch ranges f
         [regexp {verdict SIGNOFF OPEN} $output]
 } -result {0 1 1 1 1 1 1}
 
+test results-loop {the loop bench's rows name its netlist, which holds no drawn cell} -body {
+    lassign [results_run [file join $root tests cases results]] status output
+    list $status \
+        [regexp -line {^\| phase margin of step_bias's loop \| at least 60 deg \| 77 deg \| 77 deg \| typical \| schematic of bias_ref and step_bias \|$} $output]
+} -result {0 1}
+
 test results-order {the values in the opposite order give the same tables} -body {
     set folder [results_copy]
     set path [file join $folder spec values.csv]

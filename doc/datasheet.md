@@ -106,10 +106,10 @@ From `signoff run signoff/lna.toml` (verdict SIGNOFF OPEN). "extracted core" mea
 | Vds - Vdsat of the follower in low gain, -12 dBm | at least 0.05 V | 0.734 V | 0.638 V | slow_hot lo_high=1 tone_dbm=-12 | extracted core |
 | settle after lo's edge, to within 0.5 dB | at most 30 ns | 0.666 ns | 1.33 ns | fast_cold | extracted core |
 | supply current change between the modes | at most 1 mA | 0.0844 mA | 0.0972 mA | fast_cold | extracted core |
-| loop_phase_margin | at least 60 deg | 77 deg | 66 deg | fast_cold | extracted core |
-| step_bias_current | at most 200 uA | 151 uA | 188 uA | fast_cold | extracted core |
-| sg_recovery | at most 5 mV | 3.33 mV | 3.33 mV | typical | extracted core |
-| step_mismatch_fast_cold | at least 10, at most 16 dB | - | 12.4 dB | fast_cold sample 10 | extracted core |
+| phase margin of step_bias's loop | at least 60 deg | 77 deg | 66 deg | fast_cold | schematic of bias_ref and step_bias |
+| step_bias's supply current | at most 200 uA | 151 uA | 188 uA | fast_cold | schematic of bias_ref and step_bias |
+| sg at the end of the mode window, against its operating point | at most 5 mV | 3.33 mV | 3.33 mV | typical | extracted core |
+| gain step at 6 GHz under mismatch at fast_cold | at least 10, at most 16 dB | - | 12.4 dB | fast_cold sample 10 | extracted core |
 
 | Planted fault | Caught | signoff's record |
 |---|---|---|
