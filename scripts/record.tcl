@@ -144,14 +144,9 @@ proc number {value} {
 # Rows that the specification or the project hold at named corners only
 proc held_corners {} {
     set held [dict create]
-    foreach path {signoff/lna.limits.toml signoff/lna.toml} {
-        set text [read_file [file join $::root $path]]
-        foreach chunk [lrange [split [string map {"\[\[" "\x01"} $text] \x01] 1 end] {
-            if {[regexp {^spec\]\]} $chunk]
-                    && [regexp {\nname = "([^"]+)"} $chunk -> name]
-                    && [regexp {\ncorners = \[([^\]]*)\]} $chunk -> list]} {
-                dict set held $name [string map {\" "" , ""} $list]
-            }
+    foreach row [spec_rows] {
+        if {[llength [dict get $row corners]]} {
+            dict set held [dict get $row name] [dict get $row corners]
         }
     }
     return $held
