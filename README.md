@@ -105,7 +105,7 @@ From `signoff run signoff/lna.toml` (verdict SIGNOFF OPEN). "extracted core" mea
 | fault_follower_half | yes | caught by spec:ratio_sf: 12.11415 (at least 19, at most 21) at slow_cold; 4 values from 12.114 to 12.596, 4 outside |
 <!-- end of results -->
 
-These figures hold for the specification's coil (ind_q10, Q of 10 and no winding capacitance) and ports (50 ohm, 100 fF on rfout, nothing on rfin). They come from the sign-off run before the gain-step shunts were drawn, and the next sign-off run replaces them. The datasheet (doc/datasheet.md) is what an integrator reads: ports, operating conditions, the assumptions behind each figure, the input network that we recommend on rfin, and how to use the Verilog-A model and the Touchstone files. The records of the runs are in doc/:
+These figures hold for the specification's coil (ind_q10, Q of 10 and no winding capacitance) and ports (50 ohm, 100 fF on rfout, nothing on rfin). They come from the sign-off run with the gain-step shunts drawn and step_bias in place. The datasheet (doc/datasheet.md) is what an integrator reads: ports, operating conditions, the assumptions behind each figure, the input network that we recommend on rfin, and how to use the Verilog-A model and the Touchstone files. The records of the runs are in doc/:
 
 | Record | Made by | Contents |
 |---|---|---|

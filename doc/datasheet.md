@@ -30,7 +30,7 @@ The two stages (cg_stage and cas_stage) are drawn in Magic and are the only layo
 
 The block has no enable. The bias reference and step_bias start by themselves when the supply comes up, within 1.35 us of the supply passing 90% at every corner for supply ramps of 100 ns and 10 us, and within 1.57 us in 20 mismatch draws at slow_cold (start-up bench in the sign-off run).
 
-lo high switches three PMOS shunts from the stage nodes d1, x and o2 to vdd, which lowers the gain at 6 GHz by 12.9 dB at typical and by 11.3 to 13.0 dB at the other corners (mode bench in the sign-off run, extracted core) while the input stays matched. The gain step is meant for a strong out-of-channel signal, such as a 5 GHz WLAN blocker, that would otherwise compress the amplifier. In the chip lo will come from step_ctrl, a control block that is not built yet. Every testbench today drives lo from a bench source through 1 kohm. The mode bench steps lo during one transient and finds rfout's 6 GHz amplitude within 0.5 dB of its final value 0.67 ns after lo's edge at typical (1.33 ns at fast_cold), with the supply current changing by 0.10 mA or less. Low-gain figures are under Low gain below.
+lo high switches three PMOS shunts from the stage nodes d1, x and o2 to vdd, which lowers the gain at 6 GHz by 12.9 dB at typical and by 11.3 to 13.0 dB at the other corners (mode bench in the sign-off run, extracted core) while the input stays matched. The gain step is meant for a strong out-of-channel signal, such as a 5 GHz WLAN blocker, that would otherwise compress the amplifier. In the chip lo will come from step_ctrl, a control block that is not built yet. Every testbench today drives lo from a bench source through 1 kohm. The mode bench steps lo during one transient and finds rfout's 6 GHz amplitude within 0.5 dB of its final value 0.67 ns after lo's edge at typical (1.33 ns at fast_cold). The supply current averaged over the last 2 ns of the bench's window, 30 to 32 ns after the edge, is within 0.10 mA of its average over the 2 ns before the edge. Low-gain figures are under Low gain below.
 
 ## Operating conditions
 
@@ -266,7 +266,7 @@ The currents come from the currents bench at typical on the schematic (doc/curre
 
 ## Stability
 
-Rollett K stays above 8.0 and abs(Delta) below 0.58 from 0.1 to 30 GHz at every corner on the extracted core. In low gain K stays above 113 and abs(Delta) below 0.58 (sparam_low, above). K at the ports says nothing of a loop inside the amplifier, so the ringing bench starts from the operating point, kicks o2 with a 200 uA, 20 ps pulse and follows rfout for 12 ns under the trapezoidal rule, which does not damp a ring numerically. We take the peak-to-peak envelope in six 2 ns windows and report the longest decay time between neighbouring windows, which the row holds to 10 ns. A window whose envelope is under 1e-3 of the kick's is at the simulator's floor, so it only bounds the decay time by how far the ring has fallen since the kick. Each corner's figure is in doc/corners.md.
+Rollett K stays above 8.0 and abs(Delta) below 0.58 from 0.1 to 30 GHz at every corner on the extracted core. In low gain K stays above 91 and abs(Delta) below 0.58 (sparam_low, above). K at the ports says nothing of a loop inside the amplifier, so the ringing bench starts from the operating point, kicks o2 with a 200 uA, 20 ps pulse and follows rfout for 12 ns under the trapezoidal rule, which does not damp a ring numerically. We take the peak-to-peak envelope in six 2 ns windows and report the longest decay time between neighbouring windows, which the row holds to 10 ns. A window whose envelope is under 1e-3 of the kick's is at the simulator's floor, so it only bounds the decay time by how far the ring has fallen since the kick. Each corner's figure is in doc/corners.md.
 
 ## Layout
 
