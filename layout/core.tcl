@@ -584,7 +584,11 @@ rect via1 3.15 [expr {$py0 + 0.05}] 3.4 [expr {$py1 - 0.05}]
 set strap [dict get $m2 left_strap]
 set bar_low [expr {$m2_y + 9 + 0.485}]
 rect metal1 6.0 $bar_low $strap [expr {$bar_low + 0.21}]
-rect metal1 5.5 [expr {$bar_low - 1.3}] [expr {$strap - 1.45}] [expr {$bar_low + 0.21}]
+# The 1.5 um line ends 0.24 um short of M2's left dummy, whose Metal1 runs beside it for 1.1 um:
+# a line over 0.3 um wide with a run over 1.0 um needs 0.22 um (M1.e). Only the 0.21 um bar
+# goes on past the dummy.
+set dummy_x0 [lindex [dict get $m2 m2_dummy_left] 0]
+rect metal1 5.5 [expr {$bar_low - 1.3}] [expr {$dummy_x0 - 0.24}] [expr {$bar_low + 0.21}]
 lassign [lindex $Rb2 1] px0 py0 px1 py1
 rect metal1 5.5 [expr {$bar_low - 1.3}] 6.5 $py1
 rect metal1 $px0 $py0 6.3 $py1

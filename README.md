@@ -139,3 +139,7 @@ make crossings crossings_schematic sensitivity p1db currents package supply mism
 `make test` is what CI runs (.ci/run). It needs ngspice 45, xschem, Magic, Netgen, KLayout with $PYTHON_EXE (the Python that has the klayout module), OpenVAF, tclsh with tcllib, and the IHP SG13G2 kit under $PDK_ROOT.
 
 The project's sign-off is `signoff`, a tool that the project needs and does not contain. `signoff run signoff/lna.toml` simulates every bench at the four corners of signoff/lna.limits.toml, with the mismatch runs, and holds each figure to the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
+
+## Known issues
+
+- The kit's KLayout deck, which the sign-off runs for DRC, does not catch every wide-metal spacing error: a 1.5 um Metal1 line 0.19 um from a neighbour over a 1.1 um run, under the 0.22 um of M1.e, passes it. tests/wide_spacing.test therefore holds both drawn cells to Magic's full rules for the wide-metal spacing rules (M1.e, M1.f, M2.e to M5.e, M2.f to M5.f and TM2.bR). Both cells have no such error (doc/layout.md, DRC, LVS and extraction).
