@@ -6,52 +6,52 @@ Where a row was run more than once at a corner (supply ramps, mismatch samples),
 
 | Row | Unit | typical | slow_cold | slow_hot | fast_cold | Netlist |
 |---|---|---|---|---|---|---|
-| s21 | dB | 14.59 | 13.83 | 11.14 | 17.52 | extracted core |
-| s11 | dB | -9.758 | -9.427 | -9.877 | -8.673 | extracted core |
+| s21 | dB | 14.6 | 13.83 | 11.14 | 17.53 | extracted core |
+| s11 | dB | -9.76 | -9.429 | -9.88 | -8.674 | extracted core |
 | nf | dB | 3.418 | 2.795 | 4.294 | 2.585 | extracted core |
-| nf_spread | dB | 0.434 | - | - | - | extracted core |
-| compression | dB | 0.2024 | 0.2582 | 0.1974 | 0.1914 | extracted core |
+| nf_spread | dB | 0.4341 | - | - | - | extracted core |
+| compression | dB | 0.2024 | 0.2583 | 0.1974 | 0.1915 | extracted core |
 | rollett_k |  | 11.08 | 13.7 | 15.3 | 8.85 | extracted core |
 | delta |  | 0.5488 | 0.5428 | 0.5245 | 0.5759 | extracted core |
 | supply_current | mA | 20.57 | - | - | - | extracted core |
 | function_typical | dB | 16.08 | - | - | - | extracted core |
-| function | dB | 16.08 | 15.48 | 13.45 | 18.21 | extracted core |
+| function | dB | 16.08 | 15.49 | 13.45 | 18.21 | extracted core |
 | startup | us | 0.7874 to 1.347 (2 runs) | 1.114 to 1.168 (2 runs) | 0 to 0.6578 (2 runs) | 0.5396 to 1.191 (2 runs) | extracted core |
 | startup_mismatch | us | - | 0.18 to 1.571 (20 runs) | - | - | extracted core |
-| s11_mismatch | dB | -9.899 to -9.488 (10 runs) | - | - | - | extracted core |
-| model_agreement | dB | 0.0009 | 0.0002 | 0.0021 | 0.0243 | model against extracted core |
-| iip3 | dBm | -4.835 | -5.826 | -4.61 | -5.035 | model |
+| s11_mismatch | dB | -9.901 to -9.49 (10 runs) | - | - | - | extracted core |
+| model_agreement | dB | 0.0009 | 0.0003 | 0.0021 | 0.0243 | model against extracted core |
+| iip3 | dBm | -4.837 | -5.827 | -4.611 | -5.036 | model |
 | step_typical | dB | 12.94 | - | - | - | extracted core |
 | step | dB | 12.94 | 12.01 | 11.28 | 13.03 | extracted core |
 | k_low |  | 114.5 | 128.3 | 124.4 | 91.51 | extracted core |
 | delta_low |  | 0.549 | 0.543 | 0.5246 | 0.5761 | extracted core |
 | idle_ringing | ns | 0.3185 | 0.3185 | 0.3185 | 0.3185 | extracted core |
 | margin_m1 | V | 0.82 | 0.7477 | 0.7223 | 0.913 | extracted core |
-| margin_m2 | V | 0.1269 | 0.0583 | 0.07442 | 0.1451 | extracted core |
-| margin_m3 | V | 0.08949 | 0.1421 | 0.1294 | 0.07696 | extracted core |
-| margin_sf | V | 0.6248 | 0.5622 | 0.5793 | 0.6594 | extracted core |
-| s11_mismatch_fast_cold | dB | - | - | - | -8.76 to -8.419 (10 runs) | extracted core |
+| margin_m2 | V | 0.1269 | 0.05828 | 0.07441 | 0.1451 | extracted core |
+| margin_m3 | V | 0.08946 | 0.142 | 0.1294 | 0.07692 | extracted core |
+| margin_sf | V | 0.6248 | 0.5621 | 0.5793 | 0.6593 | extracted core |
+| s11_mismatch_fast_cold | dB | - | - | - | -8.761 to -8.42 (10 runs) | extracted core |
 | nf_mismatch_slow_hot | dB | - | - | 4.192 to 4.353 (10 runs) | - | extracted core |
-| compression_mismatch_slow_cold | dB | - | 0.2505 to 0.2823 (10 runs) | - | - | extracted core |
+| compression_mismatch_slow_cold | dB | - | 0.2506 to 0.2824 (10 runs) | - | - | extracted core |
 | ratio_m1 |  | 19.95 | 19.82 | 20.25 | 19.28 | extracted core |
 | ratio_sf |  | 20.77 | 20.43 | 20.62 | 20.64 | extracted core |
 | package_k_high |  | 6.451 | 7.938 | 10.9 | 4.034 | extracted core |
 | package_k_low |  | 39.67 | 41.48 | 52.96 | 24.84 | extracted core |
 | package_delta_high |  | 0.5468 | 0.5409 | 0.5225 | 0.5738 | extracted core |
 | package_delta_low |  | 0.5472 | 0.5412 | 0.5228 | 0.5743 | extracted core |
-| package_s11_high | dB | -12.89 | -13.18 | -13 | -9.982 | extracted core |
+| package_s11_high | dB | -12.89 | -13.19 | -13.01 | -9.982 | extracted core |
 | package_s11_low | dB | -13.05 | -13.36 | -16.32 | -10.28 | extracted core |
 | package_s21_high | dB | 14.89 | 14.15 | 11.39 | 17.78 | extracted core |
 | s11_low | dB | -13.68 | -14.26 | -17.21 | -10.98 | extracted core |
 | step_spread | dB | 1.941 | 2.134 | 1.843 | 2.02 | extracted core |
-| nf_low | dB | 8.137 | 6.886 | 9.074 | 6.608 | extracted core |
-| compression_low | dB | 0.09495 | 0.244 | 0.2827 | -0.06711 | extracted core |
-| margin_m1_low | V | 0.6761 | 0.6053 | 0.5968 | 0.7493 | extracted core |
-| margin_m2_low | V | 0.06602 | -0.01435 | 0.003117 | 0.08322 | extracted core |
-| margin_m3_low | V | 0.2453 | 0.2578 | 0.2298 | 0.2537 | extracted core |
+| nf_low | dB | 8.136 | 6.885 | 9.073 | 6.608 | extracted core |
+| compression_low | dB | 0.09496 | 0.244 | 0.2827 | -0.06711 | extracted core |
+| margin_m1_low | V | 0.676 | 0.6053 | 0.5968 | 0.7493 | extracted core |
+| margin_m2_low | V | 0.06601 | -0.01437 | 0.003099 | 0.0832 | extracted core |
+| margin_m3_low | V | 0.2452 | 0.2578 | 0.2297 | 0.2537 | extracted core |
 | margin_sf_low | V | 0.734 | 0.6491 | 0.6383 | 0.7993 | extracted core |
 | settle | ns | 0.6658 | 0.6658 | 0.6658 | 1.333 | extracted core |
-| idd_change | mA | 0.08443 | 0.06489 | 0.06252 | 0.09723 | extracted core |
+| idd_change | mA | 0.08442 | 0.06488 | 0.06252 | 0.09721 | extracted core |
 | loop_phase_margin | deg | 77.04 | 112.1 | 180 | 65.97 | extracted core |
 | step_bias_current | uA | 150.7 | 136 | 134.3 | 187.5 | extracted core |
 | sg_recovery | mV | 3.333 | 0.1607 | 0.002785 | 2.439 | extracted core |
@@ -61,24 +61,24 @@ Where a row was run more than once at a corner (supply ramps, mismatch samples),
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| S21, lowest from 3.1 to 10.6 GHz | at least 10 | 11.143 | dB | slow_hot | 11.143 | 17.525 | met on the schematic |
-| S11, highest from 3.1 to 10.6 GHz | at most -8 | -8.6726 | dB | fast_cold | -9.8767 | -8.6726 | met on the schematic |
-| noise figure from .noise, highest from 3.1 to 10.6 GHz | at most 4.5 | 4.2938 | dB | slow_hot | 2.5847 | 4.2938 | met on the schematic |
-| noise figure, highest less lowest from 3.1 to 10.6 GHz | at most 1 | 0.43398 | dB | typical | 0.43398 | 0.43398 | met on the schematic |
-| gain compression at 6 GHz with a -21 dBm tone, one transient against the small-signal S21 of the same corner | at most 1 | 0.25818 | dB | slow_cold | 0.19143 | 0.25818 | met on the schematic |
-| Rollett stability factor K, lowest from 0.1 to 30 GHz | at least 1 | 8.8501 |  | fast_cold | 8.8501 | 15.303 | met on the schematic |
+| S21, lowest from 3.1 to 10.6 GHz | at least 10 | 11.144 | dB | slow_hot | 11.144 | 17.526 | met on the schematic |
+| S11, highest from 3.1 to 10.6 GHz | at most -8 | -8.6741 | dB | fast_cold | -9.8795 | -8.6741 | met on the schematic |
+| noise figure from .noise, highest from 3.1 to 10.6 GHz | at most 4.5 | 4.2937 | dB | slow_hot | 2.5847 | 4.2937 | met on the schematic |
+| noise figure, highest less lowest from 3.1 to 10.6 GHz | at most 1 | 0.43408 | dB | typical | 0.43408 | 0.43408 | met on the schematic |
+| gain compression at 6 GHz with a -21 dBm tone, one transient against the small-signal S21 of the same corner | at most 1 | 0.25826 | dB | slow_cold | 0.1915 | 0.25826 | met on the schematic |
+| Rollett stability factor K, lowest from 0.1 to 30 GHz | at least 1 | 8.8497 |  | fast_cold | 8.8497 | 15.303 | met on the schematic |
 | \|Delta\| of the S-matrix, highest from 0.1 to 30 GHz | at most 1 | 0.57588 |  | fast_cold | 0.52446 | 0.57588 | met on the schematic |
 | supply current, idle, from the start-up transient | at most 24 | 20.568 | mA | typical | 20.568 | 20.568 | met on the schematic |
-| whole circuit from a supply ramp: 6 GHz tone gain in one transient | at least 10 | 16.075 | dB | typical | 16.075 | 16.075 | met on the schematic |
-| whole circuit from a supply ramp: 6 GHz tone gain in one transient | at least 10 | 13.45 | dB | slow_hot | 13.45 | 18.212 | met on the schematic |
+| whole circuit from a supply ramp: 6 GHz tone gain in one transient | at least 10 | 16.076 | dB | typical | 16.076 | 16.076 | met on the schematic |
+| whole circuit from a supply ramp: 6 GHz tone gain in one transient | at least 10 | 13.452 | dB | slow_hot | 13.452 | 18.214 | met on the schematic |
 | bias reference: from the supply at 90% to its current within 2% of final, fast and slow supply ramps | at most 2 | 1.3466 | us | typical ramp=10u | 0 | 1.3466 | met on the schematic |
-| bias reference start-up under mismatch, slow supply ramp | at most 2 | 1.571 | us | slow_cold ramp=10u sample 11 | 0.18 | 1.571 | met on the schematic |
-| input match under mismatch of the bias mirrors that set the transconductance | at most -8 | -9.488 | dB | typical sample 4 | -9.8987 | -9.488 | met on the schematic |
-| \|S21 of the Verilog-A model less S21 of the extracted circuit\| at 6 GHz | at most 1 | 0.0243 | dB | fast_cold | 0.0002 | 0.0243 | met on the schematic |
-| input third-order intercept at 6 GHz, from the model | at least -8 | -5.826 | dBm | slow_cold | -5.826 | -4.61 | met on the schematic (stretch) |
+| bias reference start-up under mismatch, slow supply ramp | at most 2 | 1.5708 | us | slow_cold ramp=10u sample 11 | 0.18 | 1.5708 | met on the schematic |
+| input match under mismatch of the bias mirrors that set the transconductance | at most -8 | -9.4902 | dB | typical sample 4 | -9.9012 | -9.4902 | met on the schematic |
+| \|S21 of the Verilog-A model less S21 of the extracted circuit\| at 6 GHz | at most 1 | 0.0243 | dB | fast_cold | 0.0003 | 0.0243 | met on the schematic |
+| input third-order intercept at 6 GHz, from the model | at least -8 | -5.827 | dBm | slow_cold | -5.827 | -4.611 | met on the schematic (stretch) |
 | whole circuit: 6 GHz gain in high gain less the gain in low gain, one transient with lo changed during the run | at least 10, at most 16 | 12.94 | dB | typical | 12.94 | 12.94 | met on the schematic |
-| whole circuit: 6 GHz gain in high gain less the gain in low gain, one transient with lo changed during the run | at least 10, at most 16 | 11.282 | dB | slow_hot | 11.282 | 13.031 | met on the schematic |
-| Rollett stability factor K in low gain, lowest from 0.1 to 30 GHz | at least 1 | 91.514 |  | fast_cold | 91.514 | 128.33 | met on the schematic |
+| whole circuit: 6 GHz gain in high gain less the gain in low gain, one transient with lo changed during the run | at least 10, at most 16 | 11.283 | dB | slow_hot | 11.283 | 13.031 | met on the schematic |
+| Rollett stability factor K in low gain, lowest from 0.1 to 30 GHz | at least 1 | 91.511 |  | fast_cold | 91.511 | 128.33 | met on the schematic |
 | \|Delta\| of the S-matrix in low gain, highest from 0.1 to 30 GHz | at most 1 | 0.57614 |  | fast_cold | 0.52462 | 0.57614 | met on the schematic |
 | failed checks of the self-checking bench of step_ctrl around the Verilog-A model | at most 0 |  |  |  |  |  | not measured |
 | outputs of step_ctrl that are unknown after reset, in Icarus | at most 0 |  |  |  |  |  | not measured |
@@ -89,32 +89,32 @@ Where a row was run more than once at a corner (supply ramps, mismatch samples),
 | violations left after detailed routing of step_ctrl | at most 0 |  |  |  |  |  | not measured |
 | decay time of the slowest ring at rfout after a 200 uA, 20 ps kick at o2, from its envelope in 2 ns windows over 12 ns. A single ring of 19.5 ns or more keeps 1% after 90 ns, and 10 ns leaves room for a faster second ring, which shortens the reading | at most 10 | 0.31848 | ns | typical | 0.31848 | 0.31848 | met on the schematic |
 | least Vds - Vdsat of M1, the common-gate device over the kept cycles of the -21 dBm tone at 6 GHz | at least 0.05 | 0.7223 | V | slow_hot | 0.7223 | 0.913 | met on the schematic |
-| least Vds - Vdsat of M2, the cascode input device over the kept cycles of the -21 dBm tone at 6 GHz | at least 0.05 | 0.058303 | V | slow_cold | 0.058303 | 0.14511 | met on the schematic |
-| least Vds - Vdsat of M3, the cascode device over the kept cycles of the -21 dBm tone at 6 GHz | at least 0.05 | 0.076956 | V | fast_cold | 0.076956 | 0.14207 | met on the schematic |
-| least Vds - Vdsat of the source follower over the kept cycles of the -21 dBm tone at 6 GHz | at least 0.05 | 0.56216 | V | slow_cold | 0.56216 | 0.65936 | met on the schematic |
-| input match under mismatch of M1's mirror, at the corner where S11 is worst | at most -8 | -8.4186 | dB | fast_cold sample 10 | -8.7596 | -8.4186 | met on the schematic |
-| noise figure under mismatch of the mirrors of M1 and M2 | at most 4.5 | 4.3534 | dB | slow_hot sample 1 | 4.1922 | 4.3534 | met on the schematic |
-| compression at 6 GHz, -21 dBm, under mismatch of the follower's and M2's mirrors | at most 1 | 0.28229 | dB | slow_cold sample 4 | 0.25052 | 0.28229 | met on the schematic |
+| least Vds - Vdsat of M2, the cascode input device over the kept cycles of the -21 dBm tone at 6 GHz | at least 0.05 | 0.058284 | V | slow_cold | 0.058284 | 0.14509 | met on the schematic |
+| least Vds - Vdsat of M3, the cascode device over the kept cycles of the -21 dBm tone at 6 GHz | at least 0.05 | 0.076917 | V | fast_cold | 0.076917 | 0.14204 | met on the schematic |
+| least Vds - Vdsat of the source follower over the kept cycles of the -21 dBm tone at 6 GHz | at least 0.05 | 0.56213 | V | slow_cold | 0.56213 | 0.65932 | met on the schematic |
+| input match under mismatch of M1's mirror, at the corner where S11 is worst | at most -8 | -8.4198 | dB | fast_cold sample 10 | -8.7611 | -8.4198 | met on the schematic |
+| noise figure under mismatch of the mirrors of M1 and M2 | at most 4.5 | 4.3533 | dB | slow_hot sample 1 | 4.1921 | 4.3533 | met on the schematic |
+| compression at 6 GHz, -21 dBm, under mismatch of the follower's and M2's mirrors | at most 1 | 0.28237 | dB | slow_cold sample 4 | 0.2506 | 0.28237 | met on the schematic |
 | M1's current, from the DC drop across Ls, against its replica's from bias_ref; 20 by its fingers | at least 19, at most 21 | 19.278 |  | fast_cold | 19.278 | 20.251 | met on the schematic |
 | the follower's current, from the DC drop across Lf, against its replica's from bias_ref; 20 by its fingers | at least 19, at most 21 | 20.765 |  | typical | 20.432 | 20.765 | met on the schematic |
-| least Rollett K from 0.1 to 30 GHz in the product's package, high gain: the output's return on the IP's vss, the input's through 0.3 nH to the board | at least 1 | 4.034 |  | fast_cold | 4.034 | 10.899 | met on the schematic |
-| least Rollett K from 0.1 to 30 GHz in the product's package, low gain | at least 1 | 24.842 |  | fast_cold | 24.842 | 52.964 | met on the schematic |
+| least Rollett K from 0.1 to 30 GHz in the product's package, high gain: the output's return on the IP's vss, the input's through 0.3 nH to the board | at least 1 | 4.0336 |  | fast_cold | 4.0336 | 10.898 | met on the schematic |
+| least Rollett K from 0.1 to 30 GHz in the product's package, low gain | at least 1 | 24.842 |  | fast_cold | 24.842 | 52.963 | met on the schematic |
 | largest abs(Delta) from 0.1 to 30 GHz in the product's package, high gain | at most 1 | 0.57376 |  | fast_cold | 0.52254 | 0.57376 | met on the schematic |
 | largest abs(Delta) from 0.1 to 30 GHz in the product's package, low gain | at most 1 | 0.57427 |  | fast_cold | 0.52278 | 0.57427 | met on the schematic |
-| highest S11 from 3.1 to 10.6 GHz in the product's package with the recommended input network (pad and ESD diodes, 150 fF), high gain | at most -8 | -9.9817 | dB | fast_cold | -13.183 | -9.9817 | met on the schematic |
-| highest S11 from 3.1 to 10.6 GHz in the product's package with the recommended input network, low gain | at most -8 | -10.279 | dB | fast_cold | -16.316 | -10.279 | met on the schematic |
-| lowest S21 from 3.1 to 10.6 GHz in the product's package, high gain | at least 10 | 11.393 | dB | slow_hot | 11.393 | 17.776 | met on the schematic |
+| highest S11 from 3.1 to 10.6 GHz in the product's package with the recommended input network (pad and ESD diodes, 150 fF), high gain | at most -8 | -9.9821 | dB | fast_cold | -13.187 | -9.9821 | met on the schematic |
+| highest S11 from 3.1 to 10.6 GHz in the product's package with the recommended input network, low gain | at most -8 | -10.28 | dB | fast_cold | -16.317 | -10.28 | met on the schematic |
+| lowest S21 from 3.1 to 10.6 GHz in the product's package, high gain | at least 10 | 11.393 | dB | slow_hot | 11.393 | 17.778 | met on the schematic |
 | S11 in low gain, highest from 3.1 to 10.6 GHz | at most -10 | -10.978 | dB | fast_cold | -17.211 | -10.978 | met on the schematic |
-| step across 3.1 to 10.6 GHz, largest departure from its 6 GHz value | at most 3 | 2.1338 | dB | slow_cold | 1.843 | 2.1338 | met on the schematic |
-| noise figure in low gain from .noise, highest from 3.1 to 10.6 GHz | at most 8 | 9.0737 | dB | slow_hot lo_high=1 | 6.6084 | 9.0737 | missed on the schematic |
-| gain compression in low gain at 6 GHz with a -12 dBm tone, against the small-signal S21 in low gain | at most 1 | 0.28268 | dB | slow_hot lo_high=1 tone_dbm=-12 | -0.067114 | 0.28268 | met on the schematic |
-| least Vds - Vdsat of M1 in low gain over the kept cycles of the -12 dBm tone | at least 0.05 | 0.5968 | V | slow_hot lo_high=1 tone_dbm=-12 | 0.5968 | 0.74928 | met on the schematic |
-| least Vds - Vdsat of M2 in low gain over the kept cycles of the -12 dBm tone | at least 0.05 | -0.014354 | V | slow_cold lo_high=1 tone_dbm=-12 | -0.014354 | 0.083218 | missed on the schematic |
-| least Vds - Vdsat of M3 in low gain over the kept cycles of the -12 dBm tone | at least 0.05 | 0.22976 | V | slow_hot lo_high=1 tone_dbm=-12 | 0.22976 | 0.25782 | met on the schematic |
-| least Vds - Vdsat of the follower in low gain over the kept cycles of the -12 dBm tone | at least 0.05 | 0.63833 | V | slow_hot lo_high=1 tone_dbm=-12 | 0.63833 | 0.79935 | met on the schematic |
+| step across 3.1 to 10.6 GHz, largest departure from its 6 GHz value | at most 3 | 2.1338 | dB | slow_cold | 1.8429 | 2.1338 | met on the schematic |
+| noise figure in low gain from .noise, highest from 3.1 to 10.6 GHz | at most 8 | 9.0732 | dB | slow_hot lo_high=1 | 6.6083 | 9.0732 | missed on the schematic |
+| gain compression in low gain at 6 GHz with a -12 dBm tone, against the small-signal S21 in low gain | at most 1 | 0.28273 | dB | slow_hot lo_high=1 tone_dbm=-12 | -0.067113 | 0.28273 | met on the schematic |
+| least Vds - Vdsat of M1 in low gain over the kept cycles of the -12 dBm tone | at least 0.05 | 0.59678 | V | slow_hot lo_high=1 tone_dbm=-12 | 0.59678 | 0.74927 | met on the schematic |
+| least Vds - Vdsat of M2 in low gain over the kept cycles of the -12 dBm tone | at least 0.05 | -0.014372 | V | slow_cold lo_high=1 tone_dbm=-12 | -0.014372 | 0.083198 | missed on the schematic |
+| least Vds - Vdsat of M3 in low gain over the kept cycles of the -12 dBm tone | at least 0.05 | 0.22974 | V | slow_hot lo_high=1 tone_dbm=-12 | 0.22974 | 0.2578 | met on the schematic |
+| least Vds - Vdsat of the follower in low gain over the kept cycles of the -12 dBm tone | at least 0.05 | 0.63831 | V | slow_hot lo_high=1 tone_dbm=-12 | 0.63831 | 0.79933 | met on the schematic |
 | from lo's edge until rfout's 6 GHz amplitude stays within 0.5 dB of its final value | at most 30 | 1.3325 | ns | fast_cold | 0.66585 | 1.3325 | met on the schematic |
-| supply current in low gain less that in high gain, magnitude | at most 1 | 0.09723 | mA | fast_cold | 0.06252 | 0.09723 | met on the schematic |
+| supply current in low gain less that in high gain, magnitude | at most 1 | 0.09721 | mA | fast_cold | 0.06252 | 0.09721 | met on the schematic |
 | phase margin of step_bias's loop, broken at the replica's gate, with the shunts' gates as its load in low gain. Where the loop rests at its floor its gain stays under 1 at every frequency, and the bench prints 180 and says so in a note | at least 60 | 65.968 | deg | fast_cold | 65.968 | 180 | met on the schematic |
 | step_bias's supply current with its reference from bias_ref, at its operating point in low gain | at most 200 | 187.51 | uA | fast_cold | 134.31 | 187.51 | met on the schematic |
 | sg, the shunt drivers' low rail from step_bias, at the end of the mode bench's window against its operating point in high gain: the shunts' gate charge taken at lo's edge must be restored by the reservoir and the loop | at most 5 | 3.3334 | mV | typical | 0.0027853 | 3.3334 | met on the schematic |
-| step at 6 GHz on the mode bench under mismatch | at least 10, at most 16 | 12.361 | dB | fast_cold sample 10 | 12.361 | 13.073 | met on the schematic |
+| step at 6 GHz on the mode bench under mismatch | at least 10, at most 16 | 12.362 | dB | fast_cold sample 10 | 12.362 | 13.073 | met on the schematic |

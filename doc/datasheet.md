@@ -64,7 +64,7 @@ From `signoff run signoff/lna.toml` (verdict SIGNOFF OPEN). "extracted core" mea
 | bias start-up under mismatch | at most 2 us | - | 1.57 us | slow_cold ramp=10u sample 11 | extracted core |
 | S11 under mismatch | at most -8 dB | -9.9 to -9.49 dB | -9.49 dB | typical sample 4 | extracted core |
 | model S21 error at 6 GHz | at most 1 dB | 0.0009 dB | 0.0243 dB | fast_cold | model against extracted core |
-| IIP3 at 6 GHz (stretch row) | stretch, gates nothing | -4.83 dBm | -5.83 to -4.61 dBm | over the corners | model |
+| IIP3 at 6 GHz (stretch row) | stretch, gates nothing | -4.84 dBm | -5.83 to -4.61 dBm | over the corners | model |
 | gain step at 6 GHz, lo stepped in one transient, typical only | at least 10, at most 16 dB | 12.9 dB | 12.9 dB | typical | extracted core |
 | gain step at 6 GHz, lo stepped in one transient, every corner | at least 10, at most 16 dB | 12.9 dB | 11.3 dB | slow_hot | extracted core |
 | Rollett K in low gain, 0.1 to 30 GHz | at least 1 | 115 | 91.5 | fast_cold | extracted core |
@@ -82,7 +82,7 @@ From `signoff run signoff/lna.toml` (verdict SIGNOFF OPEN). "extracted core" mea
 | idle ringing after a kick at o2 | at most 10 ns | 0.318 ns | 0.318 ns | typical | extracted core |
 | Vds - Vdsat of M1 at the tone's trough | at least 0.05 V | 0.82 V | 0.722 V | slow_hot | extracted core |
 | Vds - Vdsat of M2 at the tone's trough | at least 0.05 V | 0.127 V | 0.0583 V | slow_cold | extracted core |
-| Vds - Vdsat of M3 at the tone's trough | at least 0.05 V | 0.0895 V | 0.077 V | fast_cold | extracted core |
+| Vds - Vdsat of M3 at the tone's trough | at least 0.05 V | 0.0895 V | 0.0769 V | fast_cold | extracted core |
 | Vds - Vdsat of the follower at the tone's trough | at least 0.05 V | 0.625 V | 0.562 V | slow_cold | extracted core |
 | S11 under mismatch at fast_cold | at most -8 dB | - | -8.42 dB | fast_cold sample 10 | extracted core |
 | NF under mismatch at slow_hot | at most 4.5 dB | - | 4.35 dB | slow_hot sample 1 | extracted core |
@@ -99,7 +99,7 @@ From `signoff run signoff/lna.toml` (verdict SIGNOFF OPEN). "extracted core" mea
 | S11 in low gain, highest in band | at most -10 dB | -13.7 dB | -11 dB | fast_cold | extracted core |
 | step across the band, largest departure from 6 GHz | at most 3 dB | 1.94 dB | 2.13 dB | slow_cold | extracted core |
 | NF in low gain, highest in band | at most 8 dB | 8.14 dB | 9.07 dB (missed) | slow_hot lo_high=1 | extracted core |
-| compression in low gain at 6 GHz, -12 dBm | at most 1 dB | 0.0949 dB | 0.283 dB | slow_hot lo_high=1 tone_dbm=-12 | extracted core |
+| compression in low gain at 6 GHz, -12 dBm | at most 1 dB | 0.095 dB | 0.283 dB | slow_hot lo_high=1 tone_dbm=-12 | extracted core |
 | Vds - Vdsat of M1 in low gain, -12 dBm | at least 0.05 V | 0.676 V | 0.597 V | slow_hot lo_high=1 tone_dbm=-12 | extracted core |
 | Vds - Vdsat of M2 in low gain, -12 dBm | at least 0.05 V | 0.066 V | -0.0144 V (missed) | slow_cold lo_high=1 tone_dbm=-12 | extracted core |
 | Vds - Vdsat of M3 in low gain, -12 dBm | at least 0.05 V | 0.245 V | 0.23 V | slow_hot lo_high=1 tone_dbm=-12 | extracted core |
@@ -113,12 +113,12 @@ From `signoff run signoff/lna.toml` (verdict SIGNOFF OPEN). "extracted core" mea
 
 | Planted fault | Caught | signoff's record |
 |---|---|---|
-| fault_startup_dead | yes | caught by spec:startup: 2 of 8 runs gave no value: at slow_cold ramp=100n, no line 'settle_us = number' was printed (only: none) |
-| fault_drain_strap | yes | caught by spec:s21: 2.80219 dB (at least 10) at slow_hot; 4 values from 2.8022 to 8.8653, 4 outside |
 | fault_follower_half | yes | caught by spec:ratio_sf: 12.11415 (at least 19, at most 21) at slow_cold; 4 values from 12.114 to 12.596, 4 outside |
+| fault_startup_dead | yes | caught by spec:startup: 2 of 8 runs gave no value: at slow_cold ramp=100n, no line 'settle_us = number' was printed (only: none) |
+| fault_drain_strap | yes | caught by spec:s21: 2.80421 dB (at least 10) at slow_hot; 4 values from 2.8042 to 8.8669, 4 outside |
 <!-- end of results -->
 
-doc/corners.md gives every row at each corner from the same run. With the shunts drawn and off, high-gain S21 at 3.1 and 6 GHz is within 0.7 dB of the circuit without them, but at 10.6 GHz it is 1.0 dB lower at typical (14.59 against 15.62 dB) and 1.1 dB lower at slow_hot (11.14 against 12.25 dB), through Mso2's capacitance and its wiring on o2. That misses the 0.5 dB that we budgeted for the switches, while the specification's 10 dB still holds at every corner.
+doc/corners.md gives every row at each corner from the same run. With the shunts drawn and off, high-gain S21 at 3.1 and 6 GHz is within 0.7 dB of the circuit without them, but at 10.6 GHz it is 1.0 dB lower at typical (14.60 against 15.62 dB) and 1.1 dB lower at slow_hot (11.14 against 12.25 dB), through Mso2's capacitance and its wiring on o2. That misses the 0.5 dB that we budgeted for the switches, while the specification's 10 dB still holds at every corner.
 
 ## Low gain
 
