@@ -61,12 +61,17 @@ proc bench::deck {deck_file case_file idd_min {replace {}}} {
     return [join [linsert $lines 1 {*}$header] \n]
 }
 
-# The kit's model folder. The compression deck's Vdsat probes are kit devices.
-proc bench::kit_models {} {
+# The kit's folder under PDK_ROOT
+proc bench::kit_root {} {
     if {![info exists ::env(PDK_ROOT)]} {
         error "PDK_ROOT is not set"
     }
-    return [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
+    return [file join $::env(PDK_ROOT) ihp-sg13g2]
+}
+
+# The kit's model folder. The compression deck's Vdsat probes are kit devices.
+proc bench::kit_models {} {
+    return [file join [kit_root] libs.tech ngspice models]
 }
 
 # Figures from an ngspice log. A line of the form "name = value" whose value

@@ -12,11 +12,8 @@ set root $bench::root
 set gds [file join $root build gds]
 
 proc magic_command {} {
-    if {![info exists ::env(PDK_ROOT)]} {
-        error "PDK_ROOT is not set"
-    }
     list magic -dnull -noconsole \
-        -rcfile [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc]
+        -rcfile [file join [bench::kit_root] libs.tech magic ihp-sg13g2.magicrc]
 }
 
 # Errors of one cell as {count {rule x0 y0 x1 y1} ...}. A non-zero exit, a missing count line,
